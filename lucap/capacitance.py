@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# capacitance.py : pin-capacitance benches and their reduction
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from lucap.circuit import EDGE_START, edge
+from lucap.engine.deck import Bench, number
+from lucap.errors import BenchError
+
+# ---- settings --------------------------------------------------------------
+REFERENCE_TRANSITION = 0.1e-9   # the kit grid point nearest this is the reference transition
+REFERENCE_LOAD = 10e-15         # the kit grid point nearest this is the reference load
+TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)   # time after the edge for the full window, tried in turn
+CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a share of its peak
+CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
+BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge within this share
+LOOKBACK = 1e-9
+STEPS_PER_EDGE = 100            # at most this many steps over the ramp, and no step above MAX_STEP
+MAX_STEP = 5e-12
+
+
+def nearest(grid, target):
+    return min(grid, key=lambda point: (abs(point - target), point))
+
+
+@dataclass(frozen=True)
+class EdgeKey:
+    """One edge on one pin in one side state. A pin that is an output is driven with its driver off."""
+
+    pin: str
+    state: tuple          # ((name, level), ...) of the other inputs
+    rising: bool
+
+    @property
+    def name(self):
+        return "rise" if self.rising else "fall"
+
+    def state_text(self):
+        return "&".join(f"{'' if level else '!'}{name}" for name, level in self.state) or "1"
+
+
+# ---- benches ---------------------------------------------------------------
+def source_current(setup, pin):
+    return f"i(v{pin.lower()})" if pin in setup.cell.inputs else f"i(vdm_{setup.pull(pin).lower()})"
+
+
+def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
+    """A transient of one edge. kind is loaded, held or breakdown."""
+    cell, vdd = setup.cell, setup.corner.vdd
+    wave = edge(setup.header, vdd, transition, key.rising)
+    times = wave[0]
+    half, end = times[-2], times[-1]
+    stop = end + tail
+    levels = {name: level * vdd for name, level in key.state}
+    step = min(MAX_STEP, (end - EDGE_START) / STEPS_PER_EDGE)
+    driven = None
+    if key.pin in cell.inputs:
+        levels[key.pin] = wave
+    else:
+        driven = {key.pin: wave}
+        loads = {}
+    held = channel_held(setup, key.pin) if kind == "held" else ()
+    commands = setup.preamble(levels, loads=loads, held=held, driven=driven)
+    current = source_current(setup, key.pin)
+    # the transient runs two steps past the window, so that a find at its close lies inside the data
+    commands += [f"tran {number(step)} {number(stop + 2 * step)} 0 {number(step)}",
+                 f"meas tran q_half integ {current} from={number(EDGE_START)} to={number(half)}",
+                 f"meas tran q_full integ {current} from={number(EDGE_START)} to={number(stop)}",
+                 f"meas tran q_back integ {current} from={number(EDGE_START)} to={number(stop - LOOKBACK)}",
+                 f"let i_abs = abs({current})",
+                 f"meas tran i_peak max i_abs from={number(EDGE_START)} to={number(stop)}",
+                 f"meas tran i_end find i_abs at={number(stop)}"]
+    figures = ["q_half", "q_full", "q_back", "i_peak", "i_end"]
+    if sense and kind == "loaded":
+        output, positive = sense
+        out_rising = key.rising == positive
+        low, high, middle = 0.2 * vdd, 0.8 * vdd, 0.5 * vdd
+        commands += [f"meas tran delay trig v({key.pin}) val={number(middle)} {key.name}=1 "
+                     f"targ v({output}) val={number(middle)} {'rise' if out_rising else 'fall'}=1",
+                     f"meas tran slew trig v({output}) val={number(low if out_rising else high)} "
+                     f"{'rise' if out_rising else 'fall'}=1 targ v({output}) val={number(high if out_rising else low)} "
+                     f"{'rise' if out_rising else 'fall'}=1"]
+        figures += ["delay", "slew"]
+    if kind == "breakdown":
+        for index, probe in enumerate(setup.probes):
+            if probe.pin != key.pin:
+                continue
+            commands += [f"meas tran p{index}_half integ {probe.current} from={number(EDGE_START)} to={number(half)}",
+                         f"meas tran p{index}_full integ {probe.current} from={number(EDGE_START)} to={number(stop)}",
+                         f"let id{index} = {probe.drain_current}",
+                         f"let ida{index} = abs(id{index})",
+                         f"meas tran d{index}_charge integ id{index} from={number(EDGE_START)} to={number(stop)}",
+                         f"meas tran d{index}_peak max ida{index} from={number(EDGE_START)} to={number(stop)}"]
+            figures += [f"p{index}_half", f"p{index}_full", f"d{index}_charge", f"d{index}_peak"]
+    circuit = setup.breakdown if kind == "breakdown" else setup.main
+    label = f"{cell.short}/{setup.corner.name}/{kind}/{key.pin}/{key.name}/{key.state_text()}"
+    return Bench(circuit, tuple(commands), tuple(figures), label, setup.stamp)
+
+
+def channel_held(setup, pin):
+    from lucap.circuit import channel_nets
+    return channel_nets(setup.cell, pin) if pin in setup.cell.inputs else ()
+
+
+def full_window(figures):
+    """None when the full window closed, else the reason it did not."""
+    peak, final = abs(figures["i_peak"]), abs(figures["i_end"])
+    if not peak > 0:
+        raise BenchError("the pin current has no peak")
+    if final > CURRENT_FLOOR * peak:
+        return f"the pin current is still {final / peak * 100:.3g}% of its peak"
+    full, back = figures["q_full"], figures["q_back"]
+    if abs(full - back) > CHARGE_AGREEMENT * abs(full):
+        return f"the charge moved {abs(full - back) / abs(full) * 100:.3g}% in the last nanosecond"
+    return None
+
+
+# ---- records ---------------------------------------------------------------
+@dataclass
+class Transistor:
+    device: str
+    terminal: str
+    delay_capacitance: float
+    edge_capacitance: float
+    drain_charge: float
+    drain_peak: float
+
+
+@dataclass
+class EdgeRecord:
+    key: EdgeKey
+    delay_capacitance: float
+    edge_capacitance: float
+    static_delay: float = None
+    static_edge: float = None
+    transistors: list = field(default_factory=list)
+    delay: float = None
+    slew: float = None
+    tail: float = 0.0
+
+    @property
+    def miller_delay(self):
+        return None if self.static_delay is None else self.delay_capacitance - self.static_delay
+
+    @property
+    def miller_edge(self):
+        return None if self.static_edge is None else self.edge_capacitance - self.static_edge
+
+
+def capacitances(figures, swing):
+    """Delay capacitance (charge to the 50% point over half the swing) and edge capacitance (charge over swing).
+
+    ngspice gives a source's current flowing out of its positive node, so the charge into the pin is
+    the negative of the integral.
+    """
+    return -figures["q_half"] / (swing / 2), -figures["q_full"] / swing
+
+
+def breakdown(setup, key, figures, swing):
+    """Per-transistor charges, checked to add up to the pin charge."""
+    transistors = []
+    total_half = total_full = 0.0
+    for index, probe in enumerate(setup.probes):
+        if probe.pin != key.pin:
+            continue
+        half, full = figures[f"p{index}_half"], figures[f"p{index}_full"]
+        total_half += half
+        total_full += full
+        transistors.append(Transistor(probe.device, probe.terminal, half / (swing / 2), full / swing,
+                                      figures[f"d{index}_charge"], figures[f"d{index}_peak"]))
+    check_sum(total_full, -figures["q_full"], f"{key.pin} {key.name} {key.state_text()}")
+    return transistors
+
+
+def check_sum(parts, whole, what):
+    if not abs(parts - whole) <= BREAKDOWN_SUM * abs(whole):
+        raise BenchError(f"{what}: transistor charges add up to {parts * 1e15:.5g} fC against "
+                         f"{whole * 1e15:.5g} fC at the pin, outside {BREAKDOWN_SUM * 100:g}%")
+
+
+# ---- pin summary -----------------------------------------------------------
+@dataclass
+class Extreme:
+    value: float
+    state: str
+
+
+@dataclass
+class PinSummary:
+    pin: str
+    rise: tuple           # (least, greatest) Extreme of the delay capacitance
+    fall: tuple
+    rise_edge: Extreme    # greatest edge capacitance, for electromigration
+    fall_edge: Extreme
+
+    @property
+    def rise_capacitance(self):
+        return self.rise[1].value
+
+    @property
+    def fall_capacitance(self):
+        return self.fall[1].value
+
+    @property
+    def capacitance(self):
+        return max(self.rise_capacitance, self.fall_capacitance)
+
+
+def extremes(records, attribute="delay_capacitance"):
+    """(least, greatest) over the records, each with the state that gave it. Ties go to the first state."""
+    if not records:
+        raise BenchError("no side state was measured")
+    values = [(getattr(record, attribute), record.key.state_text()) for record in records]
+    for value, state in values:
+        if value is None or value != value:
+            raise BenchError(f"a capacitance is missing in state {state}")
+    least = min(values, key=lambda item: item[0])
+    greatest = max(values, key=lambda item: item[0])
+    return Extreme(*least), Extreme(*greatest)
+
+
+def summarise(pin, records):
+    rises = [record for record in records if record.key.pin == pin and record.key.rising]
+    falls = [record for record in records if record.key.pin == pin and not record.key.rising]
+    return PinSummary(pin, extremes(rises), extremes(falls),
+                      extremes(rises, "edge_capacitance")[1], extremes(falls, "edge_capacitance")[1])

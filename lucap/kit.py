@@ -1,0 +1,359 @@
+# ----------------------------------------------------------------------------
+# kit.py : cell lists, kit netlists, Liberty headers and LEF areas
+# ----------------------------------------------------------------------------
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+from lucap import libparse
+from lucap.errors import InputError, SetupError
+
+KITS = {"sky130A": ("sky130_fd_sc_hd",)}
+SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    header: str
+    reference: str = None
+
+    @property
+    def extrapolated(self):
+        return not -40.0 <= self.temp <= 125.0
+
+
+# ---- corners ---------------------------------------------------------------
+# The ss corner takes its header and grids from ss_100C_1v60, the nearest shipped file,
+# because the kit ships no Liberty at 125 C.
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt_025C_1v80", "tt", 1.80, 25.0, "tt_025C_1v80", "tt_025C_1v80"),
+    Corner("ss_125C_1v60", "ss", 1.60, 125.0, "ss_100C_1v60", None),
+    Corner("ff_n40C_1v95", "ff", 1.95, -40.0, "ff_n40C_1v95", "ff_n40C_1v95"),
+)}
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix, as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise InputError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+# ---- cell list -------------------------------------------------------------
+@dataclass
+class CellList:
+    path: Path
+    kit: str
+    library: str
+    cells: list
+    corners: list
+
+
+def read_cell_list(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: the cell list does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: the cell list does not parse: {error}") from None
+    for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):
+        if not isinstance(data.get(key), kind):
+            raise InputError(f"{path}: '{key}' is missing or is not a {kind.__name__}")
+    if unknown := set(data) - {"kit", "library", "cells", "corners", "reason"}:
+        raise InputError(f"{path}: unknown key {sorted(unknown)[0]}")
+    if data["kit"] not in KITS:
+        raise InputError(f"{path}: kit '{data['kit']}' is not known (known: {', '.join(KITS)})")
+    if data["library"] not in KITS[data["kit"]]:
+        raise InputError(f"{path}: library '{data['library']}' is not in kit {data['kit']}")
+    for corner in data["corners"]:
+        if corner not in CORNERS:
+            raise InputError(f"{path}: corner '{corner}' is not known (known: {', '.join(CORNERS)})")
+    if not data["cells"] or not all(isinstance(cell, str) and cell for cell in data["cells"]):
+        raise InputError(f"{path}: 'cells' must be a list of cell names")
+    return CellList(path, data["kit"], data["library"], list(data["cells"]), list(data["corners"]))
+
+
+# ---- netlists --------------------------------------------------------------
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+    @property
+    def kind(self):
+        return "pmos" if "pfet" in self.model else "nmos" if "nfet" in self.model else "other"
+
+    @property
+    def terminals(self):
+        """(terminal, net) pairs; a MOSFET's four are named d, g, s and b."""
+        names = ("d", "g", "s", "b") if self.kind != "other" and len(self.nodes) == 4 else \
+            tuple(str(k) for k in range(len(self.nodes)))
+        return list(zip(names, self.nodes))
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list
+
+    @property
+    def nets(self):
+        seen = dict.fromkeys(self.ports)
+        for device in self.devices:
+            seen.update(dict.fromkeys(device.nodes))
+        return list(seen)
+
+
+def parse_subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        return None
+    ports = match.group(1).split()
+    body = re.sub(r"\n\+", " ", match.group(2))
+    devices = []
+    for line in body.split("\n"):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        if not words[0][0] in "Xx" or len(plain) < 2:
+            raise InputError(f"subcircuit {name}: line '{line}' is not a device Lucap can read")
+        devices.append(Device(words[0], plain[:-1], plain[-1], {key: value(text) for key, text in params.items()}))
+    return Subcircuit(name, ports, devices)
+
+
+# ---- cells -----------------------------------------------------------------
+@dataclass
+class Cell:
+    name: str
+    short: str
+    subcircuit: Subcircuit
+    inputs: list
+    outputs: list
+    area: float
+    supplies: dict = field(default_factory=lambda: dict(SUPPLIES))
+
+    @property
+    def ports(self):
+        return self.subcircuit.ports
+
+
+class Kit:
+    """Paths into one standard-cell library of a process kit."""
+
+    def __init__(self, name="sky130A", library="sky130_fd_sc_hd", root=None):
+        if name not in KITS:
+            raise InputError(f"kit '{name}' is not known (known: {', '.join(KITS)})")
+        if library not in KITS[name]:
+            raise InputError(f"library '{library}' is not in kit {name}")
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise SetupError("PDK_ROOT is not set, so the kit cannot be found")
+        self.name, self.library, self.root = name, library, Path(root) / name
+        self.reference = self.root / "libs.ref" / library
+        self._liberty = {}
+
+    def _file(self, path):
+        if not path.is_file():
+            raise SetupError(f"kit file {path} is missing")
+        return path
+
+    @property
+    def netlist(self):
+        return self._file(self.reference / "spice" / f"{self.library}.spice")
+
+    @property
+    def verilog(self):
+        return self._file(self.reference / "verilog" / f"{self.library}.v")
+
+    @property
+    def primitives(self):
+        return self._file(self.reference / "verilog" / "primitives.v")
+
+    @property
+    def lef(self):
+        return self._file(self.reference / "lef" / f"{self.library}.lef")
+
+    @property
+    def models(self):
+        return self._file(self.root / "libs.tech" / "combined" / "sky130.lib.spice")
+
+    def liberty(self, corner_name):
+        return self._file(self.reference / "lib" / f"{self.library}__{corner_name}.lib")
+
+    @cached_property
+    def _netlist_text(self):
+        return self.netlist.read_text()
+
+    @cached_property
+    def _verilog_text(self):
+        return self.verilog.read_text()
+
+    @cached_property
+    def _lef_text(self):
+        return self.lef.read_text()
+
+    def full_name(self, short):
+        return short if short.startswith(self.library + "__") else f"{self.library}__{short}"
+
+    def cell(self, short):
+        name = self.full_name(short)
+        subcircuit = parse_subcircuit(self._netlist_text, name)
+        if subcircuit is None:
+            raise InputError(f"cell {name} is not in the kit netlist {self.netlist}")
+        inputs, outputs, sequential = self._directions(name)
+        if sequential:
+            raise InputError(f"cell {name} is sequential; Lucap characterises combinational cells only")
+        if not outputs:
+            raise InputError(f"cell {name} has no output")
+        if missing := set(inputs + outputs) - set(subcircuit.ports):
+            raise InputError(f"cell {name}: pins {sorted(missing)} of the Verilog model are not ports of the netlist")
+        return Cell(name, short, subcircuit, inputs, outputs, self._area(name))
+
+    def _directions(self, name):
+        match = re.search(rf"^module\s+{re.escape(name)}\s*\((.*?)^endmodule", self._verilog_text, re.M | re.S)
+        if not match:
+            raise InputError(f"cell {name} has no Verilog model in {self.verilog}")
+        body = match.group(1)
+        inputs = [pin for pin in re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M) if pin not in SUPPLIES]
+        outputs = re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M)
+        sequential = bool(re.search(r"udp_(dff|dlatch)|\breg\b", body))
+        return inputs, outputs, sequential
+
+    def _area(self, name):
+        match = re.search(rf"^MACRO\s+{re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", self._lef_text,
+                          re.M | re.S)
+        if not match:
+            raise InputError(f"cell {name} has no SIZE in {self.lef}")
+        return round(float(match.group(1)) * float(match.group(2)), 6)
+
+    # ---- Liberty header and grids ------------------------------------------
+    def liberty_text(self, corner_name):
+        if corner_name not in self._liberty:
+            self._liberty[corner_name] = self.liberty(corner_name).read_text()
+        return self._liberty[corner_name]
+
+    def header(self, corner):
+        return read_header(self.liberty_text(corner.header))
+
+    def grids(self, corner, cell):
+        """{output: (transitions, loads)} from the kit's delay tables of the cell, in ns and pF."""
+        text = libparse.cell_text(self.liberty_text(corner.header), cell.name)
+        if text is None:
+            raise InputError(f"cell {cell.name} is not in the kit Liberty of {corner.header}")
+        group = libparse.parse(text)
+        grids = {}
+        for pin in group.all("pin"):
+            # combinational groups first: the three-state groups of a cell carry other load grids
+            timings = sorted(pin.all("timing"), key=lambda timing: timing.attributes.get("timing_type",
+                             "combinational") != "combinational")
+            for timing in timings:
+                table = timing.find("cell_rise") or timing.find("cell_fall")
+                if table and "index_1" in table.complex and pin.args[0] not in grids:
+                    grids[pin.args[0]] = (libparse.floats(table.complex["index_1"][0][0]),
+                                          libparse.floats(table.complex["index_2"][0][0]))
+        if missing := [output for output in cell.outputs if output not in grids]:
+            raise InputError(f"cell {cell.name}: the kit Liberty has no delay table for {missing}")
+        return grids
+
+    def model_files(self, section):
+        """The model files that a section of the combined library reads, for the cache stamp."""
+        seen = []
+        _walk(self.models, section, seen)
+        return seen
+
+
+def _walk(path, section, seen):
+    text = path.read_text(errors="replace")
+    if section:
+        match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.M | re.S)
+        if not match:
+            raise SetupError(f"section {section} is not in {path}")
+        text = match.group(1)
+    seen.append(path)
+    for kind, rest in re.findall(r"^\.(include|lib)\s+(.*)$", text, re.M | re.I):
+        words = [word.strip("\"'") for word in rest.split()]
+        target = (path.parent / words[0]).resolve()
+        if target not in seen:
+            _walk(target, words[1] if kind.lower() == "lib" and len(words) > 1 else None, seen)
+
+
+# ---- Liberty header --------------------------------------------------------
+@dataclass
+class Header:
+    attributes: dict
+    units: dict
+    driver: tuple
+    operating: dict
+    voltages: dict
+    templates: dict
+    text: str
+
+    def threshold(self, name):
+        return float(self.attributes[name]) / 100.0
+
+    @property
+    def time_unit(self):
+        return unit(self.attributes["time_unit"], "s")
+
+    @property
+    def capacitance_unit(self):
+        scale, name = self.units["capacitive_load_unit"]
+        return scale * unit("1" + name, "f")
+
+
+def unit(text, base):
+    """Seconds or farads in a Liberty unit string such as 1ns or 1pf."""
+    match = re.fullmatch(r"\s*([\d.]+)\s*([munpf]?)" + base + r"\s*", text.strip().strip('"').lower())
+    if not match:
+        raise InputError(f"Liberty unit '{text}' cannot be read")
+    return float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+
+
+HEADER_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+               "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+               "nom_process", "nom_temperature", "nom_voltage", "delay_model", "default_max_transition")
+
+
+def read_header(text):
+    group = libparse.parse(libparse.header_text(text))
+    missing = [key for key in HEADER_KEYS if key not in group.attributes]
+    if missing:
+        raise InputError(f"the kit Liberty header lacks {', '.join(missing)}")
+    if "capacitive_load_unit" not in group.complex:
+        raise InputError("the kit Liberty header lacks capacitive_load_unit")
+    load = group.complex["capacitive_load_unit"][0]
+    waveform = group.find("normalized_driver_waveform")
+    if waveform is None:
+        raise InputError("the kit Liberty header lacks normalized_driver_waveform")
+    transitions = libparse.floats(waveform.complex["index_1"][0][0])
+    voltages = libparse.floats(waveform.complex["index_2"][0][0])
+    rows = [libparse.floats(row) for row in waveform.complex["values"][0]]
+    if len(rows) != len(transitions) or any(len(row) != len(voltages) for row in rows):
+        raise InputError("the kit driver waveform table does not match its indices")
+    operating = {}
+    for condition in group.all("operating_conditions"):
+        operating[condition.args[0]] = {key: condition.attributes[key] for key in condition.attributes}
+    voltage_map = {args[0]: float(args[1]) for args in group.complex.get("voltage_map", [])}
+    templates = {template.args[0]: template for template in group.all("lu_table_template")}
+    units = {"capacitive_load_unit": (float(load[0]), load[1].strip().lower())}
+    return Header(dict(group.attributes), units, (transitions, voltages, rows), operating, voltage_map, templates,
+                  libparse.header_text(text))

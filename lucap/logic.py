@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# logic.py : truth tables, functions and sensitising states from DC runs
+# ----------------------------------------------------------------------------
+import itertools
+from dataclasses import dataclass
+
+import sympy
+from sympy.logic import SOPform
+
+from lucap.engine.deck import Bench
+from lucap.errors import BenchError
+
+# The test current is 0.1 uA, not 1 uA: nor4b_1 Y driven high through its four-PMOS stack moved
+# 16.8 mV under 1 uA (16.8 kohm) at tt, which no driven/floating threshold pair at 1 uA separates.
+PROBE_CURRENT = 1e-7    # test current into each output, both signs
+FLOAT_MOVE = 0.100      # an output that moves more than this under the test current floats
+DRIVEN_MOVE = 0.010     # a driven output moves less than this
+RAIL_SHARE = 0.10       # a driven output lies within this share of the supply from a rail
+
+
+def classify(resting, pushed, pulled, vdd):
+    """0, 1 or 'z' for an output from its DC levels with no, positive and negative test current."""
+    for level in (resting, pushed, pulled):
+        if level is None or level != level:
+            raise BenchError("an output level is missing from the DC runs")
+    move = max(abs(pushed - resting), abs(pulled - resting))
+    if move > FLOAT_MOVE:
+        return "z"
+    if move >= DRIVEN_MOVE:
+        raise BenchError(f"the output moved {move * 1e3:.1f} mV under {PROBE_CURRENT * 1e6:g} uA, "
+                         "between the driven and floating thresholds")
+    if resting <= RAIL_SHARE * vdd:
+        return 0
+    if resting >= (1 - RAIL_SHARE) * vdd:
+        return 1
+    raise BenchError(f"a driven output rests at {resting:.3f} V, not within 10% of a rail")
+
+
+@dataclass
+class Logic:
+    inputs: list
+    outputs: list
+    table: dict           # {input vector (tuple of 0/1): {output: 0, 1 or 'z'}}
+
+    def states(self, pin):
+        """Every assignment of the other inputs, as {pin: level} dicts in counting order."""
+        others = [name for name in self.inputs if name != pin]
+        return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+    def vector(self, assignment):
+        return tuple(assignment[name] for name in self.inputs)
+
+    def value(self, output, assignment):
+        return self.table[self.vector(assignment)][output]
+
+    def sense(self, pin, output, state):
+        """'positive' or 'negative' where toggling the pin toggles the output in this state, else None."""
+        low, high = (self.value(output, {**state, pin: level}) for level in (0, 1))
+        if "z" in (low, high) or low == high:
+            return None
+        return "positive" if high == 1 else "negative"
+
+    def floats(self, output):
+        return [vector for vector, levels in self.table.items() if levels[output] == "z"]
+
+    def function(self, output):
+        ones = [list(vector) for vector, levels in self.table.items() if levels[output] == 1]
+        dontcares = [list(vector) for vector in self.floats(output)]
+        return liberty_expression(SOPform(self._symbols(), ones, dontcares), self.inputs)
+
+    def three_state(self, output):
+        floating = [list(vector) for vector in self.floats(output)]
+        return liberty_expression(SOPform(self._symbols(), floating), self.inputs) if floating else None
+
+    def _symbols(self):
+        return sympy.symbols(" ".join(self.inputs) + " ", seq=True)
+
+
+def liberty_expression(expression, order):
+    """A sum of products in Liberty syntax: ! for not, & for and, | for or."""
+    if expression is sympy.true:
+        return "1"
+    if expression is sympy.false:
+        return "0"
+    terms = expression.args if isinstance(expression, sympy.Or) else (expression,)
+
+    def literal(item):
+        if isinstance(item, sympy.Not):
+            return "!" + str(item.args[0])
+        return str(item)
+
+    def product(term):
+        items = term.args if isinstance(term, sympy.And) else (term,)
+        names = sorted(items, key=lambda item: order.index(str(item.args[0] if isinstance(item, sympy.Not) else item)))
+        return "&".join(literal(item) for item in names)
+
+    products = sorted((product(term) for term in terms), key=lambda text: [order.index(name.lstrip("!"))
+                                                                           for name in text.split("&")])
+    return " | ".join(f"({text})" for text in products)
+
+
+# ---- DC benches ------------------------------------------------------------
+def benches(setup):
+    """Three DC operating points per input vector: no test current, then plus and minus."""
+    cell, vdd = setup.cell, setup.corner.vdd
+    out = []
+    for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
+        levels = {pin: level * vdd for pin, level in zip(cell.inputs, vector)}
+        for sign in (0, 1, -1):
+            probe = {output: sign * PROBE_CURRENT for output in cell.outputs}
+            commands = setup.preamble(levels, probe=probe) + ["op"]
+            commands += [f"let dc_{output.lower()} = v({output})" for output in cell.outputs]
+            label = f"{cell.short}/{setup.corner.name}/logic/{''.join(map(str, vector))}/{sign:+d}"
+            out.append(Bench(setup.main, tuple(commands), tuple(f"dc_{o.lower()}" for o in cell.outputs), label,
+                             setup.stamp))
+    return out
+
+
+def discover(setup, results):
+    """The Logic of a cell from the results of its DC benches, in the order benches() gave them."""
+    cell, vdd = setup.cell, setup.corner.vdd
+    failed = [result for result in results if not result.ok]
+    if failed:
+        raise BenchError(f"{failed[0].label}: {failed[0].error} (deck {failed[0].deck or 'not written'})")
+    table = {}
+    vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for index, vector in enumerate(vectors):
+        resting, pushed, pulled = (results[3 * index + k].figures for k in range(3))
+        levels = {}
+        for output in cell.outputs:
+            name = f"dc_{output.lower()}"
+            try:
+                levels[output] = classify(resting[name], pushed[name], pulled[name], vdd)
+            except BenchError as error:
+                raise BenchError(f"{cell.name} {output} at {dict(zip(cell.inputs, vector))}: {error}") from None
+        table[vector] = levels
+    return Logic(list(cell.inputs), list(cell.outputs), table)

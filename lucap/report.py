@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# report.py : per-cell and per-run reports
+# ----------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+FEMTO = 1e15
+
+
+def _femto(value):
+    return None if value is None else round(value * FEMTO, 5)
+
+
+def cell_record(result, run):
+    setup = result.setup
+    record = {"cell": setup.cell.name, "corner": setup.corner.name, "run": run,
+              "reference_transition_ns": result.transition * 1e9,
+              "reference_load_fF": {output: load * FEMTO for output, load in result.loads.items()},
+              "functions": {output: result.logic.function(output) for output in setup.cell.outputs},
+              "three_state": {output: result.logic.three_state(output) for output in setup.cell.outputs},
+              "pins": {}, "edges": []}
+    for pin, summary in {**result.summaries, **result.outputs}.items():
+        record["pins"][pin] = {
+            "rise_min_fF": _femto(summary.rise[0].value), "rise_min_state": summary.rise[0].state,
+            "rise_max_fF": _femto(summary.rise[1].value), "rise_max_state": summary.rise[1].state,
+            "fall_min_fF": _femto(summary.fall[0].value), "fall_min_state": summary.fall[0].state,
+            "fall_max_fF": _femto(summary.fall[1].value), "fall_max_state": summary.fall[1].state,
+            "rise_edge_max_fF": _femto(summary.rise_edge.value), "rise_edge_max_state": summary.rise_edge.state,
+            "fall_edge_max_fF": _femto(summary.fall_edge.value), "fall_edge_max_state": summary.fall_edge.state}
+    for edge in result.records:
+        record["edges"].append({
+            "pin": edge.key.pin, "edge": edge.key.name, "state": edge.key.state_text(),
+            "delay_capacitance_fF": _femto(edge.delay_capacitance), "edge_capacitance_fF": _femto(edge.edge_capacitance),
+            "static_delay_fF": _femto(edge.static_delay), "miller_delay_fF": _femto(edge.miller_delay),
+            "static_edge_fF": _femto(edge.static_edge), "miller_edge_fF": _femto(edge.miller_edge),
+            "tail_ns": edge.tail * 1e9,
+            "delay_ps": None if edge.delay is None else round(edge.delay * 1e12, 4),
+            "slew_ps": None if edge.slew is None else round(edge.slew * 1e12, 4),
+            "transistors": [{"device": item.device, "terminal": item.terminal,
+                             "delay_capacitance_fF": _femto(item.delay_capacitance),
+                             "edge_capacitance_fF": _femto(item.edge_capacitance),
+                             "drain_charge_fC": _femto(item.drain_charge),
+                             "drain_peak_uA": round(item.drain_peak * 1e6, 4)} for item in edge.transistors]})
+    return record
+
+
+def cell_text(record):
+    lines = [f"{record['cell']} at {record['corner']}, run {record['run']}",
+             f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
+             + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
+             "Pin capacitance (delay window) over the side states, with the state of each extreme:", "",
+             f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]
+    for pin, item in record["pins"].items():
+        for edge in ("rise", "fall"):
+            lines.append(f"{pin:<6}{edge:<6}{item[edge + '_min_fF']:>9.4f}  {item[edge + '_min_state']:<18}"
+                         f"{item[edge + '_max_fF']:>9.4f}  {item[edge + '_max_state']:<18}{item[edge + '_edge_max_fF']:>12.4f}")
+    lines += ["", "Static and Miller parts per edge (fF):", "",
+              f"{'pin':<6}{'edge':<6}{'state':<18}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}{'static':>8}{'miller':>8}"]
+    for edge in record["edges"]:
+        if edge["static_delay_fF"] is None:
+            lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['delay_capacitance_fF']:>8.4f}"
+                         f"{'':>16}{edge['edge_capacitance_fF']:>8.4f}")
+            continue
+        lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['delay_capacitance_fF']:>8.4f}"
+                     f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
+                     f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def write_cell(folder, result, run):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    record = cell_record(result, run)
+    (folder / f"{result.setup.cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    (folder / f"{result.setup.cell.name}.txt").write_text(cell_text(record))
+    return record
+
+
+def write_run(folder, corner, run, timing, failures):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"run {run} at {corner}",
+             f"benches simulated {timing.benches}, served from the cache {timing.cached}",
+             f"model parses {timing.parses}, {timing.parse_seconds:.1f} s; benches {timing.run_seconds:.1f} s; "
+             f"parse share {timing.parse_share * 100:.1f}%"]
+    lines += [f"failed: {name}: {error}" for name, error in failures.items()] or ["failed: none"]
+    (folder / "run.txt").write_text("\n".join(lines) + "\n")
+    return lines
