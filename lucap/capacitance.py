@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from lucap.circuit import EDGE_START, edge
+from lucap.circuit import EDGE_START, edge, waveform_time
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError
 
@@ -48,8 +48,9 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
     """A transient of one edge. kind is loaded, held or breakdown."""
     cell, vdd = setup.cell, setup.corner.vdd
     wave = edge(setup.header, vdd, transition, key.rising)
-    times = wave[0]
-    half, end = times[-2], times[-1]
+    threshold = setup.header.threshold("input_threshold_pct_rise" if key.rising else "input_threshold_pct_fall")
+    share = threshold if key.rising else 1.0 - threshold
+    half, end = EDGE_START + waveform_time(setup.header, transition, share), wave[0][-1]
     stop = end + tail
     levels = {name: level * vdd for name, level in key.state}
     step = min(MAX_STEP, (end - EDGE_START) / STEPS_PER_EDGE)
@@ -103,14 +104,17 @@ def channel_held(setup, pin):
 
 
 def full_window(figures):
-    """None when the full window closed, else the reason it did not."""
-    peak, final = abs(figures["i_peak"]), abs(figures["i_end"])
+    """None when the full window closed, else the reason it did not. A missing or NaN figure never closes it."""
+    try:
+        peak, final = abs(figures["i_peak"]), abs(figures["i_end"])
+        full, back = figures["q_full"], figures["q_back"]
+    except (KeyError, TypeError):
+        raise BenchError("a full-window figure is missing") from None
     if not peak > 0:
         raise BenchError("the pin current has no peak")
-    if final > CURRENT_FLOOR * peak:
+    if not final <= CURRENT_FLOOR * peak:
         return f"the pin current is still {final / peak * 100:.3g}% of its peak"
-    full, back = figures["q_full"], figures["q_back"]
-    if abs(full - back) > CHARGE_AGREEMENT * abs(full):
+    if not abs(full - back) <= CHARGE_AGREEMENT * abs(full):
         return f"the charge moved {abs(full - back) / abs(full) * 100:.3g}% in the last nanosecond"
     return None
 

@@ -192,6 +192,14 @@ def driver_times(header, transition):
                       for k in range(len(voltages))]
 
 
+def waveform_time(header, transition, fraction):
+    """Seconds after the edge start at which the driver waveform reaches a normalised voltage."""
+    voltages, times = driver_times(header, transition)
+    if not voltages[0] <= fraction <= voltages[-1]:
+        raise ValueError(f"normalised voltage {fraction} lies outside the driver waveform")
+    return interpolate_row(voltages, times, fraction)
+
+
 def interpolate_row(axis, values, x):
     """Linear interpolation along one axis, extrapolating from the end intervals."""
     if len(axis) < 2:

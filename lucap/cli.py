@@ -7,13 +7,13 @@ import sys
 from pathlib import Path
 
 from lucap import __version__, liberty, report
-from lucap.errors import LucapError
+from lucap.errors import InputError, LucapError
 from lucap.kit import CORNERS, Kit, read_cell_list
 
 
 def characterise(args):
     from lucap.characterise import characterise as run_corner
-    from lucap.engine.cache import Cache, NoCache
+    from lucap.engine.cache import Cache
     from lucap.engine.pool import Pool
 
     cell_list = read_cell_list(args.cells)
@@ -21,10 +21,10 @@ def characterise(args):
     corners = args.corner or cell_list.corners
     for name in corners:
         if name not in CORNERS:
-            raise LucapError(f"corner '{name}' is not known")
+            raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
     cells = [kit.cell(name) for name in (args.cell or cell_list.cells)]
     out = Path(args.out)
-    cache = NoCache() if args.no_cache else Cache(out / "cache.sqlite")
+    cache = Cache(out / "cache.sqlite", fresh=args.fresh)
     command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     failed = 0
     with Pool(out / "run", cache, args.jobs) as pool:
@@ -50,7 +50,7 @@ def characterise(args):
                 if corner.extrapolated:
                     comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
                 liberty.write_cell(out / "cells" / name / f"{cell.name}.lib", result, comments)
-            lines = report.write_run(out / "reports" / name, name, args.run, pool.timing, failures)
+            lines = report.write_run(out / "reports" / name, corner, args.run, pool.timing, failures)
             print("\n".join(lines))
             failed += len(failures)
     return 1 if failed else 0
@@ -66,6 +66,11 @@ def bench(args):
     return bench_main(args)
 
 
+def pending(args):
+    from lucap.pending import main as pending_main
+    return pending_main(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lucap", description="Liberty characteriser for sky130 standard cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,7 +81,7 @@ def main(argv=None):
     run.add_argument("--out", default="build")
     run.add_argument("--jobs", type=int)
     run.add_argument("--run", default="local", help="name of the run, written into every file")
-    run.add_argument("--no-cache", action="store_true", help="simulate every bench afresh")
+    run.add_argument("--fresh", action="store_true", help="simulate every bench afresh and renew the cache")
     run.set_defaults(handler=characterise)
     joined = commands.add_parser("merge", help="merge the per-cell files of a corner into one library")
     joined.add_argument("cells", help="cell list (TOML)")
@@ -89,6 +94,9 @@ def main(argv=None):
     timed.add_argument("--count", type=int, default=40)
     timed.add_argument("--out", default="build")
     timed.set_defaults(handler=bench)
+    listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
+    listed.add_argument("path", nargs="?", default="signoff/pending")
+    listed.set_defaults(handler=pending)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)

@@ -70,7 +70,7 @@ def read_cell_list(path):
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):
         if not isinstance(data.get(key), kind):
             raise InputError(f"{path}: '{key}' is missing or is not a {kind.__name__}")
-    if unknown := set(data) - {"kit", "library", "cells", "corners", "reason"}:
+    if unknown := set(data) - {"kit", "library", "cells", "corners"}:
         raise InputError(f"{path}: unknown key {sorted(unknown)[0]}")
     if data["kit"] not in KITS:
         raise InputError(f"{path}: kit '{data['kit']}' is not known (known: {', '.join(KITS)})")

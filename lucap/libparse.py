@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from lucap.errors import InputError
 
-TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"/]+|/(?!\*)', re.S)
 
 
 @dataclass
@@ -52,9 +52,11 @@ def _unquote(token):
 
 
 def parse(text):
-    """The top group of a Liberty text."""
+    """The top group of a Liberty text; nothing may follow it."""
     stream = list(tokens(text))
     group, end = _group(stream, 0)
+    if end != len(stream):
+        raise InputError(f"Liberty text goes on after its top group: {' '.join(stream[end:end + 3])}")
     return group
 
 
@@ -66,7 +68,7 @@ def _group(stream, at):
     if opening != "(":
         raise InputError(f"Liberty group {kind} has no argument list")
     args, at = _arguments(stream, at + 2)
-    if stream[at] != "{":
+    if at >= len(stream) or stream[at] != "{":
         raise InputError(f"Liberty group {kind} has no body")
     group = Group(kind, args)
     at += 1
@@ -109,15 +111,11 @@ def _arguments(stream, at):
 
 
 def _simple(stream, at):
-    words = []
-    while at < len(stream) and stream[at] != ";":
-        if stream[at] in "{}":
-            raise InputError(f"Liberty attribute value is not ended by ';' near {stream[at]}")
-        words.append(_unquote(stream[at]))
-        at += 1
-    if at >= len(stream):
-        raise InputError("Liberty attribute is not ended by ';'")
-    return " ".join(words), at + 1
+    """One value token, then ';'."""
+    if at + 1 >= len(stream) or stream[at] in "{}();:," or stream[at + 1] != ";":
+        near = " ".join(stream[at:at + 3])
+        raise InputError(f"Liberty attribute value is not one token ended by ';' near '{near}'")
+    return _unquote(stream[at]), at + 2
 
 
 def floats(text):
@@ -147,4 +145,9 @@ def cell_text(text, name):
 def header_text(text):
     """The library group without its cells."""
     first = re.search(r'\bcell\s*\(', text)
-    return (text[:first.start()] if first else text.rstrip().rstrip("}")) + "\n}\n"
+    if first:
+        return text[:first.start()] + "\n}\n"
+    body = text.rstrip()
+    if not body.endswith("}"):
+        raise InputError("Liberty text does not end with the library's closing brace")
+    return body[:-1] + "\n}\n"

@@ -76,6 +76,10 @@ def merge(args):
             continue
         path = folder / f"{name}.lib"
         text = path.read_text()
+        try:
+            libparse.parse(text)
+        except InputError as error:
+            raise InputError(f"{path}: {error}") from None
         own_header, cells = split(text, path)
         own_header = re.sub(r"/\*.*?\*/\s*", "", own_header, flags=re.S)
         if header is None:

@@ -64,6 +64,18 @@ def cell_text(record):
         lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['delay_capacitance_fF']:>8.4f}"
                      f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
                      f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}")
+    lines += ["", "Per-transistor charge at the state of each pin's greatest delay capacitance "
+              "(probe charge as capacitance, drain charge and peak drain current):", "",
+              f"{'pin':<6}{'edge':<6}{'device':<8}{'term':<6}{'delay fF':>10}{'edge fF':>10}{'drain fC':>10}{'peak uA':>10}"]
+    for pin, item in record["pins"].items():
+        for edge_name in ("rise", "fall"):
+            state = item[edge_name + "_max_state"]
+            for edge in record["edges"]:
+                if edge["pin"] == pin and edge["edge"] == edge_name and edge["state"] == state:
+                    for part in edge["transistors"]:
+                        lines.append(f"{pin:<6}{edge_name:<6}{part['device']:<8}{part['terminal']:<6}"
+                                     f"{part['delay_capacitance_fF']:>10.4f}{part['edge_capacitance_fF']:>10.4f}"
+                                     f"{part['drain_charge_fC']:>10.3f}{part['drain_peak_uA']:>10.2f}")
     return "\n".join(lines) + "\n"
 
 
@@ -79,10 +91,12 @@ def write_cell(folder, result, run):
 def write_run(folder, corner, run, timing, failures):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"run {run} at {corner}",
-             f"benches simulated {timing.benches}, served from the cache {timing.cached}",
-             f"model parses {timing.parses}, {timing.parse_seconds:.1f} s; benches {timing.run_seconds:.1f} s; "
-             f"parse share {timing.parse_share * 100:.1f}%"]
+    lines = [f"run {run} at {corner.name}"]
+    if corner.extrapolated:
+        lines.append(f"temperature {corner.temp:g} C lies outside -40 to 125 C: every figure is extrapolated")
+    lines += [f"benches simulated {timing.benches}, served from the cache {timing.cached}",
+              f"model parses {timing.parses}, {timing.parse_seconds:.1f} s; benches {timing.run_seconds:.1f} s; "
+              f"parse share {timing.parse_share * 100:.1f}%"]
     lines += [f"failed: {name}: {error}" for name, error in failures.items()] or ["failed: none"]
     (folder / "run.txt").write_text("\n".join(lines) + "\n")
     return lines

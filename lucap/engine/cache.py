@@ -7,16 +7,19 @@ from pathlib import Path
 
 
 class Cache:
-    """SQLite store of finished benches. Only the parent process writes it."""
+    """SQLite store of finished benches. Only the parent process writes it. A fresh cache serves
+    nothing and stores every result, so that a later run can reuse what a fresh one simulated."""
 
-    def __init__(self, path):
-        self.path = Path(path)
+    def __init__(self, path, fresh=False):
+        self.path, self.fresh = Path(path), fresh
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.db = sqlite3.connect(self.path)
         self.db.execute("create table if not exists bench (key text primary key, label text, figures text)")
         self.db.commit()
 
     def get(self, key):
+        if self.fresh:
+            return None
         row = self.db.execute("select figures from bench where key = ?", (key,)).fetchone()
         return json.loads(row[0]) if row else None
 

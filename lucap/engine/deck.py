@@ -10,9 +10,10 @@ from lucap.errors import InputError
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 
-# A number with a scale suffix (5f, 1meg, 2.5u). Names such as a_91_199# or 01v8 are not
-# matched because a letter, digit or underscore stands before them.
-SUFFIXED = re.compile(r"(?<![\w.#@])[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|mil|[tgkmunpfa])(?![\w.])",
+# A number with a scale suffix (5f, 1meg, 2.5u, and 1Mohm, which ngspice reads as 1 milli-ohm
+# because letters after a suffix are ignored). Names such as a_91_199# or 01v8 are not matched
+# because a letter, digit or underscore stands before them.
+SUFFIXED = re.compile(r"(?<![\w.#@])[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|mil|[tgkmunpfa])(?=[a-z]*(?![\w.]))",
                       re.IGNORECASE)
 
 
@@ -75,6 +76,10 @@ class Bench:
     label: str
     stamp: str = field(default="", compare=False)
 
+    def __post_init__(self):
+        if found := suffixed_numbers(self.commands):
+            raise InputError(f"bench {self.label}: command {found[0][0]} holds the suffixed number '{found[0][1]}'")
+
     def key(self, version):
         text = "\n".join([version, self.stamp, *self.circuit.lines, "", *self.commands, "", *self.figures])
         return hashlib.sha256(text.encode()).hexdigest()
@@ -82,4 +87,5 @@ class Bench:
     def deck(self):
         """The bench as a batch deck, written beside a failure so that it can be run again by hand."""
         body = [line for line in self.circuit.lines if line.strip().lower() != ".end"]
-        return body + [".control", *self.commands, *(f"print {name}" for name in self.figures), ".endc", ".end"]
+        lines = body + [".control", *self.commands, *(f"print {name}" for name in self.figures), ".endc", ".end"]
+        return check_deck(lines, batch=True, figures=self.figures)

@@ -1,0 +1,72 @@
+# Lucap
+
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 writes the capacitance attributes, functions and three-state conditions of nor4b_1 and ebufn_8 at tt_025C_1v80. The method and the first run's figures are in `doc/method.rst`.
+
+## Running
+
+Set `PDK_ROOT` to the folder that holds the sky130A kit, then run one of the two commands below on a fresh machine.
+
+```
+make        # characterise, merge and sign off the library
+make test   # tests, the CI sample, its sign-off and the pending list
+```
+
+`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes (default: one per core).
+
+`make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), merges it and has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
+
+## Tools
+
+The project needs the tools below.
+
+| tool | used for | installed by |
+|---|---|---|
+| Python 3.11 with venv | Lucap itself and its tests | `.ci/run` (python3, python3-venv) |
+| ngspice 45 with libngspice | every simulation; the shared library is found by the loader or named by `LUCAP_NGSPICE` | `.ci/run` (ngspice, libngspice0) |
+| sky130A kit under `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas, Verilog models | the user; CI fails when `PDK_ROOT` is unset |
+| Icarus Verilog | tests compare discovered functions with the kit's Verilog models | `.ci/run` (iverilog) |
+| OpenSTA and Yosys | signoff reads the written Liberty with both | `.ci/run` (opensta, yosys) |
+| GNU make | the targets below | `.ci/run` (make) |
+| git, rsync | git names the run in every written file | `.ci/run` (git, rsync) |
+| `signoff` | the project's sign-off command | installed on the machine |
+
+`signoff` is a tool the project needs and cannot install itself, so CI fails without it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which is not a pass. `.ci/run` installs the missing Debian packages of the table with apt-get.
+
+## Outputs
+
+The files below are written under `build/` and never committed.
+
+| path | contents |
+|---|---|
+| `build/cells/CORNER/CELL.lib` | one whole library per cell and corner |
+| `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
+| `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
+| `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, per-transistor charges |
+| `build/reports/CORNER/run.txt` | bench counts, cache hits, model-parse share and failed cells of the run |
+| `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
+| `build/cache.sqlite` | bench results keyed by a hash of the bench text |
+
+## Other targets
+
+The other make targets are listed below.
+
+| target | action |
+|---|---|
+| `merge` | merge the per-cell files of every corner of `CELLS` |
+| `signoff` | `signoff run $(CONFIG)` on what is built |
+| `unit` | the pytest suite only |
+| `ci-lib` | characterise and merge the CI sample afresh |
+| `pending` | print `signoff/pending`; fail on an accuracy row |
+| `bench` | time the engine against one ngspice process per bench (`doc/bench.txt`) |
+| `clean` | remove `build/` |
+
+## Pending list
+
+`signoff/pending` holds one row per unmet figure or unbuilt part, each a key followed by its reason. Rows under `lucap-spec:` are parts of the specification that are not built yet. A cell that failed at any corner is left out of every corner's merged library and must stand on the list, or the merge fails.
+
+## Documents
+
+- `doc/method.rst`: the method as built, and the measured results of the first run
+- `doc/convergence.rst`: the simulator options and the study that chose them
+- `doc/bench.txt`: engine timing
+- `doc/design_review.rst`: the review cases, their fixes and what covers them
