@@ -8,7 +8,7 @@ from lucap.engine.deck import Circuit, check_deck, number, template
 from lucap.kit import SUPPLIES
 
 # ---- simulator options -----------------------------------------------------
-# Chosen by the convergence study in doc/convergence.rst.
+# Chosen by the convergence study (Lucap simulator options convergence, section 4).
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-17 trtol=7 gmin=1e-15"
 SETTLE = 1e-12          # pulls engage over the first picosecond
 EDGE_START = 2e-11      # every edge starts here, after the pulls have engaged

@@ -13,6 +13,7 @@ from lucap.errors import BenchError
 
 CHUNK = 16
 SHARED = 4
+MAX_FAILED_STARTS = 3
 
 
 @dataclass
@@ -67,7 +68,7 @@ def run_bench(ngspice, bench):
 def _worker(index, folder, tasks, results):
     from lucap.engine.ngspice import NgSpice
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
     try:
@@ -116,11 +117,12 @@ class Pool:
     """Runs benches on worker processes, serves repeats from the cache and writes it."""
 
     def __init__(self, run_root, cache, jobs=None):
-        self.run_root = Path(run_root)
+        self.run_root = Path(run_root).resolve()
         self.cache = cache
         self.jobs = max(1, int(jobs or os.environ.get("LUCAP_JOBS") or os.cpu_count() or 1))
         self.context = multiprocessing.get_context("spawn")
         self.workers = {}
+        self.retired = []
         self.results = self.context.Queue()
         self.timing = Timing()
         self.version = None
@@ -154,32 +156,54 @@ class Pool:
             for start in range(0, len(positions), CHUNK):
                 chunks[len(chunks)] = positions[start:start + CHUNK]
         waiting = list(chunks)
+        self.failed_starts = 0
         while waiting or any(worker["busy"] is not None for worker in self.workers.values()):
-            for index in range(self.jobs):
-                if index not in self.workers or not self.workers[index]["process"].is_alive() \
-                        and self.workers[index]["busy"] is None:
-                    self._start(index)
-                worker = self.workers[index]
-                if worker["busy"] is None and waiting:
-                    chunk = self._choose(waiting, chunks, benches, worker["loaded"])
-                    if chunk is None:
-                        continue
-                    waiting.remove(chunk)
-                    circuit = benches[chunks[chunk][0]].circuit
-                    worker["tasks"].put((chunk, circuit, [benches[p] for p in chunks[chunk]]))
-                    worker["busy"], worker["loaded"] = chunk, circuit.key
+            self._assign(waiting, chunks, benches)
             self._collect(chunks, benches, keys, results)
+            if self.failed_starts >= MAX_FAILED_STARTS:
+                self._abandon(waiting, chunks, benches, keys, results)
+                break
         return results
 
-    def _choose(self, waiting, chunks, benches, loaded):
-        """A chunk on the circuit that the worker holds, else one on a circuit no worker holds, else one
-        on a circuit with at least SHARED chunks waiting, since a second parse costs about as much as
-        several chunks. None leaves the worker idle."""
-        held = {worker["loaded"] for worker in self.workers.values()}
-        circuits = [benches[chunks[chunk][0]].circuit.key for chunk in waiting]
-        for chunk, key in zip(waiting, circuits):
-            if key == loaded:
-                return chunk
+    def _assign(self, waiting, chunks, benches):
+        """Give waiting chunks to idle workers: first to one that holds the chunk's circuit, then to one
+        that holds none, last to one whose circuit no chunk waits for. A worker never loads a second
+        circuit: each load in one ngspice instance parses slower than the last (inv_1 loaded five times
+        took 5.2, 12.2, 23.8, 38.1 and 60.9 s), so a worker that changes circuit is replaced."""
+        circuit_of = {chunk: benches[chunks[chunk][0]].circuit for chunk in chunks}
+        for stage in ("same", "empty", "other"):
+            for index in range(self.jobs):
+                if not waiting:
+                    return
+                worker = self.workers.get(index)
+                alive = worker is not None and worker["process"].is_alive()
+                if worker is not None and worker["busy"] is not None:
+                    continue
+                loaded = worker["loaded"] if alive else None
+                if (loaded is None) != (stage == "empty"):
+                    continue
+                chunk = self._choose(waiting, circuit_of, loaded if stage == "same" else None)
+                if chunk is None:
+                    continue
+                circuit = circuit_of[chunk]
+                if not alive or loaded not in (None, circuit.key):
+                    if alive:
+                        worker["tasks"].put(None)
+                        self.retired.append(worker["process"])
+                    self._start(index)
+                    worker = self.workers[index]
+                waiting.remove(chunk)
+                worker["tasks"].put((chunk, circuit, [benches[p] for p in chunks[chunk]]))
+                worker["busy"], worker["loaded"] = chunk, circuit.key
+
+    def _choose(self, waiting, circuit_of, loaded):
+        """With a circuit loaded, a chunk on it. Otherwise a chunk on a circuit that no worker holds, else
+        one on a circuit with at least SHARED chunks waiting, since a second parse costs about as much
+        as several chunks. None leaves the worker idle."""
+        if loaded is not None:
+            return next((chunk for chunk in waiting if circuit_of[chunk].key == loaded), None)
+        held = {worker["loaded"] for worker in self.workers.values() if worker["process"].is_alive()}
+        circuits = [circuit_of[chunk].key for chunk in waiting]
         for chunk, key in zip(waiting, circuits):
             if key not in held:
                 return chunk
@@ -198,11 +222,15 @@ class Pool:
                                  [(None, f"worker {index} died with exit code {worker['process'].exitcode}", "")]
                                  * len(chunks[worker["busy"]]))
                     worker["busy"], worker["loaded"] = None, None
+                    self.failed_starts += 1
             return
         worker = self.workers[index]
         if failure:
             out = [(None, failure, "")] * len(chunks[worker["busy"]])
             chunk = worker["busy"]
+            self.failed_starts += 1
+        else:
+            self.failed_starts = 0
         self.timing.parse_seconds += parse
         self.timing.run_seconds += run
         self.timing.parses += parse > 0
@@ -210,6 +238,19 @@ class Pool:
         worker["busy"] = None
         if failure or not worker["process"].is_alive():
             worker["loaded"] = None
+
+    def _abandon(self, waiting, chunks, benches, keys, results):
+        """Fail every chunk left once workers keep dying, so that a run ends instead of restarting them."""
+        message = f"{MAX_FAILED_STARTS} workers in a row died or failed to start; the run was abandoned"
+        left = list(waiting) + [worker["busy"] for worker in self.workers.values() if worker["busy"] is not None]
+        for chunk in left:
+            self._finish(chunks[chunk], benches, keys, results, [(None, message, "")] * len(chunks[chunk]))
+        waiting.clear()
+        for worker in self.workers.values():
+            worker["busy"] = None
+            if worker["process"].is_alive():
+                worker["process"].terminate()
+        self.workers.clear()
 
     def _finish(self, positions, benches, keys, results, out):
         rows = []
@@ -225,11 +266,12 @@ class Pool:
         for worker in self.workers.values():
             if worker["process"].is_alive():
                 worker["tasks"].put(None)
-        for worker in self.workers.values():
-            worker["process"].join(timeout=10)
-            if worker["process"].is_alive():
-                worker["process"].terminate()
+        for process in [worker["process"] for worker in self.workers.values()] + self.retired:
+            process.join(timeout=10)
+            if process.is_alive():
+                process.terminate()
         self.workers.clear()
+        self.retired.clear()
         self.cache.close()
 
     def __enter__(self):

@@ -1,0 +1,133 @@
+====================
+Lucap design review
+====================
+
+1. Cases against the plan
+=========================
+
+Before design work, concrete cases were worked through the plan with short ngspice runs on the kit netlists, and only faults shown by a failing case were kept. The plan was then changed as the fix column says. The table below holds each case with the test, run or release that covers it. Rows marked release 2 are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR1
+     - nor4b_1 A (B=C=0, D_N=1) draws 2.02 fF over the whole edge, but a step through 2 kohm behaves like 1.72 fF rising and 1.61 fF falling, and through 20 kohm like 1.89 and 1.63 fF. A library written with the whole-edge figure fails the resistor proof on every pin, so no planted fault could turn a pass into a fail.
+     - high
+     - The capacitance attributes carry the delay capacitance (charge to the pin's 50% crossing over half the swing). The proof compares the pin's 50% time with a linear capacitor of the written value, at R values chosen per pin from a study over 2 to 200 kohm, and proves the edge charge by the charge through R within 1%.
+     - Delay capacitance built. The R study and the proof belong to release 1 and are not built yet (pending row ``lucap-spec:proof-resistor``).
+   * - DR2
+     - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
+     - high
+     - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
+     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run local). The fault belongs to release 1 and is not built yet (pending row ``lucap-spec:fault-rise-fall-swap``).
+   * - DR3
+     - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
+     - high
+     - The held run holds every net on the drains and sources of the pin's transistors, through releasing pulls on a copy of the subcircuit with those nets as ports.
+     - ``tests/test_method.py``: mux2_4 S Miller part at least 0.3 fF.
+   * - DR4
+     - ebufn_8 A with TE_B high: Z floats (0.44 V at tt, 0.18 V at ss_125C, 0.50 V at ff_n40C) and drifts for tens of ns, so a window that waits for the outputs to come within 0.1% of a rail never closes and the cell is dropped. A 1 uA probe moved Z by only 0.89 V, under a half-supply rule.
+     - high
+     - The full window closes on the pin current and the charge, not on the outputs. High impedance is tested first, with a test current of each sign and a 100 mV bound (0.1 uA since B1).
+     - ``tests/test_method.py``: ebufn_8 floating Z, and the A and Z benches, at tt_025C_1v80 only. The other corners come with release 2.
+   * - DR5
+     - ebufn_8 enable arc, TE_B falling with A=0: held behind 1e12 ohm, Z starts at 0.49 V (tt), below its 50% threshold, so the falling crossing is missing and ``meas`` fails. Behind 1 ohm the cell cannot move Z.
+     - high
+     - Releasing pulls hold Z at the opposite rail until the TE_B edge.
+     - Release 2 (timing arcs).
+   * - DR6
+     - nor4b_1 leakage at the default gmin of 1e-12 is 9.28 pW (A&B&C&!D_N, tt) against 2.80 pW at 1e-15, and 1.8 to 4.5 times high across corners.
+     - medium
+     - Operating points run at gmin 1e-15, and a run at 1e-16 must agree within 10%.
+     - The convergence study's gmin comparison of DC levels. Leakage itself is release 2.
+   * - DR7
+     - nor4b_1 A falling after a rise in the same transient: the PMOS stack nodes sit at 0.89 to 0.95 V instead of their DC 0.51 to 0.54 V, and the delay is 146.5 ps against 162.1 ps from DC, 9.6% off.
+     - high
+     - Each edge is its own transient from the DC operating point of its starting state.
+     - ``tests/test_method.py``: a DC-started edge against a freshly loaded circuit, within 0.1 ps.
+   * - DR8
+     - ss_125C takes the ss_100C_1v60 grid (up to 5 ns, about 2.2 times the tt loads), where one edge takes 0.8 s (a2111oi_2) to 2.0 s (ebufn_8). Refinement adds about 275 runs per arc (a2111oi_2 D1: 65 of 480 probes missed 2% or 0.8 ps). At the old 0.5 s cap the probes alone would take 48.6 min of CI on 2 cores.
+     - medium
+     - Budgets set per edge and per arc, ``tmax`` scaled with the edge, and the CI sample sized by one timed CI run on 2 cores.
+     - Release 2.
+   * - DR9
+     - signoff places its between-point check at the arithmetic centre of a grid cell (202.4 ps = (122.5 + 282.3) / 2). Refinement that probes the same centres would have the unseen-points gate judge points that the fit had seen.
+     - high
+     - Refinement probes at one third and two thirds of each interval, never at a centre.
+     - Release 2 (grid refinement).
+   * - DR10
+     - A CI sample of seven cells at tt and two at ss and ff is not one signoff configuration, because signoff judges every listed cell at every corner, so ten cell-corners would read as absent.
+     - medium
+     - ``signoff/lucap.toml`` lists a CI sample present at every corner, and ``signoff/library.toml`` lists every cell. Both include the locked limits.
+     - Met now: ``signoff/lucap.toml`` lists nor4b_1 and ebufn_8, both built at every built corner (tt_025C_1v80). The other corners come with release 2.
+   * - DR11
+     - ``abc -liberty`` on the six cells and inv_1 maps neither the 4-bit adder nor the 4:1 multiplexer ("needs AND2 or NAND2").
+     - high
+     - buf_1 and nand2_1 are added as helper cells. The adder then maps to inv_1, nand2_1, nor4b_1 and xnor3_1, the multiplexer to mux2_4.
+     - Release 2 (Yosys mapping check).
+   * - DR12
+     - The specification loads the models once per corner, and Lucap once per worker, cell and corner. One circuit per corner holding all nine cells made each nor4b_1 run about 20 times slower (measured), because idle devices are still evaluated at every step.
+     - low
+     - The models are never parsed per point, and the parse share of run time is reported and held below 10%. The literal requirement is not met, so it stands on the pending list with this measurement.
+     - Parse-share figure in each run report (``build/reports/CORNER/run.txt``). Run local measured 40.3%, so the 10% bound is not met yet. Pending row ``lucap-spec:model-load-per-corner``.
+
+2. Cases of the second review and of release 1
+==============================================
+
+The table below holds the cases of the second review, filed as issue 4 (R2), and the cases found while building release 1 (B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R2.1
+     - The electromigration load never reaches the user. Every Liberty attribute carries the delay capacitance, which stops at the 50% crossing, while nor4b_1 A draws 2.02 fF over the whole edge, more than the resistor-driven values of 1.61 to 1.89 fF.
+     - high
+     - The greatest edge charge over swing of each pin and edge is written as ``lucap_rise_edge_capacitance`` and ``lucap_fall_edge_capacitance``, declared with ``define`` and documented as the electromigration load.
+     - ``tests/test_liberty.py``.
+   * - R2.2
+     - A cell that misses at one corner ships unjudged at the other two.
+     - high
+     - The merge leaves a cell that failed at any corner of the list out of every corner's library, and fails when the library holds a cell that the signoff configuration does not list.
+     - ``tests/test_merge.py``.
+   * - R2.3
+     - The library has no slew or load limits, so slew sign-off passes with nothing checked.
+     - high
+     - Not built yet. Release 1 writes no timing tables, so there is no characterised range to bound. The rule is ``max_transition`` on pins and ``max_capacitance`` on outputs, no higher than the characterised range, with a test that OpenSTA reports a violation just past each limit.
+     - Pending row ``lucap-spec:slew-load-limits``.
+   * - B1
+     - nor4b_1 Y driven high through four series PMOS moved 16.8 mV under the plan's 1 uA test current at tt, past the 10 mV driven bound, so the cell failed logic discovery.
+     - high
+     - The test current is 0.1 uA, with the 100 mV and 10 mV bounds kept.
+     - ``tests/test_method.py`` and ``tests/test_logic_rules.py``.
+   * - B2
+     - ebufn_8 Z driven with the driver off: the charge still moved 0.102% per ns after an 8 ns tail, because an internal stack node creeps up through subthreshold conduction.
+     - medium
+     - The full window tries tails up to 32 ns, by count. Two of the four Z edges closed at 16 ns in run local.
+     - The tail of each edge in the run report (``build/reports/CORNER/CELL.json``).
+   * - B3
+     - ebufn_8 TE_B falling: the delay capacitance, 6.675 fF, lies a factor 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which allows a factor of 1.35.
+     - medium
+     - Open. The written value is the delay capacitance by design, and only the resistor proof can judge it.
+     - The item's row on ``signoff/pending``, until the resistor proof is built.
+   * - B4
+     - ngspice reports dynamic gmin stepping on its error stream as ``Note:`` lines during operating points at gmin 1e-15, which failed logic benches that had converged.
+     - medium
+     - ``Note:`` lines are recorded apart from errors and do not fail a bench. Every other error-stream line does.
+     - No test yet.
+   * - B5
+     - ``alter`` keeps the number of points that a PWL source was loaded with, so a longer PWL never reached the circuit and the pin did not move.
+     - high
+     - Every PWL source is loaded and altered with exactly eight points.
+     - ``tests/test_engine.py``.

@@ -1,0 +1,341 @@
+=============================
+Lucap method, release 1
+=============================
+
+1. Design
+=========
+
+Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netlist and the device models of ``libs.tech/combined/sky130.lib.spice``. For every input pin, every edge and every side-input state, the pin is driven with the kit's normalised driver waveform, the output is loaded, and the charge drawn from the pin's source is integrated. The charge is split into a static and a Miller part and broken down per transistor. Every number in a written library comes from Lucap's own ngspice runs. The kit's shipped Liberty is read only for its header and index grids, and cell areas come from the kit LEF.
+
+2. Simulation engine
+====================
+
+2.1 Binding and workers
+-----------------------
+
+libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
+
+Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker keeps the circuit it has loaded and takes its next chunk of 16 benches on that circuit while one waits. A second worker loads the same circuit only when at least four of its chunks wait. The simulator options are fixed in ``lucap/circuit.py`` and were chosen by the project's convergence study.
+
+2.2 Benches
+-----------
+
+Before each bench every source of the circuit is set with ``alter``: each input's PWL, each load capacitor, each logic test current, and the control and level of every releasing pull. No state therefore carries over from an earlier bench. Every PWL source is loaded and altered with exactly eight points, because ``alter`` keeps the point count a source was loaded with. Lucap uses no ``alterparam``, which the reference manual (section 3, ``alterparam``) says takes effect only after ``reset``, so no ``reset`` is sent.
+
+Each edge is its own transient, started with ``tran`` from the DC operating point of its starting state. The edge starts at 20 ps, and the time step (also ``tmax``) is the ramp time over 100, at most 5 ps. After the ``meas`` vectors are read, the plots are destroyed so that memory stays flat. A bench fails on a missing or empty ``meas`` vector, an exit of ngspice, or any line on ngspice's error stream other than a ``Note:`` line (ngspice reports gmin and source stepping that way). The failed bench is written as a batch deck to the worker's run folder, under the bench's label, so that it can be run again by hand.
+
+2.3 Cache
+---------
+
+Each finished bench is stored in ``build/cache.sqlite``, keyed by the SHA-256 of the bench text (the circuit lines, the commands and the figure names) with the ngspice version and the size and modification time of every model file that the corner's section reads. Only the parent process writes the cache, in one transaction per chunk, so an interrupted run loses no finished chunk and a rerun resumes from it.
+
+2.4 Deck rules
+--------------
+
+The rules below guard against the traps that the *Reference manual for ngspice-jit* names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - trap (manual section)
+     - rule
+     - check
+   * - a card on the title line is ignored (section 1, Syntax)
+     - every deck starts with a ``*`` title line
+     - a circuit whose first line is not a ``*`` line is refused when built
+   * - a batch deck with no output runs nothing (section 2, Concepts)
+     - the batch decks written beside a failed bench carry a ``.control`` block that prints each figure
+     - the deck check's batch mode refuses a deck without one, but release 1 does not call it on these decks
+   * - ``m`` is milli and ``meg`` is mega (section 1, Syntax)
+     - numbers are written in plain exponent form (``5e-15``)
+     - every circuit is scanned for suffixed numbers when built; bench commands use the same formatting and are not scanned
+
+3. Logic discovery
+==================
+
+The function of each output is found from DC operating points over every input vector, with every releasing pull off. Each vector is run three times, with no test current and with a test current of 0.1 uA of each sign into each output. The output is classified by the rules below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - output under the test current
+     - reading
+   * - moves by more than 100 mV
+     - high impedance
+   * - moves by 10 mV to 100 mV
+     - the cell fails
+   * - moves by less than 10 mV, and rests within 10% of a rail
+     - that rail's level
+   * - moves by less than 10 mV, and rests elsewhere
+     - the cell fails
+
+The test current is 0.1 uA and not the plan's 1 uA, because nor4b_1 Y driven high through its four-PMOS stack moved 16.8 mV under 1 uA at tt (measured in run ``local`` on this branch), past the 10 mV driven bound. The truth table gives a sum-of-products function in Liberty syntax, minimised with sympy with the floating vectors as don't-cares, and a ``three_state`` condition where the output floats. A side state is sensitising when toggling the pin toggles the output.
+
+4. Releasing pulls
+==================
+
+A releasing pull is a behavioural current source of 1 S whose control is a PWL source, so it can hold a net and then let go. A hold pull samples its net's DC level onto a 1 uF capacitor behind 1 Tohm and, while its control is 1, holds the net at that level. Its control rises over the first picosecond, after the operating point and before the edge. A drive pull forces an output to the level of a second PWL source through a zero-volt ammeter, which gives the output's current.
+
+5. Pin capacitance
+==================
+
+5.1 Windows
+-----------
+
+At the reference point (section 5.2) the pin source current is integrated with ``meas ... integ`` over the two windows below. The charge into the pin is the negative of the source current's integral.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 40 22
+
+   * - window
+     - opens
+     - closes
+     - figure
+   * - delay
+     - the start of the edge
+     - the pin's 50% crossing
+     - delay capacitance, charge over half the swing
+   * - full
+     - the start of the edge
+     - when the pin current is under 0.1% of its peak and the charge 1 ns before the close agrees within 0.1%
+     - edge capacitance, charge over the swing
+
+The full window is tried with tails of 2, 4, 8, 16 and 32 ns after the ramp, in turn. A bench whose window has not closed after 32 ns fails. The window closes on the pin current and charge, not on the outputs, because a floating output drifts on leakage.
+
+5.2 Reference point
+-------------------
+
+The reference transition is the kit grid point nearest 0.1 ns, and the reference load is the kit grid point nearest 10 fF on each output. Both are read from the kit's tt_025C_1v80 delay tables of the cell. The values used are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - cell
+     - transition (ns)
+     - load (fF)
+   * - nor4b_1
+     - 0.1224745
+     - 8.311 (Y)
+   * - ebufn_8
+     - 0.1224745
+     - 10.25 (Z)
+
+5.3 Static and Miller parts
+---------------------------
+
+Each edge is run a second time with hold pulls on every net on the drains and sources of the transistors that the pin touches, supplies and the pin aside. The held run's charge is the static part, and the loaded run's charge less the static part is the Miller part, in both windows.
+
+5.4 Per-transistor breakdown
+----------------------------
+
+The breakdown circuit is a second circuit with ``.options savecurrents`` and a zero-volt probe in series with each transistor terminal on the pin's net. Each input-pin edge is run on it, and each probe current is integrated over both windows. The probe charges over the full window must add up to the pin charge within 0.1%, or the bench fails. The drain current from savecurrents is reported beside them as its charge and peak over the edge.
+
+5.5 Three-state pins
+--------------------
+
+ebufn_8 A is measured in both TE_B states, which are part of its range. Z is measured with the driver off (TE_B high) in both A states. It is driven with the driver waveform through its drive pull, its load capacitor removed, and the charge is taken from the pull's ammeter. These edges have no held or breakdown run.
+
+6. Liberty output
+=================
+
+6.1 Written attributes
+----------------------
+
+Each input pin carries the attributes below, each in the kit's capacitance unit. Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - attribute
+     - value
+   * - ``rise_capacitance``
+     - greatest rise delay capacitance over the side states
+   * - ``fall_capacitance``
+     - greatest fall delay capacitance over the side states
+   * - ``capacitance``
+     - the greater of the two
+   * - ``rise_capacitance_range``
+     - least and greatest rise delay capacitance
+   * - ``fall_capacitance_range``
+     - least and greatest fall delay capacitance
+   * - ``lucap_rise_edge_capacitance``
+     - greatest rise edge capacitance (charge over swing of the whole edge)
+   * - ``lucap_fall_edge_capacitance``
+     - greatest fall edge capacitance
+
+The two ``lucap_`` attributes are declared with ``define`` and carry the load for electromigration sign-off. A three-state output carries ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` measured with the driver off. Output pins also carry ``function`` and ``three_state``.
+
+6.2 Files and merge
+-------------------
+
+Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. A cell that failed at any corner of the cell list is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a failed cell does not stand on ``signoff/pending`` under ``lucap:liberty:CELL/CORNER/present``.
+
+7. Errors and bad input
+=======================
+
+Bad input is refused with exit 2 and a message naming the file and, where there is one, the line. The responses are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - input
+     - response
+   * - a cell name not in the kit netlist
+     - error naming the cell and the netlist, exit 2, nothing simulated or written
+   * - a cell list that does not parse, or lacks a key, or names an unknown kit, library or corner
+     - error naming the file and the line or the offending value, exit 2
+   * - a sequential cell or a cell with no output
+     - refused with its name, exit 2
+   * - a missing kit file, ``PDK_ROOT`` unset, or no libngspice
+     - error naming the missing file or library, exit 2
+   * - a corner temperature outside -40 to 125 C
+     - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
+   * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
+     - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
+   * - an interrupted run
+     - finished chunks stay in the cache and a rerun resumes
+
+8. Results of the first run
+===========================
+
+The figures below are from run local, 2026-12-20, ``python -m lucap characterise cells/library.toml`` (three workers), read from its reports in ``build/reports/tt_025C_1v80/``. The run simulated 270 benches and served 60 from the cache of an earlier run on this branch, and no cell failed. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 10 16 10 16 12
+
+   * - cell
+     - pin
+     - edge
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+   * - nor4b_1
+     - A
+     - rise
+     - 1.9082
+     - !B&!C&D_N
+     - 1.9331
+     - !B&!C&!D_N
+     - 2.0202
+   * - nor4b_1
+     - A
+     - fall
+     - 1.6188
+     - !B&!C&D_N
+     - 1.6521
+     - !B&!C&!D_N
+     - 2.0387
+   * - nor4b_1
+     - B
+     - rise
+     - 1.0857
+     - A&!C&D_N
+     - 1.8908
+     - !A&!C&!D_N
+     - 2.0229
+   * - nor4b_1
+     - B
+     - fall
+     - 1.5162
+     - A&!C&D_N
+     - 1.6358
+     - !A&!C&!D_N
+     - 2.0393
+   * - nor4b_1
+     - C
+     - rise
+     - 1.0851
+     - !A&B&D_N
+     - 1.8683
+     - !A&!B&D_N
+     - 2.0257
+   * - nor4b_1
+     - C
+     - fall
+     - 1.5162
+     - !A&B&D_N
+     - 1.6027
+     - !A&!B&!D_N
+     - 2.0404
+   * - nor4b_1
+     - D_N
+     - rise
+     - 0.9575
+     - A&B&!C
+     - 0.9576
+     - !A&!B&C
+     - 1.0906
+   * - nor4b_1
+     - D_N
+     - fall
+     - 0.9087
+     - A&B&C
+     - 0.9093
+     - !A&!B&!C
+     - 1.0901
+   * - ebufn_8
+     - A
+     - rise
+     - 3.8414
+     - !TE_B
+     - 3.8421
+     - TE_B
+     - 4.1136
+   * - ebufn_8
+     - A
+     - fall
+     - 3.2689
+     - TE_B
+     - 3.2702
+     - !TE_B
+     - 4.1121
+   * - ebufn_8
+     - TE_B
+     - rise
+     - 11.2856
+     - !A
+     - 11.4431
+     - A
+     - 9.5869
+   * - ebufn_8
+     - TE_B
+     - fall
+     - 6.5750
+     - !A
+     - 6.6751
+     - A
+     - 9.7321
+   * - ebufn_8
+     - Z
+     - rise
+     - 4.3790
+     - A&TE_B
+     - 12.9636
+     - !A&TE_B
+     - 12.8787
+   * - ebufn_8
+     - Z
+     - fall
+     - 4.4570
+     - !A&TE_B
+     - 16.6796
+     - A&TE_B
+     - 12.3058
+
+The delay-window Miller part is negative on most edges of both cells, down to -0.563 fF on nor4b_1 B rising in state A&C&!D_N, so the held run draws more charge up to the 50% crossing. In the full window it reaches +1.182 fF on ebufn_8 TE_B falling in state A. Two of the four Z edges needed the 16 ns tail, and 13 of the 64 loaded edges of nor4b_1 needed tails of 4 to 16 ns. The model parses took 40.0 s against 59.1 s of benches, a parse share of 40.3%, above the 10% that the design review sets (DR12).
+
+ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, so the item stands on ``signoff/pending`` until the resistor proof judges the delay capacitance.
+
+9. Not built
+============
+
+Release 1 as built covers the engine, logic discovery and the pin capacitance of nor4b_1 and ebufn_8 at tt_025C_1v80, with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins. The resistor and AC proofs, the planted faults, timing tables, the other four cells of the specification and the helper cells, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own ``lucap-spec:`` key, which is the list of record.

@@ -1,0 +1,521 @@
+# ----------------------------------------------------------------------------
+# study.py : convergence study of simulator options and step
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import math
+import re
+import shlex
+import sys
+from contextlib import contextmanager
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from lucap import capacitance, circuit, logic
+from lucap.capacitance import EdgeKey, TAILS
+from lucap.characterise import CellResult, reference_point, sensitised
+from lucap.circuit import Setup
+from lucap.engine.cache import Cache, NoCache
+from lucap.engine.deck import number
+from lucap.engine.pool import Pool
+from lucap.errors import BenchError, InputError, LucapError
+from lucap.kit import CORNERS, Kit
+
+# ---- settings --------------------------------------------------------------
+CORNER       = "tt_025C_1v80"
+PINS         = (("nor4b_1", "A"), ("ebufn_8", "A"))
+TOLERANCES   = ("reltol", "abstol", "vntol", "chgtol", "trtol")
+TIGHTEN      = 10
+DELAY_BOUND  = 0.1e-12    # the output delay moves by less than this
+CHARGE_BOUND = 1e-3       # each charge moves by less than this share
+GMIN_CELL    = "nor4b_1"
+GMIN_LOW     = 1e-16
+JOBS         = 3
+
+# A set outside the verdict, at which ngspice stopped with a time step too small at the edge
+# start. It is run each time, so that the failure stays on record.
+FURTHER = {"reltol": 100, "abstol": 10, "vntol": 10, "chgtol": 10}
+
+
+# ---- option sets -----------------------------------------------------------
+def parse_options(text):
+    """{name: value text} of an options line of name=value words."""
+    options = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise InputError(f"option '{word}' is not of the form name=value")
+        options[name.lower()] = value
+    if not options:
+        raise InputError("the options line is empty")
+    return options
+
+
+def options_text(options):
+    return " ".join(f"{name}={value}" for name, value in options.items())
+
+
+def tighten(options, names, factors=None):
+    """A copy of the options with each named tolerance divided by its factor, TIGHTEN unless given."""
+    tightened = dict(options)
+    for name in names:
+        factor = (factors or {}).get(name, TIGHTEN)
+        if name not in options:
+            raise InputError(f"the options line sets no {name}")
+        try:
+            value = float(options[name])
+        except ValueError:
+            raise InputError(f"option {name}={options[name]} is not a number") from None
+        if not value > 0:
+            raise InputError(f"option {name}={options[name]} is not positive")
+        tightened[name] = re.sub(r"e([-+]?)0+(?=\d)", r"e\1", number(value / factor))
+    return tightened
+
+
+@dataclass(frozen=True)
+class OptionSet:
+    name: str
+    options: str
+    max_step: float
+    steps_per_edge: int
+    judged: bool = True
+
+    def changes(self, base):
+        """The words of this set that differ from the base set."""
+        ours, theirs = parse_options(self.options), parse_options(base.options)
+        words = [f"{name}={value}" for name, value in ours.items() if theirs.get(name) != value]
+        if (self.max_step, self.steps_per_edge) != (base.max_step, base.steps_per_edge):
+            words.append(f"step=min({number(self.max_step)}, ramp/{self.steps_per_edge})")
+        return " ".join(words) or "none"
+
+
+def option_sets(line, max_step, steps_per_edge):
+    """The base set, each tolerance and the step tightened alone, all tightened together, and FURTHER."""
+    base = parse_options(line)
+    fine = (max_step / TIGHTEN, steps_per_edge * TIGHTEN)
+    sets = [OptionSet("base", options_text(base), max_step, steps_per_edge)]
+    sets += [OptionSet(name, options_text(tighten(base, [name])), max_step, steps_per_edge) for name in TOLERANCES]
+    sets.append(OptionSet("step", options_text(base), *fine))
+    sets.append(OptionSet("all", options_text(tighten(base, TOLERANCES)), *fine))
+    sets.append(OptionSet("further", options_text(tighten(base, FURTHER, FURTHER)), max_step, steps_per_edge,
+                          judged=False))
+    return sets
+
+
+@contextmanager
+def applied(option_set):
+    """Set the options and the step that Setup and edge_bench read, and restore them after."""
+    saved = circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE
+    circuit.OPTIONS = option_set.options
+    capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE = option_set.max_step, option_set.steps_per_edge
+    try:
+        yield
+    finally:
+        circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE = saved
+
+
+# ---- movement --------------------------------------------------------------
+@dataclass
+class Movement:
+    half: float           # share by which the delay-window charge moved
+    full: float           # share by which the full-window charge moved
+    delay: float = None   # seconds by which the output delay moved, where the state is sensitising
+
+    @property
+    def charge(self):
+        return max(self.half, self.full)
+
+    def within(self):
+        return (self.half < CHARGE_BOUND and self.full < CHARGE_BOUND
+                and (self.delay is None or self.delay < DELAY_BOUND))
+
+
+def figure(figures, name):
+    value = figures.get(name) if isinstance(figures, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"the figure {name} is missing or is not a number")
+    return float(value)
+
+
+def movement(base, other):
+    """How far one edge's figures moved from the base run."""
+    shares = []
+    for name in ("q_half", "q_full"):
+        reference = figure(base, name)
+        if reference == 0:
+            raise BenchError(f"the base {name} is zero, so no share can be taken of it")
+        shares.append(abs(figure(other, name) / reference - 1))
+    delay = None
+    if "delay" in base or "delay" in other:
+        delay = abs(figure(other, "delay") - figure(base, "delay"))
+    return Movement(shares[0], shares[1], delay)
+
+
+def verdict(movements, failed, judged=True):
+    """within, outside or failed to run for a tightened set; a set outside the verdict says so."""
+    if failed or not movements:
+        text = "failed to run"
+    else:
+        text = "within" if all(item.within() for item in movements) else "outside"
+    return text if judged else text + ", not judged"
+
+
+def worst(movements):
+    """(greatest charge share, greatest delay move or None) over the movements."""
+    if not movements:
+        raise BenchError("no edge was compared")
+    delays = [item.delay for item in movements if item.delay is not None]
+    return max(item.charge for item in movements), max(delays) if delays else None
+
+
+# ---- subjects --------------------------------------------------------------
+@dataclass
+class Subject:
+    """One pin of one cell, with its base circuit, logic and reference point."""
+
+    result: CellResult
+    pin: str
+    keys: list = field(default_factory=list)
+    setups: dict = field(default_factory=dict)     # options line: Setup
+
+    @property
+    def cell(self):
+        return self.result.setup.cell
+
+    def setup(self, kit, option_set):
+        if option_set.options not in self.setups:
+            with applied(option_set):
+                self.setups[option_set.options] = Setup(kit, self.cell, self.result.setup.corner,
+                                                        self.result.setup.header)
+        return self.setups[option_set.options]
+
+    def bench(self, kit, option_set, key, tail):
+        setup = self.setup(kit, option_set)
+        with applied(option_set):
+            return capacitance.edge_bench(setup, key, "loaded", self.result.transition, self.result.loads, tail,
+                                          sensitised(self.result, key))
+
+
+def edge_label(subject, key):
+    return f"{subject.cell.short} {key.pin} {key.name} {key.state_text()}"
+
+
+def timed(pool, benches):
+    """Results of the benches, the run seconds they took and how many were simulated rather than cached."""
+    seconds, count = pool.timing.run_seconds, pool.timing.benches
+    results = pool.run(benches)
+    return results, pool.timing.run_seconds - seconds, pool.timing.benches - count
+
+
+# ---- runs ------------------------------------------------------------------
+def run_logic(pool, setups):
+    """The DC outcomes of each setup's logic benches, in the order logic.benches gives them."""
+    plans = [logic.benches(setup) for setup in setups]
+    outcomes = pool.run([bench for benches in plans for bench in benches])
+    out, at = [], 0
+    for benches in plans:
+        out.append(outcomes[at:at + len(benches)])
+        at += len(benches)
+    return out
+
+
+def run_base(pool, kit, subject, base):
+    """Figures of every edge at the base set, lengthening the tail of each window that does not close."""
+    tails = {key: 0 for key in subject.keys}
+    edges, seconds, simulated = {}, 0.0, 0
+    waiting = list(subject.keys)
+    while waiting:
+        benches = [subject.bench(kit, base, key, TAILS[tails[key]]) for key in waiting]
+        results, spent, count = timed(pool, benches)
+        seconds, simulated = seconds + spent, simulated + count
+        again = []
+        for key, outcome in zip(waiting, results):
+            if not outcome.ok:
+                edges[key] = {"error": f"{outcome.error} (deck {outcome.deck or 'not written'})"}
+                continue
+            reason = capacitance.full_window(outcome.figures)
+            if reason is None:
+                edges[key] = {"figures": outcome.figures, "tail": TAILS[tails[key]]}
+            elif tails[key] + 1 < len(TAILS):
+                tails[key] += 1
+                again.append(key)
+            else:
+                edges[key] = {"error": f"the full window did not close after {TAILS[tails[key]] * 1e9:g} ns: {reason}"}
+        waiting = again
+    return edges, seconds, simulated
+
+
+def run_set(pool, kit, subject, option_set, base_edges):
+    """Figures of every edge that closed at the base set, run at the base set's tail."""
+    keys = [key for key in subject.keys if "figures" in base_edges[key]]
+    benches = [subject.bench(kit, option_set, key, base_edges[key]["tail"]) for key in keys]
+    results, seconds, simulated = timed(pool, benches)
+    edges = {}
+    for key, outcome in zip(keys, results):
+        if not outcome.ok:
+            edges[key] = {"error": f"{outcome.error} (deck {outcome.deck or 'not written'})"}
+            continue
+        edges[key] = {"figures": outcome.figures, "tail": base_edges[key]["tail"],
+                      "window": capacitance.full_window(outcome.figures)}
+    return edges, seconds, simulated
+
+
+def gmin_levels(base_outcomes, low_outcomes):
+    """Greatest DC output move between the two gmin runs, over every vector and test current."""
+    greatest = 0.0
+    for base, low in zip(base_outcomes, low_outcomes, strict=True):
+        if not base.ok or not low.ok:
+            raise BenchError(f"{base.label}: a DC run failed: {base.error or low.error}")
+        for name in base.figures:
+            greatest = max(greatest, abs(figure(low.figures, name) - figure(base.figures, name)))
+    return greatest
+
+
+# ---- tables ----------------------------------------------------------------
+def table(header, rows):
+    """A reStructuredText simple table."""
+    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def percent(share):
+    return f"{share * 100:.4f}"
+
+
+def picoseconds(seconds):
+    return "" if seconds is None else f"{seconds * 1e12:.4f}"
+
+
+def tables(record):
+    sets = record["sets"]
+    base = sets[0]["name"]
+    lines = ["Option sets:", ""]
+    lines += table(["set", "changed from the base"], [[item["name"], item["changes"]] for item in sets])
+
+    rows = []
+    for item in sets[1:]:
+        charge, delay, failed = item["worst_charge"], item["worst_delay"], item["failed"]
+        rows.append([item["name"], len(item["compared"]), failed, "" if charge is None else percent(charge),
+                     picoseconds(delay), item["verdict"]])
+    lines += ["", "Worst movement from the base set over every edge:", ""]
+    lines += table(["set", "edges compared", "edges failed", "charge %", "delay ps", "verdict"], rows)
+
+    subjects = record["subjects"]
+    rows = [[item["name"]] + [f"{item['seconds_per_edge'][name]:.3f}" if item["seconds_per_edge"][name] is not None
+                              else "cached" for name in subjects] for item in sets]
+    lines += ["", "Run time per edge in seconds (ngspice time on one worker, model parse excluded):", ""]
+    lines += table(["set"] + subjects, rows)
+
+    rows = []
+    for edge in record["edges"]:
+        figures = edge["base"]
+        rows.append([edge["label"], f"{figures['delay_capacitance_fF']:.5f}", f"{figures['edge_capacitance_fF']:.5f}",
+                     picoseconds(figures["delay"]), f"{figures['tail'] * 1e9:g}"] if figures else
+                    [edge["label"], "failed", "", "", ""])
+    lines += ["", f"Base figures per edge (delay and edge capacitance in fF, output delay in ps, tail in ns):", ""]
+    lines += table(["edge", "delay cap", "edge cap", "delay", "tail"], rows)
+
+    rows = []
+    for edge in record["edges"]:
+        row = [edge["label"]]
+        for item in sets[1:]:
+            moved = edge["moves"].get(item["name"])
+            row.append("failed" if moved is None else f"{percent(moved['half'])} / {percent(moved['full'])}")
+        rows.append(row)
+    lines += ["", f"Charge movement per edge from the {base} set, delay window / full window, in %:", ""]
+    lines += table(["edge"] + [item["name"] for item in sets[1:]], rows)
+
+    rows = []
+    for edge in record["edges"]:
+        if not edge["base"] or edge["base"]["delay"] is None:
+            continue
+        row = [edge["label"]]
+        for item in sets[1:]:
+            moved = edge["moves"].get(item["name"])
+            row.append("failed" if moved is None else picoseconds(moved["delay"]))
+        rows.append(row)
+    lines += ["", f"Output delay movement per sensitising edge from the {base} set, in ps:", ""]
+    lines += table(["edge"] + [item["name"] for item in sets[1:]], rows)
+
+    failures = [[item["name"], edge, re.sub(r" \(deck .*\)$", "", text)]
+                for item in sets for edge, text in item["errors"].items()]
+    if failures:
+        lines += ["", "Failed runs:", ""]
+        lines += table(["set", "edge", "error"], failures)
+    notes = [[item["name"], edge, text] for item in sets for edge, text in item["windows"].items()]
+    if notes:
+        lines += ["", "Full windows that did not close at the base tail:", ""]
+        lines += table(["set", "edge", "reason"], notes)
+
+    gmin = record["gmin"]
+    lines += ["", f"DC output levels of {gmin['cell']} at gmin {gmin['low']:g} against {gmin['base']:g}: "
+              f"greatest move {gmin['greatest_move']:.3g} V over {gmin['runs']} operating points, "
+              f"truth tables {'equal' if gmin['same_logic'] else 'different'}."]
+    return lines
+
+
+# ---- study -----------------------------------------------------------------
+def study(kit, pools, sets):
+    """Run every set on every subject. pools(jobs) gives a fresh Pool.
+
+    Each set and cell gets its own pool, because libngspice loads every further circuit more slowly
+    than the last (nor4b_1 took 6.8 s, then 37 s, 64 s and 93 s in one instance after remcirc), so a
+    worker is never given a second circuit.
+    """
+    corner = CORNERS[CORNER]
+    header = kit.header(corner)
+    base = sets[0]
+    subjects = []
+    with applied(base):
+        for short, pin in PINS:
+            setup = Setup(kit, kit.cell(short), corner, header)
+            result = CellResult(setup)
+            result.transition, result.loads = reference_point(kit, setup)
+            subjects.append(Subject(result, pin, setups={base.options: setup}))
+
+    # ---- logic at the base set, and at the lower gmin
+    gmin_subject = next(subject for subject in subjects if subject.cell.short == GMIN_CELL)
+    low_options = parse_options(base.options)
+    if "gmin" not in low_options:
+        raise InputError("the options line sets no gmin")
+    low_options["gmin"] = number(GMIN_LOW)
+    low_set = OptionSet("gmin", options_text(low_options), base.max_step, base.steps_per_edge)
+    setups = [subject.result.setup for subject in subjects] + [gmin_subject.setup(kit, low_set)]
+    with pools(len(setups)) as pool:
+        outcomes = run_logic(pool, setups)
+    for subject, found in zip(subjects, outcomes):
+        subject.result.logic = logic.discover(subject.result.setup, found)
+        subject.keys = [EdgeKey(subject.pin, tuple(state.items()), rising)
+                        for state in subject.result.logic.states(subject.pin) for rising in (True, False)]
+    base_dc, low_dc = outcomes[subjects.index(gmin_subject)], outcomes[-1]
+    low_logic = logic.discover(gmin_subject.result.setup, low_dc)
+    gmin = {"cell": gmin_subject.cell.name, "base": float(parse_options(base.options)["gmin"]), "low": GMIN_LOW,
+            "greatest_move": gmin_levels(base_dc, low_dc), "runs": len(base_dc),
+            "same_logic": low_logic.table == gmin_subject.result.logic.table}
+
+    # ---- edges at every set
+    runs = {}
+    for option_set in sets:
+        for subject in subjects:
+            name = subject.cell.short
+            with pools(1) as pool:
+                if option_set is base:
+                    runs[option_set.name, name] = run_base(pool, kit, subject, base)
+                else:
+                    runs[option_set.name, name] = run_set(pool, kit, subject, option_set, runs[base.name, name][0])
+                parse = pool.timing.parse_seconds
+            edges, seconds, simulated = runs[option_set.name, name]
+            print(f"study: {option_set.name:<7} {subject.cell.name:<24} {len(edges)} edges, "
+                  f"{simulated} simulated in {seconds:.1f} s after a {parse:.1f} s parse", file=sys.stderr)
+    return subjects, runs, gmin
+
+
+def record_of(subjects, runs, sets, gmin):
+    base = sets[0]
+    edges, by_set = [], {item.name: {"compared": [], "failed": 0, "errors": {}, "windows": {}} for item in sets}
+    for subject in subjects:
+        base_edges = runs[base.name, subject.cell.short][0]
+        vdd = subject.result.setup.corner.vdd
+        for key in subject.keys:
+            label = edge_label(subject, key)
+            found = base_edges[key]
+            entry = {"label": label, "base": None, "moves": {}}
+            if "error" in found:
+                by_set[base.name]["errors"][label] = found["error"]
+                by_set[base.name]["failed"] += 1
+                edges.append(entry)
+                continue
+            delay_cap, edge_cap = capacitance.capacitances(found["figures"], vdd if key.rising else -vdd)
+            entry["base"] = {"delay_capacitance_fF": delay_cap * 1e15, "edge_capacitance_fF": edge_cap * 1e15,
+                             "delay": found["figures"].get("delay"), "tail": found["tail"],
+                             "figures": found["figures"]}
+            for option_set in sets[1:]:
+                other = runs[option_set.name, subject.cell.short][0].get(key)
+                summary = by_set[option_set.name]
+                if other is None or "error" in other:
+                    summary["errors"][label] = other["error"] if other else "not run"
+                    summary["failed"] += 1
+                    continue
+                if other["window"]:
+                    summary["windows"][label] = other["window"]
+                moved = movement(found["figures"], other["figures"])
+                summary["compared"].append(moved)
+                entry["moves"][option_set.name] = {"half": moved.half, "full": moved.full, "delay": moved.delay,
+                                                   "figures": other["figures"]}
+            edges.append(entry)
+
+    record_sets = []
+    for option_set in sets:
+        summary = by_set[option_set.name]
+        compared = summary["compared"]
+        charge, delay = worst(compared) if compared else (None, None)
+        if option_set is base:
+            outcome = "failed to run" if summary["failed"] else "reference"
+        else:
+            outcome = verdict(compared, summary["failed"], option_set.judged)
+        seconds = {}
+        for subject in subjects:
+            _, spent, simulated = runs[option_set.name, subject.cell.short]
+            seconds[subject.cell.short] = spent / simulated if simulated else None
+        record_sets.append({"name": option_set.name, "options": option_set.options, "max_step": option_set.max_step,
+                            "steps_per_edge": option_set.steps_per_edge, "changes": option_set.changes(base),
+                            "compared": [vars(item) for item in compared], "failed": summary["failed"],
+                            "errors": summary["errors"], "windows": summary["windows"], "worst_charge": charge,
+                            "worst_delay": delay, "verdict": outcome, "judged": option_set.judged,
+                            "seconds_per_edge": seconds})
+    return {"subjects": [subject.cell.short for subject in subjects], "sets": record_sets, "edges": edges,
+            "gmin": gmin}
+
+
+def passed(record):
+    """The base set passes when every judged set ran and moved every figure within the bounds."""
+    sets = record["sets"]
+    judged = [item for item in sets[1:] if item["judged"]]
+    return (sets[0]["verdict"] == "reference" and bool(judged)
+            and all(item["verdict"] == "within" for item in judged) and record["gmin"]["same_logic"] is True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lucap.study", description="convergence study of the simulator options")
+    parser.add_argument("--out", default="build/study")
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--no-cache", action="store_true", help="simulate every bench afresh")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    command = "python -m lucap.study " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    sets = option_sets(circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE)
+
+    jobs = max(1, min(args.jobs, JOBS))
+
+    def pools(count):
+        cache = NoCache() if args.no_cache else Cache(out / "cache.sqlite")
+        # an absolute folder, because a worker changes into its folder and then writes failed decks below it
+        return Pool(out.resolve() / "run", cache, min(count, jobs))
+
+    try:
+        with pools(1) as pool:
+            version = pool.ngspice_version()
+        subjects, runs, gmin = study(Kit(), pools, sets)
+    except LucapError as error:
+        print(f"lucap.study: error: {error}", file=sys.stderr)
+        return error.exit_code
+
+    record = record_of(subjects, runs, sets, gmin)
+    record.update({"command": command, "date": date, "ngspice": version, "corner": CORNER,
+                   "bounds": {"delay_s": DELAY_BOUND, "charge_share": CHARGE_BOUND}, "passed": passed(record)})
+    (out / "study.json").write_text(json.dumps(record, indent=1) + "\n")
+    lines = [f"Run: {command}, {date}, {version}", ""] + tables(record)
+    lines += ["", f"base set {'passes' if record['passed'] else 'fails'}: {sets[0].options}, "
+              f"step min({number(sets[0].max_step)}, ramp/{sets[0].steps_per_edge})"]
+    (out / "tables.rst").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if record["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,389 @@
+# ----------------------------------------------------------------------------
+# test_capacitance_rules.py : tests of the capacitance checks and reduction
+# ----------------------------------------------------------------------------
+import copy
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from lucap import circuit, libparse, liberty
+from lucap.capacitance import (EdgeKey, EdgeRecord, Extreme, PinSummary, breakdown, capacitances, check_sum,
+                               edge_bench, extremes, full_window, nearest, summarise)
+from lucap.circuit import PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
+from lucap.errors import BenchError
+
+FEMTO = 1e-15
+VDD = 1.8
+
+
+# ---- full window -----------------------------------------------------------
+def window(i_end=1e-8, q_full=-1.8e-15, q_back=None, i_peak=1e-4):
+    return {"i_peak": i_peak, "i_end": i_end, "q_full": q_full,
+            "q_back": q_full * (1 - 1e-4) if q_back is None else q_back, "q_half": q_full / 2}
+
+
+def test_window_closes_inside_both_limits():
+    assert full_window(window()) is None
+
+
+def test_current_just_past_the_floor_keeps_the_window_open():
+    reason = full_window(window(i_end=1.001e-3 * 1e-4))
+    assert reason is not None and "0.1%" in reason
+
+
+def test_current_just_inside_the_floor_closes():
+    assert full_window(window(i_end=0.999e-3 * 1e-4)) is None
+
+
+def test_negative_current_at_the_close_is_judged_by_its_size():
+    assert full_window(window(i_end=-1.001e-3 * 1e-4)) is not None
+    assert full_window(window(i_end=-0.999e-3 * 1e-4)) is None
+
+
+@pytest.mark.parametrize("q_full", [-1.8e-15, 1.8e-15], ids=["rise", "fall"])
+@pytest.mark.parametrize("direction", [1, -1], ids=["grew", "shrank"])
+def test_charge_just_past_the_agreement_keeps_the_window_open(q_full, direction):
+    reason = full_window(window(q_full=q_full, q_back=q_full * (1 - direction * 1.001e-3)))
+    assert reason is not None and "last nanosecond" in reason
+
+
+@pytest.mark.parametrize("q_full", [-1.8e-15, 1.8e-15], ids=["rise", "fall"])
+@pytest.mark.parametrize("direction", [1, -1], ids=["grew", "shrank"])
+def test_charge_just_inside_the_agreement_closes(q_full, direction):
+    assert full_window(window(q_full=q_full, q_back=q_full * (1 - direction * 0.999e-3))) is None
+
+
+@pytest.mark.parametrize("peak", [0.0, float("nan")])
+def test_zero_or_nan_peak_fails(peak):
+    with pytest.raises(BenchError, match="no peak"):
+        full_window(window(i_peak=peak))
+
+
+@pytest.mark.parametrize("name", ["i_end", "q_full", "q_back"])
+def test_nan_figure_never_closes_the_window(name):
+    figures = window()
+    figures[name] = float("nan")
+    try:
+        reason = full_window(figures)
+    except BenchError:
+        return
+    assert reason is not None, f"a NaN {name} closed the window"
+
+
+@pytest.mark.parametrize("name", ["i_peak", "i_end", "q_full", "q_back"])
+def test_missing_figure_fails(name):
+    figures = window()
+    del figures[name]
+    with pytest.raises((BenchError, KeyError)):
+        full_window(figures)
+
+
+# ---- transistor sum --------------------------------------------------------
+@pytest.mark.parametrize("whole", [2e-15, -2e-15], ids=["positive", "negative"])
+@pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
+def test_sum_just_past_the_limit_fails(whole, direction):
+    with pytest.raises(BenchError, match="A rise !B"):
+        check_sum(whole * (1 + direction * 1.001e-3), whole, "A rise !B")
+
+
+@pytest.mark.parametrize("whole", [2e-15, -2e-15], ids=["positive", "negative"])
+@pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
+def test_sum_just_inside_the_limit_passes(whole, direction):
+    assert check_sum(whole * (1 + direction * 0.999e-3), whole, "A rise !B") is None
+
+
+def test_sum_of_the_wrong_sign_fails():
+    with pytest.raises(BenchError):
+        check_sum(-2e-15, 2e-15, "A")
+
+
+@pytest.mark.parametrize("parts, whole", [(float("nan"), 2e-15), (2e-15, float("nan")), (1e-15, 0.0)])
+def test_sum_with_nan_or_zero_pin_charge_fails(parts, whole):
+    with pytest.raises(BenchError):
+        check_sum(parts, whole, "A")
+
+
+def breakdown_setup():
+    probes = [Probe("A", "X0", "g", "nfet", "Vprb_X0_g"), Probe("A", "X1", "g", "pfet", "Vprb_X1_g"),
+              Probe("B", "X2", "g", "nfet", "Vprb_X2_g")]
+    return SimpleNamespace(probes=probes)
+
+
+def breakdown_figures(sign, second=0.6e-15):
+    # probe charges flow into the transistors; the pin source's integral has the opposite sign
+    return {"p0_half": sign * 0.5e-15, "p0_full": sign * 1.2e-15, "p1_half": sign * 0.3e-15,
+            "p1_full": sign * second, "p2_half": 9.0, "p2_full": 9.0,
+            "d0_charge": 1e-14, "d0_peak": 2e-5, "d1_charge": -1e-14, "d1_peak": 3e-5, "d2_charge": 9.0,
+            "d2_peak": 9.0, "q_full": -sign * 1.8e-15}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_breakdown_against_a_hand_calculation(rising):
+    sign = 1 if rising else -1
+    key = EdgeKey("A", (("B", 0),), rising)
+    transistors = breakdown(breakdown_setup(), key, breakdown_figures(sign), sign * VDD)
+    assert [item.device for item in transistors] == ["X0", "X1"]
+    assert transistors[0].edge_capacitance == pytest.approx(1.2e-15 / 1.8, rel=1e-12)
+    assert transistors[1].edge_capacitance == pytest.approx(0.6e-15 / 1.8, rel=1e-12)
+    assert transistors[0].delay_capacitance == pytest.approx(0.5e-15 / 0.9, rel=1e-12)
+    assert transistors[1].delay_capacitance == pytest.approx(0.3e-15 / 0.9, rel=1e-12)
+    assert transistors[1].drain_peak == 3e-5
+
+
+def test_breakdown_that_misses_the_pin_charge_fails():
+    key = EdgeKey("A", (("B", 0),), True)
+    with pytest.raises(BenchError, match="1.8018"):
+        breakdown(breakdown_setup(), key, breakdown_figures(1, second=0.6018e-15), VDD)
+
+
+# ---- capacitances ----------------------------------------------------------
+def test_capacitances_of_a_rising_edge():
+    delay, edge_cap = capacitances({"q_half": -0.81e-15, "q_full": -1.8e-15}, VDD)
+    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12)
+    assert delay == pytest.approx(0.9e-15, rel=1e-12)
+
+
+def test_capacitances_of_a_falling_edge():
+    delay, edge_cap = capacitances({"q_half": 0.72e-15, "q_full": 1.8e-15}, -VDD)
+    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12)
+    assert delay == pytest.approx(0.8e-15, rel=1e-12)
+
+
+def test_static_and_miller_parts():
+    record = EdgeRecord(EdgeKey("A", (), True), 1.0e-15, 1.3e-15, static_delay=0.7e-15, static_edge=1.1e-15)
+    assert record.miller_delay == pytest.approx(0.3e-15, rel=1e-9)
+    assert record.miller_edge == pytest.approx(0.2e-15, rel=1e-9)
+    bare = EdgeRecord(EdgeKey("A", (), True), 1.0e-15, 1.3e-15)
+    assert bare.miller_delay is None and bare.miller_edge is None
+
+
+# ---- extremes and summaries ------------------------------------------------
+def record(pin, state, rising, delay_fF, edge_fF):
+    return EdgeRecord(EdgeKey(pin, state, rising), delay_fF * FEMTO, edge_fF * FEMTO)
+
+
+LOW = (("B", 0), ("C", 0))
+HIGH = (("B", 1), ("C", 0))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least first", "greatest first"])
+def test_extremes_follow_the_value(order):
+    records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)][::order]
+    least, greatest = extremes(records)
+    assert (least.value, least.state) == (pytest.approx(1.2e-15), "!B&!C")
+    assert (greatest.value, greatest.state) == (pytest.approx(1.7e-15), "B&!C")
+    least, greatest = extremes(records, "edge_capacitance")
+    assert (least.state, greatest.state) == ("B&!C", "!B&!C")
+
+
+def test_extremes_tie_goes_to_the_first_state():
+    records = [record("A", HIGH, True, 1.5, 1.5), record("A", LOW, True, 1.5, 1.5)]
+    least, greatest = extremes(records)
+    assert least.state == greatest.state == "B&!C"
+
+
+@pytest.mark.parametrize("missing", [None, float("nan")])
+def test_extremes_with_a_missing_value_fail(missing):
+    records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)]
+    records[1].delay_capacitance = missing
+    with pytest.raises(BenchError, match="B&!C"):
+        extremes(records)
+
+
+def test_extremes_of_no_records_fail():
+    with pytest.raises(BenchError):
+        extremes([])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_summarise(order):
+    records = [record("A", LOW, True, 1.2, 2.6), record("A", HIGH, True, 1.7, 2.2),
+               record("A", LOW, False, 1.9, 2.3), record("A", HIGH, False, 1.4, 2.8),
+               record("B", (("A", 0), ("C", 0)), True, 9.0, 9.0)][::order]
+    summary = summarise("A", records)
+    assert [(item.value / FEMTO, item.state) for item in summary.rise] == [(pytest.approx(1.2), "!B&!C"),
+                                                                          (pytest.approx(1.7), "B&!C")]
+    assert [(item.value / FEMTO, item.state) for item in summary.fall] == [(pytest.approx(1.4), "B&!C"),
+                                                                          (pytest.approx(1.9), "!B&!C")]
+    assert (summary.rise_edge.value / FEMTO, summary.rise_edge.state) == (pytest.approx(2.6), "!B&!C")
+    assert (summary.fall_edge.value / FEMTO, summary.fall_edge.state) == (pytest.approx(2.8), "B&!C")
+    assert summary.rise_capacitance == pytest.approx(1.7e-15)
+    assert summary.fall_capacitance == pytest.approx(1.9e-15)
+    assert summary.capacitance == pytest.approx(1.9e-15)
+
+
+def test_summarise_without_falling_edges_fails():
+    with pytest.raises(BenchError):
+        summarise("A", [record("A", LOW, True, 1.2, 2.6)])
+
+
+# ---- capacitance range in the written Liberty ------------------------------
+def written_ranges(path, pin):
+    group = libparse.parse(path.read_text()).find("cell").find("pin", pin)
+    return ({name: [float(value) for value in group.complex[name][0]]
+             for name in ("rise_capacitance_range", "fall_capacitance_range")},
+            {name: float(group.attributes[name]) for name in ("rise_capacitance", "fall_capacitance")})
+
+
+def check_range(path, pin, rise, fall):
+    """The written ranges must be (least, greatest) of the given delay capacitances, in pF."""
+    ranges, nominal = written_ranges(path, pin)
+    for name, values in (("rise", rise), ("fall", fall)):
+        least, greatest = ranges[f"{name}_capacitance_range"]
+        assert least < greatest
+        assert (least, greatest) == pytest.approx((min(values) * 1e-3, max(values) * 1e-3), rel=1e-9)
+        assert nominal[f"{name}_capacitance"] == pytest.approx(greatest, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least first", "greatest first"])
+def test_capacitance_range_is_least_then_greatest(tmp_path, ebufn_result, order):
+    low, high = (("TE_B", 0),), (("TE_B", 1),)
+    records = [record("A", low, True, 1.31, 1.8), record("A", high, True, 1.07, 1.6),
+               record("A", low, False, 1.18, 1.7), record("A", high, False, 1.46, 1.9)][::order]
+    summary = summarise("A", records)
+    result = ebufn_result()
+    result.summaries = {**result.summaries, "A": summary}
+    path = liberty.write_cell(tmp_path / "cell.lib", result, [])
+    check_range(path, "A", rise=(1.31, 1.07), fall=(1.18, 1.46))
+    assert "rise range from !TE_B" not in path.read_text()
+    assert "rise range from TE_B to !TE_B; fall range from !TE_B to TE_B" in path.read_text()
+
+
+def test_range_check_fails_when_min_and_max_swap(tmp_path, ebufn_result):
+    swapped = PinSummary("A", (Extreme(1.31e-15, "!TE_B"), Extreme(1.07e-15, "TE_B")),
+                         (Extreme(1.46e-15, "TE_B"), Extreme(1.18e-15, "!TE_B")),
+                         Extreme(1.8e-15, "!TE_B"), Extreme(1.9e-15, "TE_B"))
+    result = ebufn_result()
+    result.summaries = {**result.summaries, "A": swapped}
+    path = liberty.write_cell(tmp_path / "cell.lib", result, [])
+    with pytest.raises(AssertionError):
+        check_range(path, "A", rise=(1.31, 1.07), fall=(1.18, 1.46))
+
+
+# ---- grid points -----------------------------------------------------------
+@pytest.mark.parametrize("grid, target, expected", [
+    ([1.0, 3.0], 2.0, 1.0), ([3.0, 1.0], 2.0, 1.0), ([0.5, 1.0, 2.0], 1.4, 1.0), ([0.5, 1.0, 2.0], 1.6, 2.0),
+    ([0.5, 1.0, 2.0], 9.0, 2.0), ([0.5, 1.0, 2.0], -1.0, 0.5), ([0.5, 1.0, 2.0], 1.0, 1.0),
+])
+def test_nearest(grid, target, expected):
+    assert nearest(grid, target) == expected
+
+
+# ---- interpolation ---------------------------------------------------------
+AXIS = [0.1, 0.2, 0.5, 1.0]
+VALUES = [1.0, 3.0, 4.0, 10.0]
+
+
+@pytest.mark.parametrize("x, expected", [
+    (0.15, 2.0), (0.35, 3.5), (0.75, 7.0), (1.5, 16.0), (0.05, 0.0), (0.2, 3.0), (0.5, 4.0), (1.0, 10.0),
+], ids=["first interval", "middle interval", "last interval", "past the end", "before the start",
+        "inner point", "last inner point", "end point"])
+def test_interpolate_row(x, expected):
+    assert interpolate_row(AXIS, VALUES, x) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolate_row_needs_two_points():
+    with pytest.raises(ValueError):
+        interpolate_row([0.1], [1.0], 0.1)
+
+
+def driver_header():
+    # every corner of the table differs, and each column bends at the middle transition
+    return SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], [0.0, 0.5, 1.0],
+                                                   [[0.001, 0.013, 0.029], [0.003, 0.061, 0.127],
+                                                    [0.007, 0.433, 0.881]]))
+
+
+@pytest.mark.parametrize("transition_ns, expected_ps", [
+    (0.06, (2.0, 37.0, 78.0)),
+    (0.4, (5.0, 247.0, 504.0)),
+    (1.0, (9.0, 619.0, 1258.0)),
+], ids=["first interval", "last interval", "past the end"])
+def test_driver_times_off_the_grid(transition_ns, expected_ps):
+    voltages, times = driver_times(driver_header(), transition_ns * 1e-9)
+    assert voltages == [0.0, 0.5, 1.0]
+    assert [time * 1e12 for time in times] == pytest.approx(expected_ps, rel=1e-9)
+
+
+def test_edge_rise_and_fall():
+    times, volts = edge(driver_header(), VDD, 0.06e-9, True, start=2e-11)
+    assert [time * 1e12 for time in times] == pytest.approx([0.0, 22.0, 57.0, 98.0], rel=1e-9)
+    assert volts == pytest.approx([0.0, 0.0, 0.9, 1.8])
+    times_fall, volts = edge(driver_header(), VDD, 0.06e-9, False, start=2e-11)
+    assert times_fall == times
+    assert volts == pytest.approx([1.8, 1.8, 0.9, 0.0])
+
+
+# ---- PWL sources -----------------------------------------------------------
+def pwl_points(text):
+    words = text.strip("[] ").split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_pwl_pads_a_level():
+    times, volts = pwl_points(pwl(1.8))
+    assert len(times) == PWL_POINTS
+    assert times == [float(k) for k in range(PWL_POINTS)]
+    assert volts == [1.8] * PWL_POINTS
+
+
+def test_pwl_pads_a_wave_with_its_last_level():
+    times, volts = pwl_points(pwl(([0.0, 2e-11, 5e-11], [0.0, 0.9, 1.8])))
+    assert len(times) == PWL_POINTS
+    assert times[:3] == [0.0, 2e-11, 5e-11]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert volts == [0.0, 0.9] + [1.8] * (PWL_POINTS - 2)
+
+
+def test_pwl_keeps_a_full_wave():
+    wave = ([k * 1e-11 for k in range(PWL_POINTS)], [0.1 * k for k in range(PWL_POINTS)])
+    times, volts = pwl_points(pwl(wave))
+    assert times == pytest.approx(wave[0]) and volts == pytest.approx(wave[1])
+
+
+def test_pwl_refuses_too_many_points():
+    with pytest.raises(ValueError):
+        pwl(([k * 1e-11 for k in range(PWL_POINTS + 1)], [0.0] * (PWL_POINTS + 1)))
+
+
+def test_pwl_refuses_unequal_lists():
+    with pytest.raises(ValueError):
+        pwl(([0.0, 1e-11], [0.0]))
+
+
+def test_pwl_card_matches_the_alter_vector():
+    card = pwl_card(0.0)
+    assert card.startswith("PWL(") and card.endswith(")")
+    assert len(card[4:-1].split()) == 2 * PWL_POINTS
+    assert math.isclose(float(card[4:-1].split()[-2]), PWL_POINTS - 1)
+    assert circuit.pwl_card(0.0)[4:-1] == pwl(0.0)[2:-2]
+
+
+# ---- delay window ----------------------------------------------------------
+def half_time(commands):
+    line = next(command for command in commands if command.startswith("meas tran q_half"))
+    return float(line.split("to=")[1])
+
+
+def crossing(times, volts, level):
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise AssertionError("the edge never crosses the level")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("voltages, rows", [
+    ([0.0, 0.5, 1.0], [[0.0, 0.011, 0.023], [0.0, 0.052, 0.107], [0.0, 0.391, 0.797]]),
+    ([0.0, 0.25, 0.5, 0.75, 1.0], [[0.0, 0.004, 0.011, 0.017, 0.023], [0.0, 0.019, 0.052, 0.081, 0.107],
+                                   [0.0, 0.147, 0.391, 0.602, 0.797]]),
+], ids=["three voltages", "five voltages"])
+def test_delay_window_ends_at_the_pin_50_percent_crossing(nor4b_setup, voltages, rows, rising):
+    setup = copy.copy(nor4b_setup)
+    setup.header = SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], voltages, rows),
+                                   threshold=lambda name: 0.5)
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), rising)
+    bench = edge_bench(setup, key, "loaded", 0.3e-9, {"Y": 8e-15}, 2e-9)
+    times, volts = edge(setup.header, VDD, 0.3e-9, rising)
+    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, VDD / 2), rel=1e-6)

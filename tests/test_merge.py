@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# test_merge.py : tests of the per-corner library merge
+# ----------------------------------------------------------------------------
+import itertools
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import pin_summary, write_text
+from lucap import cli, libparse, liberty
+from lucap.logic import Logic
+
+CORNERS = ("tt_025C_1v80", "ff_n40C_1v95")
+NOR4B = "sky130_fd_sc_hd__nor4b_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+CELL_LIST = f"""\
+kit      = "sky130A"
+library  = "sky130_fd_sc_hd"
+corners  = ["{CORNERS[0]}", "{CORNERS[1]}"]
+cells    = ["nor4b_1", "ebufn_8"]
+"""
+
+
+def nor4b_result(setup):
+    table = {vector: {"Y": int(not (vector[0] or vector[1] or vector[2] or not vector[3]))}
+             for vector in itertools.product((0, 1), repeat=4)}
+    summaries = {pin: pin_summary(pin, ((1.0 + k / 10, "s0"), (1.05 + k / 10, "s1")),
+                                  ((1.01 + k / 10, "s1"), (1.07 + k / 10, "s0")), (1.3 + k, "s0"), (1.4 + k, "s1"))
+                 for k, pin in enumerate(setup.cell.inputs)}
+    return SimpleNamespace(setup=setup, logic=Logic(list(setup.cell.inputs), ["Y"], table), summaries=summaries,
+                           outputs={})
+
+
+@pytest.fixture
+def out(tmp_path, nor4b_setup, ebufn_result):
+    """A build folder holding both cells at both corners, and the cell list."""
+    folder = tmp_path / "build"
+    for corner in CORNERS:
+        liberty.write_cell(folder / "cells" / corner / f"{NOR4B}.lib", nor4b_result(nor4b_setup),
+                           [f"nor4b_1 written for {corner}"])
+        liberty.write_cell(folder / "cells" / corner / f"{EBUFN}.lib", ebufn_result(), ["ebufn_8"])
+    write_text(tmp_path / "cells.toml", CELL_LIST)
+    return folder
+
+
+def run_merge(out, corner=CORNERS[0], config=None, pending=None):
+    argv = ["merge", str(out.parent / "cells.toml"), "--corner", corner, "--out", str(out)]
+    if config:
+        argv += ["--config", str(config)]
+    if pending:
+        argv += ["--pending", str(pending)]
+    return cli.main(argv)
+
+
+def merged(out, corner=CORNERS[0]):
+    return out / "lib" / corner / f"lucap_{corner}.lib"
+
+
+def merged_cells(out, corner=CORNERS[0]):
+    return [cell.args[0] for cell in libparse.parse(merged(out, corner).read_text()).all("cell")]
+
+
+def config(tmp_path, cells):
+    return write_text(tmp_path / "signoff.toml", "[library]\ncells = [" + ", ".join(f'"{c}"' for c in cells) + "]\n")
+
+
+# ---- normal merge ----------------------------------------------------------
+def test_merge_of_two_cells(out, capsys):
+    assert run_merge(out) == 0
+    text = merged(out).read_text()
+    library = libparse.parse(text)
+    assert library.args == ["lucap_tt_025C_1v80"]
+    assert merged_cells(out) == [NOR4B, EBUFN]
+    assert text.count("library (") == 1
+    assert "nor4b_1 written for" not in text
+    assert library.find("cell", EBUFN).find("pin", "Z").attributes["three_state"] == "(TE_B)"
+    assert [item.name for item in merged(out).parent.iterdir()] == [merged(out).name]
+    assert "with 2 cells" in capsys.readouterr().out
+
+
+def test_merge_checks_the_signoff_configuration(out, tmp_path):
+    assert run_merge(out, config=config(tmp_path, [NOR4B, EBUFN, "sky130_fd_sc_hd__inv_1"])) == 0
+    assert merged_cells(out) == [NOR4B, EBUFN]
+
+
+def test_merged_cell_missing_from_the_configuration_fails(out, tmp_path, capsys):
+    assert run_merge(out, config=config(tmp_path, [NOR4B])) == 2
+    assert EBUFN in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+def test_configuration_without_a_cell_list_fails(out, tmp_path, capsys):
+    path = write_text(tmp_path / "signoff.toml", 'name = "x"\n')
+    assert run_merge(out, config=path) == 2
+    assert "[library] cells" in capsys.readouterr().err
+
+
+# ---- failed cells ----------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_failed_cell_is_left_out_at_every_corner(out, capsys, corner):
+    write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
+    assert run_merge(out, corner=corner) == 1
+    assert merged_cells(out, corner) == [EBUFN]
+    err = capsys.readouterr().err
+    assert NOR4B in err and CORNERS[1] in err
+
+
+def test_missing_cell_file_is_left_out(out, capsys):
+    (out / "cells" / CORNERS[1] / f"{EBUFN}.lib").unlink()
+    assert run_merge(out) == 1
+    assert merged_cells(out) == [NOR4B]
+    assert EBUFN in capsys.readouterr().err
+
+
+def test_failed_cell_on_the_pending_list_passes(out, tmp_path):
+    write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
+    pending = write_text(tmp_path / "pending", f"# cells left out\nlucap:liberty:{NOR4B}/{CORNERS[1]}/present  "
+                                               "bench failed at ff\n")
+    assert run_merge(out, pending=pending) == 0
+    assert merged_cells(out) == [EBUFN]
+
+
+@pytest.mark.parametrize("row", [
+    f"lucap:liberty:{EBUFN}/{CORNERS[1]}/present failed",
+    f"# lucap:liberty:{NOR4B}/{CORNERS[1]}/present failed",
+    f"lucap:liberty:{NOR4B}/{CORNERS[1]}/presentx failed",
+    f"lucap:liberty:{NOR4B}/ss_125C_1v60/present failed",
+], ids=["other cell", "comment", "other key", "other corner"])
+def test_failed_cell_not_named_on_the_pending_list_fails(out, tmp_path, row):
+    write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
+    pending = write_text(tmp_path / "pending", row + "\n")
+    assert run_merge(out, pending=pending) == 1
+
+
+def test_missing_pending_list_fails(out, tmp_path, capsys):
+    assert run_merge(out, pending=tmp_path / "absent") == 2
+    assert "absent" in capsys.readouterr().err
+
+
+def test_no_cell_written_fails(out, capsys):
+    for name in (NOR4B, EBUFN):
+        write_text(out / "cells" / CORNERS[0] / f"{name}.failed", "bench failed\n")
+    assert run_merge(out) == 2
+    assert not merged(out).exists()
+
+
+# ---- headers and garbled files ---------------------------------------------
+def test_different_headers_fail(out, capsys):
+    path = out / "cells" / CORNERS[0] / f"{EBUFN}.lib"
+    text = path.read_text()
+    assert "nom_voltage : 1.8;" in text
+    path.write_text(text.replace("nom_voltage : 1.8;", "nom_voltage : 1.7;"))
+    assert run_merge(out) == 2
+    assert "header differs" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+def garble_truncated(text):
+    return text[:len(text) * 2 // 3]
+
+
+def garble_missing_colon(text):
+    return text.replace("direction : input;", "direction input;", 1)
+
+
+def garble_missing_cell_brace(text):
+    # the cell group loses its closing brace, so the file holds one brace too few
+    lines = text.rstrip("\n").split("\n")
+    assert lines[-2] == "    }" and lines[-1] == "}"
+    return "\n".join(lines[:-2] + lines[-1:]) + "\n"
+
+
+def garble_stray_word(text):
+    return text.replace("    pin (", "    stray\n    pin (", 1)
+
+
+@pytest.mark.parametrize("garble", [garble_truncated, garble_missing_colon, garble_missing_cell_brace,
+                                    garble_stray_word], ids=["truncated", "missing colon", "missing cell brace",
+                                                             "stray word"])
+def test_garbled_cell_file_fails(out, garble):
+    path = out / "cells" / CORNERS[0] / f"{NOR4B}.lib"
+    path.write_text(garble(path.read_text()))
+    assert run_merge(out) == 2
+    assert not merged(out).exists()
