@@ -25,7 +25,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
      - high
      - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
-     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run local). The fault belongs to release 1 and is not built yet (pending row ``lucap-spec:fault-rise-fall-swap``).
+     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run local). The fault is planted by ``tests/faults/rise_fall_swap.patch`` and is not caught yet, because its catcher, the resistor proof, is not built (pending row ``lucap:faults:rise_fall_swap``).
    * - DR3
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
@@ -125,9 +125,24 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
      - ngspice reports dynamic gmin stepping on its error stream as ``Note:`` lines during operating points at gmin 1e-15, which failed logic benches that had converged.
      - medium
      - ``Note:`` lines are recorded apart from errors and do not fail a bench. Every other error-stream line does.
-     - No test yet.
+     - ``tests/test_error_lines.py``.
    * - B5
      - ``alter`` keeps the number of points that a PWL source was loaded with, so a longer PWL never reached the circuit and the pin did not move.
      - high
      - Every PWL source is loaded and altered with exactly eight points.
      - ``tests/test_engine.py``.
+   * - B6
+     - Each circuit loaded into one libngspice instance parsed slower than the last: inv_1 loaded five times in turn, with ``remcirc`` between, took 5.2, 12.2, 23.8, 38.1 and 60.9 s. A worker that moved from cell to cell would not stay near the 7 s parse of the budgets.
+     - high
+     - A worker process holds one circuit for its life. A worker that must change circuit is replaced by a new process.
+     - ``tests/test_pool.py``: a worker that changes circuit is replaced, and a third run on the same circuit parses nothing.
+   * - B7
+     - A worker changed into its run folder and then wrote a failed bench's deck under the relative folder name again, so with the default relative ``--out`` every failing bench killed its worker and left no deck.
+     - high
+     - The run folder is made absolute before the worker changes into it.
+     - ``tests/test_pool.py``: a failed bench leaves its deck under a relative run folder.
+   * - B8
+     - A pool whose workers died while starting restarted them without end, so the run never returned.
+     - medium
+     - After three workers in a row die or fail to start, every chunk left fails with that reason.
+     - ``tests/test_pool.py``: a run whose workers cannot load libngspice ends with every bench failed.

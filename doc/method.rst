@@ -15,7 +15,7 @@ Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netl
 
 libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
 
-Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker keeps the circuit it has loaded and takes its next chunk of 16 benches on that circuit while one waits. A second worker loads the same circuit only when at least four of its chunks wait. The simulator options are fixed in ``lucap/circuit.py`` and were chosen by the project's convergence study.
+Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options are fixed in ``lucap/circuit.py`` and were chosen by the project's convergence study.
 
 2.2 Benches
 -----------
@@ -45,11 +45,11 @@ The rules below guard against the traps that the *Reference manual for ngspice-j
      - every deck starts with a ``*`` title line
      - a circuit whose first line is not a ``*`` line is refused when built
    * - a batch deck with no output runs nothing (section 2, Concepts)
-     - the batch decks written beside a failed bench carry a ``.control`` block that prints each figure
-     - the deck check's batch mode refuses a deck without one, but release 1 does not call it on these decks
+     - every batch deck (written beside a failed bench, and run by the benchmark) carries a ``.control`` block that prints each figure
+     - each batch deck is checked when written, and a deck that does not print every figure is refused; the benchmark fails a figure missing from the log
    * - ``m`` is milli and ``meg`` is mega (section 1, Syntax)
      - numbers are written in plain exponent form (``5e-15``)
-     - every circuit is scanned for suffixed numbers when built; bench commands use the same formatting and are not scanned
+     - every circuit is scanned for suffixed numbers when built, and every bench's commands when the bench is made
 
 3. Logic discovery
 ==================
@@ -201,7 +201,39 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
    * - an interrupted run
      - finished chunks stay in the cache and a rerun resumes
 
-8. Results of the first run
+8. Planted faults
+=================
+
+Each planted fault is a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug. ``signoff run signoff/lucap.toml`` applies each to a copy of the project, rebuilds the CI sample there from the cache, and requires the named item to go from pass to fail. The faults and their outcome in the run of section 9 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - fault
+     - patch changes
+     - must fail
+     - outcome
+   * - range_swap
+     - the Liberty writer, every range written as (greatest, least)
+     - the range test, on two unequal states in both orders
+     - caught
+   * - charge_x1000
+     - the charge reduction, every charge times 1000
+     - signoff's capacitance item of nor4b_1 A
+     - caught
+   * - rise_fall_swap
+     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.933 and 1.652 fF)
+     - signoff's capacitance item of nor4b_1 A
+     - not caught: both values stay within a factor 1.35 of the charge over swing (1.80 to 2.03 fF)
+   * - nmos_length
+     - the netlist reader, X1 on nor4b_1 D_N at twice its length
+     - signoff's capacitance item of nor4b_1 D_N
+     - not caught: D_N moves from 0.958 and 0.909 fF to 1.212 and 1.376 fF, within a factor 1.35 of 1.09 fF
+
+The two misses stand on ``signoff/pending`` with these figures. Their catcher is the resistor proof with its 5% bound, which is not built yet. The swap moves nor4b_1 A's written values by 17%, and the longer NMOS moves D_N's by 27% and 51%. The wrong timing sense needs timing arcs and is not planted yet.
+
+9. Results of the first run
 ===========================
 
 The figures below are from run local, 2026-12-20, ``python -m lucap characterise cells/library.toml`` (three workers), read from its reports in ``build/reports/tt_025C_1v80/``. The run simulated 270 benches and served 60 from the cache of an earlier run on this branch, and no cell failed. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
@@ -335,7 +367,7 @@ The delay-window Miller part is negative on most edges of both cells, down to -0
 
 ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, so the item stands on ``signoff/pending`` until the resistor proof judges the delay capacitance.
 
-9. Not built
-============
+10. Not built
+=============
 
 Release 1 as built covers the engine, logic discovery and the pin capacitance of nor4b_1 and ebufn_8 at tt_025C_1v80, with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins. The resistor and AC proofs, the planted faults, timing tables, the other four cells of the specification and the helper cells, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own ``lucap-spec:`` key, which is the list of record.

@@ -44,3 +44,16 @@ def test_a_run_whose_workers_cannot_start_ends_failed(tmp_path, monkeypatch):
     assert all(not result.ok for result in results)
     assert any("libngspice" in result.error for result in results)
     assert any(f"{MAX_FAILED_STARTS} workers in a row" in result.error for result in results)
+
+
+# ---- relative run folder ---------------------------------------------------
+def test_a_failed_bench_leaves_its_deck_under_a_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    failing = Bench(circuit("1e3"), ("op", "let level = v(nowhere)"), ("level",), "relative/failing")
+    with Pool("run", NoCache(), jobs=1) as pool:
+        [result] = pool.run([failing])
+    assert not result.ok and "ngspice error" in result.error
+    deck = Path(result.deck)
+    assert deck.is_absolute() and deck.is_file()
+    assert deck.is_relative_to(tmp_path / "run")
+    assert "let level = v(nowhere)" in deck.read_text()
