@@ -25,7 +25,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
      - high
      - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
-     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run local). The fault is planted by ``tests/faults/rise_fall_swap.patch`` and is not caught yet, because its catcher, the resistor proof, is not built (pending row ``lucap:faults:rise_fall_swap``).
+     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run 8735bde). The fault is planted by ``tests/faults/rise_fall_swap.patch`` and is not caught yet, because its catcher, the resistor proof, is not built (pending row ``lucap:faults:rise_fall_swap``).
    * - DR3
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
@@ -75,7 +75,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - The specification loads the models once per corner, and Lucap once per worker, cell and corner. One circuit per corner holding all nine cells made each nor4b_1 run about 20 times slower (measured), because idle devices are still evaluated at every step.
      - low
      - The models are never parsed per point, and the parse share of run time is reported and held below 10%. The literal requirement is not met, so it stands on the pending list with this measurement.
-     - Parse-share figure in each run report (``build/reports/CORNER/run.txt``). Run local measured 40.3%, so the 10% bound is not met yet. Pending row ``lucap-spec:model-load-per-corner``.
+     - Parse-share figure in each run report (``build/reports/CORNER/run.txt``). Run 8735bde measured 48.7%, so the 10% bound is not met yet. Pending row ``lucap-spec:model-load-per-corner``.
 
 2. Cases of the second review and of release 1
 ==============================================
@@ -114,7 +114,7 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
    * - B2
      - ebufn_8 Z driven with the driver off: the charge still moved 0.102% per ns after an 8 ns tail, because an internal stack node creeps up through subthreshold conduction.
      - medium
-     - The full window tries tails up to 32 ns, by count. Two of the four Z edges closed at 16 ns in run local.
+     - The full window tries tails up to 32 ns, by count. Two of the four Z edges closed at 16 ns in run 8735bde.
      - The tail of each edge in the run report (``build/reports/CORNER/CELL.json``).
    * - B3
      - ebufn_8 TE_B falling: the delay capacitance, 6.675 fF, lies a factor 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which allows a factor of 1.35.

@@ -71,7 +71,7 @@ The function of each output is found from DC operating points over every input v
    * - moves by less than 10 mV, and rests elsewhere
      - the cell fails
 
-The test current is 0.1 uA and not the plan's 1 uA, because nor4b_1 Y driven high through its four-PMOS stack moved 16.8 mV under 1 uA at tt (measured in run ``local`` on this branch), past the 10 mV driven bound. The truth table gives a sum-of-products function in Liberty syntax, minimised with sympy with the floating vectors as don't-cares, and a ``three_state`` condition where the output floats. A side state is sensitising when toggling the pin toggles the output.
+The test current is 0.1 uA and not the plan's 1 uA, because nor4b_1 Y driven high through its four-PMOS stack moved 16.8 mV under 1 uA at tt (measured by Lucap's first characterisation run, which used 1 uA; the test of this case measures 1.668 mV under 0.1 uA), past the 10 mV driven bound. The truth table gives a sum-of-products function in Liberty syntax, minimised with sympy with the floating vectors as don't-cares, and a ``three_state`` condition where the output floats. A side state is sensitising when toggling the pin toggles the output.
 
 4. Releasing pulls
 ==================
@@ -233,10 +233,10 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
 
 The two misses stand on ``signoff/pending`` with these figures. Their catcher is the resistor proof with its 5% bound, which is not built yet. The swap moves nor4b_1 A's written values by 17%, and the longer NMOS moves D_N's by 27% and 51%. The wrong timing sense needs timing arcs and is not planted yet.
 
-9. Results of the first run
-===========================
+9. Results of the sample run
+============================
 
-The figures below are from run local, 2026-12-20, ``python -m lucap characterise cells/library.toml`` (three workers), read from its reports in ``build/reports/tt_025C_1v80/``. The run simulated 270 benches and served 60 from the cache of an earlier run on this branch, and no cell failed. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
+The figures below are from run 8735bde, made on 2026-12-20 by ``make RUN=8735bde FRESH=--fresh`` on commit 8735bde with eight workers, which ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 8735bde --fresh``. Its Liberty files and reports are committed in ``doc/samples/``. The run simulated all 330 benches afresh, and no cell failed. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ The figures below are from run local, 2026-12-20, ``python -m lucap characterise
      - A&TE_B
      - 12.3058
 
-The delay-window Miller part is negative on most edges of both cells, down to -0.563 fF on nor4b_1 B rising in state A&C&!D_N, so the held run draws more charge up to the 50% crossing. In the full window it reaches +1.182 fF on ebufn_8 TE_B falling in state A. Two of the four Z edges needed the 16 ns tail, and 13 of the 64 loaded edges of nor4b_1 needed tails of 4 to 16 ns. The model parses took 40.0 s against 59.1 s of benches, a parse share of 40.3%, above the 10% that the design review sets (DR12).
+The delay-window Miller part is negative on most edges of both cells, down to -0.563 fF on nor4b_1 B rising in state A&C&!D_N, so the held run draws more charge up to the 50% crossing. In the full window it reaches +1.182 fF on ebufn_8 TE_B falling in state A. Two of the four Z edges needed the 16 ns tail, and 13 of the 64 loaded edges of nor4b_1 needed tails of 4 to 16 ns. The eight model parses took 51.3 s against 54.0 s of benches, a parse share of 48.7%, above the 10% that the plan sets (DR12). A CI run on two cores measured 49.2%.
 
 ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, so the item stands on ``signoff/pending`` until the resistor proof judges the delay capacitance.
 
