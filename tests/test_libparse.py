@@ -66,29 +66,17 @@ def test_floats_refuses_a_word():
     "library (lib { a : 1; }",
     "library (lib)",
     "",
-], ids=["unclosed body", "unclosed inner group", "unclosed arguments", "no body", "empty"])
-def test_unclosed_group_fails(text):
-    with pytest.raises(InputError):
-        libparse.parse(text)
-
-
-@pytest.mark.parametrize("text", [
     "library (lib) { a : 1 }",
     "library (lib) { a : 1\n b : 2; }",
-], ids=["before brace", "before next attribute"])
-def test_missing_semicolon_fails(text):
-    with pytest.raises(InputError):
-        libparse.parse(text)
-
-
-@pytest.mark.parametrize("text", [
     "library (lib) { a : 1; stray b; }",
     "library (lib) { ; }",
     'library (lib) { a : "open; }',
     "library (lib) { a : 1; } stray",
     "library (lib) { a : 1; } }",
-], ids=["word in group", "lone semicolon", "open quote", "word after library", "brace after library"])
-def test_stray_token_fails(text):
+], ids=["unclosed body", "unclosed inner group", "unclosed arguments", "no body", "empty",
+        "semicolon missing before brace", "semicolon missing before next attribute",
+        "word in group", "lone semicolon", "open quote", "word after library", "brace after library"])
+def test_garbled_text_fails(text):
     with pytest.raises(InputError):
         libparse.parse(text)
 

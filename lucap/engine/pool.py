@@ -81,19 +81,18 @@ def _worker(index, folder, tasks, results):
         chunk, circuit, benches = task
         parse = run = 0.0
         out = []
-        try:
-            if loaded != circuit.key:
-                start = time.perf_counter()
-                if loaded:
-                    ngspice.command("remcirc")
-                loaded = None
+        if loaded is None:
+            start = time.perf_counter()
+            try:
                 ngspice.circuit(list(circuit.lines))
                 loaded = circuit.key
-                parse = time.perf_counter() - start
-        except BenchError as error:
-            deck = folder / f"{circuit.name}.sp"
-            deck.write_text("\n".join(circuit.lines) + "\n")
-            out = [(None, f"{error}", str(deck))] * len(benches)
+            except BenchError as error:
+                deck = folder / f"{circuit.name}.sp"
+                deck.write_text("\n".join(circuit.lines) + "\n")
+                out = [(None, f"{error}", str(deck))] * len(benches)
+            parse = time.perf_counter() - start
+        elif loaded != circuit.key:
+            out = [(None, f"worker {index} holds another circuit and takes no second one", "")] * len(benches)
         for bench in benches if not out else ():
             start = time.perf_counter()
             try:
@@ -102,7 +101,8 @@ def _worker(index, folder, tasks, results):
                 deck = folder / (bench.label.replace("/", "_") + ".sp")
                 deck.write_text("\n".join(bench.deck()) + "\n")
                 out.append((None, str(error), str(deck)))
-                ngspice.command("destroy all") if not ngspice.exits else None
+                if not ngspice.exits:
+                    ngspice.command("destroy all")
             run += time.perf_counter() - start
             if ngspice.exits:
                 break
