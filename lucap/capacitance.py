@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from lucap.circuit import EDGE_START, edge, waveform_time
+from lucap.circuit import EDGE_START, channel_nets, edge, waveform_time
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError
 
@@ -99,7 +99,6 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
 
 
 def channel_held(setup, pin):
-    from lucap.circuit import channel_nets
     return channel_nets(setup.cell, pin) if pin in setup.cell.inputs else ()
 
 

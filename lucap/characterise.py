@@ -61,32 +61,54 @@ def sensitised(result, key):
     return None
 
 
-def run_edges(pool, jobs):
-    """Run (result, key, kind) jobs, lengthening the tail of each that does not close. {(id, key, kind): (figures, tail)}."""
-    done, waiting = {}, [(result, key, kind, 0) for result, key, kind in jobs]
-    while waiting:
-        benches = [capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads, TAILS[attempt],
-                                          sensitised(result, key)) for result, key, kind, attempt in waiting]
-        results = pool.run(benches)
+def with_tails(pool, makers):
+    """Run the benches that makers (tail -> Bench) build, lengthening the tail of each whose full window
+    does not close. One (outcome, tail, error) per maker, where error is empty for a closed window."""
+    final = [None] * len(makers)
+    waiting = list(range(len(makers)))
+    for tail in TAILS:
+        if not waiting:
+            break
         again = []
-        for (result, key, kind, attempt), outcome in zip(waiting, results):
-            if result.error:
-                continue
+        for index, outcome in zip(waiting, pool.run([makers[index](tail) for index in waiting])):
             if not outcome.ok:
-                result.error = f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})"
+                final[index] = (outcome, tail, f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
                 continue
             try:
                 reason = capacitance.full_window(outcome.figures)
             except BenchError as error:
-                result.error = f"{outcome.label}: {error}"
+                final[index] = (outcome, tail, f"{outcome.label}: {error}")
                 continue
-            if reason is None:
-                done[(id(result), key, kind)] = (outcome.figures, TAILS[attempt])
-            elif attempt + 1 < len(TAILS):
-                again.append((result, key, kind, attempt + 1))
-            else:
-                result.error = f"{outcome.label}: the full window did not close after {TAILS[attempt] * 1e9:g} ns: {reason}"
+            final[index] = (outcome, tail, "" if reason is None else
+                            f"{outcome.label}: the full window did not close after {tail * 1e9:g} ns: {reason}")
+            if reason is not None:
+                again.append(index)
         waiting = again
+    return final
+
+
+def run_logic(pool, setups):
+    """The results of each setup's DC benches, in the order logic.benches gives them."""
+    plans = [logic.benches(setup) for setup in setups]
+    outcomes = pool.run([bench for benches in plans for bench in benches])
+    out, at = [], 0
+    for benches in plans:
+        out.append(outcomes[at:at + len(benches)])
+        at += len(benches)
+    return out
+
+
+def run_edges(pool, jobs):
+    """Run (result, key, kind) jobs. {(id, key, kind): (figures, tail)}; a failure goes to its result's error."""
+    makers = [lambda tail, result=result, key=key, kind=kind: capacitance.edge_bench(
+        result.setup, key, kind, result.transition, result.loads, tail, sensitised(result, key))
+        for result, key, kind in jobs]
+    done = {}
+    for (result, key, kind), (outcome, tail, error) in zip(jobs, with_tails(pool, makers)):
+        if error:
+            result.error = result.error or error
+        else:
+            done[(id(result), key, kind)] = (outcome.figures, tail)
     return done
 
 
@@ -100,15 +122,11 @@ def characterise(kit, cells, corner, pool):
         results.append(result)
 
     # ---- logic
-    plans = [(result, logic.benches(result.setup)) for result in results]
-    outcomes = pool.run([bench for _, benches in plans for bench in benches])
-    at = 0
-    for result, benches in plans:
+    for result, outcomes in zip(results, run_logic(pool, [result.setup for result in results])):
         try:
-            result.logic = logic.discover(result.setup, outcomes[at:at + len(benches)])
+            result.logic = logic.discover(result.setup, outcomes)
         except BenchError as error:
             result.error = str(error)
-        at += len(benches)
 
     # ---- edges: loaded, held and breakdown
     jobs = [(result, key, kind) for result in results if result.ok for key in edge_keys(result)

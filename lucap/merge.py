@@ -7,24 +7,18 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lucap import libparse
+from lucap import libparse, pending
 from lucap.errors import InputError
 from lucap.kit import CORNERS, Kit, read_cell_list
 
 
 def pending_keys(path):
-    """The keys of a pending list, one row each: KEY, then the reason."""
-    if not path:
-        return set()
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(f"{path}: the pending list does not exist") from None
-    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+    """The keys of a pending list; none where no list is given."""
+    return {key for key, _ in pending.rows(path)} if path else set()
 
 
-def configured_cells(path):
-    """The cells that a signoff configuration lists under [library]."""
+def configuration(path):
+    """(name, cells) of a signoff configuration: its name (default: the file's stem) and [library] cells."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -34,7 +28,7 @@ def configured_cells(path):
     cells = data.get("library", {}).get("cells")
     if not isinstance(cells, list):
         raise InputError(f"{path}: [library] cells is missing")
-    return set(cells)
+    return data.get("name", Path(path).stem), set(cells)
 
 
 def split(text, path):
@@ -54,8 +48,9 @@ def merge(args):
     kit = Kit(cell_list.kit, cell_list.library)
     out = Path(args.out)
     folder = out / "cells" / args.corner
-    pending = pending_keys(args.pending)
+    listed_keys = pending_keys(args.pending)
     names = [kit.full_name(short) for short in cell_list.cells]
+    signoff_name, listed = configuration(args.config) if args.config else ("lucap", None)
 
     # a cell that failed at any corner of the list is left out at every corner
     failed = {}
@@ -66,7 +61,7 @@ def merge(args):
             if marker.exists() or not library.exists():
                 failed.setdefault(name, []).append(corner)
     unlisted = [name for name in failed
-                if not any(f"lucap:liberty:{name}/{corner}/present" in pending for corner in failed[name])]
+                if not any(f"{signoff_name}:liberty:{name}/{corner}/present" in listed_keys for corner in failed[name])]
     for name, corners in failed.items():
         print(f"lucap merge: {name} is left out: it failed or is missing at {', '.join(corners)}", file=sys.stderr)
 
@@ -90,8 +85,7 @@ def merge(args):
     if header is None:
         raise InputError(f"no cell of {args.cells} was written at {args.corner}")
 
-    if args.config:
-        listed = configured_cells(args.config)
+    if listed is not None:
         merged = {name for name in names if name not in failed}
         if extra := sorted(merged - listed):
             raise InputError(f"the merged library holds {', '.join(extra)}, which {args.config} does not list")

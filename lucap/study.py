@@ -13,8 +13,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from lucap import capacitance, circuit, logic
-from lucap.capacitance import EdgeKey, TAILS
-from lucap.characterise import CellResult, reference_point, sensitised
+from lucap.capacitance import EdgeKey
+from lucap.characterise import CellResult, reference_point, run_logic, sensitised, with_tails
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import number
@@ -209,41 +209,14 @@ def timed(pool, benches):
 
 
 # ---- runs ------------------------------------------------------------------
-def run_logic(pool, setups):
-    """The DC outcomes of each setup's logic benches, in the order logic.benches gives them."""
-    plans = [logic.benches(setup) for setup in setups]
-    outcomes = pool.run([bench for benches in plans for bench in benches])
-    out, at = [], 0
-    for benches in plans:
-        out.append(outcomes[at:at + len(benches)])
-        at += len(benches)
-    return out
-
-
 def run_base(pool, kit, subject, base):
     """Figures of every edge at the base set, lengthening the tail of each window that does not close."""
-    tails = {key: 0 for key in subject.keys}
-    edges, seconds, simulated = {}, 0.0, 0
-    waiting = list(subject.keys)
-    while waiting:
-        benches = [subject.bench(kit, base, key, TAILS[tails[key]]) for key in waiting]
-        results, spent, count = timed(pool, benches)
-        seconds, simulated = seconds + spent, simulated + count
-        again = []
-        for key, outcome in zip(waiting, results):
-            if not outcome.ok:
-                edges[key] = {"error": f"{outcome.error} (deck {outcome.deck or 'not written'})"}
-                continue
-            reason = capacitance.full_window(outcome.figures)
-            if reason is None:
-                edges[key] = {"figures": outcome.figures, "tail": TAILS[tails[key]]}
-            elif tails[key] + 1 < len(TAILS):
-                tails[key] += 1
-                again.append(key)
-            else:
-                edges[key] = {"error": f"the full window did not close after {TAILS[tails[key]] * 1e9:g} ns: {reason}"}
-        waiting = again
-    return edges, seconds, simulated
+    seconds, count = pool.timing.run_seconds, pool.timing.benches
+    makers = [lambda tail, key=key: subject.bench(kit, base, key, tail) for key in subject.keys]
+    edges = {}
+    for key, (outcome, tail, error) in zip(subject.keys, with_tails(pool, makers)):
+        edges[key] = {"error": error} if error else {"figures": outcome.figures, "tail": tail}
+    return edges, pool.timing.run_seconds - seconds, pool.timing.benches - count
 
 
 def run_set(pool, kit, subject, option_set, base_edges):
@@ -315,7 +288,7 @@ def tables(record):
         rows.append([edge["label"], f"{figures['delay_capacitance_fF']:.5f}", f"{figures['edge_capacitance_fF']:.5f}",
                      picoseconds(figures["delay"]), f"{figures['tail'] * 1e9:g}"] if figures else
                     [edge["label"], "failed", "", "", ""])
-    lines += ["", f"Base figures per edge (delay and edge capacitance in fF, output delay in ps, tail in ns):", ""]
+    lines += ["", "Base figures per edge (delay and edge capacitance in fF, output delay in ps, tail in ns):", ""]
     lines += table(["edge", "delay cap", "edge cap", "delay", "tail"], rows)
 
     rows = []

@@ -121,10 +121,10 @@ def test_failed_cell_on_the_pending_list_passes(out, tmp_path):
 
 
 @pytest.mark.parametrize("row", [
-    f"lucap:liberty:{EBUFN}/{CORNERS[1]}/present failed",
-    f"# lucap:liberty:{NOR4B}/{CORNERS[1]}/present failed",
-    f"lucap:liberty:{NOR4B}/{CORNERS[1]}/presentx failed",
-    f"lucap:liberty:{NOR4B}/ss_125C_1v60/present failed",
+    f"lucap:liberty:{EBUFN}/{CORNERS[1]}/present failed at this corner",
+    f"# lucap:liberty:{NOR4B}/{CORNERS[1]}/present failed at this corner",
+    f"lucap:liberty:{NOR4B}/{CORNERS[1]}/presentx failed at this corner",
+    f"lucap:liberty:{NOR4B}/ss_125C_1v60/present failed at this corner",
 ], ids=["other cell", "comment", "other key", "other corner"])
 def test_failed_cell_not_named_on_the_pending_list_fails(out, tmp_path, row):
     write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
@@ -182,3 +182,20 @@ def test_garbled_cell_file_fails(out, garble):
     path.write_text(garble(path.read_text()))
     assert run_merge(out) == 2
     assert not merged(out).exists()
+
+
+def test_a_pending_row_without_its_reason_fails_the_merge(out, tmp_path):
+    write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
+    pending = write_text(tmp_path / "pending", f"lucap:liberty:{NOR4B}/{CORNERS[1]}/present failed\n")
+    assert run_merge(out, pending=pending) == 2
+
+
+@pytest.mark.parametrize("config_name, row_name, code", [
+    ("library", "library", 0), ("library", "lucap", 1), ("lucap", "library", 1),
+])
+def test_a_failed_cell_stands_under_the_configuration_name(out, tmp_path, config_name, row_name, code):
+    write_text(out / "cells" / CORNERS[1] / f"{NOR4B}.failed", "bench failed\n")
+    config = write_text(tmp_path / f"{config_name}.toml", f'[library]\ncells = ["{NOR4B}", "{EBUFN}"]\n')
+    pending = write_text(tmp_path / "pending",
+                         f"{row_name}:liberty:{NOR4B}/{CORNERS[1]}/present failed at this corner\n")
+    assert run_merge(out, config=config, pending=pending) == code
