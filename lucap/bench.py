@@ -45,7 +45,7 @@ def loaded_benches(kit, count, folder):
     keys = [key for key in edge_keys(result) if key.pin in setup.cell.inputs]
     if not 0 < count <= len(keys):
         raise InputError(f"{setup.cell.name} has {len(keys)} loaded benches, so a count of {count} cannot be run")
-    return [capacitance.edge_bench(setup, key, "loaded", result.transition, result.loads, TAILS[0],
+    return [capacitance.edge_bench(setup, key, "loaded", result.transition, result.loads, (TAILS[0],),
                                    sensitised(result, key)) for key in keys[:count]]
 
 

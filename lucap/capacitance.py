@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from lucap.circuit import EDGE_START, channel_nets, edge, waveform_time
+from lucap.circuit import EDGE_START, TIME_NODE, channel_nets, edge, waveform_time
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError
 
 # ---- settings --------------------------------------------------------------
 REFERENCE_TRANSITION = 0.1e-9   # the kit grid point nearest this is the reference transition
 REFERENCE_LOAD = 10e-15         # the kit grid point nearest this is the reference load
-TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)   # time after the edge for the full window, tried in turn
+TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)   # time after the edge at which the full window may close
 CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a share of its peak
 CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
 BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge within this share
@@ -44,14 +44,18 @@ def source_current(setup, pin):
     return f"i(v{pin.lower()})" if pin in setup.cell.inputs else f"i(vdm_{setup.pull(pin).lower()})"
 
 
-def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
-    """A transient of one edge. kind is loaded, held or breakdown."""
+def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None):
+    """A transient of one edge. kind is loaded, held or breakdown.
+
+    The full window closes at the first of the tails that satisfies full_window. The transient runs to
+    the last tail, paused a little past each earlier one so that the window can be judged there, and
+    resumed only while it is open.
+    """
     cell, vdd = setup.cell, setup.corner.vdd
     wave = edge(setup.header, vdd, transition, key.rising)
     threshold = setup.header.threshold("input_threshold_pct_rise" if key.rising else "input_threshold_pct_fall")
     share = threshold if key.rising else 1.0 - threshold
     half, end = EDGE_START + waveform_time(setup.header, transition, share), wave[0][-1]
-    stop = end + tail
     levels = {name: level * vdd for name, level in key.state}
     step = min(MAX_STEP, (end - EDGE_START) / STEPS_PER_EDGE)
     driven = None
@@ -61,45 +65,66 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
         driven = {key.pin: wave}
         loads = {}
     held = channel_held(setup, key.pin) if kind == "held" else ()
-    commands = setup.preamble(levels, loads=loads, held=held, driven=driven)
+    preamble = setup.preamble(levels, loads=loads, held=held, driven=driven)
     current = source_current(setup, key.pin)
-    # the transient runs two steps past the window, so that a find at its close lies inside the data
-    commands += [f"tran {number(step)} {number(stop + 2 * step)} 0 {number(step)}",
-                 f"meas tran q_half integ {current} from={number(EDGE_START)} to={number(half)}",
-                 f"meas tran q_full integ {current} from={number(EDGE_START)} to={number(stop)}",
-                 f"meas tran q_back integ {current} from={number(EDGE_START)} to={number(stop - LOOKBACK)}",
-                 f"let i_abs = abs({current})",
-                 f"meas tran i_peak max i_abs from={number(EDGE_START)} to={number(stop)}",
-                 f"meas tran i_end find i_abs at={number(stop)}"]
-    figures = ["q_half", "q_full", "q_back", "i_peak", "i_end"]
+
+    figures = ["window_tail", "q_half", "q_full", "q_back", "i_peak", "i_end"]
     if sense and kind == "loaded":
-        output, positive = sense
-        out_rising = key.rising == positive
-        low, high, middle = 0.2 * vdd, 0.8 * vdd, 0.5 * vdd
-        commands += [f"meas tran delay trig v({key.pin}) val={number(middle)} {key.name}=1 "
-                     f"targ v({output}) val={number(middle)} {'rise' if out_rising else 'fall'}=1",
-                     f"meas tran slew trig v({output}) val={number(low if out_rising else high)} "
-                     f"{'rise' if out_rising else 'fall'}=1 targ v({output}) val={number(high if out_rising else low)} "
-                     f"{'rise' if out_rising else 'fall'}=1"]
         figures += ["delay", "slew"]
-    if kind == "breakdown":
-        for index, probe in enumerate(setup.probes):
-            if probe.pin != key.pin:
-                continue
+    probes = [index for index, probe in enumerate(setup.probes) if probe.pin == key.pin] if kind == "breakdown" else []
+    for index in probes:
+        figures += [f"p{index}_half", f"p{index}_full", f"d{index}_charge", f"d{index}_peak"]
+
+    def measure(tail):
+        stop = end + tail
+        commands = [f"let window_tail = {number(tail)}",
+                    f"meas tran q_half integ {current} from={number(EDGE_START)} to={number(half)}",
+                    f"meas tran q_full integ {current} from={number(EDGE_START)} to={number(stop)}",
+                    f"meas tran q_back integ {current} from={number(EDGE_START)} to={number(stop - LOOKBACK)}",
+                    f"let i_abs = abs({current})",
+                    f"meas tran i_peak max i_abs from={number(EDGE_START)} to={number(stop)}",
+                    f"meas tran i_end find i_abs at={number(stop)}"]
+        if sense and kind == "loaded":
+            output, positive = sense
+            out_rising = key.rising == positive
+            low, high, middle = 0.2 * vdd, 0.8 * vdd, 0.5 * vdd
+            commands += [f"meas tran delay trig v({key.pin}) val={number(middle)} {key.name}=1 "
+                         f"targ v({output}) val={number(middle)} {'rise' if out_rising else 'fall'}=1",
+                         f"meas tran slew trig v({output}) val={number(low if out_rising else high)} "
+                         f"{'rise' if out_rising else 'fall'}=1 targ v({output}) "
+                         f"val={number(high if out_rising else low)} {'rise' if out_rising else 'fall'}=1"]
+        for index in probes:
+            probe = setup.probes[index]
             commands += [f"meas tran p{index}_half integ {probe.current} from={number(EDGE_START)} to={number(half)}",
                          f"meas tran p{index}_full integ {probe.current} from={number(EDGE_START)} to={number(stop)}",
                          f"let id{index} = {probe.drain_current}",
                          f"let ida{index} = abs(id{index})",
                          f"meas tran d{index}_charge integ id{index} from={number(EDGE_START)} to={number(stop)}",
                          f"meas tran d{index}_peak max ida{index} from={number(EDGE_START)} to={number(stop)}"]
-            figures += [f"p{index}_half", f"p{index}_full", f"d{index}_charge", f"d{index}_peak"]
+        return commands
+
+    # each pause falls two steps past its window, so that a find at the window's close lies inside the data
+    def pause(position):
+        if position == len(tails) - 1:
+            return []
+        return [f"stop when v({TIME_NODE}) > {number(end + tails[position] + 2 * step)}"]
+
+    last = end + tails[-1] + 2 * step
+    commands = preamble + pause(0) + [f"tran {number(step)} {number(last)} 0 {number(step)}"] + measure(tails[0])
+    stages = tuple(tuple(["delete all"] + pause(position) + ["resume"] + measure(tail))
+                   for position, tail in enumerate(tails) if position > 0)
     circuit = setup.breakdown if kind == "breakdown" else setup.main
     label = f"{cell.short}/{setup.corner.name}/{kind}/{key.pin}/{key.name}/{key.state_text()}"
-    return Bench(circuit, tuple(commands), tuple(figures), label, setup.stamp)
+    return Bench(circuit, tuple(commands), tuple(figures), label, setup.stamp, stages,
+                 window_closed if stages else None)
 
 
 def channel_held(setup, pin):
     return channel_nets(setup.cell, pin) if pin in setup.cell.inputs else ()
+
+
+def window_closed(figures):
+    return full_window(figures) is None
 
 
 def full_window(figures):

@@ -2,9 +2,10 @@
 # characterise.py : one corner of a cell list, from benches to records
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
+from functools import partial
 
 from lucap import capacitance, logic
-from lucap.capacitance import EdgeKey, EdgeRecord, TAILS
+from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.circuit import Setup
 from lucap.errors import BenchError
 
@@ -18,6 +19,7 @@ class CellResult:
     outputs: dict = field(default_factory=dict)      # three-state output summaries, driver off
     transition: float = None
     loads: dict = field(default_factory=dict)
+    edges: dict = field(default_factory=dict)        # (EdgeKey, kind): figures of a closed full window
     error: str = ""
 
     @property
@@ -61,30 +63,20 @@ def sensitised(result, key):
     return None
 
 
-def with_tails(pool, makers):
-    """Run the benches that makers (tail -> Bench) build, lengthening the tail of each whose full window
-    does not close. One (outcome, tail, error) per maker, where error is empty for a closed window."""
-    final = [None] * len(makers)
-    waiting = list(range(len(makers)))
-    for tail in TAILS:
-        if not waiting:
-            break
-        again = []
-        for index, outcome in zip(waiting, pool.run([makers[index](tail) for index in waiting])):
-            if not outcome.ok:
-                final[index] = (outcome, tail, f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
-                continue
-            try:
-                reason = capacitance.full_window(outcome.figures)
-            except BenchError as error:
-                final[index] = (outcome, tail, f"{outcome.label}: {error}")
-                continue
-            final[index] = (outcome, tail, "" if reason is None else
-                            f"{outcome.label}: the full window did not close after {tail * 1e9:g} ns: {reason}")
-            if reason is not None:
-                again.append(index)
-        waiting = again
-    return final
+def gather(pool, benches, then):
+    """Submit the benches; then(results in their order) is called once the last of them has arrived."""
+    results, left = [None] * len(benches), [len(benches)]
+
+    def arrived(position, result):
+        results[position] = result
+        left[0] -= 1
+        if not left[0]:
+            then(results)
+
+    for position, bench in enumerate(benches):
+        pool.submit(bench, partial(arrived, position))
+    if not benches:
+        then(results)
 
 
 def run_logic(pool, setups):
@@ -98,63 +90,89 @@ def run_logic(pool, setups):
     return out
 
 
-def run_edges(pool, jobs):
-    """Run (result, key, kind) jobs. {(id, key, kind): (figures, tail)}; a failure goes to its result's error."""
-    makers = [lambda tail, result=result, key=key, kind=kind: capacitance.edge_bench(
-        result.setup, key, kind, result.transition, result.loads, tail, sensitised(result, key))
-        for result, key, kind in jobs]
-    done = {}
-    for (result, key, kind), (outcome, tail, error) in zip(jobs, with_tails(pool, makers)):
-        if error:
-            result.error = result.error or error
-        else:
-            done[(id(result), key, kind)] = (outcome.figures, tail)
-    return done
+def edge_outcome(outcome):
+    """(figures, error) of one finished edge bench; error is empty when its full window closed."""
+    if not outcome.ok:
+        return None, f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})"
+    try:
+        reason = capacitance.full_window(outcome.figures)
+    except BenchError as error:
+        return None, f"{outcome.label}: {error}"
+    if reason is not None:
+        tail = outcome.figures["window_tail"]
+        return None, f"{outcome.label}: the full window did not close after {tail * 1e9:g} ns: {reason}"
+    return outcome.figures, ""
 
 
-def characterise(kit, cells, corner, pool):
-    """CellResults for the cells at one corner. A cell whose bench fails carries its error and no records."""
+def submit_edges(pool, result):
+    """Queue every edge bench of a cell whose logic is known: loaded, held and breakdown."""
+    inputs = result.setup.cell.inputs
+    for key in edge_keys(result):
+        for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
+            bench = capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads,
+                                           sense=sensitised(result, key))
+            pool.submit(bench, partial(edge_done, result, key, kind))
+
+
+def edge_done(result, key, kind, outcome):
+    figures, error = edge_outcome(outcome)
+    if error:
+        result.error = result.error or error
+    else:
+        result.edges[(key, kind)] = figures
+
+
+def logic_done(pool, result, outcomes):
+    try:
+        result.logic = logic.discover(result.setup, outcomes)
+    except BenchError as error:
+        result.error = str(error)
+        return
+    submit_edges(pool, result)
+
+
+def characterise(kit, cells, corners, pool):
+    """CellResults for the cells at every corner, corner by corner. A cell whose bench fails carries its
+    error and no records.
+
+    Every cell's logic is submitted at once, and each cell's edges as soon as its truth table is known,
+    so that the pool runs the whole list in one drain.
+    """
     results = []
-    for cell in cells:
-        setup = Setup(kit, cell, corner, kit.header(corner))
-        result = CellResult(setup)
-        result.transition, result.loads = reference_point(kit, setup)
-        results.append(result)
-
-    # ---- logic
-    for result, outcomes in zip(results, run_logic(pool, [result.setup for result in results])):
-        try:
-            result.logic = logic.discover(result.setup, outcomes)
-        except BenchError as error:
-            result.error = str(error)
-
-    # ---- edges: loaded, held and breakdown
-    jobs = [(result, key, kind) for result in results if result.ok for key in edge_keys(result)
-            for kind in (("loaded", "held", "breakdown") if key.pin in result.setup.cell.inputs else ("loaded",))]
-    done = run_edges(pool, jobs)
+    for corner in corners:
+        header = kit.header(corner)
+        for cell in cells:
+            setup = Setup(kit, cell, corner, header)
+            result = CellResult(setup)
+            result.transition, result.loads = reference_point(kit, setup)
+            results.append(result)
+    for result in results:
+        gather(pool, logic.benches(result.setup), partial(logic_done, pool, result))
+    pool.drain()
 
     # ---- reduction
     for result in results:
         if not result.ok:
             continue
         try:
-            reduce(result, done)
+            reduce(result)
         except BenchError as error:
             result.error = f"{result.setup.cell.name}: {error}"
     return results
 
 
-def reduce(result, done):
+def reduce(result):
     vdd = result.setup.corner.vdd
     for key in edge_keys(result):
         swing = vdd if key.rising else -vdd
-        figures, tail = done[(id(result), key, "loaded")]
+        figures = result.edges[(key, "loaded")]
         delay_cap, edge_cap = capacitance.capacitances(figures, swing)
-        record = EdgeRecord(key, delay_cap, edge_cap, delay=figures.get("delay"), slew=figures.get("slew"), tail=tail)
+        record = EdgeRecord(key, delay_cap, edge_cap, delay=figures.get("delay"), slew=figures.get("slew"),
+                            tail=figures["window_tail"])
         if key.pin in result.setup.cell.inputs:
-            held, _ = done[(id(result), key, "held")]
+            held = result.edges[(key, "held")]
             record.static_delay, record.static_edge = capacitance.capacitances(held, swing)
-            split, _ = done[(id(result), key, "breakdown")]
+            split = result.edges[(key, "breakdown")]
             record.transistors = capacitance.breakdown(result.setup, key, split, swing)
         result.records.append(record)
     for pin in result.setup.cell.inputs:

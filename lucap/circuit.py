@@ -13,6 +13,7 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-17 trtol=7 
 SETTLE = 1e-12          # pulls engage over the first picosecond
 EDGE_START = 2e-11      # every edge starts here, after the pulls have engaged
 PWL_POINTS = 8
+TIME_NODE = "tck"       # a node whose voltage equals the time in seconds
 
 
 def tag(index):
@@ -121,10 +122,15 @@ class Setup:
                         options=options, subcircuit="\n".join(subcircuit),
                         instance=f"XDUT {' '.join(instance_nodes)} {cell.subcircuit.name}__lucap",
                         supplies="\n".join(supplies), inputs="\n".join(inputs), loads="\n".join(loads),
-                        pulls="\n".join(pulls))
+                        pulls="\n".join(pulls), time_node=TIME_NODE)
         lines = tuple(text.rstrip("\n").split("\n"))
         check_deck(lines)
         return Circuit(f"{cell.short}.{self.corner.name}.{purpose}", lines)
+
+    @property
+    def circuits(self):
+        """The names of the circuits of this cell and corner."""
+        return (self.main.name, self.breakdown.name)
 
     def pull(self, net):
         return self.nodes[net] if net in self.nodes and net not in self.cell.outputs else f"o_{net}"

@@ -12,7 +12,7 @@ from lucap.kit import CORNERS, Kit, read_cell_list
 
 
 def characterise(args):
-    from lucap.characterise import characterise as run_corner
+    from lucap.characterise import characterise as run_corners
     from lucap.engine.cache import Cache
     from lucap.engine.pool import Pool
 
@@ -28,11 +28,12 @@ def characterise(args):
     command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     failed = 0
     with Pool(out / "run", cache, args.jobs) as pool:
+        results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool)
         for name in corners:
             corner = CORNERS[name]
-            results = run_corner(kit, cells, corner, pool)
+            at_corner = [result for result in results if result.setup.corner.name == name]
             failures = {}
-            for result in results:
+            for result in at_corner:
                 cell = result.setup.cell
                 marker = out / "cells" / name / f"{cell.name}.failed"
                 if not result.ok:
@@ -50,7 +51,7 @@ def characterise(args):
                 if corner.extrapolated:
                     comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
                 liberty.write_cell(out / "cells" / name / f"{cell.name}.lib", result, comments)
-            lines = report.write_run(out / "reports" / name, corner, args.run, pool.timing, failures)
+            lines = report.write_run(out / "reports" / name, corner, args.run, pool.timing, failures, at_corner)
             print("\n".join(lines))
             failed += len(failures)
     return 1 if failed else 0

@@ -4,6 +4,8 @@
 import json
 from pathlib import Path
 
+from lucap.engine.pool import Usage
+
 FEMTO = 1e15
 
 
@@ -88,15 +90,32 @@ def write_cell(folder, result, run):
     return record
 
 
-def write_run(folder, corner, run, timing, failures):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def run_lines(corner, run, timing, failures, results):
+    """The run report of one corner: totals, then worker time per cell from its circuits' usage."""
     lines = [f"run {run} at {corner.name}"]
     if corner.extrapolated:
         lines.append(f"temperature {corner.temp:g} C lies outside -40 to 125 C: every figure is extrapolated")
-    lines += [f"benches simulated {timing.benches}, served from the cache {timing.cached}",
-              f"model parses {timing.parses}, {timing.parse_seconds:.1f} s; benches {timing.run_seconds:.1f} s; "
-              f"parse share {timing.parse_share * 100:.1f}%"]
+    cells = [(result.setup.cell.name, timing.of(result.setup.circuits)) for result in results]
+    total = Usage()
+    for _, usage in cells:
+        total.add(usage)
+    lines += [f"benches simulated {total.benches}, served from the cache {total.cached}",
+              f"model parses {total.parses}, {total.parse_seconds:.1f} s; benches {total.run_seconds:.1f} s; "
+              f"parse share {total.parse_share * 100:.1f}%", "",
+              "Worker time per cell (model parses and benches, summed over workers):", "",
+              f"{'cell':<30}{'benches':>8}{'cached':>8}{'parses':>8}{'parse s':>9}{'bench s':>9}{'time s':>9}"
+              f"{'parse share':>13}"]
+    for name, usage in cells:
+        lines.append(f"{name:<30}{usage.benches:>8}{usage.cached:>8}{usage.parses:>8}{usage.parse_seconds:>9.1f}"
+                     f"{usage.run_seconds:>9.1f}{usage.seconds:>9.1f}{usage.parse_share * 100:>12.1f}%")
+    lines.append("")
     lines += [f"failed: {name}: {error}" for name, error in failures.items()] or ["failed: none"]
+    return lines
+
+
+def write_run(folder, corner, run, timing, failures, results):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = run_lines(corner, run, timing, failures, results)
     (folder / "run.txt").write_text("\n".join(lines) + "\n")
     return lines

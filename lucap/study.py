@@ -14,7 +14,8 @@ from pathlib import Path
 
 from lucap import capacitance, circuit, logic
 from lucap.capacitance import EdgeKey
-from lucap.characterise import CellResult, reference_point, run_logic, sensitised, with_tails
+from lucap.capacitance import TAILS
+from lucap.characterise import CellResult, edge_outcome, reference_point, run_logic, sensitised
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import number
@@ -190,10 +191,10 @@ class Subject:
                                                         self.result.setup.header)
         return self.setups[option_set.options]
 
-    def bench(self, kit, option_set, key, tail):
+    def bench(self, kit, option_set, key, tails):
         setup = self.setup(kit, option_set)
         with applied(option_set):
-            return capacitance.edge_bench(setup, key, "loaded", self.result.transition, self.result.loads, tail,
+            return capacitance.edge_bench(setup, key, "loaded", self.result.transition, self.result.loads, tails,
                                           sensitised(self.result, key))
 
 
@@ -210,19 +211,19 @@ def timed(pool, benches):
 
 # ---- runs ------------------------------------------------------------------
 def run_base(pool, kit, subject, base):
-    """Figures of every edge at the base set, lengthening the tail of each window that does not close."""
+    """Figures of every edge at the base set, each closed at the first tail that closes its full window."""
     seconds, count = pool.timing.run_seconds, pool.timing.benches
-    makers = [lambda tail, key=key: subject.bench(kit, base, key, tail) for key in subject.keys]
     edges = {}
-    for key, (outcome, tail, error) in zip(subject.keys, with_tails(pool, makers)):
-        edges[key] = {"error": error} if error else {"figures": outcome.figures, "tail": tail}
+    for key, outcome in zip(subject.keys, pool.run([subject.bench(kit, base, key, TAILS) for key in subject.keys])):
+        figures, error = edge_outcome(outcome)
+        edges[key] = {"error": error} if error else {"figures": figures, "tail": figures["window_tail"]}
     return edges, pool.timing.run_seconds - seconds, pool.timing.benches - count
 
 
 def run_set(pool, kit, subject, option_set, base_edges):
     """Figures of every edge that closed at the base set, run at the base set's tail."""
     keys = [key for key in subject.keys if "figures" in base_edges[key]]
-    benches = [subject.bench(kit, option_set, key, base_edges[key]["tail"]) for key in keys]
+    benches = [subject.bench(kit, option_set, key, (base_edges[key]["tail"],)) for key in keys]
     results, seconds, simulated = timed(pool, benches)
     edges = {}
     for key, outcome in zip(keys, results):

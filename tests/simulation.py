@@ -96,28 +96,6 @@ def figures(result):
     return result.figures
 
 
-def run_edges(makers):
-    """(first, last) results of the benches that the makers build for a tail, in their order.
-
-    first holds the results at the shortest tail. An edge whose full window did not close runs again
-    with the next tail, as the product does, and last holds its last result.
-    """
-    first = run([make(TAILS[0]) for make in makers])
-    last = list(first)
-    waiting = [index for index, result in enumerate(first) if open_window(result)]
-    for tail in TAILS[1:]:
-        if not waiting:
-            break
-        for index, result in zip(waiting, run([makers[index](tail) for index in waiting])):
-            last[index] = result
-        waiting = [index for index in waiting if open_window(last[index])]
-    return first, last
-
-
-def open_window(result):
-    return result.ok and "i_peak" in result.figures and capacitance.full_window(result.figures) is not None
-
-
 def closed(result, label):
     """The figures of an edge whose full window closed at the longest tail at most."""
     values = figures(result)
@@ -165,24 +143,17 @@ def side_states(cell_setup, pin):
 
 
 # ---- benches ---------------------------------------------------------------
-def edge_bench(short, edge_key, kind, sense=None, tail=TAILS[0]):
+def edge_bench(short, edge_key, kind, sense=None, tails=TAILS):
+    """An edge bench as the product builds it, whose full window closes at the first tail that closes it."""
     transition, loads = reference(short)
-    return capacitance.edge_bench(setup(short), edge_key, kind, transition, loads, tail, sense)
+    return capacitance.edge_bench(setup(short), edge_key, kind, transition, loads, tails, sense)
 
 
-def edge_maker(short, edge_key, kind, sense=None):
-    return lambda tail: edge_bench(short, edge_key, kind, sense, tail)
-
-
-def fixed(bench):
-    return lambda tail: bench
-
-
-def held_on(short, edge_key, nets, label, tail=TAILS[0]):
+def held_on(short, edge_key, nets, label):
     """A held bench whose pulls hold only the given nets."""
     cell_setup = setup(short)
     transition, loads = reference(short)
-    bench = edge_bench(short, edge_key, "held", tail=tail)
+    bench = edge_bench(short, edge_key, "held")
     levels = {name: level * CORNER.vdd for name, level in edge_key.state}
     levels[edge_key.pin] = edge(cell_setup.header, CORNER.vdd, transition, edge_key.rising)
     preamble = cell_setup.preamble(levels, loads=loads, held=nets)
@@ -267,14 +238,13 @@ def nor4b_runs():
     others = [key("A", state, rising) for state in side_states(cell_setup, "A") if state != NOR4B_STATE
               for rising in (True, False)]
     reference_fall = edge_bench(short, fall, "loaded", ("Y", False))
-    first = [edge_maker(short, fall, "loaded", ("Y", False)), edge_maker(short, rise, "loaded", ("Y", False)),
-             edge_maker(short, rise, "held"), edge_maker(short, fall, "held"),
-             fixed(logic_benches[1]), fixed(logic_benches[-1])]
-    first += [edge_maker(short, other, "loaded") for other in others[:8]] + [fixed(reference_fall)]
-    rest = [edge_maker(short, other, "loaded") for other in others[8:]]
-    rest.append(fixed(two_edge_bench(short, "A", NOR4B_STATE, "Y")))
-    split = [edge_maker(short, rise, "breakdown"), edge_maker(short, fall, "breakdown")]
-    start, last = run_edges(first + rest + split + [fixed(bench) for bench in logic_benches])
+    first = [reference_fall, edge_bench(short, rise, "loaded", ("Y", False)),
+             edge_bench(short, rise, "held"), edge_bench(short, fall, "held"), logic_benches[1], logic_benches[-1]]
+    first += [edge_bench(short, other, "loaded") for other in others[:8]] + [reference_fall]
+    rest = [edge_bench(short, other, "loaded") for other in others[8:]]
+    rest.append(two_edge_bench(short, "A", NOR4B_STATE, "Y"))
+    split = [edge_bench(short, rise, "breakdown"), edge_bench(short, fall, "breakdown")]
+    last = run(first + rest + split + logic_benches)
 
     recycle()
     [fresh_fall] = run([on_circuit(reference_fall, fresh(cell_setup.main), reference_fall.label + "/fresh")])
@@ -282,9 +252,9 @@ def nor4b_runs():
     at = len(first) + len(rest)
     edges = {fall: last[0], rise: last[1]}
     edges.update(zip(others, last[6:14] + last[len(first):at - 1]))
-    return {"first": start[0], "again": start[len(first) - 1], "fresh": fresh_fall, "two_edge": start[at - 1],
+    return {"first": last[0], "again": last[len(first) - 1], "fresh": fresh_fall, "two_edge": last[at - 1],
             "between": len(first) - 2, "edges": edges, "breakdown": {rise: last[at], fall: last[at + 1]},
-            "logic": start[at + 2:], "rise": rise, "fall": fall}
+            "logic": last[at + 2:], "rise": rise, "fall": fall}
 
 
 # ---- inv_1 -----------------------------------------------------------------
@@ -295,14 +265,12 @@ def inv_runs():
     short, cell_setup, vdd = "inv_1", setup("inv_1"), CORNER.vdd
     rise, fall = key("A", {}, True), key("A", {}, False)
     extra = with_capacitor(cell_setup.main, "A", EXTRA_CAPACITANCE)
-    makers = [edge_maker(short, rise, "loaded"), edge_maker(short, fall, "loaded"),
-              edge_maker(short, rise, "held"), edge_maker(short, fall, "held")]
-    makers += [lambda tail, edge_key=edge_key: on_circuit(edge_bench(short, edge_key, "held", tail=tail), extra,
-                                                          f"{short}/{CORNER.name}/held-capacitor/A/{edge_key.name}")
-               for edge_key in (rise, fall)]
-    logic_benches = logic.benches(cell_setup)
-    makers += [fixed(bench) for bench in logic_benches]
-    _, last = run_edges(makers)
+    benches = [edge_bench(short, rise, "loaded"), edge_bench(short, fall, "loaded"),
+               edge_bench(short, rise, "held"), edge_bench(short, fall, "held")]
+    benches += [on_circuit(edge_bench(short, edge_key, "held"), extra,
+                           f"{short}/{CORNER.name}/held-capacitor/A/{edge_key.name}") for edge_key in (rise, fall)]
+    benches += logic.benches(cell_setup)
+    last = run(benches)
     levels = [vdd * k / (AC_POINTS - 1) for k in range(AC_POINTS)]
     sweep = run([ac_bench(short, "A", level, k) for k, level in enumerate(levels)])
     return {"loaded": {rise: last[0], fall: last[1]}, "held": {rise: last[2], fall: last[3]},
@@ -319,14 +287,14 @@ def mux_runs():
     """mux2_4 S in state A0=0 A1=1: loaded, held on every channel-connected net, and held on X alone."""
     recycle()
     short = "mux2_4"
-    makers = []
+    benches = []
     for rising in (True, False):
         edge_key = key("S", MUX_STATE, rising)
         label = f"{short}/{CORNER.name}/held-output/S/{edge_key.name}"
-        makers += [edge_maker(short, edge_key, "loaded"), edge_maker(short, edge_key, "held"),
-                   lambda tail, edge_key=edge_key, label=label: held_on(short, edge_key, ("X",), label, tail)]
-    makers += [fixed(bench) for bench in logic.benches(setup(short))]
-    _, last = run_edges(makers)
+        benches += [edge_bench(short, edge_key, "loaded"), edge_bench(short, edge_key, "held"),
+                    held_on(short, edge_key, ("X",), label)]
+    benches += logic.benches(setup(short))
+    last = run(benches)
     out = {rising: dict(zip(("loaded", "held", "output"), last[3 * index:3 * index + 3]))
            for index, rising in enumerate((True, False))}
     out["logic"] = last[6:]
@@ -338,7 +306,7 @@ def mux_runs():
 def ebufn_characterised():
     """ebufn_8 characterised the way the product does it."""
     recycle()
-    [result] = characterise(kit(), [kit().cell("ebufn_8")], CORNER, shared_pool())
+    [result] = characterise(kit(), [kit().cell("ebufn_8")], [CORNER], shared_pool())
     return result
 
 

@@ -384,6 +384,6 @@ def test_delay_window_ends_at_the_pin_50_percent_crossing(nor4b_setup, voltages,
     setup.header = SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], voltages, rows),
                                    threshold=lambda name: 0.5)
     key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), rising)
-    bench = edge_bench(setup, key, "loaded", 0.3e-9, {"Y": 8e-15}, 2e-9)
+    bench = edge_bench(setup, key, "loaded", 0.3e-9, {"Y": 8e-15}, (2e-9,))
     times, volts = edge(setup.header, VDD, 0.3e-9, rising)
     assert half_time(bench.commands) == pytest.approx(crossing(times, volts, VDD / 2), rel=1e-6)

@@ -24,6 +24,9 @@ class Scripted:
     def vector(self, name):
         return self.vectors.get(name)
 
+    def forget(self):
+        self.lines.clear()
+
 
 def bench():
     circuit = Circuit("case", ("* case", "R1 a 0 1e3", ".end"))
@@ -50,3 +53,73 @@ def test_a_missing_vector_fails_even_without_error_lines():
     ngspice.vectors = {}
     with pytest.raises(BenchError, match="missing"):
         run_bench(ngspice, bench())
+
+
+# ---- pauses and unfound points in staged benches ----------------------------
+PAUSED = ["3 : condition met: stop  when v(tck) > 2.22821e-09", "doAnalyses: pause requested",
+          "tran simulation interrupted"]
+RESUMED = ["14: condition met: stop  when v(tck) > 4.22821e-09", "doAnalyses: pause requested",
+           "simulation interrupted"]
+
+
+class Staged(Scripted):
+    """A stand-in whose vectors appear stage by stage: each 'let stageN' command sets them."""
+
+    def __init__(self, printed, found):
+        super().__init__(printed)
+        self.found, self.vectors = found, {}
+
+    def command(self, text):
+        super().command(text)
+        if text in self.found:
+            self.vectors = dict(self.found[text])
+
+
+def settled(figures):
+    return figures["level"] > 1.0
+
+
+def staged_bench():
+    circuit = Circuit("case", ("* case", "R1 a 0 1e3", ".end"))
+    return Bench(circuit, ("tran", "let stage0"), ("level",), "case/staged", "", (("resume", "let stage1"),
+                 ("resume", "let stage2")), settled)
+
+
+def test_pause_lines_beside_a_condition_line_do_not_fail_a_stage():
+    ngspice = Staged({"tran": PAUSED, "resume": RESUMED},
+                     {"let stage0": {"level": [0.5]}, "let stage1": {"level": [1.5]}, "let stage2": {"level": [9.0]}})
+    assert run_bench(ngspice, staged_bench()) == {"level": 1.5}
+
+
+@pytest.mark.parametrize("line", ["tran simulation interrupted", "simulation interrupted", "doAnalyses: pause requested"])
+def test_a_pause_line_without_a_condition_line_fails(line):
+    ngspice = Staged({"tran": [line]}, {"let stage0": {"level": [0.5]}})
+    with pytest.raises(BenchError, match="ngspice error"):
+        run_bench(ngspice, staged_bench())
+
+
+def test_an_unfound_point_goes_on_to_the_next_stage():
+    ngspice = Staged({"tran": PAUSED + ["out of interval"], "resume": RESUMED},
+                     {"let stage0": {}, "let stage1": {"level": [2.0]}})
+    assert run_bench(ngspice, staged_bench()) == {"level": 2.0}
+
+
+def test_an_unfound_point_in_the_last_stage_fails():
+    ngspice = Staged({"tran": PAUSED + ["out of interval"], "resume": RESUMED + ["out of interval"]},
+                     {"let stage0": {}, "let stage1": {}, "let stage2": {}})
+    with pytest.raises(BenchError, match="out of interval") as caught:
+        run_bench(ngspice, staged_bench())
+    assert caught.value.stages == 2
+
+
+def test_another_error_line_fails_a_stage_before_the_last():
+    ngspice = Staged({"tran": PAUSED + ["out of interval", "Error: no such vector v(b)"]}, {"let stage0": {}})
+    with pytest.raises(BenchError, match="no such vector") as caught:
+        run_bench(ngspice, staged_bench())
+    assert caught.value.stages == 0
+
+
+def test_a_window_open_at_the_last_stage_gives_the_last_figures():
+    ngspice = Staged({"tran": PAUSED, "resume": RESUMED},
+                     {"let stage0": {"level": [0.1]}, "let stage1": {"level": [0.2]}, "let stage2": {"level": [0.3]}})
+    assert run_bench(ngspice, staged_bench()) == {"level": 0.3}

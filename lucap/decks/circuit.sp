@@ -18,4 +18,9 @@
 
 * ---- releasing pulls ----
 {pulls}
+
+* ---- time probe ----
+* A stop condition on time sets a breakpoint, which moves the time grid, and is refused once the
+* circuit's time lies past it; a condition on this node pauses a transient with neither effect.
+VTCK {time_node} 0 PWL(0 0 1 1)
 .end

@@ -5,6 +5,7 @@ import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from lucap.errors import InputError
 
@@ -68,24 +69,41 @@ class Circuit:
 
 @dataclass(frozen=True)
 class Bench:
-    """Commands run on a loaded circuit, and the meas vectors they leave."""
+    """Commands run on a loaded circuit, and the meas vectors they leave.
+
+    A staged bench goes on with its next stage while until(figures) is false, so that one transient
+    can be paused, judged and resumed. The figures are those of the last stage run.
+    """
 
     circuit: Circuit
     commands: tuple
     figures: tuple
     label: str
     stamp: str = field(default="", compare=False)
+    stages: tuple = ()
+    until: Callable = field(default=None, compare=False)
 
     def __post_init__(self):
-        if found := suffixed_numbers(self.commands):
-            raise InputError(f"bench {self.label}: command {found[0][0]} holds the suffixed number '{found[0][1]}'")
+        for commands in (self.commands, *self.stages):
+            if found := suffixed_numbers(commands):
+                raise InputError(f"bench {self.label}: command {found[0][0]} holds the suffixed number "
+                                 f"'{found[0][1]}'")
+        if self.stages and self.until is None:
+            raise InputError(f"bench {self.label}: a staged bench needs a rule that ends it")
 
     def key(self, version):
-        text = "\n".join([version, self.stamp, *self.circuit.lines, "", *self.commands, "", *self.figures])
+        parts = [version, self.stamp, *self.circuit.lines, "", *self.commands, "", *self.figures]
+        if self.stages:
+            parts += [line for stage in self.stages for line in ("", *stage)]
+            parts += ["", f"{self.until.__module__}.{self.until.__qualname__}"]
+        text = "\n".join(parts)
         return hashlib.sha256(text.encode()).hexdigest()
 
-    def deck(self):
-        """The bench as a batch deck, written beside a failure so that it can be run again by hand."""
+    def deck(self, stages=None):
+        """The bench as a batch deck, written beside a failure so that it can be run again by hand.
+        Its first stages (all by default) run one after the other and print the figures of the last."""
         body = [line for line in self.circuit.lines if line.strip().lower() != ".end"]
-        lines = body + [".control", *self.commands, *(f"print {name}" for name in self.figures), ".endc", ".end"]
+        run = [line for stage in self.stages[:stages] for line in stage]
+        lines = body + [".control", *self.commands, *run, *(f"print {name}" for name in self.figures), ".endc",
+                        ".end"]
         return check_deck(lines, batch=True, figures=self.figures)

@@ -89,6 +89,12 @@ class NgSpice:
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise BenchError(f"ngspice refused the command '{text}'")
 
+    def forget(self):
+        """Free what the last commands left behind: their printed lines, and ngspice's own record of every
+        command it ran (about 0.3 kB each, measured), which only a NULL command frees."""
+        self.lines.clear()
+        self.lib.ngSpice_Command(None)
+
     def circuit(self, lines):
         """Load a circuit from its lines; the first line must be its title."""
         self.errors.clear()

@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------------
 # pool.py : worker processes, each with its own ngspice
 # ----------------------------------------------------------------------------
+import itertools
 import multiprocessing
+import multiprocessing.connection
 import os
 import queue
+import re
+import signal
+import threading
 import time
-from collections import defaultdict
+from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +19,16 @@ from lucap.errors import BenchError
 CHUNK = 16
 SHARED = 4
 MAX_FAILED_STARTS = 3
+STOP_WAIT = 10.0        # seconds a worker gets to finish its chunk when the pool closes normally
+KILL_WAIT = 2.0         # seconds a terminated worker gets before it is killed
+BENCH_SECONDS = 0.2     # a bench and a model parse, until the run has measured its own
+PARSE_SECONDS = 7.0
+
+# A transient paused by a stop condition writes these lines to ngspice's error stream.
+CONDITION = re.compile(r"^\d+ *: condition met: stop\b")
+PAUSE = re.compile(r"^(\d+ *: condition met: stop\b|doAnalyses: pause requested$|(tran )?simulation interrupted$)")
+# A meas whose point lies past the data so far writes this line and leaves no vector.
+UNFOUND = "out of interval"
 
 
 @dataclass
@@ -32,40 +47,109 @@ class Result:
 
 
 @dataclass
-class Timing:
+class Usage:
+    """Worker time spent on one circuit, or on many."""
+
+    parses: int = 0
     parse_seconds: float = 0.0
     run_seconds: float = 0.0
-    parses: int = 0
     benches: int = 0
     cached: int = 0
-    by_circuit: dict = field(default_factory=lambda: defaultdict(float))
+
+    @property
+    def seconds(self):
+        return self.parse_seconds + self.run_seconds
 
     @property
     def parse_share(self):
-        total = self.parse_seconds + self.run_seconds
-        return self.parse_seconds / total if total else 0.0
+        return self.parse_seconds / self.seconds if self.seconds else 0.0
+
+    def add(self, other):
+        self.parses += other.parses
+        self.parse_seconds += other.parse_seconds
+        self.run_seconds += other.run_seconds
+        self.benches += other.benches
+        self.cached += other.cached
+        return self
+
+
+@dataclass
+class Timing(Usage):
+    by_circuit: dict = field(default_factory=dict)
+
+    def circuit(self, name):
+        return self.by_circuit.setdefault(name, Usage())
+
+    def of(self, names):
+        """The usage summed over the named circuits; a circuit that never ran adds nothing."""
+        total = Usage()
+        for name in names:
+            total.add(self.by_circuit.get(name, Usage()))
+        return total
 
 
 # ---- worker side -----------------------------------------------------------
+def unpaused(errors):
+    """The error lines less those of a pause at a stop condition, which count only beside a condition line."""
+    if not any(CONDITION.match(line) for line in errors):
+        return list(errors)
+    return [line for line in errors if not PAUSE.match(line)]
+
+
 def run_bench(ngspice, bench):
-    """Run one bench on the loaded circuit and read its meas vectors."""
-    ngspice.errors.clear()
-    ngspice.notes.clear()
-    for command in bench.commands:
-        ngspice.command(command)
-    if ngspice.errors:
-        raise BenchError("ngspice error: " + "; ".join(ngspice.errors[:3]))
-    figures = {}
-    for name in bench.figures:
-        values = ngspice.vector(name)
-        if not values:
-            raise BenchError(f"the meas vector {name} is missing")
-        figures[name] = values[0]
-    ngspice.command("destroy all")
-    return figures
+    """Run one bench on the loaded circuit, stage by stage, and read its meas vectors.
+
+    A stage before the last may leave a meas unfound, because the output can still be moving when the
+    pin's window is judged; the bench then goes on to its next stage. The last stage must find them all.
+    """
+    stages = (bench.commands, *bench.stages)
+    count = 0
+    try:
+        # a stop condition left by the bench before would pause this one
+        ngspice.command("delete all")
+        for count, commands in enumerate(stages, 1):
+            ngspice.errors.clear()
+            ngspice.notes.clear()
+            for command in commands:
+                ngspice.command(command)
+            final = count == len(stages)
+            errors = unpaused(ngspice.errors)
+            if errors and (final or any(line != UNFOUND for line in errors)):
+                raise BenchError("ngspice error: " + "; ".join(errors[:3]))
+            figures = {name: values[0] for name in bench.figures if (values := ngspice.vector(name))}
+            if missing := [name for name in bench.figures if name not in figures]:
+                if final:
+                    raise BenchError(f"the meas vector {missing[0]} is missing")
+                continue
+            if final or bench.until(figures):
+                break
+        ngspice.command("destroy all")
+        return figures
+    except BenchError as error:
+        error.stages = max(0, count - 1)
+        raise
+    finally:
+        ngspice.forget()
 
 
-def _worker(index, folder, tasks, results):
+def watch_parent():
+    """End this process as soon as its parent dies, however it died, so that no worker is orphaned."""
+    parent = multiprocessing.parent_process()
+    if parent is None:
+        return
+
+    def watch():
+        multiprocessing.connection.wait([parent.sentinel])
+        os._exit(3)
+
+    threading.Thread(target=watch, name="parent-watch", daemon=True).start()
+
+
+def _worker(ident, folder, tasks, results):
+    """Load one circuit and run the benches sent for it, reporting each bench as soon as it ends."""
+    # Ctrl-C reaches the whole process group; the parent alone decides, and stops the workers.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    watch_parent()
     from lucap.engine.ngspice import NgSpice
 
     folder = Path(folder).resolve()
@@ -74,13 +158,13 @@ def _worker(index, folder, tasks, results):
     try:
         ngspice = NgSpice()
     except Exception as error:  # reported to the parent, which fails the chunk
-        results.put((index, None, [], 0.0, 0.0, f"worker {index}: {error}"))
+        results.put(("failed", ident, f"worker {ident}: {error}"))
         return
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     loaded = None
     while (task := tasks.get()) is not None:
-        chunk, circuit, benches = task
-        parse = run = 0.0
-        out = []
+        circuit, benches = task
+        refusal = ""
         if loaded is None:
             start = time.perf_counter()
             try:
@@ -89,196 +173,315 @@ def _worker(index, folder, tasks, results):
             except BenchError as error:
                 deck = folder / f"{circuit.name}.sp"
                 deck.write_text("\n".join(circuit.lines) + "\n")
-                out = [(None, f"{error}", str(deck))] * len(benches)
-            parse = time.perf_counter() - start
+                refusal = (str(error), str(deck))
+            results.put(("parsed", ident, time.perf_counter() - start))
         elif loaded != circuit.key:
-            out = [(None, f"worker {index} holds another circuit and takes no second one", "")] * len(benches)
-        for bench in benches if not out else ():
+            refusal = (f"worker {ident} holds another circuit and takes no second one", "")
+        for index, bench in enumerate(benches):
+            if refusal or ngspice.exits:
+                error, deck = refusal or ("ngspice exited during an earlier bench of the chunk", "")
+                results.put(("bench", ident, index, None, error, deck, 0.0))
+                continue
             start = time.perf_counter()
             try:
-                out.append((run_bench(ngspice, bench), "", ""))
-            except BenchError as error:
+                figures, error, deck = run_bench(ngspice, bench), "", ""
+            except BenchError as failure:
                 deck = folder / (bench.label.replace("/", "_") + ".sp")
-                deck.write_text("\n".join(bench.deck()) + "\n")
-                out.append((None, str(error), str(deck)))
+                deck.write_text("\n".join(bench.deck(getattr(failure, "stages", None))) + "\n")
+                figures, error, deck = None, str(failure), str(deck)
                 if not ngspice.exits:
                     ngspice.command("destroy all")
-            run += time.perf_counter() - start
-            if ngspice.exits:
-                break
-        out += [(None, "ngspice exited during an earlier bench of the chunk", "")] * (len(benches) - len(out))
-        results.put((index, chunk, out, parse, run, ""))
+            results.put(("bench", ident, index, figures, error, deck, time.perf_counter() - start))
+        results.put(("chunk", ident, bool(ngspice.exits)))
         if ngspice.exits:
             return
 
 
 # ---- parent side -----------------------------------------------------------
+@dataclass
+class Task:
+    bench: object
+    key: str
+    done: object
+
+
+@dataclass
+class Worker:
+    ident: int
+    slot: int
+    process: object
+    tasks: object
+    loaded: str = None          # key of the circuit it holds
+    busy: list = None           # tasks of the chunk it runs
+    reported: int = 0           # benches of that chunk reported so far
+
+
 class Pool:
-    """Runs benches on worker processes, serves repeats from the cache and writes it."""
+    """Runs benches on worker processes, serves repeats from the cache and writes it.
+
+    Benches are submitted with a callback and run by drain(). A callback may submit more benches, so one
+    pool serves a whole run and no stage of it waits for another cell's last chunk.
+    """
 
     def __init__(self, run_root, cache, jobs=None):
+        jobs = (os.cpu_count() or 1) if jobs is None else jobs
+        if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+            raise ValueError(f"a pool needs a whole number of workers, 1 or more, not {jobs!r}")
         self.run_root = Path(run_root).resolve()
         self.cache = cache
-        self.jobs = max(1, int(jobs or os.environ.get("LUCAP_JOBS") or os.cpu_count() or 1))
+        self.jobs = jobs
         self.context = multiprocessing.get_context("spawn")
-        self.workers = {}
-        self.retired = []
         self.results = self.context.Queue()
         self.timing = Timing()
         self.version = None
-
-    def _start(self, index):
-        tasks = self.context.Queue()
-        process = self.context.Process(target=_worker, daemon=True,
-                                       args=(index, self.run_root / f"w{index}", tasks, self.results))
-        process.start()
-        self.workers[index] = {"process": process, "tasks": tasks, "loaded": None, "busy": None}
+        self.workers = {}       # ident: Worker
+        self.retired = []
+        self.waiting = {}       # circuit key: deque of Task
+        self.circuits = {}      # circuit key: Circuit
+        self.ready = deque()    # (done, Result) not yet called back
+        self.unstored = []      # cache rows not yet committed
+        self.idents = itertools.count()
+        self.failed_starts = 0
+        self.stored = 0
 
     def ngspice_version(self):
         if self.version is None:
             self.version = _probe_version()
         return self.version
 
+    # ---- submitting --------------------------------------------------------
+    def submit(self, bench, done):
+        """Queue a bench; done(result) is called from drain()."""
+        key = bench.key(self.ngspice_version())
+        if (figures := self.cache.get(key)) is not None:
+            self.timing.cached += 1
+            self.timing.circuit(bench.circuit.name).cached += 1
+            self.ready.append((done, Result(bench.label, figures, cached=True)))
+            return
+        self.circuits[bench.circuit.key] = bench.circuit
+        self.waiting.setdefault(bench.circuit.key, deque()).append(Task(bench, key, done))
+
     def run(self, benches):
         """Results in the order of the benches."""
-        version = self.ngspice_version()
-        keys = [bench.key(version) for bench in benches]
         results = [None] * len(benches)
-        pending = defaultdict(list)
-        for position, (bench, key) in enumerate(zip(benches, keys)):
-            if (figures := self.cache.get(key)) is not None:
-                results[position] = Result(bench.label, figures, cached=True)
-                self.timing.cached += 1
-            else:
-                pending[bench.circuit.key].append(position)
-        chunks = {}
-        for circuit_key, positions in pending.items():
-            for start in range(0, len(positions), CHUNK):
-                chunks[len(chunks)] = positions[start:start + CHUNK]
-        waiting = list(chunks)
-        self.failed_starts = 0
-        while waiting or any(worker["busy"] is not None for worker in self.workers.values()):
-            self._assign(waiting, chunks, benches)
-            self._collect(chunks, benches, keys, results)
-            if self.failed_starts >= MAX_FAILED_STARTS:
-                self._abandon(waiting, chunks, benches, keys, results)
-                break
+        for position, bench in enumerate(benches):
+            self.submit(bench, lambda result, position=position: results.__setitem__(position, result))
+        self.drain()
         return results
 
-    def _assign(self, waiting, chunks, benches):
-        """Give waiting chunks to idle workers: first to one that holds the chunk's circuit, then to one
-        that holds none, last to one whose circuit no chunk waits for. A worker never loads a second
-        circuit: each load in one ngspice instance parses slower than the last (inv_1 loaded five times
-        took 5.2, 12.2, 23.8, 38.1 and 60.9 s), so a worker that changes circuit is replaced."""
-        circuit_of = {chunk: benches[chunks[chunk][0]].circuit for chunk in chunks}
-        for stage in ("same", "empty", "other"):
-            for index in range(self.jobs):
-                if not waiting:
-                    return
-                worker = self.workers.get(index)
-                alive = worker is not None and worker["process"].is_alive()
-                if worker is not None and worker["busy"] is not None:
-                    continue
-                loaded = worker["loaded"] if alive else None
-                if (loaded is None) != (stage == "empty"):
-                    continue
-                chunk = self._choose(waiting, circuit_of, loaded if stage == "same" else None)
-                if chunk is None:
-                    continue
-                circuit = circuit_of[chunk]
-                if not alive or loaded not in (None, circuit.key):
-                    if alive:
-                        worker["tasks"].put(None)
-                        self.retired.append(worker["process"])
-                    self._start(index)
-                    worker = self.workers[index]
-                waiting.remove(chunk)
-                worker["tasks"].put((chunk, circuit, [benches[p] for p in chunks[chunk]]))
-                worker["busy"], worker["loaded"] = chunk, circuit.key
+    def drain(self):
+        """Run until nothing waits, calling back each result as it arrives and before any worker is given
+        new work, so that benches a callback submits find the workers that hold their circuit."""
+        self.failed_starts = 0
+        while True:
+            while self.ready:
+                done, result = self.ready.popleft()
+                done(result)
+            busy = any(worker.busy is not None for worker in self.workers.values())
+            if not busy and not any(self.waiting.values()):
+                self.store()
+                return
+            self._assign()
+            self._collect()
+            if self.failed_starts >= MAX_FAILED_STARTS:
+                self._abandon()
 
-    def _choose(self, waiting, circuit_of, loaded):
-        """With a circuit loaded, a chunk on it. Otherwise a chunk on a circuit that no worker holds, else
-        one on a circuit with at least SHARED chunks waiting, since a second parse costs about as much
-        as several chunks. None leaves the worker idle."""
-        if loaded is not None:
-            return next((chunk for chunk in waiting if circuit_of[chunk].key == loaded), None)
-        held = {worker["loaded"] for worker in self.workers.values() if worker["process"].is_alive()}
-        circuits = [circuit_of[chunk].key for chunk in waiting]
-        for chunk, key in zip(waiting, circuits):
-            if key not in held:
-                return chunk
-        for chunk, key in zip(waiting, circuits):
-            if circuits.count(key) >= SHARED:
-                return chunk
-        return None
+    # ---- scheduling --------------------------------------------------------
+    def _holders(self, key):
+        return sum(1 for worker in self.workers.values() if worker.loaded == key)
 
-    def _collect(self, chunks, benches, keys, results):
-        try:
-            index, chunk, out, parse, run, failure = self.results.get(timeout=1.0)
-        except queue.Empty:
-            for index, worker in self.workers.items():
-                if worker["busy"] is not None and not worker["process"].is_alive():
-                    self._finish(chunks[worker["busy"]], benches, keys, results,
-                                 [(None, f"worker {index} died with exit code {worker['process'].exitcode}", "")]
-                                 * len(chunks[worker["busy"]]))
-                    worker["busy"], worker["loaded"] = None, None
-                    self.failed_starts += 1
-            return
-        worker = self.workers[index]
-        if failure:
-            out = [(None, failure, "")] * len(chunks[worker["busy"]])
-            chunk = worker["busy"]
-            self.failed_starts += 1
+    def _estimates(self, key):
+        """(seconds per bench on the circuit, seconds per parse), measured where the run has measured them."""
+        usage = self.timing.by_circuit.get(self.circuits[key].name)
+        if usage and usage.benches:
+            bench = usage.run_seconds / usage.benches
+        elif self.timing.benches:
+            bench = self.timing.run_seconds / self.timing.benches
         else:
+            bench = BENCH_SECONDS
+        parse = self.timing.parse_seconds / self.timing.parses if self.timing.parses else PARSE_SECONDS
+        return bench, parse
+
+    def _wanted(self):
+        """The circuit that most needs one more worker, or None.
+
+        A circuit that no worker holds needs one. A circuit that h workers hold gains from another only
+        when its waiting work W exceeds P h (h + 1), P being a parse: W / h > P + W / (h + 1).
+        """
+        best, best_rank = None, None
+        for key, tasks in self.waiting.items():
+            if not tasks:
+                continue
+            holders = self._holders(key)
+            bench, parse = self._estimates(key)
+            work = len(tasks) * bench
+            if holders and work <= parse * holders * (holders + 1):
+                continue
+            rank = (holders == 0, work / (holders or 1))
+            if best_rank is None or rank > best_rank:
+                best, best_rank = key, rank
+        return best
+
+    def _assign(self):
+        """Give chunks to idle workers on the circuits they hold, then start or replace workers for the
+        circuits that need one. A worker never loads a second circuit, because each load in one ngspice
+        instance parses slower than the last (inv_1 loaded five times took 5.2, 12.2, 23.8, 38.1 and 60.9 s)."""
+        for worker in list(self.workers.values()):
+            if worker.busy is None and self.waiting.get(worker.loaded):
+                self._give(worker, worker.loaded)
+        while (key := self._wanted()) is not None:
+            slot = self._free_slot()
+            if slot is None:
+                idle = [worker for worker in self.workers.values() if worker.busy is None]
+                if not idle:
+                    return
+                # a circuit that another worker also holds is given up first
+                spare = max(idle, key=lambda worker: self._holders(worker.loaded))
+                self._retire(spare)
+                slot = spare.slot
+            self._give(self._start(slot), key)
+
+    def _free_slot(self):
+        if len(self.workers) >= self.jobs:
+            return None
+        used = {worker.slot for worker in self.workers.values()}
+        return next(slot for slot in itertools.count() if slot not in used)
+
+    def _start(self, slot):
+        ident = next(self.idents)
+        tasks = self.context.Queue()
+        process = self.context.Process(target=_worker, daemon=True, name=f"lucap-w{slot}",
+                                       args=(ident, self.run_root / f"w{slot}", tasks, self.results))
+        process.start()
+        worker = Worker(ident, slot, process, tasks)
+        self.workers[ident] = worker
+        return worker
+
+    def _retire(self, worker):
+        worker.tasks.put(None)
+        self.retired.append(worker)
+        del self.workers[worker.ident]
+
+    def _give(self, worker, key):
+        """A chunk of the circuit's waiting benches, shared out evenly among the workers that hold it."""
+        tasks = self.waiting[key]
+        holders = self._holders(key) + (worker.loaded != key)
+        size = min(CHUNK, max(1, -(-len(tasks) // holders)))
+        chunk = [tasks.popleft() for _ in range(min(size, len(tasks)))]
+        worker.tasks.put((self.circuits[key], [task.bench for task in chunk]))
+        worker.busy, worker.loaded, worker.reported = chunk, key, 0
+
+    # ---- results -----------------------------------------------------------
+    def _collect(self):
+        try:
+            message = self.results.get(timeout=1.0)
+        except queue.Empty:
+            self._bury()
+            return
+        kind, ident = message[0], message[1]
+        worker = self.workers.get(ident)
+        if worker is None or worker.busy is None:
+            return
+        usage = self.timing.circuit(self.circuits[worker.loaded].name)
+        if kind == "parsed":
+            for total in (usage, self.timing):
+                total.parses += 1
+                total.parse_seconds += message[2]
+        elif kind == "bench":
+            _, _, index, figures, error, deck, seconds = message
+            for total in (usage, self.timing):
+                total.benches += 1
+                total.run_seconds += seconds
+            worker.reported = index + 1
+            self._finish(worker.busy[index], figures, error, deck)
             self.failed_starts = 0
-        self.timing.parse_seconds += parse
-        self.timing.run_seconds += run
-        self.timing.parses += parse > 0
-        self._finish(chunks[chunk], benches, keys, results, out)
-        worker["busy"] = None
-        if failure or not worker["process"].is_alive():
-            worker["loaded"] = None
+        elif kind == "chunk":
+            worker.busy = None
+            self.store()
+            if message[2]:
+                del self.workers[ident]
+                self.retired.append(worker)
+        elif kind == "failed":
+            self._fail_rest(worker, message[2])
+            del self.workers[ident]
+            self.failed_starts += 1
 
-    def _abandon(self, waiting, chunks, benches, keys, results):
-        """Fail every chunk left once workers keep dying, so that a run ends instead of restarting them."""
+    def _bury(self):
+        """Fail what a dead worker left unreported."""
+        for worker in list(self.workers.values()):
+            if worker.process.is_alive():
+                continue
+            del self.workers[worker.ident]
+            if worker.busy is not None:
+                self._fail_rest(worker, f"worker {worker.slot} died with exit code {worker.process.exitcode}")
+                self.failed_starts += 1
+
+    def _fail_rest(self, worker, message):
+        for task in (worker.busy or [])[worker.reported:]:
+            self._finish(task, None, message, "")
+        worker.busy = None
+
+    def _finish(self, task, figures, error, deck):
+        self.ready.append((task.done, Result(task.bench.label, figures, error, deck)))
+        if figures is not None:
+            self.unstored.append((task.key, task.bench.label, figures))
+
+    def store(self):
+        """Commit the finished benches to the cache in one transaction."""
+        if self.unstored:
+            self.cache.put_many(self.unstored)
+            self.stored += len(self.unstored)
+            self.unstored = []
+
+    def _abandon(self):
+        """Fail every bench left once workers keep dying, so that a run ends instead of restarting them."""
         message = f"{MAX_FAILED_STARTS} workers in a row died or failed to start; the run was abandoned"
-        left = list(waiting) + [worker["busy"] for worker in self.workers.values() if worker["busy"] is not None]
-        for chunk in left:
-            self._finish(chunks[chunk], benches, keys, results, [(None, message, "")] * len(chunks[chunk]))
-        waiting.clear()
+        for tasks in self.waiting.values():
+            for task in tasks:
+                self._finish(task, None, message, "")
+            tasks.clear()
         for worker in self.workers.values():
-            worker["busy"] = None
-            if worker["process"].is_alive():
-                worker["process"].terminate()
+            self._fail_rest(worker, message)
+        self._stop(list(self.workers.values()), abort=True)
         self.workers.clear()
+        self.failed_starts = 0
 
-    def _finish(self, positions, benches, keys, results, out):
-        rows = []
-        for position, (figures, error, deck) in zip(positions, out):
-            bench = benches[position]
-            results[position] = Result(bench.label, figures, error, deck)
-            self.timing.benches += 1
-            if figures is not None:
-                rows.append((keys[position], bench.label, figures))
-        self.cache.put_many(rows)
+    # ---- closing -----------------------------------------------------------
+    def _stop(self, workers, abort):
+        """Ask the workers to end, or end them at once when aborting; none is left running."""
+        for worker in workers:
+            if abort:
+                worker.tasks.cancel_join_thread()
+                if worker.process.is_alive():
+                    worker.process.terminate()
+            elif worker.process.is_alive():
+                worker.tasks.put(None)
+        deadline = time.monotonic() + (KILL_WAIT if abort else STOP_WAIT)
+        for worker in workers:
+            worker.process.join(max(0.0, deadline - time.monotonic()))
+            if worker.process.is_alive():
+                worker.tasks.cancel_join_thread()
+                worker.process.kill()
+                worker.process.join(KILL_WAIT)
 
-    def close(self):
-        for worker in self.workers.values():
-            if worker["process"].is_alive():
-                worker["tasks"].put(None)
-        for process in [worker["process"] for worker in self.workers.values()] + self.retired:
-            process.join(timeout=10)
-            if process.is_alive():
-                process.terminate()
-        self.workers.clear()
-        self.retired.clear()
-        self.cache.close()
+    def close(self, abort=False):
+        """Stop every worker. A normal close lets each finish its chunk; an abort ends them at once, after
+        the benches they finished are stored."""
+        try:
+            self.store()
+        finally:
+            try:
+                self._stop(list(self.workers.values()) + self.retired, abort)
+            finally:
+                self.workers.clear()
+                self.retired.clear()
+                self.cache.close()
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, error, trace):
+        self.close(abort=kind is not None)
 
 
 def _probe_version():
