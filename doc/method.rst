@@ -15,7 +15,7 @@ Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netl
 
 libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
 
-Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options are fixed in ``lucap/circuit.py`` and were chosen by the project's convergence study.
+Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
 
 2.2 Benches
 -----------

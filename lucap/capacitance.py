@@ -44,7 +44,8 @@ def source_current(setup, pin):
     return f"i(v{pin.lower()})" if pin in setup.cell.inputs else f"i(vdm_{setup.pull(pin).lower()})"
 
 
-def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
+def edge_bench(setup, key, kind, transition, loads, tail, sense=None, max_step=MAX_STEP,
+               steps_per_edge=STEPS_PER_EDGE):
     """A transient of one edge. kind is loaded, held or breakdown."""
     cell, vdd = setup.cell, setup.corner.vdd
     wave = edge(setup.header, vdd, transition, key.rising)
@@ -53,7 +54,7 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None):
     half, end = EDGE_START + waveform_time(setup.header, transition, share), wave[0][-1]
     stop = end + tail
     levels = {name: level * vdd for name, level in key.state}
-    step = min(MAX_STEP, (end - EDGE_START) / STEPS_PER_EDGE)
+    step = min(max_step, (end - EDGE_START) / steps_per_edge)
     driven = None
     if key.pin in cell.inputs:
         levels[key.pin] = wave

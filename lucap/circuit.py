@@ -85,8 +85,9 @@ def channel_nets(cell, pin):
 class Setup:
     """One cell at one corner: its circuits and the alter commands that set every source."""
 
-    def __init__(self, kit, cell, corner, header):
+    def __init__(self, kit, cell, corner, header, options=OPTIONS):
         self.kit, self.cell, self.corner, self.header = kit, cell, corner, header
+        self.options = options
         self.inner = inner_nets(cell.subcircuit)
         self.nodes = {net: tag(k) for k, net in enumerate(self.inner)}
         self.nodes.update({pin: pin for pin in cell.inputs + cell.outputs})
@@ -115,7 +116,7 @@ class Setup:
         for output in cell.outputs:
             pulls.append(template("drive.sp", net=output, tag=self.pull(output), node=output,
                                   pwl=pwl_card()).rstrip())
-        options = OPTIONS + (" savecurrents" if purpose == "breakdown" else "")
+        options = self.options + (" savecurrents" if purpose == "breakdown" else "")
         text = template("circuit.sp", purpose=purpose, cell=cell.name, corner=self.corner.name,
                         models=self.kit.models, section=self.corner.section, temp=number(self.corner.temp),
                         options=options, subcircuit="\n".join(subcircuit),

@@ -7,7 +7,6 @@ import math
 import re
 import shlex
 import sys
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
@@ -103,18 +102,6 @@ def option_sets(line, max_step, steps_per_edge):
     return sets
 
 
-@contextmanager
-def applied(option_set):
-    """Set the options and the step that Setup and edge_bench read, and restore them after."""
-    saved = circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE
-    circuit.OPTIONS = option_set.options
-    capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE = option_set.max_step, option_set.steps_per_edge
-    try:
-        yield
-    finally:
-        circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE = saved
-
-
 # ---- movement --------------------------------------------------------------
 @dataclass
 class Movement:
@@ -185,16 +172,14 @@ class Subject:
 
     def setup(self, kit, option_set):
         if option_set.options not in self.setups:
-            with applied(option_set):
-                self.setups[option_set.options] = Setup(kit, self.cell, self.result.setup.corner,
-                                                        self.result.setup.header)
+            self.setups[option_set.options] = Setup(kit, self.cell, self.result.setup.corner,
+                                                    self.result.setup.header, options=option_set.options)
         return self.setups[option_set.options]
 
     def bench(self, kit, option_set, key, tail):
-        setup = self.setup(kit, option_set)
-        with applied(option_set):
-            return capacitance.edge_bench(setup, key, "loaded", self.result.transition, self.result.loads, tail,
-                                          sensitised(self.result, key))
+        return capacitance.edge_bench(self.setup(kit, option_set), key, "loaded", self.result.transition,
+                                      self.result.loads, tail, sensitised(self.result, key),
+                                      max_step=option_set.max_step, steps_per_edge=option_set.steps_per_edge)
 
 
 def edge_label(subject, key):
@@ -342,12 +327,11 @@ def study(kit, pools, sets):
     header = kit.header(corner)
     base = sets[0]
     subjects = []
-    with applied(base):
-        for short, pin in PINS:
-            setup = Setup(kit, kit.cell(short), corner, header)
-            result = CellResult(setup)
-            result.transition, result.loads = reference_point(kit, setup)
-            subjects.append(Subject(result, pin, setups={base.options: setup}))
+    for short, pin in PINS:
+        setup = Setup(kit, kit.cell(short), corner, header, options=base.options)
+        result = CellResult(setup)
+        result.transition, result.loads = reference_point(kit, setup)
+        subjects.append(Subject(result, pin, setups={base.options: setup}))
 
     # ---- logic at the base set, and at the lower gmin
     gmin_subject = next(subject for subject in subjects if subject.cell.short == GMIN_CELL)

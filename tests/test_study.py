@@ -1,10 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_study.py : convergence study bounds, worst case and option sets
 # ----------------------------------------------------------------------------
+import copy
+import itertools
+from types import SimpleNamespace
+
 import pytest
 
-from lucap import study
+from lucap import capacitance, circuit, study
+from lucap.capacitance import EdgeKey
+from lucap.circuit import EDGE_START, Setup, edge
+from lucap.engine.deck import number
 from lucap.errors import BenchError, InputError
+from lucap.logic import Logic
 
 BASE = {"q_half": -2.0e-15, "q_full": -4.0e-15, "delay": 100e-12}
 
@@ -144,3 +152,77 @@ def test_a_garbled_record_fails():
     with pytest.raises((KeyError, TypeError)):
         study.passed({"sets": [{"name": "base"}]})
     assert not study.passed(record("within", same_logic=None))
+
+
+# ---- options and step as arguments -----------------------------------------
+DEFAULT_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-17 trtol=7 gmin=1e-15"
+OTHER_OPTIONS = "method=trap reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trtol=1 gmin=1e-16"
+
+
+def module_settings():
+    return circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE
+
+
+def options_lines(setup):
+    return [line for circuit_lines in (setup.main.lines, setup.breakdown.lines) for line in circuit_lines
+            if line.startswith(".options")]
+
+
+def test_a_setup_carries_the_options_it_was_built_with(kit, nor4b, tt, tt_header, nor4b_setup):
+    before = module_settings()
+    other = Setup(kit, nor4b, tt, tt_header, options=OTHER_OPTIONS)
+    assert options_lines(other) == [f".options {OTHER_OPTIONS}", f".options {OTHER_OPTIONS} savecurrents"]
+    assert options_lines(nor4b_setup) == [f".options {DEFAULT_OPTIONS}", f".options {DEFAULT_OPTIONS} savecurrents"]
+    for ours, theirs in ((other.main, nor4b_setup.main), (other.breakdown, nor4b_setup.breakdown)):
+        changed = [index for index, (line, default) in enumerate(zip(ours.lines, theirs.lines)) if line != default]
+        assert len(ours.lines) == len(theirs.lines)
+        assert [ours.lines[index] for index in changed] == [line for line in ours.lines if line.startswith(".options")]
+    assert Setup(kit, nor4b, tt, tt_header).main == nor4b_setup.main
+    assert module_settings() == before
+
+
+def tran_line(bench):
+    return next(command for command in bench.commands if command.startswith("tran "))
+
+
+def test_edge_bench_takes_its_step_settings_as_arguments(nor4b_setup):
+    # the ramp of this driver at 0.1 ns ends 127 ps after the edge start, and the tail is 2 ns
+    setup = copy.copy(nor4b_setup)
+    setup.header = SimpleNamespace(time_unit=1e-9, threshold=lambda name: 0.5,
+                                   driver=([0.02, 0.1, 0.7], [0.0, 0.5, 1.0],
+                                           [[0.001, 0.013, 0.029], [0.003, 0.061, 0.127], [0.007, 0.433, 0.881]]))
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), True)
+    before = module_settings()
+    bounded = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, 2e-9, max_step=1e-12,
+                                     steps_per_edge=100)
+    divided = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, 2e-9, max_step=5e-12,
+                                     steps_per_edge=1000)
+    default = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, 2e-9)
+    assert tran_line(bounded) == "tran 1e-12 2.149e-09 0 1e-12"
+    assert tran_line(divided) == "tran 1.27e-13 2.147254e-09 0 1.27e-13"
+    assert tran_line(default) == "tran 1.27e-12 2.14954e-09 0 1.27e-12"
+    assert module_settings() == before
+
+
+def test_the_study_builds_each_set_with_its_own_values(kit, nor4b_setup):
+    table = {vector: {"Y": int(not (vector[0] or vector[1] or vector[2] or not vector[3]))}
+             for vector in itertools.product((0, 1), repeat=4)}
+    transition = 0.1224745e-9
+    result = SimpleNamespace(setup=nor4b_setup, transition=transition, loads={"Y": 8.311e-15},
+                             logic=Logic(["A", "B", "C", "D_N"], ["Y"], table))
+    base = study.OptionSet("base", DEFAULT_OPTIONS, 5e-12, 100)
+    other = study.OptionSet("other", OTHER_OPTIONS, 5e-13, 1000)
+    subject = study.Subject(result, "A", setups={base.options: nor4b_setup})
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), False)
+    before = module_settings()
+
+    assert subject.setup(kit, base) is nor4b_setup
+    assert options_lines(subject.setup(kit, other))[0] == f".options {OTHER_OPTIONS}"
+    ramp = edge(nor4b_setup.header, 1.8, transition, False)[0][-1] - EDGE_START
+    for option_set in (other, base, other):
+        step = min(option_set.max_step, ramp / option_set.steps_per_edge)
+        bench = subject.bench(kit, option_set, key, 2e-9)
+        assert bench.circuit == subject.setup(kit, option_set).main
+        assert tran_line(bench).split()[1] == number(step)
+    assert number(min(5e-13, ramp / 1000)) != number(min(5e-12, ramp / 100))
+    assert module_settings() == before
