@@ -2,7 +2,9 @@
 # libparse.py : a small reader for Liberty groups and attributes
 # ----------------------------------------------------------------------------
 import re
+from collections import deque
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from lucap.errors import InputError
 
@@ -33,7 +35,8 @@ class Group:
             raise InputError(f"Liberty group {self.kind}({', '.join(self.args)}) has no number {name}") from None
 
 
-def tokens(text):
+def spans(text):
+    """(token, start, end) of each token, with white space, comments and line continuations left out."""
     position = 0
     for match in TOKEN.finditer(text):
         if match.start() != position:
@@ -42,9 +45,14 @@ def tokens(text):
         token = match.group(0)
         if token.isspace() or token.startswith("/*") or token.startswith("//") or token == "\\\n":
             continue
-        yield token
+        yield token, match.start(), match.end()
     if position != len(text):
         raise InputError(f"Liberty text cannot be read at character {position}")
+
+
+def tokens(text):
+    for token, _, _ in spans(text):
+        yield token
 
 
 def _unquote(token):
@@ -126,28 +134,49 @@ def floats(text):
         raise InputError(f"Liberty list {text[:40]!r} holds a word that is not a number") from None
 
 
-def cell_text(text, name):
-    """The text of one cell group, found by brace matching."""
-    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
-    if not match:
-        return None
-    depth, at = 0, match.end() - 1
-    for at in range(match.end() - 1, len(text)):
-        if text[at] == "{":
+def cells(text):
+    """(name, start, end) of each cell group directly inside the top group, in the order of the text."""
+    depth, recent, current = 0, deque(maxlen=5), None
+    for token, start, end in spans(text):
+        recent.append((token, start))
+        if token == "{":
             depth += 1
-        elif text[at] == "}":
+            words = [word for word, _ in recent]
+            if depth == 2 and len(words) == 5 and words[0] == "cell" and words[1] == "(" and words[3] == ")" \
+                    and words[2] not in "(){}:;,":
+                current = _unquote(words[2]), recent[0][1]
+        elif token == "}":
             depth -= 1
-            if depth == 0:
-                return text[match.start():at + 1]
-    raise InputError(f"cell {name} is not closed in the Liberty text")
+            if current and depth == 1:
+                yield current[0], current[1], end
+                current = None
+    if current:
+        raise InputError(f"cell {current[0]} is not closed in the Liberty text")
+
+
+@lru_cache(maxsize=4)
+def _cell_spans(text):
+    # a kit Liberty takes seconds to tokenise, and its cells are looked up one at a time
+    found = {}
+    for name, start, end in cells(text):
+        found.setdefault(name, (start, end))
+    return found
+
+
+def cell_text(text, name):
+    """The text of one cell group, or None where the text holds no such cell."""
+    span = _cell_spans(text).get(name)
+    return None if span is None else text[span[0]:span[1]]
 
 
 def header_text(text):
     """The library group without its cells."""
-    first = re.search(r'\bcell\s*\(', text)
+    first = next(cells(text), None)
     if first:
-        return text[:first.start()] + "\n}\n"
-    body = text.rstrip()
-    if not body.endswith("}"):
+        return text[:first[1]] + "\n}\n"
+    last = None
+    for last in spans(text):
+        pass
+    if last is None or last[0] != "}":
         raise InputError("Liberty text does not end with the library's closing brace")
-    return body[:-1] + "\n}\n"
+    return text[:last[1]] + "\n}\n"

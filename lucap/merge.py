@@ -33,12 +33,16 @@ def configuration(path):
 
 def split(text, path):
     """(header text, {cell name: cell text}) of one per-cell library."""
-    names = re.findall(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)', text)
-    if not names:
+    try:
+        groups = list(libparse.cells(text))
+    except InputError as error:
+        raise InputError(f"{path}: {error}") from None
+    if not groups:
         raise InputError(f"{path}: holds no cell")
-    cells = {name: libparse.cell_text(text, name) for name in names}
-    first = re.search(r'\bcell\s*\(', text).start()
-    return text[:first].rstrip() + "\n", cells
+    cells = {}
+    for name, start, end in groups:
+        cells.setdefault(name, text[start:end])
+    return text[:groups[0][1]].rstrip() + "\n", cells
 
 
 def merge(args):

@@ -123,3 +123,97 @@ def test_header_text_of_a_library_without_cells():
     header = libparse.parse(libparse.header_text(text))
     assert header.attributes == {"a": "1"}
     assert header.find("group", "g").attributes == {"b": "2"}
+
+
+# ---- braces and cell words in comments and strings -------------------------
+ALPHA = """cell (alpha) {
+        area : 1.5;{inside}
+        pin (A) { direction : input; }
+    }"""
+
+LIBRARY = """library (l) {
+    time_unit : "1ns";{before}
+    {alpha}
+    cell ("beta") { area : 2.5; }
+}
+"""
+
+MISLEADING = {
+    "comment": "/* } } cell (ghost) { area : 9; */",
+    "line comment": "// } } cell (ghost) { area : 9;",
+    "string": 'note : "} } cell (ghost) { area : 9;";',
+    "opening comment": "/* { { cell (alpha) { */",
+    "opening string": 'note : "{ { cell (alpha) {";',
+}
+
+
+def misleading(before="", inside=""):
+    alpha = ALPHA.replace("{inside}", inside and "\n        " + inside)
+    return alpha, LIBRARY.replace("{before}", before and "\n    " + before).replace("{alpha}", alpha)
+
+
+@pytest.mark.parametrize("place", ["before", "inside"])
+@pytest.mark.parametrize("kind", MISLEADING)
+def test_cell_text_is_not_misled(kind, place):
+    alpha, text = misleading(**{place: MISLEADING[kind]})
+    assert libparse.cell_text(text, "alpha") == alpha
+    assert libparse.parse(libparse.cell_text(text, "alpha")).find("pin", "A").attributes == {"direction": "input"}
+    assert libparse.parse(libparse.cell_text(text, "beta")).number("area") == 2.5
+    assert [name for name, _, _ in libparse.cells(text)] == ["alpha", "beta"]
+    for name in ("ghost", "gamma"):
+        assert libparse.cell_text(text, name) is None
+
+
+@pytest.mark.parametrize("kind", MISLEADING)
+def test_header_text_is_not_misled(kind):
+    _, text = misleading(before=MISLEADING[kind])
+    header = libparse.parse(libparse.header_text(text))
+    assert header.all("cell") == []
+    assert header.attributes["time_unit"] == "1ns"
+    if "note" in MISLEADING[kind]:
+        assert header.attributes["note"] == MISLEADING[kind].split('"')[1]
+
+
+def test_a_cell_inside_another_group_is_not_a_library_cell():
+    text = "library (l) { group (g) { cell (inner) { area : 1; } } cell (outer) { area : 2; } }"
+    assert [name for name, _, _ in libparse.cells(text)] == ["outer"]
+    assert libparse.cell_text(text, "inner") is None
+
+
+def test_cell_spans_point_into_the_text():
+    _, text = misleading(before=MISLEADING["string"], inside=MISLEADING["comment"])
+    for name, start, end in libparse.cells(text):
+        assert text[start:end].startswith("cell (") and text[start:end].endswith("}")
+        assert libparse.parse(text[start:end]).args == [name]
+
+
+@pytest.mark.parametrize("text", [
+    "library (l) { cell (beta) { area : 1; /* } */ ",
+    'library (l) { cell (beta) { area : 1; note : "}"; ',
+    "library (l) { cell (beta) { area : 1; // }\n",
+    "library (l) { cell (alpha) { } cell (beta) { pin (A) { } ",
+], ids=["brace in a comment", "brace in a string", "brace in a line comment", "second cell"])
+def test_cell_closed_only_in_a_comment_or_string_fails(text):
+    with pytest.raises(InputError, match="beta"):
+        libparse.cell_text(text, "beta")
+    with pytest.raises(InputError, match="beta"):
+        list(libparse.cells(text))
+
+
+def test_header_text_ending_in_a_comment():
+    header = libparse.parse(libparse.header_text("library (l) { a : 1; } /* } */\n"))
+    assert header.attributes == {"a": "1"}
+
+
+@pytest.mark.parametrize("text", ["library (l) { a : 1; /* } */", 'library (l) { a : "}";', ""],
+                         ids=["brace in a comment", "brace in a string", "empty"])
+def test_header_text_without_the_closing_brace_fails(text):
+    with pytest.raises(InputError, match="closing brace"):
+        libparse.header_text(text)
+
+
+def test_spans_give_each_token_its_place():
+    text = 'a : "x y"; /* c */ b (1) // d\n'
+    assert list(libparse.spans(text)) == [("a", 0, 1), (":", 2, 3), ('"x y"', 4, 9), (";", 9, 10), ("b", 19, 20),
+                                          ("(", 21, 22), ("1", 22, 23), (")", 23, 24)]
+    assert list(libparse.tokens(text)) == [token for token, _, _ in libparse.spans(text)]

@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import pin_summary, write_text
-from lucap import cli, libparse, liberty
+from lucap import cli, libparse, liberty, merge
+from lucap.errors import InputError
 from lucap.logic import Logic
 
 CORNERS = ("tt_025C_1v80", "ff_n40C_1v95")
@@ -199,3 +200,53 @@ def test_a_failed_cell_stands_under_the_configuration_name(out, tmp_path, config
     pending = write_text(tmp_path / "pending",
                          f"{row_name}:liberty:{NOR4B}/{CORNERS[1]}/present failed at this corner\n")
     assert run_merge(out, config=config, pending=pending) == code
+
+
+# ---- braces and cell words in comments and strings -------------------------
+HEADER_NOISE = '    /* } } cell (ghost) { */\n    comment : "cell (phantom) { } }";\n    // cell (ghost) {\n'
+CELL_NOISE = '        /* } } cell (ghost) { */\n        lucap_note : "} cell (phantom) {";\n'
+
+
+def add_noise(path):
+    text = path.read_text()
+    library = text.index("library (")
+    header_end = text.index("\n", library) + 1
+    cell_end = text.index("\n", text.index("    cell (")) + 1
+    path.write_text(text[:header_end] + HEADER_NOISE + text[header_end:cell_end] + CELL_NOISE + text[cell_end:])
+
+
+def test_merge_is_not_misled_by_braces_in_comments_and_strings(out):
+    for name in (NOR4B, EBUFN):
+        add_noise(out / "cells" / CORNERS[0] / f"{name}.lib")
+    assert run_merge(out) == 0
+    library = libparse.parse(merged(out).read_text())
+    assert merged_cells(out) == [NOR4B, EBUFN]
+    assert library.attributes["comment"] == "cell (phantom) { } }"
+    assert library.find("cell", NOR4B).attributes["lucap_note"] == "} cell (phantom) {"
+    assert library.find("cell", EBUFN).find("pin", "Z").attributes["three_state"] == "(TE_B)"
+
+
+def test_split_finds_the_cells_behind_the_noise(out):
+    path = out / "cells" / CORNERS[0] / f"{NOR4B}.lib"
+    add_noise(path)
+    text = path.read_text()
+    header, cells = merge.split(text, path)
+    assert list(cells) == [NOR4B]
+    assert header == text[:text.index("\n    cell (")] + "\n"
+    assert HEADER_NOISE in header
+    assert libparse.parse(cells[NOR4B]).attributes["lucap_note"] == "} cell (phantom) {"
+    assert libparse.parse(header + "}\n").all("cell") == []
+
+
+@pytest.mark.parametrize("text", [
+    'library (l) { a : 1; /* cell (ghost) { } */ note : "cell (phantom) { }"; }',
+    "library (l) { a : 1; }",
+], ids=["cell words in a comment and a string", "no cell"])
+def test_split_of_a_file_without_a_cell_fails(tmp_path, text):
+    with pytest.raises(InputError, match="holds no cell"):
+        merge.split(text, tmp_path / "x.lib")
+
+
+def test_split_of_an_unclosed_cell_fails_with_the_path(tmp_path):
+    with pytest.raises(InputError, match=r"x\.lib.*beta"):
+        merge.split("library (l) { cell (alpha) { } cell (beta) { area : 1; /* } */ ", tmp_path / "x.lib")
