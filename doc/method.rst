@@ -96,7 +96,7 @@ At the reference point (section 5.2) the pin source current is integrated with `
      - figure
    * - delay
      - the start of the edge
-     - the pin's 50% crossing
+     - the pin's crossing of its input threshold (section 5.6)
      - delay capacitance, charge over half the swing
    * - full
      - the start of the edge
@@ -138,6 +138,33 @@ The breakdown circuit is a second circuit with ``.options savecurrents`` and a z
 --------------------
 
 ebufn_8 A is measured in both TE_B states, which are part of its range. Z is measured with the driver off (TE_B high) in both A states. It is driven with the driver waveform through its drive pull, its load capacitor removed, and the charge is taken from the pull's ammeter. These edges have no held or breakdown run.
+
+5.6 Thresholds
+--------------
+
+Every threshold is read from the Liberty header of the corner's kit. On a sensitising side state the loaded run also measures the output delay and slew, with the thresholds below. The input thresholds are picked by the pin's edge and the others by the output's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - figure
+     - starts
+     - ends
+   * - delay window
+     - the start of the edge
+     - the pin crosses ``input_threshold_pct_rise`` or ``_fall``
+   * - output delay
+     - the pin crosses ``input_threshold_pct_rise`` or ``_fall``
+     - the output crosses ``output_threshold_pct_rise`` or ``_fall``
+   * - rising output slew
+     - the output crosses ``slew_lower_threshold_pct_rise``
+     - the output crosses ``slew_upper_threshold_pct_rise``
+   * - falling output slew
+     - the output crosses ``slew_upper_threshold_pct_fall``
+     - the output crosses ``slew_lower_threshold_pct_fall``
+
+Each threshold is a percentage of VDD on falling edges too, so a falling output's slew runs from its upper to its lower threshold. The kit headers of all three corners set 50% for the input and output thresholds and 20% and 80% for the slew thresholds. The delay capacitance divides the charge by half the swing, which holds only for a 50% input threshold. A header with another input threshold would need the charge divided by that share of the swing, which is not built. A threshold that is missing, not a number or not strictly between 0 and 100%, and a lower slew threshold that is not below its upper one, stop the run with an error naming the attribute.
 
 6. Liberty output
 =================

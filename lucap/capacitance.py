@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from lucap.circuit import EDGE_START, channel_nets, edge, waveform_time
 from lucap.engine.deck import Bench, number
-from lucap.errors import BenchError
+from lucap.errors import BenchError, InputError
 
 # ---- settings --------------------------------------------------------------
 REFERENCE_TRANSITION = 0.1e-9   # the kit grid point nearest this is the reference transition
@@ -39,6 +39,28 @@ class EdgeKey:
         return "&".join(f"{'' if level else '!'}{name}" for name, level in self.state) or "1"
 
 
+# ---- thresholds ------------------------------------------------------------
+def threshold(header, name):
+    """A threshold of the corner's Liberty header as a share of VDD, strictly between 0 and 1."""
+    try:
+        share = header.threshold(name)
+    except (KeyError, TypeError, ValueError):
+        raise InputError(f"the Liberty header has no numeric {name}") from None
+    if not 0.0 < share < 1.0:
+        raise InputError(f"the Liberty header's {name} is {share * 100:g}%, outside 0 to 100%")
+    return share
+
+
+def slew_thresholds(header, edge_name):
+    """(lower, upper) slew thresholds of an output edge, each a share of VDD."""
+    lower = threshold(header, f"slew_lower_threshold_pct_{edge_name}")
+    upper = threshold(header, f"slew_upper_threshold_pct_{edge_name}")
+    if not lower < upper:
+        raise InputError(f"the Liberty header's slew_lower_threshold_pct_{edge_name} ({lower * 100:g}%) is not "
+                         f"below its slew_upper_threshold_pct_{edge_name} ({upper * 100:g}%)")
+    return lower, upper
+
+
 # ---- benches ---------------------------------------------------------------
 def source_current(setup, pin):
     return f"i(v{pin.lower()})" if pin in setup.cell.inputs else f"i(vdm_{setup.pull(pin).lower()})"
@@ -49,8 +71,8 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None, max_step=M
     """A transient of one edge. kind is loaded, held or breakdown."""
     cell, vdd = setup.cell, setup.corner.vdd
     wave = edge(setup.header, vdd, transition, key.rising)
-    threshold = setup.header.threshold("input_threshold_pct_rise" if key.rising else "input_threshold_pct_fall")
-    share = threshold if key.rising else 1.0 - threshold
+    crossing = threshold(setup.header, f"input_threshold_pct_{key.name}")
+    share = crossing if key.rising else 1.0 - crossing
     half, end = EDGE_START + waveform_time(setup.header, transition, share), wave[0][-1]
     stop = end + tail
     levels = {name: level * vdd for name, level in key.state}
@@ -76,12 +98,14 @@ def edge_bench(setup, key, kind, transition, loads, tail, sense=None, max_step=M
     if sense and kind == "loaded":
         output, positive = sense
         out_rising = key.rising == positive
-        low, high, middle = 0.2 * vdd, 0.8 * vdd, 0.5 * vdd
-        commands += [f"meas tran delay trig v({key.pin}) val={number(middle)} {key.name}=1 "
-                     f"targ v({output}) val={number(middle)} {'rise' if out_rising else 'fall'}=1",
+        out_edge = "rise" if out_rising else "fall"
+        target = threshold(setup.header, f"output_threshold_pct_{out_edge}") * vdd
+        low, high = (level * vdd for level in slew_thresholds(setup.header, out_edge))
+        # Liberty gives a falling output's slew thresholds as shares of VDD too, so it runs from high to low
+        commands += [f"meas tran delay trig v({key.pin}) val={number(crossing * vdd)} {key.name}=1 "
+                     f"targ v({output}) val={number(target)} {out_edge}=1",
                      f"meas tran slew trig v({output}) val={number(low if out_rising else high)} "
-                     f"{'rise' if out_rising else 'fall'}=1 targ v({output}) val={number(high if out_rising else low)} "
-                     f"{'rise' if out_rising else 'fall'}=1"]
+                     f"{out_edge}=1 targ v({output}) val={number(high if out_rising else low)} {out_edge}=1"]
         figures += ["delay", "slew"]
     if kind == "breakdown":
         for index, probe in enumerate(setup.probes):

@@ -2,6 +2,7 @@
 # test_capacitance_rules.py : tests of the capacitance checks and reduction
 # ----------------------------------------------------------------------------
 import copy
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -11,7 +12,8 @@ from lucap import circuit, libparse, liberty
 from lucap.capacitance import (EdgeKey, EdgeRecord, Extreme, PinSummary, breakdown, capacitances, check_sum,
                                edge_bench, extremes, full_window, nearest, summarise)
 from lucap.circuit import PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
-from lucap.errors import BenchError
+from lucap.errors import BenchError, InputError
+from lucap.kit import read_header
 
 FEMTO = 1e-15
 VDD = 1.8
@@ -387,3 +389,116 @@ def test_delay_window_ends_at_the_pin_50_percent_crossing(nor4b_setup, voltages,
     bench = edge_bench(setup, key, "loaded", 0.3e-9, {"Y": 8e-15}, 2e-9)
     times, volts = edge(setup.header, VDD, 0.3e-9, rising)
     assert half_time(bench.commands) == pytest.approx(crossing(times, volts, VDD / 2), rel=1e-6)
+
+
+# ---- thresholds ------------------------------------------------------------
+# The case header sets every threshold apart from the others and from 20, 50 and 80 percent, so a
+# threshold taken from the wrong edge or the wrong kind shows in the meas values below.
+NOR4B_STATE = (("B", 0), ("C", 0), ("D_N", 1))
+EBUFN_STATE = (("TE_B", 0),)
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+
+@pytest.fixture(scope="module")
+def threshold_header(unit_cases):
+    return read_header((unit_cases / "thresholds.lib").read_text())
+
+
+def threshold_bench(setup, header, state, rising, sense, **changes):
+    setup = copy.copy(setup)
+    setup.header = dataclasses.replace(header, attributes={**header.attributes, **changes})
+    output = setup.cell.outputs[0]
+    key = EdgeKey("A", state, rising)
+    return setup, key, edge_bench(setup, key, "loaded", 0.1e-9, {output: 8e-15}, 2e-9, (output, sense))
+
+
+def meas(bench, name):
+    return next(command for command in bench.commands if command.startswith(f"meas tran {name} "))
+
+
+@pytest.mark.parametrize("cell, state, rising, sense, delay, slew", [
+    ("nor4b", NOR4B_STATE, True, False,
+     "trig v(A) val=0.72 rise=1 targ v(Y) val=1.17 fall=1", "trig v(Y) val=1.53 fall=1 targ v(Y) val=0.27 fall=1"),
+    ("nor4b", NOR4B_STATE, False, False,
+     "trig v(A) val=0.99 fall=1 targ v(Y) val=0.81 rise=1", "trig v(Y) val=0.18 rise=1 targ v(Y) val=1.62 rise=1"),
+    ("ebufn", EBUFN_STATE, True, True,
+     "trig v(A) val=0.72 rise=1 targ v(Z) val=0.81 rise=1", "trig v(Z) val=0.18 rise=1 targ v(Z) val=1.62 rise=1"),
+    ("ebufn", EBUFN_STATE, False, True,
+     "trig v(A) val=0.99 fall=1 targ v(Z) val=1.17 fall=1", "trig v(Z) val=1.53 fall=1 targ v(Z) val=0.27 fall=1"),
+], ids=["nor4b_1 output falls", "nor4b_1 output rises", "ebufn_8 output rises", "ebufn_8 output falls"])
+def test_delay_and_slew_thresholds_come_from_the_header(request, threshold_header, cell, state, rising, sense,
+                                                        delay, slew):
+    # input 40 / 55, output 45 / 65, slew 10 to 90 rising and 85 to 15 falling, all in % of 1.8 V
+    setup = request.getfixturevalue(f"{cell}_setup")
+    _, _, bench = threshold_bench(setup, threshold_header, state, rising, sense)
+    assert meas(bench, "delay") == f"meas tran delay {delay}"
+    assert meas(bench, "slew") == f"meas tran slew {slew}"
+
+
+@pytest.mark.parametrize("rising, level", [(True, 0.40), (False, 0.55)])
+def test_delay_window_ends_at_the_input_threshold_crossing(nor4b_setup, threshold_header, rising, level):
+    setup, _, bench = threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False)
+    times, volts = edge(setup.header, VDD, 0.1e-9, rising)
+    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, level * VDD), rel=1e-9)
+    assert half_time(bench.commands) != pytest.approx(crossing(times, volts, VDD / 2), rel=1e-3)
+
+
+def test_kit_thresholds_give_the_kit_levels(nor4b_setup):
+    key = EdgeKey("A", NOR4B_STATE, True)
+    bench = edge_bench(nor4b_setup, key, "loaded", 0.1224745e-9, {"Y": 8.311e-15}, 2e-9, ("Y", False))
+    assert meas(bench, "delay") == "meas tran delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"
+    assert meas(bench, "slew") == "meas tran slew trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1"
+
+
+@pytest.mark.parametrize("name", THRESHOLDS)
+def test_a_header_lacking_a_threshold_fails(nor4b_setup, threshold_header, unit_cases, name):
+    # nor4b_1 A inverts, so an output threshold of one edge is read on the input's other edge
+    rising = name.endswith("rise") == name.startswith("input")
+    setup = copy.copy(nor4b_setup)
+    setup.header = dataclasses.replace(threshold_header, attributes={key: value for key, value in
+                                                                     threshold_header.attributes.items() if key != name})
+    with pytest.raises(InputError, match=name):
+        edge_bench(setup, EdgeKey("A", NOR4B_STATE, rising), "loaded", 0.1e-9, {"Y": 8e-15}, 2e-9, ("Y", False))
+
+    text = (unit_cases / "thresholds.lib").read_text()
+    line = next(line for line in text.split("\n") if line.strip().startswith(name + " "))
+    with pytest.raises(InputError, match=name):
+        read_header(text.replace(line + "\n", ""))
+
+
+@pytest.mark.parametrize("value", ["fifty", "nan", "0", "0.0", "-0.5", "100", "100.5"])
+@pytest.mark.parametrize("name, rising", [("input_threshold_pct_rise", True), ("input_threshold_pct_fall", False),
+                                          ("output_threshold_pct_fall", True), ("output_threshold_pct_rise", False)])
+def test_a_garbled_or_out_of_range_threshold_fails(nor4b_setup, threshold_header, name, rising, value):
+    with pytest.raises(InputError, match=name):
+        threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False, **{name: value})
+
+
+@pytest.mark.parametrize("value, level", [("0.5", "0.009"), ("99.5", "1.791")])
+@pytest.mark.parametrize("name, rising", [("output_threshold_pct_fall", True), ("output_threshold_pct_rise", False)])
+def test_a_threshold_just_inside_the_range_passes(nor4b_setup, threshold_header, name, rising, value, level):
+    _, _, bench = threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False, **{name: value})
+    assert f"targ v(Y) val={level} " in meas(bench, "delay")
+
+
+@pytest.mark.parametrize("edge_name, rising", [("rise", False), ("fall", True)])
+@pytest.mark.parametrize("lower, upper", [("50", "50"), ("60", "40"), ("40.01", "40")],
+                         ids=["equal", "swapped", "just above"])
+def test_a_lower_slew_threshold_not_below_the_upper_fails(nor4b_setup, threshold_header, edge_name, rising,
+                                                          lower, upper):
+    changes = {f"slew_lower_threshold_pct_{edge_name}": lower, f"slew_upper_threshold_pct_{edge_name}": upper}
+    with pytest.raises(InputError, match=f"slew_lower_threshold_pct_{edge_name}"):
+        threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False, **changes)
+
+
+@pytest.mark.parametrize("edge_name, rising, slew", [
+    ("rise", False, "trig v(Y) val=0.71982 rise=1 targ v(Y) val=0.72 rise=1"),
+    ("fall", True, "trig v(Y) val=0.72 fall=1 targ v(Y) val=0.71982 fall=1"),
+])
+def test_a_lower_slew_threshold_just_below_the_upper_passes(nor4b_setup, threshold_header, edge_name, rising, slew):
+    changes = {f"slew_lower_threshold_pct_{edge_name}": "39.99", f"slew_upper_threshold_pct_{edge_name}": "40"}
+    _, _, bench = threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False, **changes)
+    assert meas(bench, "slew") == f"meas tran slew {slew}"
+
