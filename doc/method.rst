@@ -15,7 +15,7 @@ Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netl
 
 libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
 
-Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options are fixed in ``lucap/circuit.py`` and were chosen by the project's convergence study.
+Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
 
 2.2 Benches
 -----------
@@ -96,7 +96,7 @@ At the reference point (section 5.2) the pin source current is integrated with `
      - figure
    * - delay
      - the start of the edge
-     - the pin's 50% crossing
+     - the pin's crossing of its input threshold (section 5.6)
      - delay capacitance, charge over half the swing
    * - full
      - the start of the edge
@@ -138,6 +138,33 @@ The breakdown circuit is a second circuit with ``.options savecurrents`` and a z
 --------------------
 
 ebufn_8 A is measured in both TE_B states, which are part of its range. Z is measured with the driver off (TE_B high) in both A states. It is driven with the driver waveform through its drive pull, its load capacitor removed, and the charge is taken from the pull's ammeter. These edges have no held or breakdown run.
+
+5.6 Thresholds
+--------------
+
+Every threshold is read from the Liberty header of the corner's kit. On a sensitising side state the loaded run also measures the output delay and slew, with the thresholds below. The input thresholds are picked by the pin's edge and the others by the output's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - figure
+     - starts
+     - ends
+   * - delay window
+     - the start of the edge
+     - the pin crosses ``input_threshold_pct_rise`` or ``_fall``
+   * - output delay
+     - the pin crosses ``input_threshold_pct_rise`` or ``_fall``
+     - the output crosses ``output_threshold_pct_rise`` or ``_fall``
+   * - rising output slew
+     - the output crosses ``slew_lower_threshold_pct_rise``
+     - the output crosses ``slew_upper_threshold_pct_rise``
+   * - falling output slew
+     - the output crosses ``slew_upper_threshold_pct_fall``
+     - the output crosses ``slew_lower_threshold_pct_fall``
+
+Each threshold is a percentage of VDD on falling edges too, so a falling output's slew runs from its upper to its lower threshold. The kit headers of all three corners set 50% for the input and output thresholds and 20% and 80% for the slew thresholds. The delay capacitance divides the charge by half the swing, which holds only for a 50% input threshold. A header with another input threshold would need the charge divided by that share of the swing, which is not built. A threshold that is missing, not a number or not strictly between 0 and 100%, and a lower slew threshold that is not below its upper one, stop the run with an error naming the attribute.
 
 6. Liberty output
 =================
