@@ -25,3 +25,9 @@ class BenchError(LucapError):
     """A simulation that failed; its cell is left out and no default is written."""
 
     exit_code = 1
+
+
+class CacheError(LucapError):
+    """A bench cache that cannot be opened, read or written."""
+
+    exit_code = 2

@@ -8,6 +8,7 @@ import pytest
 
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import Bench, Circuit
+from lucap.errors import CacheError
 
 VERSION = "ngspice-45"
 CIRCUIT = Circuit("c", ("* title", "R1 a 0 1e3", "V1 a 0 1.8", ".end"))
@@ -56,10 +57,149 @@ def test_reopened_cache_keeps_rows(tmp_path):
     reopened.close()
 
 
+def test_count_follows_the_rows(tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite")
+    assert cache.count() == 0
+    cache.put_many([("k1", "one", {"q": 1.0}), ("k2", "two", {"q": 2.0})])
+    assert cache.count() == 2
+    cache.put_many([("k1", "one", {"q": 3.0}), ("k3", "three", {"q": 4.0})])
+    assert cache.count() == 3
+    cache.close()
+
+
 def test_no_cache_never_serves():
     cache = NoCache()
     cache.put_many([("k1", "one", {"q": 1.0})])
     assert cache.get("k1") is None
+
+
+# ---- damaged cache ---------------------------------------------------------
+def filled_cache(path, rows=2000):
+    cache = Cache(path)
+    cache.put_many([(f"key{number:06d}" * 8, "label", {"q": number * 1e-15}) for number in range(rows)])
+    cache.close()
+    return path
+
+
+def truncated(path):
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+
+
+def overwritten(path):
+    path.write_bytes(b"not a bench cache\n" * 4096)
+
+
+def miscounted(path):
+    """Frees pages, then raises the freelist count in the header (offset 36), which quick_check
+    reports as a row rather than an exception."""
+    db = sqlite3.connect(path)
+    db.execute("delete from bench where rowid % 2 = 0")
+    db.commit()
+    db.close()
+    data = bytearray(path.read_bytes())
+    data[36:40] = (int.from_bytes(data[36:40], "big") + 5).to_bytes(4, "big")
+    path.write_bytes(bytes(data))
+
+
+DAMAGE = pytest.mark.parametrize("damage", [truncated, overwritten, miscounted],
+                                 ids=["truncated to half", "other bytes", "freelist miscounted"])
+
+
+@DAMAGE
+def test_damaged_cache_is_refused_naming_the_file(tmp_path, damage):
+    path = filled_cache(tmp_path / "cache.sqlite")
+    damage(path)
+    before = path.read_bytes()
+    with pytest.raises(CacheError) as caught:
+        Cache(path)
+    assert caught.value.exit_code == 2
+    assert str(path) in str(caught.value)
+    assert "--fresh" in str(caught.value)
+    assert path.read_bytes() == before
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["cache.sqlite"]
+
+
+@DAMAGE
+def test_fresh_moves_a_damaged_cache_aside(tmp_path, damage):
+    path = filled_cache(tmp_path / "cache.sqlite")
+    damage(path)
+    before = path.read_bytes()
+    cache = Cache(path, fresh=True)
+    assert cache.moved == tmp_path / "cache.sqlite.damaged-1"
+    assert cache.moved.read_bytes() == before
+    assert cache.count() == 0
+    cache.put_many([("k1", "one", {"q": 1.0})])
+    cache.close()
+    assert Cache(path).get("k1") == {"q": 1.0}
+
+
+def test_fresh_takes_the_first_free_number(tmp_path):
+    path = tmp_path / "cache.sqlite"
+    for number in (1, 2):
+        (tmp_path / f"cache.sqlite.damaged-{number}").write_bytes(f"older {number}".encode())
+    overwritten(path)
+    cache = Cache(path, fresh=True)
+    cache.close()
+    assert cache.moved == tmp_path / "cache.sqlite.damaged-3"
+    for number in (1, 2):
+        assert (tmp_path / f"cache.sqlite.damaged-{number}").read_bytes() == f"older {number}".encode()
+
+
+def test_fresh_keeps_a_healthy_cache(tmp_path):
+    path = filled_cache(tmp_path / "cache.sqlite", rows=3)
+    cache = Cache(path, fresh=True)
+    assert cache.moved is None
+    assert cache.count() == 3
+    assert cache.get("key000001" * 8) is None
+    cache.close()
+    assert Cache(path).get("key000001" * 8) == {"q": 1e-15}
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["cache.sqlite"]
+
+
+def test_cache_whose_folder_is_a_file(tmp_path):
+    (tmp_path / "out").write_text("a file\n")
+    with pytest.raises(CacheError, match=str(tmp_path / "out")) as caught:
+        Cache(tmp_path / "out" / "cache.sqlite")
+    assert caught.value.exit_code == 2
+
+
+def test_cache_that_is_a_folder(tmp_path):
+    (tmp_path / "cache.sqlite").mkdir()
+    with pytest.raises(CacheError, match="cannot be opened") as caught:
+        Cache(tmp_path / "cache.sqlite", fresh=True)
+    assert caught.value.exit_code == 2
+    assert (tmp_path / "cache.sqlite").is_dir()
+
+
+@pytest.mark.parametrize("action", [lambda cache: cache.get("k1"),
+                                    lambda cache: cache.put_many([("k2", "two", {"q": 2.0})]),
+                                    Cache.count], ids=["get", "put_many", "count"])
+def test_sqlite_error_while_running_is_a_cache_error(tmp_path, action):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_many([("k1", "one", {"q": 1.0})])
+    other = sqlite3.connect(path)
+    other.execute("drop table bench")
+    other.commit()
+    other.close()
+    with pytest.raises(CacheError, match=str(path)) as caught:
+        action(cache)
+    assert caught.value.exit_code == 2
+    cache.close()
+
+
+@pytest.mark.parametrize("action", [lambda cache: cache.get("k1"),
+                                    lambda cache: cache.put_many([("k2", "two", {"q": 2.0})])],
+                         ids=["get", "put_many"])
+def test_cache_damaged_while_open(tmp_path, action):
+    path = filled_cache(tmp_path / "cache.sqlite")
+    cache = Cache(path)
+    overwritten(path)
+    with pytest.raises(CacheError, match="--fresh") as caught:
+        action(cache)
+    assert str(path) in str(caught.value)
+    cache.close()
 
 
 # ---- bench key -------------------------------------------------------------

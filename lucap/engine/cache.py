@@ -5,29 +5,96 @@ import json
 import sqlite3
 from pathlib import Path
 
+from lucap.errors import CacheError
+
+DAMAGED = (sqlite3.SQLITE_CORRUPT, sqlite3.SQLITE_NOTADB)
+RECOVERY = "run again with --fresh, which moves the damaged file aside and starts a new cache"
+
+
+class Damaged(sqlite3.DatabaseError):
+    """A quick check that reports problems without raising."""
+
+    sqlite_errorcode = sqlite3.SQLITE_CORRUPT
+
 
 class Cache:
     """SQLite store of finished benches. Only the parent process writes it. A fresh cache serves
-    nothing and stores every result, so that a later run can reuse what a fresh one simulated."""
+    nothing and stores every result, so that a later run can reuse what a fresh one simulated.
+    A fresh run moves a damaged file aside to the first free PATH.damaged-N and starts a new one."""
 
     def __init__(self, path, fresh=False):
-        self.path, self.fresh = Path(path), fresh
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.db = sqlite3.connect(self.path)
-        self.db.execute("create table if not exists bench (key text primary key, label text, figures text)")
-        self.db.commit()
+        self.path, self.fresh, self.moved = Path(path), fresh, None
+        try:
+            self.path.parent.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise CacheError(f"the cache {self.path} cannot be placed: {error}") from None
+        try:
+            self.db = self._open()
+        except sqlite3.DatabaseError as error:
+            if getattr(error, "sqlite_errorcode", None) not in DAMAGED:
+                raise CacheError(f"the cache {self.path} cannot be opened: {error}") from None
+            if not fresh:
+                raise CacheError(f"the cache {self.path} is damaged ({error}); {RECOVERY}") from None
+            try:
+                self.moved = self._move_aside()
+                self.db = self._open()
+            except (OSError, sqlite3.DatabaseError) as error:
+                raise CacheError(f"a new cache {self.path} cannot be started: {error}") from None
 
+    def _open(self):
+        db = sqlite3.connect(self.path)
+        try:
+            problems = [row[0] for row in db.execute("pragma quick_check")]
+            if problems != ["ok"]:
+                raise Damaged("; ".join(problems[:3]))
+            db.execute("create table if not exists bench (key text primary key, label text, figures text)")
+            db.commit()
+        except sqlite3.DatabaseError:
+            db.close()
+            raise
+        return db
+
+    def _move_aside(self):
+        number = 1
+        while (aside := self.path.with_name(f"{self.path.name}.damaged-{number}")).exists():
+            number += 1
+        self.path.rename(aside)
+        return aside
+
+    # ---- rows --------------------------------------------------------------
+    # A binding error is a fault of the caller rather than of the file, so it keeps its traceback.
     def get(self, key):
         if self.fresh:
             return None
-        row = self.db.execute("select figures from bench where key = ?", (key,)).fetchone()
+        try:
+            row = self.db.execute("select figures from bench where key = ?", (key,)).fetchone()
+        except sqlite3.ProgrammingError:
+            raise
+        except sqlite3.DatabaseError as error:
+            raise self._failed("read", error) from None
         return json.loads(row[0]) if row else None
 
     def put_many(self, rows):
         """Store (key, label, figures) rows in one transaction."""
-        with self.db:
-            self.db.executemany("insert or replace into bench values (?, ?, ?)",
-                                [(key, label, json.dumps(figures)) for key, label, figures in rows])
+        try:
+            with self.db:
+                self.db.executemany("insert or replace into bench values (?, ?, ?)",
+                                    [(key, label, json.dumps(figures)) for key, label, figures in rows])
+        except sqlite3.ProgrammingError:
+            raise
+        except sqlite3.DatabaseError as error:
+            raise self._failed("written", error) from None
+
+    def count(self):
+        """The number of benches stored."""
+        try:
+            return self.db.execute("select count(*) from bench").fetchone()[0]
+        except sqlite3.DatabaseError as error:
+            raise self._failed("read", error) from None
+
+    def _failed(self, action, error):
+        advice = f"; {RECOVERY}" if getattr(error, "sqlite_errorcode", None) in DAMAGED else ""
+        return CacheError(f"the cache {self.path} could not be {action}: {error}{advice}")
 
     def close(self):
         self.db.close()
