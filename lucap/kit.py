@@ -59,12 +59,28 @@ class CellList:
     corners: list
 
 
+def full_name(library, short):
+    return short if short.startswith(library + "__") else f"{library}__{short}"
+
+
+def repeated(names, key=lambda name: name):
+    """(first spelling, second spelling) of the first entry given twice, else None."""
+    seen = {}
+    for name in names:
+        if key(name) in seen:
+            return seen[key(name)], name
+        seen[key(name)] = name
+    return None
+
+
 def read_cell_list(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise InputError(f"{path}: the cell list does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the cell list does not parse: byte {error.start} is not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the cell list does not parse: {error}") from None
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):
@@ -76,11 +92,24 @@ def read_cell_list(path):
         raise InputError(f"{path}: kit '{data['kit']}' is not known (known: {', '.join(KITS)})")
     if data["library"] not in KITS[data["kit"]]:
         raise InputError(f"{path}: library '{data['library']}' is not in kit {data['kit']}")
+
+    # corners
+    if not data["corners"]:
+        raise InputError(f"{path}: 'corners' names no corner")
+    if not all(isinstance(corner, str) for corner in data["corners"]):
+        raise InputError(f"{path}: 'corners' must be a list of corner names")
     for corner in data["corners"]:
         if corner not in CORNERS:
             raise InputError(f"{path}: corner '{corner}' is not known (known: {', '.join(CORNERS)})")
+    if twice := repeated(data["corners"]):
+        raise InputError(f"{path}: corner '{twice[0]}' is listed twice")
+
+    # cells
     if not data["cells"] or not all(isinstance(cell, str) and cell for cell in data["cells"]):
         raise InputError(f"{path}: 'cells' must be a list of cell names")
+    if twice := repeated(data["cells"], lambda cell: full_name(data["library"], cell)):
+        raise InputError(f"{path}: cell '{full_name(data['library'], twice[1])}' is listed twice"
+                         + (f" (as '{twice[0]}' and '{twice[1]}')" if twice[0] != twice[1] else ""))
     return CellList(path, data["kit"], data["library"], list(data["cells"]), list(data["corners"]))
 
 
@@ -210,7 +239,7 @@ class Kit:
         return self.lef.read_text()
 
     def full_name(self, short):
-        return short if short.startswith(self.library + "__") else f"{self.library}__{short}"
+        return full_name(self.library, short)
 
     def cell(self, short):
         name = self.full_name(short)

@@ -63,6 +63,51 @@ def test_cell_list_with_an_unknown_key(cell_list):
     assert caught.value.exit_code == 2
 
 
+@pytest.mark.parametrize("old, new, word", [
+    ('["tt_025C_1v80", "ff_n40C_1v95"]', "[]", "'corners' names no corner"),
+    ('["tt_025C_1v80", "ff_n40C_1v95"]', '["tt_025C_1v80", ["ff_n40C_1v95"]]', "'corners' must be a list"),
+    ('["tt_025C_1v80", "ff_n40C_1v95"]', '["tt_025C_1v80", "ff_n40C_1v95", "tt_025C_1v80"]',
+     "corner 'tt_025C_1v80' is listed twice"),
+    ('["nor4b_1", "ebufn_8"]', '["nor4b_1", "ebufn_8", "nor4b_1"]',
+     r"cell 'sky130_fd_sc_hd__nor4b_1' is listed twice$"),
+    ('["nor4b_1", "ebufn_8"]', '["nor4b_1", "ebufn_8", "sky130_fd_sc_hd__nor4b_1"]',
+     r"cell 'sky130_fd_sc_hd__nor4b_1' is listed twice \(as 'nor4b_1' and 'sky130_fd_sc_hd__nor4b_1'\)"),
+    ('["nor4b_1", "ebufn_8"]', '["sky130_fd_sc_hd__ebufn_8", "nor4b_1", "ebufn_8"]',
+     r"cell 'sky130_fd_sc_hd__ebufn_8' is listed twice \(as 'sky130_fd_sc_hd__ebufn_8' and 'ebufn_8'\)"),
+], ids=["empty corners", "corner not a name", "corner twice", "cell twice", "cell short then full",
+        "cell full then short"])
+def test_cell_list_with_empty_or_repeated_entries(cell_list, old, new, word):
+    path = cell_list(GOOD_LIST.replace(old, new))
+    with pytest.raises(InputError, match=word) as caught:
+        read_cell_list(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert caught.value.exit_code == 2
+
+
+def test_cell_list_with_distinct_entries_that_share_a_stem(cell_list):
+    read = read_cell_list(cell_list(GOOD_LIST.replace('["nor4b_1", "ebufn_8"]', '["nor4b_1", "nor4b_2", "nor4"]')))
+    assert read.cells == ["nor4b_1", "nor4b_2", "nor4"]
+
+
+@pytest.mark.parametrize("data", [GOOD_LIST.encode().replace(b"nor4b_1", b"nor4b_\xff"),
+                                  b"\xfe\xff" + GOOD_LIST.encode("utf-16-be")],
+                         ids=["latin byte", "utf-16"])
+def test_cell_list_that_is_not_utf8(tmp_path, data):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(data)
+    with pytest.raises(InputError, match="not UTF-8") as caught:
+        read_cell_list(path)
+    assert str(caught.value).startswith(f"{path}: the cell list does not parse")
+    assert caught.value.exit_code == 2
+
+
+def test_repeated_compares_by_key():
+    assert kitmodule.repeated(["a", "b", "c"]) is None
+    assert kitmodule.repeated(["a", "b", "a", "b"]) == ("a", "a")
+    assert kitmodule.repeated(["x__a", "b", "a"], lambda name: name.split("__")[-1]) == ("x__a", "a")
+    assert kitmodule.repeated([]) is None
+
+
 def test_cell_list_without_corners(cell_list):
     text = "\n".join(line for line in GOOD_LIST.splitlines() if not line.startswith("corners"))
     with pytest.raises(InputError, match="corners"):
