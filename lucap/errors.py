@@ -3,6 +3,12 @@
 # ----------------------------------------------------------------------------
 
 
+def not_utf8(error):
+    """Where a UnicodeDecodeError of a whole text file lies, for a message."""
+    line = error.object[:error.start].count(b"\n") + 1
+    return f"line {line} is not UTF-8 text"
+
+
 class LucapError(Exception):
     """An error that stops a run with a message and an exit code."""
 

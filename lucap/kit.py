@@ -9,7 +9,7 @@ from functools import cached_property
 from pathlib import Path
 
 from lucap import libparse
-from lucap.errors import InputError, SetupError
+from lucap.errors import InputError, SetupError, not_utf8
 
 KITS = {"sky130A": ("sky130_fd_sc_hd",)}
 SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
@@ -80,7 +80,7 @@ def read_cell_list(path):
     except FileNotFoundError:
         raise InputError(f"{path}: the cell list does not exist") from None
     except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the cell list does not parse: byte {error.start} is not UTF-8 text") from None
+        raise InputError(f"{path}: the cell list does not parse: {not_utf8(error)}") from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the cell list does not parse: {error}") from None
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from lucap import libparse, pending
-from lucap.errors import InputError
+from lucap.errors import InputError, not_utf8
 from lucap.kit import CORNERS, Kit, read_cell_list
 
 
@@ -20,9 +20,11 @@ def pending_keys(path):
 def configuration(path):
     """(name, cells) of a signoff configuration: its name (default: the file's stem) and [library] cells."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise InputError(f"{path}: the signoff configuration does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the signoff configuration does not parse: {not_utf8(error)}") from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the signoff configuration does not parse: {error}") from None
     cells = data.get("library", {}).get("cells")

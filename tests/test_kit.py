@@ -89,15 +89,15 @@ def test_cell_list_with_distinct_entries_that_share_a_stem(cell_list):
     assert read.cells == ["nor4b_1", "nor4b_2", "nor4"]
 
 
-@pytest.mark.parametrize("data", [GOOD_LIST.encode().replace(b"nor4b_1", b"nor4b_\xff"),
-                                  b"\xfe\xff" + GOOD_LIST.encode("utf-16-be")],
+@pytest.mark.parametrize("data, line", [(GOOD_LIST.encode().replace(b"nor4b_1", b"nor4b_\xff"), 4),
+                                        (b"\xfe\xff" + GOOD_LIST.encode("utf-16-be"), 1)],
                          ids=["latin byte", "utf-16"])
-def test_cell_list_that_is_not_utf8(tmp_path, data):
+def test_cell_list_that_is_not_utf8(tmp_path, data, line):
     path = tmp_path / "cells.toml"
     path.write_bytes(data)
-    with pytest.raises(InputError, match="not UTF-8") as caught:
+    with pytest.raises(InputError) as caught:
         read_cell_list(path)
-    assert str(caught.value).startswith(f"{path}: the cell list does not parse")
+    assert str(caught.value) == f"{path}: the cell list does not parse: line {line} is not UTF-8 text"
     assert caught.value.exit_code == 2
 
 

@@ -95,6 +95,14 @@ def test_configuration_without_a_cell_list_fails(out, tmp_path, capsys):
     assert "[library] cells" in capsys.readouterr().err
 
 
+def test_configuration_that_is_not_utf8_fails(out, tmp_path, capsys):
+    path = tmp_path / "signoff.toml"
+    path.write_bytes(f'name = "lucap \xb5"\n[library]\ncells = ["{NOR4B}", "{EBUFN}"]\n'.encode("latin-1"))
+    assert run_merge(out, config=path) == 2
+    assert f"{path}: the signoff configuration does not parse: line 1 is not UTF-8 text" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
 # ---- failed cells ----------------------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
 def test_failed_cell_is_left_out_at_every_corner(out, capsys, corner):

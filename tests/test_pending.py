@@ -51,6 +51,15 @@ def test_a_missing_list_fails(tmp_path):
         pending.main(SimpleNamespace(path=tmp_path / "absent"))
 
 
+def test_a_list_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes("lucap-spec:hdll-twins   not built yet at all\n".encode("latin-1") + b"lucap-spec:caf\xe9   sp\xe9c\n")
+    with pytest.raises(InputError) as caught:
+        pending.rows(path)
+    assert str(caught.value) == f"{path}: the pending list does not parse: line 2 is not UTF-8 text"
+    assert caught.value.exit_code == 2
+
+
 def test_the_project_list_reads_and_holds_no_accuracy_row():
     found = pending.rows(Path(__file__).parent.parent / "signoff" / "pending")
     assert found and not pending.accuracy_rows(found)
