@@ -2,6 +2,7 @@
 # cli.py : characterise, merge and bench commands
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -10,24 +11,53 @@ from lucap import __version__, liberty, report
 from lucap.errors import InputError, LucapError
 from lucap.kit import CORNERS, Kit, read_cell_list
 
+WORKER_LIMITS = (1, 256)
 
+
+# ---- checked options -------------------------------------------------------
+def worker_count(option, environment=None):
+    """--jobs, else LUCAP_JOBS, else one per core, as an int within WORKER_LIMITS."""
+    environment = os.environ if environment is None else environment
+    least, greatest = WORKER_LIMITS
+    if option is not None:
+        source, text = "--jobs", option
+    elif (text := environment.get("LUCAP_JOBS", "")).strip():
+        source = "LUCAP_JOBS"
+    else:
+        return min(os.cpu_count() or 1, greatest)
+    try:
+        count = int(text)
+    except ValueError:
+        raise InputError(f"{source} '{text}' is not a whole number (allowed: {least} to {greatest})") from None
+    if not least <= count <= greatest:
+        raise InputError(f"{source} {count} is out of range (allowed: {least} to {greatest})")
+    return count
+
+
+# ---- commands --------------------------------------------------------------
 def characterise(args):
     from lucap.characterise import characterise as run_corner
     from lucap.engine.cache import Cache
     from lucap.engine.pool import Pool
 
+    jobs = worker_count(args.jobs)
     cell_list = read_cell_list(args.cells)
     kit = Kit(cell_list.kit, cell_list.library)
+
+    # corners and cells
     corners = args.corner or cell_list.corners
     for name in corners:
         if name not in CORNERS:
             raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
     cells = [kit.cell(name) for name in (args.cell or cell_list.cells)]
+
+    # output folder and cache
     out = Path(args.out)
     cache = Cache(out / "cache.sqlite", fresh=args.fresh)
     command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
     failed = 0
-    with Pool(out / "run", cache, args.jobs) as pool:
+    with Pool(out / "run", cache, jobs) as pool:
         for name in corners:
             corner = CORNERS[name]
             results = run_corner(kit, cells, corner, pool)
@@ -79,7 +109,8 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="corner name; default: the cell list's corners")
     run.add_argument("--cell", action="append", help="characterise only this cell of the list")
     run.add_argument("--out", default="build")
-    run.add_argument("--jobs", type=int)
+    run.add_argument("--jobs", help=f"worker processes, {WORKER_LIMITS[0]} to {WORKER_LIMITS[1]}; "
+                                     "default: LUCAP_JOBS, else one per core")
     run.add_argument("--run", default="local", help="name of the run, written into every file")
     run.add_argument("--fresh", action="store_true", help="simulate every bench afresh and renew the cache")
     run.set_defaults(handler=characterise)

@@ -5,7 +5,11 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from conftest import REPOSITORY, write_text
+from lucap import cli
+from lucap.errors import InputError
 
 GOOD_LIST = """\
 kit      = "sky130A"
@@ -92,6 +96,75 @@ def test_missing_cell_list_exits_2(tmp_path):
     done = characterise(tmp_path / "absent.toml", tmp_path / "out")
     assert done.returncode == 2
     assert "absent.toml" in done.stderr
+
+
+# ---- worker count ----------------------------------------------------------
+@pytest.mark.parametrize("jobs, message", [
+    ("0", "--jobs 0 is out of range"), ("-1", "--jobs -1 is out of range"), ("257", "--jobs 257 is out of range"),
+    ("1000000000", "--jobs 1000000000 is out of range"), ("four", "--jobs 'four' is not a whole number"),
+    ("2.5", "--jobs '2.5' is not a whole number"), ("", "--jobs '' is not a whole number"),
+])
+def test_jobs_out_of_range_or_garbled_exits_2(tmp_path, jobs, message):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    out = tmp_path / "out"
+    done = run(["-m", "lucap", "characterise", str(cells), "--out", str(out), "--jobs", jobs], timeout=60)
+    assert done.returncode == 2, done.stderr
+    assert f"lucap: error: {message} (allowed: 1 to 256)" in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("jobs", ["0", "257", "many"])
+def test_lucap_jobs_out_of_range_or_garbled_exits_2(tmp_path, jobs):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    out = tmp_path / "out"
+    done = run(["-m", "lucap", "characterise", str(cells), "--out", str(out)], env={"LUCAP_JOBS": jobs}, timeout=60)
+    assert done.returncode == 2, done.stderr
+    assert "LUCAP_JOBS" in done.stderr and "(allowed: 1 to 256)" in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("option, variable", [("1", "7"), ("256", "7"), (None, "1"), (None, "256")],
+                         ids=["jobs 1", "jobs 256", "LUCAP_JOBS 1", "LUCAP_JOBS 256"])
+def test_jobs_at_the_limits_pass_to_the_engine(tmp_path, option, variable):
+    # A missing libngspice stops the run at the engine, after the worker count was accepted.
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    path = tmp_path / "lib" / "libngspice.so"
+    argv = ["-m", "lucap", "characterise", str(cells), "--out", str(tmp_path / "out")]
+    argv += ["--jobs", option] if option else []
+    done = run(argv, env={"LUCAP_JOBS": variable, "LUCAP_NGSPICE": str(path)})
+    assert done.returncode == 2, done.stderr
+    assert str(path) in done.stderr
+    assert "allowed" not in done.stderr
+
+
+@pytest.mark.parametrize("option, environment, count", [
+    ("1", {}, 1), ("256", {}, 256), (" 12 ", {}, 12), ("3", {"LUCAP_JOBS": "500"}, 3),
+    (None, {"LUCAP_JOBS": "1"}, 1), (None, {"LUCAP_JOBS": "256"}, 256),
+])
+def test_worker_count_accepted(option, environment, count):
+    assert cli.worker_count(option, environment) == count
+    assert type(cli.worker_count(option, environment)) is int
+
+
+@pytest.mark.parametrize("option, environment, word", [
+    ("0", {}, "--jobs 0 is out of range"), ("257", {}, "--jobs 257 is out of range"),
+    ("-1", {}, "--jobs -1 is out of range"), ("x", {}, "--jobs 'x' is not a whole number"),
+    (None, {"LUCAP_JOBS": "0"}, "LUCAP_JOBS 0 is out of range"),
+    (None, {"LUCAP_JOBS": "257"}, "LUCAP_JOBS 257 is out of range"),
+    (None, {"LUCAP_JOBS": "4x"}, "LUCAP_JOBS '4x' is not a whole number"),
+])
+def test_worker_count_refused(option, environment, word):
+    with pytest.raises(InputError) as caught:
+        cli.worker_count(option, environment)
+    assert str(caught.value) == f"{word} (allowed: 1 to 256)"
+    assert caught.value.exit_code == 2
+
+
+@pytest.mark.parametrize("cores, count", [(None, 1), (8, 8), (256, 256), (257, 256), (1024, 256)])
+def test_worker_count_defaults_to_the_cores_within_the_limit(monkeypatch, cores, count):
+    monkeypatch.setattr(os, "cpu_count", lambda: cores)
+    assert cli.worker_count(None, {}) == count
+    assert cli.worker_count(None, {"LUCAP_JOBS": " "}) == count
 
 
 # ---- missing engine --------------------------------------------------------
