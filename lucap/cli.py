@@ -34,6 +34,16 @@ def worker_count(option, environment=None):
     return count
 
 
+def output_folder(text):
+    """The --out folder, refused where it or an existing parent is a file."""
+    path = Path(text)
+    for folder in (path, *path.parents):
+        if folder.exists() and not folder.is_dir():
+            where = "is a file" if folder == path else f"lies under {folder}, which is a file"
+            raise InputError(f"--out {path} {where}, not a folder")
+    return path
+
+
 # ---- commands --------------------------------------------------------------
 def characterise(args):
     from lucap.characterise import characterise as run_corner
@@ -52,7 +62,7 @@ def characterise(args):
     cells = [kit.cell(name) for name in (args.cell or cell_list.cells)]
 
     # output folder and cache
-    out = Path(args.out)
+    out = output_folder(args.out)
     cache = Cache(out / "cache.sqlite", fresh=args.fresh)
     command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
@@ -88,11 +98,13 @@ def characterise(args):
 
 def merge(args):
     from lucap.merge import merge as merge_files
+    output_folder(args.out)
     return merge_files(args)
 
 
 def bench(args):
     from lucap.bench import main as bench_main
+    output_folder(args.out)
     return bench_main(args)
 
 

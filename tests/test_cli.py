@@ -167,6 +167,42 @@ def test_worker_count_defaults_to_the_cores_within_the_limit(monkeypatch, cores,
     assert cli.worker_count(None, {"LUCAP_JOBS": " "}) == count
 
 
+# ---- output folder ---------------------------------------------------------
+@pytest.mark.parametrize("under", [False, True], ids=["file", "under a file"])
+def test_out_that_is_a_file_exits_2(tmp_path, under):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    blocker = write_text(tmp_path / "taken", "an ordinary file\n")
+    out = blocker / "build" if under else blocker
+    done = characterise(cells, out)
+    assert done.returncode == 2, done.stderr
+    expected = f"--out {out} lies under {blocker}, which is a file" if under else f"--out {out} is a file"
+    assert expected + ", not a folder" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert blocker.read_text() == "an ordinary file\n"
+
+
+@pytest.mark.parametrize("under", [False, True], ids=["file", "under a file"])
+def test_merge_and_bench_out_that_is_a_file_exit_2(tmp_path, under):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    blocker = write_text(tmp_path / "taken", "an ordinary file\n")
+    out = blocker / "build" if under else blocker
+    expected = f"--out {out} lies under {blocker}, which is a file" if under else f"--out {out} is a file"
+    for argv in (["merge", str(cells), "--corner", "tt_025C_1v80", "--out", str(out)],
+                 ["bench", "--count", "1", "--out", str(out)]):
+        done = run(["-m", "lucap", *argv], timeout=60)
+        assert done.returncode == 2, (argv, done.stderr)
+        assert expected in done.stderr
+        assert "Traceback" not in done.stderr
+    assert blocker.read_text() == "an ordinary file\n"
+
+
+def test_output_folder_accepts_new_and_existing_folders(tmp_path):
+    (tmp_path / "old").mkdir()
+    for path in (tmp_path / "old", tmp_path / "old" / "new" / "deeper", tmp_path / "new"):
+        assert cli.output_folder(str(path)) == path
+    assert not (tmp_path / "new").exists()
+
+
 # ---- missing engine --------------------------------------------------------
 def test_missing_libngspice_names_the_path(tmp_path):
     path = tmp_path / "lib" / "libngspice.so"
