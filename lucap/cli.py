@@ -9,7 +9,7 @@ from pathlib import Path
 
 from lucap import __version__, liberty, report
 from lucap.errors import InputError, LucapError
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import CORNERS, Kit, read_cell_list, repeated
 
 WORKER_LIMITS = (1, 256)
 
@@ -59,6 +59,11 @@ def characterise(args):
     for name in corners:
         if name not in CORNERS:
             raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
+    if twice := repeated(args.corner or []):
+        raise InputError(f"--corner {twice[0]} is given twice")
+    if twice := repeated(args.cell or [], kit.full_name):
+        raise InputError(f"--cell {kit.full_name(twice[1])} is given twice"
+                         + (f" (as {twice[0]} and {twice[1]})" if twice[0] != twice[1] else ""))
     cells = [kit.cell(name) for name in (args.cell or cell_list.cells)]
 
     # output folder and cache

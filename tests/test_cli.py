@@ -98,6 +98,47 @@ def test_missing_cell_list_exits_2(tmp_path):
     assert "absent.toml" in done.stderr
 
 
+def test_cell_list_that_is_not_utf8_exits_2(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_bytes(GOOD_LIST.replace("nor4b_1", "nor4b_\xb5").encode("latin-1"))
+    out = tmp_path / "out"
+    done = characterise(cells, out)
+    assert done.returncode == 2, done.stderr
+    assert f"{cells}: the cell list does not parse: line 4 is not UTF-8 text" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('["nor4b_1"]', '["nor4b_1", "nor4b_1"]', "cell 'sky130_fd_sc_hd__nor4b_1' is listed twice"),
+    ('["nor4b_1"]', '["nor4b_1", "sky130_fd_sc_hd__nor4b_1"]', "cell 'sky130_fd_sc_hd__nor4b_1' is listed twice"),
+    ('["tt_025C_1v80"]', '["tt_025C_1v80", "tt_025C_1v80"]', "corner 'tt_025C_1v80' is listed twice"),
+    ('["tt_025C_1v80"]', "[]", "'corners' names no corner"),
+], ids=["cell twice", "cell short and full", "corner twice", "no corner"])
+def test_cell_list_with_repeated_or_empty_entries_exits_2(tmp_path, old, new, message):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace(old, new))
+    out = tmp_path / "out"
+    done = characterise(cells, out)
+    assert done.returncode == 2, done.stderr
+    assert f"{cells}: {message}" in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--cell", "nor4b_1", "--cell", "nor4b_1"], "--cell sky130_fd_sc_hd__nor4b_1 is given twice"),
+    (["--cell", "nor4b_1", "--cell", "sky130_fd_sc_hd__nor4b_1"],
+     "--cell sky130_fd_sc_hd__nor4b_1 is given twice (as nor4b_1 and sky130_fd_sc_hd__nor4b_1)"),
+    (["--corner", "tt_025C_1v80", "--corner", "tt_025C_1v80"], "--corner tt_025C_1v80 is given twice"),
+], ids=["cell twice", "cell short and full", "corner twice"])
+def test_repeated_option_exits_2(tmp_path, extra, message):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace('["nor4b_1"]', '["nor4b_1", "ebufn_8"]'))
+    out = tmp_path / "out"
+    done = characterise(cells, out, *extra)
+    assert done.returncode == 2, done.stderr
+    assert message in done.stderr
+    assert not out.exists()
+
+
 # ---- worker count ----------------------------------------------------------
 @pytest.mark.parametrize("jobs, message", [
     ("0", "--jobs 0 is out of range"), ("-1", "--jobs -1 is out of range"), ("257", "--jobs 257 is out of range"),
