@@ -69,6 +69,9 @@ def characterise(args):
     # output folder and cache
     out = output_folder(args.out)
     cache = Cache(out / "cache.sqlite", fresh=args.fresh)
+    if cache.moved:
+        print(f"lucap: the damaged cache {cache.path} was moved to {cache.moved} and a new cache started",
+              file=sys.stderr)
     command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
     failed = 0

@@ -2,6 +2,7 @@
 # test_cli.py : tests of the command line on bad input and a missing engine
 # ----------------------------------------------------------------------------
 import os
+import sqlite3
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ import pytest
 
 from conftest import REPOSITORY, write_text
 from lucap import cli
+from lucap.engine.cache import Cache
 from lucap.errors import InputError
 
 GOOD_LIST = """\
@@ -242,6 +244,50 @@ def test_output_folder_accepts_new_and_existing_folders(tmp_path):
     for path in (tmp_path / "old", tmp_path / "old" / "new" / "deeper", tmp_path / "new"):
         assert cli.output_folder(str(path)) == path
     assert not (tmp_path / "new").exists()
+
+
+# ---- damaged cache ---------------------------------------------------------
+def damaged_cache(folder, how):
+    path = folder / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_many([(f"key{number:06d}" * 8, "label", {"q": 1e-15}) for number in range(2000)])
+    cache.close()
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2] if how == "truncated" else b"other bytes\n" * 4096)
+    return path
+
+
+@pytest.mark.parametrize("how", ["truncated", "overwritten"])
+def test_damaged_cache_exits_2_on_every_run(tmp_path, how):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    out = tmp_path / "out"
+    path = damaged_cache(out, how)
+    before = path.read_bytes()
+    for _ in range(2):
+        done = characterise(cells, out)
+        assert done.returncode == 2, done.stderr
+        assert f"the cache {path} is damaged" in done.stderr
+        assert "run again with --fresh, which moves the damaged file aside and starts a new cache" in done.stderr
+        assert "Traceback" not in done.stderr
+    assert path.read_bytes() == before
+    assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite"]
+
+
+@pytest.mark.parametrize("how", ["truncated", "overwritten"])
+def test_fresh_moves_a_damaged_cache_aside(tmp_path, how):
+    # The engine is missing, so the run stops after the cache was renewed and simulates nothing.
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    out = tmp_path / "out"
+    path = damaged_cache(out, how)
+    before = path.read_bytes()
+    missing = tmp_path / "lib" / "libngspice.so"
+    done = characterise(cells, out, "--fresh", env={"LUCAP_NGSPICE": str(missing)})
+    aside = out / "cache.sqlite.damaged-1"
+    assert f"lucap: the damaged cache {path} was moved to {aside} and a new cache started" in done.stderr
+    assert aside.read_bytes() == before
+    assert sqlite3.connect(path).execute("select count(*) from bench").fetchone() == (0,)
+    assert str(missing) in done.stderr
+    assert done.returncode == 2
 
 
 # ---- missing engine --------------------------------------------------------
