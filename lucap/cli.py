@@ -44,6 +44,35 @@ def output_folder(text):
     return path
 
 
+def relative(path, folder):
+    """path relative to folder where it lies inside it, else None."""
+    joined = os.path.join(folder, path)
+    for normal in (os.path.abspath, os.path.realpath):
+        inner, outer = Path(normal(joined)), Path(normal(folder))
+        if inner.is_relative_to(outer):
+            return inner.relative_to(outer)
+    return None
+
+
+def recorded_command(args, folder=None):
+    """The characterise command as written into each Liberty file. Paths are shown relative to the
+    folder it ran in, a cell list outside it by its file name and an --out outside it not at all,
+    so that no file carries a path of the machine. --jobs changes no figure and is left out."""
+    folder = Path.cwd() if folder is None else Path(folder)
+    cells = relative(args.cells, folder)
+    words = ["python", "-m", "lucap", "characterise", str(cells) if cells is not None else Path(args.cells).name]
+    for name in args.corner or []:
+        words += ["--corner", name]
+    for name in args.cell or []:
+        words += ["--cell", name]
+    if (out := relative(args.out, folder)) is not None:
+        words += ["--out", str(out)]
+    words += ["--run", args.run]
+    if args.fresh:
+        words.append("--fresh")
+    return " ".join(shlex.quote(word) for word in words)
+
+
 # ---- commands --------------------------------------------------------------
 def characterise(args):
     from lucap.characterise import characterise as run_corner
@@ -72,7 +101,7 @@ def characterise(args):
     if cache.moved:
         print(f"lucap: the damaged cache {cache.path} was moved to {cache.moved} and a new cache started",
               file=sys.stderr)
-    command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = recorded_command(args)
 
     failed = 0
     with Pool(out / "run", cache, jobs) as pool:
