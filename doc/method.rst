@@ -190,6 +190,28 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - error naming the cell and the netlist, exit 2, nothing simulated or written
    * - a cell list that does not parse, or lacks a key, or names an unknown kit, library or corner
      - error naming the file and the line or the offending value, exit 2
+   * - a cell list, pending list or signoff configuration that is not UTF-8 text
+     - error naming the file and the line, exit 2
+   * - an empty ``cells`` or ``corners`` list, or a cell or corner listed twice in a cell list
+     - error naming the file and the repeated entry, exit 2
+   * - a ``--cell`` or ``--corner`` option given twice
+     - error naming the repeated entry, exit 2
+   * - a cell given once with and once without the ``sky130_fd_sc_hd__`` prefix
+     - counted as listed twice, because cells are compared by their full names
+   * - ``--jobs`` or ``LUCAP_JOBS`` outside 1 to 256, or not a whole number
+     - error naming the option or variable and the allowed range, exit 2, nothing simulated or written
+   * - neither ``--jobs`` nor ``LUCAP_JOBS`` given
+     - one worker per core, at most 256
+   * - an ``--out`` of ``characterise``, ``merge`` or ``bench`` that is a file or lies under one
+     - error naming the path, exit 2, nothing simulated or written
+   * - a damaged ``cache.sqlite`` (truncated, or holding other bytes)
+     - error naming the file and telling the user to run again with ``--fresh``, exit 2
+   * - a damaged ``cache.sqlite`` with ``--fresh``
+     - the file is renamed to ``cache.sqlite.damaged-N`` with the first free N, one line names it, and a new cache is started
+   * - a cache that cannot be opened, read or written for another reason (for example a folder in its place)
+     - error naming the file and the SQLite message, exit 2
+   * - a cell list or ``--out`` given as an absolute path
+     - the command in each Liberty file shows it relative to the folder the command ran in, a cell list outside that folder by its file name and an ``--out`` outside it not at all, so that no written file holds a path of the machine
    * - a sequential cell or a cell with no output
      - refused with its name, exit 2
    * - a missing kit file, ``PDK_ROOT`` unset, or no libngspice
