@@ -12,7 +12,7 @@ RECOVERY = "run again with --fresh, which moves the damaged file aside and start
 
 
 class Damaged(sqlite3.DatabaseError):
-    """A quick check that reports problems without raising."""
+    """Raised where quick_check reports problems as rows rather than as an exception."""
 
     sqlite_errorcode = sqlite3.SQLITE_CORRUPT
 
