@@ -2,68 +2,161 @@
 # cli.py : characterise, merge and bench commands
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import shlex
 import sys
 from pathlib import Path
 
 from lucap import __version__, liberty, report
 from lucap.errors import InputError, LucapError
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import CORNERS, Kit, read_cell_list, repeated
+
+WORKER_LIMITS = (1, 256)
+INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
 
 
+# ---- checked options -------------------------------------------------------
+def worker_count(option, environment=None):
+    """--jobs, else LUCAP_JOBS, else one per core, as an int within WORKER_LIMITS."""
+    environment = os.environ if environment is None else environment
+    least, greatest = WORKER_LIMITS
+    if option is not None:
+        source, text = "--jobs", option
+    elif (text := environment.get("LUCAP_JOBS", "")).strip():
+        source = "LUCAP_JOBS"
+    else:
+        return min(os.cpu_count() or 1, greatest)
+    try:
+        count = int(text)
+    except ValueError:
+        raise InputError(f"{source} '{text}' is not a whole number (allowed: {least} to {greatest})") from None
+    if not least <= count <= greatest:
+        raise InputError(f"{source} {count} is out of range (allowed: {least} to {greatest})")
+    return count
+
+
+def output_folder(text):
+    """The --out folder, refused where it or an existing parent is a file."""
+    path = Path(text)
+    for folder in (path, *path.parents):
+        if folder.exists() and not folder.is_dir():
+            where = "is a file" if folder == path else f"lies under {folder}, which is a file"
+            raise InputError(f"--out {path} {where}, not a folder")
+    return path
+
+
+def relative(path, folder):
+    """path relative to folder where it lies inside it, else None."""
+    joined = os.path.join(folder, path)
+    for normal in (os.path.abspath, os.path.realpath):
+        inner, outer = Path(normal(joined)), Path(normal(folder))
+        if inner.is_relative_to(outer):
+            return inner.relative_to(outer)
+    return None
+
+
+def recorded_command(args, folder=None):
+    """The characterise command as written into each Liberty file. Paths are shown relative to the
+    folder it ran in, a cell list outside it by its file name and an --out outside it not at all,
+    so that no file carries a path of the machine. --jobs changes no figure and is left out."""
+    folder = Path.cwd() if folder is None else Path(folder)
+    cells = relative(args.cells, folder)
+    words = ["python", "-m", "lucap", "characterise", str(cells) if cells is not None else Path(args.cells).name]
+    for name in args.corner or []:
+        words += ["--corner", name]
+    for name in args.cell or []:
+        words += ["--cell", name]
+    if (out := relative(args.out, folder)) is not None:
+        words += ["--out", str(out)]
+    words += ["--run", args.run]
+    if args.fresh:
+        words.append("--fresh")
+    return " ".join(shlex.quote(word) for word in words)
+
+
+# ---- commands --------------------------------------------------------------
 def characterise(args):
     from lucap.characterise import characterise as run_corners
     from lucap.engine.cache import Cache
     from lucap.engine.pool import Pool
 
+    jobs = worker_count(args.jobs)
     cell_list = read_cell_list(args.cells)
     kit = Kit(cell_list.kit, cell_list.library)
+
+    # corners and cells
     corners = args.corner or cell_list.corners
     for name in corners:
         if name not in CORNERS:
             raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
+    if twice := repeated(args.corner or []):
+        raise InputError(f"--corner {twice[0]} is given twice")
+    if twice := repeated(args.cell or [], kit.full_name):
+        raise InputError(f"--cell {kit.full_name(twice[1])} is given twice"
+                         + (f" (as {twice[0]} and {twice[1]})" if twice[0] != twice[1] else ""))
     cells = [kit.cell(name) for name in (args.cell or cell_list.cells)]
-    out = Path(args.out)
+
+    # output folder and cache
+    out = output_folder(args.out)
     cache = Cache(out / "cache.sqlite", fresh=args.fresh)
-    command = "python -m lucap " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    failed = 0
-    with Pool(out / "run", cache, args.jobs) as pool:
-        results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool)
-        for name in corners:
-            corner = CORNERS[name]
-            at_corner = [result for result in results if result.setup.corner.name == name]
-            failures = {}
-            for result in at_corner:
-                cell = result.setup.cell
-                marker = out / "cells" / name / f"{cell.name}.failed"
-                if not result.ok:
-                    failures[cell.name] = result.error
-                    marker.parent.mkdir(parents=True, exist_ok=True)
-                    marker.write_text(result.error + "\n")
-                    print(f"lucap: {cell.name} at {name} failed: {result.error}", file=sys.stderr)
-                    continue
-                marker.unlink(missing_ok=True)
-                report.write_cell(out / "reports" / name, result, args.run)
-                comments = [f"Generated by Lucap {__version__} with {pool.ngspice_version()} from the kit netlist "
-                            f"of {cell.name}; run {args.run}; command: {command}",
-                            "Pin capacitances are delay capacitances at the reference transition and load; "
-                            "lucap_*_edge_capacitance is the charge over swing of the whole edge."]
-                if corner.extrapolated:
-                    comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
-                liberty.write_cell(out / "cells" / name / f"{cell.name}.lib", result, comments)
-            lines = report.write_run(out / "reports" / name, corner, args.run, pool.timing, failures, at_corner)
-            print("\n".join(lines))
-            failed += len(failures)
+    if cache.moved:
+        print(f"lucap: the damaged cache {cache.path} was moved to {cache.moved} and a new cache started",
+              file=sys.stderr)
+    command = recorded_command(args)
+
+    failed, pool = 0, None
+    try:
+        with Pool(out / "run", cache, jobs) as pool:
+            results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool)
+            for name in corners:
+                failed += write_corner(out, CORNERS[name], results, pool, args.run, command)
+    except KeyboardInterrupt:
+        # leaving the pool stored every finished bench and stopped the workers
+        kept = Cache(out / "cache.sqlite")
+        total = kept.count()
+        kept.close()
+        print(f"lucap: interrupted; {pool.stored if pool else 0} benches of this run are safe in "
+              f"{out / 'cache.sqlite'} ({total} in all), and a rerun resumes from them", file=sys.stderr)
+        return INTERRUPTED
     return 1 if failed else 0
+
+
+def write_corner(out, corner, results, pool, run, command):
+    """Liberty files, reports and failure markers of one corner; the number of cells that failed."""
+    failures = {}
+    at_corner = [result for result in results if result.setup.corner.name == corner.name]
+    for result in at_corner:
+        cell = result.setup.cell
+        marker = out / "cells" / corner.name / f"{cell.name}.failed"
+        if not result.ok:
+            failures[cell.name] = result.error
+            marker.parent.mkdir(parents=True, exist_ok=True)
+            marker.write_text(result.error + "\n")
+            print(f"lucap: {cell.name} at {corner.name} failed: {result.error}", file=sys.stderr)
+            continue
+        marker.unlink(missing_ok=True)
+        report.write_cell(out / "reports" / corner.name, result, run)
+        comments = [f"Generated by Lucap {__version__} with {pool.ngspice_version()} from the kit netlist "
+                    f"of {cell.name}; run {run}; command: {command}",
+                    "Pin capacitances are delay capacitances at the reference transition and load; "
+                    "lucap_*_edge_capacitance is the charge over swing of the whole edge."]
+        if corner.extrapolated:
+            comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
+        liberty.write_cell(out / "cells" / corner.name / f"{cell.name}.lib", result, comments)
+    lines = report.write_run(out / "reports" / corner.name, corner, run, pool.timing, failures, at_corner)
+    print("\n".join(lines))
+    return len(failures)
 
 
 def merge(args):
     from lucap.merge import merge as merge_files
+    output_folder(args.out)
     return merge_files(args)
 
 
 def bench(args):
     from lucap.bench import main as bench_main
+    output_folder(args.out)
     return bench_main(args)
 
 
@@ -80,7 +173,8 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="corner name; default: the cell list's corners")
     run.add_argument("--cell", action="append", help="characterise only this cell of the list")
     run.add_argument("--out", default="build")
-    run.add_argument("--jobs", type=int)
+    run.add_argument("--jobs", help=f"worker processes, {WORKER_LIMITS[0]} to {WORKER_LIMITS[1]}; "
+                                     "default: LUCAP_JOBS, else one per core")
     run.add_argument("--run", default="local", help="name of the run, written into every file")
     run.add_argument("--fresh", action="store_true", help="simulate every bench afresh and renew the cache")
     run.set_defaults(handler=characterise)
