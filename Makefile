@@ -52,6 +52,7 @@ pending: setup
 # ---- benchmark -------------------------------------------------------------
 bench: setup
 	$(PYTHON) -m lucap bench --out $(OUT)
+	$(PYTHON) -m lucap pool-bench cells/bench.toml --out $(OUT) --run $(RUN)
 
 clean:
 	rm -rf $(OUT)

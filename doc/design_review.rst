@@ -146,3 +146,78 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
      - medium
      - After three workers in a row die or fail to start, every chunk left fails with that reason.
      - ``tests/test_pool.py``: a run whose workers cannot load libngspice ends with every bench failed.
+   * - B9
+     - ngspice keeps a record of every command sent through ``ngSpice_Command`` (about 0.3 kB each, whatever the command), so a worker grew by about 15 kB per staged bench, 7 MB over 500.
+     - medium
+     - A NULL command, which frees that record, is sent after every bench.
+     - ``tests/test_pool.py``: a worker's resident size grows by less than 1 MB over 500 benches.
+   * - B10
+     - ``meas ... integ`` with ``to=`` past the end of the data so far returns the integral up to the data's end with no error (paused at 0.505 ns, ``to=2e-9`` gave the charge to 0.505 ns).
+     - medium
+     - Every window's charge is measured beside ``find i_abs at=`` its close, which fails when the data does not reach it, and each pause falls two steps past its window.
+     - ``tests/test_pool.py``: a window that closes at the 8 ns tail equals one straight run to 8 ns.
+   * - B11
+     - Nine cells on eight jobs: a2111oi_2's main circuit ran on one worker from 3 s to 118 s while new workers were started for circuits of 2 to 24 benches, and buf_1's logic waited 54 s for a worker, so its edges started last.
+     - medium
+     - Logic points are urgent and go first, and among the rest the circuit that would take longest as it stands is served first. The same run then ended in 88 s.
+     - ``tests/test_pool.py``: the circuit with more work per worker is wanted first, in both orders; the pool benchmark.
+
+2. Cases against the engine change
+==================================
+
+The engine was changed so that one pool serves a whole run through callbacks and a full window that has not closed resumes its own transient instead of running again from the start (sections 2.1, 2.2 and 5.1 of the method). A note of the change was given, with the specification and the plan, to a reviewer who had no part in it. The reviewer worked cases through it, some with short ngspice runs on the kit netlists, and reported nine faults. The table below holds each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR19
+     - The bench ended as soon as the pin's window closed, while the output could still be moving. buf_1 at ss_125C_1v60 on the 98 points of the ss_100C_1v60 grid: every window closed at 2 ns, but in 17 benches the output had not reached its slew threshold and in 6 not its 50% point (0.01 ns and 0.2747 pF: the bench ends at 2.13 ns with X at 0.479 V, X crosses 50% at 3.58 ns), so the delay and slew ``meas`` fail.
+     - high
+     - A stage before the last that leaves a ``meas`` unfound (``out of interval``) goes on to its next stage, and the window is judged only once every figure is found. The last stage must find them all.
+     - ``tests/test_error_lines.py``: an unfound point goes on to the next stage and fails in the last. The ss grid benches come with release 2.
+   * - DR20
+     - At ff_n40C_1v95 every ``op`` and ``tran`` writes BSIM4 parameter-check lines to ngspice's error stream (``Checking parameters for BSIM 4.5 model ...nshort_model.40`` and ``Warning: Eta0 = -0.0328129 is negative.``), on all nine cells, and at ss_125C_1v60 on fa_1, xnor3_1 and nor4b_1. Every bench of those cells at those corners fails. nor4b_1's first logic point at ff_n40C_1v95 failed so, with ten such lines.
+     - high
+     - Not changed here, because those corners are not built. The corner work must record the lines that each circuit's first analysis writes, report them once per cell and corner, and accept exactly those afterwards.
+     - Pending rows ``lucap-spec:corner/ss_125C_1v60`` and ``lucap-spec:corner/ff_n40C_1v95``.
+   * - DR21
+     - A worker dies in the middle of a chunk (a2111oi_2's second logic chunk, at its ninth bench). Queued again, a bench that always kills its worker loops at one parse per try. Dropped, the cell's last logic result never arrives, its edges are never submitted, and the drain ends with the cell missing and no failure recorded.
+     - high
+     - Every bench of the chunk that the worker had not reported fails with its exit code and is not retried, so the cell fails by name. After three deaths in a row the run is abandoned.
+     - ``tests/test_pool.py``: a worker killed during its chunk fails the chunk and the drain ends.
+   * - DR22
+     - Ctrl-C 20 s into a chunk of 16 benches at 2 s each: ten benches have finished, but the chunk's transaction never commits, so up to 120 benches are lost across eight workers.
+     - medium
+     - Each worker reports every bench as it ends. On an exception or Ctrl-C the parent stores every result it has received before it ends the workers.
+     - ``tests/test_cli.py``: Ctrl-C ends a run with one line, exit 130 and no process left, and the count it gives matches the cache.
+   * - DR23
+     - A one-job run replaces its worker before the callbacks of the chunk that finished a cell's logic have run, so the cell's edges find no worker holding their circuit and every main circuit is parsed twice (27 parses for 18 circuits).
+     - medium
+     - The drain calls back every result before any worker is given new work.
+     - ``tests/test_pool.py``: benches that a callback submits go to the worker that holds their circuit, with one parse per circuit on one job.
+   * - DR24
+     - The note claimed no parse share, and none below the plan's 10% can be reached. From the 2-job figures, 18 circuits parsed once each still leave at least 30.5% for capacitance benches alone.
+     - medium
+     - Not changed. The parse share is measured per cell and per run, and stands on the pending list with its figure until the timing benches of release 2 are added to the same circuits.
+     - Pending row ``lucap-spec:parse-share``, and the pool benchmark in ``doc/bench-pool.txt``.
+   * - DR25
+     - A resumed stage writes ``simulation interrupted``, not ``tran simulation interrupted`` (measured), so a filter written from the note would fail every edge that pauses twice, such as ebufn_8 Z rising, which closes at 16 ns.
+     - low
+     - Both forms are accepted, and only in a stage that also shows the condition line.
+     - ``tests/test_error_lines.py``, both forms, with and without a condition line.
+   * - DR26
+     - The rule for a second worker counted benches (64 waiting per worker). At ss, 64 benches at 2 s are 128 s of work, so a free worker could sit idle beside it rather than spend 7 s on a parse.
+     - low
+     - Waiting work is counted in seconds, from the measured mean time of each kind of bench (a logic point or an edge), and another worker is added when the work exceeds P h (h + 1).
+     - ``tests/test_pool.py``: another worker is wanted only past P h (h + 1), just below and just past the limit for one and two holders.
+   * - DR27
+     - The note did not say whether a free slot obeys the rule for a second worker, so a one-cell rebuild of nor4b_1 on eight jobs could start three workers for 48 logic points. It also left the plan's Dask path unstated.
+     - low
+     - A free slot obeys the same rule as a replacement. The Dask path of the plan is not built, because no run yet needs more than one machine.
+     - ``tests/test_pool.py``, as for DR26.

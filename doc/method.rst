@@ -15,19 +15,31 @@ Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netl
 
 libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
 
-Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s). Benches go to workers in chunks of 16. An idle worker takes a chunk on the circuit it holds, else a worker that holds nothing takes it, else a worker whose circuit no chunk waits for is replaced by a new process. A second worker loads a circuit that another already holds only when at least four of its chunks wait. When three workers in a row die or fail to start, every chunk left fails with that reason, so a run ends rather than restarting workers without end. The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
+Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s).
+
+One pool serves a whole run, every corner included. A bench is submitted with a callback, and the pool calls it back as soon as the bench's result arrives, before any worker is given new work. The characterisation is a data flow on this pool. Every cell's logic points are submitted at once, and the moment the last of a cell's points arrives its truth table is found and all of its edge benches are submitted. No stage of the run waits for another cell's last chunk, and the worker that ran a cell's logic goes straight on to its edges on the same circuit.
+
+Benches wait in one queue per circuit. An idle worker takes up to 16 benches of the circuit it holds, fewer when the queue would otherwise not be shared out evenly among the workers that hold it. A circuit that no worker holds is given a worker, in a free slot or in place of an idle worker whose circuit has nothing waiting. A circuit that h workers hold gets another only when its waiting work W exceeds P h (h + 1), where P is a parse, because only then does W / h exceed P + W / (h + 1). W is the waiting benches times their measured mean time for their kind (a logic point or an edge bench), and P is the run's mean parse time. Logic points gate everything after them, so a circuit with one waiting goes first. Among the rest, the circuit that would take longest as it stands goes first (P + W unheld, W / h held). When three workers in a row die or fail to start, every bench left fails with that reason, so a run ends rather than restarting workers without end.
+
+Each worker reports every bench as soon as it ends, and the parent stores the results of a chunk in one transaction when the chunk ends. A worker ignores SIGINT, because Ctrl-C reaches the whole process group and the parent alone decides. A thread in each worker watches the parent's process sentinel and ends the worker the moment the parent dies, however it died. When the parent stops on an exception or on Ctrl-C, it first stores every bench it has received, then ends its workers at once rather than waiting for their chunks. The run report gives the worker time of each cell (model parses and benches, summed over the workers that served its two circuits) with its parse share.
+
+The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
 
 2.2 Benches
 -----------
 
 Before each bench every source of the circuit is set with ``alter``: each input's PWL, each load capacitor, each logic test current, and the control and level of every releasing pull. No state therefore carries over from an earlier bench. Every PWL source is loaded and altered with exactly eight points, because ``alter`` keeps the point count a source was loaded with. Lucap uses no ``alterparam``, which the reference manual (section 3, ``alterparam``) says takes effect only after ``reset``, so no ``reset`` is sent.
 
-Each edge is its own transient, started with ``tran`` from the DC operating point of its starting state. The edge starts at 20 ps, and the time step (also ``tmax``) is the ramp time over 100, at most 5 ps. After the ``meas`` vectors are read, the plots are destroyed so that memory stays flat. A bench fails on a missing or empty ``meas`` vector, an exit of ngspice, or any line on ngspice's error stream other than a ``Note:`` line (ngspice reports gmin and source stepping that way). The failed bench is written as a batch deck to the worker's run folder, under the bench's label, so that it can be run again by hand.
+Each edge is its own transient, started with ``tran`` from the DC operating point of its starting state. The edge starts at 20 ps, and the time step (also ``tmax``) is the ramp time over 100, at most 5 ps. A bench may run in stages. An edge bench's transient runs to its last tail (section 5.1) but is paused two steps past each earlier tail by ``stop when v(tck) > T``, where ``tck`` is a node driven by ``PWL(0 0 1 1)``, so that its voltage equals the time in seconds. At each pause the figures are measured. The bench ends when its rule (here, the full window has closed) holds, and otherwise the breakpoint is deleted, the next one set and ``resume`` continues the same transient. A stop condition on ``time`` itself is not used, because it sets a breakpoint that moves the time grid and is refused with a warning once the circuit's time, left by the previous paused transient, lies past it. The staged figures of ebufn_8's twelve loaded edges at tt_025C_1v80 equal those of one transient per tail to the last bit, and Z rising with A low, which closes at 16 ns, ran in 3.5 s against 7.6 s for the four separate transients.
+
+Every bench starts with ``delete all``, so that no stop condition of the bench before can pause it. After its ``meas`` vectors are read, the plots are destroyed, its printed lines dropped and a NULL command sent to ``ngSpice_Command``. ngspice otherwise keeps a record of every command it has run (about 0.3 kB each, measured), which grew a worker by about 15 kB per staged bench. With it, a worker's resident size grew by less than 0.1 MB over 400 staged benches of the resistor and capacitor test case, and a test holds the growth under 1 MB over 500.
+
+A bench fails on a missing or empty ``meas`` vector, an exit of ngspice, or any line on ngspice's error stream other than a ``Note:`` line (ngspice reports gmin and source stepping that way). A pause writes three lines there (``N : condition met: stop ...``, ``doAnalyses: pause requested`` and ``simulation interrupted``, the last with ``tran`` in front on the first pause), which are accepted only in a stage that also shows the condition line. A stage before the last may leave a ``meas`` unfound (``out of interval``), because the output can still be moving when the pin's window is judged, and the bench then goes on to its next stage. The last stage must find every figure. The failed bench is written as a batch deck to the worker's run folder, under the bench's label, holding the stages it ran, so that it can be run again by hand.
 
 2.3 Cache
 ---------
 
-Each finished bench is stored in ``build/cache.sqlite``, keyed by the SHA-256 of the bench text (the circuit lines, the commands and the figure names) with the ngspice version and the size and modification time of every model file that the corner's section reads. Only the parent process writes the cache, in one transaction per chunk, so an interrupted run loses no finished chunk and a rerun resumes from it.
+Each finished bench is stored in ``build/cache.sqlite``, keyed by the SHA-256 of the bench text (the circuit lines, the commands and the figure names, and for a staged bench every stage and the name of its rule) with the ngspice version and the size and modification time of every model file that the corner's section reads. Only the parent process writes the cache, in one transaction per chunk and once more when a run stops early, so an interrupted run loses only the benches that were running and a rerun resumes from the rest.
 
 2.4 Deck rules
 --------------
@@ -103,7 +115,7 @@ At the reference point (section 5.2) the pin source current is integrated with `
      - when the pin current is under 0.1% of its peak and the charge 1 ns before the close agrees within 0.1%
      - edge capacitance, charge over the swing
 
-The full window is tried with tails of 2, 4, 8, 16 and 32 ns after the ramp, in turn. A bench whose window has not closed after 32 ns fails. The window closes on the pin current and charge, not on the outputs, because a floating output drifts on leakage.
+The full window may close 2, 4, 8, 16 or 32 ns after the ramp. One transient runs to the last of these and is judged at each in turn (section 2.2), so a window that closes late costs no transient run again from the start. The figure ``window_tail`` of each edge names the tail at which it closed. A bench whose window has not closed after 32 ns fails. The window closes on the pin current and charge, not on the outputs, because a floating output drifts on leakage.
 
 5.2 Reference point
 -------------------
@@ -247,8 +259,14 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
    * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
-   * - an interrupted run
-     - finished chunks stay in the cache and a rerun resumes
+   * - Ctrl-C during a run
+     - every bench received is stored, the workers are ended at once, one line says how many benches of the run are safe in the cache, exit 130
+   * - the parent killed (SIGKILL included)
+     - each worker ends by itself within about a second, so no worker or resource tracker is left
+   * - a worker that dies during a chunk
+     - the benches of the chunk that it had not reported fail with its exit code, the cell fails by name, and the run goes on
+   * - an interrupted run, run again
+     - the benches stored in the cache are served from it and the rest are simulated
 
 8. Planted faults
 =================

@@ -141,7 +141,7 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
     circuit = setup.breakdown if kind == "breakdown" else setup.main
     label = f"{cell.short}/{setup.corner.name}/{kind}/{key.pin}/{key.name}/{key.state_text()}"
     return Bench(circuit, tuple(commands), tuple(figures), label, setup.stamp, stages,
-                 window_closed if stages else None)
+                 window_closed if stages else None, kind)
 
 
 def channel_held(setup, pin):

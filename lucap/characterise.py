@@ -63,7 +63,7 @@ def sensitised(result, key):
     return None
 
 
-def gather(pool, benches, then):
+def gather(pool, benches, then, urgent=False):
     """Submit the benches; then(results in their order) is called once the last of them has arrived."""
     results, left = [None] * len(benches), [len(benches)]
 
@@ -74,7 +74,7 @@ def gather(pool, benches, then):
             then(results)
 
     for position, bench in enumerate(benches):
-        pool.submit(bench, partial(arrived, position))
+        pool.submit(bench, partial(arrived, position), urgent)
     if not benches:
         then(results)
 
@@ -147,7 +147,7 @@ def characterise(kit, cells, corners, pool):
             result.transition, result.loads = reference_point(kit, setup)
             results.append(result)
     for result in results:
-        gather(pool, logic.benches(result.setup), partial(logic_done, pool, result))
+        gather(pool, logic.benches(result.setup), partial(logic_done, pool, result), urgent=True)
     pool.drain()
 
     # ---- reduction

@@ -160,6 +160,13 @@ def bench(args):
     return bench_main(args)
 
 
+def pool_bench(args):
+    from lucap.bench import POOL_JOBS, pool_main
+    output_folder(args.out)
+    jobs = [worker_count(text) for text in args.jobs] if args.jobs else list(POOL_JOBS)
+    return pool_main(args, jobs)
+
+
 def pending(args):
     from lucap.pending import main as pending_main
     return pending_main(args)
@@ -189,6 +196,12 @@ def main(argv=None):
     timed.add_argument("--count", type=int, default=40)
     timed.add_argument("--out", default="build")
     timed.set_defaults(handler=bench)
+    pooled = commands.add_parser("pool-bench", help="characterise a cell list afresh at several worker counts")
+    pooled.add_argument("cells", nargs="?", default="cells/bench.toml", help="cell list (TOML)")
+    pooled.add_argument("--jobs", action="append", help="worker count of one run, repeatable; default 8 and 2")
+    pooled.add_argument("--out", default="build")
+    pooled.add_argument("--run", default="local", help="name of the run, written into the report")
+    pooled.set_defaults(handler=pool_bench)
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
     listed.add_argument("path", nargs="?", default="signoff/pending")
     listed.set_defaults(handler=pending)

@@ -112,7 +112,7 @@ def benches(setup):
             commands += [f"let dc_{output.lower()} = v({output})" for output in cell.outputs]
             label = f"{cell.short}/{setup.corner.name}/logic/{''.join(map(str, vector))}/{sign:+d}"
             out.append(Bench(setup.main, tuple(commands), tuple(f"dc_{o.lower()}" for o in cell.outputs), label,
-                             setup.stamp))
+                             setup.stamp, kind="logic"))
     return out
 
 

@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------------
-# test_cli.py : tests of the command line on bad input and a missing engine
+# test_cli.py : the command line on bad input, interruption, a missing engine
 # ----------------------------------------------------------------------------
+import contextlib
 import os
+import re
+import signal
 import sqlite3
 import subprocess
 import sys
+import time
 from argparse import Namespace
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -393,3 +398,59 @@ def test_characterise_with_a_missing_libngspice_exits_2(tmp_path):
     assert done.returncode == 2, done.stderr
     assert str(path) in done.stderr
     assert not list(out.rglob("*.lib"))
+
+
+# ---- interruption ------------------------------------------------------------
+def stored_rows(path):
+    """Rows in a cache that another process is writing; 0 while it cannot be read yet."""
+    try:
+        with contextlib.closing(sqlite3.connect(f"file:{path}?mode=ro", uri=True, timeout=0.1)) as db:
+            return db.execute("select count(*) from bench").fetchone()[0]
+    except sqlite3.Error:
+        return 0
+
+
+def group_members(group):
+    """Pids of the running processes in a process group, read from /proc."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        if int(fields[2]) == group and fields[0] != "Z":
+            found.append(int(stat.parent.name))
+    return found
+
+
+def test_ctrl_c_ends_a_run_with_one_line_exit_130_and_no_worker_left(tmp_path):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
+    out = tmp_path / "out"
+    environment = {**os.environ, "LUCAP_JOBS": "2"}
+    # a session of its own, so that SIGINT goes to the whole group as a terminal's Ctrl-C does
+    run = subprocess.Popen([sys.executable, "-m", "lucap", "characterise", str(cells), "--out", str(out),
+                            "--jobs", "2", "--fresh"], cwd=REPOSITORY, env=environment, stdout=subprocess.PIPE,
+                           stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        deadline = time.monotonic() + 180
+        while (stored := stored_rows(out / "cache.sqlite")) == 0 and time.monotonic() < deadline:
+            time.sleep(0.5)
+        assert stored, "no bench was stored within 180 s"
+        assert len(group_members(run.pid)) >= 3, "the run should have its workers"
+        sent = time.monotonic()
+        os.killpg(run.pid, signal.SIGINT)
+        _, stderr = run.communicate(timeout=30)
+        took = time.monotonic() - sent
+    finally:
+        if run.poll() is None:
+            os.killpg(run.pid, signal.SIGKILL)
+    assert run.returncode == 130, stderr
+    assert took < 5.0, f"the run took {took:.1f} s to end after SIGINT"
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in stderr, stderr
+    found = re.fullmatch(r"lucap: interrupted; (\d+) benches of this run are safe in (.*) \((\d+) in all\), "
+                         r"and a rerun resumes from them", lines[0])
+    assert found, lines[0]
+    assert int(found.group(1)) >= stored and int(found.group(3)) == stored_rows(out / "cache.sqlite")
+    time.sleep(1.0)
+    assert group_members(run.pid) == [], "processes of the interrupted run are still running"

@@ -82,6 +82,7 @@ class Bench:
     stamp: str = field(default="", compare=False)
     stages: tuple = ()
     until: Callable = field(default=None, compare=False)
+    kind: str = field(default="", compare=False)    # benches of one kind take about the same time
 
     def __post_init__(self):
         for commands in (self.commands, *self.stages):

@@ -21,7 +21,7 @@ SHARED = 4
 MAX_FAILED_STARTS = 3
 STOP_WAIT = 10.0        # seconds a worker gets to finish its chunk when the pool closes normally
 KILL_WAIT = 2.0         # seconds a terminated worker gets before it is killed
-BENCH_SECONDS = 0.2     # a bench and a model parse, until the run has measured its own
+BENCH_SECONDS = 0.1     # a bench and a model parse, until the run has measured its own
 PARSE_SECONDS = 7.0
 
 # A transient paused by a stop condition writes these lines to ngspice's error stream.
@@ -203,6 +203,7 @@ class Task:
     bench: object
     key: str
     done: object
+    urgent: bool = False
 
 
 @dataclass
@@ -240,6 +241,7 @@ class Pool:
         self.circuits = {}      # circuit key: Circuit
         self.ready = deque()    # (done, Result) not yet called back
         self.unstored = []      # cache rows not yet committed
+        self.spent = {}         # (circuit name or None, bench kind): [seconds, benches]
         self.idents = itertools.count()
         self.failed_starts = 0
         self.stored = 0
@@ -250,8 +252,9 @@ class Pool:
         return self.version
 
     # ---- submitting --------------------------------------------------------
-    def submit(self, bench, done):
-        """Queue a bench; done(result) is called from drain()."""
+    def submit(self, bench, done, urgent=False):
+        """Queue a bench; done(result) is called from drain(). Urgent benches gate others, so a circuit
+        with one waiting is served before any circuit without."""
         key = bench.key(self.ngspice_version())
         if (figures := self.cache.get(key)) is not None:
             self.timing.cached += 1
@@ -259,7 +262,7 @@ class Pool:
             self.ready.append((done, Result(bench.label, figures, cached=True)))
             return
         self.circuits[bench.circuit.key] = bench.circuit
-        self.waiting.setdefault(bench.circuit.key, deque()).append(Task(bench, key, done))
+        self.waiting.setdefault(bench.circuit.key, deque()).append(Task(bench, key, done, urgent))
 
     def run(self, benches):
         """Results in the order of the benches."""
@@ -290,34 +293,48 @@ class Pool:
     def _holders(self, key):
         return sum(1 for worker in self.workers.values() if worker.loaded == key)
 
-    def _estimates(self, key):
-        """(seconds per bench on the circuit, seconds per parse), measured where the run has measured them."""
-        usage = self.timing.by_circuit.get(self.circuits[key].name)
-        if usage and usage.benches:
-            bench = usage.run_seconds / usage.benches
-        elif self.timing.benches:
-            bench = self.timing.run_seconds / self.timing.benches
-        else:
-            bench = BENCH_SECONDS
-        parse = self.timing.parse_seconds / self.timing.parses if self.timing.parses else PARSE_SECONDS
-        return bench, parse
+    def _bench_seconds(self, name, kind):
+        """Seconds a bench of this kind takes on the circuit: measured there, else on any circuit, else on
+        any bench, else BENCH_SECONDS. A logic point and an edge differ by a factor of ten or more."""
+        for place in ((name, kind), (None, kind), (None, None)):
+            seconds, count = self.spent.get(place, (0.0, 0))
+            if count:
+                return seconds / count
+        return BENCH_SECONDS
+
+    def _work(self, key):
+        """(seconds of the benches waiting on a circuit, whether one of them is urgent)."""
+        name, kinds, urgent = self.circuits[key].name, {}, False
+        for task in self.waiting[key]:
+            kinds[task.bench.kind] = kinds.get(task.bench.kind, 0) + 1
+            urgent = urgent or task.urgent
+        return sum(count * self._bench_seconds(name, kind) for kind, count in kinds.items()), urgent
+
+    def _spend(self, task, seconds):
+        for place in ((task.bench.circuit.name, task.bench.kind), (None, task.bench.kind), (None, None)):
+            spent = self.spent.setdefault(place, [0.0, 0])
+            spent[0] += seconds
+            spent[1] += 1
 
     def _wanted(self):
         """The circuit that most needs one more worker, or None.
 
         A circuit that no worker holds needs one. A circuit that h workers hold gains from another only
-        when its waiting work W exceeds P h (h + 1), P being a parse: W / h > P + W / (h + 1).
+        when its waiting work W exceeds P h (h + 1), P being a parse: W / h > P + W / (h + 1). Of these,
+        the one that would take longest as it stands goes first (P + W unheld, W / h held), so that the
+        largest circuit of a run is not left to one worker while small ones are started, but a circuit
+        with an urgent bench waiting goes before every other.
         """
+        parse = self.timing.parse_seconds / self.timing.parses if self.timing.parses else PARSE_SECONDS
         best, best_rank = None, None
         for key, tasks in self.waiting.items():
             if not tasks:
                 continue
             holders = self._holders(key)
-            bench, parse = self._estimates(key)
-            work = len(tasks) * bench
+            work, urgent = self._work(key)
             if holders and work <= parse * holders * (holders + 1):
                 continue
-            rank = (holders == 0, work / (holders or 1))
+            rank = (urgent, work / holders if holders else parse + work)
             if best_rank is None or rank > best_rank:
                 best, best_rank = key, rank
         return best
@@ -393,6 +410,7 @@ class Pool:
                 total.benches += 1
                 total.run_seconds += seconds
             worker.reported = index + 1
+            self._spend(worker.busy[index], seconds)
             self._finish(worker.busy[index], figures, error, deck)
             self.failed_starts = 0
         elif kind == "chunk":

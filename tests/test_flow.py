@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# test_flow.py : the characterisation data flow on a recording pool
+# ----------------------------------------------------------------------------
+from types import SimpleNamespace
+
+from lucap.capacitance import EdgeKey
+from lucap.characterise import CellResult, edge_done, gather, logic_done
+from lucap.engine.pool import Result
+
+CLOSED = {"window_tail": 2e-9, "i_peak": 1e-5, "i_end": 1e-9, "q_full": -2e-15, "q_back": -2e-15, "q_half": -1e-15}
+OPEN = {**CLOSED, "window_tail": 32e-9, "i_end": 2e-8}
+KEY = EdgeKey("A", (("TE_B", 0),), True)
+
+
+class Recorder:
+    """Keeps what is submitted; the test calls the callbacks itself."""
+
+    def __init__(self):
+        self.submitted = []
+
+    def submit(self, bench, done, urgent=False):
+        self.submitted.append((bench, done))
+
+
+def test_gather_calls_back_once_with_the_results_in_bench_order():
+    pool, calls = Recorder(), []
+    gather(pool, ["first", "second", "third"], calls.append)
+    for position in (2, 0, 1):
+        assert not calls
+        pool.submitted[position][1](f"result {position}")
+    assert calls == [["result 0", "result 1", "result 2"]]
+
+
+def test_gather_of_no_bench_calls_back_at_once():
+    calls = []
+    gather(Recorder(), [], calls.append)
+    assert calls == [[]]
+
+
+def test_a_failed_logic_bench_fails_the_cell_and_submits_no_edge(ebufn_setup):
+    pool, result = Recorder(), CellResult(ebufn_setup)
+    failed = Result("ebufn_8/tt_025C_1v80/logic/00/+0", None, "ngspice error: x", "deck.sp")
+    logic_done(pool, result, [failed])
+    assert not result.ok and "ngspice error: x" in result.error and "deck.sp" in result.error
+    assert pool.submitted == []
+
+
+def test_edges_are_submitted_once_the_logic_is_known(ebufn_setup, monkeypatch):
+    pool, result = Recorder(), CellResult(ebufn_setup, transition=0.1e-9, loads={"Z": 8e-15})
+    table = SimpleNamespace(states=lambda pin: [{"TE_B": 0}] if pin == "A" else [{"A": 0}],
+                            floats=lambda output: [], sense=lambda pin, output, state: None)
+    monkeypatch.setattr("lucap.logic.discover", lambda setup, outcomes: table)
+    logic_done(pool, result, [])
+    labels = sorted(bench.label.split("/", 2)[2] for bench, _ in pool.submitted)
+    assert len(labels) == 12 and labels[0] == "breakdown/A/fall/!TE_B" and labels[-1] == "loaded/TE_B/rise/!A"
+
+
+def test_an_edge_result_is_kept_only_when_its_window_closed(ebufn_setup):
+    result = CellResult(ebufn_setup)
+    edge_done(result, KEY, "loaded", Result("closed", dict(CLOSED)))
+    assert result.ok and result.edges[(KEY, "loaded")] == CLOSED
+    edge_done(result, KEY, "held", Result("open", dict(OPEN)))
+    assert "open: the full window did not close after 32 ns" in result.error
+    assert (KEY, "held") not in result.edges
+
+
+def test_the_first_failure_of_a_cell_is_the_one_reported(ebufn_setup):
+    result = CellResult(ebufn_setup)
+    edge_done(result, KEY, "loaded", Result("first", None, "ngspice error: one", "one.sp"))
+    edge_done(result, KEY, "held", Result("second", None, "ngspice error: two", "two.sp"))
+    assert result.error == "first: ngspice error: one (deck one.sp)"
+
+
+def test_an_edge_result_missing_a_window_figure_fails_the_cell(ebufn_setup):
+    result = CellResult(ebufn_setup)
+    garbled = {name: value for name, value in CLOSED.items() if name != "q_back"}
+    edge_done(result, KEY, "loaded", Result("garbled", garbled))
+    assert "garbled: a full-window figure is missing" == result.error
