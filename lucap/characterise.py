@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# characterise.py : one corner of a cell list, from benches to records
+# characterise.py : a cell list at its corners, from benches to records
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 from functools import partial
@@ -132,8 +132,8 @@ def logic_done(pool, result, outcomes):
 
 
 def characterise(kit, cells, corners, pool):
-    """CellResults for the cells at every corner, corner by corner. A cell whose bench fails carries its
-    error and no records.
+    """CellResults for every cell at every corner. A cell whose bench fails carries its error and no
+    records.
 
     Every cell's logic is submitted at once, and each cell's edges as soon as its truth table is known,
     so that the pool runs the whole list in one drain.

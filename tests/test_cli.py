@@ -15,7 +15,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import REPOSITORY, write_text
+from conftest import REPOSITORY, processes, write_text
 from lucap import cli, report
 from lucap.engine.cache import Cache
 from lucap.engine.pool import Timing
@@ -411,16 +411,8 @@ def stored_rows(path):
 
 
 def group_members(group):
-    """Pids of the running processes in a process group, read from /proc."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except OSError:
-            continue
-        if int(fields[2]) == group and fields[0] != "Z":
-            found.append(int(stat.parent.name))
-    return found
+    """Pids of the running processes in a process group."""
+    return [pid for pid, state, _, member in processes() if member == group and state != "Z"]
 
 
 def test_ctrl_c_ends_a_run_with_one_line_exit_130_and_no_worker_left(tmp_path):

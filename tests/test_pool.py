@@ -12,13 +12,13 @@ from pathlib import Path
 
 import pytest
 
+from conftest import REPOSITORY, processes
 from lucap.capacitance import full_window, window_closed
 from lucap.circuit import TIME_NODE
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import Bench, Circuit, number
 from lucap.engine.pool import MAX_FAILED_STARTS, Pool, Task, Worker
 
-REPOSITORY = Path(__file__).resolve().parents[1]
 
 CASE = Path(__file__).parent / "cases" / "sim" / "resistor_capacitor.sp"
 
@@ -270,24 +270,11 @@ if __name__ == "__main__":
 
 
 def children(parent):
-    """Pids of the processes whose parent is the given one, read from /proc."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except OSError:
-            continue
-        if int(fields[1]) == parent:
-            found.append(int(stat.parent.name))
-    return found
+    return [pid for pid, _, ppid, _ in processes() if ppid == parent]
 
 
 def running(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except OSError:
-        return False
-    return state != "Z"
+    return any(found == pid and state != "Z" for found, state, _, _ in processes())
 
 
 def test_workers_end_by_themselves_when_the_parent_is_killed(tmp_path):

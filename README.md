@@ -11,7 +11,7 @@ make        # characterise, merge and sign off the library
 make test   # tests, the CI sample, its sign-off and the pending list
 ```
 
-`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes (default: one per core).
+`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes, 1 to 256 (default: one per core). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
 
 `make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), merges it and has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
 
@@ -42,9 +42,10 @@ The files below are written under `build/` and never committed.
 | `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
 | `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
 | `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, per-transistor charges |
-| `build/reports/CORNER/run.txt` | bench counts, cache hits, model-parse share and failed cells of the run |
+| `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
+| `build/pool-bench.txt`, `build/pool-jN/` | report and run folders of the pool benchmark at N jobs |
 
 ## Other targets
 
@@ -57,7 +58,7 @@ The other make targets are listed below.
 | `unit` | the pytest suite only |
 | `ci-lib` | characterise and merge the CI sample afresh |
 | `pending` | print `signoff/pending`; fail on an accuracy row |
-| `bench` | time the engine against one ngspice process per bench (`doc/bench.txt`) |
+| `bench` | time the engine against one ngspice process per bench (`doc/bench.txt`), then characterise `cells/bench.toml` afresh at 8 and 2 jobs (`doc/bench-pool.txt`) |
 | `clean` | remove `build/` |
 
 ## Pending list
@@ -69,4 +70,5 @@ The other make targets are listed below.
 - `doc/method.rst`: the method as built, and the measured results of the first run
 - `doc/convergence.rst`: the simulator options and the study that chose them
 - `doc/bench.txt`: engine timing
+- `doc/bench-pool.txt`: the pool benchmark of the nine cells of `cells/bench.toml` at 8 and 2 jobs
 - `doc/design_review.rst`: the review cases, their fixes and what covers them
