@@ -5,7 +5,7 @@ PYTHON   ?= .venv/bin/python
 CELLS    ?= cells/library.toml
 CONFIG   ?= signoff/library.toml
 OUT      ?= build
-JOBS     ?= $(shell nproc)
+JOBS     ?=
 RUN      ?= $(shell git describe --always --dirty 2>/dev/null || echo local)
 CORNERS   = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CELLS)', 'rb'))['corners']))")
 FRESH    ?=
@@ -23,7 +23,7 @@ setup: .venv/lucap.stamp
 	touch $@
 
 lib: setup
-	$(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) --jobs $(JOBS) --run $(RUN) $(FRESH)
+	$(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
 	$(MAKE) merge CELLS=$(CELLS) CONFIG=$(CONFIG)
 
 merge: setup

@@ -81,6 +81,8 @@ def read_cell_list(path):
         raise InputError(f"{path}: the cell list does not exist") from None
     except UnicodeDecodeError as error:
         raise InputError(f"{path}: the cell list does not parse: {not_utf8(error)}") from None
+    except OSError as error:
+        raise InputError(f"{path}: the cell list cannot be read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the cell list does not parse: {error}") from None
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):

@@ -76,9 +76,11 @@ def merge(args):
         if name in failed:
             continue
         path = folder / f"{name}.lib"
-        text = path.read_text()
         try:
+            text = path.read_text(encoding="utf-8")
             libparse.parse(text)
+        except UnicodeDecodeError as error:
+            raise InputError(f"{path}: {not_utf8(error)}") from None
         except InputError as error:
             raise InputError(f"{path}: {error}") from None
         own_header, cells = split(text, path)

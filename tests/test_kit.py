@@ -327,3 +327,11 @@ def test_value_reads_suffixes(text, expected):
 def test_value_refuses_garbled_numbers(text):
     with pytest.raises(InputError):
         value(text)
+
+
+def test_cell_list_that_is_a_folder(tmp_path):
+    folder = tmp_path / "cells.toml"
+    folder.mkdir()
+    with pytest.raises(InputError, match="the cell list cannot be read") as caught:
+        read_cell_list(folder)
+    assert str(folder) in str(caught.value) and caught.value.exit_code == 2

@@ -258,3 +258,12 @@ def test_split_of_a_file_without_a_cell_fails(tmp_path, text):
 def test_split_of_an_unclosed_cell_fails_with_the_path(tmp_path):
     with pytest.raises(InputError, match=r"x\.lib.*beta"):
         merge.split("library (l) { cell (alpha) { } cell (beta) { area : 1; /* } */ ", tmp_path / "x.lib")
+
+
+def test_cell_file_that_is_not_utf8_fails_naming_it(out, capsys):
+    path = out / "cells" / CORNERS[0] / f"{EBUFN}.lib"
+    path.write_bytes(path.read_bytes().replace(b"ebufn_8", b"ebufn_\xff8", 1))
+    assert run_merge(out) == 2
+    error = capsys.readouterr().err
+    assert str(path) in error and "is not UTF-8 text" in error
+    assert not merged(out).exists()
