@@ -13,7 +13,7 @@ Lucap characterises the combinational cells of sky130_fd_sc_hd from the kit netl
 2.1 Binding and workers
 -----------------------
 
-libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core.
+libngspice is loaded with ctypes. Circuits are loaded with ``ngSpice_Circ`` and commands sent with ``ngSpice_Command``. Results are control-mode ``meas`` vectors read through ``ngGet_Vec_Info``, and no figure is parsed from printed output. libngspice is not re-entrant, so each worker is a separate process with its own library instance, its own run folder (``build/run/wN/``) and ``num_threads=1``. The worker count is ``--jobs``, else ``LUCAP_JOBS``, else one per core that the process may run on (its CPU affinity, which ``taskset`` and container limits narrow).
 
 Each cell and corner has two circuits, the main circuit and the breakdown circuit of section 5.4. A worker process holds one circuit for its whole life, because each further circuit loaded into one libngspice instance parses slower than the last (inv_1 loaded five times in turn took 5.2, 12.2, 23.8, 38.1 and 60.9 s).
 
@@ -240,7 +240,7 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
    * - ``--jobs`` or ``LUCAP_JOBS`` outside 1 to 256, or not a whole number
      - error naming the option or variable and the allowed range, exit 2, nothing simulated or written
    * - neither ``--jobs`` nor ``LUCAP_JOBS`` given
-     - one worker per core, at most 256
+     - one worker per core that the process may run on, at most 256
    * - an ``--out`` of ``characterise``, ``merge`` or ``bench`` that is a file or lies under one
      - error naming the path, exit 2, nothing simulated or written
    * - a damaged ``cache.sqlite`` (truncated, or holding other bytes)

@@ -21,7 +21,7 @@ from lucap.circuit import Setup
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import check_deck
 from lucap.engine.ngspice import is_error
-from lucap.engine.pool import Pool, _probe_version
+from lucap.engine.pool import Pool, _probe_version, usable_cores
 from lucap.errors import BenchError, InputError, SetupError
 from lucap.kit import CORNERS, Kit, read_cell_list
 
@@ -226,7 +226,7 @@ def pool_main(args, jobs):
     runs = [pool_run(kit, cells, corners, count, out.resolve() / f"pool-j{count}", version) for count in jobs]
     command = " ".join(["python -m lucap pool-bench", args.cells] + [f"--jobs {count}" for count in jobs])
     header = [f"Run: {command}, {date}, {version}, commit {args.run}",
-              f"machine: {os.cpu_count()} cores; cells: {len(cells)} at {', '.join(cell_list.corners)}, "
+              f"machine: {usable_cores()} usable cores; cells: {len(cells)} at {', '.join(cell_list.corners)}, "
               f"every bench simulated afresh"]
     lines = pool_lines(runs, header)
     out.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from lucap import __version__, liberty, report
+from lucap.engine.pool import usable_cores
 from lucap.errors import InputError, LucapError
 from lucap.kit import CORNERS, Kit, read_cell_list, repeated
 
@@ -25,7 +26,7 @@ def worker_count(option, environment=None):
     elif (text := environment.get("LUCAP_JOBS", "")).strip():
         source = "LUCAP_JOBS"
     else:
-        return min(os.cpu_count() or 1, greatest)
+        return min(usable_cores(), greatest)
     try:
         count = int(text)
     except ValueError:

@@ -18,7 +18,7 @@ import pytest
 from conftest import REPOSITORY, processes, write_text
 from lucap import cli, report
 from lucap.engine.cache import Cache
-from lucap.engine.pool import Timing
+from lucap.engine.pool import Timing, usable_cores
 from lucap.errors import InputError
 
 GOOD_LIST = """\
@@ -211,11 +211,21 @@ def test_worker_count_refused(option, environment, word):
     assert caught.value.exit_code == 2
 
 
-@pytest.mark.parametrize("cores, count", [(None, 1), (8, 8), (256, 256), (257, 256), (1024, 256)])
+@pytest.mark.parametrize("cores, count", [(1, 1), (8, 8), (256, 256), (257, 256), (1024, 256)])
 def test_worker_count_defaults_to_the_cores_within_the_limit(monkeypatch, cores, count):
-    monkeypatch.setattr(os, "cpu_count", lambda: cores)
+    monkeypatch.setattr(cli, "usable_cores", lambda: cores)
     assert cli.worker_count(None, {}) == count
     assert cli.worker_count(None, {"LUCAP_JOBS": " "}) == count
+
+
+@pytest.mark.parametrize("affinity, cores, count", [({0, 1}, 8, 2), ({3}, 8, 1), (None, 8, 8), (None, None, 1)])
+def test_usable_cores_follow_the_affinity_else_the_machine(monkeypatch, affinity, cores, count):
+    if affinity is None:
+        monkeypatch.delattr(os, "sched_getaffinity")
+    else:
+        monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(affinity))
+    monkeypatch.setattr(os, "cpu_count", lambda: cores)
+    assert usable_cores() == count
 
 
 # ---- output folder ---------------------------------------------------------

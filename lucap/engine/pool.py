@@ -88,6 +88,15 @@ class Timing(Usage):
         return total
 
 
+def usable_cores():
+    """The cores this process may run on: its CPU affinity where the system keeps one (taskset and
+    container limits narrow it), else every core, and at least one."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 # ---- worker side -----------------------------------------------------------
 def unpaused(errors):
     """The error lines less those of a pause at a stop condition, which count only beside a condition line."""
@@ -225,7 +234,7 @@ class Pool:
     """
 
     def __init__(self, run_root, cache, jobs=None):
-        jobs = (os.cpu_count() or 1) if jobs is None else jobs
+        jobs = usable_cores() if jobs is None else jobs
         if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
             raise ValueError(f"a pool needs a whole number of workers, 1 or more, not {jobs!r}")
         self.run_root = Path(run_root).resolve()

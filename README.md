@@ -11,7 +11,7 @@ make        # characterise, merge and sign off the library
 make test   # tests, the CI sample, its sign-off and the pending list
 ```
 
-`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes, 1 to 256 (default: one per core). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
+`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes, 1 to 256 (default: one per core that the process may run on). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
 
 `make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), merges it and has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
 
