@@ -21,7 +21,7 @@ from lucap.circuit import Setup
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import check_deck
 from lucap.engine.ngspice import is_error
-from lucap.engine.pool import Pool, _probe_version, usable_cores
+from lucap.engine.pool import Pool, probe_version, usable_cores
 from lucap.errors import BenchError, InputError, SetupError
 from lucap.kit import CORNERS, Kit, read_cell_list
 
@@ -221,7 +221,7 @@ def pool_main(args, jobs):
     kit = Kit(cell_list.kit, cell_list.library)
     cells = [kit.cell(name) for name in cell_list.cells]
     corners = [CORNERS[name] for name in cell_list.corners]
-    version = _probe_version()
+    version = probe_version()
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     runs = [pool_run(kit, cells, corners, count, out.resolve() / f"pool-j{count}", version) for count in jobs]
     command = " ".join(["python -m lucap pool-bench", args.cells] + [f"--jobs {count}" for count in jobs])

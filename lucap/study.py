@@ -12,8 +12,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from lucap import capacitance, circuit, logic
-from lucap.capacitance import EdgeKey
-from lucap.capacitance import TAILS
+from lucap.capacitance import TAILS, EdgeKey
 from lucap.characterise import CellResult, edge_outcome, reference_point, run_logic, sensitised
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache

@@ -257,7 +257,7 @@ class Pool:
 
     def ngspice_version(self):
         if self.version is None:
-            self.version = _probe_version()
+            self.version = probe_version()
         return self.version
 
     # ---- submitting --------------------------------------------------------
@@ -511,7 +511,7 @@ class Pool:
         self.close(abort=kind is not None)
 
 
-def _probe_version():
+def probe_version():
     """The ngspice version, asked of the library in a short-lived process."""
     context = multiprocessing.get_context("spawn")
     with context.Pool(1) as pool:
