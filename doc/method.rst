@@ -212,7 +212,7 @@ The two ``lucap_`` attributes are declared with ``define`` and carry the load fo
 6.2 Files and merge
 -------------------
 
-Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. A cell that failed at any corner of the cell list is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a failed cell does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present``, where NAME is the name of the signoff configuration that the merge checks against.
+Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. A cell that failed at any corner of the cell list, or whose proof verdict there is a miss, is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A proof verdict that is missing, garbled, older than its Liberty file or written for another cell or corner fails the merge with exit 2.
 
 7. Errors and bad input
 =======================

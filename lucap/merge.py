@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # merge.py : per-cell Liberty files into one library per corner
 # ----------------------------------------------------------------------------
+import json
+import math
 import os
 import re
 import sys
@@ -47,6 +49,53 @@ def split(text, path):
     return text[:groups[0][1]].rstrip() + "\n", cells
 
 
+# ---- proof verdicts --------------------------------------------------------
+VERDICTS = ("pass", "miss")
+MISS_TEXT = ("pin", "edge", "state")
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def verdict(path, name, corner, library):
+    """The misses of the proof verdict of one cell and corner, none for a pass."""
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise InputError(f"{path}: the proof verdict does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the proof verdict does not parse: {not_utf8(error)}") from None
+    except OSError as error:
+        raise InputError(f"{path}: the proof verdict cannot be read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: the proof verdict does not parse: {error}") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: the proof verdict is not a JSON object")
+    if (data.get("cell"), data.get("corner")) != (name, corner):
+        raise InputError(f"{path}: the proof verdict judges cell {data.get('cell')!r} at corner "
+                         f"{data.get('corner')!r}, not {name} at {corner}")
+    word = data.get("verdict")
+    if word not in VERDICTS:
+        raise InputError(f"{path}: the verdict {word!r} is neither pass nor miss")
+
+    # misses
+    misses = data.get("misses")
+    if not isinstance(misses, list):
+        raise InputError(f"{path}: the proof verdict has no list of misses")
+    if (word == "miss") != bool(misses):
+        raise InputError(f"{path}: a {word} verdict with {len(misses)} misses")
+    for number, miss in enumerate(misses, 1):
+        if (not isinstance(miss, dict) or not all(isinstance(miss.get(key), str) for key in MISS_TEXT)
+                or not finite(miss.get("error_pct"))):
+            raise InputError(f"{path}: miss {number} needs a pin, edge, state and finite error_pct")
+
+    # A verdict written before the Liberty file judged an earlier file, so it cannot stand for this one.
+    if path.stat().st_mtime_ns < library.stat().st_mtime_ns:
+        raise InputError(f"{path}: the proof verdict is older than {library}")
+    return misses
+
+
 def merge(args):
     cell_list = read_cell_list(args.cells)
     if args.corner not in CORNERS:
@@ -58,7 +107,7 @@ def merge(args):
     names = [kit.full_name(short) for short in cell_list.cells]
     signoff_name, listed = configuration(args.config) if args.config else ("lucap", None)
 
-    # a cell that failed at any corner of the list is left out at every corner
+    # failed and missing cells
     failed = {}
     for corner in cell_list.corners:
         for name in names:
@@ -66,14 +115,37 @@ def merge(args):
             library = out / "cells" / corner / f"{name}.lib"
             if marker.exists() or not library.exists():
                 failed.setdefault(name, []).append(corner)
-    unlisted = [name for name in failed
-                if not any(f"{signoff_name}:liberty:{name}/{corner}/present" in listed_keys for corner in failed[name])]
-    for name, corners in failed.items():
-        print(f"lucap merge: {name} is left out: it failed or is missing at {', '.join(corners)}", file=sys.stderr)
+
+    # proof verdicts of every written cell
+    missed = {}
+    for corner in cell_list.corners:
+        for name in names:
+            if corner in failed.get(name, []):
+                continue
+            library = out / "cells" / corner / f"{name}.lib"
+            if misses := verdict(out / "proof" / corner / f"{name}.json", name, corner, library):
+                missed.setdefault(name, {})[corner] = misses
+
+    # a cell that failed or missed at any corner is left out at every corner
+    left_out = [name for name in names if name in failed or name in missed]
+    unlisted = False
+    for name in left_out:
+        if name in failed:
+            print(f"lucap merge: {name} failed or is missing at {', '.join(failed[name])}", file=sys.stderr)
+        for corner, misses in missed.get(name, {}).items():
+            for miss in misses:
+                print(f"lucap merge: {name} missed the proof at {corner}: pin {miss['pin']} {miss['edge']}, "
+                      f"state {miss['state']}, error {miss['error_pct']:+.1f}%", file=sys.stderr)
+        print(f"lucap merge: {name} is left out of the library at every corner of {args.cells}", file=sys.stderr)
+        for corner in cell_list.corners:
+            key = f"{signoff_name}:liberty:{name}/{corner}/present"
+            if key not in listed_keys:
+                print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
+                unlisted = True
 
     header, blocks = None, []
     for name in names:
-        if name in failed:
+        if name in left_out:
             continue
         path = folder / f"{name}.lib"
         try:
@@ -94,7 +166,7 @@ def merge(args):
         raise InputError(f"no cell of {args.cells} was written at {args.corner}")
 
     if listed is not None:
-        merged = {name for name in names if name not in failed}
+        merged = set(names) - set(left_out)
         if extra := sorted(merged - listed):
             raise InputError(f"the merged library holds {', '.join(extra)}, which {args.config} does not list")
     target = out / "lib" / args.corner / f"lucap_{args.corner}.lib"
