@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile : characterise, merge, test and sign off
+# Makefile : characterise, prove, merge, test and sign off
 # ----------------------------------------------------------------------------
 PYTHON   ?= .venv/bin/python
 CELLS    ?= cells/library.toml
@@ -8,9 +8,10 @@ OUT      ?= build
 JOBS     ?=
 RUN      ?= $(shell git describe --always --dirty 2>/dev/null || echo local)
 CORNERS   = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CELLS)', 'rb'))['corners']))")
+NAMES     = $(shell $(PYTHON) -c "from lucap.kit import read_cell_list, full_name; cells = read_cell_list('$(CELLS)'); print(' '.join(full_name(cells.library, short) for short in cells.cells))")
 FRESH    ?=
 
-.PHONY: all setup lib merge signoff test unit ci-lib pending bench clean
+.PHONY: all setup lib characterise prove merge signoff test unit ci-lib pending bench clean
 
 # ---- main job --------------------------------------------------------------
 all: lib signoff
@@ -23,8 +24,25 @@ setup: .venv/lucap.stamp
 	touch $@
 
 lib: setup
-	$(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
+	$(MAKE) characterise CELLS=$(CELLS)
+	$(MAKE) prove CELLS=$(CELLS)
 	$(MAKE) merge CELLS=$(CELLS) CONFIG=$(CONFIG)
+
+characterise: setup
+	$(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
+
+# A cell with a failure marker has no Liberty file of this run, so it is left to the merge. A proof
+# exit of 1 (a missed point) goes on to the merge, which leaves the cell out; any other code stops make.
+prove: setup
+	libs=""; \
+	for corner in $(CORNERS); do \
+	    for name in $(NAMES); do \
+	        cell=$(OUT)/cells/$$corner/$$name; \
+	        if [ -f $$cell.lib ] && [ ! -f $$cell.failed ]; then libs="$$libs $$cell.lib"; fi; \
+	    done; \
+	done; \
+	if [ -z "$$libs" ]; then echo "make prove: no cell of $(CELLS) is written under $(OUT)/cells" >&2; exit 2; fi; \
+	$(PYTHON) -m proof $$libs --out $(OUT)/proof $(if $(JOBS),--jobs $(JOBS)) || [ $$? -eq 1 ]
 
 merge: setup
 	for corner in $(CORNERS); do \
