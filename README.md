@@ -7,13 +7,23 @@ Lucap is a Python characteriser that writes Liberty for the combinational cells 
 Set `PDK_ROOT` to the folder that holds the sky130A kit, then run one of the two commands below on a fresh machine.
 
 ```
-make        # characterise, merge and sign off the library
-make test   # tests, the CI sample, its sign-off and the pending list
+make        # characterise, prove, merge and sign off the library
+make test   # tests, the CI sample, its proof, its sign-off and the pending list
 ```
 
-`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, merges them into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes, 1 to 256 (default: one per core that the process may run on). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
+`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy, liberty-parser and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, proves the written capacitance of each of them, merges the cells that passed into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes of Lucap and of the proof, 1 to 256 (default: one per core that the process may run on). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
 
-`make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), merges it and has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
+The proof is a separate package (`python -m proof`) that checks the written capacitance independently of Lucap. It reads each per-cell Liberty file with its report, drives the pin through a resistor in ngspice, and compares the response with that of a linear capacitor of the written value. It writes one verdict per cell and corner to `build/proof/CORNER/CELL.json`, either `pass` or `miss` with every missed point. The exit codes of the proof decide how make goes on.
+
+| proof exit | meaning | make |
+|---|---|---|
+| 0 | every cell passed | goes on to the merge |
+| 1 | at least one point missed | goes on to the merge, which leaves the missed cell out |
+| 2 | the proof could not run (a missing or garbled file, an ngspice failure) | stops |
+
+The merge reads the verdict of every written cell at every corner of the cell list. A cell that missed at any corner is left out of every corner's library, and the merge prints each miss with its pin, edge, side-input state and error. A verdict that is missing, does not parse, names another cell or corner, carries a word other than `pass` or `miss`, or is older than its Liberty file fails the merge with exit 2.
+
+`make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), proves and merges it, has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
 
 ## Tools
 
@@ -23,6 +33,7 @@ The project needs the tools below.
 |---|---|---|
 | Python 3.11 with venv | Lucap itself and its tests | `.ci/run` (python3, python3-venv) |
 | ngspice 45 with libngspice | every simulation; the shared library is found by the loader or named by `LUCAP_NGSPICE` | `.ci/run` (ngspice, libngspice0) |
+| liberty-parser | the proof's Liberty reader | `make` (from PyPI into `.venv`) |
 | sky130A kit under `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas, Verilog models | the user; CI fails when `PDK_ROOT` is unset |
 | Icarus Verilog | tests compare discovered functions with the kit's Verilog models | `.ci/run` (iverilog) |
 | OpenSTA and Yosys | signoff reads the written Liberty with both | `.ci/run` (opensta, yosys) |
@@ -40,6 +51,7 @@ The files below are written under `build/` and never committed.
 |---|---|
 | `build/cells/CORNER/CELL.lib` | one whole library per cell and corner |
 | `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
+| `build/proof/CORNER/CELL.json` | the proof verdict of a cell and corner, with every missed point |
 | `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
 | `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, per-transistor charges |
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
@@ -53,22 +65,26 @@ The other make targets are listed below.
 
 | target | action |
 |---|---|
+| `lib` | characterise, prove and merge `CELLS`, as `make` does before its sign-off |
+| `characterise` | characterise `CELLS` only, with no proof and no merge |
+| `prove` | prove the per-cell files of every cell and corner of `CELLS` that were written, into `build/proof/` |
 | `merge` | merge the per-cell files of every corner of `CELLS` |
 | `signoff` | `signoff run $(CONFIG)` on what is built |
 | `unit` | the pytest suite only |
-| `ci-lib` | characterise and merge the CI sample afresh |
+| `ci-lib` | characterise the CI sample afresh, prove it and merge it |
 | `pending` | print `signoff/pending`; fail on an accuracy row |
 | `bench` | time the engine against one ngspice process per bench (`doc/bench.txt`), then characterise `cells/bench.toml` afresh at 8 and 2 jobs (`doc/bench-pool.txt`) |
 | `clean` | remove `build/` |
 
 ## Pending list
 
-`signoff/pending` holds one row per unmet figure or unbuilt part, each a key followed by its reason. Rows under `lucap-spec:` are parts of the specification that are not built yet. A cell that failed at any corner is left out of every corner's merged library and must stand on the list, or the merge fails.
+`signoff/pending` holds one row per unmet figure or unbuilt part, each a key followed by its reason. Rows under `lucap-spec:` are parts of the specification that are not built yet. A cell that failed or missed the proof at any corner is left out of every corner's merged library. It must then stand on the list as `NAME:liberty:CELL/CORNER/present` at every corner of the cell list, where NAME is the name of the signoff configuration, or the merge fails with exit 1.
 
 ## Documents
 
 - `doc/method.rst`: the method as built, and the measured results of the first run
 - `doc/convergence.rst`: the simulator options and the study that chose them
+- `doc/proof.rst`: the independent proof of the written capacitance
 - `doc/bench.txt`: engine timing
 - `doc/bench-pool.txt`: the pool benchmark of the nine cells of `cells/bench.toml` at 8 and 2 jobs
 - `doc/design_review.rst`: the review cases, their fixes and what covers them
