@@ -419,3 +419,13 @@ def test_a_garbled_or_missing_report_fails(tmp_path):
 def test_the_command_fails_with_exit_2_on_a_missing_liberty_file(tmp_path, capsys):
     assert cli.main([str(tmp_path / "cells" / "tt_025C_1v80" / "absent.lib"), "--out", str(tmp_path)]) == 2
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_a_pin_a_thousand_times_smaller_than_written_misses():
+    plan = plan_of(STATES, rise=(2000.0, 1900.0, 2000.0, 2100.0))
+    values = values_of(plan, {"rise": [2.0, 1.9], "fall": [1.6, 1.5]})
+    for index, edge, drive in plan.transients:
+        if edge == "rise":
+            values[f"t_{deck.figure_name('s', index, edge, drive)}_pin"] = MIDDLE - 1e-15
+    found = misses(plan, values)
+    assert ("rise", "nominal", "!B") in found and ("rise", "charge", "!B") in found
