@@ -423,7 +423,7 @@ def test_the_command_fails_with_exit_2_on_a_missing_liberty_file(tmp_path, capsy
 
 def test_a_pin_a_thousand_times_smaller_than_written_misses():
     plan = plan_of(STATES, rise=(2000.0, 1900.0, 2000.0, 2100.0))
-    values = values_of(plan, {"rise": [2.0, 1.9], "fall": [1.6, 1.5]})
+    values = values_of(plan, {"rise": [2.0, 1.9], "fall": [1.6, 1.5]}, {"rise": [2.1, 2.0], "fall": [2.1, 2.0]})
     for index, edge, drive in plan.transients:
         if edge == "rise":
             values[f"t_{deck.figure_name('s', index, edge, drive)}_pin"] = MIDDLE - 1e-15
