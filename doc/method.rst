@@ -141,6 +141,33 @@ The reference transition is the kit grid point nearest 0.1 ns, and the reference
 
 Each edge is run a second time with hold pulls on every net on the drains and sources of the transistors that the pin touches, supplies and the pin aside. The held run's charge is the static part, and the loaded run's charge less the static part is the Miller part, in both windows.
 
+The held run also integrates the pin current over a start window, from the start of the edge until the driver waveform has covered 5% of the swing, which is the same time on both edges. The held run's figures are listed below. Each is the charge into the pin over the window's share of the swing, signed as in section 5.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 40
+
+   * - figure
+     - meas vector
+     - window
+     - report field
+   * - static start capacitance
+     - ``q_start``
+     - start
+     - ``static_start_fF``
+   * - static delay capacitance
+     - ``q_half``
+     - delay
+     - ``static_delay_fF``
+   * - static edge capacitance
+     - ``q_full``
+     - full
+     - ``static_edge_fF``
+
+The start capacitance covers the starting state alone, so it can be set against the small-signal capacitance of that state. A held bench that lacks ``q_start``, or whose ``q_start`` is not a finite number, fails its cell like any missing figure.
+
+In the held run the pin's source rests at one more point, 1% of a time step before the edge. ngspice's first step past a breakpoint is a tenth of the step before it, and ``meas ... integ``, a trapezoid, loses half of that first step's charge where the pin current jumps at the edge start. Without the point, 2 fF alone on the pin lost 1.0% of its start charge on the falling edge, and with it 0.008% on both edges, against the 0.1% that its test allows. The loaded and breakdown runs have no such point, because their windows span ten times as many steps or more and lose a tenth as much.
+
 5.4 Per-transistor breakdown
 ----------------------------
 

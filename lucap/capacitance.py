@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # capacitance.py : pin-capacitance benches and their reduction
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 from lucap.circuit import EDGE_START, TIME_NODE, channel_nets, edge, waveform_time
@@ -15,6 +16,8 @@ CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a sh
 CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
 BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge within this share
 LOOKBACK = 1e-9
+START_SHARE = 0.05              # the held run's start window closes when the driver has covered this share
+LEAD = 1e-2                     # the held run's pin rests at one more point this share of a step before the edge
 STEPS_PER_EDGE = 100            # at most this many steps over the ramp, and no step above MAX_STEP
 MAX_STEP = 5e-12
 
@@ -79,8 +82,14 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
     crossing = threshold(setup.header, f"input_threshold_pct_{key.name}")
     share = crossing if key.rising else 1.0 - crossing
     half, end = EDGE_START + waveform_time(setup.header, transition, share), wave[0][-1]
+    start = EDGE_START + waveform_time(setup.header, transition, START_SHARE)
     levels = {name: level * vdd for name, level in key.state}
     step = min(max_step, (end - EDGE_START) / steps_per_edge)
+    if kind == "held":
+        # ngspice's first step past a breakpoint is a tenth of the step before it, and meas integ loses half of
+        # it where the pin current jumps at the edge start. A resting point just before the edge shortens that
+        # step, so that the short start window keeps its charge.
+        wave = ([wave[0][0], EDGE_START - LEAD * step, *wave[0][1:]], [wave[1][0], *wave[1]])
     driven = None
     if key.pin in cell.inputs:
         levels[key.pin] = wave
@@ -92,6 +101,8 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
     current = source_current(setup, key.pin)
 
     figures = ["window_tail", "q_half", "q_full", "q_back", "i_peak", "i_end"]
+    if kind == "held":
+        figures.append("q_start")
     if sense and kind == "loaded":
         figures += ["delay", "slew"]
     probes = [index for index, probe in enumerate(setup.probes) if probe.pin == key.pin] if kind == "breakdown" else []
@@ -107,6 +118,8 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
                     f"let i_abs = abs({current})",
                     f"meas tran i_peak max i_abs from={number(EDGE_START)} to={number(stop)}",
                     f"meas tran i_end find i_abs at={number(stop)}"]
+        if kind == "held":
+            commands.append(f"meas tran q_start integ {current} from={number(EDGE_START)} to={number(start)}")
         if sense and kind == "loaded":
             output, positive = sense
             out_rising = key.rising == positive
@@ -186,6 +199,7 @@ class EdgeRecord:
     edge_capacitance: float
     static_delay: float = None
     static_edge: float = None
+    static_start: float = None
     transistors: list = field(default_factory=list)
     delay: float = None
     slew: float = None
@@ -198,6 +212,14 @@ class EdgeRecord:
     @property
     def miller_edge(self):
         return None if self.static_edge is None else self.edge_capacitance - self.static_edge
+
+
+def start_capacitance(figures, swing):
+    """Charge of the held run's start window over START_SHARE of the swing, signed as capacitances()."""
+    charge = figures.get("q_start")
+    if not isinstance(charge, (int, float)) or not math.isfinite(charge):
+        raise BenchError(f"the held run's start charge q_start is {'missing' if charge is None else charge}")
+    return -charge / (START_SHARE * swing)
 
 
 def capacitances(figures, swing):

@@ -172,6 +172,7 @@ def reduce(result):
         if key.pin in result.setup.cell.inputs:
             held = result.edges[(key, "held")]
             record.static_delay, record.static_edge = capacitance.capacitances(held, swing)
+            record.static_start = capacitance.start_capacitance(held, swing)
             split = result.edges[(key, "breakdown")]
             record.transistors = capacitance.breakdown(result.setup, key, split, swing)
         result.records.append(record)

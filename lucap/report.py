@@ -4,6 +4,7 @@
 import json
 from pathlib import Path
 
+from lucap.capacitance import START_SHARE
 from lucap.engine.pool import Usage
 
 FEMTO = 1e15
@@ -33,6 +34,7 @@ def cell_record(result, run):
         record["edges"].append({
             "pin": edge.key.pin, "edge": edge.key.name, "state": edge.key.state_text(),
             "delay_capacitance_fF": _femto(edge.delay_capacitance), "edge_capacitance_fF": _femto(edge.edge_capacitance),
+            "static_start_fF": _femto(edge.static_start),
             "static_delay_fF": _femto(edge.static_delay), "miller_delay_fF": _femto(edge.miller_delay),
             "static_edge_fF": _femto(edge.static_edge), "miller_edge_fF": _femto(edge.miller_edge),
             "tail_ns": edge.tail * 1e9,
@@ -56,14 +58,17 @@ def cell_text(record):
         for edge in ("rise", "fall"):
             lines.append(f"{pin:<6}{edge:<6}{item[edge + '_min_fF']:>9.4f}  {item[edge + '_min_state']:<18}"
                          f"{item[edge + '_max_fF']:>9.4f}  {item[edge + '_max_state']:<18}{item[edge + '_edge_max_fF']:>12.4f}")
-    lines += ["", "Static and Miller parts per edge (fF):", "",
-              f"{'pin':<6}{'edge':<6}{'state':<18}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}{'static':>8}{'miller':>8}"]
+    lines += ["", "Static and Miller parts per edge (fF), with the held run's start capacitance up to "
+              f"{START_SHARE * 100:g}% of the swing:", "",
+              f"{'pin':<6}{'edge':<6}{'state':<18}{'start':>8}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}"
+              f"{'static':>8}{'miller':>8}"]
     for edge in record["edges"]:
+        lead = f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}"
         if edge["static_delay_fF"] is None:
-            lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['delay_capacitance_fF']:>8.4f}"
-                         f"{'':>16}{edge['edge_capacitance_fF']:>8.4f}")
+            lines.append(f"{lead}{'':>8}{edge['delay_capacitance_fF']:>8.4f}{'':>16}"
+                         f"{edge['edge_capacitance_fF']:>8.4f}")
             continue
-        lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['delay_capacitance_fF']:>8.4f}"
+        lines.append(f"{lead}{edge['static_start_fF']:>8.4f}{edge['delay_capacitance_fF']:>8.4f}"
                      f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
                      f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}")
     lines += ["", "Per-transistor charge at the state of each pin's greatest delay capacitance "

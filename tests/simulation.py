@@ -133,6 +133,23 @@ def with_capacitor(circuit, net, farads):
     return Circuit(circuit.name + ".capacitor", tuple(body + [f"CEXTRA {net} 0 {number(farads)}", ".end"]))
 
 
+def bare_capacitor(cell_setup, net, farads):
+    """The main circuit with a linear capacitor from net to ground in place of the cell and its models.
+
+    Each output gets 1 Gohm to ground, because without the cell nothing else sets its DC level.
+    """
+    lines = list(cell_setup.main.lines)
+    first = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    last = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    del lines[first:last + 1]
+    body = [line for line in lines[1:]
+            if not line.lower().startswith((".lib", "xdut")) and line.strip().lower() != ".end"]
+    body.append(f"CEXTRA {net} 0 {number(farads)}")
+    body += [f"RBARE_{output} {output} 0 1e9" for output in cell_setup.cell.outputs]
+    title = lines[0] + ", cell replaced by a capacitor"
+    return Circuit(cell_setup.main.name + ".bare", tuple([title] + body + [".end"]))
+
+
 def key(pin, state, rising):
     return EdgeKey(pin, tuple(state.items()), rising)
 
@@ -260,7 +277,8 @@ def nor4b_runs():
 # ---- inv_1 -----------------------------------------------------------------
 @cache
 def inv_runs():
-    """inv_1 A: loaded and held edges, held edges with a linear capacitor on A, and the AC sweep."""
+    """inv_1 A: loaded and held edges, held edges with a linear capacitor on A, held edges of that capacitor
+    alone, and the AC sweep."""
     recycle()
     short, cell_setup, vdd = "inv_1", setup("inv_1"), CORNER.vdd
     rise, fall = key("A", {}, True), key("A", {}, False)
@@ -269,12 +287,16 @@ def inv_runs():
                edge_bench(short, rise, "held"), edge_bench(short, fall, "held")]
     benches += [on_circuit(edge_bench(short, edge_key, "held"), extra,
                            f"{short}/{CORNER.name}/held-capacitor/A/{edge_key.name}") for edge_key in (rise, fall)]
+    bare = bare_capacitor(cell_setup, "A", EXTRA_CAPACITANCE)
+    benches += [on_circuit(edge_bench(short, edge_key, "held"), bare,
+                           f"{short}/{CORNER.name}/held-bare/A/{edge_key.name}") for edge_key in (rise, fall)]
     benches += logic.benches(cell_setup)
     last = run(benches)
     levels = [vdd * k / (AC_POINTS - 1) for k in range(AC_POINTS)]
     sweep = run([ac_bench(short, "A", level, k) for k, level in enumerate(levels)])
     return {"loaded": {rise: last[0], fall: last[1]}, "held": {rise: last[2], fall: last[3]},
-            "capacitor": {rise: last[4], fall: last[5]}, "logic": last[6:], "ac": sweep, "levels": levels,
+            "capacitor": {rise: last[4], fall: last[5]}, "bare": {rise: last[6], fall: last[7]}, "logic": last[8:],
+            "ac": sweep, "levels": levels,
             "rise": rise, "fall": fall}
 
 

@@ -9,9 +9,10 @@ from types import SimpleNamespace
 import pytest
 
 from lucap import circuit, libparse, liberty
-from lucap.capacitance import (EdgeKey, EdgeRecord, Extreme, PinSummary, breakdown, capacitances, check_sum,
-                               edge_bench, extremes, full_window, nearest, summarise)
-from lucap.circuit import PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
+from lucap.capacitance import (LEAD, START_SHARE, EdgeKey, EdgeRecord, Extreme, PinSummary, breakdown, capacitances,
+                               check_sum, edge_bench, extremes, full_window, nearest, start_capacitance, summarise)
+from lucap.characterise import CellResult, edge_keys, reduce
+from lucap.circuit import EDGE_START, PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
 from lucap.errors import BenchError, InputError
 from lucap.kit import read_header
 
@@ -158,6 +159,128 @@ def test_static_and_miller_parts():
     assert record.miller_edge == pytest.approx(0.2e-15, rel=1e-9)
     bare = EdgeRecord(EdgeKey("A", (), True), 1.0e-15, 1.3e-15)
     assert bare.miller_delay is None and bare.miller_edge is None
+
+
+# ---- start of the held run -------------------------------------------------
+def test_start_capacitance_of_a_rising_edge():
+    # 0.018 fC over 5% of 1.8 V
+    assert start_capacitance({"q_start": -0.018e-15}, VDD) == pytest.approx(0.2e-15, rel=1e-12)
+
+
+def test_start_capacitance_of_a_falling_edge():
+    assert start_capacitance({"q_start": 0.027e-15}, -VDD) == pytest.approx(0.3e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "-1.8e-17"],
+                         ids=["missing", "nan", "infinite", "text"])
+def test_a_missing_or_garbled_start_charge_fails(value):
+    figures = {"q_half": -0.81e-15, "q_full": -1.8e-15}
+    if value is not None:
+        figures["q_start"] = value
+    with pytest.raises(BenchError, match="q_start"):
+        start_capacitance(figures, VDD)
+
+
+# ebufn_8 with one side state per input pin; each held run draws 0.2 fF rising and 0.3 fF falling
+# over its start window.
+REDUCED_STATES = {"A": {"TE_B": 0}, "TE_B": {"A": 1}}
+
+
+def bench_figures(setup, key):
+    sign = 1 if key.rising else -1
+    loaded = {"window_tail": 2e-9, "q_half": -sign * 0.9e-15, "q_full": -sign * 1.8e-15}
+    held = {**loaded, "q_start": -0.018e-15 if key.rising else 0.027e-15}
+    split = dict(loaded)
+    probes = [index for index, probe in enumerate(setup.probes) if probe.pin == key.pin]
+    for index in probes:
+        split.update({f"p{index}_half": sign * 0.9e-15 / len(probes), f"p{index}_full": sign * 1.8e-15 / len(probes),
+                      f"d{index}_charge": 0.0, f"d{index}_peak": 0.0})
+    return {"loaded": loaded, "held": held, "breakdown": split}
+
+
+def reducible(setup):
+    result = CellResult(setup, transition=0.1e-9, loads={"Z": 8e-15})
+    result.logic = SimpleNamespace(states=lambda pin: [REDUCED_STATES[pin]], floats=lambda output: [])
+    for key in edge_keys(result):
+        for kind, figures in bench_figures(setup, key).items():
+            result.edges[(key, kind)] = figures
+    return result
+
+
+def test_reduction_keeps_the_start_of_every_held_run(ebufn_setup):
+    result = reducible(ebufn_setup)
+    reduce(result)
+    starts = {(record.key.pin, record.key.name): record.static_start for record in result.records}
+    assert starts == {(pin, name): pytest.approx(0.2e-15 if name == "rise" else 0.3e-15, rel=1e-12)
+                      for pin in ("A", "TE_B") for name in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "garbled"], ids=["missing", "nan", "text"])
+def test_a_held_run_without_its_start_charge_fails_the_reduction(ebufn_setup, value):
+    result = reducible(ebufn_setup)
+    held = result.edges[(EdgeKey("TE_B", (("A", 1),), False), "held")]
+    if value is None:
+        del held["q_start"]
+    else:
+        held["q_start"] = value
+    with pytest.raises(BenchError, match="q_start"):
+        reduce(result)
+
+
+def start_window(commands):
+    line = next(command for command in commands if command.startswith("meas tran q_start "))
+    return float(line.split("from=")[1].split()[0]), float(line.split("to=")[1])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("voltages, rows", [
+    ([0.0, 0.5, 1.0], [[0.0, 0.011, 0.023], [0.0, 0.052, 0.107], [0.0, 0.391, 0.797]]),
+    ([0.0, 0.25, 0.5, 0.75, 1.0], [[0.0, 0.004, 0.011, 0.017, 0.023], [0.0, 0.019, 0.052, 0.081, 0.107],
+                                   [0.0, 0.147, 0.391, 0.602, 0.797]]),
+], ids=["three voltages", "five voltages"])
+def test_start_window_closes_when_the_pin_has_covered_5_percent(nor4b_setup, voltages, rows, rising):
+    setup = copy.copy(nor4b_setup)
+    setup.header = SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], voltages, rows),
+                                   threshold=lambda name: 0.5)
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), rising)
+    bench = edge_bench(setup, key, "held", 0.3e-9, {"Y": 8e-15}, (2e-9,))
+    times, volts = edge(setup.header, VDD, 0.3e-9, rising)
+
+    def covered(share):
+        return crossing(times, volts, (share if rising else 1.0 - share) * VDD)
+
+    opens, closes = start_window(bench.commands)
+    assert START_SHARE == 0.05
+    assert opens == EDGE_START
+    assert closes == pytest.approx(covered(0.05), rel=1e-6)
+    assert covered(0.049) < closes < covered(0.051)
+
+
+def test_only_the_held_bench_measures_its_start(nor4b_setup):
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), True)
+    for kind in ("loaded", "held", "breakdown"):
+        bench = edge_bench(nor4b_setup, key, kind, 0.1224745e-9, {"Y": 8.311e-15}, sense=("Y", False))
+        stages = (bench.commands, *bench.stages)
+        measured = [any(command.startswith("meas tran q_start ") for command in stage) for stage in stages]
+        assert len(stages) == 5
+        assert measured == [kind == "held"] * len(stages), kind
+        assert ("q_start" in bench.figures) == (kind == "held"), kind
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_the_held_pin_rests_at_one_more_point_before_the_edge(nor4b_setup, rising):
+    key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), rising)
+    waves = {}
+    for kind in ("loaded", "held", "breakdown"):
+        bench = edge_bench(nor4b_setup, key, kind, 0.1224745e-9, {"Y": 8.311e-15}, sense=("Y", False))
+        alter = next(command for command in bench.commands if command.startswith("alter @VA[pwl] = "))
+        waves[kind] = pwl_points(alter.split(" = ")[1])
+        step = float(next(command for command in bench.commands if command.startswith("tran ")).split()[1])
+    times, volts = waves["held"]
+    assert waves["loaded"] == waves["breakdown"]
+    assert times[1] == pytest.approx(EDGE_START - LEAD * step, rel=1e-9) and times[2] == EDGE_START
+    assert volts[:3] == [0.0 if rising else VDD] * 3
+    assert (times[:1] + times[2:6], volts[:1] + volts[2:6]) == tuple(part[:5] for part in waves["loaded"])
 
 
 # ---- extremes and summaries ------------------------------------------------

@@ -158,6 +158,23 @@ def test_static_part_grows_by_an_added_linear_capacitor(pool, rising):
         assert abs(value - EXTRA_CAPACITANCE) <= 1e-3 * EXTRA_CAPACITANCE, text
 
 
+# ---- start of the held run against a linear capacitor ----------------------
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_start_charge_of_a_linear_capacitor(pool, rising):
+    runs = inv_runs()
+    edge_key = runs["rise"] if rising else runs["fall"]
+    values = closed(runs["bare"][edge_key], f"capacitor on A {edge_key.name} held")
+    charge = -values["q_start"]
+    expected = EXTRA_CAPACITANCE * capacitance.START_SHARE * swing(rising)
+    static = capacitance.start_capacitance(values, swing(rising))
+    text = (f"{fF(EXTRA_CAPACITANCE)} alone on A, {edge_key.name}, held bench: charge up to "
+            f"{capacitance.START_SHARE * 100:g}% of the swing {charge / FEMTO:.6f} fC against "
+            f"{expected / FEMTO:.6f} fC ({(charge / expected - 1) * 100:+.4f}%), start capacitance {fF(static)}")
+    print(text)
+    assert abs(charge - expected) <= 1e-3 * abs(expected), text
+    assert abs(static - EXTRA_CAPACITANCE) <= 1e-3 * EXTRA_CAPACITANCE, text
+
+
 # ---- per-transistor breakdown ----------------------------------------------
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 def test_transistor_charges_add_up_to_the_pin_charge(pool, rising):
