@@ -211,7 +211,7 @@ Each threshold is a percentage of VDD on falling edges too, so a falling output'
 6.1 Written attributes
 ----------------------
 
-Each input pin carries the attributes below, each in the kit's capacitance unit. Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
+Each input pin and each three-state output carries the attributes below, written in the same order for both, each in the kit's capacitance unit. Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ Each input pin carries the attributes below, each in the kit's capacitance unit.
    * - ``lucap_fall_edge_capacitance``
      - greatest fall edge capacitance
 
-The two ``lucap_`` attributes are declared with ``define`` and carry the load for electromigration sign-off. A three-state output carries ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` measured with the driver off. Output pins also carry ``function`` and ``three_state``.
+The two ``lucap_`` attributes are declared with ``define`` and carry the load for electromigration sign-off. A three-state output's values are measured with the driver off (section 5.5), and its ranges span the states that float it. OpenSTA 3.1 reads all seven attributes on a three-state output without a warning. Output pins also carry ``function`` and ``three_state``.
 
 6.2 Files and merge
 -------------------
@@ -310,7 +310,7 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - outcome
    * - range_swap
      - the Liberty writer, every range written as (greatest, least)
-     - the range test, on two unequal states in both orders
+     - the range tests of an input and of a three-state output, each on two unequal states in both orders
      - caught
    * - charge_x1000
      - the charge reduction, every charge times 1000

@@ -91,15 +91,16 @@ def header(writer, setup, comments):
     writer.close()
 
 
-def capacitance_attributes(writer, summary, unit, ranges=True):
+def capacitance_attributes(writer, summary, unit):
+    writer.line(f"/* rise range from {summary.rise[0].state} to {summary.rise[1].state}; "
+                f"fall range from {summary.fall[0].state} to {summary.fall[1].state} */")
     writer.attribute("capacitance", fmt(summary.capacitance / unit))
     writer.attribute("rise_capacitance", fmt(summary.rise_capacitance / unit))
     writer.attribute("fall_capacitance", fmt(summary.fall_capacitance / unit))
-    if ranges:
-        writer.line(f"rise_capacitance_range ({fmt(summary.rise[0].value / unit)}, {fmt(summary.rise[1].value / unit)});")
-        writer.line(f"fall_capacitance_range ({fmt(summary.fall[0].value / unit)}, {fmt(summary.fall[1].value / unit)});")
-        writer.attribute("lucap_rise_edge_capacitance", fmt(summary.rise_edge.value / unit))
-        writer.attribute("lucap_fall_edge_capacitance", fmt(summary.fall_edge.value / unit))
+    writer.line(f"rise_capacitance_range ({fmt(summary.rise[0].value / unit)}, {fmt(summary.rise[1].value / unit)});")
+    writer.line(f"fall_capacitance_range ({fmt(summary.fall[0].value / unit)}, {fmt(summary.fall[1].value / unit)});")
+    writer.attribute("lucap_rise_edge_capacitance", fmt(summary.rise_edge.value / unit))
+    writer.attribute("lucap_fall_edge_capacitance", fmt(summary.fall_edge.value / unit))
 
 
 def cell_group(writer, result):
@@ -118,8 +119,6 @@ def cell_group(writer, result):
         writer.attribute("direction", "input")
         writer.attribute("related_power_pin", "VPWR", True)
         writer.attribute("related_ground_pin", "VGND", True)
-        writer.line(f"/* rise range from {summary.rise[0].state} to {summary.rise[1].state}; "
-                    f"fall range from {summary.fall[0].state} to {summary.fall[1].state} */")
         capacitance_attributes(writer, summary, unit)
         writer.close()
     for output in cell.outputs:
@@ -130,7 +129,7 @@ def cell_group(writer, result):
         writer.attribute("function", result.logic.function(output), True)
         if condition := result.logic.three_state(output):
             writer.attribute("three_state", condition, True)
-            capacitance_attributes(writer, result.outputs[output], unit, ranges=False)
+            capacitance_attributes(writer, result.outputs[output], unit)
         writer.close()
     writer.close()
 

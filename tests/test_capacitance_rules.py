@@ -361,29 +361,50 @@ def check_range(path, pin, rise, fall):
         assert nominal[f"{name}_capacitance"] == pytest.approx(greatest, rel=1e-9)
 
 
+# Each pin with where the writer finds its summary and two side states. The low state gives the
+# least fall and the high state the least rise.
+RANGE_PINS = {"A": ("summaries", (("TE_B", 0),), (("TE_B", 1),)),
+              "Z": ("outputs", (("A", 0), ("TE_B", 1)), (("A", 1), ("TE_B", 1)))}
+
+
+def range_states(pin):
+    _, low, high = RANGE_PINS[pin]
+    return low, high, EdgeKey(pin, low, True).state_text(), EdgeKey(pin, high, True).state_text()
+
+
+def with_summary(result, pin, summary):
+    group = RANGE_PINS[pin][0]
+    setattr(result, group, {**getattr(result, group), pin: summary})
+    return result
+
+
+@pytest.mark.parametrize("pin", RANGE_PINS, ids=["input", "three-state output"])
 @pytest.mark.parametrize("order", [1, -1], ids=["least first", "greatest first"])
-def test_capacitance_range_is_least_then_greatest(tmp_path, ebufn_result, order):
-    low, high = (("TE_B", 0),), (("TE_B", 1),)
-    records = [record("A", low, True, 1.31, 1.8), record("A", high, True, 1.07, 1.6),
-               record("A", low, False, 1.18, 1.7), record("A", high, False, 1.46, 1.9)][::order]
-    summary = summarise("A", records)
-    result = ebufn_result()
-    result.summaries = {**result.summaries, "A": summary}
+def test_capacitance_range_is_least_then_greatest(tmp_path, ebufn_result, order, pin):
+    low, high, low_text, high_text = range_states(pin)
+    records = [record(pin, low, True, 1.31, 1.8), record(pin, high, True, 1.07, 1.6),
+               record(pin, low, False, 1.18, 1.7), record(pin, high, False, 1.46, 1.9)][::order]
+    result = with_summary(ebufn_result(), pin, summarise(pin, records))
     path = liberty.write_cell(tmp_path / "cell.lib", result, [])
-    check_range(path, "A", rise=(1.31, 1.07), fall=(1.18, 1.46))
-    assert "rise range from !TE_B" not in path.read_text()
-    assert "rise range from TE_B to !TE_B; fall range from !TE_B to TE_B" in path.read_text()
+    check_range(path, pin, rise=(1.31, 1.07), fall=(1.18, 1.46))
+    group = libparse.parse(path.read_text()).find("cell").find("pin", pin)
+    assert float(group.attributes["lucap_rise_edge_capacitance"]) == pytest.approx(1.8e-3, rel=1e-9)
+    assert float(group.attributes["lucap_fall_edge_capacitance"]) == pytest.approx(1.9e-3, rel=1e-9)
+    text = path.read_text()
+    assert f"rise range from {low_text} to {high_text}" not in text
+    assert f"rise range from {high_text} to {low_text}; fall range from {low_text} to {high_text}" in text
 
 
-def test_range_check_fails_when_min_and_max_swap(tmp_path, ebufn_result):
-    swapped = PinSummary("A", (Extreme(1.31e-15, "!TE_B"), Extreme(1.07e-15, "TE_B")),
-                         (Extreme(1.46e-15, "TE_B"), Extreme(1.18e-15, "!TE_B")),
-                         Extreme(1.8e-15, "!TE_B"), Extreme(1.9e-15, "TE_B"))
-    result = ebufn_result()
-    result.summaries = {**result.summaries, "A": swapped}
+@pytest.mark.parametrize("pin", RANGE_PINS, ids=["input", "three-state output"])
+def test_range_check_fails_when_min_and_max_swap(tmp_path, ebufn_result, pin):
+    _, _, low_text, high_text = range_states(pin)
+    swapped = PinSummary(pin, (Extreme(1.31e-15, low_text), Extreme(1.07e-15, high_text)),
+                         (Extreme(1.46e-15, high_text), Extreme(1.18e-15, low_text)),
+                         Extreme(1.8e-15, low_text), Extreme(1.9e-15, high_text))
+    result = with_summary(ebufn_result(), pin, swapped)
     path = liberty.write_cell(tmp_path / "cell.lib", result, [])
     with pytest.raises(AssertionError):
-        check_range(path, "A", rise=(1.31, 1.07), fall=(1.18, 1.46))
+        check_range(path, pin, rise=(1.31, 1.07), fall=(1.18, 1.46))
 
 
 # ---- grid points -----------------------------------------------------------

@@ -83,7 +83,7 @@ def test_input_pin_capacitances(written):
 
 
 def test_three_state_output(written):
-    _, library = written
+    path, library = written
     pin = library.find("cell").find("pin", "Z")
     assert pin.attributes["direction"] == "output"
     assert pin.attributes["function"] == "(A)"
@@ -91,7 +91,26 @@ def test_three_state_output(written):
     assert pin.number("capacitance") == pytest.approx(3.58e-3, rel=1e-9)
     assert pin.number("rise_capacitance") == pytest.approx(3.34e-3, rel=1e-9)
     assert pin.number("fall_capacitance") == pytest.approx(3.58e-3, rel=1e-9)
-    assert "rise_capacitance_range" not in pin.complex
+    assert [float(x) for x in pin.complex["rise_capacitance_range"][0]] == pytest.approx([3.12e-3, 3.34e-3], rel=1e-9)
+    assert [float(x) for x in pin.complex["fall_capacitance_range"][0]] == pytest.approx([3.21e-3, 3.58e-3], rel=1e-9)
+    assert pin.number("lucap_rise_edge_capacitance") == pytest.approx(3.76e-3, rel=1e-9)
+    assert pin.number("lucap_fall_edge_capacitance") == pytest.approx(3.89e-3, rel=1e-9)
+    assert "/* rise range from !A&TE_B to A&TE_B; fall range from A&TE_B to !A&TE_B */" in path.read_text()
+
+
+def test_pins_carry_their_attributes_in_one_order(written):
+    path, _ = written
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    order = ("/* rise range from ", "capacitance :", "rise_capacitance :", "fall_capacitance :",
+             "rise_capacitance_range (", "fall_capacitance_range (", "lucap_rise_edge_capacitance :",
+             "lucap_fall_edge_capacitance :")
+    for name in ("A", "TE_B", "Z"):
+        start = lines.index(f'pin ("{name}") {{')
+        group = lines[start:lines.index("}", start)]
+        written_order = [line.split(" ")[0] for line in group if line.startswith(order)]
+        assert written_order == ["/*", "capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
+                                 "fall_capacitance_range", "lucap_rise_edge_capacitance",
+                                 "lucap_fall_edge_capacitance"], name
 
 
 def test_output_without_three_state(tmp_path, ebufn_result):
