@@ -135,7 +135,7 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
             control += [f"alter cref_{name} = {number(written[name])}" for name in REFERENCES]
             for drive, resistance in enumerate(plan.edges[edge]["resistances"]):
                 stop = EDGE_START + EDGE_RAMP + settle_time(resistance, written["maximum"])
-                step = time_step(resistance, written["nominal"])
+                step = time_step(resistance, min(written["nominal"], written["minimum"]))
                 tag = figure_name("s", index, edge, drive)
                 control += [f"alter rpin = {number(resistance)}", f"alter @vpin[pwl] = {step_wave(low, high)}"]
                 for name in REFERENCES:

@@ -38,22 +38,26 @@ def figures(log, names):
 
 
 def run_deck(lines, folder, names):
-    """Run one deck in its own folder with one thread; (figures, seconds)."""
+    """Run one deck in its own folder with one thread; (figures, seconds).
+
+    Standard output and error go to two files, because ngspice writes its notes to the error stream
+    unbuffered, and in one file they cut printed figures in two.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / "deck.sp", folder / "deck.log"
+    deck, log, errors = folder / "deck.sp", folder / "deck.log", folder / "deck.err"
     deck.write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
-    with open(log, "w") as output:
-        status = subprocess.run([simulator(), "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment).returncode
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        status = subprocess.run([simulator(), "-b", deck.name], cwd=folder, stdout=output, stderr=error_output,
+                                stdin=subprocess.DEVNULL, env=environment).returncode
     seconds = time.monotonic() - start
-    text = log.read_text(errors="replace")
     if status != 0:
         raise ProofError(f"{deck}: ngspice exited with {status}")
     try:
-        return figures(text, names), seconds
+        figures(errors.read_text(errors="replace"), [])
+        return figures(log.read_text(errors="replace"), names), seconds
     except ProofError as error:
         raise ProofError(f"{log}: {error}") from None
 
