@@ -14,12 +14,15 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-17 trtol=7 
 EDGE_START = 20e-12          # the step leaves its rail here
 EDGE_RAMP = 1e-12            # and reaches the other rail this much later
 DRIVES = (0.5, 1.0, 2.0)     # RC 20%-80% time over the reference transition
-SETTLE_MIN = 10e-9           # the transient runs at least this long after the step
+CROSSING_RC = 30             # the delay transient ends this many time constants of the greatest value after the step
+SETTLE_MIN = 40e-9           # the charge transient runs at least this long after the step
 SETTLE_RC = 100              # and at least this many time constants of the greatest written value
-SETTLE_BACK = 2e-9           # the charge is read again this long before the end
+SETTLE_BACK = 5e-9           # the charge is read again this long before the end
 STEPS_PER_RC = 50
 MAX_STEP = 10e-12
 MIN_STEP = 0.2e-12
+CHARGE_STEP = 100e-12        # tmax of the charge transient, whose integrators conserve charge at any step
+CHARGE_SCALE = 1e-15         # farads of each integrator's capacitor, so its volts read femtocoulombs
 AC_FREQUENCY = 1e7
 BIAS_POINTS = 37
 HOLD_OPEN = 1e18             # ohms of a hold that is off
@@ -113,6 +116,12 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
     for name in REFERENCES:
         references += [f"VREF_{name} src_{name} 0 PWL({idle})" + (" AC 1" if name == "nominal" else ""), f"RREF_{name} src_{name} ref_{name} 1e3",
                        f"CREF_{name} ref_{name} 0 1e-15"]
+    # each source's charge, integrated by the simulator into a capacitor; the resistor gives the node
+    # a DC level and lets it go by less than 1e-4 over a transient
+    integrators = []
+    for name, source in (("pin", "VPIN"),) + tuple((name, f"VREF_{name}") for name in REFERENCES):
+        integrators += [f"FQ_{name} 0 charge_{name} {source} 1", f"CQ_{name} charge_{name} 0 {number(CHARGE_SCALE)}",
+                        f"RQ_{name} charge_{name} 0 1e12"]
     loads = [f"CLOAD_{output} {output} 0 {number(load)}" for output in cell.outputs if output != pin]
     held = kit.channel_nets(circuit, pin, supplies) if admittance else []
     holds = []
@@ -134,23 +143,34 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
             written = plan.edges[edge]["written"]
             control += [f"alter cref_{name} = {number(written[name])}" for name in REFERENCES]
             for drive, resistance in enumerate(plan.edges[edge]["resistances"]):
-                stop = EDGE_START + EDGE_RAMP + settle_time(resistance, written["maximum"])
-                step = time_step(resistance, min(written["nominal"], written["minimum"]))
                 tag = figure_name("s", index, edge, drive)
                 control += [f"alter rpin = {number(resistance)}", f"alter @vpin[pwl] = {step_wave(low, high)}"]
                 for name in REFERENCES:
                     control += [f"alter rref_{name} = {number(resistance)}",
                                 f"alter @vref_{name}[pwl] = {step_wave(low, high)}"]
+
+                # delay transient, at a step fine enough for the 50% times
+                stop = EDGE_START + EDGE_RAMP + CROSSING_RC * resistance * written["maximum"]
+                step = time_step(resistance, min(written["nominal"], written["minimum"]))
                 control.append(f"tran {number(step)} {number(stop)} 0 {number(step)}")
-                names = [f"t_{tag}_pin", f"q_{tag}_pin", f"b_{tag}_pin"]
-                control += [f"meas tran t_{tag}_pin when v({node(pin)})={number(vdd / 2)} {edge}=1",
-                            f"meas tran q_{tag}_pin integ i(vpin) from=0 to={number(stop)}",
-                            f"meas tran b_{tag}_pin integ i(vpin) from=0 to={number(stop - SETTLE_BACK)}"]
-                for name in REFERENCES:
-                    control += [f"meas tran t_{tag}_{name} when v(ref_{name})={number(vdd / 2)} {edge}=1",
-                                f"meas tran q_{tag}_{name} integ i(vref_{name}) from=0 to={number(stop)}"]
-                    names += [f"t_{tag}_{name}", f"q_{tag}_{name}"]
-                control += [f"print {' '.join(names)}", "destroy all"]
+                control.append(f"meas tran t_{tag}_pin when v({node(pin)})={number(vdd / 2)} {edge}=1")
+                control += [f"meas tran t_{tag}_{name} when v(ref_{name})={number(vdd / 2)} {edge}=1"
+                            for name in REFERENCES]
+                control += [f"print t_{tag}_pin " + " ".join(f"t_{tag}_{name}" for name in REFERENCES), "destroy all"]
+
+                # charge transient, long enough for the cell to settle
+                stop = EDGE_START + EDGE_RAMP + settle_time(resistance, written["maximum"])
+                control.append(f"tran {number(CHARGE_STEP)} {number(stop)} 0 {number(CHARGE_STEP)}")
+                printed = []
+                for name in ("pin",) + REFERENCES:
+                    node_name = f"charge_{name}"
+                    control += [f"meas tran s_{tag}_{name} find v({node_name}) at={number(EDGE_START / 2)}",
+                                f"meas tran e_{tag}_{name} find v({node_name}) at={number(stop - EDGE_START / 2)}",
+                                f"meas tran k_{tag}_{name} find v({node_name}) at={number(stop - SETTLE_BACK)}",
+                                f"let q_{tag}_{name} = (e_{tag}_{name} - s_{tag}_{name}) * {number(CHARGE_SCALE)}",
+                                f"let b_{tag}_{name} = (k_{tag}_{name} - s_{tag}_{name}) * {number(CHARGE_SCALE)}"]
+                    printed += [f"q_{tag}_{name}", f"b_{tag}_{name}"]
+                control += [f"print {' '.join(printed)}", "destroy all"]
                 plan.transients.append((index, edge, drive))
             if admittance:
                 control += admittance_commands(index, edge, low, vdd, held, node)
@@ -158,7 +178,7 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
                      temp=number(cell.temp), options=OPTIONS, ports=" ".join(list(circuit.ports) + inner),
                      devices="\n".join(devices), nodes=" ".join(node(net) for net in list(circuit.ports) + inner),
                      supplies="\n".join(supply_lines), inputs="\n".join(input_lines) or "* none",
-                     idle=idle, pin_node=node(pin), references="\n".join(references),
+                     idle=idle, pin_node=node(pin), references="\n".join(references + integrators),
                      loads="\n".join(loads) or "* none", holds="\n".join(holds) or "* none",
                      control="\n".join(control))
     check_deck(lines)
@@ -171,14 +191,15 @@ def admittance_commands(index, edge, start, vdd, held, node):
     constant = lambda level: step_wave(level, level)
     omega = number(2 * math.pi * AC_FREQUENCY)
     analysis = f"ac lin 1 {number(AC_FREQUENCY)} {number(AC_FREQUENCY)}"
-    # the nominal reference capacitor is measured beside the pin as a calibration of the analysis
+    # the holds go on before the quiescent point, as in the held run it is compared with; the nominal
+    # reference capacitor is measured beside the pin as a calibration of the analysis
     commands = [f"alter rpin = {number(HOLD_SHUT)}", f"alter @vpin[pwl] = {constant(start)}",
-                f"alter rref_nominal = {number(HOLD_SHUT)}", f"alter @vref_nominal[pwl] = {constant(start)}", analysis,
-                f"let a_{tag}_quiet = -imag(i(vpin)) / {omega}",
-                f"let a_{tag}_reference = -imag(i(vref_nominal)) / {omega}",
-                f"print a_{tag}_quiet a_{tag}_reference", "destroy all", "op"]
+                f"alter rref_nominal = {number(HOLD_SHUT)}", f"alter @vref_nominal[pwl] = {constant(start)}", "op"]
     commands += [f"alter vhold_{position} dc = v({node(net)})" for position, net in enumerate(held)]
     commands += ["destroy all"] + [f"alter rhold_{position} = {number(HOLD_SHUT)}" for position in range(len(held))]
+    commands += [analysis, f"let a_{tag}_quiet = -imag(i(vpin)) / {omega}",
+                 f"let a_{tag}_reference = -imag(i(vref_nominal)) / {omega}",
+                 f"print a_{tag}_quiet a_{tag}_reference", "destroy all"]
     for point in range(BIAS_POINTS):
         level = vdd * point / (BIAS_POINTS - 1)
         commands += [f"alter @vpin[pwl] = {constant(level)}", analysis,
