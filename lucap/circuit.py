@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
+from functools import cached_property
 
 from lucap.engine.deck import Circuit, check_deck, number, template
 from lucap.kit import SUPPLIES
@@ -14,6 +15,7 @@ SETTLE = 1e-12          # pulls engage over the first picosecond
 EDGE_START = 2e-11      # every edge starts here, after the pulls have engaged
 PWL_POINTS = 8
 TIME_NODE = "tck"       # a node whose voltage equals the time in seconds
+SIDE_RESISTANCE = 1e-3  # series resistor of every input but the driven one, in the resistor circuit
 
 
 def tag(index):
@@ -99,14 +101,19 @@ class Setup:
         self.breakdown, self.probes = None, []
         self.breakdown = self._circuit("breakdown", probed=tuple(cell.inputs))
 
-    def _circuit(self, purpose, probed):
+    @cached_property
+    def resistor(self):
+        """A copy of the main circuit in which every input source drives its pin through a series resistor."""
+        return self._circuit("resistor", probed=(), series=True)
+
+    def _circuit(self, purpose, probed, series=False):
         cell = self.cell
         subcircuit, probes = exposed(cell, probed)
         if probed:
             self.probes = probes
         instance_nodes = [self.nodes.get(port, port) for port in cell.subcircuit.ports + self.inner]
         supplies = [f"V{name} {name} 0 {number(self.level(name))}" for name in SUPPLIES]
-        inputs = [f"V{pin} {pin} 0 {pwl_card()}" for pin in cell.inputs]
+        inputs = series_inputs(cell.inputs) if series else [f"V{pin} {pin} 0 {pwl_card()}" for pin in cell.inputs]
         loads = []
         for output in cell.outputs:
             loads += [f"CLOAD_{output} {output} 0 1e-15", f"IPRB_{output} 0 {output} DC 0"]
@@ -166,6 +173,18 @@ class Setup:
                 commands.append(f"alter @VDC_{self.pull(output)}[pwl] = {pwl(0.0)}")
                 commands.append(f"alter @VDR_{self.pull(output)}[pwl] = {pwl(0.0)}")
         return commands
+
+
+def series_resistor(pin):
+    return f"RSER_{pin}"
+
+
+def series_inputs(pins):
+    """Input sources that drive each pin through its series resistor."""
+    lines = []
+    for pin in pins:
+        lines += [f"V{pin} src_{pin} 0 {pwl_card()}", f"{series_resistor(pin)} src_{pin} {pin} {number(SIDE_RESISTANCE)}"]
+    return lines
 
 
 def pwl(wave):
