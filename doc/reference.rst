@@ -85,7 +85,7 @@ The delay capacitance is measured with the characteriser's own loaded edge bench
 
 The effective capacitance is measured on a third circuit of each cell, the resistor circuit. It is a copy of the main circuit in which every input source drives its pin through a series resistor, and its title names it. The main and breakdown circuits keep their text, so that their cache keys do not change. Before each bench the driven pin's resistor is set to R with ``alter``, and every other input's to 1 mohm, so that the side inputs stay at their rails.
 
-The driven source ramps linearly from rail to rail in 0.1 ps from 20 ps, and the transient starts from the DC operating point of the starting state, as every Lucap bench does. The time step is R times 0.02 fF, at most 5 ps, and the transient runs for R times 100 fF past the ramp. The pin's 50% time t50 is measured from the start of the ramp with ``meas ... when``, beside its 20% and 80% times, and C_eff = (t50 - tau/2) / (R ln 2). A linear 2 fF capacitor measured this way through 2 kohm, 22.09 kohm (k = 0.5 at 0.1224745 ns), 88.35 kohm (k = 2) and 200 kohm gives C_eff within 0.007% of 2 fF and a 20% to 80% time within 0.004% of R C ln 4 on both edges, against the 0.1% that its test allows.
+The driven source ramps linearly from rail to rail in 0.1 ps from 20 ps, and the transient starts from the DC operating point of the starting state, as every Lucap bench does. The time step is R times 0.02 fF, at least 20 fs and at most 5 ps, and the transient runs for R times 100 fF past the ramp. The step is held at 20 fs or more because ngspice stopped at the first time point of ebufn_8 TE_B rising through 344 ohm with steps of 6.9, 8 and 10 fs (section 6.2), and ran with every step tried from 12 fs up. The pin's 50% time t50 is measured from the start of the ramp with ``meas ... when``, beside its 20% and 80% times, and C_eff = (t50 - tau/2) / (R ln 2). A linear 2 fF capacitor measured this way through 2 kohm, 22.09 kohm (k = 0.5 at 0.1224745 ns), 88.35 kohm (k = 2) and 200 kohm gives C_eff within 0.007% of 2 fF and a 20% to 80% time within 0.004% of R C ln 4 on both edges, against the 0.1% that its test allows.
 
 Each output is loaded as the proof loads it, with sqrt(a b) of the kit load grid points a <= 10 fF < b. ebufn_8 Z has no grid point at or below 10 fF, because its grid starts at 10.25 fF. The study takes the two lowest points for it, and the proof must settle the same case. The loads are given below.
 

@@ -32,7 +32,8 @@ SHARES           = (0.5, 1.0, 2.0)
 TOLERANCE        = 0.05
 FLOOR            = 0.05e-15
 PROOF_LOAD       = 10e-15
-STEP_CAPACITANCE = 0.02e-15     # the time step is R times this, at most MAX_STEP
+STEP_CAPACITANCE = 0.02e-15     # the time step is R times this, from MIN_STEP to MAX_STEP
+MIN_STEP         = 20e-15
 STOP_CAPACITANCE = 100e-15      # the transient runs R times this past the ramp
 CROSSINGS        = (("t50", 0.5), ("t20", 0.2), ("t80", 0.8))
 JOBS             = 3
@@ -89,7 +90,9 @@ def step_wave(vdd, rising):
 def step_commands(pin, rising, ohms, inputs, vdd):
     """Series resistors, the transient and the pin's crossings, after the sources are set."""
     edge_name = "rise" if rising else "fall"
-    step = min(MAX_STEP, ohms * STEP_CAPACITANCE)
+    # ngspice stopped at the first time point of ebufn_8 TE_B rising through 344 ohm with steps of 6.9, 8
+    # and 10 fs, and ran with every step tried from 12 fs up, so the step is kept at MIN_STEP or more.
+    step = min(MAX_STEP, max(MIN_STEP, ohms * STEP_CAPACITANCE))
     stop = EDGE_START + RAMP + ohms * STOP_CAPACITANCE
     commands = [f"alter {series_resistor(name)} = {number(ohms if name == pin else SIDE_RESISTANCE)}"
                 for name in inputs]
