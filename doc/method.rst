@@ -120,7 +120,7 @@ The full window may close 2, 4, 8, 16 or 32 ns after the ramp. One transient run
 5.2 Reference point
 -------------------
 
-The reference transition is the kit grid point nearest 0.1 ns, and the reference load is the kit grid point nearest 10 fF on each output. Both are read from the kit's tt_025C_1v80 delay tables of the cell. The values used are given below.
+The reference transition is the kit grid point 0.282311 ns, chosen by the Lucap reference transition study (section 6), and the reference load is the kit grid point nearest 10 fF on each output. Both are read from the kit's tt_025C_1v80 delay tables of the cell. The values used are given below.
 
 .. list-table::
    :header-rows: 1
@@ -130,10 +130,10 @@ The reference transition is the kit grid point nearest 0.1 ns, and the reference
      - transition (ns)
      - load (fF)
    * - nor4b_1
-     - 0.1224745
+     - 0.282311
      - 8.311 (Y)
    * - ebufn_8
-     - 0.1224745
+     - 0.282311
      - 10.25 (Z)
 
 5.3 Static and Miller parts
@@ -303,7 +303,7 @@ The two misses stand on ``signoff/pending`` with these figures. Their catcher is
 9. Results of the sample run
 ============================
 
-The figures below are from run 8735bde, made on 2026-12-20 by ``make RUN=8735bde FRESH=--fresh`` on commit 8735bde with eight workers, which ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 8735bde --fresh``. Its Liberty files and reports are committed in ``doc/samples/``. The run simulated all 330 benches afresh, and no cell failed. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
+The figures below are from run 8735bde, made on 2026-12-20 by ``make RUN=8735bde FRESH=--fresh`` on commit 8735bde with eight workers, which ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 8735bde --fresh``. Its Liberty files and reports are committed in ``doc/samples/``. The run simulated all 330 benches afresh, and no cell failed. It ran at the reference transition of that time, 0.122474 ns, the grid point nearest 0.1 ns. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
 
 .. list-table::
    :header-rows: 1

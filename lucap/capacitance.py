@@ -8,8 +8,8 @@ from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
 
 # ---- settings --------------------------------------------------------------
-REFERENCE_TRANSITION = 0.1e-9   # the kit grid point nearest this is the reference transition
-REFERENCE_LOAD = 10e-15         # the kit grid point nearest this is the reference load
+REFERENCE_TRANSITION = 0.282311e-9   # Lucap reference transition study, section 6
+REFERENCE_LOAD = 10e-15              # the kit grid point nearest this is the reference load
 TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)   # time after the edge at which the full window may close
 CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a share of its peak
 CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from lucap import kit as kitmodule
-from lucap import libparse
+from lucap import capacitance, libparse
 from lucap.characterise import reference_point
 from lucap.errors import InputError, SetupError
 from lucap.kit import CORNERS, Cell, Corner, Kit, read_cell_list, read_header, unit, value
@@ -302,11 +302,12 @@ def test_grids_of_a_cell_missing_from_the_kit_liberty(kit, tt, nor4b):
 def test_reference_point_is_the_nearest_grid_point(kit, nor4b_setup, ebufn_setup):
     transition, loads = reference_point(kit, nor4b_setup)
     grid_transitions, grid_loads = kit.grids(nor4b_setup.corner, nor4b_setup.cell)["Y"]
-    assert transition == pytest.approx(0.122474e-9, rel=1e-6)
+    assert transition == pytest.approx(0.282311e-9, rel=1e-6)
     assert loads["Y"] == pytest.approx(0.00831108e-12, rel=1e-6)
-    # the neighbours on each side lie farther from 0.1 ns and 10 fF
-    index = grid_transitions.index(0.122474)
-    assert abs(grid_transitions[index - 1] - 0.1) > abs(0.122474 - 0.1) < abs(grid_transitions[index + 1] - 0.1)
+    # the neighbours on each side lie farther from the setting and from 10 fF
+    target = capacitance.REFERENCE_TRANSITION / 1e-9
+    index = grid_transitions.index(0.282311)
+    assert abs(grid_transitions[index - 1] - target) > abs(0.282311 - target) < abs(grid_transitions[index + 1] - target)
     index = grid_loads.index(0.00831108)
     assert abs(grid_loads[index - 1] - 0.01) > abs(0.00831108 - 0.01) < abs(grid_loads[index + 1] - 0.01)
     _, loads = reference_point(kit, ebufn_setup)
