@@ -143,9 +143,11 @@ def merge(args):
                 print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
                 unlisted = True
 
+    # a cell left out still gives its header, so that a corner whose every cell missed the proof
+    # gets a library with no cells rather than none
     header, blocks = None, []
     for name in names:
-        if name in left_out:
+        if args.corner in failed.get(name, []):
             continue
         path = folder / f"{name}.lib"
         try:
@@ -161,7 +163,8 @@ def merge(args):
             header = own_header
         elif own_header != header:
             raise InputError(f"{path}: its library header differs from the first cell's")
-        blocks += ["    " + block for block in cells.values()]
+        if name not in left_out:
+            blocks += ["    " + block for block in cells.values()]
     if header is None:
         raise InputError(f"no cell of {args.cells} was written at {args.corner}")
 

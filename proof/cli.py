@@ -55,8 +55,10 @@ def read_report(path, cell):
 
 # ---- one cell ------------------------------------------------------------------
 class CellProof:
-    def __init__(self, library_path, reports, root, out):
+    def __init__(self, library_path, reports, root, out, pins=None):
         self.cell = liberty.read(library_path)
+        if unknown := sorted(set(pins or ()) - set(self.cell.proved)):
+            raise ProofError(f"{library_path}: {', '.join(unknown)} is not a proved pin of {self.cell.name}")
         self.report = report_path(library_path, reports)
         self.transition, self.edges = read_report(self.report, self.cell)
         netlist = kit.netlist_path(root, self.cell.name)
@@ -68,6 +70,8 @@ class CellProof:
         self.folder = Path(out) / "run" / self.cell.corner / self.cell.name
         self.decks = []
         for pin in self.cell.proved:
+            if pins and pin not in pins:
+                continue
             states = logic.states(self.cell, pin)
             admittance = pin in self.cell.inputs
             load = min(self.loads.values()) if self.loads else 0.0
@@ -143,6 +147,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/proof")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once; default: one per core")
     parser.add_argument("--kit-root", help="folder holding the sky130A kit; default: PDK_ROOT")
+    parser.add_argument("--pin", action="append", help="prove only this pin, repeatable; default: every proved pin")
     args = parser.parse_args(argv)
     jobs = args.jobs if args.jobs is not None else default_jobs()
     if not 1 <= jobs <= 256:
@@ -151,7 +156,7 @@ def main(argv=None):
     out = Path(args.out)
     try:
         root = kit.kit_root(args.kit_root)
-        proofs = [CellProof(path, args.reports, root, out) for path in args.libraries]
+        proofs = [CellProof(path, args.reports, root, out, args.pin) for path in args.libraries]
         work = [(proof, position) for proof in proofs for position in range(len(proof.decks))]
 
         def run(index):

@@ -203,6 +203,16 @@ def test_a_missed_cell_needs_a_pending_row_at_every_corner(out, tmp_path, corner
         assert merged_cells(out, corner) == [EBUFN]
 
 
+def test_a_corner_whose_every_cell_missed_gets_a_library_with_no_cells(out, tmp_path):
+    for name in (NOR4B, EBUFN):
+        write_verdict(out, name, CORNERS[0], "miss", [MISS])
+    rows = write_text(tmp_path / "pending", "".join(f"lucap:liberty:{name}/{corner}/present  missed the proof\n"
+                                                    for name in (NOR4B, EBUFN) for corner in CORNERS))
+    assert run_merge(out, pending=rows) == 0
+    assert merged_cells(out) == []
+    assert libparse.parse(merged(out).read_text()).args == ["lucap_tt_025C_1v80"]
+
+
 def test_every_miss_is_printed(out, capsys):
     second = dict(MISS, pin="D_N", edge="fall", state="!A&!B&!C", error_pct=6.3)
     write_verdict(out, NOR4B, CORNERS[0], "miss", [MISS, second])

@@ -429,3 +429,11 @@ def test_a_pin_a_thousand_times_smaller_than_written_misses():
             values[f"t_{deck.figure_name('s', index, edge, drive)}_pin"] = MIDDLE - 1e-15
     found = misses(plan, values)
     assert ("rise", "nominal", "!B") in found and ("rise", "charge", "!B") in found
+
+
+def test_a_pin_that_the_cell_does_not_prove_fails_with_exit_2(tmp_path, capsys):
+    cells = tmp_path / "cells" / "tt_025C_1v80"
+    cells.mkdir(parents=True)
+    shutil.copy(LINEAR, cells / "linear_capacitor.lib")
+    assert cli.main([str(cells / "linear_capacitor.lib"), "--pin", "Y", "--out", str(tmp_path / "proof")]) == 2
+    assert "Y is not a proved pin" in capsys.readouterr().err
