@@ -1,0 +1,90 @@
+==========================
+Lucap capacitance proof
+==========================
+
+1. Design
+=========
+
+The proof judges every written pin capacitance by simulations that Lucap never ran. It lives in the package ``proof/``, which imports nothing from ``lucap/``. It reads the per-cell Liberty file through the liberty-parser package, the cell's Lucap report for the reference transition and the static parts, the cell's subcircuit from the kit netlist, and the load index of the cell's delay tables from the kit Liberty of the corner. It writes its own batch decks from the template ``proof/decks/pin.sp`` and runs ``ngspice -b``, one process and one thread per deck, several decks at once, each in its own folder under ``build/proof/run/CORNER/CELL/PIN/``. A fault planted in Lucap's netlist handling, deck writing or reduction therefore cannot move the proof with it.
+
+A batch deck parses the device models again (6 to 8 s here), so there is one deck per cell, corner and pin. Its ``.control`` block steps through the side states, the edges and the R values with ``alter`` and prints every figure. A figure missing from the log, an ``Error`` line on either output stream or a non-zero exit of ngspice stops the proof with exit 2, and no verdict is written for that run.
+
+The proved pins are every input and every three-state output. An input is run in every side state (every assignment of the other inputs, sensitising or not). A three-state output is run in every input vector that its ``three_state`` condition turns off, with the output itself as the driven pin.
+
+2. Resistor drive
+=================
+
+2.1 Bench
+---------
+
+The pin is driven from a voltage step through a resistor R. Beside it, three linear capacitors of the written nominal, range minimum and range maximum are each driven through their own R by an identical step. The step leaves its rail at 20 ps and reaches the other rail 1 ps later. Each output of the cell is loaded by the geometric mean of the two kit load grid points around 10 fF (the first two points where the grid starts above 10 fF), a load that no grid holds. Each point runs two transients, each from the DC operating point of its state. The delay transient ends 30 time constants of the greatest written value after the step, with a time step (also ``tmax``) of R times the lesser of the nominal and the range minimum over 50, between 0.2 and 10 ps. The charge transient runs for 40 ns after the step, or 100 time constants if that is longer, at a ``tmax`` of 100 ps. Its charges are integrated by the simulator itself, each source current feeding a current-controlled current source into a 1 fF capacitor, so that they conserve charge at any step.
+
+The R values are set per pin and edge from the reference transition T of the Lucap report and the written nominal C, so that the 20% to 80% time of the linear capacitor, R C ln 4, is 0.5, 1 and 2 times T. T is 0.282311 ns, chosen by the Lucap reference transition study.
+
+2.2 Comparisons
+---------------
+
+Times are taken from the middle of the step's ramp to the 50% crossing. A state's measured capacitance against a written value C is C times the pin's time over the time of C's capacitor. The comparisons of each pin, edge and R are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - check
+     - compared
+     - bound
+   * - nominal
+     - the state with the greatest pin time against ``rise_capacitance`` or ``fall_capacitance``
+     - 5%, or the time that 0.05 fF adds, whichever is larger
+   * - maximum
+     - the same state against the range maximum
+     - as nominal
+   * - minimum
+     - the state with the least pin time against the range minimum
+     - as nominal
+   * - inside
+     - every state against the range, zero inside it
+     - as nominal, beyond the nearer end
+   * - charge
+     - the greatest charge over swing through R over the whole edge, among the states, against ``lucap_rise_edge_capacitance`` or ``lucap_fall_edge_capacitance``
+     - 1%
+   * - settle
+     - the pin's charge at the end against the charge 5 ns earlier
+     - 0.1%
+
+The greatest and least state are the proof's own picks from its own times, the first state on a tie. A written value that sits on a state other than the one that gives the greatest time is therefore judged against the state that does.
+
+2.3 Calibration
+---------------
+
+Every transient also measures the three reference capacitors. Each must cross 50% at R C ln 2 and take C times the swing through R, each within 0.1% of the hand value, and the nominal capacitor's AC capacitance must come back within 0.1%. A deck whose reference misses this cannot judge, and the proof stops with exit 2. On the 2 fF test case of ``tests/test_proof_ngspice.py`` the pin itself is a linear capacitor and every comparison lies within 0.1%.
+
+3. AC admittance
+================
+
+Each input pin is also judged at its quiescent states, with the pin's R set to 1 mohm and the step source held at a level. A 1 V AC source on the pin at 10 MHz gives the small-signal capacitance Im(Y) / (2 pi f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - check
+     - compared
+     - bound
+   * - ac_start
+     - the AC capacitance with the pin at the edge's starting rail against ``static_start_fF`` of the Lucap report (the held run's charge over the first 5% of the swing, over 5% of the swing)
+     - 5%, or 0.05 fF, whichever is larger
+   * - ac_static
+     - the AC capacitance at 37 pin levels from 0 to VDD, with the drain and source nets of the pin's transistors held at their levels at the edge's starting state, integrated by Simpson's rule and divided by VDD, against ``static_edge_fF`` of the Lucap report
+     - 2%, or 0.05 fF, whichever is larger
+
+A net is held by a 1 mohm resistor to a source set to the net's operating-point level, and let go by setting the resistor to 1e18 ohm. Lucap has no held run of a three-state output, so a three-state output has no AC comparison.
+
+4. Verdicts and place in the flow
+=================================
+
+``make`` characterises, proves and then merges. The proof writes one verdict per cell and corner, ``build/proof/CORNER/CELL.json``, with every comparison (pin, edge, check, state, R, measured and written value, error and bound) and the seconds of each deck. It prints one summary line per cell and one line per missed comparison, for example::
+
+    proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 D_N rise nominal state !A&B&C R 409.3 kohm: measured 1.0782 fF against 0.9950 fF, error +8.37% outside 5.03%
+
+It exits 0 when every cell passed, 1 when a comparison missed and 2 when it could not run. The merge leaves a cell with a missed comparison at any corner out of every corner's library, and fails unless the cell stands on ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` for every corner of the cell list.
