@@ -5,7 +5,7 @@ Lucap simulator options convergence
 1. Chosen settings
 ==================
 
-Every Lucap circuit is loaded with one ``.options`` line, and every edge transient takes one time step, which is both the print step and ``tmax`` of its ``tran`` command. The step is the ramp time over 100, at most 5 ps, where the ramp runs from the edge start to the last point of the driver waveform. At the reference transition of 0.122474 ns the ramp is 0.2041 ns and the step 2.04 ps. The settings below passed the study of this document and are the ones in use.
+Every Lucap circuit is loaded with one ``.options`` line, and every edge transient takes one time step, which is both the print step and ``tmax`` of its ``tran`` command. The step is the ramp time over 100, at most 2 ps, where the ramp runs from the edge start to the last point of the driver waveform. At the reference transition of 0.282311 ns the ramp is 0.4705 ns and the step 2 ps. The settings below passed the study of this document at that transition (section 8) and are the ones in use. The tables of sections 4 to 6 come from the first run, at 0.122474 ns with a cap of 5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Every Lucap circuit is loaded with one ``.options`` line, and every edge transie
      - 1e-15 S
      - ``OPTIONS``
    * - time step
-     - min(5e-12 s, ramp / 100)
+     - min(2e-12 s, ramp / 100)
      - ``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``
 
 2. Acceptance rule
@@ -187,3 +187,55 @@ The 48 DC operating points of nor4b_1 logic discovery (16 input vectors, each wi
 The tables above come from one run of ``python -m lucap.study --out ../runs/study`` from the repository root on 2026-12-20, with ngspice-45 as reported by the engine's library. The run writes ``study.json`` and ``tables.rst`` into its output folder. Each set and cell was loaded in a worker process of its own, because libngspice loads every further circuit in one instance more slowly than the last.
 
 The study was run again on commit ed91671, after every circuit gained the time probe node and the base run began to judge its tails inside one paused transient (method, section 2.2). Every judged set gave the same worst movements to the four decimals of the table above, the base tails were the same, and the gmin comparison was unchanged. The further set, which is not judged, failed on 16 of its 20 edges instead of 12, with the same ``Timestep too small`` at the edge start or failed gmin and source stepping.
+
+8. Run at the present reference transition
+==========================================
+
+The reference transition became 0.282311 ns (Lucap reference transition study, section 6), where the old cap of 5 ps gave a step of 4.71 ps. The study was run again there with ``python -m lucap.study --out build/study --jobs 2`` on commit 9c8311a, and the base set failed. Tightening reltol, trtol and the step each moved ebufn_8 A rising (state !TE_B) by more than 0.1 ps, and the set with every option tightened stopped with ``Timestep too small`` at the edge start on two edges of nor4b_1 A. The cap was lowered to 2 ps, and the study was run again on the same commit with that one change (``--jobs 3``, 280 s), where the base set passed. Both runs are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - set
+     - charge %, 5 ps cap
+     - delay ps, 5 ps cap
+     - charge %, 2 ps cap
+     - delay ps, 2 ps cap
+   * - reltol
+     - 0.0746
+     - 0.1165 (outside)
+     - 0.0213
+     - 0.0044
+   * - abstol
+     - 0.0001
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - vntol
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - chgtol
+     - 0.0746
+     - 0.0451
+     - 0.0213
+     - 0.0029
+   * - trtol
+     - 0.0746
+     - 0.1128 (outside)
+     - 0.0213
+     - 0.0043
+   * - step
+     - 0.0848
+     - 0.1402 (outside)
+     - 0.0281
+     - 0.0267
+   * - all
+     - 0.0822
+     - 0.1403 (2 edges failed to run)
+     - 0.0248
+     - 0.0268
+
+The further set, which is not judged, failed on 1 of its 20 edges at the 5 ps cap and on 4 at the 2 ps cap. The gmin comparison was unchanged. At the 2 ps cap a base edge took 0.108 s on nor4b_1 and 0.372 s on ebufn_8, against 0.048 s and 0.166 s at the 5 ps cap.

@@ -20,12 +20,12 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - nor4b_1 A (B=C=0, D_N=1) draws 2.02 fF over the whole edge, but a step through 2 kohm behaves like 1.72 fF rising and 1.61 fF falling, and through 20 kohm like 1.89 and 1.63 fF. A library written with the whole-edge figure fails the resistor proof on every pin, so no planted fault could turn a pass into a fail.
      - high
      - The capacitance attributes carry the delay capacitance (charge to the pin's 50% crossing over half the swing). The proof compares the pin's 50% time with a linear capacitor of the written value, at R values chosen per pin from a study over 2 to 200 kohm, and proves the edge charge by the charge through R within 1%.
-     - Delay capacitance built. The R study and the proof belong to release 1 and are not built yet (pending row ``lucap-spec:proof-resistor``).
+     - The reference transition study (Lucap reference transition study, sections 5 and 6) chose 0.282311 ns. The proof (Lucap capacitance proof) judges every written pin. On the CI sample characterised and proved on commit c029506, nor4b_1 A passes every comparison at 0.5, 1 and 2 times the reference transition, at worst +1.66% against 5%.
    * - DR2
      - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
      - high
      - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
-     - Delay capacitance built (nor4b_1 A 1.933 fF rising, 1.652 fF falling in run 8735bde). The fault is planted by ``tests/faults/rise_fall_swap.patch`` and is not caught yet, because its catcher, the resistor proof, is not built (pending row ``lucap:faults:rise_fall_swap``).
+     - The ``rise_fall_swap`` entry of ``signoff/lucap.toml``. At 0.282311 ns nor4b_1 A is written with 1.9472 fF rising and 1.6558 fF falling, 17.6% apart. Swapped, the proof of pin A misses by +17.8% rising and -13.6% falling against 5% (Lucap capacitance proof, section 7).
    * - DR3
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
@@ -119,8 +119,8 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
    * - B3
      - ebufn_8 TE_B falling: the delay capacitance, 6.675 fF, lies a factor 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which allows a factor of 1.35.
      - medium
-     - Open. The written value is the delay capacitance by design, and only the resistor proof can judge it.
-     - The item's row on ``signoff/pending``, until the resistor proof is built.
+     - Closed. The resistor proof judges the delay capacitance and passes TE_B, at worst -3.00% rising and +3.81% falling against 5%, at 0.282311 ns, where the written fall capacitance is 6.69 fF. ebufn_8 is now left out of the library for a miss on Z (P1), so signoff no longer judges TE_B, and the row was removed because nothing fails under it.
+     - The proof run of commit c029506 (Lucap capacitance proof, section 6).
    * - B4
      - ngspice reports dynamic gmin stepping on its error stream as ``Note:`` lines during operating points at gmin 1e-15, which failed logic benches that had converged.
      - medium
@@ -162,7 +162,7 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
      - Logic points are urgent and go first, and among the rest the circuit that would take longest as it stands is served first. The same run then ended in 88 s.
      - ``tests/test_pool.py``: the circuit with more work per worker is wanted first, in both orders; the pool benchmark.
 
-2. Cases against the engine change
+3. Cases against the engine change
 ==================================
 
 The engine was changed so that one pool serves a whole run through callbacks and a full window that has not closed resumes its own transient instead of running again from the start (sections 2.1, 2.2 and 5.1 of the method). A note of the change was given, with the specification and the plan, to a reviewer who had no part in it. The reviewer worked cases through it, some with short ngspice runs on the kit netlists, and reported nine faults. The table below holds each with its fix.
@@ -221,3 +221,103 @@ The engine was changed so that one pool serves a whole run through callbacks and
      - low
      - A free slot obeys the same rule as a replacement. The Dask path of the plan is not built, because no run yet needs more than one machine.
      - ``tests/test_pool.py``, as for DR26.
+
+4. Cases of the changes after release 1's foundation
+=====================================================
+
+Four parts of the plan changed after the first landing: named kit corners, the 'tool:' route for a pin whose delay capacitance lies beyond signoff's factor of its charge over swing, the proof between characterisation and merge, and the kit gate against plain and extracted netlists. A reviewer who had no part in them was given the specification and the whole plan and worked cases through them. The table below holds the six faults reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR13
+     - rise_fall_swap planted in a copy: the proof marks nor4b_1 A as missed, the merge leaves nor4b_1 out, and the copy's pending list has no row for it, so the fault's build fails, and a crash is no catch. Proving the merged library instead would not find nor4b_1 at all.
+     - high
+     - A fault's build characterises only. Its command runs the proof on the faulted cell's per-cell files and prints the miss line, and it passes on a clean copy. charge_x1000 is caught by the proof too. A clean nor4b_1 misses on D_N (P2), so each of the three faults is planted on pin A and its command proves pin A alone.
+     - The ``rise_fall_swap``, ``charge_x1000`` and ``nmos_length`` entries of ``signoff/lucap.toml``. Their margins are in the Lucap capacitance proof, section 7.
+   * - DR14
+     - nand2_1 misses one proof point at ss_125C_1v60 only. It is left out at tt and ff too, but only the ss row was demanded, so signoff later finds it absent at tt and ff with no row. A 'tool:' row of a cell that is left out has nothing failing under it.
+     - high
+     - The merge demands a present row for every corner of the cell list from which a cell is left out. A 'tool:' row under which nothing fails is removed, as the ebufn_8 TE_B rows were.
+     - ``tests/test_merge.py``: a cell that misses at one of two corners, with a row at each corner, at both and at none.
+   * - DR15
+     - The kit gate for pin capacitance at 25% fails on plain netlists by the plan's own figures, a pooled median of 25.3% over nine cells, because the plain netlists carry no wiring.
+     - high
+     - The written library is to be characterised from Magic-extracted netlists, on which the same nine cells gave a pooled median of 7.7%, and the gate holds it to 10%.
+     - Not built. Pending rows ``lucap-spec:magic-extraction`` and ``lucap-spec:kit-median-histograms``.
+   * - DR16
+     - ebufn_8 TE_B: a 'tool:' row that claims signoff is wrong, where signoff measures another quantity.
+     - medium
+     - Not changed, because ``[models] differs`` would switch the capacitance comparison off for every pin. The row gives both figures and the proof's error. ebufn_8 is now left out for Z, so the row was removed until the cell returns.
+     - The proof's TE_B results (Lucap capacitance proof, section 6) and B3.
+   * - DR17
+     - Named corners: tt_025C_1v60, ss_125C_1v80, every sf and fs corner and ss_030C_1v60 have no kit Liberty of their own process and supply, or no tie-break.
+     - low
+     - The header comes from the nearest shipped file by a fixed order, named in the file and report.
+     - Not built. Corners other than the three of the specification come with the corner work of release 2 (pending rows ``lucap-spec:corner/ss_125C_1v60`` and ``lucap-spec:corner/ff_n40C_1v95``).
+   * - DR18
+     - A batch deck parses the models for about 7 s, so one deck per point would cost about 22 minutes of CPU on nor4b_1 alone.
+     - medium
+     - One deck per cell, corner and pin, whose control block steps through the states, edges and R values with ``alter``.
+     - The seconds of every deck in each verdict: 22 to 28 s per pin of nor4b_1 (64 transients and 640 AC analyses each) on commit c029506.
+
+5. Cases found while building the proof
+=======================================
+
+The table below holds the cases that the proof, its study and its test cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - ebufn_8 Z with the driver off, driven through R: its effective capacitance moves with the drive, from 4.145 fF at 0.5 times the reference transition to 4.685 fF at 2 times (falling, state !A&TE_B), against 4.791 fF written. The proof misses by up to -13.47%. Z reaches the inner nets of the output stage through transistor channels, whose resistance holds their charge back on a fast edge.
+     - high
+     - None within one value per edge, which Liberty's capacitance attributes hold. ebufn_8 is left out of the library and listed with its error. Receiver capacitance tables per slew (a later release) are the model that can carry it.
+     - Pending rows ``lucap:liberty:sky130_fd_sc_hd__ebufn_8/tt_025C_1v80/present`` and its ``library:`` twin.
+   * - P2
+     - nor4b_1 D_N rising, driven through R: 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written, a miss of +8.37% at 2 times. D_N drives an inverter, which switches before the pin's 50% crossing on a slow edge. At 0.122474 ns the miss was +6.57%. The study's pins, which the issue fixed, do not include D_N.
+     - high
+     - None within one value per edge. nor4b_1 is left out of the library and listed with its error. The three planted faults moved to pin A, whose proof passes.
+     - Pending rows ``lucap:liberty:sky130_fd_sc_hd__nor4b_1/tt_025C_1v80/present`` and its ``library:`` twin.
+   * - P3
+     - The first AC comparison took the quiescent AC with the channel nets free. On nor4b_1 B rising in state A&C&!D_N it gave 1.334 fF against the held run's 1.895 fF (-29.6%), because a floating stack net follows the gate in small signal.
+     - medium
+     - The quiescent AC is taken with the channel nets held, as in the held run it is compared with.
+     - The proof run of commit c029506: every ``ac_start`` comparison within +1.40%.
+   * - P4
+     - ngspice writes its notes on gmin stepping to the error stream unbuffered, and in one log file they cut a printed figure in two (``a_s_3_rise_b``, three note lines, ``ias20 = ...``), so the figure was missing and the proof stopped.
+     - medium
+     - Standard output and error go to two files, and an ``Error`` line on either stops the proof.
+     - ``tests/test_proof_rules.py``: an error line in the log fails, a figure missing from the log fails.
+   * - P5
+     - Integrating the source current with ``meas integ`` lost 0.1% on a linear capacitor at a step of RC/20, and 1% to 3% at a step of 10 to 50 ps. On a 10 ns transient, the charge of nor4b_1 B and C falling still moved by 0.13% to 0.23% over the last 2 ns.
+     - medium
+     - Each source current feeds a current-controlled current source into a 1 fF capacitor, which conserves charge at any step, over a 40 ns transient at a 100 ps step. The 50% times come from a separate short transient at RC/50.
+     - The calibration of every transient against R C ln 2 and C V within 0.1%, and ``tests/test_proof_ngspice.py``.
+   * - P6
+     - The held run's start charge lost half of ngspice's first step (0.2 ps) where the current jumps, -1.0% on a linear capacitor falling.
+     - medium
+     - The held run's source rests at one more point 1% of a step before the edge.
+     - ``tests/test_method.py``: the start charge of a linear capacitor, on both edges, within 0.1%.
+   * - P7
+     - ebufn_8 Z's kit load grid starts at 10.25 fF, so there are no two grid points around 10 fF.
+     - low
+     - The proof and the study take the first two points of such a grid (10.74 fF).
+     - ``tests/test_proof_rules.py``: loads between two grid points, with grids below, around and above 10 fF.
+   * - P8
+     - mux2_4 S rising, driven through R: its effective capacitance at 2 times the transition is 5.4% to 10.1% above that at 0.5 times, at every kit grid point, so no reference transition lets it pass.
+     - medium
+     - None. mux2_4 is not written yet, and when it is, its proof decides.
+     - Lucap reference transition study, section 5.

@@ -298,7 +298,7 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
 8. Planted faults
 =================
 
-Each planted fault is a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug. ``signoff run signoff/lucap.toml`` applies each to a copy of the project, rebuilds the CI sample there from the cache, and requires the named item to go from pass to fail. The faults and their outcome in the run of section 9 are listed below.
+Each planted fault is a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug. ``signoff run signoff/lucap.toml`` applies each to a copy of the project, rebuilds there from the cache, and requires its check to go from pass to fail. The faults are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -314,18 +314,18 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - caught
    * - charge_x1000
      - the charge reduction, every charge times 1000
-     - signoff's capacitance item of nor4b_1 A
+     - the proof of nor4b_1 A
      - caught
    * - rise_fall_swap
-     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.933 and 1.652 fF)
-     - signoff's capacitance item of nor4b_1 A
-     - not caught: both values stay within a factor 1.35 of the charge over swing (1.80 to 2.03 fF)
+     - the Liberty writer, rise and fall of nor4b_1 A swapped
+     - the proof of nor4b_1 A
+     - caught
    * - nmos_length
-     - the netlist reader, X1 on nor4b_1 D_N at twice its length
-     - signoff's capacitance item of nor4b_1 D_N
-     - not caught: D_N moves from 0.958 and 0.909 fF to 1.212 and 1.376 fF, within a factor 1.35 of 1.09 fF
+     - the netlist reader, X9 on nor4b_1 A at twice its length
+     - the proof of nor4b_1 A
+     - caught
 
-The two misses stand on ``signoff/pending`` with these figures. Their catcher is the resistor proof with its 5% bound, which is not built yet. The swap moves nor4b_1 A's written values by 17%, and the longer NMOS moves D_N's by 27% and 51%. The wrong timing sense needs timing arcs and is not planted yet.
+The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. The wrong timing sense needs timing arcs and is not planted yet.
 
 9. Results of the sample run
 ============================
@@ -459,9 +459,9 @@ The figures below are from run 8735bde, made on 2026-12-20 by ``make RUN=8735bde
 
 The delay-window Miller part is negative on most edges of both cells, down to -0.563 fF on nor4b_1 B rising in state A&C&!D_N, so the held run draws more charge up to the 50% crossing. In the full window it reaches +1.182 fF on ebufn_8 TE_B falling in state A. Two of the four Z edges needed the 16 ns tail, and 13 of the 64 loaded edges of nor4b_1 needed tails of 4 to 16 ns. The eight model parses took 51.3 s against 54.0 s of benches, a parse share of 48.7%, above the 10% that the plan sets (DR12). A CI run on two cores measured 49.2%.
 
-ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, so the item stands on ``signoff/pending`` until the resistor proof judges the delay capacitance.
+ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, and the resistor proof, which judges it, passes TE_B (Lucap capacitance proof, section 6).
 
 10. Not built
 =============
 
-Release 1 as built covers the engine, logic discovery and the pin capacitance of nor4b_1 and ebufn_8 at tt_025C_1v80, with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins. The resistor and AC proofs, the planted faults, timing tables, the other four cells of the specification and the helper cells, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own ``lucap-spec:`` key, which is the list of record.
+Release 1 as built covers the engine, logic discovery, the pin capacitance of nor4b_1 and ebufn_8 at tt_025C_1v80 with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins, the reference transition study, the resistor and AC proofs, and three planted faults caught by the proof. Both cells miss the proof on one pin each (nor4b_1 D_N rising, ebufn_8 Z), so the merged library of the CI sample holds no cell. Timing tables, the other four cells of the specification and the helper cells, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.

@@ -325,4 +325,4 @@ The study was first run on commit 77d4b68, with the same command and three worke
    * - A
      - ``Timestep too small; time = 6.88319e-26, timestep = 8.60399e-27: trouble with node "n1"``
 
-The failed deck of state !A, run again by hand in one ngspice instance, stopped again at the first time point with its own step of 6.883 fs and with 8 and 10 fs. It ran with 6.88 fs and with every step tried from 12 fs to 200 fs, and its t50 agreed within 0.002% between 12 and 20 fs. The 20 fs floor of section 2.3 was added on commit 4b8fb97, and the run of section 7.1 followed. Every figure of the first run that both runs share agrees to the four decimals of the tables, except the worst error of ebufn_8 TE_B rising at 0.0230506 ns, 10.37% in the first run, where the floor changed the step of its R_0.5 bench.
+The failed deck of state !A, run again alone in one ngspice instance, stopped again at the first time point with its own step of 6.883 fs and with 8 and 10 fs. It ran with 6.88 fs and with every step tried from 12 fs to 200 fs, and its t50 agreed within 0.002% between 12 and 20 fs. The 20 fs floor of section 2.3 was added on commit 4b8fb97, and the run of section 7.1 followed. Every figure of the first run that both runs share agrees to the four decimals of the tables, except the worst error of ebufn_8 TE_B rising at 0.0230506 ns, 10.37% in the first run, where the floor changed the step of its R_0.5 bench.

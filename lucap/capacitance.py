@@ -19,7 +19,7 @@ LOOKBACK = 1e-9
 START_SHARE = 0.05              # the held run's start window closes when the driver has covered this share
 LEAD = 1e-2                     # the held run's pin rests at one more point this share of a step before the edge
 STEPS_PER_EDGE = 100            # at most this many steps over the ramp, and no step above MAX_STEP
-MAX_STEP = 5e-12
+MAX_STEP = 2e-12
 
 
 def nearest(grid, target):

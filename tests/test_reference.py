@@ -280,8 +280,8 @@ def test_step_bench_drives_the_pin_through_its_resistor(nor4b_setup):
 
 
 @pytest.mark.parametrize("ohms, step", [(999.0, "2e-14"), (1000.0, "2e-14"), (1001.0, "2.002e-14"),
-                                         (250e3, "5e-12"), (251e3, "5e-12"), (249e3, "4.98e-12")])
-def test_the_step_lies_from_20_fs_to_5_ps(ohms, step):
+                                         (100e3, "2e-12"), (101e3, "2e-12"), (99e3, "1.98e-12")])
+def test_the_step_lies_from_20_fs_to_2_ps(ohms, step):
     tran = next(command for command in reference.step_commands("A", True, ohms, ["A"], VDD)
                 if command.startswith("tran "))
     assert tran.split()[1] == tran.split()[4] == step

@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 writes the capacitance attributes, functions and three-state conditions of nor4b_1 and ebufn_8 at tt_025C_1v80. The method and the first run's figures are in `doc/method.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 writes the capacitance attributes, functions and three-state conditions of nor4b_1 and ebufn_8 at tt_025C_1v80, and proves them by a resistor drive and an AC admittance in ngspice. Both cells miss that proof on one pin each (nor4b_1 D_N rising, ebufn_8 Z), so the merged library holds no cell until they pass, and both stand on `signoff/pending` with their errors. The method and the first run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
 
 ## Running
 
@@ -87,4 +87,5 @@ The other make targets are listed below.
 - `doc/proof.rst`: the independent proof of the written capacitance
 - `doc/bench.txt`: engine timing
 - `doc/bench-pool.txt`: the pool benchmark of the nine cells of `cells/bench.toml` at 8 and 2 jobs
+- `doc/reference.rst`: the study that chose the reference transition
 - `doc/design_review.rst`: the review cases, their fixes and what covers them
