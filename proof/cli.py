@@ -40,11 +40,17 @@ def read_report(path, cell):
         raise ProofError(f"{path}: the Lucap report cannot be read: {error}") from None
     if not isinstance(record, dict) or record.get("cell") != cell.name or record.get("corner") != cell.corner:
         raise ProofError(f"{path}: the report is not of {cell.name} at {cell.corner}")
-    transition = femto(record, "reference_transition_ns", str(path)) / FEMTO * 1e-9
+    try:
+        transition = liberty.real(record.get("reference_transition_ns"), f"{path}: reference_transition_ns") * 1e-9
+    except ProofError:
+        raise ProofError(f"{path}: reference_transition_ns is missing or not a number") from None
     if not transition > 0:
         raise ProofError(f"{path}: reference_transition_ns is not positive")
     edges = {}
-    for item in record.get("edges") or []:
+    items = record.get("edges")
+    if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+        raise ProofError(f"{path}: the report's edges are not a list of records")
+    for item in items:
         if item.get("pin") not in cell.inputs:
             continue
         where = f"{path}: {item.get('pin')} {item.get('edge')} {item.get('state')}"
@@ -72,13 +78,8 @@ class CellProof:
         for pin in self.cell.proved:
             if pins and pin not in pins:
                 continue
-            states = logic.states(self.cell, pin)
-            admittance = pin in self.cell.inputs
-            load = min(self.loads.values()) if self.loads else 0.0
-            if len(set(self.loads.values())) > 1:
-                raise ProofError(f"{self.cell.name}: outputs with different load grids are not handled")
-            lines, plan = deck.pin_deck(self.cell, self.circuit, pin, states, self.transition, load,
-                                        self.models, admittance)
+            lines, plan = deck.pin_deck(self.cell, self.circuit, pin, logic.states(self.cell, pin), self.transition,
+                                        self.loads, self.models, pin in self.cell.inputs)
             self.decks.append((pin, lines, plan))
 
     def judge(self, results):
@@ -86,16 +87,8 @@ class CellProof:
         for (pin, lines, plan), (values, seconds) in zip(self.decks, results):
             comparisons += judge.transient_comparisons(plan, values)
             if plan.admittance:
-                edges = {(key[0], key[1], logic.state_text(tuple(sorted(key[2], key=order(plan))))): value
-                         for key, value in self.edges.items() if key[0] == pin}
-                comparisons += judge.admittance_comparisons(plan, values, edges)
+                comparisons += judge.admittance_comparisons(plan, values, self.edges)
         return comparisons
-
-
-def order(plan):
-    """Sort key that puts a state's inputs in the order of the plan's own states."""
-    names = [name for name, _ in logic.parse_state(plan.states[0])] if plan.states else []
-    return lambda item: names.index(item[0]) if item[0] in names else len(names)
 
 
 # ---- verdicts --------------------------------------------------------------------
@@ -155,30 +148,45 @@ def main(argv=None):
         return 2
     out = Path(args.out)
     try:
-        root = kit.kit_root(args.kit_root)
-        proofs = [CellProof(path, args.reports, root, out, args.pin) for path in args.libraries]
-        work = [(proof, position) for proof in proofs for position in range(len(proof.decks))]
-
-        def run(index):
-            proof, position = work[index]
-            pin, lines, plan = proof.decks[position]
-            return run_deck(lines, proof.folder / pin, judge.names(plan))
-
-        results = run_all(jobs, len(work), run)
+        return prove(args, jobs, out)
     except ProofError as error:
         print(f"proof: error: {error}", file=sys.stderr)
         return 2
+    except Exception as error:           # a crash must never read as a miss, which is exit 1
+        print(f"proof: error: the proof crashed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
 
-    status = 0
+
+def prove(args, jobs, out):
+    """Every cell's decks at once, then one verdict per cell; 0 when all passed, 1 on a miss."""
+
+    # a verdict left from an earlier run must not stand for this one if it stops early
+    for path in args.libraries:
+        path = Path(path)
+        (out / path.parent.name / f"{path.stem}.json").unlink(missing_ok=True)
+
+    root = kit.kit_root(args.kit_root)
+    proofs = [CellProof(path, args.reports, root, out, args.pin) for path in args.libraries]
+    work = [(proof, position) for proof in proofs for position in range(len(proof.decks))]
+
+    def run(index):
+        proof, position = work[index]
+        pin, lines, plan = proof.decks[position]
+        return run_deck(lines, proof.folder / pin, judge.names(plan))
+
+    results = run_all(jobs, len(work), run)
+    judged = []
     start = 0
     for proof, library_path in zip(proofs, args.libraries):
         own = results[start:start + len(proof.decks)]
         start += len(proof.decks)
         try:
-            comparisons = proof.judge(own)
-        except (ProofError, KeyError) as error:
-            print(f"proof: error: {proof.cell.name}/{proof.cell.corner}: {error}", file=sys.stderr)
-            return 2
+            judged.append((proof, library_path, own, proof.judge(own)))
+        except KeyError as error:
+            raise ProofError(f"{proof.cell.name}/{proof.cell.corner}: the figure {error} is missing") from None
+
+    status = 0
+    for proof, library_path, own, comparisons in judged:
         record, text, lines = verdict(proof, comparisons, own, library_path)
         write_json(out / proof.cell.corner / f"{proof.cell.name}.json", record)
         print(text)

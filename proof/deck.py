@@ -91,7 +91,7 @@ class Plan:
     transients: list = field(default_factory=list)  # (state index, edge, drive index)
 
 
-def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
+def pin_deck(cell, circuit, pin, states, transition, loads, models, admittance):
     """(deck lines, Plan) of one pin: every state, both edges, three R values, and the AC analyses."""
     vdd = cell.vdd
     supplies = cell.supplies
@@ -122,7 +122,7 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
     for name, source in (("pin", "VPIN"),) + tuple((name, f"VREF_{name}") for name in REFERENCES):
         integrators += [f"FQ_{name} 0 charge_{name} {source} 1", f"CQ_{name} charge_{name} 0 {number(CHARGE_SCALE)}",
                         f"RQ_{name} charge_{name} 0 1e12"]
-    loads = [f"CLOAD_{output} {output} 0 {number(load)}" for output in cell.outputs if output != pin]
+    load_lines = [f"CLOAD_{output} {output} 0 {number(loads[output])}" for output in cell.outputs if output != pin]
     held = kit.channel_nets(circuit, pin, supplies) if admittance else []
     holds = []
     for index, net in enumerate(held):
@@ -179,7 +179,7 @@ def pin_deck(cell, circuit, pin, states, transition, load, models, admittance):
                      devices="\n".join(devices), nodes=" ".join(node(net) for net in list(circuit.ports) + inner),
                      supplies="\n".join(supply_lines), inputs="\n".join(input_lines) or "* none",
                      idle=idle, pin_node=node(pin), references="\n".join(references + integrators),
-                     loads="\n".join(loads) or "* none", holds="\n".join(holds) or "* none",
+                     loads="\n".join(load_lines) or "* none", holds="\n".join(holds) or "* none",
                      control="\n".join(control))
     check_deck(lines)
     return lines, plan

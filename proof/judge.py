@@ -4,7 +4,7 @@
 import math
 from dataclasses import asdict, dataclass
 
-from proof import deck
+from proof import deck, logic
 from proof.errors import ProofError
 
 # ---- bounds ------------------------------------------------------------------
@@ -135,12 +135,15 @@ def simpson(values, step):
 
 
 def admittance_comparisons(plan, values, report_edges):
-    """The quiescent AC against the held run's start, and the held AC sweep against the static edge charge."""
+    """The quiescent AC against the held run's start, and the held AC sweep against the static edge charge.
+
+    report_edges: {(pin, edge, frozenset of (input, level)): (static start, static edge)} of the Lucap report.
+    """
     found = []
     for edge in plan.edges:
         for index, state in enumerate(plan.states):
             tag = deck.figure_name("s", index, edge)
-            figures = report_edges.get((plan.pin, edge, state))
+            figures = report_edges.get((plan.pin, edge, frozenset(logic.parse_state(state))))
             if figures is None:
                 raise ProofError(f"the Lucap report has no {plan.pin} {edge} edge in state {state}")
             start, static = figures

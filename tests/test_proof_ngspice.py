@@ -25,7 +25,7 @@ def linear_run(tmp_path_factory):
     cell = liberty.read(LINEAR)
     circuit = kit.Subcircuit("linear_capacitor", ("A", "VGND", "VPWR", "Y"),
                              (kit.Device("C1", ("A", "VGND"), "2e-15", ()), kit.Device("R1", ("Y", "VGND"), "1e3", ())))
-    lines, plan = deck.pin_deck(cell, circuit, "A", logic.states(cell, "A"), TRANSITION, 11e-15, models, True)
+    lines, plan = deck.pin_deck(cell, circuit, "A", logic.states(cell, "A"), TRANSITION, {"Y": 11e-15}, models, True)
     values, seconds = run_deck(lines, folder / "A", judge.names(plan))
     return plan, values
 
@@ -59,7 +59,7 @@ def test_the_ac_capacitance_of_a_linear_capacitor_comes_back(linear_run):
 
 def test_the_linear_capacitor_passes_every_comparison(linear_run):
     plan, values = linear_run
-    report = {("A", edge, "1"): (CAPACITANCE, CAPACITANCE) for edge in plan.edges}
+    report = {("A", edge, frozenset()): (CAPACITANCE, CAPACITANCE) for edge in plan.edges}
     comparisons = judge.transient_comparisons(plan, values) + judge.admittance_comparisons(plan, values, report)
     assert {item.check for item in comparisons} == {"nominal", "maximum", "minimum", "inside", "charge",
                                                     "ac_start", "ac_static"}
@@ -79,4 +79,4 @@ def deck_lines(folder):
     cell = liberty.read(LINEAR)
     circuit = kit.Subcircuit("linear_capacitor", ("A", "VGND", "VPWR", "Y"),
                              (kit.Device("C1", ("A", "VGND"), "2e-15", ()), kit.Device("R1", ("Y", "VGND"), "1e3", ())))
-    return deck.pin_deck(cell, circuit, "A", logic.states(cell, "A"), TRANSITION, 11e-15, models, True)[0]
+    return deck.pin_deck(cell, circuit, "A", logic.states(cell, "A"), TRANSITION, {"Y": 11e-15}, models, True)[0]

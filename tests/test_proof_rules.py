@@ -135,7 +135,7 @@ def admittance_values(plan, quiet, sweep):
 
 def report(plan):
     # 5 fF, so that the 0.05 fF floor (1%) lies inside both shares
-    return {("A", edge, "1"): (5.0 * FEMTO, 5.0 * FEMTO) for edge in plan.edges}
+    return {("A", edge, frozenset()): (5.0 * FEMTO, 5.0 * FEMTO) for edge in plan.edges}
 
 
 # ---- picks of the greatest and least state -----------------------------------
@@ -437,3 +437,25 @@ def test_a_pin_that_the_cell_does_not_prove_fails_with_exit_2(tmp_path, capsys):
     shutil.copy(LINEAR, cells / "linear_capacitor.lib")
     assert cli.main([str(cells / "linear_capacitor.lib"), "--pin", "Y", "--out", str(tmp_path / "proof")]) == 2
     assert "Y is not a proved pin" in capsys.readouterr().err
+
+
+def test_a_crash_exits_2_and_never_1(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "prove", lambda args, jobs, out: {}["no such figure"])
+    assert cli.main([str(LINEAR), "--out", str(tmp_path)]) == 2
+    assert "the proof crashed" in capsys.readouterr().err
+
+
+def test_a_verdict_of_an_earlier_run_is_removed_before_the_proof(tmp_path):
+    cells = tmp_path / "cells" / "tt_025C_1v80"
+    cells.mkdir(parents=True)
+    shutil.copy(LINEAR, cells / "linear_capacitor.lib")
+    old = tmp_path / "proof" / "tt_025C_1v80" / "linear_capacitor.json"
+    old.parent.mkdir(parents=True)
+    old.write_text('{"verdict": "pass"}')
+    assert cli.main([str(cells / "linear_capacitor.lib"), "--out", str(tmp_path / "proof")]) == 2
+    assert not old.exists()
+
+
+def test_a_report_whose_edges_are_not_records_fails(tmp_path):
+    with pytest.raises(ProofError, match="not a list of records"):
+        cli.read_report(write_report(tmp_path, edges=["A rise"]), liberty.read(LINEAR))
