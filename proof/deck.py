@@ -98,6 +98,9 @@ def pin_deck(cell, circuit, pin, states, transition, loads, models, admittance):
     missing = [port for port in circuit.ports if port not in cell.pins and port not in supplies]
     if missing:
         raise ProofError(f"{cell.name}: the kit netlist's ports {missing} are not pins of the Liberty file")
+    extra = [name for name in list(cell.pins) + list(supplies) if name not in circuit.ports]
+    if extra:
+        raise ProofError(f"{cell.name}: the Liberty pins {extra} are not ports of the kit netlist")
     inner = circuit.inner
     nodes = {net: f"n{index}" for index, net in enumerate(inner)}
     nodes.update({port: port for port in circuit.ports})

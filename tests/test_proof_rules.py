@@ -459,3 +459,25 @@ def test_a_verdict_of_an_earlier_run_is_removed_before_the_proof(tmp_path):
 def test_a_report_whose_edges_are_not_records_fails(tmp_path):
     with pytest.raises(ProofError, match="not a list of records"):
         cli.read_report(write_report(tmp_path, edges=["A rise"]), liberty.read(LINEAR))
+
+
+def circuit_with_ports(*ports):
+    return kit.Subcircuit("linear_capacitor", ports, (kit.Device("C1", ("A", "VGND"), "2e-15", ()),))
+
+
+@pytest.mark.parametrize("ports, message", [(("A", "B", "VGND", "VPWR", "Y"), "not pins of the Liberty file"),
+                                            (("A", "VGND", "VPWR"), "not ports of the kit netlist")])
+def test_a_pin_missing_from_the_liberty_file_or_the_netlist_fails(tmp_path, ports, message):
+    cell = liberty.read(LINEAR)
+    with pytest.raises(ProofError, match=message):
+        deck.pin_deck(cell, circuit_with_ports(*ports), "A", [()], 0.28e-9, {"Y": 11e-15}, tmp_path / "m.lib", True)
+
+
+def test_a_missing_input_pin_fails(tmp_path):
+    text = LINEAR.read_text()
+    start = text.index('        pin ("A") {')
+    end = text.index('        pin ("Y") {')
+    path = tmp_path / "linear_capacitor.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(ProofError, match="no input pin"):
+        liberty.read(path)
