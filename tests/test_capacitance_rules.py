@@ -227,17 +227,21 @@ def test_a_held_run_without_its_start_charge_fails_the_reduction(ebufn_setup, va
         reduce(result)
 
 
+# two driver waveforms of three and of five normalised voltages, over three transitions
+DRIVER_WAVEFORMS = pytest.mark.parametrize("voltages, rows", [
+    ([0.0, 0.5, 1.0], [[0.0, 0.011, 0.023], [0.0, 0.052, 0.107], [0.0, 0.391, 0.797]]),
+    ([0.0, 0.25, 0.5, 0.75, 1.0], [[0.0, 0.004, 0.011, 0.017, 0.023], [0.0, 0.019, 0.052, 0.081, 0.107],
+                                   [0.0, 0.147, 0.391, 0.602, 0.797]]),
+], ids=["three voltages", "five voltages"])
+
+
 def start_window(commands):
     line = next(command for command in commands if command.startswith("meas tran q_start "))
     return float(line.split("from=")[1].split()[0]), float(line.split("to=")[1])
 
 
 @pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("voltages, rows", [
-    ([0.0, 0.5, 1.0], [[0.0, 0.011, 0.023], [0.0, 0.052, 0.107], [0.0, 0.391, 0.797]]),
-    ([0.0, 0.25, 0.5, 0.75, 1.0], [[0.0, 0.004, 0.011, 0.017, 0.023], [0.0, 0.019, 0.052, 0.081, 0.107],
-                                   [0.0, 0.147, 0.391, 0.602, 0.797]]),
-], ids=["three voltages", "five voltages"])
+@DRIVER_WAVEFORMS
 def test_start_window_closes_when_the_pin_has_covered_5_percent(nor4b_setup, voltages, rows, rising):
     setup = copy.copy(nor4b_setup)
     setup.header = SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], voltages, rows),
@@ -520,11 +524,7 @@ def crossing(times, volts, level):
 
 
 @pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("voltages, rows", [
-    ([0.0, 0.5, 1.0], [[0.0, 0.011, 0.023], [0.0, 0.052, 0.107], [0.0, 0.391, 0.797]]),
-    ([0.0, 0.25, 0.5, 0.75, 1.0], [[0.0, 0.004, 0.011, 0.017, 0.023], [0.0, 0.019, 0.052, 0.081, 0.107],
-                                   [0.0, 0.147, 0.391, 0.602, 0.797]]),
-], ids=["three voltages", "five voltages"])
+@DRIVER_WAVEFORMS
 def test_delay_window_ends_at_the_pin_50_percent_crossing(nor4b_setup, voltages, rows, rising):
     setup = copy.copy(nor4b_setup)
     setup.header = SimpleNamespace(time_unit=1e-9, driver=([0.02, 0.1, 0.7], voltages, rows),

@@ -245,41 +245,21 @@ def test_a_missing_liberty_file_fails(tmp_path):
         liberty.read(tmp_path / "absent.lib")
 
 
-def test_a_missing_attribute_fails(tmp_path):
-    path = edited(tmp_path, "            lucap_fall_edge_capacitance : 0.002;\n", "")
-    with pytest.raises(ProofError, match="lucap_fall_edge_capacitance"):
-        liberty.read(path)
-
-
-def test_a_missing_range_fails(tmp_path):
-    path = edited(tmp_path, "            rise_capacitance_range (0.002, 0.002);\n", "")
-    with pytest.raises(ProofError, match="rise_capacitance_range"):
-        liberty.read(path)
-
-
-@pytest.mark.parametrize("garbled", ["0.00x2", "\"0.002\"", "-0.002", "nan"])
-def test_a_garbled_number_fails(tmp_path, garbled):
-    path = edited(tmp_path, "rise_capacitance : 0.002;", f"rise_capacitance : {garbled};")
-    with pytest.raises(ProofError):
-        liberty.read(path)
-
-
-def test_a_range_that_is_not_a_pair_fails(tmp_path):
-    path = edited(tmp_path, "fall_capacitance_range (0.002, 0.002);", "fall_capacitance_range (0.002);")
-    with pytest.raises(ProofError, match="pair"):
-        liberty.read(path)
-
-
-def test_a_corner_whose_name_and_conditions_disagree_fails(tmp_path):
-    path = edited(tmp_path, "        voltage : 1.8;\n", "        voltage : 1.6;\n")
-    with pytest.raises(ProofError, match="does not match"):
-        liberty.read(path)
-
-
-def test_a_file_that_does_not_parse_fails(tmp_path):
-    path = edited(tmp_path, "pin (\"A\") {", "pin (\"A\") {{")
-    with pytest.raises(ProofError):
-        liberty.read(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("            lucap_fall_edge_capacitance : 0.002;\n", "", "lucap_fall_edge_capacitance"),
+    ("            rise_capacitance_range (0.002, 0.002);\n", "", "rise_capacitance_range"),
+    ("rise_capacitance : 0.002;", "rise_capacitance : 0.00x2;", "rise_capacitance"),
+    ("rise_capacitance : 0.002;", "rise_capacitance : \"0.002\";", "rise_capacitance"),
+    ("rise_capacitance : 0.002;", "rise_capacitance : -0.002;", "rise_capacitance"),
+    ("rise_capacitance : 0.002;", "rise_capacitance : nan;", "rise_capacitance"),
+    ("fall_capacitance_range (0.002, 0.002);", "fall_capacitance_range (0.002);", "pair"),
+    ("        voltage : 1.8;\n", "        voltage : 1.6;\n", "does not match"),
+    ("pin (\"A\") {", "pin (\"A\") {{", "does not parse"),
+], ids=["missing attribute", "missing range", "garbled number", "quoted number", "negative number", "nan",
+        "range of one number", "corner against conditions", "stray brace"])
+def test_an_edited_liberty_file_fails(tmp_path, old, new, message):
+    with pytest.raises(ProofError, match=message):
+        liberty.read(edited(tmp_path, old, new))
 
 
 # ---- kit netlist -------------------------------------------------------------
