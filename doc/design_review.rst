@@ -20,12 +20,12 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - nor4b_1 A (B=C=0, D_N=1) draws 2.02 fF over the whole edge, but a step through 2 kohm behaves like 1.72 fF rising and 1.61 fF falling, and through 20 kohm like 1.89 and 1.63 fF. A library written with the whole-edge figure fails the resistor proof on every pin, so no planted fault could turn a pass into a fail.
      - high
      - The capacitance attributes carry the delay capacitance (charge to the pin's 50% crossing over half the swing). The proof compares the pin's 50% time with a linear capacitor of the written value, at R values chosen per pin from a study over 2 to 200 kohm, and proves the edge charge by the charge through R within 1%.
-     - The reference transition study (Lucap reference transition study, sections 5 and 6) chose 0.282311 ns. The proof (Lucap capacitance proof) judges every written pin. On the CI sample characterised and proved on commit c029506, nor4b_1 A passes every comparison at 0.5, 1 and 2 times the reference transition, at worst +1.66% against 5%.
+     - The reference transition study (Lucap reference transition study, sections 5 and 6) chose 0.282311 ns. The proof (Lucap capacitance proof) judges every written pin. On the CI sample characterised and proved on commit 3ac490b, nor4b_1 A passes every comparison at 0.5, 1 and 2 times the reference transition, at worst +1.65% against 5%.
    * - DR2
      - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
      - high
      - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
-     - The ``rise_fall_swap`` entry of ``signoff/lucap.toml``. At 0.282311 ns nor4b_1 A is written with 1.9472 fF rising and 1.6558 fF falling, 17.6% apart. Swapped, the proof of pin A misses by +17.8% rising and -13.6% falling against 5% (Lucap capacitance proof, section 7).
+     - The ``rise_fall_swap`` entry of ``signoff/lucap.toml``. At 0.282311 ns nor4b_1 A is written with 1.9473 fF rising and 1.6560 fF falling, 17.6% apart. Swapped, the proof of pin A misses by +17.8% rising and -13.6% falling against 5% (Lucap capacitance proof, section 7).
    * - DR3
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
@@ -119,8 +119,8 @@ The table below holds the cases of the second review, filed as issue 4 (R2), and
    * - B3
      - ebufn_8 TE_B falling: the delay capacitance, 6.675 fF, lies a factor 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which allows a factor of 1.35.
      - medium
-     - Closed. The resistor proof judges the delay capacitance and passes TE_B, at worst -3.00% rising and +3.81% falling against 5%, at 0.282311 ns, where the written fall capacitance is 6.69 fF. ebufn_8 is now left out of the library for a miss on Z (P1), so signoff no longer judges TE_B, and the row was removed because nothing fails under it.
-     - The proof run of commit c029506 (Lucap capacitance proof, section 6).
+     - Closed. The resistor proof judges the delay capacitance and passes TE_B, at worst -2.99% rising and +3.74% falling against 5%, at 0.282311 ns, where the written fall capacitance is 6.69 fF. ebufn_8 is now left out of the library for a miss on Z (P1), so signoff no longer judges TE_B, and the row was removed because nothing fails under it.
+     - The proof run of commit 3ac490b (Lucap capacitance proof, section 6).
    * - B4
      - ngspice reports dynamic gmin stepping on its error stream as ``Note:`` lines during operating points at gmin 1e-15, which failed logic benches that had converged.
      - medium
@@ -265,7 +265,7 @@ Four parts of the plan changed after the first landing: named kit corners, the '
      - A batch deck parses the models for about 7 s, so one deck per point would cost about 22 minutes of CPU on nor4b_1 alone.
      - medium
      - One deck per cell, corner and pin, whose control block steps through the states, edges and R values with ``alter``.
-     - The seconds of every deck in each verdict: 22 to 28 s per pin of nor4b_1 (64 transients and 640 AC analyses each) on commit c029506.
+     - The seconds of every deck in each verdict: 19 to 22 s per pin of nor4b_1 (96 transients and 608 AC analyses each) on commit 3ac490b.
 
 5. Cases found while building the proof
 =======================================
@@ -282,12 +282,12 @@ The table below holds the cases that the proof, its study and its test cases fou
      - fix or reason for none
      - covered by
    * - P1
-     - ebufn_8 Z with the driver off, driven through R: its effective capacitance moves with the drive, from 4.145 fF at 0.5 times the reference transition to 4.685 fF at 2 times (falling, state !A&TE_B), against 4.791 fF written. The proof misses by up to -13.47%. Z reaches the inner nets of the output stage through transistor channels, whose resistance holds their charge back on a fast edge.
+     - ebufn_8 Z with the driver off, driven through R: its effective capacitance moves with the drive, from 4.146 fF at 0.5 times the reference transition to 4.685 fF at 2 times (falling, state !A&TE_B), against 4.792 fF written. The proof misses by up to -13.48%. Z reaches the inner nets of the output stage through transistor channels, whose resistance holds their charge back on a fast edge.
      - high
      - None within one value per edge, which Liberty's capacitance attributes hold. ebufn_8 is left out of the library and listed with its error. Receiver capacitance tables per slew (a later release) are the model that can carry it.
      - Pending rows ``lucap:liberty:sky130_fd_sc_hd__ebufn_8/tt_025C_1v80/present`` and its ``library:`` twin.
    * - P2
-     - nor4b_1 D_N rising, driven through R: 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written, a miss of +8.37% at 2 times. D_N drives an inverter, which switches before the pin's 50% crossing on a slow edge. At 0.122474 ns the miss was +6.57%. The study's pins, which the issue fixed, do not include D_N.
+     - nor4b_1 D_N rising, driven through R: 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written, a miss of +8.41% at 2 times. D_N drives an inverter, which switches before the pin's 50% crossing on a slow edge. At 0.122474 ns the miss was +6.57%. The study's pins, which the issue fixed, do not include D_N.
      - high
      - None within one value per edge. nor4b_1 is left out of the library and listed with its error. The three planted faults moved to pin A, whose proof passes.
      - Pending rows ``lucap:liberty:sky130_fd_sc_hd__nor4b_1/tt_025C_1v80/present`` and its ``library:`` twin.
@@ -295,7 +295,7 @@ The table below holds the cases that the proof, its study and its test cases fou
      - The first AC comparison took the quiescent AC with the channel nets free. On nor4b_1 B rising in state A&C&!D_N it gave 1.334 fF against the held run's 1.895 fF (-29.6%), because a floating stack net follows the gate in small signal.
      - medium
      - The quiescent AC is taken with the channel nets held, as in the held run it is compared with.
-     - The proof run of commit c029506: every ``ac_start`` comparison within +1.40%.
+     - The proof run of commit 3ac490b: every ``ac_start`` comparison within +1.39%.
    * - P4
      - ngspice writes its notes on gmin stepping to the error stream unbuffered, and in one log file they cut a printed figure in two (``a_s_3_rise_b``, three note lines, ``ias20 = ...``), so the figure was missing and the proof stopped.
      - medium

@@ -85,7 +85,7 @@ A net is held by a 1 mohm resistor to a source set to the net's operating-point 
 
 ``make`` characterises, proves and then merges. The proof writes one verdict per cell and corner, ``build/proof/CORNER/CELL.json``, with every comparison (pin, edge, check, state, R, measured and written value, error and bound) and the seconds of each deck. It prints one summary line per cell and one line per missed comparison, for example::
 
-    proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 D_N rise nominal state !A&B&C R 409.3 kohm: measured 1.0782 fF against 0.9950 fF, error +8.37% outside 5.03%
+    proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 D_N rise nominal state !A&B&C R 409.5 kohm: measured 1.0782 fF against 0.9947 fF, error +8.40% outside 5.03%
 
 It exits 0 when every cell passed, 1 when a comparison missed and 2 when it could not run. The merge leaves a cell with a missed comparison at any corner out of every corner's library, and fails unless the cell stands on ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` for every corner of the cell list.
 
@@ -116,37 +116,37 @@ The bounds are those of the specification and the plan, and none was changed by 
 6. Results of the CI sample
 ===========================
 
-The CI sample (nor4b_1 and ebufn_8 at tt_025C_1v80) was characterised afresh and proved on commit c029506 with ``make ci-lib JOBS=6``, at the reference transition of 0.282311 ns. The table below gives, per pin and edge, the worst delay comparison as a share of its bound with its check, state and R, and the worst charge and AC errors. nor4b_1 took 416 comparisons and ebufn_8 124, and the seven decks ran for 22 to 38 s each.
+The CI sample (nor4b_1 and ebufn_8 at tt_025C_1v80) was characterised afresh and proved on commit 3ac490b with ``make ci-lib JOBS=4``, at the reference transition of 0.282311 ns. The table below gives, per pin and edge, the worst delay comparison as a share of its bound with its check, state and R, and the worst charge and AC errors. nor4b_1 took 416 comparisons and ebufn_8 124, and the seven decks ran for 16 to 29 s each.
 
 =======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
 cell     pin   edge  worst %  bound %  check    state       R kohm  charge %  ac_start %  ac_static %  verdict
 =======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
-nor4b_1  A     rise  +1.53    5.00     minimum  !B&!C&D_N   209.2   +0.30     +0.65       -0.03        pass
-nor4b_1  A     fall  +1.66    5.00     nominal  !B&!C&!D_N  246     -0.02     +0.76       -0.01        pass
-nor4b_1  B     rise  +2.56    5.00     minimum  A&!C&D_N    211.2   +0.26     +0.66       -0.05        pass
-nor4b_1  B     fall  +1.62    5.00     nominal  !A&!C&!D_N  248     +0.01     +0.76       -0.01        pass
-nor4b_1  C     rise  +3.83    5.00     nominal  !A&!B&D_N   212.4   +0.21     +0.66       -0.05        pass
-nor4b_1  C     fall  +1.82    5.00     nominal  !A&!B&D_N   252.7   -0.01     +0.76       -0.01        pass
-nor4b_1  D_N   rise  +8.37    5.03     inside   !A&!B&C     409.3   -0.04     +0.71       -0.05        miss
-nor4b_1  D_N   fall  +1.52    5.47     nominal  !A&!B&C     445.7   +0.01     +0.58       -0.01        pass
-ebufn_8  A     rise  +4.25    5.00     nominal  TE_B        103.1   -0.01     +0.65       -0.03        pass
-ebufn_8  A     fall  +1.77    5.00     nominal  TE_B        124.1   +0.02     +0.76       -0.01        pass
-ebufn_8  TE_B  rise  -3.00    5.00     minimum  !A          8.787   -0.08     +0.61       -0.03        pass
-ebufn_8  TE_B  fall  +3.81    5.00     minimum  !A          60.88   +0.04     +1.40       -0.01        pass
-ebufn_8  Z     rise  -5.17    5.00     nominal  !A&TE_B     7.452   +0.06     none        none         miss
-ebufn_8  Z     fall  -13.47   5.00     minimum  !A&TE_B     5.843   +0.64     none        none         miss
+nor4b_1  A     rise  +1.53    5.00     minimum  !B&!C&D_N   209.2   +0.33     +0.64       -0.01        pass
+nor4b_1  A     fall  +1.65    5.00     nominal  !B&!C&!D_N  246     +0.00     +0.75       -0.00        pass
+nor4b_1  B     rise  +2.54    5.00     minimum  A&!C&D_N    211.2   +0.31     +0.65       -0.02        pass
+nor4b_1  B     fall  +1.62    5.00     nominal  !A&!C&!D_N  248     +0.01     +0.76       +0.00        pass
+nor4b_1  C     rise  +3.85    5.00     nominal  !A&!B&D_N   212.4   +0.24     +0.65       -0.02        pass
+nor4b_1  C     fall  +1.81    5.00     nominal  !A&!B&D_N   252.7   -0.00     +0.76       +0.00        pass
+nor4b_1  D_N   rise  +8.41    5.03     inside   !A&!B&C     409.5   -0.02     +0.70       -0.03        miss
+nor4b_1  D_N   fall  +1.47    5.47     nominal  !A&!B&C     445.5   +0.01     +0.58       -0.01        pass
+ebufn_8  A     rise  +4.28    5.00     nominal  TE_B        103.1   -0.02     +0.64       -0.02        pass
+ebufn_8  A     fall  +1.71    5.00     nominal  TE_B        124     +0.00     +0.75       -0.00        pass
+ebufn_8  TE_B  rise  -2.99    5.00     minimum  !A          8.788   -0.09     +0.60       -0.02        pass
+ebufn_8  TE_B  fall  +3.74    5.00     minimum  !A          60.84   +0.01     +1.39       -0.01        pass
+ebufn_8  Z     rise  -5.16    5.00     nominal  !A&TE_B     7.453   +0.03     none        none         miss
+ebufn_8  Z     fall  -13.48   5.00     minimum  !A&TE_B     5.845   +0.66     none        none         miss
 =======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
 
-Two pins miss, so both cells are left out of the merged library and stand on ``signoff/pending`` with their errors. nor4b_1 D_N rising reads 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written. D_N drives an inverter, and on a slow edge the inverter switches before the pin's 50% crossing, so its Miller charge falls inside the delay window. ebufn_8 Z with its driver off reads from 4.145 to 4.685 fF over the three drives (falling, state !A&TE_B) against 4.791 fF written, because Z reaches the inner nets of the output stage through transistor channels, which hold their charge back on a fast edge. Neither pin can be written as one value per edge that holds within 5% from 0.5 to 2 times the transition, so no choice of the reference transition lets both pass. The study that chose it did not cover these two pins, and at the earlier reference transition of 0.122474 ns D_N rising missed by +6.57% and Z by -10.4%.
+Two pins miss, so both cells are left out of the merged library and stand on ``signoff/pending`` with their errors. nor4b_1 D_N rising reads 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written. D_N drives an inverter, and on a slow edge the inverter switches before the pin's 50% crossing, so its Miller charge falls inside the delay window. ebufn_8 Z with its driver off reads from 4.146 to 4.685 fF over the three drives (falling, state !A&TE_B) against 4.792 fF written, because Z reaches the inner nets of the output stage through transistor channels, which hold their charge back on a fast edge. Neither pin can be written as one value per edge that holds within 5% from 0.5 to 2 times the transition, so no choice of the reference transition lets both pass. The study that chose it did not cover these two pins, and at the earlier reference transition of 0.122474 ns D_N rising missed by +6.57% and Z by -10.4%.
 
-ebufn_8 TE_B passes at worst -3.00% rising and +3.81% falling. Its written fall capacitance, 6.69 fF, lies a factor of about 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which that comparison cannot serve. While ebufn_8 is left out, signoff does not judge TE_B, so no row stands for it.
+ebufn_8 TE_B passes at worst -2.99% rising and +3.74% falling. Its written fall capacitance, 6.69 fF, lies a factor of about 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which that comparison cannot serve. While ebufn_8 is left out, signoff does not judge TE_B, so no row stands for it.
 
-Every AC comparison passed. The quiescent AC capacitance lies within +1.40% of the held run's first 5%, which averages the capacitance over the first 90 mV of the swing, and the integrated AC capacitance lies within 0.05% of the static part of the edge charge.
+Every AC comparison passed. The quiescent AC capacitance lies within +1.39% of the held run's first 5%, which averages the capacitance over the first 90 mV of the swing, and the integrated AC capacitance lies within 0.03% of the static part of the edge charge.
 
 7. Planted faults
 =================
 
-Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of ``signoff/lucap.toml`` whose build characterises the CI sample only, without proof or merge, and whose command proves pin A of nor4b_1's per-cell files. A clean nor4b_1 misses on D_N, so the faults are planted on pin A and the command proves pin A alone. On a clean copy the same command passes, with A's worst comparison at +1.66%. The margin of each fault is the least error among the nominal comparisons of its pin, over both edges and the three R values, given below with the bound it leaves. The figures come from the three faults built and proved on commit 9c8311a.
+Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of ``signoff/lucap.toml`` whose build characterises the CI sample only, without proof or merge, and whose command proves pin A of nor4b_1's per-cell files. A clean nor4b_1 misses on D_N, so the faults are planted on pin A and the command proves pin A alone. On a clean copy the same command passes, with A's worst comparison at +1.65%. The margin of each fault is the least error among the nominal comparisons of its pin, over both edges and the three R values, given below with the bound it leaves. The figures come from the three faults built and proved on commit 3ac490b, from the cache of the run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -156,14 +156,14 @@ Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of `
      - patch changes
      - least nominal error against the bound
    * - rise_fall_swap
-     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.9472 and 1.6558 fF)
-     - rising +17.82% and falling -13.59% against 5%
+     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.9473 and 1.6560 fF)
+     - rising +17.81% and falling -13.59% against 5%
    * - charge_x1000
      - the charge reduction, every charge times 1000
      - -99.86% against 5%, and the charge -99.90% against 1%
    * - nmos_length
      - the netlist reader, X9 on nor4b_1 A (the pull-down NMOS) at twice its length
-     - rising -17.55% and falling -30.01% against 5%, and the charge -22.46% against 1%
+     - rising -17.55% and falling -30.02% against 5%, and the charge -22.47% against 1%
 
 signoff's faults check passed all four entries, the three above and ``range_swap``, in ``signoff run signoff/lucap.toml`` on commit 9c8311a.
 
