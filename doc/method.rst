@@ -30,7 +30,7 @@ The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step se
 
 Before each bench every source of the circuit is set with ``alter``: each input's PWL, each load capacitor, each logic test current, and the control and level of every releasing pull. No state therefore carries over from an earlier bench. Every PWL source is loaded and altered with exactly eight points, because ``alter`` keeps the point count a source was loaded with. Lucap uses no ``alterparam``, which the reference manual (section 3, ``alterparam``) says takes effect only after ``reset``, so no ``reset`` is sent.
 
-Each edge is its own transient, started with ``tran`` from the DC operating point of its starting state. The edge starts at 20 ps, and the time step (also ``tmax``) is the ramp time over 100, at most 5 ps. A bench may run in stages. An edge bench's transient runs to its last tail (section 5.1) but is paused two steps past each earlier tail by ``stop when v(tck) > T``, where ``tck`` is a node driven by ``PWL(0 0 1 1)``, so that its voltage equals the time in seconds. At each pause the figures are measured. The bench ends when its rule (here, the full window has closed) holds, and otherwise the breakpoint is deleted, the next one set and ``resume`` continues the same transient. A stop condition on ``time`` itself is not used, because it sets a breakpoint that moves the time grid and is refused with a warning once the circuit's time, left by the previous paused transient, lies past it. The staged figures of ebufn_8's twelve loaded edges at tt_025C_1v80 equal those of one transient per tail to the last bit, and Z rising with A low, which closes at 16 ns, ran in 3.5 s against 7.6 s for the four separate transients.
+Each edge is its own transient, started with ``tran`` from the DC operating point of its starting state. The edge starts at 20 ps, and the time step (also ``tmax``) is the ramp time over 100, at most 2 ps (Lucap simulator options convergence, section 8). A bench may run in stages. An edge bench's transient runs to its last tail (section 5.1) but is paused two steps past each earlier tail by ``stop when v(tck) > T``, where ``tck`` is a node driven by ``PWL(0 0 1 1)``, so that its voltage equals the time in seconds. At each pause the figures are measured. The bench ends when its rule (here, the full window has closed) holds, and otherwise the breakpoint is deleted, the next one set and ``resume`` continues the same transient. A stop condition on ``time`` itself is not used, because it sets a breakpoint that moves the time grid and is refused with a warning once the circuit's time, left by the previous paused transient, lies past it. The staged figures of ebufn_8's twelve loaded edges at tt_025C_1v80 equal those of one transient per tail to the last bit, and Z rising with A low, which closes at 16 ns, ran in 3.5 s against 7.6 s for the four separate transients.
 
 Every bench starts with ``delete all``, so that no stop condition of the bench before can pause it. After its ``meas`` vectors are read, the plots are destroyed, its printed lines dropped and a NULL command sent to ``ngSpice_Command``. ngspice otherwise keeps a record of every command it has run (about 0.3 kB each, measured), which grew a worker by about 15 kB per staged bench. With it, a worker's resident size grew by less than 0.1 MB over 400 staged benches of the resistor and capacitor test case, and a test holds the growth under 1 MB over 500.
 

@@ -117,7 +117,8 @@ def pin_deck(cell, circuit, pin, states, transition, loads, models, admittance):
     idle = "0 0 1 0 2 0"
     references = []
     for name in REFERENCES:
-        references += [f"VREF_{name} src_{name} 0 PWL({idle})" + (" AC 1" if name == "nominal" else ""), f"RREF_{name} src_{name} ref_{name} 1e3",
+        ac = " AC 1" if name == "nominal" else ""
+        references += [f"VREF_{name} src_{name} 0 PWL({idle}){ac}", f"RREF_{name} src_{name} ref_{name} 1e3",
                        f"CREF_{name} ref_{name} 0 1e-15"]
     # each source's charge, integrated by the simulator into a capacitor; the resistor gives the node
     # a DC level and lets it go by less than 1e-4 over a transient

@@ -170,5 +170,6 @@ def names(plan):
         for edge in plan.edges:
             for index in range(len(plan.states)):
                 tag = deck.figure_name("s", index, edge)
-                wanted += [f"a_{tag}_quiet", f"a_{tag}_reference"] + [f"a_{tag}_bias{point}" for point in range(deck.BIAS_POINTS)]
+                wanted += [f"a_{tag}_quiet", f"a_{tag}_reference"]
+                wanted += [f"a_{tag}_bias{point}" for point in range(deck.BIAS_POINTS)]
     return wanted
