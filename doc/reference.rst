@@ -87,7 +87,7 @@ The delay capacitance is measured with the characteriser's own loaded edge bench
 
 The effective capacitance is measured on a third circuit of each cell, the resistor circuit. It is a copy of the main circuit in which every input source drives its pin through a series resistor, and its title names it. The main and breakdown circuits keep their text, so that their cache keys do not change. Before each bench the driven pin's resistor is set to R with ``alter``, and every other input's to 1 mohm, so that the side inputs stay at their rails.
 
-The driven source ramps linearly from rail to rail in 0.1 ps from 20 ps, and the transient starts from the DC operating point of the starting state, as every Lucap bench does. The time step is R times 0.02 fF, at least 20 fs and at most 5 ps, and the transient runs for R times 100 fF past the ramp. The step is held at 20 fs or more because ngspice stopped at the first time point of ebufn_8 TE_B rising through 344 ohm with steps of 6.9, 8 and 10 fs (section 7.2), and ran with every step tried from 12 fs up. The pin's 50% time t50 is measured from the start of the ramp with ``meas ... when``, beside its 20% and 80% times, and C_eff = (t50 - tau/2) / (R ln 2). A linear 2 fF capacitor measured this way through 2 kohm, 22.09 kohm (k = 0.5 at 0.1224745 ns), 88.35 kohm (k = 2) and 200 kohm gives C_eff within 0.007% of 2 fF and a 20% to 80% time within 0.004% of R C ln 4 on both edges, against the 0.1% that its test allows.
+The driven source ramps linearly from rail to rail in 0.1 ps from 20 ps, and the transient starts from the DC operating point of the starting state, as every Lucap bench does. The time step is R times 0.02 fF, at least 20 fs and at most the characterisation's cap on the time step (5 ps in the runs of sections 7.1 and 7.2, 2 ps in that of section 7.3), and the transient runs for R times 100 fF past the ramp. The step is held at 20 fs or more because ngspice stopped at the first time point of ebufn_8 TE_B rising through 344 ohm with steps of 6.9, 8 and 10 fs (section 7.2), and ran with every step tried from 12 fs up. The pin's 50% time t50 is measured from the start of the ramp with ``meas ... when``, beside its 20% and 80% times, and C_eff = (t50 - tau/2) / (R ln 2). A linear 2 fF capacitor measured this way through 2 kohm, 22.09 kohm (k = 0.5 at 0.1224745 ns), 88.35 kohm (k = 2) and 200 kohm gives C_eff within 0.007% of 2 fF and a 20% to 80% time within 0.004% of R C ln 4 on both edges, against the 0.1% that its test allows.
 
 Each output is loaded as the proof loads it, with sqrt(a b) of the kit load grid points a <= 10 fF < b. ebufn_8 Z has no grid point at or below 10 fF, because its grid starts at 10.25 fF. The study takes the two lowest points for it, and the proof must settle the same case. The loads are given below.
 
@@ -326,3 +326,21 @@ The study was first run on commit 77d4b68, with the same command and three worke
      - ``Timestep too small; time = 6.88319e-26, timestep = 8.60399e-27: trouble with node "n1"``
 
 The failed deck of state !A, run again alone in one ngspice instance, stopped again at the first time point with its own step of 6.883 fs and with 8 and 10 fs. It ran with 6.88 fs and with every step tried from 12 fs to 200 fs, and its t50 agreed within 0.002% between 12 and 20 fs. The 20 fs floor of section 2.3 was added on commit 4b8fb97, and the run of section 7.1 followed. Every figure of the first run that both runs share agrees to the four decimals of the tables, except the worst error of ebufn_8 TE_B rising at 0.0230506 ns, 10.37% in the first run, where the floor changed the step of its R_0.5 bench.
+
+7.3 Run at the 2 ps cap
+-----------------------
+
+The convergence study failed the characterisation's 5 ps cap on the time step at 0.282311 ns, and the cap became 2 ps (Lucap simulator options convergence, section 8). The study was therefore run again on commit 3c44264 with ``python -m lucap.reference --out build/reference2 --jobs 3 --run 3c44264``. All 1248 benches ran afresh and none failed, in 590 s of wall time. The worst proof error of each grid point is given below. The choice is again 0.282311 ns, where mux2_4 S rising at k = 2 is still the only comparison outside the proof's tolerance. The tables of sections 3 to 6 are those of the run of section 7.1.
+
+=========  =======  =================  ======  ===  ==========
+T ns       worst %  pin edge           state   k    comparison
+=========  =======  =================  ======  ===  ==========
+0.01       9.52     ebufn_8 TE_B rise  !A      0.5  least
+0.0230506  10.38    ebufn_8 TE_B rise  !A      0.5  least
+0.0531329  7.39     ebufn_8 TE_B rise  !A      0.5  least
+0.122474   6.95     mux2_4 S rise      !A0&A1  2    greatest
+0.282311   6.11     mux2_4 S rise      !A0&A1  2    greatest
+0.650743   8.64     mux2_4 S rise      !A0&A1  2    greatest
+1.5        18.82    ebufn_8 A rise     TE_B    2    greatest
+=========  =======  =================  ======  ===  ==========
+
