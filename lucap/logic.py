@@ -44,8 +44,7 @@ class Logic:
 
     def states(self, pin):
         """Every assignment of the other inputs, as {pin: level} dicts in counting order."""
-        others = [name for name in self.inputs if name != pin]
-        return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+        return [dict(state) for state in side_states(self.inputs, pin)]
 
     def vector(self, assignment):
         return tuple(assignment[name] for name in self.inputs)
@@ -135,3 +134,9 @@ def discover(setup, results):
                 raise BenchError(f"{cell.name} {output} at {dict(zip(cell.inputs, vector))}: {error}") from None
         table[vector] = levels
     return Logic(list(cell.inputs), list(cell.outputs), table)
+
+
+def side_states(inputs, pin):
+    """Every assignment of the inputs other than pin, as ((name, level), ...) in counting order."""
+    others = [name for name in inputs if name != pin]
+    return [tuple(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]

@@ -2,7 +2,6 @@
 # reference.py : reference transition study against the resistor proof
 # ----------------------------------------------------------------------------
 import argparse
-import itertools
 import json
 import math
 import shlex
@@ -21,6 +20,7 @@ from lucap.engine.deck import Bench, number
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError, LucapError
 from lucap.kit import CORNERS, Kit
+from lucap.logic import side_states
 from lucap.study import figure, table
 
 # ---- settings --------------------------------------------------------------
@@ -215,11 +215,6 @@ class Subject:
         return f"{self.short} {self.pin} {'rise' if rising else 'fall'}"
 
 
-def side_states(cell, pin):
-    others = [name for name in cell.inputs if name != pin]
-    return [tuple(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
-
-
 @dataclass
 class Cell:
     setup: Setup
@@ -246,7 +241,7 @@ def prepare(kit):
             cells[short] = Cell(setup, transitions, reference_point(kit, setup)[1], loads, points)
         subject = Subject(short, pin, cells[short].setup)
         subject.keys = [EdgeKey(pin, state, rising) for rising in (True, False)
-                        for state in side_states(subject.setup.cell, pin)]
+                        for state in side_states(subject.setup.cell.inputs, pin)]
         subjects.append(subject)
     grids = {cell.transitions for cell in cells.values()}
     if len(grids) != 1:
