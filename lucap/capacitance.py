@@ -147,9 +147,15 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
             return []
         return [f"stop when v({TIME_NODE}) > {number(end + tails[position] + 2 * step)}"]
 
+    # savecurrents asks for the device currents with save lines, and delete all, which clears the stop
+    # conditions before each bench and stage, clears them too; without them @m...[id] is the device's
+    # present value, a scalar, and the drain figures read zero
+    saves = ([" ".join(["save all"] + [setup.probes[index].drain_current for index in probes])]
+             if probes else [])
     last = end + tails[-1] + 2 * step
-    commands = preamble + pause(0) + [f"tran {number(step)} {number(last)} 0 {number(step)}"] + measure(tails[0])
-    stages = tuple(tuple(["delete all"] + pause(position) + ["resume"] + measure(tail))
+    commands = (saves + preamble + pause(0) + [f"tran {number(step)} {number(last)} 0 {number(step)}"]
+                + measure(tails[0]))
+    stages = tuple(tuple(["delete all"] + saves + pause(position) + ["resume"] + measure(tail))
                    for position, tail in enumerate(tails) if position > 0)
     circuit = setup.breakdown if kind == "breakdown" else setup.main
     label = f"{cell.short}/{setup.corner.name}/{kind}/{key.pin}/{key.name}/{key.state_text()}"

@@ -2,6 +2,8 @@
 # test_method.py : pin-capacitance method against physics and second runs
 # ----------------------------------------------------------------------------
 import itertools
+import shutil
+import subprocess
 from dataclasses import replace
 
 import pytest
@@ -9,11 +11,12 @@ import pytest
 from lucap import capacitance, liberty
 from lucap.capacitance import check_sum
 from lucap.circuit import channel_nets
+from lucap.engine.deck import number
 from lucap.errors import BenchError
 from lucap.logic import DRIVEN_MOVE, PROBE_CURRENT, classify
 from simulation import (AC_POINTS, CORNER, EXTRA_CAPACITANCE, FEMTO, NOR4B_STATE, PICO, closed, discovered,
-                        ebufn_characterised, fF, figures, finite, inv_runs, mux_runs, nor4b_runs, pool, ps, record,
-                        setup, trapezoid)
+                        ebufn_characterised, edge_bench, fF, figures, finite, inv_runs, mux_runs, nor4b_runs, pool, ps,
+                        record, reference, setup, trapezoid)
 
 VDD = CORNER.vdd
 
@@ -206,6 +209,59 @@ def test_breakdown_without_one_probe_fails_the_sum(pool):
         parts = sum(values[f"p{index}_full"] for index in probes if index != dropped)
         with pytest.raises(BenchError, match="add up to"):
             check_sum(parts, whole, f"A rise without probe {dropped}")
+
+
+def batch_figures(bench, tail, names, folder):
+    """The named figures of a bench run again by ngspice -b as one plain transient, measured at the tail.
+
+    The deck is the bench's circuit and its commands with no stop condition, no delete and no resume,
+    so the transient runs to its end in one go and the device currents that savecurrents saves stay saved.
+    """
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the second simulation cannot run"
+    mark = f"let window_tail = {number(tail)}"
+    dropped = ("stop when", "delete all", "resume")
+    commands = [command for command in bench.commands if not command.startswith(dropped)]
+    if mark not in commands:
+        # the transient and the measures of the stage that closed the window at this tail
+        stages = [stage for stage in bench.stages if mark in stage]
+        assert len(stages) == 1, f"no one stage of {bench.label} measures at {tail} s"
+        tran = next(index for index, command in enumerate(commands) if command.startswith("tran "))
+        commands = commands[:tran + 1] + [command for command in stages[0] if not command.startswith(dropped)]
+    circuit = [line for line in bench.circuit.lines if line.strip().lower() != ".end"]
+    deck = folder / "second.sp"
+    deck.write_text("\n".join([*circuit, ".control", *commands, f"print {' '.join(names)}", ".endc", ".end"]) + "\n")
+    done = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    values = {}
+    for line in done.stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            values[parts[0].strip()] = float(parts[1])
+    assert set(values) == set(names), f"ngspice -b gave {values} for {names}: {done.stderr[-400:]}"
+    return values
+
+
+def test_drain_charge_and_peak_equal_a_plain_batch_transient(pool, tmp_path):
+    """nor4b_1 A rising, B=C=0 D_N=1: X9 pulls Y down, so its drain charge is at least the load's C V."""
+    runs = nor4b_runs()
+    edge_key = runs["rise"]
+    values = closed(runs["breakdown"][edge_key], "nor4b_1 A rise breakdown")
+    cell_setup = setup("nor4b_1")
+    bench = edge_bench("nor4b_1", edge_key, "breakdown")
+    index = next(k for k, probe in enumerate(cell_setup.probes) if probe.pin == "A" and probe.device == "X9")
+    names = [f"d{index}_charge", f"d{index}_peak"]
+    second = batch_figures(bench, values["window_tail"], names, tmp_path)
+    load = reference("nor4b_1")[1]["Y"]
+    text = (f"nor4b_1 A rise X9: drain charge {values[names[0]] * 1e15:.4f} fC (batch {second[names[0]] * 1e15:.4f}), "
+            f"peak {values[names[1]] * 1e6:.3f} uA (batch {second[names[1]] * 1e6:.3f}), load C V "
+            f"{load * VDD * 1e15:.4f} fC")
+    print(text)
+    for name in names:
+        assert abs(values[name] - second[name]) <= 1e-3 * abs(second[name]), text
+    # hand calculation: Y falls by VDD and its load charge leaves through X9, the one NMOS that conducts;
+    # Y's own drain capacitance, the charge coupled in from A and the PMOS stack's current while it
+    # turns off add less than as much again, so a factor of 2 either way falls outside
+    assert load * VDD <= values[names[0]] < 2 * load * VDD, text
 
 
 # ---- charge sign and edge --------------------------------------------------
