@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cli.py : characterise, merge and bench commands
+# cli.py : characterise, merge, results and bench commands
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -72,6 +72,22 @@ def recorded_command(args, folder=None):
     words += ["--run", args.run]
     if args.fresh:
         words.append("--fresh")
+    return " ".join(shlex.quote(word) for word in words)
+
+
+def results_command(args, folder=None):
+    """The results command as written into its file, each path relative to the folder it ran in or else by
+    its name alone."""
+    folder = Path.cwd() if folder is None else Path(folder)
+
+    def shown(path):
+        inner = relative(path, folder)
+        return str(inner) if inner is not None else Path(path).name
+
+    words = ["python", "-m", "lucap", "results", *(shown(path) for path in args.reports)]
+    if args.proof is not None:
+        words += ["--proof", shown(args.proof)]
+    words += ["--out", shown(args.out)]
     return " ".join(shlex.quote(word) for word in words)
 
 
@@ -155,6 +171,11 @@ def merge(args):
     return merge_files(args)
 
 
+def results(args):
+    from lucap.results import main as results_main
+    return results_main(args, results_command(args))
+
+
 def bench(args):
     from lucap.bench import main as bench_main
     output_folder(args.out)
@@ -193,6 +214,11 @@ def main(argv=None):
     joined.add_argument("--config", help="signoff configuration that must list every merged cell")
     joined.add_argument("--pending", help="pending list that may hold failed cells")
     joined.set_defaults(handler=merge)
+    tables = commands.add_parser("results", help="write the results tables of a run's reports as reStructuredText")
+    tables.add_argument("reports", nargs="+", help="per-cell reports, build/reports/CORNER/CELL.json")
+    tables.add_argument("--proof", help="folder of CORNER/CELL.json proof verdicts, such as build/proof")
+    tables.add_argument("--out", required=True, help="the reStructuredText file to write")
+    tables.set_defaults(handler=results)
     timed = commands.add_parser("bench", help="time the engine against one ngspice process per bench")
     timed.add_argument("--count", type=int, default=40)
     timed.add_argument("--out", default="build")

@@ -1,0 +1,294 @@
+# ----------------------------------------------------------------------------
+# results.py : results tables of the method document
+# ----------------------------------------------------------------------------
+import contextlib
+import json
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from lucap import __version__
+from lucap.errors import InputError, not_utf8
+
+EDGES = ("rise", "fall")
+DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
+PARTS = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
+VERDICTS = ("pass", "miss")
+
+
+@dataclass
+class Row:
+    pin: str
+    edge: str
+    least: float
+    least_state: str
+    greatest: float
+    greatest_state: str
+    edge_greatest: float
+    edge_state: str
+    static_delay: float          # None where the pin has no held run
+    miller_delay: float
+    miller_edge: float
+
+
+@dataclass
+class Cell:
+    path: Path
+    name: str
+    corner: str
+    run: str
+    rows: list
+
+    @property
+    def short(self):
+        return self.name.split("__", 1)[-1]
+
+
+@dataclass
+class Verdict:
+    word: str
+    comparisons: int
+    misses: int
+    worst: dict
+
+
+# ---- fields ----------------------------------------------------------------
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_json(path, what):
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise InputError(f"{path}: the {what} does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the {what} does not parse: {not_utf8(error)}") from None
+    except OSError as error:
+        raise InputError(f"{path}: the {what} cannot be read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: the {what} does not parse: {error}") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: the {what} is not a JSON object")
+    return data
+
+
+def text(data, key, path, where=""):
+    value = data.get(key)
+    if not isinstance(value, str) or not value:
+        raise InputError(f"{path}: {where}{key} is missing or not text")
+    return value
+
+
+def number(data, key, path, where="", empty=False):
+    """A finite number; None only where empty allows it and the field is present."""
+    value = data.get(key)
+    if empty and key in data and value is None:
+        return None
+    if not finite(value):
+        raise InputError(f"{path}: {where}{key} is missing or not a number")
+    return float(value)
+
+
+def mapping(data, key, path):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise InputError(f"{path}: {key} is missing or not a JSON object")
+    return value
+
+
+def records(data, key, path):
+    value = data.get(key)
+    if not isinstance(value, list) or not all(isinstance(item, dict) for item in value):
+        raise InputError(f"{path}: {key} is missing or not a list of records")
+    return value
+
+
+# ---- report ----------------------------------------------------------------
+def read_report(path):
+    data = read_json(path, "Lucap report")
+    name, corner, run = (text(data, key, path) for key in ("cell", "corner", "run"))
+    functions = mapping(data, "functions", path)
+    three_state = mapping(data, "three_state", path)
+    pins = mapping(data, "pins", path)
+    if not pins:
+        raise InputError(f"{path}: the report holds no pin")
+
+    # inputs, then three-state outputs
+    inputs = [pin for pin in pins if pin not in functions]
+    outputs = [pin for pin in pins if pin in functions]
+    for pin in outputs:
+        if not three_state.get(pin):
+            raise InputError(f"{path}: output {pin} is reported as a pin but has no three-state condition")
+
+    # edge entries by pin, edge and state
+    entries = {}
+    for item in records(data, "edges", path):
+        key = tuple(text(item, field, path, "an edge's ") for field in ("pin", "edge", "state"))
+        if key in entries:
+            raise InputError(f"{path}: edge {' '.join(key)} is reported twice")
+        entries[key] = item
+
+    rows = []
+    for pin in inputs + outputs:
+        summary = pins[pin]
+        if not isinstance(summary, dict):
+            raise InputError(f"{path}: pin {pin} is not a JSON object")
+        for edge in EDGES:
+            rows.append(pin_row(path, pin, edge, summary, entries, pin in outputs))
+    return Cell(Path(path), name, corner, run, rows)
+
+
+def pin_row(path, pin, edge, summary, entries, driver_off):
+    where = f"pin {pin} "
+    values = [number(summary, f"{edge}_{kind}_fF", path, where) for kind in ("min", "max", "edge_max")]
+    states = [text(summary, f"{edge}_{kind}_state", path, where) for kind in ("min", "max", "edge_max")]
+
+    # the parts are those of the edge at the written value's state
+    entry = entries.get((pin, edge, states[1]))
+    if entry is None:
+        raise InputError(f"{path}: no {pin} {edge} edge is reported in state {states[1]}, the state of its "
+                         f"{edge}_max_fF")
+    where = f"edge {pin} {edge} {states[1]} "
+    delay = number(entry, "delay_capacitance_fF", path, where)
+    if delay != values[1]:
+        raise InputError(f"{path}: {where}has delay_capacitance_fF {delay:g}, not the {edge}_max_fF "
+                         f"{values[1]:g} of pin {pin}")
+    parts = [number(entry, key, path, where, empty=driver_off) for key in PARTS]
+    return Row(pin, edge, values[0], states[0], values[1], states[1], values[2], states[2], *parts)
+
+
+# ---- verdict ---------------------------------------------------------------
+def worst(points):
+    """The delay comparison of largest |error|; the first one on a tie."""
+    found = None
+    for point in points:
+        if point["check"] in DELAY_CHECKS and (found is None or abs(point["error_pct"]) > abs(found["error_pct"])):
+            found = point
+    return found
+
+
+def read_verdict(path, cell):
+    data = read_json(path, "proof verdict")
+    if (data.get("cell"), data.get("corner")) != (cell.name, cell.corner):
+        raise InputError(f"{path}: the proof verdict judges cell {data.get('cell')!r} at corner "
+                         f"{data.get('corner')!r}, not {cell.name} at {cell.corner}")
+    word = data.get("verdict")
+    if word not in VERDICTS:
+        raise InputError(f"{path}: the verdict {word!r} is neither pass nor miss")
+
+    # points and misses
+    misses = records(data, "misses", path)
+    points = records(data, "points", path)
+    for position, point in enumerate(points, 1):
+        where = f"point {position} "
+        for key in ("pin", "edge", "check", "state"):
+            text(point, key, path, where)
+        for key in ("error_pct", "bound_pct"):
+            number(point, key, path, where)
+        if not isinstance(point.get("passed"), bool):
+            raise InputError(f"{path}: {where}passed is missing or not true or false")
+    failed = sum(not point["passed"] for point in points)
+    if (word == "miss") != bool(misses) or len(misses) != failed:
+        raise InputError(f"{path}: a {word} verdict with {len(misses)} misses and {failed} failed points")
+    if (found := worst(points)) is None:
+        raise InputError(f"{path}: the proof verdict holds no delay comparison")
+    return Verdict(word, len(points), len(misses), found)
+
+
+# ---- text ------------------------------------------------------------------
+def femto(value):
+    return "none" if value is None else f"{value:.4f}"
+
+
+def signed(value):
+    return "none" if value is None else f"{value:+.4f}"
+
+
+def list_table(widths, header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in (header, *rows):
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {item}" for item in row[1:]]
+    return lines
+
+
+def summary_lines(cells, verdicts):
+    header = ("cell", "verdict", "comparisons", "misses", "worst %", "pin", "edge", "state", "bound %")
+    rows = []
+    for cell, verdict in zip(cells, verdicts):
+        point = verdict.worst
+        rows.append((cell.short, verdict.word, verdict.comparisons, verdict.misses, f"{point['error_pct']:+.2f}",
+                     point["pin"], point["edge"], point["state"], f"{point['bound_pct']:.2f}"))
+    return (["The proof verdicts are summarised below, with the delay comparison of largest error in each cell "
+             "and its bound, both in percent.", ""]
+            + list_table((10, 8, 10, 8, 8, 6, 6, 16, 8), header, rows) + [""])
+
+
+def cell_lines(cell):
+    header = ("pin", "edge", "written", "least", "state", "greatest", "state", "greatest edge", "state",
+              "static delay", "Miller delay", "Miller edge")
+    rows = [(row.pin, row.edge, femto(row.greatest), femto(row.least), row.least_state, femto(row.greatest),
+             row.greatest_state, femto(row.edge_greatest), row.edge_state, femto(row.static_delay),
+             signed(row.miller_delay), signed(row.miller_edge)) for row in cell.rows]
+    return ([cell.short, "-" * len(cell.short), "",
+             f"The pin capacitance of {cell.short} is given below per pin and edge, with its parts at the state "
+             "of the written value.", ""]
+            + list_table((6, 6, 8, 8, 14, 8, 14, 8, 14, 8, 8, 8), header, rows) + [""])
+
+
+def document(cells, verdicts, command):
+    first = cells[0]
+    lines = [f".. Generated by Lucap {__version__} from the reports of run {first.run} at {first.corner}. "
+             "Edits are lost when it is generated again.",
+             f".. Command: {command}", "",
+             f"The tables below are generated from the reports of run {first.run} at {first.corner}. Capacitances "
+             "are in fF. The written value is the greatest delay capacitance over the side states, and the static "
+             "and Miller parts are taken at its state. A three-state output is measured with its driver off and "
+             "has no held run, so its parts read none.", ""]
+    if verdicts is not None:
+        lines += summary_lines(cells, verdicts)
+    for cell in cells:
+        lines += cell_lines(cell)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# ---- command ---------------------------------------------------------------
+def read_all(report_paths, proof):
+    cells = []
+    for path in report_paths:
+        cell = read_report(path)
+        if cells and (cell.run, cell.corner) != (cells[0].run, cells[0].corner):
+            raise InputError(f"{path}: the report is of run {cell.run} at {cell.corner}, but {cells[0].path} "
+                             f"is of run {cells[0].run} at {cells[0].corner}")
+        if any(cell.name == other.name for other in cells):
+            raise InputError(f"{path}: cell {cell.name} is given twice")
+        cells.append(cell)
+    if proof is None:
+        return cells, None
+    verdicts = [read_verdict(Path(proof) / cell.corner / f"{cell.name}.json", cell) for cell in cells]
+    return cells, verdicts
+
+
+def write(target, text):
+    """Write through a temporary file, so that a failed run leaves no partial table."""
+    target = Path(target)
+    if target.is_dir():
+        raise InputError(f"--out {target} is a folder, not a file")
+    temporary = target.with_name(target.name + f".{os.getpid()}.tmp")
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text(text, encoding="utf-8")
+        os.replace(temporary, target)
+    except OSError as error:
+        with contextlib.suppress(OSError):
+            temporary.unlink()
+        raise InputError(f"--out {target} cannot be written: {error.strerror}") from None
+
+
+def main(args, command):
+    cells, verdicts = read_all(args.reports, args.proof)
+    write(args.out, document(cells, verdicts, command))
+    print(f"lucap results: wrote {args.out} with {len(cells)} cells")
+    return 0
