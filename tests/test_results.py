@@ -1,0 +1,379 @@
+# ----------------------------------------------------------------------------
+# test_results.py : the results tables of the method document
+# ----------------------------------------------------------------------------
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import REPOSITORY, write_text
+from lucap import cli
+
+CASES = REPOSITORY / "tests" / "cases" / "results"
+CORNER = "tt_025C_1v80"
+NOR4B = "sky130_fd_sc_hd__nor4b_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+COLUMNS = ("pin", "edge", "written", "least", "least state", "greatest", "greatest state", "edge greatest",
+           "edge state", "static delay", "miller delay", "miller edge")
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A copy of the case reports and verdicts under build/, with the test run from the folder above it."""
+    shutil.copytree(CASES / "reports", tmp_path / "build" / "reports")
+    shutil.copytree(CASES / "proof", tmp_path / "build" / "proof")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path / "build"
+
+
+def report_path(name, corner=CORNER):
+    return Path("build") / "reports" / corner / f"{name}.json"
+
+
+def verdict_path(name, corner=CORNER):
+    return Path("build") / "proof" / corner / f"{name}.json"
+
+
+def edit(path, change):
+    data = json.loads(Path(path).read_text())
+    change(data)
+    Path(path).write_text(json.dumps(data))
+
+
+def generate(*reports, proof=True, out="results.rst"):
+    argv = ["results", *map(str, reports or (report_path(NOR4B), report_path(EBUFN)))]
+    if proof:
+        argv += ["--proof", "build/proof"]
+    return cli.main(argv + ["--out", out])
+
+
+def tables(path="results.rst"):
+    """{section title or None: [rows of cells]} of the list-tables of a written file, header rows left out."""
+    lines = Path(path).read_text().splitlines()
+    found, title = {}, None
+    for line, below in zip(lines, lines[1:] + [""]):
+        if line and below == "-" * len(line):
+            title = line
+        elif line.startswith("   * - "):
+            found.setdefault(title, []).append([line[7:]])
+        elif line.startswith("     - "):
+            found[title][-1].append(line[7:])
+    return {name: rows[1:] for name, rows in found.items()}
+
+
+def rows_of(cell, path="results.rst"):
+    return [dict(zip(COLUMNS, row)) for row in tables(path)[cell]]
+
+
+def row(cell, pin, edge, path="results.rst"):
+    [found] = [item for item in rows_of(cell, path) if (item["pin"], item["edge"]) == (pin, edge)]
+    return found
+
+
+def summary(cell, path="results.rst"):
+    [found] = [item for item in tables(path)[None] if item[0] == cell]
+    return found
+
+
+# ---- cell tables -----------------------------------------------------------
+def test_each_cell_gets_a_titled_table_in_the_order_given(build):
+    assert generate(report_path(EBUFN), report_path(NOR4B), proof=False) == 0
+    assert list(tables()) == ["ebufn_8", "nor4b_1"]
+    text = Path("results.rst").read_text()
+    assert "ebufn_8\n-------\n\nThe pin capacitance of ebufn_8 is given below" in text
+
+
+def test_rows_run_over_the_inputs_then_the_three_state_output(build):
+    assert generate(proof=False) == 0
+    assert [(item["pin"], item["edge"]) for item in rows_of("ebufn_8")] == \
+        [("A", "rise"), ("A", "fall"), ("TE_B", "rise"), ("TE_B", "fall"), ("Z", "rise"), ("Z", "fall")]
+    assert [(item["pin"], item["edge"]) for item in rows_of("nor4b_1")] == \
+        [("A", "rise"), ("A", "fall"), ("D_N", "rise"), ("D_N", "fall")]
+
+
+def test_the_written_column_is_the_greatest_delay_capacitance(build):
+    assert generate(proof=False) == 0
+    for cell in ("nor4b_1", "ebufn_8"):
+        for item in rows_of(cell):
+            assert item["written"] == item["greatest"]
+    assert row("ebufn_8", "Z", "fall")["written"] == "16.6796"
+
+
+def test_least_greatest_and_edge_come_with_their_states(build):
+    assert generate(proof=False) == 0
+    # A rise has its greatest in the first state of the report, A fall in the second
+    rise, fall = row("nor4b_1", "A", "rise"), row("nor4b_1", "A", "fall")
+    assert [rise[key] for key in COLUMNS[2:9]] == ["1.9331", "1.9082", "!B&!C&!D_N", "1.9331", "!B&!C&D_N",
+                                                   "2.0317", "!B&!C&!D_N"]
+    assert [fall[key] for key in COLUMNS[2:9]] == ["1.6521", "1.6188", "!B&!C&D_N", "1.6521", "!B&!C&!D_N",
+                                                   "2.0387", "!B&!C&D_N"]
+    close = row("nor4b_1", "D_N", "rise")
+    assert (close["least"], close["greatest"]) == ("0.9575", "0.9576")
+
+
+def test_swapped_least_and_greatest_fields_change_the_table(build):
+    def swap(data):
+        pin = data["pins"]["A"]
+        for kind in ("fF", "state"):
+            pin[f"rise_min_{kind}"], pin[f"rise_max_{kind}"] = pin[f"rise_max_{kind}"], pin[f"rise_min_{kind}"]
+
+    edit(report_path(NOR4B), swap)
+    assert generate(proof=False) == 0
+    item = row("nor4b_1", "A", "rise")
+    assert [item[key] for key in COLUMNS[2:7]] == ["1.9082", "1.9331", "!B&!C&D_N", "1.9082", "!B&!C&!D_N"]
+    # the parts follow the written state
+    assert [item[key] for key in COLUMNS[9:]] == ["1.9436", "-0.0354", "+0.2673"]
+
+
+def test_the_parts_are_those_of_the_written_state(build):
+    assert generate(proof=False) == 0
+    # greatest in the first state of the report, then in the second
+    assert [row("nor4b_1", "A", "rise")[key] for key in COLUMNS[9:]] == ["1.9513", "-0.0181", "+0.2489"]
+    assert [row("nor4b_1", "A", "fall")[key] for key in COLUMNS[9:]] == ["1.6633", "-0.0112", "+0.3038"]
+    assert [row("ebufn_8", "A", "rise")[key] for key in COLUMNS[9:]] == ["3.8593", "-0.0172", "+0.6248"]
+    assert [row("ebufn_8", "A", "fall")[key] for key in COLUMNS[9:]] == ["3.2904", "-0.0202", "+0.7102"]
+    assert [row("nor4b_1", "D_N", "rise")[key] for key in COLUMNS[9:]] == ["0.9402", "+0.0174", "+0.1235"]
+
+
+def test_a_three_state_output_reads_none_for_its_parts(build):
+    assert generate(proof=False) == 0
+    for edge in ("rise", "fall"):
+        assert [row("ebufn_8", "Z", edge)[key] for key in COLUMNS[9:]] == ["none"] * 3
+
+
+# ---- proof summary ---------------------------------------------------------
+def test_the_summary_comes_before_the_cell_tables(build):
+    assert generate() == 0
+    assert list(tables()) == [None, "nor4b_1", "ebufn_8"]
+    assert generate(proof=False, out="plain.rst") == 0
+    assert None not in tables("plain.rst")
+
+
+def test_the_summary_gives_the_verdict_counts_and_worst_delay_error(build):
+    assert generate() == 0
+    # nor4b_1: the negative worst lies after a smaller positive, and a larger AC error is no delay comparison
+    assert summary("nor4b_1") == ["nor4b_1", "miss", "6", "3", "-7.32", "D_N", "rise", "!A&!B&!C", "5.00"]
+    assert summary("ebufn_8") == ["ebufn_8", "pass", "6", "0", "+3.74", "TE_B", "fall", "A", "5.00"]
+
+
+def test_the_worst_error_does_not_depend_on_the_order_of_the_points(build):
+    for name in (NOR4B, EBUFN):
+        edit(verdict_path(name), lambda data: data["points"].reverse())
+    assert generate() == 0
+    assert summary("nor4b_1")[4:8] == ["-7.32", "D_N", "rise", "!A&!B&!C"]
+    assert summary("ebufn_8")[4:8] == ["+3.74", "TE_B", "fall", "A"]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_a_tie_goes_to_the_first_point(build, first):
+    def tie(data):
+        points = data["points"]
+        points[0]["error_pct"], points[2]["error_pct"] = 4.5, -4.5
+        if first:
+            points[0], points[2] = points[2], points[0]
+
+    edit(verdict_path(EBUFN), tie)
+    assert generate() == 0
+    assert summary("ebufn_8")[4:8] == (["+4.50", "A", "rise", "TE_B"] if not first else
+                                       ["-4.50", "TE_B", "fall", "A"])
+
+
+# ---- header ----------------------------------------------------------------
+def test_the_header_names_the_run_and_the_command(build):
+    assert generate() == 0
+    lines = Path("results.rst").read_text().splitlines()
+    assert lines[0].startswith(".. Generated by Lucap ")
+    assert "from the reports of run r42 at tt_025C_1v80" in lines[0]
+    assert lines[1] == (f".. Command: python -m lucap results build/reports/{CORNER}/{NOR4B}.json "
+                        f"build/reports/{CORNER}/{EBUFN}.json --proof build/proof --out results.rst")
+    assert "generated from the reports of run r42 at tt_025C_1v80" in lines[3]
+
+
+def test_paths_outside_the_folder_are_named_by_their_file_alone(build, tmp_path, monkeypatch):
+    inner = tmp_path / "inner"
+    inner.mkdir()
+    monkeypatch.chdir(inner)
+    assert cli.main(["results", str(tmp_path / report_path(NOR4B)), "--out", str(tmp_path / "outer.rst")]) == 0
+    text = (tmp_path / "outer.rst").read_text()
+    assert f".. Command: python -m lucap results {NOR4B}.json --out outer.rst\n" in text
+    assert str(tmp_path) not in text
+
+
+# ---- refusals --------------------------------------------------------------
+def remove(*keys):
+    def change(data):
+        for key in keys[:-1]:
+            data = data[key]
+        del data[keys[-1]]
+    return change
+
+
+def put(value, *keys):
+    def change(data):
+        for key in keys[:-1]:
+            data = data[key]
+        data[keys[-1]] = value
+    return change
+
+
+def edge_entry(data, pin, edge, state):
+    [found] = [item for item in data["edges"] if (item["pin"], item["edge"], item["state"]) == (pin, edge, state)]
+    return found
+
+
+def refuses(capsys, path, words, *reports, proof=True, out="results.rst"):
+    assert generate(*reports, proof=proof, out=out) == 2
+    assert not Path(out).exists()
+    message = capsys.readouterr().err
+    assert f"lucap: error: {path}" in message
+    assert words in message
+
+
+@pytest.mark.parametrize("change, words", [
+    (remove("run"), "run is missing"),
+    (remove("corner"), "corner is missing"),
+    (remove("cell"), "cell is missing"),
+    (remove("functions"), "functions is missing"),
+    (remove("three_state"), "three_state is missing"),
+    (remove("pins"), "pins is missing"),
+    (remove("edges"), "edges is missing"),
+    (put({}, "pins"), "holds no pin"),
+    (put("A", "pins", "A"), "pin A is not a JSON object"),
+    (remove("pins", "A", "rise_max_state"), "pin A rise_max_state is missing"),
+    (remove("pins", "D_N", "fall_edge_max_fF"), "pin D_N fall_edge_max_fF is missing"),
+    (put("1.90823", "pins", "A", "rise_min_fF"), "pin A rise_min_fF is missing or not a number"),
+    (put(None, "pins", "A", "fall_max_fF"), "pin A fall_max_fF is missing or not a number"),
+    (put(True, "pins", "A", "fall_max_fF"), "pin A fall_max_fF is missing or not a number"),
+    (put(float("nan"), "pins", "A", "fall_max_fF"), "pin A fall_max_fF is missing or not a number"),
+    (lambda data: edge_entry(data, "A", "rise", "!B&!C&D_N").pop("miller_edge_fF"),
+     "edge A rise !B&!C&D_N miller_edge_fF is missing"),
+    (lambda data: edge_entry(data, "A", "fall", "!B&!C&!D_N").update(static_delay_fF=None),
+     "edge A fall !B&!C&!D_N static_delay_fF is missing or not a number"),
+    (lambda data: edge_entry(data, "D_N", "rise", "!A&!B&!C").pop("delay_capacitance_fF"),
+     "delay_capacitance_fF is missing"),
+    (lambda data: edge_entry(data, "D_N", "rise", "A&B&C").pop("state"), "an edge's state is missing"),
+])
+def test_a_report_lacking_a_field_used_fails(build, capsys, change, words):
+    edit(report_path(NOR4B), change)
+    refuses(capsys, report_path(NOR4B), words)
+
+
+def test_a_three_state_output_needs_its_part_fields_present(build, capsys):
+    edit(report_path(EBUFN), lambda data: edge_entry(data, "Z", "rise", "!A&TE_B").pop("miller_delay_fF"))
+    refuses(capsys, report_path(EBUFN), "edge Z rise !A&TE_B miller_delay_fF is missing")
+
+
+def test_a_missing_written_state_edge_fails(build, capsys):
+    edit(report_path(NOR4B), lambda data: data["edges"].remove(edge_entry(data, "A", "fall", "!B&!C&!D_N")))
+    refuses(capsys, report_path(NOR4B), "no A fall edge is reported in state !B&!C&!D_N")
+
+
+def test_an_edge_reported_twice_fails(build, capsys):
+    edit(report_path(NOR4B), lambda data: data["edges"].append(data["edges"][0]))
+    refuses(capsys, report_path(NOR4B), "edge A rise !B&!C&D_N is reported twice")
+
+
+def test_a_written_state_edge_of_another_value_fails(build, capsys):
+    edit(report_path(NOR4B), lambda data: edge_entry(data, "A", "rise", "!B&!C&D_N").update(
+        delay_capacitance_fF=1.93315))
+    refuses(capsys, report_path(NOR4B), "has delay_capacitance_fF 1.93315, not the rise_max_fF 1.93314")
+
+
+def test_an_output_without_a_three_state_condition_fails(build, capsys):
+    edit(report_path(EBUFN), put(None, "three_state", "Z"))
+    refuses(capsys, report_path(EBUFN), "output Z is reported as a pin but has no three-state condition")
+
+
+def test_a_missing_report_fails(build, capsys):
+    refuses(capsys, report_path("sky130_fd_sc_hd__inv_1"), "the Lucap report does not exist",
+            report_path(NOR4B), report_path("sky130_fd_sc_hd__inv_1"))
+
+
+def test_a_report_that_cannot_be_read_fails(build, capsys):
+    folder = report_path("sky130_fd_sc_hd__inv_1")
+    folder.mkdir()
+    refuses(capsys, folder, "the Lucap report cannot be read", folder)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"cell": "sky130_fd_sc_hd__nor4b_1", ', "the Lucap report does not parse"),
+    ("", "the Lucap report does not parse"),
+    ("[1, 2]", "the Lucap report is not a JSON object"),
+])
+def test_a_report_that_is_not_json_fails(build, capsys, text, words):
+    write_text(report_path(NOR4B), text)
+    refuses(capsys, report_path(NOR4B), words)
+
+
+def test_a_report_that_is_not_utf8_fails(build, capsys):
+    report_path(NOR4B).write_bytes(b'{"cell": "\xff"}')
+    refuses(capsys, report_path(NOR4B), "line 1 is not UTF-8 text")
+
+
+@pytest.mark.parametrize("key, value, words", [("run", "r43", "run r43 at tt_025C_1v80"),
+                                               ("corner", "ff_n40C_1v95", "run r42 at ff_n40C_1v95")])
+def test_reports_of_different_runs_or_corners_fail(build, capsys, key, value, words):
+    edit(report_path(EBUFN), put(value, key))
+    refuses(capsys, report_path(EBUFN), f"is of {words}, but {report_path(NOR4B)} is of run r42 at tt_025C_1v80")
+
+
+def test_a_cell_given_twice_fails(build, capsys):
+    refuses(capsys, report_path(NOR4B), f"cell {NOR4B} is given twice", report_path(NOR4B), report_path(NOR4B),
+            proof=False)
+
+
+def test_a_missing_verdict_fails(build, capsys):
+    verdict_path(EBUFN).unlink()
+    refuses(capsys, verdict_path(EBUFN), "the proof verdict does not exist")
+
+
+@pytest.mark.parametrize("change", [put(NOR4B, "cell"), put("ff_n40C_1v95", "corner"), remove("cell")])
+def test_a_verdict_of_another_cell_or_corner_fails(build, capsys, change):
+    edit(verdict_path(EBUFN), change)
+    refuses(capsys, verdict_path(EBUFN), f"not {EBUFN} at {CORNER}")
+
+
+@pytest.mark.parametrize("change, words", [
+    (put("maybe", "verdict"), "the verdict 'maybe' is neither pass nor miss"),
+    (remove("points"), "points is missing or not a list of records"),
+    (remove("misses"), "misses is missing or not a list of records"),
+    (put("-1.87", "points", 0, "error_pct"), "point 1 error_pct is missing or not a number"),
+    (remove("points", 2, "bound_pct"), "point 3 bound_pct is missing or not a number"),
+    (remove("points", 1, "check"), "point 2 check is missing or not text"),
+    (put(None, "points", 0, "passed"), "point 1 passed is missing or not true or false"),
+    (put("pass", "verdict"), "a pass verdict with 3 misses and 3 failed points"),
+    (put([], "misses"), "a miss verdict with 0 misses and 3 failed points"),
+    (lambda data: data["misses"].pop(), "a miss verdict with 2 misses and 3 failed points"),
+    (put(True, "points", 3, "passed"), "a miss verdict with 3 misses and 2 failed points"),
+])
+def test_a_garbled_verdict_fails(build, capsys, change, words):
+    edit(verdict_path(NOR4B), change)
+    refuses(capsys, verdict_path(NOR4B), words)
+
+
+def test_a_verdict_without_a_delay_comparison_fails(build, capsys):
+    def only_ac(data):
+        data["points"] = [point for point in data["points"] if point["check"].startswith("ac_")]
+        data["misses"] = [point for point in data["points"] if not point["passed"]]
+    edit(verdict_path(NOR4B), only_ac)
+    refuses(capsys, verdict_path(NOR4B), "the proof verdict holds no delay comparison")
+
+
+def test_a_verdict_that_is_not_json_fails(build, capsys):
+    write_text(verdict_path(EBUFN), "pass\n")
+    refuses(capsys, verdict_path(EBUFN), "the proof verdict does not parse")
+
+
+def test_a_refusal_leaves_an_earlier_file_as_it_was(build, capsys):
+    write_text("results.rst", "earlier\n")
+    verdict_path(EBUFN).unlink()
+    assert generate() == 2
+    assert Path("results.rst").read_text() == "earlier\n"
+    assert [path.name for path in Path.cwd().iterdir() if path.name.startswith("results")] == ["results.rst"]
+
+
+def test_an_output_that_is_a_folder_fails(build, capsys):
+    Path("results.rst").mkdir()
+    assert generate() == 2
+    assert "--out results.rst is a folder" in capsys.readouterr().err
