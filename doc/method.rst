@@ -85,6 +85,8 @@ The function of each output is found from DC operating points over every input v
 
 The test current is 0.1 uA and not the plan's 1 uA, because nor4b_1 Y driven high through its four-PMOS stack moved 16.8 mV under 1 uA at tt (measured by Lucap's first characterisation run, which used 1 uA; the test of this case measures 1.668 mV under 0.1 uA), past the 10 mV driven bound. The truth table gives a sum-of-products function in Liberty syntax, minimised with sympy with the floating vectors as don't-cares, and a ``three_state`` condition where the output floats. A side state is sensitising when toggling the pin toggles the output.
 
+The report names, for every edge, each output that the edge switches in its side state and the direction of that output, both taken from the truth table (``outputs`` in the JSON report, for example ``{"COUT": "rise", "SUM": "fall"}`` for fa_1 A rising with B high and CIN low). An output that floats before or after the edge is not switched, and an edge of a three-state output, which is driven with its driver off, switches no output. The loaded run measures the output delay and slew of the first switched output in the cell's pin order. A truth table that lacks a vector or an output of an edge, or holds a level other than 0, 1 or z, fails the report.
+
 4. Releasing pulls
 ==================
 

@@ -59,6 +59,43 @@ class Logic:
             return None
         return "positive" if high == 1 else "negative"
 
+    def switched(self, pin, state, rising):
+        """{output: 'rise' or 'fall'} of every output that the pin's edge toggles in the state, in output order.
+
+        An output that floats at either end of the edge is not switched. A pin that is a three-state output
+        is driven with its driver off, so it switches nothing.
+        """
+        if pin in self.outputs:
+            if self.level(pin, state) != "z":
+                raise BenchError(f"{pin} is driven in state {state}, so it has no edge of its own there")
+            return {}
+        if pin not in self.inputs:
+            raise BenchError(f"{pin} is neither an input nor an output")
+        if pin in state:
+            raise BenchError(f"the side state {state} of {pin} holds {pin} itself")
+        found = {}
+        for output in self.outputs:
+            before, after = (self.level(output, {**state, pin: level}) for level in ((0, 1) if rising else (1, 0)))
+            if "z" in (before, after) or before == after:
+                continue
+            found[output] = "rise" if after == 1 else "fall"
+        return found
+
+    def level(self, output, assignment):
+        """value() that fails by name on a missing input, vector or output and on a level other than 0, 1 or z."""
+        if missing := [name for name in self.inputs if name not in assignment]:
+            raise BenchError(f"the state {assignment} gives no level for {', '.join(missing)}")
+        if extra := sorted(set(assignment) - set(self.inputs)):
+            raise BenchError(f"the state {assignment} names {', '.join(extra)}, which are not inputs")
+        vector = self.vector(assignment)
+        levels = self.table.get(vector)
+        if not isinstance(levels, dict) or output not in levels:
+            raise BenchError(f"the truth table has no level of {output} at {assignment}")
+        found = levels[output]
+        if isinstance(found, bool) or found not in (0, 1, "z"):
+            raise BenchError(f"the truth table gives {output} the level {found!r} at {assignment}")
+        return found
+
     def floats(self, output):
         return [vector for vector, levels in self.table.items() if levels[output] == "z"]
 

@@ -44,8 +44,13 @@ def cell_record(result, run):
                              "delay_capacitance_fF": _femto(item.delay_capacitance),
                              "edge_capacitance_fF": _femto(item.edge_capacitance),
                              "drain_charge_fC": _femto(item.drain_charge),
-                             "drain_peak_uA": round(item.drain_peak * 1e6, 4)} for item in edge.transistors]})
+                             "drain_peak_uA": round(item.drain_peak * 1e6, 4)} for item in edge.transistors],
+            "outputs": result.logic.switched(edge.key.pin, dict(edge.key.state), edge.key.rising)})
     return record
+
+
+def outputs_text(switched):
+    return ", ".join(f"{output} {direction}" for output, direction in switched.items()) or "none"
 
 
 def cell_text(record):
@@ -59,18 +64,19 @@ def cell_text(record):
             lines.append(f"{pin:<6}{edge:<6}{item[edge + '_min_fF']:>9.4f}  {item[edge + '_min_state']:<18}"
                          f"{item[edge + '_max_fF']:>9.4f}  {item[edge + '_max_state']:<18}{item[edge + '_edge_max_fF']:>12.4f}")
     lines += ["", "Static and Miller parts per edge (fF), with the held run's start capacitance up to "
-              f"{START_SHARE * 100:g}% of the swing:", "",
+              f"{START_SHARE * 100:g}% of the swing, and the outputs that the edge switches:", "",
               f"{'pin':<6}{'edge':<6}{'state':<18}{'start':>8}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}"
-              f"{'static':>8}{'miller':>8}"]
+              f"{'static':>8}{'miller':>8}  outputs"]
     for edge in record["edges"]:
         lead = f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}"
+        switched = outputs_text(edge["outputs"])
         if edge["static_delay_fF"] is None:
             lines.append(f"{lead}{'':>8}{edge['delay_capacitance_fF']:>8.4f}{'':>16}"
-                         f"{edge['edge_capacitance_fF']:>8.4f}")
+                         f"{edge['edge_capacitance_fF']:>8.4f}{'':>16}  {switched}")
             continue
         lines.append(f"{lead}{edge['static_start_fF']:>8.4f}{edge['delay_capacitance_fF']:>8.4f}"
                      f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
-                     f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}")
+                     f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}  {switched}")
     lines += ["", "Per-transistor charge at the state of each pin's greatest delay capacitance "
               "(probe charge as capacitance, drain charge and peak drain current):", "",
               f"{'pin':<6}{'edge':<6}{'device':<8}{'term':<6}{'delay fF':>10}{'edge fF':>10}{'drain fC':>10}{'peak uA':>10}"]

@@ -137,3 +137,80 @@ def test_constant_outputs():
     logic = Logic(["A"], ["HI", "LO"], {(0,): {"HI": 1, "LO": 0}, (1,): {"HI": 1, "LO": 0}})
     assert logic.function("HI") == "1"
     assert logic.function("LO") == "0"
+
+
+# ---- switched outputs ------------------------------------------------------
+# X = A xor B is always driven, Z = !A is driven while E_B is low and floats while it is high.
+def two_output_table():
+    return {(a, b, enable): {"X": a ^ b, "Z": "z" if enable else 1 - a}
+            for a, b, enable in itertools.product((0, 1), repeat=3)}
+
+
+def two_output_logic(table=None):
+    return Logic(["A", "B", "E_B"], ["X", "Z"], two_output_table() if table is None else table)
+
+
+def test_both_outputs_switch_and_the_falling_edge_reverses_them():
+    logic = two_output_logic()
+    assert logic.switched("A", {"B": 0, "E_B": 0}, True) == {"X": "rise", "Z": "fall"}
+    assert logic.switched("A", {"B": 0, "E_B": 0}, False) == {"X": "fall", "Z": "rise"}
+
+
+def test_a_non_unate_output_changes_direction_with_the_state():
+    logic = two_output_logic()
+    assert logic.switched("A", {"B": 1, "E_B": 0}, True) == {"X": "fall", "Z": "fall"}
+    assert logic.switched("B", {"A": 0, "E_B": 0}, True) == {"X": "rise"}
+    assert logic.switched("B", {"A": 1, "E_B": 0}, True) == {"X": "fall"}
+
+
+def test_a_floating_output_is_not_switched():
+    logic = two_output_logic()
+    assert logic.switched("A", {"B": 0, "E_B": 1}, True) == {"X": "rise"}
+    assert logic.switched("E_B", {"A": 0, "B": 0}, True) == {}
+    assert logic.switched("E_B", {"A": 1, "B": 1}, False) == {}
+
+
+def test_a_three_state_output_with_its_driver_off_switches_none():
+    logic = two_output_logic()
+    for rising in (True, False):
+        assert logic.switched("Z", {"A": 0, "B": 1, "E_B": 1}, rising) == {}
+
+
+def test_a_three_state_output_edge_with_its_driver_on_fails():
+    with pytest.raises(BenchError, match="Z is driven"):
+        two_output_logic().switched("Z", {"A": 0, "B": 1, "E_B": 0}, True)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_a_vector_missing_from_the_table_fails_the_switched_outputs(rising):
+    table = two_output_table()
+    del table[(1, 0, 0)]
+    logic = two_output_logic(table)
+    with pytest.raises(BenchError, match="no level of X"):
+        logic.switched("A", {"B": 0, "E_B": 0}, rising)
+    assert logic.switched("A", {"B": 1, "E_B": 0}, rising)
+
+
+def test_an_output_missing_from_a_vector_fails_the_switched_outputs():
+    table = two_output_table()
+    del table[(0, 1, 0)]["Z"]
+    with pytest.raises(BenchError, match="no level of Z"):
+        two_output_logic(table).switched("A", {"B": 1, "E_B": 0}, True)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "x", True])
+def test_a_garbled_level_fails_the_switched_outputs(level):
+    table = two_output_table()
+    table[(0, 0, 0)]["X"] = level
+    with pytest.raises(BenchError, match="gives X the level"):
+        two_output_logic(table).switched("B", {"A": 0, "E_B": 0}, False)
+
+
+@pytest.mark.parametrize("pin, state, match", [
+    ("A", {"B": 0}, "no level for E_B"),
+    ("A", {"B": 0, "E_B": 0, "C": 1}, "names C"),
+    ("A", {"A": 0, "B": 0, "E_B": 0}, "holds A itself"),
+    ("C", {"A": 0, "B": 0, "E_B": 0}, "neither an input nor an output")])
+def test_a_garbled_state_or_pin_fails_the_switched_outputs(pin, state, match):
+    with pytest.raises(BenchError, match=match):
+        two_output_logic().switched(pin, state, True)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
-# test_report.py : the run report's time per cell
+# test_report.py : run and cell reports
 # ----------------------------------------------------------------------------
+import itertools
 import json
 from types import SimpleNamespace
 
@@ -8,7 +9,9 @@ import pytest
 
 from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.engine.pool import Timing, Usage
+from lucap.errors import BenchError
 from lucap.kit import CORNERS
+from lucap.logic import Logic
 from lucap.report import cell_record, cell_text, run_lines, write_cell
 
 
@@ -81,14 +84,19 @@ def test_the_text_report_gives_the_start_column(ebufn_result):
     lines = cell_text(cell_record(cell_result(ebufn_result), "r1")).splitlines()
     heading = next(line for line in lines if line.startswith("pin   edge  state"))
     assert heading.split() == ["pin", "edge", "state", "start", "delay", "static", "miller", "edge", "static",
-                               "miller"]
+                               "miller", "outputs"]
     rows = [line.split() for line in lines if line.startswith(("A     rise  !TE_B", "A     fall  !TE_B",
                                                                  "Z     fall  !A&TE_B"))]
-    assert rows == [["A", "rise", "!TE_B", "2.7100", "3.8400", "3.8600", "-0.0200", "4.1100", "3.4900", "0.6200"],
-                    ["A", "fall", "!TE_B", "1.9300", "3.2700", "3.2900", "-0.0200", "4.1200", "3.4000", "0.7200"],
-                    ["Z", "fall", "!A&TE_B", "4.4600", "11.0000"]]
+    assert rows == [["A", "rise", "!TE_B", "2.7100", "3.8400", "3.8600", "-0.0200", "4.1100", "3.4900", "0.6200",
+                     "Z", "rise"],
+                    ["A", "fall", "!TE_B", "1.9300", "3.2700", "3.2900", "-0.0200", "4.1200", "3.4000", "0.7200",
+                     "Z", "fall"],
+                    ["Z", "fall", "!A&TE_B", "4.4600", "11.0000", "none"]]
     z_row = next(line for line in lines if line.startswith("Z     fall  !A&TE_B"))
     assert z_row.index("4.4600") + len("4.4600") == heading.index("delay") + len("delay")
+    assert z_row.index("none") == heading.index("outputs")
+    a_row = next(line for line in lines if line.startswith("A     rise  !TE_B"))
+    assert a_row.index("Z rise") == heading.index("outputs")
 
 
 def test_the_report_file_holds_the_start(tmp_path, ebufn_result):
@@ -96,3 +104,69 @@ def test_the_report_file_holds_the_start(tmp_path, ebufn_result):
     record = json.loads((tmp_path / "sky130_fd_sc_hd__ebufn_8.json").read_text())
     assert [edge["static_start_fF"] for edge in record["edges"]] == [2.71, 1.93, None]
     assert "start" in (tmp_path / "sky130_fd_sc_hd__ebufn_8.txt").read_text()
+
+
+# ---- switched outputs per edge ---------------------------------------------
+# X = A xor B is always driven, Z = !A is driven while E_B is low and floats while it is high.
+def two_output_result(table=None):
+    if table is None:
+        table = {(a, b, enable): {"X": a ^ b, "Z": "z" if enable else 1 - a}
+                 for a, b, enable in itertools.product((0, 1), repeat=3)}
+    cell = SimpleNamespace(name="two_output", inputs=["A", "B", "E_B"], outputs=["X", "Z"])
+    keys = [EdgeKey("A", (("B", 0), ("E_B", 0)), True), EdgeKey("A", (("B", 0), ("E_B", 0)), False),
+            EdgeKey("A", (("B", 1), ("E_B", 1)), True), EdgeKey("E_B", (("A", 1), ("B", 0)), True),
+            EdgeKey("Z", (("A", 1), ("B", 0), ("E_B", 1)), False)]
+    records = [EdgeRecord(key, 1.5e-15, 2.5e-15) for key in keys]
+    return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=CORNERS["tt_025C_1v80"]),
+                           logic=Logic(cell.inputs, cell.outputs, table), transition=0.282311e-9,
+                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records)
+
+
+def test_each_edge_names_every_output_it_switches_with_its_direction():
+    edges = cell_record(two_output_result(), "r1")["edges"]
+    assert [(edge["pin"], edge["edge"], edge["state"], edge["outputs"]) for edge in edges] == [
+        ("A", "rise", "!B&!E_B", {"X": "rise", "Z": "fall"}),
+        ("A", "fall", "!B&!E_B", {"X": "fall", "Z": "rise"}),
+        ("A", "rise", "B&E_B", {"X": "fall"}),
+        ("E_B", "rise", "A&!B", {}),
+        ("Z", "fall", "A&!B&E_B", {})]
+
+
+def test_the_outputs_come_last_and_the_earlier_fields_keep_their_order():
+    fields = list(cell_record(two_output_result(), "r1")["edges"][0])
+    assert fields == ["pin", "edge", "state", "delay_capacitance_fF", "edge_capacitance_fF", "static_start_fF",
+                      "static_delay_fF", "miller_delay_fF", "static_edge_fF", "miller_edge_fF", "tail_ns",
+                      "delay_ps", "slew_ps", "transistors", "outputs"]
+
+
+def test_the_text_report_gives_the_outputs_of_each_edge():
+    lines = cell_text(cell_record(two_output_result(), "r1")).splitlines()
+    heading = next(line for line in lines if line.startswith("pin   edge  state"))
+    found = {tuple(line[:30].split()): line[heading.index("outputs"):] for line in lines
+             if line.startswith(("A ", "E_B ", "Z "))}
+    assert found == {("A", "rise", "!B&!E_B"): "X rise, Z fall", ("A", "fall", "!B&!E_B"): "X fall, Z rise",
+                     ("A", "rise", "B&E_B"): "X fall", ("E_B", "rise", "A&!B"): "none",
+                     ("Z", "fall", "A&!B&E_B"): "none"}
+
+
+def test_the_json_report_holds_an_empty_object_where_no_output_switches(tmp_path):
+    result = two_output_result()
+    result.setup.cell.name = "sky130_fd_sc_hd__two_output"
+    write_cell(tmp_path, result, "r1")
+    record = json.loads((tmp_path / "sky130_fd_sc_hd__two_output.json").read_text())
+    assert [edge["outputs"] for edge in record["edges"]] == [{"X": "rise", "Z": "fall"}, {"X": "fall", "Z": "rise"},
+                                                             {"X": "fall"}, {}, {}]
+
+
+def test_a_truth_table_without_a_vector_of_an_edge_fails_the_report():
+    result = two_output_result()
+    del result.logic.table[(0, 1, 1)]
+    with pytest.raises(BenchError, match="no level of X"):
+        cell_record(result, "r1")
+
+
+def test_a_garbled_level_fails_the_report():
+    result = two_output_result()
+    result.logic.table[(1, 0, 0)]["Z"] = None
+    with pytest.raises(BenchError, match="gives Z the level None"):
+        cell_record(result, "r1")

@@ -53,7 +53,7 @@ The files below are written under `build/` and never committed.
 | `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
 | `build/proof/CORNER/CELL.json` | the proof verdict of a cell and corner, with every missed point |
 | `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
-| `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, the held run's start capacitance, per-transistor charges |
+| `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, the held run's start capacitance, per-transistor charges, the outputs each edge switches |
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
