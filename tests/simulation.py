@@ -13,7 +13,7 @@ import pytest
 
 from lucap import capacitance, logic
 from lucap.capacitance import EdgeKey, EdgeRecord, TAILS
-from lucap.characterise import characterise, reference_point
+from lucap.characterise import CellResult, characterise, edge_keys, reference_point
 from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import Bench, Circuit, number
@@ -333,11 +333,34 @@ def ebufn_characterised():
 
 
 # ---- logic -----------------------------------------------------------------
+@cache
+def logic_runs(short):
+    """The DC benches of a cell alone, in the order of logic.benches."""
+    recycle()
+    return run(logic.benches(setup(short)))
+
+
+GROUPS = {"nor4b_1": lambda: nor4b_runs()["logic"], "inv_1": lambda: inv_runs()["logic"],
+          "mux2_4": lambda: mux_runs()["logic"], "fa_1": lambda: logic_runs("fa_1"),
+          "xnor3_1": lambda: logic_runs("xnor3_1")}
+
+
 def discovered(short):
     """(Logic, DC results in the order of logic.benches) of a cell, from the runs of its group."""
     if short == "ebufn_8":
         result = ebufn_characterised()
         assert result.logic is not None, f"ebufn_8: {result.error}"
         return result.logic, None
-    results = {"nor4b_1": nor4b_runs, "inv_1": inv_runs, "mux2_4": mux_runs}[short]()["logic"]
+    results = GROUPS[short]()
     return logic.discover(setup(short), results), results
+
+
+def logic_result(short):
+    """A CellResult with the discovered logic and one record per edge key, for reports of the keys and logic.
+
+    No edge is simulated, so every capacitance in the records is zero.
+    """
+    result = CellResult(setup(short), discovered(short)[0])
+    result.transition, result.loads = reference(short)
+    result.records = [EdgeRecord(edge_key, 0.0, 0.0) for edge_key in edge_keys(result)]
+    return result

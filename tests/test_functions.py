@@ -9,7 +9,7 @@ import pytest
 
 from simulation import discovered, kit, pool, setup
 
-CELLS = ["nor4b_1", "inv_1", "mux2_4", "ebufn_8"]
+CELLS = ["nor4b_1", "inv_1", "mux2_4", "ebufn_8", "fa_1", "xnor3_1"]
 LEVELS = {"0": 0, "1": 1, "z": "z"}
 
 
