@@ -30,7 +30,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
      - The held run holds every net on the drains and sources of the pin's transistors, through releasing pulls on a copy of the subcircuit with those nets as ports.
-     - ``tests/test_method.py``: mux2_4 S Miller part at least 0.3 fF.
+     - ``tests/test_method.py``: mux2_4 S Miller part at least 0.3 fF, on its own benches and in the report of the characterised cell. In the report it is 0.568 fF rising and 0.638 fF falling at the 0.282311 ns reference transition.
    * - DR4
      - ebufn_8 A with TE_B high: Z floats (0.44 V at tt, 0.18 V at ss_125C, 0.50 V at ff_n40C) and drifts for tens of ns, so a window that waits for the outputs to come within 0.1% of a rail never closes and the cell is dropped. A 1 uA probe moved Z by only 0.89 V, under a half-supply rule.
      - high

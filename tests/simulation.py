@@ -332,6 +332,14 @@ def ebufn_characterised():
     return result
 
 
+@cache
+def mux_characterised():
+    """mux2_4 characterised the way the product does it."""
+    recycle()
+    [result] = characterise(kit(), [kit().cell("mux2_4")], [CORNER], shared_pool())
+    return result
+
+
 # ---- logic -----------------------------------------------------------------
 @cache
 def logic_runs(short):

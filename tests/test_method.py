@@ -14,9 +14,10 @@ from lucap.circuit import channel_nets
 from lucap.engine.deck import number
 from lucap.errors import BenchError
 from lucap.logic import DRIVEN_MOVE, PROBE_CURRENT, classify
+from lucap.report import cell_record
 from simulation import (AC_POINTS, CORNER, EXTRA_CAPACITANCE, FEMTO, NOR4B_STATE, PICO, closed, discovered,
-                        ebufn_characterised, edge_bench, fF, figures, finite, inv_runs, mux_runs, nor4b_runs, pool, ps,
-                        record, reference, setup, trapezoid)
+                        ebufn_characterised, edge_bench, fF, figures, finite, inv_runs, mux_characterised, mux_runs,
+                        nor4b_runs, pool, ps, record, reference, setup, trapezoid)
 
 VDD = CORNER.vdd
 
@@ -64,6 +65,18 @@ def test_mux2_select_miller_part_needs_the_inner_nets_held(pool, rising):
     print(text)
     assert channel_miller >= 0.3 * FEMTO, text
     assert abs(output_miller) <= 0.01 * FEMTO, text
+
+
+def test_mux2_select_keeps_its_miller_part_in_the_written_report(pool):
+    result = mux_characterised()
+    assert result.ok, result.error
+    edges = [edge for edge in cell_record(result, "dr3")["edges"] if edge["pin"] == "S" and edge["state"] == "!A0&A1"]
+    text = "; ".join(f"mux2_4 S {edge['edge']}, !A0&A1: edge {edge['edge_capacitance_fF']:.5f} fF, static "
+                     f"{edge['static_edge_fF']:.5f} fF, Miller part {edge['miller_edge_fF']:.5f} fF" for edge in edges)
+    print(text)
+    assert sorted(edge["edge"] for edge in edges) == ["fall", "rise"], text
+    for edge in edges:
+        assert edge["miller_edge_fF"] >= 0.3, text
 
 
 # ---- three-state output -----------------------------------------------------
