@@ -88,6 +88,8 @@ def results_command(args, folder=None):
     if args.proof is not None:
         words += ["--proof", shown(args.proof)]
     words += ["--out", shown(args.out)]
+    if getattr(args, "section", None) is not None:
+        words += ["--section", str(args.section)]
     return " ".join(shlex.quote(word) for word in words)
 
 
@@ -218,6 +220,7 @@ def main(argv=None):
     tables.add_argument("reports", nargs="+", help="per-cell reports, build/reports/CORNER/CELL.json")
     tables.add_argument("--proof", help="folder of CORNER/CELL.json proof verdicts, such as build/proof")
     tables.add_argument("--out", required=True, help="the reStructuredText file to write")
+    tables.add_argument("--section", type=int, help="number the subsection titles N.1, N.2 and so on under section N")
     tables.set_defaults(handler=results)
     timed = commands.add_parser("bench", help="time the engine against one ngspice process per bench")
     timed.add_argument("--count", type=int, default=40)

@@ -72,11 +72,20 @@ def row(cell, pin, edge, path="results.rst"):
 
 
 def summary(cell, path="results.rst"):
-    [found] = [item for item in tables(path)[None] if item[0] == cell]
+    [found] = [item for item in tables(path)["Proof verdicts"] if item[0] == cell]
     return found
 
 
 # ---- cell tables -----------------------------------------------------------
+def test_a_section_number_numbers_every_title_under_it(build):
+    assert cli.main(["results", str(report_path(NOR4B)), str(report_path(EBUFN)), "--proof", "build/proof",
+                     "--out", "results.rst", "--section", "9"]) == 0
+    assert list(tables()) == ["9.1 Proof verdicts", "9.2 nor4b_1", "9.3 ebufn_8"]
+    assert "--section 9" in Path("results.rst").read_text().splitlines()[1]
+    assert generate(proof=False) == 0
+    assert list(tables()) == ["nor4b_1", "ebufn_8"]
+
+
 def test_each_cell_gets_a_titled_table_in_the_order_given(build):
     assert generate(report_path(EBUFN), report_path(NOR4B), proof=False) == 0
     assert list(tables()) == ["ebufn_8", "nor4b_1"]
@@ -145,9 +154,9 @@ def test_a_three_state_output_reads_none_for_its_parts(build):
 # ---- proof summary ---------------------------------------------------------
 def test_the_summary_comes_before_the_cell_tables(build):
     assert generate() == 0
-    assert list(tables()) == [None, "nor4b_1", "ebufn_8"]
+    assert list(tables()) == ["Proof verdicts", "nor4b_1", "ebufn_8"]
     assert generate(proof=False, out="plain.rst") == 0
-    assert None not in tables("plain.rst")
+    assert "Proof verdicts" not in tables("plain.rst")
 
 
 def test_the_summary_gives_the_verdict_counts_and_worst_delay_error(build):
