@@ -54,7 +54,8 @@ def outputs_text(switched):
 
 
 def cell_text(record):
-    lines = [f"{record['cell']} at {record['corner']}, run {record['run']}",
+    lines = [record["generated"]] if record.get("generated") else []
+    lines += [f"{record['cell']} at {record['corner']}, run {record['run']}",
              f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
              "Pin capacitance (delay window) over the side states, with the state of each extreme:", "",
@@ -92,10 +93,13 @@ def cell_text(record):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(folder, result, run):
+def write_cell(folder, result, run, generated=None):
+    """The JSON and text reports of a cell; generated is the line that names the tool, run and command."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     record = cell_record(result, run)
+    if generated:
+        record["generated"] = generated
     (folder / f"{result.setup.cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
     (folder / f"{result.setup.cell.name}.txt").write_text(cell_text(record))
     return record
