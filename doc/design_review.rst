@@ -55,7 +55,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - ss_125C takes the ss_100C_1v60 grid (up to 5 ns, about 2.2 times the tt loads), where one edge takes 0.8 s (a2111oi_2) to 2.0 s (ebufn_8). Refinement adds about 275 runs per arc (a2111oi_2 D1: 65 of 480 probes missed 2% or 0.8 ps). At the old 0.5 s cap the probes alone would take 48.6 min of CI on 2 cores.
      - medium
      - Budgets set per edge and per arc, ``tmax`` scaled with the edge, and the CI sample sized by one timed CI run on 2 cores.
-     - Release 2.
+     - The CI sample of release 1 (all nine cells at tt_025C_1v80) is sized by the timed CI run recorded in ``cells/ci.toml``. The budgets per edge and per arc and the ss_125C grid come with release 2.
    * - DR9
      - signoff places its between-point check at the arithmetic centre of a grid cell (202.4 ps = (122.5 + 282.3) / 2). Refinement that probes the same centres would have the unseen-points gate judge points that the fit had seen.
      - high
@@ -65,12 +65,12 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - A CI sample of seven cells at tt and two at ss and ff is not one signoff configuration, because signoff judges every listed cell at every corner, so ten cell-corners would read as absent.
      - medium
      - ``signoff/lucap.toml`` lists a CI sample present at every corner, and ``signoff/library.toml`` lists every cell. Both include the locked limits.
-     - Met now: ``signoff/lucap.toml`` lists nor4b_1 and ebufn_8, both built at every built corner (tt_025C_1v80). The other corners come with release 2.
+     - Met now: ``signoff/lucap.toml`` and ``signoff/library.toml`` both list the nine cells of release 1, all built at every built corner (tt_025C_1v80). The other corners come with release 2.
    * - DR11
      - ``abc -liberty`` on the six cells and inv_1 maps neither the 4-bit adder nor the 4:1 multiplexer ("needs AND2 or NAND2").
      - high
      - buf_1 and nand2_1 are added as helper cells. The adder then maps to inv_1, nand2_1, nor4b_1 and xnor3_1, the multiplexer to mux2_4.
-     - Release 2 (Yosys mapping check).
+     - All three helper cells are characterised and proved in run RUNX. inv_1 and nand2_1 pass and are written, while buf_1, nor4b_1, xnor3_1 and mux2_4 miss the proof and are left out (C2), so the mapping of release 2 will fail on this library until they pass. The Yosys mapping check comes with release 2.
    * - DR12
      - The specification loads the models once per corner, and Lucap once per worker, cell and corner. One circuit per corner holding all nine cells made each nor4b_1 run about 20 times slower (measured), because idle devices are still evaluated at every step.
      - low
@@ -327,3 +327,27 @@ The table below holds the cases that the proof, its study and its test cases fou
      - The step bench's time step is held at 20 fs or more. The first run, which made no choice, is recorded.
      - ``tests/test_reference.py``: the step lies between 20 fs and the cap; Lucap reference transition study, section 7.2.
 
+6. Cases found while bringing in the nine cells
+===============================================
+
+The table below holds the cases found while the other seven cells of release 1 were characterised and proved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - The per-transistor table of the first nine-cell run gave a drain charge and peak of exactly 0 on every transistor of every cell. ``delete all``, which the pool issues before each bench and each stage, also clears the save lines that savecurrents sets, so ngspice read ``@m...[id]`` as the device's present value, a scalar, near zero after the edge. The probe charges, the written capacitance and the sum check were unaffected.
+     - medium
+     - Each breakdown bench repeats ``save all`` and the drain vector of each probed transistor after every ``delete all`` (efbe8ff).
+     - ``tests/test_method.py``: nor4b_1 A rising's drain charge and peak on X9 equal a plain ``ngspice -b`` transient of the same bench within 0.1% (23.40 fC, 158.1 uA), and the charge lies between the load's C V (14.96 fC) and twice it.
+   * - C2
+     - Seven of the nine cells miss the resistor proof in run RUNX. Six miss on a rising edge at 2 times the reference transition, each with a positive error (a2111oi_2 D1 +8.43%, buf_1 A +8.12%, xnor3_1 C +9.36%, mux2_4 S +6.10%, nor4b_1 D_N +8.41%, fa_1 CIN +5.01%). ebufn_8 misses on Z with its driver off at 0.5 times (-13.48%). On a slow rising edge the pin's first stage switches before the pin's 50% crossing, so its Miller charge falls inside the delay window, and one value per edge cannot hold within 5% from 0.5 to 2 times the transition.
+     - high
+     - None in release 1. The 5% bound is the specification's, the drive range of 0.5 to 2 times the reference transition is the proof's (Lucap capacitance proof, section 2.1), and no tolerance changes. Each missed cell is left out of the merged library and stands on ``signoff/pending`` by name with its pins, states and errors. Receiver capacitance per slew is the model that could carry these pins, and it is a later release.
+     - The proof verdicts of run RUNX (Lucap capacitance proof, section 6) and the present rows of ``signoff/pending``.

@@ -173,7 +173,7 @@ In the held run the pin's source rests at one more point, 1% of a time step befo
 5.4 Per-transistor breakdown
 ----------------------------
 
-The breakdown circuit is a second circuit with ``.options savecurrents`` and a zero-volt probe in series with each transistor terminal on the pin's net. Each input-pin edge is run on it, and each probe current is integrated over both windows. The probe charges over the full window must add up to the pin charge within 0.1%, or the bench fails. The drain current from savecurrents is reported beside them as its charge and peak over the edge.
+The breakdown circuit is a second circuit with ``.options savecurrents`` and a zero-volt probe in series with each transistor terminal on the pin's net. Each input-pin edge is run on it, and each probe current is integrated over both windows. The probe charges over the full window must add up to the pin charge within 0.1%, or the bench fails. The drain current from savecurrents is reported beside them as its charge and peak over the edge. savecurrents asks for these currents by save lines, and ``delete all``, which clears the stop conditions before each bench and each stage of a bench, clears the save lines too. Each breakdown bench therefore repeats them (``save all`` and the ``@m...[id]`` vector of each probed transistor) after every ``delete all``. Without them ngspice reads ``@m...[id]`` as the device's present value, a scalar, and every drain figure reads zero, as it did from commit e0454e1, which brought in ``delete all``, until efbe8ff. The test of this case compares nor4b_1 A rising's drain charge and peak on X9 with the same bench run as one plain transient by ``ngspice -b`` (equal within 0.1%, 23.40 fC and 158.1 uA), and the charge with the load's C V of 14.96 fC, which it must exceed by less than a factor of 2.
 
 5.5 Three-state pins
 --------------------

@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 writes the capacitance attributes, functions and three-state conditions of nor4b_1 and ebufn_8 at tt_025C_1v80, and proves them by a resistor drive and an AC admittance in ngspice. Both cells miss that proof on one pin each (nor4b_1 D_N rising, ebufn_8 Z), so the merged library holds no cell until they pass, and both stand on `signoff/pending` with their errors. The method and the first run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. inv_1 and nand2_1 pass that proof. The other seven cells miss it on at least one pin, mostly on a rising edge at twice the reference transition, so they are left out of the merged library and stand on `signoff/pending` with their errors. The method and the library run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
 
 ## Running
 
@@ -82,7 +82,9 @@ The other make targets are listed below.
 
 ## Documents
 
-- `doc/method.rst`: the method as built, and the measured results of the first run
+- `doc/method.rst`: the method as built, and the measured results of the library run
+- `doc/samples/`: the per-cell Liberty files and reports of that run
+- `doc/signoff-library.txt`: the summary of `signoff run signoff/library.toml` after that run
 - `doc/convergence.rst`: the simulator options and the study that chose them
 - `doc/proof.rst`: the independent proof of the written capacitance
 - `doc/bench.txt`: engine timing
