@@ -70,7 +70,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - ``abc -liberty`` on the six cells and inv_1 maps neither the 4-bit adder nor the 4:1 multiplexer ("needs AND2 or NAND2").
      - high
      - buf_1 and nand2_1 are added as helper cells. The adder then maps to inv_1, nand2_1, nor4b_1 and xnor3_1, the multiplexer to mux2_4.
-     - All three helper cells are characterised and proved in run RUNX. inv_1 and nand2_1 pass and are written, while buf_1, nor4b_1, xnor3_1 and mux2_4 miss the proof and are left out (C2), so the mapping of release 2 will fail on this library until they pass. The Yosys mapping check comes with release 2.
+     - All three helper cells are characterised and proved in run 106b676. inv_1 and nand2_1 pass and are written, while buf_1, nor4b_1, xnor3_1 and mux2_4 miss the proof and are left out (C2), so the mapping of release 2 will fail on this library until they pass. The Yosys mapping check comes with release 2.
    * - DR12
      - The specification loads the models once per corner, and Lucap once per worker, cell and corner. One circuit per corner holding all nine cells made each nor4b_1 run about 20 times slower (measured), because idle devices are still evaluated at every step.
      - low
@@ -347,7 +347,7 @@ The table below holds the cases found while the other seven cells of release 1 w
      - Each breakdown bench repeats ``save all`` and the drain vector of each probed transistor after every ``delete all`` (efbe8ff).
      - ``tests/test_method.py``: nor4b_1 A rising's drain charge and peak on X9 equal a plain ``ngspice -b`` transient of the same bench within 0.1% (23.40 fC, 158.1 uA), and the charge lies between the load's C V (14.96 fC) and twice it.
    * - C2
-     - Seven of the nine cells miss the resistor proof in run RUNX. Six miss on a rising edge at 2 times the reference transition, each with a positive error (a2111oi_2 D1 +8.43%, buf_1 A +8.12%, xnor3_1 C +9.36%, mux2_4 S +6.10%, nor4b_1 D_N +8.41%, fa_1 CIN +5.01%). ebufn_8 misses on Z with its driver off at 0.5 times (-13.48%). On a slow rising edge the pin's first stage switches before the pin's 50% crossing, so its Miller charge falls inside the delay window, and one value per edge cannot hold within 5% from 0.5 to 2 times the transition.
+     - Seven of the nine cells miss the resistor proof in run 106b676. Six miss on a rising edge at 2 times the reference transition, each with a positive error (a2111oi_2 D1 +8.43%, buf_1 A +8.12%, xnor3_1 C +9.36%, mux2_4 S +6.10%, nor4b_1 D_N +8.41%, fa_1 CIN +5.01%). ebufn_8 misses on Z with its driver off at 0.5 times (-13.48%). On a slow rising edge the pin's first stage switches before the pin's 50% crossing, so its Miller charge falls inside the delay window, and one value per edge cannot hold within 5% from 0.5 to 2 times the transition.
      - high
      - None in release 1. The 5% bound is the specification's, the drive range of 0.5 to 2 times the reference transition is the proof's (Lucap capacitance proof, section 2.1), and no tolerance changes. Each missed cell is left out of the merged library and stands on ``signoff/pending`` by name with its pins, states and errors. Receiver capacitance per slew is the model that could carry these pins, and it is a later release.
-     - The proof verdicts of run RUNX (Lucap capacitance proof, section 6) and the present rows of ``signoff/pending``.
+     - The proof verdicts of run 106b676 (Lucap capacitance proof, section 6) and the present rows of ``signoff/pending``.

@@ -329,141 +329,1041 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
 
 The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. The wrong timing sense needs timing arcs and is not planted yet.
 
-9. Results of the sample run
-============================
+9. Results of the library run
+=============================
 
-The figures below are from run 8735bde, made on 2026-12-20 by ``make RUN=8735bde FRESH=--fresh`` on commit 8735bde with eight workers, which ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 8735bde --fresh``. Its Liberty files and reports are committed in ``doc/samples/``. The run simulated all 330 benches afresh, and no cell failed. It ran at the reference transition of that time, 0.122474 ns, the grid point nearest 0.1 ns. The discovered functions are Y = !A&!B&!C&D_N for nor4b_1 and Z = A with ``three_state`` TE_B for ebufn_8. Each state names the levels of the other inputs (``!B`` is B low). All values are in fF at tt_025C_1v80.
+The figures below are from run 106b676, made on 2026-12-21 by ``make JOBS=8 FRESH=--fresh`` on commit 106b676 on an 8-core machine. It ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 106b676 --fresh``, proved every per-cell file, merged the cells that passed and ran ``signoff run signoff/library.toml``. All 1204 benches were simulated afresh, and no cell failed. The reference transition is 0.282311 ns and the time step cap 2 ps. The per-cell Liberty files, text reports, the merged library and the run report are committed in ``doc/samples/``, and the summary of the signoff run in ``doc/signoff-library.txt``. Each state names the levels of the other inputs (``!B`` is B low). All values are at tt_025C_1v80.
+
+The discovered functions are given below. Each was compared with the kit's Verilog model under Icarus Verilog by the tests.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 8 10 16 10 16 12
+   :widths: 14 10 56 20
 
    * - cell
+     - output
+     - function
+     - three_state
+   * - a2111oi_2
+     - Y
+     - (!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)
+     - none
+   * - mux2_4
+     - X
+     - (A0&!S) | (A1&S)
+     - none
+   * - fa_1
+     - COUT
+     - (A&B) | (A&CIN) | (B&CIN)
+     - none
+   * - fa_1
+     - SUM
+     - (A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)
+     - none
+   * - xnor3_1
+     - X
+     - (A&B&!C) | (A&!B&C) | (!A&B&C) | (!A&!B&!C)
+     - none
+   * - nor4b_1
+     - Y
+     - (!A&!B&!C&D_N)
+     - none
+   * - ebufn_8
+     - Z
+     - (A)
+     - (TE_B)
+   * - inv_1
+     - Y
+     - (!A)
+     - none
+   * - buf_1
+     - X
+     - (A)
+     - none
+   * - nand2_1
+     - Y
+     - (!A) | (!B)
+     - none
+
+The benches and the time of each cell are listed below. Worker time is the sum of model parses and benches over the workers that ran the cell, from the run report. Proof time is the sum of the cell's proof decks, one per pin, each run by its own ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 16 12 28
+
+   * - cell
+     - benches
+     - worker time s
+     - parse share
+     - proof s
+     - written
+   * - a2111oi_2
+     - 576
+     - 245.6
+     - 23.2%
+     - 323.2
+     - no, misses C1 and D1 rising
+   * - mux2_4
+     - 96
+     - 48.0
+     - 48.5%
+     - 70.3
+     - no, misses A0, A1 and S rising
+   * - fa_1
+     - 96
+     - 65.6
+     - 36.0%
+     - 94.7
+     - no, misses CIN rising
+   * - xnor3_1
+     - 96
+     - 46.6
+     - 50.4%
+     - 65.8
+     - no, misses B and C rising
+   * - nor4b_1
+     - 240
+     - 63.7
+     - 36.4%
+     - 91.1
+     - no, misses D_N rising
+   * - ebufn_8
+     - 40
+     - 47.5
+     - 52.1%
+     - 80.1
+     - no, misses Z
+   * - inv_1
+     - 12
+     - 24.7
+     - 98.9%
+     - 8.8
+     - yes
+   * - buf_1
+     - 12
+     - 23.5
+     - 98.2%
+     - 10.2
+     - no, misses A rising
+   * - nand2_1
+     - 36
+     - 24.8
+     - 93.0%
+     - 23.8
+     - yes
+
+The whole run took 4 min 2 s on eight workers. The 21 model parses took 245.8 s against 344.1 s of benches, a parse share of 41.7%, above the 10% that the plan sets (DR12).
+
+Two cells pass the proof and are written to the merged library, inv_1 and nand2_1. The other seven miss, six of them on a rising edge at 2 times the reference transition with a positive error of 5.01% to 9.36%, where the pin's first stage switches before the pin's 50% crossing and its Miller charge falls inside the delay window (design review C2). fa_1 CIN, mux2_4 A0 and mux2_4 A1 miss by 0.01 to 0.02 points. ebufn_8 misses on Z with its driver off at 0.5 times the transition. Each cell that misses stands on ``signoff/pending`` by name with its pins, states and errors, and the signoff run ended SIGNOFF OPEN with only those rows and the two corners not built.
+
+fa_1 has two outputs, and both are loaded with their own reference load (COUT 8.848 fF, SUM 8.822 fF) and left free in the loaded run. A pin of fa_1 switches SUM in every state and COUT only where the other two inputs differ, so A in state !B&!CIN switches SUM alone. xnor3_1's arcs are all non-unate, and every side state switches X, rising in half of the states of a pin edge and falling in the other half. The report names the switched outputs and their directions on every edge (section 3).
+
+The full-window Miller part of mux2_4 S in state !A0&A1, the case of DR3, is +0.638 fF falling and +0.568 fF rising, with every channel-connected net of S held. In the delay window the Miller part is mostly negative, down to -1.122 fF on a2111oi_2 C1 rising in state A1&!A2&B1&D1, where the held run draws more charge up to the 50% crossing. ebufn_8 TE_B falling keeps the largest full-window Miller part, +1.181 fF in state A. Of its 160 loaded edges, a2111oi_2 needed the 8 ns tail on 23 and the 16 ns tail on 2.
+
+.. Generated by Lucap 0.1.0 from the reports of run 106b676 at tt_025C_1v80. Edits are lost when it is generated again.
+.. Command: python -m lucap results build/reports/tt_025C_1v80/sky130_fd_sc_hd__a2111oi_2.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__mux2_4.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__fa_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__xnor3_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__nor4b_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__ebufn_8.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__inv_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__buf_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.json --proof build/proof --out build/results.rst --section 9
+
+The tables below are generated from the reports of run 106b676 at tt_025C_1v80. Capacitances are in fF. The written value is the greatest delay capacitance over the side states, and the static and Miller parts are taken at its state. A three-state output is measured with its driver off and has no held run, so its parts read none.
+
+9.1 Proof verdicts
+------------------
+
+The proof verdicts are summarised below, with the delay comparison of largest error in each cell and its bound, both in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 8 8 6 6 16 8
+
+   * - cell
+     - verdict
+     - comparisons
+     - misses
+     - worst %
      - pin
      - edge
+     - state
+     - bound %
+   * - a2111oi_2
+     - miss
+     - 920
+     - 10
+     - +8.43
+     - D1
+     - rise
+     - A1&!A2&!B1&!C1
+     - 5.00
+   * - mux2_4
+     - miss
+     - 192
+     - 5
+     - +6.10
+     - S
+     - rise
+     - !A0&A1
+     - 5.00
+   * - fa_1
+     - miss
+     - 192
+     - 1
+     - +5.01
+     - CIN
+     - rise
+     - A&B
+     - 5.00
+   * - xnor3_1
+     - miss
+     - 192
+     - 8
+     - +9.36
+     - C
+     - rise
+     - A&!B
+     - 5.00
+   * - nor4b_1
+     - miss
+     - 416
+     - 11
+     - +8.41
+     - D_N
+     - rise
+     - !A&!B&C
+     - 5.03
+   * - ebufn_8
+     - miss
+     - 124
+     - 8
+     - -13.48
+     - Z
+     - fall
+     - !A&TE_B
+     - 5.00
+   * - inv_1
+     - pass
+     - 34
+     - 0
+     - +2.01
+     - A
+     - rise
+     - 1
+     - 5.00
+   * - buf_1
+     - miss
+     - 34
+     - 4
+     - +8.12
+     - A
+     - rise
+     - 1
+     - 5.00
+   * - nand2_1
+     - pass
+     - 88
+     - 0
+     - +4.28
+     - B
+     - rise
+     - A
+     - 5.00
+
+9.2 a2111oi_2
+-------------
+
+The pin capacitance of a2111oi_2 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
      - least
      - state
      - greatest
      - state
      - greatest edge
-   * - nor4b_1
-     - A
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A1
      - rise
-     - 1.9082
+     - 3.8935
+     - 3.5754
+     - !A2&!B1&!C1&!D1
+     - 3.8935
+     - A2&!B1&!C1&D1
+     - 4.0391
+     - A2&!B1&!C1&!D1
+     - 3.9297
+     - -0.0362
+     - -0.0068
+   * - A1
+     - fall
+     - 3.3340
+     - 2.2668
+     - !A2&!B1&!C1&!D1
+     - 3.3340
+     - !A2&B1&C1&D1
+     - 4.0767
+     - A2&!B1&!C1&!D1
+     - 3.3544
+     - -0.0203
+     - -0.0468
+   * - A2
+     - rise
+     - 4.0642
+     - 3.8739
+     - A1&B1&!C1&!D1
+     - 4.0642
+     - A1&!B1&!C1&!D1
+     - 3.9861
+     - A1&!B1&!C1&!D1
+     - 3.8613
+     - +0.2028
+     - +0.4979
+   * - A2
+     - fall
+     - 3.3378
+     - 3.2584
+     - A1&B1&!C1&!D1
+     - 3.3378
+     - !A1&!B1&!C1&!D1
+     - 3.9678
+     - A1&!B1&!C1&!D1
+     - 3.3544
+     - -0.0166
+     - -0.0467
+   * - B1
+     - rise
+     - 3.8734
+     - 2.1820
+     - A1&A2&!C1&!D1
+     - 3.8734
+     - !A1&!A2&!C1&D1
+     - 4.0451
+     - !A1&!A2&!C1&!D1
+     - 3.9297
+     - -0.0563
+     - -0.0112
+   * - B1
+     - fall
+     - 3.2904
+     - 3.0742
+     - A1&A2&!C1&!D1
+     - 3.2904
+     - !A1&!A2&!C1&D1
+     - 4.0789
+     - !A1&!A2&!C1&!D1
+     - 3.3508
+     - -0.0604
+     - +0.0021
+   * - C1
+     - rise
+     - 3.8537
+     - 2.1734
+     - A1&!A2&B1&!D1
+     - 3.8537
+     - !A1&!A2&!B1&!D1
+     - 4.0520
+     - !A1&A2&!B1&!D1
+     - 3.8613
+     - -0.0076
+     - +0.5645
+   * - C1
+     - fall
+     - 3.2276
+     - 3.0334
+     - A1&!A2&B1&!D1
+     - 3.2276
+     - !A1&!A2&!B1&D1
+     - 4.0811
+     - A1&!A2&!B1&!D1
+     - 3.3479
+     - -0.1203
+     - +0.0042
+   * - D1
+     - rise
+     - 3.8605
+     - 2.1925
+     - A1&A2&!B1&!C1
+     - 3.8605
+     - !A1&!A2&!B1&!C1
+     - 4.1131
+     - !A1&!A2&!B1&!C1
+     - 3.8613
+     - -0.0009
+     - +0.6255
+   * - D1
+     - fall
+     - 3.2441
+     - 3.0632
+     - A1&!A2&!B1&C1
+     - 3.2441
+     - !A1&!A2&!B1&!C1
+     - 4.1132
+     - !A1&!A2&!B1&!C1
+     - 3.2900
+     - -0.0460
+     - +0.7115
+
+9.3 mux2_4
+----------
+
+The pin capacitance of mux2_4 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A0
+     - rise
+     - 1.9199
+     - 1.0634
+     - A1&S
+     - 1.9199
+     - A1&!S
+     - 2.0566
+     - A1&!S
+     - 1.9306
+     - -0.0107
+     - +0.3129
+   * - A0
+     - fall
+     - 1.6254
+     - 1.0737
+     - !A1&S
+     - 1.6254
+     - !A1&!S
+     - 2.0563
+     - !A1&!S
+     - 1.6450
+     - -0.0196
+     - +0.3554
+   * - A1
+     - rise
+     - 1.9198
+     - 1.0634
+     - A0&!S
+     - 1.9198
+     - A0&S
+     - 2.0566
+     - !A0&S
+     - 1.9306
+     - -0.0108
+     - +0.3130
+   * - A1
+     - fall
+     - 1.6254
+     - 1.0737
+     - !A0&!S
+     - 1.6254
+     - !A0&S
+     - 2.0564
+     - !A0&S
+     - 1.6450
+     - -0.0197
+     - +0.3556
+   * - S
+     - rise
+     - 4.0487
+     - 3.9382
+     - A0&!A1
+     - 4.0487
+     - !A0&A1
+     - 4.0561
+     - !A0&A1
+     - 3.8613
+     - +0.1874
+     - +0.5683
+   * - S
+     - fall
+     - 3.3073
+     - 3.2628
+     - A0&!A1
+     - 3.3073
+     - !A0&!A1
+     - 4.0402
+     - !A0&A1
+     - 3.3222
+     - -0.0149
+     - +0.3321
+
+9.4 fa_1
+--------
+
+The pin capacitance of fa_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 3.9144
+     - 3.8864
+     - !B&!CIN
+     - 3.9144
+     - B&!CIN
+     - 3.9250
+     - !B&!CIN
+     - 3.8887
+     - +0.0257
+     - +0.1384
+   * - A
+     - fall
+     - 3.6862
+     - 3.6323
+     - B&CIN
+     - 3.6862
+     - !B&!CIN
+     - 3.9073
+     - B&CIN
+     - 3.7125
+     - -0.0263
+     - +0.1024
+   * - B
+     - rise
+     - 3.7547
+     - 3.3077
+     - A&CIN
+     - 3.7547
+     - !A&CIN
+     - 3.7113
+     - A&!CIN
+     - 3.8606
+     - -0.1059
+     - -0.0065
+   * - B
+     - fall
+     - 3.5901
+     - 3.0816
+     - !A&!CIN
+     - 3.5901
+     - A&!CIN
+     - 3.7137
+     - A&!CIN
+     - 3.6953
+     - -0.1052
+     - +0.0032
+   * - CIN
+     - rise
+     - 2.7165
+     - 2.4880
+     - A&B
+     - 2.7165
+     - !A&!B
+     - 2.8262
+     - !A&!B
+     - 2.8566
+     - -0.1400
+     - +0.1200
+   * - CIN
+     - fall
+     - 2.6375
+     - 2.3834
+     - !A&B
+     - 2.6375
+     - A&B
+     - 2.8269
+     - !A&!B
+     - 2.7460
+     - -0.1085
+     - +0.0859
+
+9.5 xnor3_1
+-----------
+
+The pin capacitance of xnor3_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 1.9693
+     - 1.9648
+     - !B&C
+     - 1.9693
+     - B&C
+     - 2.0416
+     - B&C
+     - 1.9208
+     - +0.0485
+     - +0.3093
+   * - A
+     - fall
+     - 1.6275
+     - 1.6274
+     - B&!C
+     - 1.6275
+     - !B&!C
+     - 2.0412
+     - !B&C
+     - 1.6301
+     - -0.0027
+     - +0.3528
+   * - B
+     - rise
+     - 4.6968
+     - 4.4660
+     - A&!C
+     - 4.6968
+     - !A&!C
+     - 4.5296
+     - !A&!C
+     - 4.5522
+     - +0.1447
+     - +0.1742
+   * - B
+     - fall
+     - 4.0534
+     - 4.0395
+     - A&!C
+     - 4.0534
+     - !A&!C
+     - 4.5285
+     - !A&C
+     - 4.0937
+     - -0.0402
+     - +0.2074
+   * - C
+     - rise
+     - 3.0292
+     - 2.2645
+     - !A&!B
+     - 3.0292
+     - !A&B
+     - 3.2056
+     - !A&B
+     - 2.9599
+     - +0.0692
+     - +0.4995
+   * - C
+     - fall
+     - 2.5714
+     - 2.0861
+     - A&B
+     - 2.5714
+     - !A&B
+     - 3.2051
+     - !A&B
+     - 2.5969
+     - -0.0255
+     - +0.5565
+
+9.6 nor4b_1
+-----------
+
+The pin capacitance of nor4b_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 1.9473
+     - 1.9292
      - !B&!C&D_N
-     - 1.9331
+     - 1.9473
      - !B&!C&!D_N
      - 2.0202
-   * - nor4b_1
-     - A
-     - fall
-     - 1.6188
      - !B&!C&D_N
-     - 1.6521
+     - 1.9648
+     - -0.0175
+     - -0.0036
+   * - A
+     - fall
+     - 1.6560
+     - 1.6230
+     - B&!C&D_N
+     - 1.6560
      - !B&!C&!D_N
-     - 2.0387
-   * - nor4b_1
-     - B
+     - 2.0386
+     - !B&!C&D_N
+     - 1.6760
+     - -0.0200
+     - +0.0006
+   * - B
      - rise
-     - 1.0857
+     - 1.9282
+     - 1.0871
      - A&!C&D_N
-     - 1.8908
+     - 1.9282
      - !A&!C&!D_N
-     - 2.0229
-   * - nor4b_1
-     - B
+     - 2.0222
+     - !A&!C&D_N
+     - 1.9648
+     - -0.0366
+     - -0.0061
+   * - B
      - fall
-     - 1.5162
+     - 1.6426
+     - 1.5166
      - A&!C&D_N
-     - 1.6358
+     - 1.6426
      - !A&!C&!D_N
-     - 2.0393
-   * - nor4b_1
-     - C
+     - 2.0391
+     - !A&!C&D_N
+     - 1.6754
+     - -0.0328
+     - +0.0010
+   * - C
      - rise
-     - 1.0851
+     - 1.9175
+     - 1.0866
      - !A&B&D_N
-     - 1.8683
+     - 1.9175
      - !A&!B&D_N
-     - 2.0257
-   * - nor4b_1
-     - C
+     - 2.0260
+     - !A&!B&D_N
+     - 1.9306
+     - -0.0131
+     - +0.2823
+   * - C
      - fall
-     - 1.5162
+     - 1.6117
+     - 1.5166
      - !A&B&D_N
-     - 1.6027
+     - 1.6117
      - !A&!B&!D_N
-     - 2.0404
-   * - nor4b_1
-     - D_N
+     - 2.0405
+     - !A&!B&D_N
+     - 1.6740
+     - -0.0623
+     - +0.0021
+   * - D_N
      - rise
-     - 0.9575
+     - 0.9947
+     - 0.9945
      - A&B&!C
-     - 0.9576
+     - 0.9947
      - !A&!B&C
-     - 1.0906
-   * - nor4b_1
-     - D_N
+     - 1.0904
+     - !A&B&!C
+     - 0.9560
+     - +0.0387
+     - +0.1859
+   * - D_N
      - fall
-     - 0.9087
-     - A&B&C
-     - 0.9093
+     - 0.9142
+     - 0.9141
      - !A&!B&!C
-     - 1.0901
-   * - ebufn_8
-     - A
-     - rise
-     - 3.8414
-     - !TE_B
-     - 3.8421
-     - TE_B
-     - 4.1136
-   * - ebufn_8
-     - A
-     - fall
-     - 3.2689
-     - TE_B
-     - 3.2702
-     - !TE_B
-     - 4.1121
-   * - ebufn_8
-     - TE_B
-     - rise
-     - 11.2856
-     - !A
-     - 11.4431
-     - A
-     - 9.5869
-   * - ebufn_8
-     - TE_B
-     - fall
-     - 6.5750
-     - !A
-     - 6.6751
-     - A
-     - 9.7321
-   * - ebufn_8
-     - Z
-     - rise
-     - 4.3790
-     - A&TE_B
-     - 12.9636
-     - !A&TE_B
-     - 12.8787
-   * - ebufn_8
-     - Z
-     - fall
-     - 4.4570
-     - !A&TE_B
-     - 16.6796
-     - A&TE_B
-     - 12.3058
+     - 0.9142
+     - A&B&C
+     - 1.0900
+     - !A&!B&C
+     - 0.9163
+     - -0.0021
+     - +0.1899
 
-The delay-window Miller part is negative on most edges of both cells, down to -0.563 fF on nor4b_1 B rising in state A&C&!D_N, so the held run draws more charge up to the 50% crossing. In the full window it reaches +1.182 fF on ebufn_8 TE_B falling in state A. Two of the four Z edges needed the 16 ns tail, and 13 of the 64 loaded edges of nor4b_1 needed tails of 4 to 16 ns. The eight model parses took 51.3 s against 54.0 s of benches, a parse share of 48.7%, above the 10% that the plan sets (DR12). A CI run on two cores measured 49.2%.
+9.7 ebufn_8
+-----------
 
-ebufn_8 TE_B falling has a delay capacitance of 6.675 fF, while signoff's rough capacitance comparison measures the charge over swing at 9.43 to 9.76 fF, a factor of 1.41 against the 1.35 it allows. Lucap's own edge capacitance of that edge is 9.615 to 9.732 fF. The breakdown shows where the difference lies. Each of the eight enable PMOS gates on TE_B takes 0.630 fF up to the 50% crossing and 0.959 fF over the whole edge (state A). The written value is the delay capacitance by design, and the resistor proof, which judges it, passes TE_B (Lucap capacitance proof, section 6).
+The pin capacitance of ebufn_8 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 3.9509
+     - 3.9368
+     - !TE_B
+     - 3.9509
+     - TE_B
+     - 4.1132
+     - !TE_B
+     - 3.8613
+     - +0.0896
+     - +0.6254
+   * - A
+     - fall
+     - 3.2843
+     - 3.2842
+     - !TE_B
+     - 3.2843
+     - TE_B
+     - 4.1125
+     - TE_B
+     - 3.2901
+     - -0.0058
+     - +0.7107
+   * - TE_B
+     - rise
+     - 11.5865
+     - 11.5088
+     - !A
+     - 11.5865
+     - A
+     - 9.5924
+     - A
+     - 11.6822
+     - -0.0956
+     - +0.2868
+   * - TE_B
+     - fall
+     - 6.6948
+     - 6.6023
+     - !A
+     - 6.6948
+     - A
+     - 9.7330
+     - A
+     - 6.7157
+     - -0.0209
+     - +1.1812
+   * - Z
+     - rise
+     - 13.6611
+     - 4.4492
+     - A&TE_B
+     - 13.6611
+     - !A&TE_B
+     - 12.8819
+     - A&TE_B
+     - none
+     - none
+     - none
+   * - Z
+     - fall
+     - 17.4192
+     - 4.7915
+     - !A&TE_B
+     - 17.4192
+     - A&TE_B
+     - 12.3034
+     - A&TE_B
+     - none
+     - none
+     - none
+
+9.8 inv_1
+---------
+
+The pin capacitance of inv_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 1.9542
+     - 1.9542
+     - 1
+     - 1.9542
+     - 1
+     - 2.0565
+     - 1
+     - 1.9306
+     - +0.0236
+     - +0.3127
+   * - A
+     - fall
+     - 1.6421
+     - 1.6421
+     - 1
+     - 1.6421
+     - 1
+     - 2.0563
+     - 1
+     - 1.6450
+     - -0.0030
+     - +0.3554
+
+9.9 buf_1
+---------
+
+The pin capacitance of buf_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 1.6023
+     - 1.6023
+     - 1
+     - 1.6023
+     - 1
+     - 1.6408
+     - 1
+     - 1.5347
+     - +0.0676
+     - +0.2498
+   * - A
+     - fall
+     - 1.3151
+     - 1.3151
+     - 1
+     - 1.3151
+     - 1
+     - 1.6404
+     - 1
+     - 1.3163
+     - -0.0013
+     - +0.2850
+
+9.10 nand2_1
+------------
+
+The pin capacitance of nand2_1 is given below per pin and edge, with its parts at the state of the written value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 8 8 14 8 14 8 14 8 8 8
+
+   * - pin
+     - edge
+     - written
+     - least
+     - state
+     - greatest
+     - state
+     - greatest edge
+     - state
+     - static delay
+     - Miller delay
+     - Miller edge
+   * - A
+     - rise
+     - 1.9274
+     - 1.7878
+     - !B
+     - 1.9274
+     - B
+     - 2.0565
+     - B
+     - 1.9306
+     - -0.0032
+     - +0.3128
+   * - A
+     - fall
+     - 1.6379
+     - 1.1335
+     - !B
+     - 1.6379
+     - B
+     - 2.0564
+     - B
+     - 1.6450
+     - -0.0072
+     - +0.3555
+   * - B
+     - rise
+     - 2.0326
+     - 1.9490
+     - !A
+     - 2.0326
+     - A
+     - 2.0299
+     - A
+     - 1.9307
+     - +0.1019
+     - +0.2858
+   * - B
+     - fall
+     - 1.6690
+     - 1.6414
+     - A
+     - 1.6690
+     - !A
+     - 2.0022
+     - A
+     - 1.6772
+     - -0.0082
+     - -0.0233
 
 10. Not built
 =============
 
-Release 1 as built covers the engine, logic discovery, the pin capacitance of nor4b_1 and ebufn_8 at tt_025C_1v80 with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins, the reference transition study, the resistor and AC proofs, and three planted faults caught by the proof. Both cells miss the proof on one pin each (nor4b_1 D_N rising, ebufn_8 Z), so the merged library of the CI sample holds no cell. Timing tables, the other four cells of the specification and the helper cells, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
+Release 1 as built covers the engine, logic discovery, the pin capacitance of the nine cells at tt_025C_1v80 with static and Miller parts, the per-transistor breakdown and the driver-off measurement of the three-state pins, the reference transition study, the resistor and AC proofs, and three planted faults caught by the proof. Seven of the nine cells miss the proof, so the merged library holds inv_1 and nand2_1 only. Timing tables, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.

@@ -113,31 +113,67 @@ The bounds are those of the specification and the plan, and none was changed by 
    * - reference capacitors against their hand values
      - 0.1%, else the deck cannot judge
 
-6. Results of the CI sample
-===========================
+6. Results of the library run
+=============================
 
-The CI sample (nor4b_1 and ebufn_8 at tt_025C_1v80) was characterised afresh and proved on commit 3ac490b with ``make ci-lib JOBS=4``, at the reference transition of 0.282311 ns. The table below gives, per pin and edge, the worst delay comparison as a share of its bound with its check, state and R, and the worst charge and AC errors. nor4b_1 took 416 comparisons and ebufn_8 124, and the seven decks ran for 16 to 29 s each.
+The nine cells of release 1 were characterised afresh at tt_025C_1v80 and proved in run 106b676, made by ``make JOBS=8 FRESH=--fresh`` on commit 106b676, at the reference transition of 0.282311 ns. The table below gives, per pin and edge, the worst delay comparison with its bound, check, state and R, and the worst charge and AC errors, all in percent. It was written from the verdict files of that run (``build/proof/tt_025C_1v80/``). The decks ran for 8.8 to 71.2 s each, the longest on a2111oi_2 with 16 side states per pin.
 
-=======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
-cell     pin   edge  worst %  bound %  check    state       R kohm  charge %  ac_start %  ac_static %  verdict
-=======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
-nor4b_1  A     rise  +1.53    5.00     minimum  !B&!C&D_N   209.2   +0.33     +0.64       -0.01        pass
-nor4b_1  A     fall  +1.65    5.00     nominal  !B&!C&!D_N  246     +0.00     +0.75       -0.00        pass
-nor4b_1  B     rise  +2.54    5.00     minimum  A&!C&D_N    211.2   +0.31     +0.65       -0.02        pass
-nor4b_1  B     fall  +1.62    5.00     nominal  !A&!C&!D_N  248     +0.01     +0.76       +0.00        pass
-nor4b_1  C     rise  +3.85    5.00     nominal  !A&!B&D_N   212.4   +0.24     +0.65       -0.02        pass
-nor4b_1  C     fall  +1.81    5.00     nominal  !A&!B&D_N   252.7   -0.00     +0.76       +0.00        pass
-nor4b_1  D_N   rise  +8.41    5.03     inside   !A&!B&C     409.5   -0.02     +0.70       -0.03        miss
-nor4b_1  D_N   fall  +1.47    5.47     nominal  !A&!B&C     445.5   +0.01     +0.58       -0.01        pass
-ebufn_8  A     rise  +4.28    5.00     nominal  TE_B        103.1   -0.02     +0.64       -0.02        pass
-ebufn_8  A     fall  +1.71    5.00     nominal  TE_B        124     +0.00     +0.75       -0.00        pass
-ebufn_8  TE_B  rise  -2.99    5.00     minimum  !A          8.788   -0.09     +0.60       -0.02        pass
-ebufn_8  TE_B  fall  +3.74    5.00     minimum  !A          60.84   +0.01     +1.39       -0.01        pass
-ebufn_8  Z     rise  -5.16    5.00     nominal  !A&TE_B     7.453   +0.03     none        none         miss
-ebufn_8  Z     fall  -13.48   5.00     minimum  !A&TE_B     5.845   +0.66     none        none         miss
-=======  ====  ====  =======  =======  =======  ==========  ======  ========  ==========  ===========  =======
+=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
+cell       pin   edge  worst %  bound %  check    state            R kohm  charge %  ac_start %  ac_static %  verdict
+=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
+a2111oi_2  A1    rise  +2.23    5.00     nominal  !A2&B1&C1&D1     104.6   +0.34     +0.66       -0.01        pass
+a2111oi_2  A1    fall  +3.00    5.00     minimum  !A2&!B1&!C1&!D1  122.2   -0.01     +0.90       -0.00        pass
+a2111oi_2  A2    rise  +3.59    5.00     nominal  A1&!B1&!C1&!D1   100.2   +0.34     +0.64       -0.02        pass
+a2111oi_2  A2    fall  +1.92    5.00     nominal  !A1&!B1&!C1&!D1  122     +0.34     +0.75       -0.00        pass
+a2111oi_2  B1    rise  +4.33    5.00     nominal  A1&!A2&!C1&!D1   105.1   +0.29     +0.65       -0.02        pass
+a2111oi_2  B1    fall  +1.58    5.00     nominal  !A1&!A2&!C1&D1   123.8   -0.01     +0.77       +0.00        pass
+a2111oi_2  C1    rise  +6.75    5.00     nominal  A1&!A2&!B1&!D1   105.7   +0.24     +0.65       -0.02        miss
+a2111oi_2  C1    fall  +1.92    5.00     nominal  !A1&!A2&!B1&!D1  126.2   -0.01     +0.77       +0.01        pass
+a2111oi_2  D1    rise  +8.43    5.00     nominal  A1&!A2&!B1&!C1   105.5   -0.01     +0.64       -0.02        miss
+a2111oi_2  D1    fall  +1.35    5.00     nominal  !A1&!A2&!B1&!C1  125.5   -0.01     +0.77       +0.00        pass
+mux2_4     A0    rise  +5.01    5.00     minimum  A1&S             212.1   -0.02     +0.66       -0.02        miss
+mux2_4     A0    fall  +2.25    5.00     minimum  !A1&S            250.6   +0.00     +0.90       -0.00        pass
+mux2_4     A1    rise  +5.02    5.00     minimum  A0&!S            212.1   -0.01     +0.66       -0.02        miss
+mux2_4     A1    fall  +2.24    5.00     minimum  !A0&!S           250.6   -0.01     +0.90       -0.00        pass
+mux2_4     S     rise  +6.10    5.00     nominal  !A0&A1           100.6   +0.11     +0.64       -0.01        miss
+mux2_4     S     fall  +1.91    5.00     nominal  !A0&!A1          123.1   +0.23     +0.75       -0.00        pass
+fa_1       A     rise  +3.98    5.00     nominal  !B&!CIN          104     +0.06     +0.70       -0.02        pass
+fa_1       A     fall  +1.68    5.00     nominal  !B&!CIN          110.5   +0.16     +0.56       -0.00        pass
+fa_1       B     rise  +4.53    5.00     nominal  !A&CIN           108.5   +0.13     +0.71       -0.02        pass
+fa_1       B     fall  +2.16    5.00     minimum  !A&!CIN          113.4   -0.29     +0.58       -0.00        pass
+fa_1       CIN   rise  +5.01    5.00     minimum  A&B              149.9   -0.28     +0.71       -0.01        miss
+fa_1       CIN   fall  +1.84    5.00     minimum  !A&B             154.4   +0.34     +0.59       -0.01        pass
+xnor3_1    A     rise  +4.15    5.00     nominal  B&C              206.8   -0.02     +0.64       -0.01        pass
+xnor3_1    A     fall  +1.75    5.00     nominal  !B&!C            250.3   -0.00     +0.76       -0.00        pass
+xnor3_1    B     rise  +8.91    5.00     nominal  !A&!C            86.72   -0.02     +0.61       -0.01        miss
+xnor3_1    B     fall  +2.04    5.00     nominal  !A&!C            100.5   +0.00     +0.68       -0.00        pass
+xnor3_1    C     rise  +9.36    5.00     nominal  A&!B             134.5   -0.01     +0.66       -0.02        miss
+xnor3_1    C     fall  +2.16    5.00     minimum  A&B              158.4   +0.00     +0.71       -0.00        pass
+nor4b_1    A     rise  +1.53    5.00     minimum  !B&!C&D_N        209.2   +0.33     +0.64       -0.01        pass
+nor4b_1    A     fall  +1.65    5.00     nominal  !B&!C&!D_N       246     +0.00     +0.75       -0.00        pass
+nor4b_1    B     rise  +2.54    5.00     minimum  A&!C&D_N         211.2   +0.31     +0.65       -0.02        pass
+nor4b_1    B     fall  +1.62    5.00     nominal  !A&!C&!D_N       248     +0.01     +0.76       +0.00        pass
+nor4b_1    C     rise  +3.85    5.00     nominal  !A&!B&D_N        212.4   +0.24     +0.65       -0.02        pass
+nor4b_1    C     fall  +1.81    5.00     nominal  !A&!B&D_N        252.7   -0.00     +0.76       +0.00        pass
+nor4b_1    D_N   rise  +8.41    5.03     inside   !A&!B&C          409.5   -0.02     +0.70       -0.03        miss
+nor4b_1    D_N   fall  +1.47    5.47     nominal  !A&!B&C          445.5   +0.01     +0.58       -0.01        pass
+ebufn_8    A     rise  +4.28    5.00     nominal  TE_B             103.1   -0.02     +0.64       -0.02        pass
+ebufn_8    A     fall  +1.71    5.00     nominal  TE_B             124     +0.00     +0.75       -0.00        pass
+ebufn_8    TE_B  rise  -2.99    5.00     minimum  !A               8.788   -0.09     +0.60       -0.02        pass
+ebufn_8    TE_B  fall  +3.74    5.00     minimum  !A               60.84   +0.01     +1.39       -0.01        pass
+ebufn_8    Z     rise  -5.16    5.00     nominal  !A&TE_B          7.453   +0.03     none        none         miss
+ebufn_8    Z     fall  -13.48   5.00     minimum  !A&TE_B          5.845   +0.66     none        none         miss
+inv_1      A     rise  +2.01    5.00     nominal  1                208.4   -0.01     +0.64       -0.02        pass
+inv_1      A     fall  +1.52    5.00     nominal  1                248     +0.00     +0.75       -0.00        pass
+buf_1      A     rise  +8.12    5.00     nominal  1                254.2   -0.02     +0.64       -0.01        miss
+buf_1      A     fall  +2.00    5.00     nominal  1                309.7   +0.01     +0.72       -0.00        pass
+nand2_1    A     rise  +1.46    5.00     nominal  B                211.3   -0.01     +0.66       -0.01        pass
+nand2_1    A     fall  +3.06    5.00     minimum  !B               248.7   -0.00     +0.90       -0.00        pass
+nand2_1    B     rise  +4.28    5.00     nominal  A                200.4   -0.01     +0.64       -0.02        pass
+nand2_1    B     fall  +1.90    5.00     nominal  !A               244     +0.33     +0.75       -0.00        pass
+=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
 
-Two pins miss, so both cells are left out of the merged library and stand on ``signoff/pending`` with their errors. nor4b_1 D_N rising reads 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written. D_N drives an inverter, and on a slow edge the inverter switches before the pin's 50% crossing, so its Miller charge falls inside the delay window. ebufn_8 Z with its driver off reads from 4.146 to 4.685 fF over the three drives (falling, state !A&TE_B) against 4.792 fF written, because Z reaches the inner nets of the output stage through transistor channels, which hold their charge back on a fast edge. Neither pin can be written as one value per edge that holds within 5% from 0.5 to 2 times the transition, so no choice of the reference transition lets both pass. The study that chose it did not cover these two pins, and at the earlier reference transition of 0.122474 ns D_N rising missed by +6.57% and Z by -10.4%.
+Two cells pass, inv_1 and nand2_1, and the other seven miss on at least one pin, so they are left out of the merged library and stand on ``signoff/pending`` with their errors. Every miss but ebufn_8 Z lies on a rising edge at 2 times the reference transition, with a positive error. nor4b_1 D_N rising reads 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written. D_N drives an inverter, and on a slow edge the inverter switches before the pin's 50% crossing, so its Miller charge falls inside the delay window. buf_1 A (+8.12%), xnor3_1 B and C (+8.91% and +9.36%) and the pins of a2111oi_2, mux2_4 and fa_1 that miss behave alike. fa_1 CIN and mux2_4 A0 and A1 miss by 0.01 to 0.02 points on the minimum comparison. ebufn_8 Z with its driver off reads from 4.146 to 4.685 fF over the three drives (falling, state !A&TE_B) against 4.792 fF written, because Z reaches the inner nets of the output stage through transistor channels, which hold their charge back on a fast edge. None of these pins can be written as one value per edge that holds within 5% from 0.5 to 2 times the transition. The figures of nor4b_1 and ebufn_8 equal those of run 3ac490b to the last digit shown.
 
 ebufn_8 TE_B passes at worst -2.99% rising and +3.74% falling. Its written fall capacitance, 6.69 fF, lies a factor of about 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which that comparison cannot serve. While ebufn_8 is left out, signoff does not judge TE_B, so no row stands for it.
 
