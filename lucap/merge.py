@@ -58,20 +58,26 @@ def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def read_json(path, what):
+    """A JSON object from a file; a missing, unreadable or garbled file, or another JSON value, is refused."""
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise InputError(f"{path}: the {what} does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the {what} does not parse: {not_utf8(error)}") from None
+    except OSError as error:
+        raise InputError(f"{path}: the {what} cannot be read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: the {what} does not parse: {error}") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: the {what} is not a JSON object")
+    return data
+
+
 def verdict(path, name, corner, library):
     """The misses of the proof verdict of one cell and corner, none for a pass."""
-    try:
-        data = json.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise InputError(f"{path}: the proof verdict does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the proof verdict does not parse: {not_utf8(error)}") from None
-    except OSError as error:
-        raise InputError(f"{path}: the proof verdict cannot be read: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise InputError(f"{path}: the proof verdict does not parse: {error}") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: the proof verdict is not a JSON object")
+    data = read_json(path, "proof verdict")
     if (data.get("cell"), data.get("corner")) != (name, corner):
         raise InputError(f"{path}: the proof verdict judges cell {data.get('cell')!r} at corner "
                          f"{data.get('corner')!r}, not {name} at {corner}")

@@ -2,14 +2,13 @@
 # results.py : results tables of the method document
 # ----------------------------------------------------------------------------
 import contextlib
-import json
-import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from lucap import __version__
-from lucap.errors import InputError, not_utf8
+from lucap.errors import InputError
+from lucap.merge import finite, read_json
 
 EDGES = ("rise", "fall")
 DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
@@ -54,26 +53,6 @@ class Verdict:
 
 
 # ---- fields ----------------------------------------------------------------
-def finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def read_json(path, what):
-    try:
-        data = json.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise InputError(f"{path}: the {what} does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the {what} does not parse: {not_utf8(error)}") from None
-    except OSError as error:
-        raise InputError(f"{path}: the {what} cannot be read: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise InputError(f"{path}: the {what} does not parse: {error}") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: the {what} is not a JSON object")
-    return data
-
-
 def text(data, key, path, where=""):
     value = data.get(key)
     if not isinstance(value, str) or not value:
