@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # errors.py : error classes and exit codes
 # ----------------------------------------------------------------------------
+from pathlib import Path
 
 
 def not_utf8(error):
@@ -37,3 +38,16 @@ class CacheError(LucapError):
     """A bench cache that cannot be opened, read or written."""
 
     exit_code = 2
+
+
+# ---- input files -----------------------------------------------------------
+def read_text(path, what):
+    """The UTF-8 text of an input file; a missing, unreadable or non-UTF-8 file is refused by name."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise InputError(f"{path}: the {what} does not exist") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: the {what} does not parse: {not_utf8(error)}") from None
+    except OSError as error:
+        raise InputError(f"{path}: the {what} cannot be read: {error.strerror}") from None

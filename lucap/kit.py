@@ -9,7 +9,7 @@ from functools import cached_property
 from pathlib import Path
 
 from lucap import libparse
-from lucap.errors import InputError, SetupError, not_utf8
+from lucap.errors import InputError, SetupError, read_text
 
 KITS = {"sky130A": ("sky130_fd_sc_hd",)}
 SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
@@ -75,14 +75,9 @@ def repeated(names, key=lambda name: name):
 
 def read_cell_list(path):
     path = Path(path)
+    text = read_text(path, "cell list")
     try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise InputError(f"{path}: the cell list does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the cell list does not parse: {not_utf8(error)}") from None
-    except OSError as error:
-        raise InputError(f"{path}: the cell list cannot be read: {error.strerror}") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the cell list does not parse: {error}") from None
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):

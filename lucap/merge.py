@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from lucap import libparse, pending
-from lucap.errors import InputError, not_utf8
+from lucap.errors import InputError, not_utf8, read_text
 from lucap.kit import CORNERS, Kit, read_cell_list
 
 
@@ -21,12 +21,9 @@ def pending_keys(path):
 
 def configuration(path):
     """(name, cells) of a signoff configuration: its name (default: the file's stem) and [library] cells."""
+    text = read_text(path, "signoff configuration")
     try:
-        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise InputError(f"{path}: the signoff configuration does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the signoff configuration does not parse: {not_utf8(error)}") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: the signoff configuration does not parse: {error}") from None
     cells = data.get("library", {}).get("cells")
@@ -60,14 +57,9 @@ def finite(value):
 
 def read_json(path, what):
     """A JSON object from a file; a missing, unreadable or garbled file, or another JSON value, is refused."""
+    text = read_text(path, what)
     try:
-        data = json.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise InputError(f"{path}: the {what} does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the {what} does not parse: {not_utf8(error)}") from None
-    except OSError as error:
-        raise InputError(f"{path}: the {what} cannot be read: {error.strerror}") from None
+        data = json.loads(text)
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: the {what} does not parse: {error}") from None
     if not isinstance(data, dict):
@@ -75,15 +67,21 @@ def read_json(path, what):
     return data
 
 
-def verdict(path, name, corner, library):
-    """The misses of the proof verdict of one cell and corner, none for a pass."""
+def verdict_data(path, name, corner):
+    """The proof verdict of one cell and corner as read, refused where it judges another or has another word."""
     data = read_json(path, "proof verdict")
     if (data.get("cell"), data.get("corner")) != (name, corner):
         raise InputError(f"{path}: the proof verdict judges cell {data.get('cell')!r} at corner "
                          f"{data.get('corner')!r}, not {name} at {corner}")
-    word = data.get("verdict")
-    if word not in VERDICTS:
-        raise InputError(f"{path}: the verdict {word!r} is neither pass nor miss")
+    if data.get("verdict") not in VERDICTS:
+        raise InputError(f"{path}: the verdict {data.get('verdict')!r} is neither pass nor miss")
+    return data
+
+
+def verdict(path, name, corner, library):
+    """The misses of the proof verdict of one cell and corner, none for a pass."""
+    data = verdict_data(path, name, corner)
+    word = data["verdict"]
 
     # misses
     misses = data.get("misses")

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from lucap.errors import InputError, not_utf8
+from lucap.errors import InputError, read_text
 
 # ---- accuracy keys ---------------------------------------------------------
 # A delay, slew or kit-median miss of signoff, and every own accuracy gate (lucap-gate:...),
@@ -18,12 +18,7 @@ ACCURACY = (re.compile(r"^[\w*-]+:reference(:|$)"),
 def rows(path):
     """(key, reason) of each row; a row needs a key and a reason of three words or more."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"{path}: the pending list does not exist") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path}: the pending list does not parse: {not_utf8(error)}") from None
+    text = read_text(path, "pending list")
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):

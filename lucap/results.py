@@ -8,12 +8,11 @@ from pathlib import Path
 
 from lucap import __version__
 from lucap.errors import InputError
-from lucap.merge import finite, read_json
+from lucap.merge import finite, read_json, verdict_data
 
 EDGES = ("rise", "fall")
 DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
 PARTS = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
-VERDICTS = ("pass", "miss")
 
 
 @dataclass
@@ -149,13 +148,8 @@ def worst(points):
 
 
 def read_verdict(path, cell):
-    data = read_json(path, "proof verdict")
-    if (data.get("cell"), data.get("corner")) != (cell.name, cell.corner):
-        raise InputError(f"{path}: the proof verdict judges cell {data.get('cell')!r} at corner "
-                         f"{data.get('corner')!r}, not {cell.name} at {cell.corner}")
-    word = data.get("verdict")
-    if word not in VERDICTS:
-        raise InputError(f"{path}: the verdict {word!r} is neither pass nor miss")
+    data = verdict_data(path, cell.name, cell.corner)
+    word = data["verdict"]
 
     # points and misses
     misses = records(data, "misses", path)
@@ -193,8 +187,8 @@ def list_table(widths, header, rows):
     return lines
 
 
-def title(text, number=None):
-    words = text if number is None else f"{number} {text}"
+def title(name, section=None):
+    words = name if section is None else f"{section} {name}"
     return [words, "-" * len(words), ""]
 
 

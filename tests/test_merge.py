@@ -119,6 +119,14 @@ def test_configuration_without_a_cell_list_fails(out, tmp_path, capsys):
     assert "[library] cells" in capsys.readouterr().err
 
 
+def test_configuration_that_is_a_folder_fails_by_name(out, tmp_path, capsys):
+    folder = tmp_path / "signoff.toml"
+    folder.mkdir()
+    assert run_merge(out, config=folder) == 2
+    assert f"{folder}: the signoff configuration cannot be read" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
 def test_configuration_that_is_not_utf8_fails(out, tmp_path, capsys):
     path = tmp_path / "signoff.toml"
     path.write_bytes(f'name = "lucap \xb5"\n[library]\ncells = ["{NOR4B}", "{EBUFN}"]\n'.encode("latin-1"))

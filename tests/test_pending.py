@@ -51,6 +51,12 @@ def test_a_missing_list_fails(tmp_path):
         pending.main(SimpleNamespace(path=tmp_path / "absent"))
 
 
+def test_a_list_that_is_a_folder_fails_by_name(tmp_path):
+    with pytest.raises(InputError, match="the pending list cannot be read") as caught:
+        pending.rows(tmp_path)
+    assert caught.value.exit_code == 2
+
+
 def test_a_list_that_is_not_utf8_fails(tmp_path):
     path = tmp_path / "pending"
     path.write_bytes("lucap-spec:hdll-twins   not built yet at all\n".encode("latin-1") + b"lucap-spec:caf\xe9   sp\xe9c\n")
