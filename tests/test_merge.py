@@ -285,10 +285,12 @@ def test_a_verdict_of_another_cell_or_corner_fails(out, capsys, changes):
     assert not merged(out).exists()
 
 
-def test_a_verdict_without_a_cell_field_fails(out):
+@pytest.mark.parametrize("field", ["cell", "misses"])
+def test_a_verdict_without_a_field_fails(out, field):
     path = out / "proof" / CORNERS[0] / f"{NOR4B}.json"
     data = json.loads(path.read_text())
-    del data["cell"]
+    assert data["verdict"] == "pass"
+    del data[field]
     path.write_text(json.dumps(data))
     assert run_merge(out) == 2
 
@@ -317,14 +319,6 @@ def test_a_verdict_with_garbled_misses_fails(out, capsys, word, misses):
     assert run_merge(out) == 2
     assert str(path) in capsys.readouterr().err
     assert not merged(out).exists()
-
-
-def test_a_pass_without_a_misses_field_fails(out):
-    path = out / "proof" / CORNERS[0] / f"{NOR4B}.json"
-    data = json.loads(path.read_text())
-    del data["misses"]
-    path.write_text(json.dumps(data))
-    assert run_merge(out) == 2
 
 
 @pytest.mark.parametrize("lag_ns, code", [(0, 0), (-1, 2), (1, 0)], ids=["same time", "1 ns older", "1 ns newer"])
