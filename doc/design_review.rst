@@ -325,7 +325,7 @@ The table below holds the cases that the proof, its study and its test cases fou
      - The study's step bench of ebufn_8 TE_B rising through 344 ohm (k = 0.5 at 0.01 ns) took a time step of R times 0.02 fF, 6.88 fs, and ngspice stopped at the first time point with ``Timestep too small``, as it did at 8 and 10 fs, while every step from 12 fs up ran.
      - low
      - The step bench's time step is held at 20 fs or more. The first run, which made no choice, is recorded.
-     - ``tests/test_reference.py``: the step lies between 20 fs and the cap; Lucap reference transition study, section 7.2.
+     - ``tests/test_fit.py``: the fit's step bench keeps the 20 fs floor, and its step lies between 20 fs and the cap; Lucap reference transition study, section 7.2.
 
 6. Cases found while bringing in the nine cells
 ===============================================

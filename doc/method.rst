@@ -207,13 +207,61 @@ Every threshold is read from the Liberty header of the corner's kit. On a sensit
 
 Each threshold is a percentage of VDD on falling edges too, so a falling output's slew runs from its upper to its lower threshold. The kit headers of all three corners set 50% for the input and output thresholds and 20% and 80% for the slew thresholds. The delay capacitance divides the charge by half the swing, which holds only for a 50% input threshold. A header with another input threshold would need the charge divided by that share of the swing, which is not built. A threshold that is missing, not a number or not strictly between 0 and 100%, and a lower slew threshold that is not below its upper one, stop the run with an error naming the attribute.
 
+5.7 Fit under a resistive drive
+-------------------------------
+
+The written capacitance of each pin, edge and side state is its effective capacitance under a resistive drive, fitted over the drive span that the resistor proof holds it to (Lucap capacitance proof, section 2.1). A stiff ramp fixes the pin's waveform, so the Miller current that a switching output sends back cannot slow the pin, whereas a driver with a finite output resistance is slowed by it. The stiff-ramp value of section 5.1 therefore read low against a resistor drive at twice the reference transition, by 5.0% to 9.4% on the pins that missed the proof in run 106b676.
+
+The fit bench drives the pin from a step through a resistor R, with each output at its reference load, and takes the pin's effective capacitance from its 50% crossing.
+
+.. code-block:: none
+
+   C_eff = (t50 - 0.5 ps) / (R ln 2)
+
+The step leaves its rail at 20 ps and reaches the other rail 1 ps later, and t50 is the time of the pin's 50% crossing. An input is driven through its series resistor, which every input of every circuit carries (1 mohm unless a fit bench sets it, and set again by every bench, because a worker keeps its circuit). A three-state output with its driver off is driven through its drive pull, whose conductance is set to 1/R. The time step is R C_s / 50, from 20 fs to 2 ps, and the transient runs 6 R C_s past the step, where C_s is the state's stiff-ramp delay capacitance. A linear 2 fF capacitor in place of the cell gives C_eff within 0.07% of its value at every fit R of a 2 fF pin, on an input and on a three-state output (``tests/test_fit.py``).
+
+For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_2, with the same R for every side state.
+
+.. code-block:: none
+
+   R_k = k T / (C_nom ln 4),   k = 0.5, 1, 2,   T = 0.282311 ns
+
+The fit R values are R = t / (C ln 4) at each kit grid transition t that brackets the span, and at the points one third and two thirds of the way between neighbours, less the reference transition itself. In the first pass C is the stiff-ramp nominal (the greatest stiff-ramp delay capacitance over the states), which gives six R values per pin and edge at tt_025C_1v80. C_nom is then found as the fixed point of the interpolated curves, the nominal whose span gives a greatest mid-range over the states equal to itself, by iteration to 1e-9 of its value. C_eff is interpolated linearly in R between simulated points. Every simulated R that lies within 2% of one of the three R values that the proof takes for that nominal is left out and the nominal is found again, until none is, so that the fit never judges a point the proof will judge. The proof's output load also lies between two grid points. Where the span then leaves the fit R values, a second pass runs at the R values that the solved nominal gives (C = C_nom).
+
+The value written for each state is the mid-range of its C_eff over the span, (C_low + C_high) / 2, because the proof's bound is relative to the written value and the mid-range gives the smallest worst error. The fit reports per state its predicted worst error, (C_high - C_low) / (C_high + C_low), and per pin and edge the greatest over the states. A single value holds a 4:1 span within 5% only where C_eff moves by at most 10.5% across it. The nominal, the ranges and ``capacitance`` then follow section 6.1.
+
+The cases below fail the fit. The cell then gets ``CELL.failed`` with the reason, and no Liberty file is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - case
+     - reason given
+   * - a fit bench that fails, or a 50% time that is missing, not a number or before the step
+     - the bench's label with its error, or "the 50% time t50 is missing or garbled"
+   * - states measured at different R values, or at fewer than two
+     - the state and what is missing
+   * - C_eff that turns back over the span and its neighbouring points
+     - "C_eff is not monotonic over the span", with every point
+   * - the nominal that does not settle in 100 iterations, or C_eff that falls to zero or below
+     - the last nominal or C_eff
+   * - a span that still leaves the fit R values after the second pass
+     - "the nominal did not settle in the second pass", with the span and the R values
+   * - a span that leaves the kit transition grid
+     - the span and the grid
+
+A curve is taken as turned back when, having moved more than 0.1% one way from its extreme so far, it moves more than 0.1% the other way. Smaller moves are numerical noise. 0.1% is the accuracy that the fit bench holds on a linear capacitor, and the C_eff of states whose output does not switch moves by up to 0.05% up and down (nor4b_1 B falling in state A&!C&D_N).
+
+The stiff-ramp bench of section 5.1 stays. The edge charge, the static and Miller parts, the per-transistor breakdown and the output delay and slew are taken from it at the reference point, and its delay capacitance is reported beside the fitted value as ``delay_capacitance_fF``. The report gives, per pin and edge, the seed, the solved nominal, the span, the proof's R values, the fit R values and those left out, and per state C_eff at every fit R, its least and greatest over the span, the written value and the predicted worst error.
+
 6. Liberty output
 =================
 
 6.1 Written attributes
 ----------------------
 
-Each input pin and each three-state output carries the attributes below, written in the same order for both, each in the kit's capacitance unit. Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
+Each input pin and each three-state output carries the attributes below, written in the same order for both, each in the kit's capacitance unit. The capacitance of each side state is the value fitted under a resistive drive (section 5.7). Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
 
 .. list-table::
    :header-rows: 1
@@ -222,17 +270,17 @@ Each input pin and each three-state output carries the attributes below, written
    * - attribute
      - value
    * - ``rise_capacitance``
-     - greatest rise delay capacitance over the side states
+     - greatest fitted rise capacitance over the side states
    * - ``fall_capacitance``
-     - greatest fall delay capacitance over the side states
+     - greatest fitted fall capacitance over the side states
    * - ``capacitance``
      - the greater of the two
    * - ``rise_capacitance_range``
-     - least and greatest rise delay capacitance
+     - least and greatest fitted rise capacitance
    * - ``fall_capacitance_range``
-     - least and greatest fall delay capacitance
+     - least and greatest fitted fall capacitance
    * - ``lucap_rise_edge_capacitance``
-     - greatest rise edge capacitance (charge over swing of the whole edge)
+     - greatest rise edge capacitance (charge over swing of the whole edge, stiff ramp at the reference point)
    * - ``lucap_fall_edge_capacitance``
      - greatest fall edge capacitance
 
@@ -315,8 +363,8 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - the range tests of an input and of a three-state output, each on two unequal states in both orders
      - caught
    * - charge_x1000
-     - the charge reduction, every charge times 1000
-     - the proof of nor4b_1 A
+     - the charge reduction, the charge of every full window times 1000
+     - the proof's charge check of nor4b_1 A
      - caught
    * - rise_fall_swap
      - the Liberty writer, rise and fall of nor4b_1 A swapped

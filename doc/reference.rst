@@ -344,3 +344,8 @@ T ns       worst %  pin edge           state   k    comparison
 1.5        18.82    ebufn_8 A rise     TE_B    2    greatest
 =========  =======  =================  ======  ===  ==========
 
+
+7.4 Study code
+--------------
+
+The study's own code (``lucap/reference.py``, with its copy of the proof's comparisons) was removed when the written capacitance became a fit under a resistive drive (Lucap method, section 5.7), because the study is not run again and its judge had drifted from the proof's (a 0.1 ps source ramp against the proof's 1 ps). The fit keeps its own step bench. The runs of sections 7.1 to 7.3 were made with the code as it stands at commit 3c44264, from which they can be repeated.

@@ -210,6 +210,11 @@ class EdgeRecord:
     delay: float = None
     slew: float = None
     tail: float = 0.0
+    fit: object = None    # StateFit of the resistive drive, which gives the written value
+
+    @property
+    def written(self):
+        return None if self.fit is None else self.fit.value
 
     @property
     def miller_delay(self):
@@ -269,7 +274,7 @@ class Extreme:
 @dataclass
 class PinSummary:
     pin: str
-    rise: tuple           # (least, greatest) Extreme of the delay capacitance
+    rise: tuple           # (least, greatest) Extreme of the fitted capacitance
     fall: tuple
     rise_edge: Extreme    # greatest edge capacitance, for electromigration
     fall_edge: Extreme
@@ -287,7 +292,7 @@ class PinSummary:
         return max(self.rise_capacitance, self.fall_capacitance)
 
 
-def extremes(records, attribute="delay_capacitance"):
+def extremes(records, attribute="written"):
     """(least, greatest) over the records, each with the state that gave it. Ties go to the first state."""
     if not records:
         raise BenchError("no side state was measured")

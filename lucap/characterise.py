@@ -4,10 +4,10 @@
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import capacitance, logic
+from lucap import capacitance, fit, logic
 from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.circuit import Setup
-from lucap.errors import BenchError
+from lucap.errors import BenchError, LucapError
 
 
 @dataclass
@@ -19,7 +19,9 @@ class CellResult:
     outputs: dict = field(default_factory=dict)      # three-state output summaries, driver off
     transition: float = None
     loads: dict = field(default_factory=dict)
+    grid: tuple = ()                                 # the kit's transition grid of the cell, in seconds
     edges: dict = field(default_factory=dict)        # (EdgeKey, kind): figures of a closed full window
+    fits: dict = field(default_factory=dict)         # (pin, rising): GroupFit
     error: str = ""
 
     @property
@@ -36,6 +38,12 @@ def reference_point(kit, setup):
     loads = {output: capacitance.nearest(grids[output][1], capacitance.REFERENCE_LOAD / load_scale) * load_scale
              for output in setup.cell.outputs}
     return transition, loads
+
+
+def transition_grid(kit, setup):
+    """The kit's input transition grid of the cell's first output, in seconds."""
+    grids = kit.grids(setup.corner, setup.cell)
+    return tuple(point * setup.header.time_unit for point in grids[setup.cell.outputs[0]][0])
 
 
 def edge_keys(result):
@@ -105,21 +113,92 @@ def edge_outcome(outcome):
 
 
 def submit_edges(pool, result):
-    """Queue every edge bench of a cell whose logic is known: loaded, held and breakdown."""
+    """Queue every edge bench of a cell whose logic is known: loaded, held and breakdown. The fit of each
+    pin and edge follows once the loaded benches of all its states are in."""
     inputs = result.setup.cell.inputs
+    groups = {}
     for key in edge_keys(result):
-        for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
-            bench = capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads,
-                                           sense=sensitised(result, key))
-            pool.submit(bench, partial(edge_done, result, key, kind))
+        groups.setdefault((key.pin, key.rising), []).append(key)
+    for keys in groups.values():
+        group = FitGroup(result, keys)
+        for key in keys:
+            for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
+                bench = capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads,
+                                               sense=sensitised(result, key))
+                pool.submit(bench, partial(edge_done, pool, result, group, key, kind))
 
 
-def edge_done(result, key, kind, outcome):
+def edge_done(pool, result, group, key, kind, outcome):
     figures, error = edge_outcome(outcome)
     if error:
         result.error = result.error or error
-    else:
-        result.edges[(key, kind)] = figures
+        return
+    result.edges[(key, kind)] = figures
+    if kind == "loaded" and not result.error and all((other, "loaded") in result.edges for other in group.keys):
+        group.start(pool)
+
+
+# ---- fit under a resistive drive -------------------------------------------
+class FitGroup:
+    """The fit of one pin and edge over its side states: a first pass from the stiff-ramp nominal, and a
+    second only where the solved span leaves the first pass's R values."""
+
+    def __init__(self, result, keys):
+        self.result, self.keys = result, keys
+        self.measured = {key.state_text(): {} for key in keys}
+        self.stiff = {}
+        self.seed = None
+        self.passes = 0
+        self.left = 0
+
+    def start(self, pool):
+        vdd = self.result.setup.corner.vdd
+        for key in self.keys:
+            swing = vdd if key.rising else -vdd
+            self.stiff[key] = capacitance.capacitances(self.result.edges[(key, "loaded")], swing)[0]
+        try:
+            self.seed = max(fit.positive(value, f"the stiff-ramp delay capacitance of {key.pin} {key.name} "
+                                                f"{key.state_text()}") for key, value in self.stiff.items())
+            ohms = fit.fit_resistances(self.result.grid, self.result.transition, self.seed, self.seed)
+        except LucapError as error:
+            self.fail(str(error))
+            return
+        self.run(pool, ohms)
+
+    def run(self, pool, resistances):
+        self.passes += 1
+        self.left = len(resistances) * len(self.keys)
+        loads = self.result.loads
+        for key in self.keys:
+            for ohms in resistances:
+                bench = fit.step_bench(self.result.setup, key, ohms, loads, abs(self.stiff[key]))
+                pool.submit(bench, partial(self.done, pool, key, ohms))
+
+    def done(self, pool, key, ohms, outcome):
+        self.left -= 1
+        if not outcome.ok:
+            self.fail(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
+        else:
+            try:
+                self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
+            except BenchError as error:
+                self.fail(f"{outcome.label}: {error}")
+        if self.left or self.result.error:
+            return
+        try:
+            found, further = fit.solve(self.result.transition, self.seed, self.measured, self.passes,
+                                       self.result.grid)
+        except LucapError as error:
+            self.fail(str(error))
+            return
+        if found is None:
+            self.run(pool, further)
+        else:
+            self.result.fits[(self.keys[0].pin, self.keys[0].rising)] = found
+
+    def fail(self, error):
+        key = self.keys[0]
+        self.result.error = self.result.error or f"fit of {key.pin} {key.name}: {error}"
 
 
 def logic_done(pool, result, outcomes):
@@ -145,6 +224,7 @@ def characterise(kit, cells, corners, pool):
             setup = Setup(kit, cell, corner, header)
             result = CellResult(setup)
             result.transition, result.loads = reference_point(kit, setup)
+            result.grid = transition_grid(kit, setup)
             results.append(result)
     for result in results:
         gather(pool, logic.benches(result.setup), partial(logic_done, pool, result), urgent=True)
@@ -169,6 +249,10 @@ def reduce(result):
         delay_cap, edge_cap = capacitance.capacitances(figures, swing)
         record = EdgeRecord(key, delay_cap, edge_cap, delay=figures.get("delay"), slew=figures.get("slew"),
                             tail=figures["window_tail"])
+        group = result.fits.get((key.pin, key.rising))
+        if group is None:
+            raise BenchError(f"{key.pin} {key.name} has no fit under a resistive drive")
+        record.fit = group.states[key.state_text()]
         if key.pin in result.setup.cell.inputs:
             held = result.edges[(key, "held")]
             record.static_delay, record.static_edge = capacitance.capacitances(held, swing)

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import re
 from dataclasses import dataclass
-from functools import cached_property
 
 from lucap.engine.deck import Circuit, check_deck, number, template
 from lucap.kit import SUPPLIES
@@ -15,7 +14,7 @@ SETTLE = 1e-12          # pulls engage over the first picosecond
 EDGE_START = 2e-11      # every edge starts here, after the pulls have engaged
 PWL_POINTS = 8
 TIME_NODE = "tck"       # a node whose voltage equals the time in seconds
-SIDE_RESISTANCE = 1e-3  # series resistor of every input but the driven one, in the resistor circuit
+SIDE_RESISTANCE = 1e-3  # series resistor of every input that is not driven through a resistor
 
 
 def tag(index):
@@ -101,19 +100,14 @@ class Setup:
         self.breakdown, self.probes = None, []
         self.breakdown = self._circuit("breakdown", probed=tuple(cell.inputs))
 
-    @cached_property
-    def resistor(self):
-        """A copy of the main circuit in which every input source drives its pin through a series resistor."""
-        return self._circuit("resistor", probed=(), series=True)
-
-    def _circuit(self, purpose, probed, series=False):
+    def _circuit(self, purpose, probed):
         cell = self.cell
         subcircuit, probes = exposed(cell, probed)
         if probed:
             self.probes = probes
         instance_nodes = [self.nodes.get(port, port) for port in cell.subcircuit.ports + self.inner]
         supplies = [f"V{name} {name} 0 {number(self.level(name))}" for name in SUPPLIES]
-        inputs = series_inputs(cell.inputs) if series else [f"V{pin} {pin} 0 {pwl_card()}" for pin in cell.inputs]
+        inputs = series_inputs(cell.inputs)
         loads = []
         for output in cell.outputs:
             loads += [f"CLOAD_{output} {output} 0 1e-15", f"IPRB_{output} 0 {output} DC 0"]
@@ -147,15 +141,20 @@ class Setup:
         return self.corner.vdd if SUPPLIES.get(name) == "power" else 0.0
 
     # ---- preamble ----------------------------------------------------------
-    def preamble(self, inputs, loads=None, held=(), driven=None, probe=None):
+    def preamble(self, inputs, loads=None, held=(), driven=None, probe=None, series=None, conductance=None):
         """Alter commands that set every source, load and pull of the circuit.
 
         inputs: {pin: (times, volts)} or {pin: volts}; loads: {output: farads}; held: nets to hold;
-        driven: {output: (times, volts)} for outputs forced by their drive pull; probe: {output: amps}.
+        driven: {output: (times, volts)} for outputs forced by their drive pull; probe: {output: amps};
+        series: {pin: ohms} for inputs driven through a resistor; conductance: {output: siemens} of a
+        drive pull, 1 S unless given.
         """
         commands = []
+        series = series or {}
+        conductance = conductance or {}
         for pin in self.cell.inputs:
             commands.append(f"alter @V{pin}[pwl] = {pwl(inputs[pin])}")
+            commands.append(f"alter {series_resistor(pin)} = {number(series.get(pin, SIDE_RESISTANCE))}")
         loads = loads or {}
         probe = probe or {}
         driven = driven or {}
@@ -167,7 +166,7 @@ class Setup:
             commands.append(f"alter @VHC_{self.pull(net)}[pwl] = {pwl(control)}")
         for output in self.cell.outputs:
             if output in driven:
-                commands.append(f"alter @VDC_{self.pull(output)}[pwl] = {pwl(1.0)}")
+                commands.append(f"alter @VDC_{self.pull(output)}[pwl] = {pwl(conductance.get(output, 1.0))}")
                 commands.append(f"alter @VDR_{self.pull(output)}[pwl] = {pwl(driven[output])}")
             else:
                 commands.append(f"alter @VDC_{self.pull(output)}[pwl] = {pwl(0.0)}")

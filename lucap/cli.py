@@ -158,8 +158,9 @@ def write_corner(out, corner, results, pool, run, command):
                      f"of {cell.name}; run {run}; command: {command}")
         report.write_cell(out / "reports" / corner.name, result, run, generated)
         comments = [generated,
-                    "Pin capacitances are delay capacitances at the reference transition and load; "
-                    "lucap_*_edge_capacitance is the charge over swing of the whole edge."]
+                    "Pin capacitances are fitted to a step through R over RC 20-80% times of 0.5 to 2 times "
+                    "the reference transition, at the reference load; lucap_*_edge_capacitance is the charge "
+                    "over swing of the whole edge at the reference transition."]
         if corner.extrapolated:
             comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
         liberty.write_cell(out / "cells" / corner.name / f"{cell.name}.lib", result, comments)

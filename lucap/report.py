@@ -14,6 +14,10 @@ def _femto(value):
     return None if value is None else round(value * FEMTO, 5)
 
 
+def _kilo(ohms):
+    return None if ohms is None else round(ohms / 1e3, 5)
+
+
 def cell_record(result, run):
     setup = result.setup
     record = {"cell": setup.cell.name, "corner": setup.corner.name, "run": run,
@@ -21,7 +25,7 @@ def cell_record(result, run):
               "reference_load_fF": {output: load * FEMTO for output, load in result.loads.items()},
               "functions": {output: result.logic.function(output) for output in setup.cell.outputs},
               "three_state": {output: result.logic.three_state(output) for output in setup.cell.outputs},
-              "pins": {}, "edges": []}
+              "pins": {}, "fits": [], "edges": []}
     for pin, summary in {**result.summaries, **result.outputs}.items():
         record["pins"][pin] = {
             "rise_min_fF": _femto(summary.rise[0].value), "rise_min_state": summary.rise[0].state,
@@ -30,7 +34,15 @@ def cell_record(result, run):
             "fall_max_fF": _femto(summary.fall[1].value), "fall_max_state": summary.fall[1].state,
             "rise_edge_max_fF": _femto(summary.rise_edge.value), "rise_edge_max_state": summary.rise_edge.state,
             "fall_edge_max_fF": _femto(summary.fall_edge.value), "fall_edge_max_state": summary.fall_edge.state}
+    for (pin, rising), group in result.fits.items():
+        record["fits"].append({
+            "pin": pin, "edge": "rise" if rising else "fall", "passes": group.passes,
+            "seed_fF": _femto(group.seed), "nominal_fF": _femto(group.nominal),
+            "span_kohm": [_kilo(group.low), _kilo(group.high)], "proof_kohm": [_kilo(ohms) for ohms in group.proof],
+            "fit_kohm": [_kilo(ohms) for ohms in group.used], "left_out_kohm": [_kilo(ohms) for ohms in group.left_out],
+            "predicted_pct": round(group.predicted * 100, 4)})
     for edge in result.records:
+        fitted = edge.fit
         record["edges"].append({
             "pin": edge.key.pin, "edge": edge.key.name, "state": edge.key.state_text(),
             "delay_capacitance_fF": _femto(edge.delay_capacitance), "edge_capacitance_fF": _femto(edge.edge_capacitance),
@@ -45,6 +57,12 @@ def cell_record(result, run):
                              "edge_capacitance_fF": _femto(item.edge_capacitance),
                              "drain_charge_fC": _femto(item.drain_charge),
                              "drain_peak_uA": round(item.drain_peak * 1e6, 4)} for item in edge.transistors],
+            "written_fF": _femto(edge.written),
+            "fit_least_fF": None if fitted is None else _femto(fitted.least),
+            "fit_greatest_fF": None if fitted is None else _femto(fitted.greatest),
+            "predicted_pct": None if fitted is None else round(fitted.predicted * 100, 4),
+            "fit_points": [] if fitted is None else [{"kohm": _kilo(ohms), "c_eff_fF": _femto(value)}
+                                                     for ohms, value in fitted.points],
             "outputs": result.logic.switched(edge.key.pin, dict(edge.key.state), edge.key.rising)})
     return record
 
@@ -58,13 +76,34 @@ def cell_text(record):
     lines += [f"{record['cell']} at {record['corner']}, run {record['run']}",
              f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
-             "Pin capacitance (delay window) over the side states, with the state of each extreme:", "",
+             "Written pin capacitance (fitted under a resistive drive) over the side states, with the state of "
+             "each extreme and the greatest edge capacitance:", "",
              f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]
     for pin, item in record["pins"].items():
         for edge in ("rise", "fall"):
             lines.append(f"{pin:<6}{edge:<6}{item[edge + '_min_fF']:>9.4f}  {item[edge + '_min_state']:<18}"
                          f"{item[edge + '_max_fF']:>9.4f}  {item[edge + '_max_state']:<18}{item[edge + '_edge_max_fF']:>12.4f}")
-    lines += ["", "Static and Miller parts per edge (fF), with the held run's start capacitance up to "
+    lines += ["", "Fit under a resistive drive per pin and edge: the stiff-ramp nominal that set the first pass, "
+              "the solved nominal, its drive span and proof R values, and the fit R values (kohm):", "",
+              f"{'pin':<6}{'edge':<6}{'passes':>7}{'seed fF':>9}{'nominal':>9}{'span':>18}  {'proof R':<26}"
+              f"{'pred %':>7}  fit R (left out)"]
+    for item in record["fits"]:
+        left = f" ({', '.join(f'{ohms:.4g}' for ohms in item['left_out_kohm'])})" if item["left_out_kohm"] else ""
+        lines.append(f"{item['pin']:<6}{item['edge']:<6}{item['passes']:>7}{item['seed_fF']:>9.4f}"
+                     f"{item['nominal_fF']:>9.4f}{item['span_kohm'][0]:>9.4g}{item['span_kohm'][1]:>9.4g}  "
+                     f"{' '.join(f'{ohms:.4g}' for ohms in item['proof_kohm']):<26}{item['predicted_pct']:>7.2f}  "
+                     + " ".join(f"{ohms:.4g}" for ohms in item["fit_kohm"]) + left)
+    lines += ["", "Fit per side state: the written mid-range, the least and greatest C_eff over the span, the "
+              "predicted worst error, and C_eff at every fit R in rising order of R (fF):", "",
+              f"{'pin':<6}{'edge':<6}{'state':<18}{'written':>8}{'least':>8}{'most':>8}{'pred %':>7}  C_eff"]
+    for edge in record["edges"]:
+        if edge["written_fF"] is None:
+            continue
+        lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['written_fF']:>8.4f}"
+                     f"{edge['fit_least_fF']:>8.4f}{edge['fit_greatest_fF']:>8.4f}{edge['predicted_pct']:>7.2f}  "
+                     + " ".join(f"{point['c_eff_fF']:.4f}" for point in edge["fit_points"]))
+    lines += ["", "Stiff-ramp figures at the reference point: static and Miller parts per edge (fF), with the held "
+              "run's start capacitance up to "
               f"{START_SHARE * 100:g}% of the swing, and the outputs that the edge switches:", "",
               f"{'pin':<6}{'edge':<6}{'state':<18}{'start':>8}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}"
               f"{'static':>8}{'miller':>8}  outputs"]
@@ -78,7 +117,7 @@ def cell_text(record):
         lines.append(f"{lead}{edge['static_start_fF']:>8.4f}{edge['delay_capacitance_fF']:>8.4f}"
                      f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
                      f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}  {switched}")
-    lines += ["", "Per-transistor charge at the state of each pin's greatest delay capacitance "
+    lines += ["", "Per-transistor charge of the stiff-ramp run at the state of each pin's greatest written capacitance "
               "(probe charge as capacitance, drain charge and peak drain current):", "",
               f"{'pin':<6}{'edge':<6}{'device':<8}{'term':<6}{'delay fF':>10}{'edge fF':>10}{'drain fC':>10}{'peak uA':>10}"]
     for pin, item in record["pins"].items():

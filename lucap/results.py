@@ -10,9 +10,11 @@ from lucap import __version__
 from lucap.errors import InputError
 from lucap.merge import finite, read_json, verdict_data
 
-EDGES = ("rise", "fall")
+EDGES        = ("rise", "fall")
 DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
-PARTS = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
+PARTS        = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
+EDGE_FIGURES = ("written_fF", "delay_capacitance_fF", "predicted_pct")
+AGREEMENT    = 1.0      # points between the predicted and proved error before a pin and edge is marked
 
 
 @dataclass
@@ -23,6 +25,8 @@ class Row:
     least_state: str
     greatest: float
     greatest_state: str
+    stiff_greatest: float        # greatest stiff-ramp delay capacitance over the states
+    predicted: float             # the fit's predicted worst error, in percent
     edge_greatest: float
     edge_state: str
     static_delay: float          # None where the pin has no held run
@@ -49,6 +53,7 @@ class Verdict:
     comparisons: int
     misses: int
     worst: dict
+    pins: dict                   # (pin, edge): the delay comparison of largest |error|
 
 
 # ---- fields ----------------------------------------------------------------
@@ -106,7 +111,10 @@ def read_report(path):
         key = tuple(text(item, field, path, "an edge's ") for field in ("pin", "edge", "state"))
         if key in entries:
             raise InputError(f"{path}: edge {' '.join(key)} is reported twice")
+        for field in EDGE_FIGURES:
+            number(item, field, path, f"edge {' '.join(key)} ")
         entries[key] = item
+    fits = read_fits(path, data, pins)
 
     rows = []
     for pin in inputs + outputs:
@@ -114,27 +122,60 @@ def read_report(path):
         if not isinstance(summary, dict):
             raise InputError(f"{path}: pin {pin} is not a JSON object")
         for edge in EDGES:
-            rows.append(pin_row(path, pin, edge, summary, entries, pin in outputs))
+            rows.append(pin_row(path, pin, edge, summary, entries, fits, pin in outputs))
     return Cell(Path(path), name, corner, run, rows)
 
 
-def pin_row(path, pin, edge, summary, entries, driver_off):
+def read_fits(path, data, pins):
+    """{(pin, edge): predicted worst error in percent} of the report's fits."""
+    found = {}
+    for item in records(data, "fits", path):
+        key = tuple(text(item, field, path, "a fit's ") for field in ("pin", "edge"))
+        where = f"fit {' '.join(key)} "
+        if key[0] not in pins or key[1] not in EDGES:
+            raise InputError(f"{path}: {where}is not of a reported pin and edge")
+        if key in found:
+            raise InputError(f"{path}: {where}is reported twice")
+        predicted = number(item, "predicted_pct", path, where)
+        if predicted < 0:
+            raise InputError(f"{path}: {where}has a negative predicted_pct {predicted:g}")
+        found[key] = predicted
+    return found
+
+
+def pin_row(path, pin, edge, summary, entries, fits, driver_off):
     where = f"pin {pin} "
-    values = [number(summary, f"{edge}_{kind}_fF", path, where) for kind in ("min", "max", "edge_max")]
-    states = [text(summary, f"{edge}_{kind}_state", path, where) for kind in ("min", "max", "edge_max")]
+    kinds = ("min", "max", "edge_max")
+    values = [number(summary, f"{edge}_{kind}_fF", path, where) for kind in kinds]
+    states = [text(summary, f"{edge}_{kind}_state", path, where) for kind in kinds]
+
+    # written extremes against the fitted values of their states
+    for kind, value, state in zip(kinds[:2], values, states):
+        entry = entries.get((pin, edge, state))
+        if entry is None:
+            raise InputError(f"{path}: no {pin} {edge} edge is reported in state {state}, the state of its "
+                             f"{edge}_{kind}_fF")
+        if entry["written_fF"] != value:
+            raise InputError(f"{path}: edge {pin} {edge} {state} has written_fF {entry['written_fF']:g}, not the "
+                             f"{edge}_{kind}_fF {value:g} of pin {pin}")
+
+    # stiff-ramp greatest and predicted error
+    group = [entry for (owner, name, _), entry in entries.items() if (owner, name) == (pin, edge)]
+    stiff = max(entry["delay_capacitance_fF"] for entry in group)
+    if (pin, edge) not in fits:
+        raise InputError(f"{path}: fits has no item for pin {pin} {edge}")
+    predicted = fits[(pin, edge)]
+    greatest = max(entry["predicted_pct"] for entry in group)
+    if predicted != greatest:
+        raise InputError(f"{path}: fit {pin} {edge} has predicted_pct {predicted:g}, not the greatest "
+                         f"{greatest:g} over its states")
 
     # the parts are those of the edge at the written value's state
-    entry = entries.get((pin, edge, states[1]))
-    if entry is None:
-        raise InputError(f"{path}: no {pin} {edge} edge is reported in state {states[1]}, the state of its "
-                         f"{edge}_max_fF")
+    entry = entries[(pin, edge, states[1])]
     where = f"edge {pin} {edge} {states[1]} "
-    delay = number(entry, "delay_capacitance_fF", path, where)
-    if delay != values[1]:
-        raise InputError(f"{path}: {where}has delay_capacitance_fF {delay:g}, not the {edge}_max_fF "
-                         f"{values[1]:g} of pin {pin}")
     parts = [number(entry, key, path, where, empty=driver_off) for key in PARTS]
-    return Row(pin, edge, values[0], states[0], values[1], states[1], values[2], states[2], *parts)
+    return Row(pin, edge, values[0], states[0], values[1], states[1], float(stiff), predicted, values[2],
+               states[2], *parts)
 
 
 # ---- verdict ---------------------------------------------------------------
@@ -160,6 +201,8 @@ def read_verdict(path, cell):
             text(point, key, path, where)
         for key in ("error_pct", "bound_pct"):
             number(point, key, path, where)
+        if point["check"] in DELAY_CHECKS:
+            number(point, "r_kohm", path, where)
         if not isinstance(point.get("passed"), bool):
             raise InputError(f"{path}: {where}passed is missing or not true or false")
     failed = sum(not point["passed"] for point in points)
@@ -167,7 +210,20 @@ def read_verdict(path, cell):
         raise InputError(f"{path}: a {word} verdict with {len(misses)} misses and {failed} failed points")
     if (found := worst(points)) is None:
         raise InputError(f"{path}: the proof verdict holds no delay comparison")
-    return Verdict(word, len(points), len(misses), found)
+
+    # worst delay comparison per pin and edge
+    fitted = [(row.pin, row.edge) for row in cell.rows]
+    for position, point in enumerate(points, 1):
+        if (point["pin"], point["edge"]) not in fitted:
+            raise InputError(f"{path}: point {position} judges {point['pin']} {point['edge']}, which has no "
+                             f"fits item in {cell.path}")
+    pins = {}
+    for key in fitted:
+        pins[key] = worst(point for point in points if (point["pin"], point["edge"]) == key)
+        if pins[key] is None:
+            raise InputError(f"{path}: the proof verdict judges no delay of {' '.join(key)}, which "
+                             f"{cell.path} reports")
+    return Verdict(word, len(points), len(misses), found, pins)
 
 
 # ---- text ------------------------------------------------------------------
@@ -204,16 +260,37 @@ def summary_lines(cells, verdicts, number=None):
             + list_table((10, 8, 10, 8, 8, 6, 6, 16, 8), header, rows) + [""])
 
 
+def error_lines(cells, verdicts, number=None):
+    header = ("cell", "pin", "edge", "predicted %", "proved %", "check", "state", "R kohm", "difference",
+              f"over {AGREEMENT:g} point")
+    rows = []
+    for cell, verdict in zip(cells, verdicts):
+        for row in cell.rows:
+            point = verdict.pins[(row.pin, row.edge)]
+            difference = abs(point["error_pct"]) - row.predicted
+            rows.append((cell.short, row.pin, row.edge, f"{row.predicted:.2f}", f"{point['error_pct']:+.2f}",
+                         point["check"], point["state"], f"{point['r_kohm']:.2f}", f"{difference:+.2f}",
+                         "yes" if abs(difference) > AGREEMENT else "no"))
+    return (title("Predicted and proved worst error per pin and edge", number) + [
+             "The worst error that the fit predicts for each pin and edge is set below against the proof's delay "
+             "comparison of largest error on the same pin and edge, both in percent. The difference is the size "
+             "of the proved error less the predicted one, in points, and a pin and edge is marked where the two "
+             f"differ by more than {AGREEMENT:g} point. The mark is set from the unrounded figures.", ""]
+            + list_table((10, 6, 6, 8, 8, 8, 16, 8, 8, 8), header, rows) + [""])
+
+
 def cell_lines(cell, number=None):
-    header = ("pin", "edge", "written", "least", "state", "greatest", "state", "greatest edge", "state",
-              "static delay", "Miller delay", "Miller edge")
+    header = ("pin", "edge", "written", "least", "state", "greatest", "state", "stiff-ramp greatest",
+              "predicted %", "greatest edge", "state", "static delay", "Miller delay", "Miller edge")
     rows = [(row.pin, row.edge, femto(row.greatest), femto(row.least), row.least_state, femto(row.greatest),
-             row.greatest_state, femto(row.edge_greatest), row.edge_state, femto(row.static_delay),
-             signed(row.miller_delay), signed(row.miller_edge)) for row in cell.rows]
+             row.greatest_state, femto(row.stiff_greatest), f"{row.predicted:.2f}", femto(row.edge_greatest),
+             row.edge_state, femto(row.static_delay), signed(row.miller_delay), signed(row.miller_edge))
+            for row in cell.rows]
     return (title(cell.short, number) + [
-             f"The pin capacitance of {cell.short} is given below per pin and edge, with its parts at the state "
-             "of the written value.", ""]
-            + list_table((6, 6, 8, 8, 14, 8, 14, 8, 14, 8, 8, 8), header, rows) + [""])
+             f"The pin capacitance of {cell.short} is given below per pin and edge. The stiff-ramp greatest and "
+             "the fit's predicted worst error in percent stand beside the written value, and the parts are those "
+             "at the state of the written value.", ""]
+            + list_table((6, 6, 8, 8, 14, 8, 14, 8, 8, 8, 14, 8, 8, 8), header, rows) + [""])
 
 
 def document(cells, verdicts, command, section=None):
@@ -223,12 +300,16 @@ def document(cells, verdicts, command, section=None):
              "Edits are lost when it is generated again.",
              f".. Command: {command}", "",
              f"The tables below are generated from the reports of run {first.run} at {first.corner}. Capacitances "
-             "are in fF. The written value is the greatest delay capacitance over the side states, and the static "
-             "and Miller parts are taken at its state. A three-state output is measured with its driver off and "
-             "has no held run, so its parts read none.", ""]
-    numbers = iter(f"{section}.{index}" if section is not None else None for index in range(1, len(cells) + 2))
+             "are in fF. The written value of a pin and edge is the greatest over the side states of the capacitance "
+             "fitted under a resistive drive, which is the mid-range of the effective capacitance over the drive "
+             "span of each state. The stiff-ramp greatest is the greatest delay capacitance of the "
+             "stiff-ramp run over the same states, kept for reference, and the static and Miller parts are "
+             "stiff-ramp figures at the state of the written value. A three-state output is measured with its "
+             "driver off and has no held run, so its parts read none.", ""]
+    numbers = iter(f"{section}.{index}" if section is not None else None for index in range(1, len(cells) + 3))
     if verdicts is not None:
         lines += summary_lines(cells, verdicts, next(numbers))
+        lines += error_lines(cells, verdicts, next(numbers))
     for cell in cells:
         lines += cell_lines(cell, next(numbers))
     return "\n".join(lines).rstrip("\n") + "\n"

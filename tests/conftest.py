@@ -8,6 +8,7 @@ import pytest
 
 from lucap.capacitance import Extreme, PinSummary
 from lucap.circuit import Setup
+from lucap.fit import GroupFit, StateFit
 from lucap.kit import CORNERS, Kit
 from lucap.logic import Logic
 
@@ -61,6 +62,19 @@ def nor4b_setup(kit, nor4b, tt, tt_header):
 
 
 # ---- record builders -------------------------------------------------------
+def state_fit(state, farads):
+    """The fit of one side state whose written value is farads, 1% either side over its span."""
+    return StateFit(state, [(40e3, farads * 0.985), (90e3, farads), (210e3, farads * 1.015)], farads * 0.99,
+                    farads * 1.01, farads, 0.01)
+
+
+def group_fit(values):
+    """The fit of one pin and edge from {state: written farads}."""
+    nominal = max(values.values())
+    return GroupFit(0.282311e-9, nominal * 0.98, nominal, 50e3, 200e3, [50e3, 100e3, 200e3], [40e3, 90e3, 210e3],
+                    [], 1, {state: state_fit(state, value) for state, value in values.items()})
+
+
 def pin_summary(pin, rise, fall, rise_edge, fall_edge):
     """A PinSummary from ((least fF, state), (greatest fF, state)) pairs and (fF, state) edges."""
     def extreme(pair):

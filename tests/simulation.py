@@ -224,6 +224,26 @@ def record(edge_key, values):
     return EdgeRecord(edge_key, delay_capacitance, edge_capacitance, delay=values.get("delay"))
 
 
+def with_fits(short, records, figures):
+    """The records with their fits under a resistive drive, run on the shared pool as the product runs them.
+
+    figures: {EdgeKey: loaded-run figures}, every state of each pin and edge of the records.
+    """
+    from lucap.characterise import FitGroup, transition_grid
+    transition, loads = reference(short)
+    result = CellResult(setup(short), transition=transition, loads=loads, grid=transition_grid(kit(), setup(short)))
+    groups = {}
+    for edge_key, values in figures.items():
+        result.edges[(edge_key, "loaded")] = values
+        groups.setdefault((edge_key.pin, edge_key.rising), []).append(edge_key)
+    for keys in groups.values():
+        FitGroup(result, keys).start(shared_pool())
+    shared_pool().drain()
+    assert result.ok, result.error
+    return [replace(item, fit=result.fits[(item.key.pin, item.key.rising)].states[item.key.state_text()])
+            for item in records]
+
+
 def finite(value):
     return value is not None and math.isfinite(value)
 

@@ -15,6 +15,7 @@ from lucap.characterise import CellResult, edge_keys, reduce
 from lucap.circuit import EDGE_START, PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
 from lucap.errors import BenchError, InputError
 from lucap.kit import read_header
+from conftest import group_fit, state_fit
 
 FEMTO = 1e-15
 VDD = 1.8
@@ -204,7 +205,24 @@ def reducible(setup):
     for key in edge_keys(result):
         for kind, figures in bench_figures(setup, key).items():
             result.edges[(key, kind)] = figures
+        result.fits[(key.pin, key.rising)] = group_fit({key.state_text(): 1.9e-15})
     return result
+
+
+def test_reduction_writes_the_fitted_value_and_keeps_the_stiff_ramp_figure(ebufn_setup):
+    result = reducible(ebufn_setup)
+    reduce(result)
+    for item in result.records:
+        assert item.written == 1.9e-15
+        assert item.delay_capacitance == pytest.approx(1.0e-15, rel=1e-12)
+    assert result.summaries["A"].rise_capacitance == 1.9e-15
+
+
+def test_reduction_of_an_edge_without_its_fit_fails(ebufn_setup):
+    result = reducible(ebufn_setup)
+    del result.fits[("TE_B", False)]
+    with pytest.raises(BenchError, match="TE_B fall has no fit"):
+        reduce(result)
 
 
 def test_reduction_keeps_the_start_of_every_held_run(ebufn_setup):
@@ -288,8 +306,12 @@ def test_the_held_pin_rests_at_one_more_point_before_the_edge(nor4b_setup, risin
 
 
 # ---- extremes and summaries ------------------------------------------------
-def record(pin, state, rising, delay_fF, edge_fF):
-    return EdgeRecord(EdgeKey(pin, state, rising), delay_fF * FEMTO, edge_fF * FEMTO)
+def record(pin, state, rising, written_fF, edge_fF):
+    """An edge whose written (fitted) value is written_fF. Its stiff-ramp figure runs the other way, so that
+    a choice made on it would give the other state."""
+    key = EdgeKey(pin, state, rising)
+    return EdgeRecord(key, (3.0 - written_fF) * FEMTO, edge_fF * FEMTO, fit=state_fit(key.state_text(),
+                                                                                       written_fF * FEMTO))
 
 
 LOW = (("B", 0), ("C", 0))
@@ -315,8 +337,15 @@ def test_extremes_tie_goes_to_the_first_state():
 @pytest.mark.parametrize("missing", [None, float("nan")])
 def test_extremes_with_a_missing_value_fail(missing):
     records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)]
-    records[1].delay_capacitance = missing
+    records[1].fit.value = missing
     with pytest.raises(BenchError, match="B&!C"):
+        extremes(records)
+
+
+def test_extremes_of_an_edge_without_its_fit_fail():
+    records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)]
+    records[0].fit = None
+    with pytest.raises(BenchError, match="!B&!C"):
         extremes(records)
 
 

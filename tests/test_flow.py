@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------------
 from types import SimpleNamespace
 
+import pytest
+
 from lucap.capacitance import EdgeKey
-from lucap.characterise import CellResult, edge_done, gather, logic_done
+from lucap.characterise import CellResult, FitGroup, edge_done, gather, logic_done
 from lucap.engine.pool import Result
 
 CLOSED = {"window_tail": 2e-9, "i_peak": 1e-5, "i_end": 1e-9, "q_full": -2e-15, "q_back": -2e-15, "q_half": -1e-15}
 OPEN = {**CLOSED, "window_tail": 32e-9, "i_end": 2e-8}
 KEY = EdgeKey("A", (("TE_B", 0),), True)
+OTHER = EdgeKey("A", (("TE_B", 1),), True)
+GRID = tuple(point * 1e-9 for point in (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5))
 
 
 class Recorder:
@@ -56,23 +60,47 @@ def test_edges_are_submitted_once_the_logic_is_known(ebufn_setup, monkeypatch):
 
 
 def test_an_edge_result_is_kept_only_when_its_window_closed(ebufn_setup):
-    result = CellResult(ebufn_setup)
-    edge_done(result, KEY, "loaded", Result("closed", dict(CLOSED)))
+    pool, result = Recorder(), CellResult(ebufn_setup)
+    group = FitGroup(result, [KEY, OTHER])
+    edge_done(pool, result, group, KEY, "loaded", Result("closed", dict(CLOSED)))
     assert result.ok and result.edges[(KEY, "loaded")] == CLOSED
-    edge_done(result, KEY, "held", Result("open", dict(OPEN)))
+    edge_done(pool, result, group, KEY, "held", Result("open", dict(OPEN)))
     assert "open: the full window did not close after 32 ns" in result.error
     assert (KEY, "held") not in result.edges
 
 
 def test_the_first_failure_of_a_cell_is_the_one_reported(ebufn_setup):
-    result = CellResult(ebufn_setup)
-    edge_done(result, KEY, "loaded", Result("first", None, "ngspice error: one", "one.sp"))
-    edge_done(result, KEY, "held", Result("second", None, "ngspice error: two", "two.sp"))
+    pool, result = Recorder(), CellResult(ebufn_setup)
+    group = FitGroup(result, [KEY, OTHER])
+    edge_done(pool, result, group, KEY, "loaded", Result("first", None, "ngspice error: one", "one.sp"))
+    edge_done(pool, result, group, KEY, "held", Result("second", None, "ngspice error: two", "two.sp"))
     assert result.error == "first: ngspice error: one (deck one.sp)"
 
 
 def test_an_edge_result_missing_a_window_figure_fails_the_cell(ebufn_setup):
-    result = CellResult(ebufn_setup)
+    pool, result = Recorder(), CellResult(ebufn_setup)
     garbled = {name: value for name, value in CLOSED.items() if name != "q_back"}
-    edge_done(result, KEY, "loaded", Result("garbled", garbled))
+    edge_done(pool, result, FitGroup(result, [KEY, OTHER]), KEY, "loaded", Result("garbled", garbled))
     assert "garbled: a full-window figure is missing" == result.error
+
+
+def test_the_fit_starts_once_every_state_of_the_pin_and_edge_has_its_loaded_run(ebufn_setup):
+    pool = Recorder()
+    result = CellResult(ebufn_setup, transition=0.282311e-9, loads={"Z": 10.25e-15}, grid=GRID)
+    group = FitGroup(result, [KEY, OTHER])
+    edge_done(pool, result, group, KEY, "loaded", Result("first", dict(CLOSED)))
+    edge_done(pool, result, group, OTHER, "held", Result("held", dict(CLOSED)))
+    assert pool.submitted == []
+    edge_done(pool, result, group, OTHER, "loaded", Result("second", dict(CLOSED)))
+    labels = [bench.label for bench, _ in pool.submitted]
+    assert len(labels) == 12 and all("/fit/A/rise/" in label for label in labels)
+    assert group.seed == pytest.approx(1e-15 / 0.9, rel=1e-12) and group.passes == 1
+
+
+def test_no_fit_starts_once_the_cell_has_failed(ebufn_setup):
+    pool = Recorder()
+    result = CellResult(ebufn_setup, transition=0.282311e-9, loads={"Z": 10.25e-15}, grid=GRID)
+    group = FitGroup(result, [KEY, OTHER])
+    edge_done(pool, result, group, KEY, "loaded", Result("first", None, "ngspice error: one", "one.sp"))
+    edge_done(pool, result, group, OTHER, "loaded", Result("second", dict(CLOSED)))
+    assert pool.submitted == [] and result.error.startswith("first:")

@@ -17,7 +17,7 @@ from lucap.logic import DRIVEN_MOVE, PROBE_CURRENT, classify
 from lucap.report import cell_record
 from simulation import (AC_POINTS, CORNER, EXTRA_CAPACITANCE, FEMTO, NOR4B_STATE, PICO, closed, discovered,
                         ebufn_characterised, edge_bench, fF, figures, finite, inv_runs, mux_characterised, mux_runs,
-                        nor4b_runs, pool, ps, record, reference, setup, trapezoid)
+                        nor4b_runs, pool, ps, record, reference, setup, trapezoid, with_fits)
 
 VDD = CORNER.vdd
 
@@ -299,8 +299,9 @@ def written(summary):
 
 def test_nor4b_rise_and_fall_are_different_written_figures(pool):
     runs = nor4b_runs()
-    records = [record(edge_key, closed(result, f"nor4b_1 A {edge_key.name} {edge_key.state_text()}"))
-               for edge_key, result in runs["edges"].items()]
+    figures = {edge_key: closed(result, f"nor4b_1 A {edge_key.name} {edge_key.state_text()}")
+               for edge_key, result in runs["edges"].items()}
+    records = with_fits("nor4b_1", [record(edge_key, values) for edge_key, values in figures.items()], figures)
     summary = capacitance.summarise("A", records)
     swapped = capacitance.summarise("A", [replace(item, key=replace(item.key, rising=not item.key.rising))
                                           for item in records])

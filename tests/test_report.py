@@ -13,6 +13,7 @@ from lucap.errors import BenchError
 from lucap.kit import CORNERS
 from lucap.logic import Logic
 from lucap.report import cell_record, cell_text, run_lines, write_cell
+from conftest import group_fit, state_fit
 
 
 def result(name):
@@ -65,11 +66,45 @@ def cell_result(ebufn_result):
     found.transition, found.loads = 0.1224745e-9, {"Z": 10.25e-15}
     found.records = [
         EdgeRecord(EdgeKey("A", (("TE_B", 0),), True), 3.84e-15, 4.11e-15, static_delay=3.86e-15,
-                   static_edge=3.49e-15, static_start=2.71e-15),
+                   static_edge=3.49e-15, static_start=2.71e-15, fit=state_fit("!TE_B", 3.95e-15)),
         EdgeRecord(EdgeKey("A", (("TE_B", 0),), False), 3.27e-15, 4.12e-15, static_delay=3.29e-15,
-                   static_edge=3.40e-15, static_start=1.93e-15),
-        EdgeRecord(EdgeKey("Z", (("A", 0), ("TE_B", 1)), False), 4.46e-15, 11.0e-15)]
+                   static_edge=3.40e-15, static_start=1.93e-15, fit=state_fit("!TE_B", 3.31e-15)),
+        EdgeRecord(EdgeKey("Z", (("A", 0), ("TE_B", 1)), False), 4.46e-15, 11.0e-15,
+                   fit=state_fit("!A&TE_B", 4.52e-15))]
+    found.fits = {("A", True): group_fit({"!TE_B": 3.95e-15}), ("A", False): group_fit({"!TE_B": 3.31e-15}),
+                  ("Z", False): group_fit({"!A&TE_B": 4.52e-15})}
     return found
+
+
+def test_each_pin_and_edge_reports_its_fit(ebufn_result):
+    fits = cell_record(cell_result(ebufn_result), "r1")["fits"]
+    assert [(item["pin"], item["edge"], item["passes"]) for item in fits] == [("A", "rise", 1), ("A", "fall", 1),
+                                                                            ("Z", "fall", 1)]
+    assert fits[0] == {"pin": "A", "edge": "rise", "passes": 1, "seed_fF": 3.871, "nominal_fF": 3.95,
+                       "span_kohm": [50.0, 200.0], "proof_kohm": [50.0, 100.0, 200.0],
+                       "fit_kohm": [40.0, 90.0, 210.0], "left_out_kohm": [], "predicted_pct": 1.0}
+
+
+def test_each_edge_reports_its_written_value_beside_the_stiff_ramp_figure(ebufn_result):
+    edges = cell_record(cell_result(ebufn_result), "r1")["edges"]
+    assert [(edge["written_fF"], edge["delay_capacitance_fF"]) for edge in edges] == [(3.95, 3.84), (3.31, 3.27),
+                                                                                      (4.52, 4.46)]
+    assert (edges[0]["fit_least_fF"], edges[0]["fit_greatest_fF"], edges[0]["predicted_pct"]) == \
+        (3.9105, 3.9895, 1.0)
+    assert edges[0]["fit_points"] == [{"kohm": 40.0, "c_eff_fF": 3.89075}, {"kohm": 90.0, "c_eff_fF": 3.95},
+                                      {"kohm": 210.0, "c_eff_fF": 4.00925}]
+
+
+def test_the_text_report_gives_the_fit_of_each_pin_and_state(ebufn_result):
+    lines = cell_text(cell_record(cell_result(ebufn_result), "r1")).splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("Fit under a resistive drive per pin")))
+    assert lines[start + 3].split() == ["A", "rise", "1", "3.8710", "3.9500", "50", "200", "50", "100", "200",
+                                        "1.00", "40", "90", "210"]
+    start = lines.index(next(line for line in lines if line.startswith("Fit per side state")))
+    assert lines[start + 2].split() == ["pin", "edge", "state", "written", "least", "most", "pred", "%", "C_eff"]
+    assert lines[start + 3].split() == ["A", "rise", "!TE_B", "3.9500", "3.9105", "3.9895", "1.00", "3.8908",
+                                        "3.9500", "4.0092"]
+    assert lines[start + 5].split()[:4] == ["Z", "fall", "!A&TE_B", "4.5200"]
 
 
 def test_each_held_edge_reports_its_start_beside_its_static_parts(ebufn_result):
@@ -82,6 +117,7 @@ def test_each_held_edge_reports_its_start_beside_its_static_parts(ebufn_result):
 
 def test_the_text_report_gives_the_start_column(ebufn_result):
     lines = cell_text(cell_record(cell_result(ebufn_result), "r1")).splitlines()
+    lines = lines[lines.index(next(line for line in lines if line.startswith("Stiff-ramp figures"))):]
     heading = next(line for line in lines if line.startswith("pin   edge  state"))
     assert heading.split() == ["pin", "edge", "state", "start", "delay", "static", "miller", "edge", "static",
                                "miller", "outputs"]
@@ -129,7 +165,7 @@ def two_output_result(table=None):
     records = [EdgeRecord(key, 1.5e-15, 2.5e-15) for key in keys]
     return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=CORNERS["tt_025C_1v80"]),
                            logic=Logic(cell.inputs, cell.outputs, table), transition=0.282311e-9,
-                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records)
+                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records, fits={})
 
 
 def test_each_edge_names_every_output_it_switches_with_its_direction():
@@ -146,11 +182,13 @@ def test_the_outputs_come_last_and_the_earlier_fields_keep_their_order():
     fields = list(cell_record(two_output_result(), "r1")["edges"][0])
     assert fields == ["pin", "edge", "state", "delay_capacitance_fF", "edge_capacitance_fF", "static_start_fF",
                       "static_delay_fF", "miller_delay_fF", "static_edge_fF", "miller_edge_fF", "tail_ns",
-                      "delay_ps", "slew_ps", "transistors", "outputs"]
+                      "delay_ps", "slew_ps", "transistors", "written_fF", "fit_least_fF", "fit_greatest_fF",
+                      "predicted_pct", "fit_points", "outputs"]
 
 
 def test_the_text_report_gives_the_outputs_of_each_edge():
     lines = cell_text(cell_record(two_output_result(), "r1")).splitlines()
+    lines = lines[lines.index(next(line for line in lines if line.startswith("Stiff-ramp figures"))):]
     heading = next(line for line in lines if line.startswith("pin   edge  state"))
     found = {tuple(line[:30].split()): line[heading.index("outputs"):] for line in lines
              if line.startswith(("A ", "E_B ", "Z "))}

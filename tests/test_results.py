@@ -14,8 +14,12 @@ CASES = REPOSITORY / "tests" / "cases" / "results"
 CORNER = "tt_025C_1v80"
 NOR4B = "sky130_fd_sc_hd__nor4b_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_8"
-COLUMNS = ("pin", "edge", "written", "least", "least state", "greatest", "greatest state", "edge greatest",
-           "edge state", "static delay", "miller delay", "miller edge")
+COLUMNS = ("pin", "edge", "written", "least", "least state", "greatest", "greatest state", "stiff greatest",
+           "predicted", "edge greatest", "edge state", "static delay", "miller delay", "miller edge")
+EXTREMES = ("written", "least", "least state", "greatest", "greatest state")
+EDGE = ("edge greatest", "edge state")
+PARTS = ("static delay", "miller delay", "miller edge")
+ERRORS = "Predicted and proved worst error per pin and edge"
 
 
 @pytest.fixture
@@ -76,11 +80,16 @@ def summary(cell, path="results.rst"):
     return found
 
 
+def errors(cell, pin, edge, path="results.rst"):
+    [found] = [item for item in tables(path)[ERRORS] if item[:3] == [cell, pin, edge]]
+    return found[3:]
+
+
 # ---- cell tables -----------------------------------------------------------
 def test_a_section_number_numbers_every_title_under_it(build):
     assert cli.main(["results", str(report_path(NOR4B)), str(report_path(EBUFN)), "--proof", "build/proof",
                      "--out", "results.rst", "--section", "9"]) == 0
-    assert list(tables()) == ["9.1 Proof verdicts", "9.2 nor4b_1", "9.3 ebufn_8"]
+    assert list(tables()) == ["9.1 Proof verdicts", f"9.2 {ERRORS}", "9.3 nor4b_1", "9.4 ebufn_8"]
     assert "--section 9" in Path("results.rst").read_text().splitlines()[1]
     assert generate(proof=False) == 0
     assert list(tables()) == ["nor4b_1", "ebufn_8"]
@@ -101,7 +110,7 @@ def test_rows_run_over_the_inputs_then_the_three_state_output(build):
         [("A", "rise"), ("A", "fall"), ("D_N", "rise"), ("D_N", "fall")]
 
 
-def test_the_written_column_is_the_greatest_delay_capacitance(build):
+def test_the_written_column_is_the_greatest_fitted_capacitance(build):
     assert generate(proof=False) == 0
     for cell in ("nor4b_1", "ebufn_8"):
         for item in rows_of(cell):
@@ -113,10 +122,10 @@ def test_least_greatest_and_edge_come_with_their_states(build):
     assert generate(proof=False) == 0
     # A rise has its greatest in the first state of the report, A fall in the second
     rise, fall = row("nor4b_1", "A", "rise"), row("nor4b_1", "A", "fall")
-    assert [rise[key] for key in COLUMNS[2:9]] == ["1.9331", "1.9082", "!B&!C&!D_N", "1.9331", "!B&!C&D_N",
-                                                   "2.0317", "!B&!C&!D_N"]
-    assert [fall[key] for key in COLUMNS[2:9]] == ["1.6521", "1.6188", "!B&!C&D_N", "1.6521", "!B&!C&!D_N",
-                                                   "2.0387", "!B&!C&D_N"]
+    assert [rise[key] for key in EXTREMES + EDGE] == ["1.9331", "1.9082", "!B&!C&!D_N", "1.9331", "!B&!C&D_N",
+                                                      "2.0317", "!B&!C&!D_N"]
+    assert [fall[key] for key in EXTREMES + EDGE] == ["1.6521", "1.6188", "!B&!C&D_N", "1.6521", "!B&!C&!D_N",
+                                                      "2.0387", "!B&!C&D_N"]
     close = row("nor4b_1", "D_N", "rise")
     assert (close["least"], close["greatest"]) == ("0.9575", "0.9576")
 
@@ -130,40 +139,57 @@ def test_swapped_least_and_greatest_fields_change_the_table(build):
     edit(report_path(NOR4B), swap)
     assert generate(proof=False) == 0
     item = row("nor4b_1", "A", "rise")
-    assert [item[key] for key in COLUMNS[2:7]] == ["1.9082", "1.9331", "!B&!C&D_N", "1.9082", "!B&!C&!D_N"]
+    assert [item[key] for key in EXTREMES] == ["1.9082", "1.9331", "!B&!C&D_N", "1.9082", "!B&!C&!D_N"]
     # the parts follow the written state
-    assert [item[key] for key in COLUMNS[9:]] == ["1.9436", "-0.0354", "+0.2673"]
+    assert [item[key] for key in PARTS] == ["1.9436", "-0.0354", "+0.2673"]
 
 
 def test_the_parts_are_those_of_the_written_state(build):
     assert generate(proof=False) == 0
     # greatest in the first state of the report, then in the second
-    assert [row("nor4b_1", "A", "rise")[key] for key in COLUMNS[9:]] == ["1.9513", "-0.0181", "+0.2489"]
-    assert [row("nor4b_1", "A", "fall")[key] for key in COLUMNS[9:]] == ["1.6633", "-0.0112", "+0.3038"]
-    assert [row("ebufn_8", "A", "rise")[key] for key in COLUMNS[9:]] == ["3.8593", "-0.0172", "+0.6248"]
-    assert [row("ebufn_8", "A", "fall")[key] for key in COLUMNS[9:]] == ["3.2904", "-0.0202", "+0.7102"]
-    assert [row("nor4b_1", "D_N", "rise")[key] for key in COLUMNS[9:]] == ["0.9402", "+0.0174", "+0.1235"]
+    assert [row("nor4b_1", "A", "rise")[key] for key in PARTS] == ["1.9513", "-0.0181", "+0.2489"]
+    assert [row("nor4b_1", "A", "fall")[key] for key in PARTS] == ["1.6633", "-0.0112", "+0.3038"]
+    assert [row("ebufn_8", "A", "rise")[key] for key in PARTS] == ["3.8593", "-0.0172", "+0.6248"]
+    assert [row("ebufn_8", "A", "fall")[key] for key in PARTS] == ["3.2904", "-0.0202", "+0.7102"]
+    assert [row("nor4b_1", "D_N", "rise")[key] for key in PARTS] == ["0.9402", "+0.0174", "+0.1235"]
 
 
 def test_a_three_state_output_reads_none_for_its_parts(build):
     assert generate(proof=False) == 0
     for edge in ("rise", "fall"):
-        assert [row("ebufn_8", "Z", edge)[key] for key in COLUMNS[9:]] == ["none"] * 3
+        assert [row("ebufn_8", "Z", edge)[key] for key in PARTS] == ["none"] * 3
+
+
+def test_the_stiff_ramp_greatest_is_taken_over_every_state(build):
+    assert generate(proof=False) == 0
+    # A rise and D_N rise have their stiff-ramp greatest in another state than the written value
+    assert [row("nor4b_1", pin, edge)["stiff greatest"] for pin, edge in
+            (("A", "rise"), ("A", "fall"), ("D_N", "rise"), ("D_N", "fall"))] == \
+        ["1.9249", "1.6306", "0.9442", "0.8971"]
+    assert [row("ebufn_8", "Z", edge)["stiff greatest"] for edge in ("rise", "fall")] == ["12.5021", "16.0835"]
+
+
+def test_the_predicted_error_is_that_of_the_fit(build):
+    assert generate(proof=False) == 0
+    # A fall's fit has its worst state at the least written value, not the greatest
+    assert [row("nor4b_1", pin, edge)["predicted"] for pin, edge in
+            (("A", "rise"), ("A", "fall"), ("D_N", "rise"), ("D_N", "fall"))] == ["1.26", "1.55", "2.34", "0.74"]
+    assert [row("ebufn_8", "TE_B", edge)["predicted"] for edge in ("rise", "fall")] == ["1.75", "3.02"]
 
 
 # ---- proof summary ---------------------------------------------------------
 def test_the_summary_comes_before_the_cell_tables(build):
     assert generate() == 0
-    assert list(tables()) == ["Proof verdicts", "nor4b_1", "ebufn_8"]
+    assert list(tables()) == ["Proof verdicts", ERRORS, "nor4b_1", "ebufn_8"]
     assert generate(proof=False, out="plain.rst") == 0
-    assert "Proof verdicts" not in tables("plain.rst")
+    assert list(tables("plain.rst")) == ["nor4b_1", "ebufn_8"]
 
 
 def test_the_summary_gives_the_verdict_counts_and_worst_delay_error(build):
     assert generate() == 0
     # nor4b_1: the negative worst lies after a smaller positive, and a larger AC error is no delay comparison
-    assert summary("nor4b_1") == ["nor4b_1", "miss", "6", "3", "-7.32", "D_N", "rise", "!A&!B&!C", "5.00"]
-    assert summary("ebufn_8") == ["ebufn_8", "pass", "6", "0", "+3.74", "TE_B", "fall", "A", "5.00"]
+    assert summary("nor4b_1") == ["nor4b_1", "miss", "7", "3", "-7.32", "D_N", "rise", "!A&!B&!C", "5.00"]
+    assert summary("ebufn_8") == ["ebufn_8", "pass", "8", "0", "+3.74", "TE_B", "fall", "A", "5.00"]
 
 
 def test_the_worst_error_does_not_depend_on_the_order_of_the_points(build):
@@ -186,6 +212,48 @@ def test_a_tie_goes_to_the_first_point(build, first):
     assert generate() == 0
     assert summary("ebufn_8")[4:8] == (["+4.50", "A", "rise", "TE_B"] if not first else
                                        ["-4.50", "TE_B", "fall", "A"])
+
+
+# ---- predicted and proved error --------------------------------------------
+def test_each_pin_and_edge_sets_the_prediction_against_the_proof(build):
+    assert generate() == 0
+    assert tables()[ERRORS] == [
+        ["nor4b_1", "A", "rise", "1.26", "+2.43", "minimum", "!B&!C&!D_N", "52.67", "+1.17", "yes"],
+        ["nor4b_1", "A", "fall", "1.55", "-1.41", "maximum", "!B&!C&!D_N", "246.52", "-0.15", "no"],
+        ["nor4b_1", "D_N", "rise", "2.34", "-7.32", "nominal", "!A&!B&!C", "212.66", "+4.98", "yes"],
+        ["nor4b_1", "D_N", "fall", "0.74", "+0.81", "maximum", "A&B&C", "447.89", "+0.08", "no"],
+        ["ebufn_8", "A", "rise", "0.41", "-1.21", "nominal", "TE_B", "53.00", "+0.80", "no"],
+        ["ebufn_8", "A", "fall", "0.56", "+0.95", "maximum", "!TE_B", "124.54", "+0.39", "no"],
+        ["ebufn_8", "TE_B", "rise", "1.75", "-2.99", "minimum", "!A", "8.90", "+1.25", "yes"],
+        ["ebufn_8", "TE_B", "fall", "3.02", "+3.74", "nominal", "A", "30.51", "+0.72", "no"],
+        ["ebufn_8", "Z", "rise", "4.12", "-2.21", "nominal", "!A&TE_B", "15.71", "-1.92", "yes"],
+        ["ebufn_8", "Z", "fall", "3.67", "+0.00", "inside", "A&TE_B", "24.42", "-3.67", "yes"]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_proved_error_is_the_largest_in_size_in_either_order(build, reverse):
+    if reverse:
+        edit(verdict_path(NOR4B), lambda data: data["points"].reverse())
+    assert generate() == 0
+    # A rise: +2.43 over -1.87; D_N rise: -7.32 over +6.12, and the AC error of A fall is no delay comparison
+    assert errors("nor4b_1", "A", "rise")[1:4] == ["+2.43", "minimum", "!B&!C&!D_N"]
+    assert errors("nor4b_1", "D_N", "rise")[1:4] == ["-7.32", "nominal", "!A&!B&!C"]
+    assert errors("nor4b_1", "A", "fall")[1:4] == ["-1.41", "maximum", "!B&!C&!D_N"]
+
+
+@pytest.mark.parametrize("name, position, pin, edge, error, shown", [
+    (NOR4B, 4, "D_N", "fall", 1.7353, ["+1.74", "+1.00", "yes"]),
+    (NOR4B, 4, "D_N", "fall", 1.7351, ["+1.74", "+1.00", "no"]),
+    (NOR4B, 4, "D_N", "fall", -1.7353, ["-1.74", "+1.00", "yes"]),
+    (NOR4B, 4, "D_N", "fall", -1.7351, ["-1.74", "+1.00", "no"]),
+    (EBUFN, 3, "Z", "fall", 2.6651, ["+2.67", "-1.00", "yes"]),
+    (EBUFN, 3, "Z", "fall", 2.6653, ["+2.67", "-1.00", "no"]),
+])
+def test_a_difference_past_one_point_is_marked(build, name, position, pin, edge, error, shown):
+    edit(verdict_path(name), put(error, "points", position, "error_pct"))
+    assert generate() == 0
+    found = errors(name.split("__")[1], pin, edge)
+    assert [found[1], *found[-2:]] == shown
 
 
 # ---- header ----------------------------------------------------------------
@@ -262,6 +330,25 @@ def refuses(capsys, path, words, *reports, proof=True, out="results.rst"):
     (lambda data: edge_entry(data, "D_N", "rise", "!A&!B&!C").pop("delay_capacitance_fF"),
      "delay_capacitance_fF is missing"),
     (lambda data: edge_entry(data, "D_N", "rise", "A&B&C").pop("state"), "an edge's state is missing"),
+    (lambda data: edge_entry(data, "A", "rise", "!B&!C&D_N").pop("written_fF"),
+     "edge A rise !B&!C&D_N written_fF is missing or not a number"),
+    (lambda data: edge_entry(data, "D_N", "fall", "!A&!B&!C").update(written_fF="0.90872"),
+     "edge D_N fall !A&!B&!C written_fF is missing or not a number"),
+    (lambda data: edge_entry(data, "A", "fall", "!B&!C&D_N").update(predicted_pct=None),
+     "edge A fall !B&!C&D_N predicted_pct is missing or not a number"),
+    (remove("fits"), "fits is missing or not a list of records"),
+    (put({}, "fits"), "fits is missing or not a list of records"),
+    (put("1.2642", "fits", 0, "predicted_pct"), "fit A rise predicted_pct is missing or not a number"),
+    (remove("fits", 3, "predicted_pct"), "fit D_N fall predicted_pct is missing or not a number"),
+    (put(float("inf"), "fits", 1, "predicted_pct"), "fit A fall predicted_pct is missing or not a number"),
+    (put(-1.2642, "fits", 0, "predicted_pct"), "fit A rise has a negative predicted_pct -1.2642"),
+    (put(1.2643, "fits", 0, "predicted_pct"), "fit A rise has predicted_pct 1.2643, not the greatest 1.2642 over "
+                                              "its states"),
+    (remove("fits", 1, "edge"), "a fit's edge is missing"),
+    (put("B", "fits", 0, "pin"), "fit B rise is not of a reported pin and edge"),
+    (put("up", "fits", 0, "edge"), "fit A up is not of a reported pin and edge"),
+    (lambda data: data["fits"].pop(2), "fits has no item for pin D_N rise"),
+    (lambda data: data["fits"].append(dict(data["fits"][1])), "fit A fall is reported twice"),
 ])
 def test_a_report_lacking_a_field_used_fails(build, capsys, change, words):
     edit(report_path(NOR4B), change)
@@ -283,10 +370,13 @@ def test_an_edge_reported_twice_fails(build, capsys):
     refuses(capsys, report_path(NOR4B), "edge A rise !B&!C&D_N is reported twice")
 
 
-def test_a_written_state_edge_of_another_value_fails(build, capsys):
-    edit(report_path(NOR4B), lambda data: edge_entry(data, "A", "rise", "!B&!C&D_N").update(
-        delay_capacitance_fF=1.93315))
-    refuses(capsys, report_path(NOR4B), "has delay_capacitance_fF 1.93315, not the rise_max_fF 1.93314")
+@pytest.mark.parametrize("state, value, words", [
+    ("!B&!C&D_N", 1.93315, "has written_fF 1.93315, not the rise_max_fF 1.93314"),
+    ("!B&!C&!D_N", 1.90824, "has written_fF 1.90824, not the rise_min_fF 1.90823"),
+])
+def test_a_written_state_edge_of_another_value_fails(build, capsys, state, value, words):
+    edit(report_path(NOR4B), lambda data: edge_entry(data, "A", "rise", state).update(written_fF=value))
+    refuses(capsys, report_path(NOR4B), f"edge A rise {state} {words} of pin A")
 
 
 def test_an_output_without_a_three_state_condition_fails(build, capsys):
@@ -367,6 +457,35 @@ def test_a_verdict_without_a_delay_comparison_fails(build, capsys):
         data["misses"] = [point for point in data["points"] if not point["passed"]]
     edit(verdict_path(NOR4B), only_ac)
     refuses(capsys, verdict_path(NOR4B), "the proof verdict holds no delay comparison")
+
+
+def test_a_delay_comparison_without_its_resistance_fails(build, capsys):
+    edit(verdict_path(EBUFN), put(None, "points", 1, "r_kohm"))
+    refuses(capsys, verdict_path(EBUFN), "point 2 r_kohm is missing or not a number")
+
+
+def keep(data, wanted):
+    data["points"] = [point for point in data["points"] if wanted(point)]
+    data["misses"] = [point for point in data["misses"] if wanted(point)]
+
+
+@pytest.mark.parametrize("name, wanted, words", [
+    # Z rise keeps its charge comparison, which is no delay comparison
+    (EBUFN, lambda point: (point["pin"], point["edge"], point["check"]) != ("Z", "rise", "nominal"), "Z rise"),
+    (NOR4B, lambda point: point["pin"] == "A", "D_N rise"),
+    (NOR4B, lambda point: point["edge"] == "rise", "A fall"),
+])
+def test_a_pin_and_edge_the_proof_did_not_judge_fails(build, capsys, name, wanted, words):
+    edit(verdict_path(name), lambda data: keep(data, wanted))
+    refuses(capsys, verdict_path(name), f"the proof verdict judges no delay of {words}, which {report_path(name)} "
+                                        "reports")
+
+
+def test_a_judged_pin_without_a_fit_fails(build, capsys):
+    def judge_b(data):
+        data["points"].append(dict(data["points"][0], pin="B"))
+    edit(verdict_path(NOR4B), judge_b)
+    refuses(capsys, verdict_path(NOR4B), f"point 8 judges B rise, which has no fits item in {report_path(NOR4B)}")
 
 
 def test_a_verdict_that_is_not_json_fails(build, capsys):

@@ -1,0 +1,423 @@
+# ----------------------------------------------------------------------------
+# test_fit.py : fit of pin capacitance under a resistive drive
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import replace
+
+import pytest
+
+from lucap import fit
+from lucap.capacitance import EdgeKey
+from lucap.circuit import EDGE_START
+from lucap.errors import BenchError, InputError
+from simulation import pool
+
+FEMTO = 1e-15
+T = 0.282311e-9
+GRID = tuple(point * 1e-9 for point in (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5))
+
+
+def linear(intercept, slope):
+    """A state whose C_eff rises linearly with R."""
+    return lambda ohms: intercept + slope * ohms
+
+
+def measure(states, resistances):
+    return {state: {ohms: law(ohms) for ohms in resistances} for state, law in states.items()}
+
+
+# ---- drive span ------------------------------------------------------------
+def test_drive_resistance_is_k_t_over_c_ln_4():
+    assert fit.drive_resistance(1.0, T, 2e-15) == pytest.approx(T / (2e-15 * math.log(4)), rel=1e-12)
+    assert fit.proof_resistances(T, 2e-15) == pytest.approx([50910.6, 101821.2, 203642.4], rel=1e-5)
+    assert fit.span(T, 2e-15) == pytest.approx((50910.6, 203642.4), rel=1e-5)
+
+
+@pytest.mark.parametrize("share, transition, capacitance", [(0.0, T, 2e-15), (1.0, -T, 2e-15), (1.0, T, None),
+                                                            (1.0, T, float("nan")), (True, T, 2e-15)])
+def test_a_bad_drive_figure_fails(share, transition, capacitance):
+    with pytest.raises(BenchError):
+        fit.drive_resistance(share, transition, capacitance)
+
+
+def test_fit_transitions_bracket_the_span_with_thirds_and_leave_out_the_reference():
+    found = fit.fit_transitions(GRID, 0.5 * T, 2 * T, T)
+    first, second, third = 0.122474e-9, 0.282311e-9, 0.650743e-9
+    expected = [first, first + (second - first) / 3, first + 2 * (second - first) / 3,
+                second + (third - second) / 3, second + 2 * (third - second) / 3, third]
+    assert found == pytest.approx(expected, rel=1e-12)
+    assert not any(abs(point - T) <= 1e-6 * T for point in found)
+
+
+def test_a_span_end_on_a_grid_point_is_bracketed_by_that_point():
+    found = fit.fit_transitions(GRID, 0.122474e-9, 0.650743e-9, T)
+    assert found[0] == pytest.approx(0.122474e-9) and found[-1] == pytest.approx(0.650743e-9)
+    assert len(found) == 6
+
+
+def test_a_span_that_leaves_the_grid_fails():
+    with pytest.raises(BenchError, match="leaves the kit grid"):
+        fit.fit_transitions(GRID, 0.5 * T, 1.6e-9, T)
+    with pytest.raises(BenchError, match="leaves the kit grid"):
+        fit.fit_transitions(GRID, 0.005e-9, T, T)
+
+
+@pytest.mark.parametrize("grid", [(), (T,), (T, None), (T, -1e-9)])
+def test_a_garbled_grid_fails(grid):
+    with pytest.raises((BenchError, InputError)):
+        fit.fit_transitions(grid, 0.5 * T, 2 * T, T)
+
+
+# ---- separation from the proof's R values ----------------------------------
+@pytest.mark.parametrize("ohms, left_out", [(51000.0, True), (50999.0, True), (49000.0, True), (51001.0, False),
+                                            (48999.0, False)])
+def test_a_fit_r_within_2_percent_of_a_proof_r_is_left_out(ohms, left_out):
+    assert fit.near(ohms, [50000.0]) is left_out
+
+
+def test_no_first_pass_r_lies_within_2_percent_of_a_proof_r():
+    # 0.02 fF above the seed puts R_2 of the proof on the fit point two thirds of the way from T to the
+    # next grid point, which must then be dropped
+    seed = 2e-15
+    found = fit.fit_resistances(GRID, T, seed, seed)
+    proof = fit.proof_resistances(T, seed)
+    assert len(found) == 6
+    assert not any(fit.near(ohms, proof) for ohms in found)
+    target = (T + 2 * (0.650743e-9 - T) / 3) / (seed * math.log(4))
+    nominal = 2 * T / (target * math.log(4))
+    shifted = fit.fit_resistances(GRID, T, seed, nominal)
+    assert len(shifted) == 5
+    assert not any(fit.near(ohms, fit.proof_resistances(T, nominal)) for ohms in shifted)
+
+
+def test_solve_drops_a_point_that_the_solved_nominal_puts_within_2_percent_of_a_proof_r():
+    # one flat state of 2.13 fF: the nominal is 2.13 fF, and its R_2 lies 0.4% from the fit point at
+    # two thirds of the interval above T, set from a 2 fF seed
+    seed = 2e-15
+    resistances = fit.fit_resistances(GRID, T, seed, seed)
+    found, further = fit.solve(T, seed, measure({"1": lambda ohms: 2.13e-15}, resistances), 1, GRID)
+    assert further is None
+    assert found.nominal == pytest.approx(2.13e-15, rel=1e-9)
+    target = (T + 2 * (0.650743e-9 - T) / 3) / (seed * math.log(4))
+    assert found.left_out == pytest.approx([target], rel=1e-9)
+    assert abs(found.proof[2] / target - 1) < fit.SEPARATION
+    assert len(found.left_out) == 1
+    assert fit.near(found.left_out[0], found.proof)
+    assert found.left_out[0] not in found.used
+    assert not any(fit.near(ohms, found.proof) for ohms in found.used)
+
+
+# ---- curves and interpolation ----------------------------------------------
+CURVE = [(10e3, 1.00e-15), (20e3, 1.10e-15), (40e3, 1.16e-15), (80e3, 1.19e-15)]
+
+
+@pytest.mark.parametrize("ohms, expected", [
+    (15e3, 1.05e-15),                   # off the points, first interval
+    (30e3, 1.13e-15),                   # second interval
+    (60e3, 1.175e-15),                  # last interval
+    (10e3, 1.00e-15), (80e3, 1.19e-15),
+    (100e3, 1.205e-15),                 # past the last point, along the last interval
+    (5e3, 0.95e-15)])
+def test_interpolation_in_r(ohms, expected):
+    assert fit.interpolate(CURVE, ohms) == pytest.approx(expected, rel=1e-12)
+
+
+def test_extent_takes_the_span_ends_and_the_points_inside():
+    assert fit.extent(CURVE, 15e3, 60e3) == pytest.approx((1.05e-15, 1.175e-15), rel=1e-12)
+    bump = [(10e3, 1.0e-15), (20e3, 1.3e-15), (40e3, 1.1e-15), (80e3, 1.2e-15)]
+    assert fit.extent(bump, 15e3, 60e3) == pytest.approx((1.15e-15, 1.3e-15), rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-15, 1.2e-15), (1.2e-15, 1.0e-15)])
+def test_mid_range_and_predicted_error_take_either_order(first, second):
+    least, greatest, value, predicted = fit.spread(first, second)
+    assert (least, greatest) == (1.0e-15, 1.2e-15)
+    assert value == pytest.approx(1.1e-15, rel=1e-12)
+    assert predicted == pytest.approx(0.2 / 2.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [{10e3: 1e-15}, {10e3: 1e-15, 20e3: None}, {10e3: 1e-15, 20e3: "1e-15"},
+                                    {10e3: 1e-15, 20e3: float("nan")}, {10e3: 1e-15, 20e3: -1e-15},
+                                    {10e3: 1e-15, -20e3: 1e-15}, [(10e3, 1e-15), (10e3, 2e-15)]])
+def test_a_missing_or_garbled_curve_fails(points):
+    with pytest.raises(BenchError):
+        fit.curve(points, "state 1")
+
+
+# ---- monotonic over the span -----------------------------------------------
+def test_a_curve_that_falls_and_rises_fails():
+    points = [(10e3, 1.00e-15), (20e3, 1.05e-15), (40e3, 1.03e-15), (80e3, 1.08e-15)]
+    with pytest.raises(BenchError, match="not monotonic"):
+        fit.check_monotonic(points, "state 1")
+
+
+@pytest.mark.parametrize("dip, fails", [(0.999e-3, False), (1.001e-3, True)])
+def test_a_reversal_just_past_the_noise_share_fails(dip, fails):
+    top = 1.05e-15
+    points = [(10e3, 1.00e-15), (20e3, top), (40e3, top * (1 - dip)), (80e3, 1.08e-15)]
+    if fails:
+        with pytest.raises(BenchError, match="not monotonic"):
+            fit.check_monotonic(points, "state 1")
+    else:
+        fit.check_monotonic(points, "state 1")
+
+
+def test_a_slow_turn_in_steps_each_below_the_noise_share_fails():
+    # a2111oi_2 D1 falling in state A1&A2&!B1&!C1, measured: up 0.17%, then down 0.24% in steps of 0.1% or less
+    points = [(27.23e3, 3.24279e-15), (39.08e3, 3.24685e-15), (50.93e3, 3.24831e-15), (90.08e3, 3.24664e-15),
+              (117.4e3, 3.24369e-15), (144.7e3, 3.24039e-15)]
+    with pytest.raises(BenchError, match="not monotonic"):
+        fit.check_monotonic(points, "state A1&A2&!B1&!C1")
+
+
+def test_a_hump_within_the_noise_share_passes():
+    # nor4b_1 B falling in state A&!C&D_N, measured: 0.05% up and 0.05% down
+    points = [(53.78e3, 1.5140e-15), (77.18e3, 1.5146e-15), (100.6e3, 1.5147e-15), (177.9e3, 1.5146e-15),
+              (231.8e3, 1.5143e-15), (285.8e3, 1.5139e-15)]
+    fit.check_monotonic(points, "state A&!C&D_N")
+
+
+@pytest.mark.parametrize("points", [CURVE, [(ohms, 2.4e-15 - value) for ohms, value in CURVE]])
+def test_a_rising_or_a_falling_curve_passes(points):
+    fit.check_monotonic(points, "state 1")
+
+
+def test_solve_fails_a_state_that_is_not_monotonic_over_the_span():
+    seed = 2e-15
+    resistances = fit.fit_resistances(GRID, T, seed, seed)
+    wobble = {ohms: 2e-15 * (1 + (0.02 if position % 2 else 0.0)) for position, ohms in enumerate(resistances)}
+    with pytest.raises(BenchError, match="not monotonic"):
+        fit.solve(T, seed, {"A": wobble}, 1, GRID)
+
+
+# ---- fixed point -----------------------------------------------------------
+def test_the_nominal_of_a_linear_curve_equals_the_hand_value():
+    # C(R) = a + b R has the mid-range a + b (R_0.5 + R_2) / 2 = a + 1.25 b T / (C ln 4) over the span
+    # of C, so C solves C^2 - a C - 1.25 b T / ln 4 = 0
+    intercept, slope = 1.8e-15, 1e-21
+    hand = (intercept + math.sqrt(intercept ** 2 + 4 * 1.25 * slope * T / math.log(4))) / 2
+    seed = 1.8e-15
+    resistances = fit.fit_resistances(GRID, T, seed, seed)
+    found, further = fit.solve(T, seed, measure({"1": linear(intercept, slope)}, resistances), 1, GRID)
+    assert further is None
+    assert found.nominal == pytest.approx(hand, rel=1e-9)
+    low, high = fit.span(T, found.nominal)
+    state = found.states["1"]
+    assert (state.least, state.greatest) == pytest.approx((intercept + slope * low, intercept + slope * high),
+                                                          rel=1e-9)
+    assert state.predicted == pytest.approx(slope * (high - low) / (2 * intercept + slope * (low + high)), rel=1e-9)
+
+
+def test_the_nominal_is_the_greatest_mid_range_over_the_states():
+    seed = 1.9e-15
+    resistances = fit.fit_resistances(GRID, T, seed, seed)
+    states = {"high": linear(1.9e-15, 1e-21), "low": linear(1.5e-15, 2e-21)}
+    for order in (states, dict(reversed(list(states.items())))):
+        found, _ = fit.solve(T, seed, measure(order, resistances), 1, GRID)
+        assert found.nominal == pytest.approx(found.states["high"].value, rel=1e-9)
+        assert found.states["low"].value < found.states["high"].value
+        low, high = found.low, found.high
+        assert found.states["low"].value == pytest.approx(1.5e-15 + 2e-21 * (low + high) / 2, rel=1e-9)
+
+
+def test_states_measured_at_different_r_values_fail():
+    seed = 2e-15
+    resistances = fit.fit_resistances(GRID, T, seed, seed)
+    measured = measure({"a": linear(2e-15, 0), "b": linear(1.9e-15, 0)}, resistances)
+    del measured["b"][resistances[2]]
+    with pytest.raises(BenchError, match="R values of the other states"):
+        fit.solve(T, seed, measured, 1, GRID)
+
+
+# ---- second pass -----------------------------------------------------------
+def test_a_span_outside_the_first_pass_asks_for_a_second():
+    # the pin reads 1.4 times its stiff-ramp seed, so the span moves below the first pass's R values
+    seed = 2e-15
+    first = fit.fit_resistances(GRID, T, seed, seed)
+    flat = lambda ohms: 2.8e-15
+    found, further = fit.solve(T, seed, measure({"1": flat}, first), 1, GRID)
+    assert found is None and further
+    assert not any(fit.near(ohms, first, fit.SAME_POINT) for ohms in further)
+    assert not any(fit.near(ohms, fit.proof_resistances(T, 2.8e-15)) for ohms in further)
+    found, further = fit.solve(T, seed, measure({"1": flat}, first + further), 2, GRID)
+    assert further is None
+    assert found.nominal == pytest.approx(2.8e-15, rel=1e-9)
+    assert found.passes == 2
+    assert min(found.used) <= found.low and max(found.used) >= found.high
+
+
+def test_a_span_still_outside_after_the_second_pass_fails():
+    seed = 2e-15
+    first = fit.fit_resistances(GRID, T, seed, seed)
+    with pytest.raises(BenchError, match="did not settle in the second pass"):
+        fit.solve(T, seed, measure({"1": lambda ohms: 2.8e-15}, first), 2, GRID)
+
+
+def test_no_state_fails():
+    with pytest.raises(BenchError):
+        fit.solve(T, 2e-15, {}, 1, GRID)
+
+
+# ---- step bench ------------------------------------------------------------
+def test_step_bench_drives_an_input_through_its_series_resistor(nor4b_setup):
+    key = EdgeKey("A", (("B", 0), ("C", 1), ("D_N", 0)), False)
+    bench = fit.step_bench(nor4b_setup, key, 46500.0, {"Y": 8.311e-15}, 1.6e-15)
+    commands = list(bench.commands)
+    assert bench.circuit == nor4b_setup.main and bench.figures == ("t50",) and bench.kind == "fit"
+    assert "alter @VA[pwl] = [ 0 1.8 2e-11 1.8 2.1e-11 0 1 0 2 0 3 0 4 0 5 0 ]" in commands
+    assert [command for command in commands if command.startswith("alter RSER_")] == [
+        "alter RSER_A = 46500", "alter RSER_B = 0.001", "alter RSER_C = 0.001", "alter RSER_D_N = 0.001"]
+    assert "alter CLOAD_Y = 8.311e-15" in commands
+    assert commands[-2:] == ["tran 1.488e-12 4.674e-10 0 1.488e-12", "meas tran t50 when v(A)=0.9 fall=1"]
+
+
+def test_step_bench_drives_a_three_state_output_by_its_pull_at_one_over_r(ebufn_setup):
+    key = EdgeKey("Z", (("A", 0), ("TE_B", 1)), True)
+    bench = fit.step_bench(ebufn_setup, key, 5000.0, {"Z": 10.25e-15}, 13e-15)
+    commands = list(bench.commands)
+    assert "alter @VDC_o_Z[pwl] = [ 0 0.0002 1 0.0002 2 0.0002 3 0.0002 4 0.0002 5 0.0002 6 0.0002 7 0.0002 ]" \
+        in commands
+    assert "alter @VDR_o_Z[pwl] = [ 0 0 2e-11 0 2.1e-11 1.8 1 1.8 2 1.8 3 1.8 4 1.8 5 1.8 ]" in commands
+    assert "alter CLOAD_Z = 1e-21" in commands
+    assert [command for command in commands if command.startswith("alter RSER_")] == [
+        "alter RSER_A = 0.001", "alter RSER_TE_B = 0.001"]
+    assert commands[-1] == "meas tran t50 when v(Z)=0.9 rise=1"
+
+
+@pytest.mark.parametrize("ohms, capacitance, step", [(1000.0, 1e-15, "2e-14"), (1001.0, 1e-15, "2.002e-14"),
+                                                      (999.0, 1e-15, "2e-14"), (100e3, 1e-15, "2e-12"),
+                                                      (100e3, 0.99e-15, "1.98e-12"), (101e3, 1e-15, "2e-12")])
+def test_the_step_lies_from_20_fs_to_2_ps(ohms, capacitance, step):
+    tran = fit.step_commands("A", True, ohms, capacitance, 1.8)[0]
+    assert tran.split()[1] == tran.split()[4] == step
+
+
+@pytest.mark.parametrize("pin, ohms, error", [("X", 2000.0, InputError), ("A", 0.0, BenchError),
+                                              ("A", float("nan"), BenchError)])
+def test_step_bench_refuses_an_unknown_pin_or_a_bad_resistance(nor4b_setup, pin, ohms, error):
+    with pytest.raises(error):
+        fit.step_bench(nor4b_setup, EdgeKey(pin, (("B", 0),), True), ohms, {"Y": 8.3e-15}, 1.6e-15)
+
+
+def test_effective_capacitance_is_t50_less_half_the_ramp_over_r_ln_2():
+    t50 = EDGE_START + fit.RAMP / 2 + 2000 * 2e-15 * math.log(2)
+    assert fit.effective_capacitance({"t50": t50}, 2000) == pytest.approx(2e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("figures", [{}, {"t50": None}, {"t50": "3e-11"}, {"t50": float("nan")}, {"t50": True},
+                                     {"t50": EDGE_START}, None])
+def test_a_missing_or_garbled_t50_fails(figures):
+    with pytest.raises(BenchError):
+        fit.effective_capacitance(figures, 2000)
+
+
+# ---- linear capacitor in ngspice -------------------------------------------
+CAPACITOR = 2e-15
+
+
+@pytest.fixture(scope="module")
+def capacitor_runs(pool):
+    """The fit bench on nor4b_1's main circuit with a 2 fF capacitor in place of the cell, and on ebufn_8's
+    with 2 fF on Z, at every fit R of a 2 fF pin, both edges."""
+    from simulation import bare_capacitor, setup
+    plan = []
+    for short, pin, state in (("nor4b_1", "A", (("B", 0), ("C", 0), ("D_N", 0))),
+                              ("ebufn_8", "Z", (("A", 0), ("TE_B", 1)))):
+        bare = bare_capacitor(setup(short), pin, CAPACITOR)
+        # with the cell gone the inner nets have no DC path, so each is tied down
+        ties = [f"RTIE_{node} {node} 0 1e9" for net, node in setup(short).nodes.items() if net in setup(short).inner]
+        circuit = replace(bare, name=bare.name + ".tied", lines=bare.lines[:-1] + tuple(ties) + (".end",))
+        for ohms in fit.fit_resistances(GRID, T, CAPACITOR, CAPACITOR):
+            for rising in (True, False):
+                bench = fit.step_bench(setup(short), EdgeKey(pin, state, rising), ohms, {}, CAPACITOR)
+                plan.append(((pin, ohms, rising), replace(bench, circuit=circuit)))
+    return dict(zip([entry for entry, _ in plan], pool.run([bench for _, bench in plan])))
+
+
+def test_a_linear_capacitor_gives_r_c_ln_2_at_every_fit_r(capacitor_runs):
+    from simulation import figures
+    assert len(capacitor_runs) == 24
+    for (pin, ohms, rising), outcome in capacitor_runs.items():
+        value = fit.effective_capacitance(figures(outcome), ohms)
+        text = (f"{pin} {'rise' if rising else 'fall'} through {ohms / 1e3:.4g} kohm: C_eff {value / FEMTO:.5f} fF "
+                f"({(value / CAPACITOR - 1) * 100:+.4f}%) against {CAPACITOR / FEMTO:g} fF")
+        print(text)
+        assert abs(value / CAPACITOR - 1) <= 1e-3, text
+
+
+# ---- fit of one pin and edge in the flow -----------------------------------
+class FakePool:
+    """Answers each fit bench at once with the 50% time of a pin whose C_eff follows law(R)."""
+
+    def __init__(self, law, garble=None):
+        self.law, self.garble, self.benches = law, garble, []
+
+    def submit(self, bench, done, urgent=False):
+        from lucap.engine.pool import Result
+        self.benches.append(bench)
+        ohms = next(float(command.split()[-1]) for command in bench.commands
+                    if command.startswith("alter RSER_A ="))
+        t50 = EDGE_START + fit.RAMP / 2 + ohms * self.law(ohms) * math.log(2)
+        garbled = self.garble is not None and abs(ohms / self.garble - 1) < 1e-9
+        found = {"t50": float("nan")} if garbled else {"t50": t50}
+        done(Result(bench.label, found))
+
+
+def flow_result(nor4b_setup):
+    from types import SimpleNamespace
+    keys = [EdgeKey("A", (("B", 0), ("C", 0), ("D_N", level)), True) for level in (0, 1)]
+    # stiff-ramp delay capacitances of 2.0 fF and 1.9 fF, as charges to the 50% point
+    edges = {(key, "loaded"): {"q_half": -value * 0.9, "q_full": -value * 1.8} for key, value in zip(keys, (2.0e-15, 1.9e-15))}
+    result = SimpleNamespace(setup=nor4b_setup, edges=edges, grid=GRID, transition=T, loads={"Y": 8.311e-15},
+                             fits={}, error="")
+    return result, keys
+
+
+def test_the_flow_writes_the_fit_of_a_pin_and_edge(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup)
+    pool = FakePool(lambda ohms: 2.0e-15 + 1e-21 * ohms)
+    FitGroup(result, keys).start(pool)
+    assert not result.error
+    found = result.fits[("A", True)]
+    assert found.passes == 1 and len(pool.benches) == 12
+    assert set(found.states) == {"!B&!C&!D_N", "!B&!C&D_N"}
+
+
+def test_a_fit_that_does_not_settle_in_the_second_pass_writes_no_value(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup)
+    # 2.8 fF against a 2 fF seed moves the span below the first pass, and below 40 kohm C_eff climbs so
+    # steeply that the second pass's span moves below its own R values too
+    pool = FakePool(lambda ohms: 2.8e-15 + max(0.0, 40e3 - ohms) * 3e-19)
+    FitGroup(result, keys).start(pool)
+    assert "did not settle in the second pass" in result.error
+    assert len(pool.benches) == 24
+    assert result.fits == {}
+
+
+def test_a_garbled_t50_fails_the_fit_and_writes_no_value(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup)
+    ohms = fit.fit_resistances(GRID, T, 2.0e-15, 2.0e-15)[2]
+    FitGroup(result, keys).start(FakePool(lambda value: 2.0e-15, garble=ohms))
+    assert "t50 is missing or garbled" in result.error
+    assert result.fits == {}
+
+
+# ---- series resistors of the circuits --------------------------------------
+def test_every_circuit_drives_its_inputs_through_series_resistors(nor4b_setup):
+    from lucap.circuit import SIDE_RESISTANCE, series_inputs
+    for circuit in (nor4b_setup.main, nor4b_setup.breakdown):
+        start = circuit.lines.index("VA src_A 0 PWL(0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0)")
+        assert circuit.lines[start:start + 8] == tuple(series_inputs(["A", "B", "C", "D_N"]))
+    assert series_inputs(["TE_B"]) == ["VTE_B src_TE_B 0 PWL(0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0)",
+                                       f"RSER_TE_B src_TE_B TE_B {SIDE_RESISTANCE:g}"]
+
+
+def test_every_bench_sets_every_series_resistor_again(nor4b_setup):
+    # a worker keeps its circuit between benches, so a fit bench's R must not reach the next bench
+    levels = {"A": 0.0, "B": 0.0, "C": 1.8, "D_N": 0.0}
+    commands = nor4b_setup.preamble(levels)
+    assert [command for command in commands if command.startswith("alter RSER_")] == [
+        "alter RSER_A = 0.001", "alter RSER_B = 0.001", "alter RSER_C = 0.001", "alter RSER_D_N = 0.001"]
