@@ -10,6 +10,7 @@ RUN      ?= $(shell git describe --always --dirty 2>/dev/null || echo local)
 CORNERS   = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CELLS)', 'rb'))['corners']))")
 NAMES     = $(shell $(PYTHON) -c "from lucap.kit import read_cell_list, full_name; cells = read_cell_list('$(CELLS)'); print(' '.join(full_name(cells.library, short) for short in cells.cells))")
 FRESH    ?=
+CHARACTERISE = $(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
 
 .PHONY: all setup lib characterise prove merge signoff test unit ci-lib pending bench clean
 
@@ -23,13 +24,15 @@ setup: .venv/lucap.stamp
 	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# A cell that fails (exit 1) has a failure marker and no Liberty file, and is left to the merge, which
+# leaves it out and demands its pending row; any other code stops make.
 lib: setup
-	$(MAKE) characterise CELLS=$(CELLS)
+	$(CHARACTERISE) || [ $$? -eq 1 ]
 	$(MAKE) prove CELLS=$(CELLS)
 	$(MAKE) merge CELLS=$(CELLS) CONFIG=$(CONFIG)
 
 characterise: setup
-	$(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
+	$(CHARACTERISE)
 
 # A cell with a failure marker has no Liberty file of this run, so it is left to the merge. A proof
 # exit of 1 (a missed point) goes on to the merge, which leaves the cell out; any other code stops make.
