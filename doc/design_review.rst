@@ -25,7 +25,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - The whole-edge charge runs between the same two DC states both ways, so rise equals fall on every pin (nor4b_1 A 2.02053 against 2.02036 fF). The rise/fall swap fault has no pin, and the user gets two equal numbers.
      - high
      - Rise and fall carry the delay capacitance, which differs by edge. The swap fault's pin is chosen from measured values at least twice the tolerance apart, or the fault stands on the pending list with the measured spread.
-     - The ``rise_fall_swap`` entry of ``signoff/lucap.toml``. At 0.282311 ns nor4b_1 A is written with 1.9473 fF rising and 1.6560 fF falling, 17.6% apart. Swapped, the proof of pin A misses by +17.8% rising and -13.6% falling against 5% (Lucap capacitance proof, section 7).
+     - The ``rise_fall_swap`` entry of ``signoff/lucap.toml``. Fitted under a resistive drive (run 6835ef8), nor4b_1 A is written with 1.9570 fF rising and 1.6800 fF falling, 14.2% apart. Swapped, the proof of pin A misses by +16.1% rising and -14.0% falling against 5% (Lucap capacitance proof, section 7). ``tests/test_method.py`` holds the two at least 10% apart.
    * - DR3
      - mux2_4 S (A0=0, A1=1): holding X leaves the charge unchanged (7.29365 against 7.29364 fC), a Miller part of 0.00 fF, while holding the first-stage net a_27_47# gives 0.31 fF. On 12 of the 20 input pins of the six cells no pin transistor touches the output.
      - high
@@ -75,7 +75,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - The specification loads the models once per corner, and Lucap once per worker, cell and corner. One circuit per corner holding all nine cells made each nor4b_1 run about 20 times slower (measured), because idle devices are still evaluated at every step.
      - low
      - The models are never parsed per point, and the parse share of run time is reported and held below 10%. The literal requirement is not met, so it stands on the pending list with this measurement.
-     - Parse-share figure in each run report (``build/reports/CORNER/run.txt``). Run 8735bde measured 48.7%, so the 10% bound is not met yet. Pending row ``lucap-spec:model-load-per-corner``.
+     - Parse-share figure in each run report (``build/reports/CORNER/run.txt``). Run 8735bde measured 48.7%, and run 6835ef8, whose fit benches give each circuit more to do, 20.4%, so the 10% bound is not met yet. Pending row ``lucap-spec:model-load-per-corner``.
 
 2. Cases of the second review and of release 1
 ==============================================
@@ -349,5 +349,86 @@ The table below holds the cases found while the other seven cells of release 1 w
    * - C2
      - Seven of the nine cells miss the resistor proof in run 106b676. Six miss on a rising edge at 2 times the reference transition, each with a positive error (a2111oi_2 D1 +8.43%, buf_1 A +8.12%, xnor3_1 C +9.36%, mux2_4 S +6.10%, nor4b_1 D_N +8.41%, fa_1 CIN +5.01%). ebufn_8 misses on Z with its driver off at 0.5 times (-13.48%). On a slow rising edge the pin's first stage switches before the pin's 50% crossing, so its Miller charge falls inside the delay window, and one value per edge cannot hold within 5% from 0.5 to 2 times the transition.
      - high
-     - None in release 1. The 5% bound is the specification's, the drive range of 0.5 to 2 times the reference transition is the proof's (Lucap capacitance proof, section 2.1), and no tolerance changes. Each missed cell is left out of the merged library and stands on ``signoff/pending`` by name with its pins, states and errors. Receiver capacitance per slew is the model that could carry these pins, and it is a later release.
-     - The proof verdicts of run 106b676 (Lucap capacitance proof, section 6) and the present rows of ``signoff/pending``.
+     - The written value is now fitted under a resistive drive over the proof's span (Lucap method, section 5.7, and section 7 below). The 5% bound, the drive range and the proof are unchanged. In run 6835ef8 six cells pass. xnor3_1 C rising and ebufn_8 Z falling, whose C_eff moves by more than 10.5% over the span, still miss, and a2111oi_2 fails its fit (W1). Receiver capacitance per slew is the model that could carry those pins, and it is a later release.
+     - The proof verdicts of run 6835ef8 (Lucap method, section 9.1) and the present rows of ``signoff/pending``.
+
+7. Cases against the fit under a resistive drive
+================================================
+
+The written capacitance changed from a stiff ramp at one transition to a fit under a resistive drive over the proof's span, and the receiver model was planned. A reviewer who had no part in the change was given the specification and the whole plan and worked cases through it by reading. The table below holds the six faults reported. DR19 to DR27 stand in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR28
+     - nor4b_1 D_N rising, about 1.0 fF at T = 0.282311 ns: a fit that ran every grid point in the span, T included, had a 203.6 kohm bench that was the proof's R_1 with another load, so the proof's unseen conditions shrank to the load alone.
+     - high
+     - The fit leaves out the reference transition, and every simulated R within 2% of one of the proof's R values for the solved nominal, and then solves the nominal again. The value of a state comes from interpolation between simulated fit points only.
+     - ``tests/test_fit.py``: a fit R exactly 2% and just under 2% from a proof R is left out and one just over is kept; no first-pass R lies within 2% of a proof R; a point that the solved nominal's R_2 comes within 0.4% of is dropped. In run 6835ef8 no simulated R came within 2% of a proof R.
+   * - DR29
+     - A new reference-transition study that picks the grid point with the smallest predicted proof error would choose the proof's drive band by the error it will show. At 1.5 ns the span has no grid point above 3 ns, at 0.01 ns ebufn_8 Z's minimum state has t50 = 0.69 ps, and the ss grid does not hold 0.282311 ns.
+     - high
+     - No new study. The reference transition stays 0.282311 ns at every corner, and the study's code was removed (Lucap reference transition study, section 7.4).
+     - ``reference_transition_ns`` of every report and proof verdict of run 6835ef8 is 0.282311.
+   * - DR30
+     - The receiver tables' proof at one third and two thirds of each interval would judge the very points that refinement probes and the fit runs, so a bump at an interval centre stays unseen.
+     - high
+     - The receiver tables are proved at one quarter and three quarters of every interval, the last included.
+     - Not built. The receiver model release will carry the test that no proof transition equals a probe or fit transition (``lucap-spec:receiver-capacitance`` on ``signoff/pending``).
+   * - DR31
+     - Iterating C_nom to 0.1% takes three passes, about 21 transients per pin, state and edge, over 10 more minutes of CI on 2 cores.
+     - medium
+     - One fit pass, C_nom solved as the fixed point of the interpolated curves, a second pass only where the span leaves the bracket.
+     - Run 6835ef8: every pin and edge settled in one pass with six fit benches per state (1884 fit benches of 3124). The timed two-core CI run is recorded in ``cells/ci.toml``.
+   * - DR32
+     - charge_x1000 no longer reaches any written capacitance, because the written value comes from the 50% time, so a catch by the resistor drive cannot happen.
+     - medium
+     - The edge charge stays written per pin and edge (``lucap_rise_edge_capacitance``, ``lucap_fall_edge_capacitance``), and the proof's 1% charge check catches the fault. Its ``says`` is the charge miss line.
+     - The charge_x1000 entry of ``signoff/lucap.toml``, which says ``proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 A rise charge``.
+   * - DR33
+     - ``receiver_capacitance2_fall`` from 50% to the upper slew threshold: a falling pin crosses 80% before 50%, so the window is negative or the bench fails on every pin.
+     - medium
+     - The second window runs from the 50% threshold to the far slew threshold, the upper one on a rising edge and the lower one on a falling edge.
+     - Not built. The receiver model release will carry the test of the four windows on a linear capacitor against R C ln 2 and R C ln 2.5.
+
+8. Cases found while fitting under a resistive drive
+====================================================
+
+The table below holds the cases found while the fit was built and the nine cells were characterised with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - a2111oi_2 D1 falling in state A1&A2&!B1&!C1: C_eff rises 0.17% from 27.2 to 50.9 kohm and turns back 0.24% by 144.7 kohm (3.2428, 3.2468, 3.2483, 3.2466, 3.2437 and 3.2404 fF). The fit refuses a curve that is not monotonic over the span, so the cell fails and no Liberty file is written, although a single value would hold this state within 0.2%.
+     - medium
+     - None. The rule stands as the fit's definition, because a curve that turns can hide an extreme between simulated points. Its noise share (0.1%) is the accuracy the fit bench holds on a linear capacitor and is not moved. a2111oi_2 stands on ``signoff/pending`` with the case.
+     - ``tests/test_fit.py``: this curve fails, and a turn within 0.1% (nor4b_1 B falling in state A&!C&D_N) passes. The failure marker of run 6835ef8 in ``doc/samples/``.
+   * - W2
+     - ``make`` stopped at the characterisation when one cell failed (exit 1), so neither the proof nor the merge ran and no library was written, although the merge is the step that leaves a failed cell out and demands its pending row. Run a64634d, the first with a cell that failed, showed it.
+     - high
+     - The ``lib`` target goes on to the proof and merge on exit 1 of the characterisation and stops on any other code.
+     - Run 6835ef8 (``make JOBS=8 FRESH=--fresh``), which merged six cells with a2111oi_2 failed, and CI's ``make ci-lib``.
+   * - W3
+     - charge_x1000 as first written scaled the charge of both windows. The delay window's charge gives the stiff-ramp nominal that sets the fit's first R values, so they came out 1000 times too small, tens of ohms with R C under the step's 1 ps ramp, and the fit of nor4b_1 A rising failed ("C_eff falls to -3.119e-13 F over the span"). No Liberty file was written, and a crash is no catch.
+     - medium
+     - The patch scales the charge of the full window, which gives the written edge charge that the proof checks. The fault is the specification's (the integrated charge scaled by 1000), and the written delay capacitance does not come from charge any more.
+     - The charge_x1000 entry of ``signoff/lucap.toml``. The failure was seen by characterising nor4b_1 with the earlier patch on a copy of commit 6835ef8.
+   * - W4
+     - The faults' build, ``make characterise`` on the CI sample, fails when any cell of the sample fails, as a2111oi_2 now does, so every proof fault would read as a crash.
+     - high
+     - Each proof fault's build characterises nor4b_1 alone, the cell it is planted in.
+     - The three proof entries of ``signoff/lucap.toml``, run whole by CI.
+

@@ -116,73 +116,68 @@ The bounds are those of the specification and the plan, and none was changed by 
 6. Results of the library run
 =============================
 
-The nine cells of release 1 were characterised afresh at tt_025C_1v80 and proved in run 106b676, made by ``make JOBS=8 FRESH=--fresh`` on commit 106b676, at the reference transition of 0.282311 ns. The table below gives, per pin and edge, the worst delay comparison with its bound, check, state and R, and the worst charge and AC errors, all in percent. It was written from the verdict files of that run (``build/proof/tt_025C_1v80/``). The decks ran for 8.8 to 71.2 s each, the longest on a2111oi_2 with 16 side states per pin.
+The nine cells of release 1 were characterised afresh at tt_025C_1v80 in run 6835ef8, made by ``make JOBS=8 FRESH=--fresh`` on commit 6835ef8, with the written capacitance fitted under a resistive drive (Lucap method, section 5.7), and the eight cells with a Liberty file were proved at the reference transition of 0.282311 ns. a2111oi_2 failed its fit and has no Liberty file, so it was not proved. The verdicts are summarised below.
 
-=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
-cell       pin   edge  worst %  bound %  check    state            R kohm  charge %  ac_start %  ac_static %  verdict
-=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
-a2111oi_2  A1    rise  +2.23    5.00     nominal  !A2&B1&C1&D1     104.6   +0.34     +0.66       -0.01        pass
-a2111oi_2  A1    fall  +3.00    5.00     minimum  !A2&!B1&!C1&!D1  122.2   -0.01     +0.90       -0.00        pass
-a2111oi_2  A2    rise  +3.59    5.00     nominal  A1&!B1&!C1&!D1   100.2   +0.34     +0.64       -0.02        pass
-a2111oi_2  A2    fall  +1.92    5.00     nominal  !A1&!B1&!C1&!D1  122     +0.34     +0.75       -0.00        pass
-a2111oi_2  B1    rise  +4.33    5.00     nominal  A1&!A2&!C1&!D1   105.1   +0.29     +0.65       -0.02        pass
-a2111oi_2  B1    fall  +1.58    5.00     nominal  !A1&!A2&!C1&D1   123.8   -0.01     +0.77       +0.00        pass
-a2111oi_2  C1    rise  +6.75    5.00     nominal  A1&!A2&!B1&!D1   105.7   +0.24     +0.65       -0.02        miss
-a2111oi_2  C1    fall  +1.92    5.00     nominal  !A1&!A2&!B1&!D1  126.2   -0.01     +0.77       +0.01        pass
-a2111oi_2  D1    rise  +8.43    5.00     nominal  A1&!A2&!B1&!C1   105.5   -0.01     +0.64       -0.02        miss
-a2111oi_2  D1    fall  +1.35    5.00     nominal  !A1&!A2&!B1&!C1  125.5   -0.01     +0.77       +0.00        pass
-mux2_4     A0    rise  +5.01    5.00     minimum  A1&S             212.1   -0.02     +0.66       -0.02        miss
-mux2_4     A0    fall  +2.25    5.00     minimum  !A1&S            250.6   +0.00     +0.90       -0.00        pass
-mux2_4     A1    rise  +5.02    5.00     minimum  A0&!S            212.1   -0.01     +0.66       -0.02        miss
-mux2_4     A1    fall  +2.24    5.00     minimum  !A0&!S           250.6   -0.01     +0.90       -0.00        pass
-mux2_4     S     rise  +6.10    5.00     nominal  !A0&A1           100.6   +0.11     +0.64       -0.01        miss
-mux2_4     S     fall  +1.91    5.00     nominal  !A0&!A1          123.1   +0.23     +0.75       -0.00        pass
-fa_1       A     rise  +3.98    5.00     nominal  !B&!CIN          104     +0.06     +0.70       -0.02        pass
-fa_1       A     fall  +1.68    5.00     nominal  !B&!CIN          110.5   +0.16     +0.56       -0.00        pass
-fa_1       B     rise  +4.53    5.00     nominal  !A&CIN           108.5   +0.13     +0.71       -0.02        pass
-fa_1       B     fall  +2.16    5.00     minimum  !A&!CIN          113.4   -0.29     +0.58       -0.00        pass
-fa_1       CIN   rise  +5.01    5.00     minimum  A&B              149.9   -0.28     +0.71       -0.01        miss
-fa_1       CIN   fall  +1.84    5.00     minimum  !A&B             154.4   +0.34     +0.59       -0.01        pass
-xnor3_1    A     rise  +4.15    5.00     nominal  B&C              206.8   -0.02     +0.64       -0.01        pass
-xnor3_1    A     fall  +1.75    5.00     nominal  !B&!C            250.3   -0.00     +0.76       -0.00        pass
-xnor3_1    B     rise  +8.91    5.00     nominal  !A&!C            86.72   -0.02     +0.61       -0.01        miss
-xnor3_1    B     fall  +2.04    5.00     nominal  !A&!C            100.5   +0.00     +0.68       -0.00        pass
-xnor3_1    C     rise  +9.36    5.00     nominal  A&!B             134.5   -0.01     +0.66       -0.02        miss
-xnor3_1    C     fall  +2.16    5.00     minimum  A&B              158.4   +0.00     +0.71       -0.00        pass
-nor4b_1    A     rise  +1.53    5.00     minimum  !B&!C&D_N        209.2   +0.33     +0.64       -0.01        pass
-nor4b_1    A     fall  +1.65    5.00     nominal  !B&!C&!D_N       246     +0.00     +0.75       -0.00        pass
-nor4b_1    B     rise  +2.54    5.00     minimum  A&!C&D_N         211.2   +0.31     +0.65       -0.02        pass
-nor4b_1    B     fall  +1.62    5.00     nominal  !A&!C&!D_N       248     +0.01     +0.76       +0.00        pass
-nor4b_1    C     rise  +3.85    5.00     nominal  !A&!B&D_N        212.4   +0.24     +0.65       -0.02        pass
-nor4b_1    C     fall  +1.81    5.00     nominal  !A&!B&D_N        252.7   -0.00     +0.76       +0.00        pass
-nor4b_1    D_N   rise  +8.41    5.03     inside   !A&!B&C          409.5   -0.02     +0.70       -0.03        miss
-nor4b_1    D_N   fall  +1.47    5.47     nominal  !A&!B&C          445.5   +0.01     +0.58       -0.01        pass
-ebufn_8    A     rise  +4.28    5.00     nominal  TE_B             103.1   -0.02     +0.64       -0.02        pass
-ebufn_8    A     fall  +1.71    5.00     nominal  TE_B             124     +0.00     +0.75       -0.00        pass
-ebufn_8    TE_B  rise  -2.99    5.00     minimum  !A               8.788   -0.09     +0.60       -0.02        pass
-ebufn_8    TE_B  fall  +3.74    5.00     minimum  !A               60.84   +0.01     +1.39       -0.01        pass
-ebufn_8    Z     rise  -5.16    5.00     nominal  !A&TE_B          7.453   +0.03     none        none         miss
-ebufn_8    Z     fall  -13.48   5.00     minimum  !A&TE_B          5.845   +0.66     none        none         miss
-inv_1      A     rise  +2.01    5.00     nominal  1                208.4   -0.01     +0.64       -0.02        pass
-inv_1      A     fall  +1.52    5.00     nominal  1                248     +0.00     +0.75       -0.00        pass
-buf_1      A     rise  +8.12    5.00     nominal  1                254.2   -0.02     +0.64       -0.01        miss
-buf_1      A     fall  +2.00    5.00     nominal  1                309.7   +0.01     +0.72       -0.00        pass
-nand2_1    A     rise  +1.46    5.00     nominal  B                211.3   -0.01     +0.66       -0.01        pass
-nand2_1    A     fall  +3.06    5.00     minimum  !B               248.7   -0.00     +0.90       -0.00        pass
-nand2_1    B     rise  +4.28    5.00     nominal  A                200.4   -0.01     +0.64       -0.02        pass
-nand2_1    B     fall  +1.90    5.00     nominal  !A               244     +0.33     +0.75       -0.00        pass
-=========  ====  ====  =======  =======  =======  ===============  ======  ========  ==========  ===========  =======
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 10 54
 
-Two cells pass, inv_1 and nand2_1, and the other seven miss on at least one pin, so they are left out of the merged library and stand on ``signoff/pending`` with their errors. Every miss but ebufn_8 Z lies on a rising edge at 2 times the reference transition, with a positive error. nor4b_1 D_N rising reads 0.980, 1.026 and 1.078 fF at 0.5, 1 and 2 times the reference transition against 0.995 fF written. D_N drives an inverter, and on a slow edge the inverter switches before the pin's 50% crossing, so its Miller charge falls inside the delay window. buf_1 A (+8.12%), xnor3_1 B and C (+8.91% and +9.36%) and the pins of a2111oi_2, mux2_4 and fa_1 that miss behave alike. fa_1 CIN and mux2_4 A0 and A1 miss by 0.01 to 0.02 points on the minimum comparison. ebufn_8 Z with its driver off reads from 4.146 to 4.685 fF over the three drives (falling, state !A&TE_B) against 4.792 fF written, because Z reaches the inner nets of the output stage through transistor channels, which hold their charge back on a fast edge. None of these pins can be written as one value per edge that holds within 5% from 0.5 to 2 times the transition. The figures of nor4b_1 and ebufn_8 equal those of run 3ac490b to the last digit shown.
+   * - cell
+     - verdict
+     - comparisons
+     - misses
+     - worst delay comparison
+   * - mux2_4
+     - pass
+     - 192
+     - 0
+     - +3.84%, A1 rising, minimum, state A0&!S
+   * - fa_1
+     - pass
+     - 192
+     - 0
+     - +3.37%, CIN rising, minimum, state A&B
+   * - xnor3_1
+     - miss
+     - 192
+     - 6
+     - +5.90%, C rising, nominal, state A&!B, R 130.6 kohm
+   * - nor4b_1
+     - pass
+     - 416
+     - 0
+     - -4.72%, D_N rising, nominal, state !A&B&C
+   * - ebufn_8
+     - miss
+     - 124
+     - 3
+     - -6.60%, Z falling, minimum, state !A&TE_B, R 6.149 kohm
+   * - inv_1
+     - pass
+     - 34
+     - 0
+     - -2.26%, A rising, nominal
+   * - buf_1
+     - pass
+     - 34
+     - 0
+     - +4.57%, A rising, nominal
+   * - nand2_1
+     - pass
+     - 88
+     - 0
+     - -2.53%, B rising, nominal, state A
 
-ebufn_8 TE_B passes at worst -2.99% rising and +3.74% falling. Its written fall capacitance, 6.69 fF, lies a factor of about 1.41 below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures, which that comparison cannot serve. While ebufn_8 is left out, signoff does not judge TE_B, so no row stands for it.
+Six cells pass and are written to the merged library. xnor3_1 misses on C rising at both ends of the span (+5.90% at 2 times and -5.64% at 0.5 times the reference transition), and ebufn_8 on Z falling in state !A&TE_B (-6.60% and +6.40%). On both pins C_eff moves by more than 10.5% over the span, so no single value holds it within 5%. The worst delay comparison of every pin and edge is set against the fit's predicted error in the Lucap method, section 9.2, generated from the verdicts, and the two agree within 0.55 points on every pin and edge.
 
-Every AC comparison passed. The quiescent AC capacitance lies within +1.39% of the held run's first 5%, which averages the capacitance over the first 90 mV of the swing, and the integrated AC capacitance lies within 0.03% of the static part of the edge charge.
+The other checks passed on every pin of the eight cells. The charge through R lies within 0.66% of the written edge charge against 1% (ebufn_8 Z falling, state A&TE_B). The quiescent AC capacitance lies within 1.39% of the held run's first 5% against 5% (ebufn_8 TE_B falling, state A), and the integrated AC capacitance within 0.03% of the static part of the edge charge against 2%.
+
+ebufn_8 TE_B passes at worst +1.69% rising and +0.57% falling. Its written fall capacitance, 6.90 fF, lies below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures (design review DR16). ebufn_8 is left out for Z, so signoff judges no TE_B item, and the pin has no 'tool:' row.
 
 7. Planted faults
 =================
 
-Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of ``signoff/lucap.toml`` whose build characterises the CI sample only, without proof or merge, and whose command proves pin A of nor4b_1's per-cell files. A clean nor4b_1 misses on D_N, so the faults are planted on pin A and the command proves pin A alone. On a clean copy the same command passes, with A's worst comparison at +1.65%. The margin of each fault is the least error among the nominal comparisons of its pin, over both edges and the three R values, given below with the bound it leaves. The figures come from the three faults built and proved on commit 3ac490b, from the cache of the run of section 6.
+Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of ``signoff/lucap.toml`` whose build characterises nor4b_1 alone, without proof or merge, and whose command proves pin A of nor4b_1's per-cell file. The command proves pin A alone, one deck of the cell's four. On a clean copy the same command passes, with A's worst comparison at -1.11%. The margin of each fault is the least error among the comparisons of its pin, over both edges and the three R values, given below with the bound it leaves. The figures come from the three faults built and proved on copies of commit 6835ef8, from the cache of run 6835ef8.
 
 .. list-table::
    :header-rows: 1
@@ -190,18 +185,16 @@ Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of `
 
    * - fault
      - patch changes
-     - least nominal error against the bound
+     - least error against the bound
    * - rise_fall_swap
-     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.9473 and 1.6560 fF)
-     - rising +17.81% and falling -13.59% against 5%
+     - the Liberty writer, rise and fall of nor4b_1 A swapped (1.9570 and 1.6800 fF, 14.2% apart)
+     - nominal, rising +16.11% and falling -14.02% against 5%
    * - charge_x1000
-     - the charge reduction, every charge times 1000
-     - -99.86% against 5%, and the charge -99.90% against 1%
+     - the charge reduction, the charge of every full window times 1000
+     - charge, -99.90% on both edges against 1%; the nominal moves by at most 0.12%, because the written value comes from the 50% time
    * - nmos_length
      - the netlist reader, X9 on nor4b_1 A (the pull-down NMOS) at twice its length
-     - rising -17.55% and falling -30.02% against 5%, and the charge -22.47% against 1%
-
-signoff's faults check passed all four entries, the three above and ``range_swap``, in ``signoff run signoff/lucap.toml`` on commit 9c8311a.
+     - nominal, rising -19.27% and falling -30.66% against 5%, and the charge -22.47% against 1%
 
 8. Not proved
 =============

@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and integrates the current into every input pin over each edge in every side-input state, with the output loaded and again with the pin's channel nets held, so that the charge splits into a static and a Miller part and is broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. inv_1 and nand2_1 pass that proof. The other seven cells miss it on at least one pin, mostly on a rising edge at twice the reference transition, so they are left out of the merged library and stand on `signoff/pending` with their errors. The method and the library run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. xnor3_1 and ebufn_8 miss it on one pin and edge each, and a2111oi_2 fails its fit, so they are left out and stand on `signoff/pending` with their errors. The method and the library run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
 
 ## Running
 
@@ -53,7 +53,7 @@ The files below are written under `build/` and never committed.
 | `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
 | `build/proof/CORNER/CELL.json` | the proof verdict of a cell and corner, with every missed point |
 | `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
-| `build/reports/CORNER/CELL.txt`, `.json` | pin capacitance per edge and side state, static and Miller parts, the held run's start capacitance, per-transistor charges, the outputs each edge switches |
+| `build/reports/CORNER/CELL.txt`, `.json` | written pin capacitance per edge and side state, the fit under a resistive drive (R values, C_eff, span, predicted error), the stiff-ramp delay capacitance, static and Miller parts, the held run's start capacitance, per-transistor charges, the outputs each edge switches |
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
@@ -65,7 +65,7 @@ The other make targets are listed below.
 
 | target | action |
 |---|---|
-| `lib` | characterise, prove and merge `CELLS`, as `make` does before its sign-off |
+| `lib` | characterise, prove and merge `CELLS`, as `make` does before its sign-off; a cell that fails its benches is left to the merge, which leaves it out |
 | `characterise` | characterise `CELLS` only, with no proof and no merge |
 | `prove` | prove the per-cell files of every cell and corner of `CELLS` that were written, into `build/proof/` |
 | `merge` | merge the per-cell files of every corner of `CELLS` |
@@ -89,5 +89,5 @@ The other make targets are listed below.
 - `doc/proof.rst`: the independent proof of the written capacitance
 - `doc/bench.txt`: engine timing
 - `doc/bench-pool.txt`: the pool benchmark of the nine cells of `cells/bench.toml` at 8 and 2 jobs
-- `doc/reference.rst`: the study that chose the reference transition
+- `doc/reference.rst`: the study that chose the reference transition (its code was removed after the run)
 - `doc/design_review.rst`: the review cases, their fixes and what covers them
