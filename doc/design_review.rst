@@ -385,7 +385,7 @@ The written capacitance changed from a stiff ramp at one transition to a fit und
      - Iterating C_nom to 0.1% takes three passes, about 21 transients per pin, state and edge, over 10 more minutes of CI on 2 cores.
      - medium
      - One fit pass, C_nom solved as the fixed point of the interpolated curves, a second pass only where the span leaves the bracket.
-     - Run 6835ef8: every pin and edge settled in one pass with six fit benches per state (1884 fit benches of 3124). The timed two-core CI run is recorded in ``cells/ci.toml``.
+     - Run 6835ef8: every pin and edge of the eight cells with a report settled in one pass with six fit benches per state. The timed two-core CI run of commit 7cc6ec1, 1359 s in all, is recorded in ``cells/ci.toml``.
    * - DR32
      - charge_x1000 no longer reaches any written capacitance, because the written value comes from the 50% time, so a catch by the resistor drive cannot happen.
      - medium

@@ -196,6 +196,8 @@ Three planted faults are caught by the proof. Each is a ``[[fault]]`` entry of `
      - the netlist reader, X9 on nor4b_1 A (the pull-down NMOS) at twice its length
      - nominal, rising -19.27% and falling -30.66% against 5%, and the charge -22.47% against 1%
 
+signoff's faults check passed all four entries, the three above and ``range_swap``, in the timed CI run of commit 7cc6ec1 (``.ci/run`` on two cores, 174 s for the faults).
+
 8. Not proved
 =============
 
