@@ -171,7 +171,7 @@ class FitGroup:
         loads = self.result.loads
         for key in self.keys:
             for ohms in resistances:
-                bench = fit.step_bench(self.result.setup, key, ohms, loads, abs(self.stiff[key]))
+                bench = fit.step_bench(self.result.setup, key, ohms, loads, self.stiff[key])
                 pool.submit(bench, partial(self.done, pool, key, ohms))
 
     def done(self, pool, key, ohms, outcome):

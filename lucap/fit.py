@@ -4,6 +4,7 @@
 import math
 from dataclasses import dataclass, field
 
+from lucap.capacitance import MAX_STEP
 from lucap.circuit import EDGE_START
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
@@ -15,8 +16,7 @@ THIRDS          = (1 / 3, 2 / 3)
 SAME_POINT      = 1e-6      # grid points and R values this close count as one
 RAMP            = 1e-12     # the step's source ramp, rail to rail
 STEPS_PER_RC    = 50        # time step: R C of the state's stiff-ramp value over this
-MIN_STEP        = 20e-15
-MAX_STEP        = 2e-12
+MIN_STEP        = 20e-15    # ngspice stopped at the first point with steps of 10 fs and less (reference study, 7.2)
 STOP_RC         = 6         # the transient ends this many R C of the stiff-ramp value after the step
 FLAT            = 1e-3      # a change of C_eff below this share is numerical noise, neither rise nor fall
 SETTLED         = 1e-9      # the fixed point is reached when the nominal moves less than this share
