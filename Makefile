@@ -72,8 +72,8 @@ pending: setup
 
 # ---- benchmark -------------------------------------------------------------
 bench: setup
-	$(PYTHON) -m lucap bench --out $(OUT)
-	$(PYTHON) -m lucap pool-bench cells/bench.toml --out $(OUT) --run $(RUN)
+	$(PYTHON) -m lucap study engine --out $(OUT)
+	$(PYTHON) -m lucap study pool cells/bench.toml --out $(OUT) --run $(RUN)
 
 clean:
 	rm -rf $(OUT)

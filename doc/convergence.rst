@@ -184,7 +184,7 @@ The 48 DC operating points of nor4b_1 logic discovery (16 input vectors, each wi
 7. Run record
 =============
 
-The tables above come from one run of ``python -m lucap.study --out ../runs/study`` from the repository root on 2026-12-20, with ngspice-45 as reported by the engine's library. The run writes ``study.json`` and ``tables.rst`` into its output folder. Each set and cell was loaded in a worker process of its own, because libngspice loads every further circuit in one instance more slowly than the last.
+The tables above come from one run of ``python -m lucap.study --out ../runs/study`` from the repository root on 2026-12-20, with ngspice-45 as reported by the engine's library. The run writes ``study.json`` and ``tables.rst`` into its output folder. Each set and cell was loaded in a worker process of its own, because libngspice loads every further circuit in one instance more slowly than the last. The study is now run as ``python -m lucap study convergence``, with the same options.
 
 The study was run again on commit ed91671, after every circuit gained the time probe node and the base run began to judge its tails inside one paused transient (method, section 2.2). Every judged set gave the same worst movements to the four decimals of the table above, the base tails were the same, and the gmin comparison was unchanged. The further set, which is not judged, failed on 16 of its 20 edges instead of 12, with the same ``Timestep too small`` at the edge start or failed gmin and source stepping.
 

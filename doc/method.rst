@@ -318,7 +318,7 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - error naming the option or variable and the allowed range, exit 2, nothing simulated or written
    * - neither ``--jobs`` nor ``LUCAP_JOBS`` given
      - one worker per core that the process may run on, at most 256
-   * - an ``--out`` of ``characterise``, ``merge`` or ``bench`` that is a file or lies under one
+   * - an ``--out`` of ``characterise``, ``merge`` or ``study`` that is a file or lies under one
      - error naming the path, exit 2, nothing simulated or written
    * - a damaged ``cache.sqlite`` (truncated, or holding other bytes)
      - error naming the file and telling the user to run again with ``--fresh``, exit 2

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cli.py : characterise, merge, results and bench commands
+# cli.py : characterise, merge, results and study commands
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from lucap import __version__, liberty, report
+from lucap import __version__, liberty, report, studies
 from lucap.engine.pool import usable_cores
 from lucap.errors import InputError, LucapError
 from lucap.kit import CORNERS, Kit, read_cell_list, repeated
@@ -180,17 +180,9 @@ def results(args):
     return results_main(args, results_command(args))
 
 
-def bench(args):
-    from lucap.bench import main as bench_main
+def study(args):
     output_folder(args.out)
-    return bench_main(args)
-
-
-def pool_bench(args):
-    from lucap.bench import POOL_JOBS, pool_main
-    output_folder(args.out)
-    jobs = [worker_count(text) for text in args.jobs] if args.jobs else list(POOL_JOBS)
-    return pool_main(args, jobs)
+    return args.study_handler(args)
 
 
 def pending(args):
@@ -224,16 +216,7 @@ def main(argv=None):
     tables.add_argument("--out", required=True, help="the reStructuredText file to write")
     tables.add_argument("--section", type=int, help="number the subsection titles N.1, N.2 and so on under section N")
     tables.set_defaults(handler=results)
-    timed = commands.add_parser("bench", help="time the engine against one ngspice process per bench")
-    timed.add_argument("--count", type=int, default=40)
-    timed.add_argument("--out", default="build")
-    timed.set_defaults(handler=bench)
-    pooled = commands.add_parser("pool-bench", help="characterise a cell list afresh at several worker counts")
-    pooled.add_argument("cells", nargs="?", default="cells/bench.toml", help="cell list (TOML)")
-    pooled.add_argument("--jobs", action="append", help="worker count of one run, repeatable; default 8 and 2")
-    pooled.add_argument("--out", default="build")
-    pooled.add_argument("--run", default="local", help="name of the run, written into the report")
-    pooled.set_defaults(handler=pool_bench)
+    studies.add_parsers(commands, study)
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
     listed.add_argument("path", nargs="?", default="signoff/pending")
     listed.set_defaults(handler=pending)

@@ -243,13 +243,13 @@ def test_out_that_is_a_file_exits_2(tmp_path, under):
 
 
 @pytest.mark.parametrize("under", [False, True], ids=["file", "under a file"])
-def test_merge_and_bench_out_that_is_a_file_exit_2(tmp_path, under):
+def test_merge_and_study_out_that_is_a_file_exit_2(tmp_path, under):
     cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
     blocker = write_text(tmp_path / "taken", "an ordinary file\n")
     out = blocker / "build" if under else blocker
     expected = f"--out {out} lies under {blocker}, which is a file" if under else f"--out {out} is a file"
     for argv in (["merge", str(cells), "--corner", "tt_025C_1v80", "--out", str(out)],
-                 ["bench", "--count", "1", "--out", str(out)]):
+                 ["study", "engine", "--count", "1", "--out", str(out)]):
         done = run(["-m", "lucap", *argv], timeout=60)
         assert done.returncode == 2, (argv, done.stderr)
         assert expected in done.stderr

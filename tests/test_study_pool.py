@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_bench_pool.py : the pool benchmark's report
+# test_study_pool.py : the pool study's report
 # ----------------------------------------------------------------------------
 from types import SimpleNamespace
 
-from lucap.bench import PoolRun, pool_lines
 from lucap.engine.pool import Timing, Usage
+from lucap.studies.pool import PoolRun, pool_lines
 
 
 def cell(name):

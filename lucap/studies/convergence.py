@@ -1,28 +1,26 @@
 # ----------------------------------------------------------------------------
-# study.py : convergence study of simulator options and step
+# convergence.py : convergence study of simulator options and step
 # ----------------------------------------------------------------------------
-import argparse
 import json
 import math
 import re
-import shlex
 import sys
 from dataclasses import dataclass, field
-from datetime import datetime, timezone
 from pathlib import Path
 
 from lucap import capacitance, circuit, logic
 from lucap.capacitance import TAILS, EdgeKey
-from lucap.characterise import CellResult, edge_outcome, reference_point, run_logic, sensitised
+from lucap.characterise import CellResult, edge_outcome, run_logic, sensitised
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import number
 from lucap.engine.pool import Pool
-from lucap.errors import BenchError, InputError, LucapError
-from lucap.kit import CORNERS, Kit
+from lucap.errors import BenchError, InputError
+from lucap.kit import Kit
+from lucap.rst import table
+from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
 
 # ---- settings --------------------------------------------------------------
-CORNER       = "tt_025C_1v80"
 PINS         = (("nor4b_1", "A"), ("ebufn_8", "A"))
 TOLERANCES   = ("reltol", "abstol", "vntol", "chgtol", "trtol")
 TIGHTEN      = 10
@@ -231,14 +229,6 @@ def gmin_levels(base_outcomes, low_outcomes):
 
 
 # ---- tables ----------------------------------------------------------------
-def table(header, rows):
-    """A reStructuredText simple table."""
-    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
-
 def percent(share):
     return f"{share * 100:.4f}"
 
@@ -323,15 +313,11 @@ def study(kit, pools, sets):
     than the last (nor4b_1 took 6.8 s, then 37 s, 64 s and 93 s in one instance after remcirc), so a
     worker is never given a second circuit.
     """
-    corner = CORNERS[CORNER]
-    header = kit.header(corner)
     base = sets[0]
     subjects = []
     for short, pin in PINS:
-        setup = Setup(kit, kit.cell(short), corner, header, options=base.options)
-        result = CellResult(setup)
-        result.transition, result.loads = reference_point(kit, setup)
-        subjects.append(Subject(result, pin, setups={base.options: setup}))
+        result = reference_cell(kit, short, options=base.options)
+        subjects.append(Subject(result, pin, setups={base.options: result.setup}))
 
     # ---- logic at the base set, and at the lower gmin
     gmin_subject = next(subject for subject in subjects if subject.cell.short == GMIN_CELL)
@@ -435,44 +421,29 @@ def passed(record):
             and all(item["verdict"] == "within" for item in judged) and record["gmin"]["same_logic"] is True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lucap.study", description="convergence study of the simulator options")
-    parser.add_argument("--out", default="build/study")
-    parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--no-cache", action="store_true", help="simulate every bench afresh")
-    args = parser.parse_args(argv)
+def main(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    command = "python -m lucap.study " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    jobs = JOBS if args.jobs is None else max(1, min(args.jobs, JOBS))
+    command = command_line("convergence", ["--out", args.out, "--jobs", jobs] + ["--no-cache"] * args.no_cache)
+    date = today()
     sets = option_sets(circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE)
-
-    jobs = max(1, min(args.jobs, JOBS))
 
     def pools(count):
         cache = NoCache() if args.no_cache else Cache(out / "cache.sqlite")
         # an absolute folder, because a worker changes into its folder and then writes failed decks below it
         return Pool(out.resolve() / "run", cache, min(count, jobs))
 
-    try:
-        with pools(1) as pool:
-            version = pool.ngspice_version()
-        subjects, runs, gmin = study(Kit(), pools, sets)
-    except LucapError as error:
-        print(f"lucap.study: error: {error}", file=sys.stderr)
-        return error.exit_code
+    with pools(1) as pool:
+        version = pool.ngspice_version()
+    subjects, runs, gmin = study(Kit(), pools, sets)
 
     record = record_of(subjects, runs, sets, gmin)
     record.update({"command": command, "date": date, "ngspice": version, "corner": CORNER,
                    "bounds": {"delay_s": DELAY_BOUND, "charge_share": CHARGE_BOUND}, "passed": passed(record)})
     (out / "study.json").write_text(json.dumps(record, indent=1) + "\n")
-    lines = [f"Run: {command}, {date}, {version}", ""] + tables(record)
+    lines = [run_line(command, date, version), ""] + tables(record)
     lines += ["", f"base set {'passes' if record['passed'] else 'fails'}: {sets[0].options}, "
               f"step min({number(sets[0].max_step)}, ramp/{sets[0].steps_per_edge})"]
-    (out / "tables.rst").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_report(out / "tables.rst", lines)
     return 0 if record["passed"] else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

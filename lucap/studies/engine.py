@@ -1,31 +1,26 @@
 # ----------------------------------------------------------------------------
-# bench.py : engine and pool benchmarks
+# engine.py : engine timing against batch ngspice
 # ----------------------------------------------------------------------------
 import json
 import math
 import os
 import re
-import shlex
 import shutil
 import subprocess
-import sys
 import time
-from dataclasses import dataclass
-from datetime import datetime, timezone
 from pathlib import Path
 
 from lucap import capacitance, logic
 from lucap.capacitance import TAILS
-from lucap.characterise import CellResult, characterise, edge_keys, reference_point, sensitised
-from lucap.circuit import Setup
+from lucap.characterise import edge_keys, sensitised
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import check_deck
 from lucap.engine.ngspice import is_error
-from lucap.engine.pool import Pool, probe_version, usable_cores
+from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError, SetupError
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import Kit
+from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
 
-CORNER = "tt_025C_1v80"
 CELL = "nor4b_1"
 # Batch ngspice prints six significant digits, so both ways agree to rounding and no closer.
 AGREEMENT = 1e-5
@@ -37,10 +32,8 @@ CURRENT_FLOOR = 1e-14
 # ---- benches ---------------------------------------------------------------
 def loaded_benches(kit, count, folder):
     """The first count loaded capacitance benches of the cell, in the order characterise runs them."""
-    corner = CORNERS[CORNER]
-    setup = Setup(kit, kit.cell(CELL), corner, kit.header(corner))
-    result = CellResult(setup)
-    result.transition, result.loads = reference_point(kit, setup)
+    result = reference_cell(kit, CELL)
+    setup = result.setup
     with Pool(folder, NoCache(), 1) as pool:
         result.logic = logic.discover(setup, pool.run(logic.benches(setup)))
     keys = [key for key in edge_keys(result) if key.pin in setup.cell.inputs]
@@ -114,13 +107,12 @@ def disagreements(differences):
     return [item for item in differences if not item[0] <= AGREEMENT]
 
 
-# ---- timing ----------------------------------------------------------------
+# ---- study -----------------------------------------------------------------
 def main(args):
     if shutil.which("ngspice") is None:
         raise SetupError("the ngspice program is not on the path")
     out = Path(args.out)
-    command = "python -m lucap bench " + " ".join(shlex.quote(word) for word in sys.argv[2:])
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    command = command_line("engine", ["--count", args.count, "--out", args.out])
     benches = loaded_benches(Kit(), args.count, out.resolve() / "logic")
 
     with Pool(out.resolve() / "engine", NoCache(), 1) as pool:
@@ -146,7 +138,7 @@ def main(args):
     moved, label, name = differences[0]
     outside = disagreements(differences)
     names = sorted({item[2] for item in outside})
-    lines = [f"Run: {command}, {date}, {version}",
+    lines = [run_line(command, today(), version),
              f"benches      {len(benches)} loaded capacitance benches of {CELL} at {CORNER}, "
              f"{len(differences)} figures",
              f"engine       {engine_seconds:8.1f} s wall, one worker, {timing.parses} model parse "
@@ -156,80 +148,8 @@ def main(args):
              f"ratio        {batch_seconds / engine_seconds:8.1f} (batch over engine)",
              f"agreement    greatest relative difference {moved:.2e} ({name} of {label}), bound {AGREEMENT:g}, "
              f"{len(outside)} figures outside" + (f" ({', '.join(names)})" if names else "")]
-    (out / "bench.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_report(out / "bench.txt", lines)
     if outside:
         raise BenchError(f"the engine and batch ngspice disagree on {len(outside)} of {len(differences)} figures: "
                          f"{name} of {label} differs by {moved:.3e}, above {AGREEMENT:g}")
-    return 0
-
-
-# ---- pool benchmark --------------------------------------------------------
-POOL_JOBS = (8, 2)
-
-
-@dataclass
-class PoolRun:
-    jobs: int
-    wall: float
-    timing: object
-    results: list
-
-
-def pool_run(kit, cells, corners, jobs, folder, version):
-    """Characterise the cells afresh on a pool of jobs workers; no bench is served from a cache."""
-    start = time.perf_counter()
-    with Pool(folder, NoCache(), jobs) as pool:
-        pool.version = version
-        results = characterise(kit, cells, corners, pool)
-    wall = time.perf_counter() - start
-    if failed := [result for result in results if not result.ok]:
-        raise BenchError(f"{failed[0].setup.cell.name} failed in the {jobs}-job run: {failed[0].error}")
-    return PoolRun(jobs, wall, pool.timing, results)
-
-
-def pool_lines(runs, header):
-    """The benchmark's report: one row per run, parses per circuit, and the parse share per cell."""
-    lines = list(header) + ["", f"{'jobs':>4}  {'wall s':>8}  {'benches':>7}  {'circuits':>8}  {'parses':>6}  "
-                                f"{'most on one':>11}  {'parse s':>8}  {'bench s':>8}  {'parse share':>11}"]
-    for run in runs:
-        counts = [usage.parses for usage in run.timing.by_circuit.values()]
-        lines.append(f"{run.jobs:>4}  {run.wall:>8.1f}  {run.timing.benches:>7}  {len(counts):>8}  "
-                     f"{run.timing.parses:>6}  {max(counts, default=0):>11}  {run.timing.parse_seconds:>8.1f}  "
-                     f"{run.timing.run_seconds:>8.1f}  {run.timing.parse_share * 100:>10.1f}%")
-    if len(runs) > 1:
-        most, fewest = max(runs, key=lambda run: run.jobs), min(runs, key=lambda run: run.jobs)
-        lines += ["", f"speed-up from {fewest.jobs} to {most.jobs} jobs: {fewest.wall / most.wall:.2f} "
-                      f"(wall {fewest.wall:.1f} s over {most.wall:.1f} s)"]
-    names = sorted({name for run in runs for name in run.timing.by_circuit})
-    lines += ["", "Parses per circuit:", "", f"{'circuit':<38}" + "".join(f"{f'{run.jobs} jobs':>9}" for run in runs)]
-    lines += [f"{name:<38}" + "".join(f"{run.timing.circuit(name).parses:>9}" for run in runs) for name in names]
-    cells = sorted(runs[0].results, key=lambda result: runs[0].timing.of(result.setup.circuits).benches)
-    lines += ["", "Parse share per cell, by benches per cell:", "",
-              f"{'cell':<30}{'benches':>8}" + "".join(f"{f'{run.jobs} jobs':>9}" for run in runs)]
-    for result in cells:
-        shares = [run.timing.of(result.setup.circuits).parse_share * 100 for run in runs]
-        lines.append(f"{result.setup.cell.name:<30}{runs[0].timing.of(result.setup.circuits).benches:>8}"
-                     + "".join(f"{share:>8.1f}%" for share in shares))
-    return lines
-
-
-def pool_main(args, jobs):
-    """Run the cell list afresh at each worker count and write the report beside the other benchmark's."""
-    out = Path(args.out)
-    cell_list = read_cell_list(args.cells)
-    kit = Kit(cell_list.kit, cell_list.library)
-    cells = [kit.cell(name) for name in cell_list.cells]
-    corners = [CORNERS[name] for name in cell_list.corners]
-    version = probe_version()
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    runs = [pool_run(kit, cells, corners, count, out.resolve() / f"pool-j{count}", version) for count in jobs]
-    command = " ".join(["python -m lucap pool-bench", args.cells] + [f"--jobs {count}" for count in jobs])
-    header = [f"Run: {command}, {date}, {version}, commit {args.run}",
-              f"machine: {usable_cores()} usable cores; cells: {len(cells)} at {', '.join(cell_list.corners)}, "
-              f"every bench simulated afresh"]
-    lines = pool_lines(runs, header)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "pool-bench.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
     return 0

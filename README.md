@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. xnor3_1 and ebufn_8 miss it on one pin and edge each, and a2111oi_2 fails its fit, so they are left out and stand on `signoff/pending` with their errors. The method and the library run's figures are in `doc/method.rst`, the proof and its results in `doc/proof.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. xnor3_1 and ebufn_8 miss it on one pin and edge each, and a2111oi_2 fails its fit, so they are left out and stand on `signoff/pending` with their errors. The method is described in `doc/method.rst` and the proof in `doc/proof.rst`, and the library run's tables and proof verdicts are in `doc/results.rst`.
 
 ## Running
 
@@ -57,7 +57,7 @@ The files below are written under `build/` and never committed.
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
-| `build/pool-bench.txt`, `build/pool-jN/` | report and run folders of the pool benchmark at N jobs |
+| `build/pool-bench.txt`, `build/pool-jN/` | report and run folders of the pool study at N jobs |
 
 ## Other targets
 
@@ -73,8 +73,18 @@ The other make targets are listed below.
 | `unit` | the pytest suite only |
 | `ci-lib` | characterise the CI sample afresh, prove it and merge it |
 | `pending` | print `signoff/pending`; fail on an accuracy row |
-| `bench` | time the engine against one ngspice process per bench (`doc/bench.txt`), then characterise `cells/bench.toml` afresh at 8 and 2 jobs (`doc/bench-pool.txt`) |
+| `bench` | the engine study, then the pool study of `cells/bench.toml` at 8 and 2 jobs (see Studies) |
 | `clean` | remove `build/` |
+
+## Studies
+
+The studies check the method and the engine rather than build the library. Each is run as `python -m lucap study NAME`, and `python -m lucap study --help` lists them. They are given below.
+
+| study | action | report |
+|---|---|---|
+| `convergence` | tightens each simulator option and the time step tenfold on nor4b_1 A and ebufn_8 A, and runs nor4b_1's logic at a lower gmin | `build/study/tables.rst`, `study.json` |
+| `engine` | times the engine against one `ngspice -b` process per bench on loaded benches of nor4b_1, and compares their figures | `build/bench.txt`, `bench.json` |
+| `pool` | characterises a cell list afresh at several worker counts (default 8 and 2) and reports the model parses | `build/pool-bench.txt` |
 
 ## Pending list
 
@@ -82,12 +92,13 @@ The other make targets are listed below.
 
 ## Documents
 
-- `doc/method.rst`: the method as built, and the measured results of the library run
+- `doc/method.rst`: the method as built, with a summary of the library run
+- `doc/results.rst`: the per-cell tables and proof verdicts of the library run, written by `python -m lucap results`
 - `doc/samples/`: the per-cell Liberty files and reports of that run
 - `doc/signoff-library.txt`: the summary of `signoff run signoff/library.toml` after that run
-- `doc/convergence.rst`: the simulator options and the study that chose them
+- `doc/convergence.rst`: the simulator options and the convergence study that chose them
 - `doc/proof.rst`: the independent proof of the written capacitance
-- `doc/bench.txt`: engine timing
-- `doc/bench-pool.txt`: the pool benchmark of the nine cells of `cells/bench.toml` at 8 and 2 jobs
+- `doc/bench.txt`: engine timing, recorded as `python -m lucap bench` before that command became `python -m lucap study engine`
+- `doc/bench-pool.txt`: the pool study of the nine cells of `cells/bench.toml` at 8 and 2 jobs, recorded as `python -m lucap pool-bench` before that command became `python -m lucap study pool`
 - `doc/reference.rst`: the study that chose the reference transition (its code was removed after the run)
 - `doc/design_review.rst`: the review cases, their fixes and what covers them
