@@ -350,7 +350,7 @@ The table below holds the cases found while the other seven cells of release 1 w
      - Seven of the nine cells miss the resistor proof in run 106b676. Six miss on a rising edge at 2 times the reference transition, each with a positive error (a2111oi_2 D1 +8.43%, buf_1 A +8.12%, xnor3_1 C +9.36%, mux2_4 S +6.10%, nor4b_1 D_N +8.41%, fa_1 CIN +5.01%). ebufn_8 misses on Z with its driver off at 0.5 times (-13.48%). On a slow rising edge the pin's first stage switches before the pin's 50% crossing, so its Miller charge falls inside the delay window, and one value per edge cannot hold within 5% from 0.5 to 2 times the transition.
      - high
      - The written value is now fitted under a resistive drive over the proof's span (Lucap method, section 5.7, and section 7 below). The 5% bound, the drive range and the proof are unchanged. In run 6835ef8 six cells pass. xnor3_1 C rising and ebufn_8 Z falling, whose C_eff moves by more than 10.5% over the span, still miss, and a2111oi_2 fails its fit (W1). Receiver capacitance per slew is the model that could carry those pins, and it is a later release.
-     - The proof verdicts of run 6835ef8 (Lucap method, section 9.1) and the present rows of ``signoff/pending``.
+     - The proof verdicts of run 6835ef8 and the present rows of ``signoff/pending``. The verdict tables of the latest library run are in the Lucap results document, section 2.
 
 7. Cases against the fit under a resistive drive
 ================================================

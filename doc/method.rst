@@ -228,7 +228,7 @@ For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_
 
 The fit R values are R = t / (C ln 4) at each kit grid transition t that brackets the span, and at the points one third and two thirds of the way between neighbours, less the reference transition itself. In the first pass C is the stiff-ramp nominal (the greatest stiff-ramp delay capacitance over the states), which gives six R values per pin and edge at tt_025C_1v80. C_nom is then found as the fixed point of the interpolated curves, the nominal whose span gives a greatest mid-range over the states equal to itself, by iteration to 1e-9 of its value. C_eff is interpolated linearly in R between simulated points. Every simulated R that lies within 2% of one of the three R values that the proof takes for that nominal is left out and the nominal is found again, until none is, so that the fit never judges a point the proof will judge. The proof's output load also lies between two grid points. Where the span then leaves the fit R values, a second pass runs at the R values that the solved nominal gives (C = C_nom).
 
-The value written for each state is the mid-range of its C_eff over the span, (C_low + C_high) / 2, because the proof's bound is relative to the written value and the mid-range gives the smallest worst error. The fit reports per state its predicted worst error, (C_high - C_low) / (C_high + C_low), and per pin and edge the greatest over the states. A single value holds a 4:1 span within 5% only where C_eff moves by at most 10.5% across it. The nominal, the ranges and ``capacitance`` then follow section 6.1.
+The value written for each state is the mid-range of its C_eff over the span, (C_low + C_high) / 2, because the proof's bound is relative to the written value and the mid-range gives the smallest worst error. The fit reports per state its predicted worst error, (C_high - C_low) / (C_high + C_low), and per pin and edge the greatest over the states. A single value holds a 4:1 span within the proof's delay bound (Lucap capacitance proof, section 5) only where C_eff moves by at most 10.5% across it. The nominal, the ranges and ``capacitance`` then follow section 6.1.
 
 The cases below fail the fit. The cell then gets ``CELL.failed`` with the reason, and no Liberty file is written.
 
@@ -380,1405 +380,56 @@ The last three build the CI sample without proof or merge and run the proof on n
 9. Results of the library run
 =============================
 
-The figures below are from run 6835ef8, made on 2026-12-21 by ``make JOBS=8 FRESH=--fresh`` on commit 6835ef8 on an 8-core machine. It ran ``python -m lucap characterise cells/library.toml --out build --jobs 8 --run 6835ef8 --fresh``, proved every per-cell file, merged the cells that passed and ran ``signoff run signoff/library.toml``. All 3124 benches were simulated afresh. The reference transition is 0.282311 ns and the time step cap 2 ps. The per-cell Liberty files, text reports, the merged library, the failure marker of a2111oi_2 and the run report are committed in ``doc/samples/``, and the summary of the signoff run in ``doc/signoff-library.txt``. Each state names the levels of the other inputs (``!B`` is B low). All values are at tt_025C_1v80.
+Run c3db214 characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit c3db214, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 5 min 41 s on an 8-core machine. Its per-cell tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts.
 
-The discovered functions are given below. Each was compared with the kit's Verilog model under Icarus Verilog by the tests. a2111oi_2 has no report in this run, because its fit failed, and its row is that of run 106b676, whose logic benches are the same.
+The outcome of each cell is summarised below. The worst predicted error is the greatest over the cell's pins and edges, and the worst proved error is the proof's delay comparison of largest size, both in percent.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 56 20
+   :widths: 14 50 18 18
 
    * - cell
-     - output
-     - function
-     - three_state
+     - outcome
+     - worst predicted %
+     - worst proved %
    * - a2111oi_2
-     - Y
-     - (!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)
+     - left out, its fit fails on D1 falling
+     - none
      - none
    * - mux2_4
-     - X
-     - (A0&!S) | (A1&S)
-     - none
-   * - fa_1
-     - COUT
-     - (A&B) | (A&CIN) | (B&CIN)
-     - none
-   * - fa_1
-     - SUM
-     - (A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)
-     - none
-   * - xnor3_1
-     - X
-     - (A&B&!C) | (A&!B&C) | (!A&B&C) | (!A&!B&!C)
-     - none
-   * - nor4b_1
-     - Y
-     - (!A&!B&!C&D_N)
-     - none
-   * - ebufn_8
-     - Z
-     - (A)
-     - (TE_B)
-   * - inv_1
-     - Y
-     - (!A)
-     - none
-   * - buf_1
-     - X
-     - (A)
-     - none
-   * - nand2_1
-     - Y
-     - (!A) | (!B)
-     - none
-
-The benches and the time of each cell are listed below. Worker time is the sum of model parses and benches over the workers that ran the cell, from the run report. Proof time is the sum of the cell's proof decks, one per pin, each run by its own ngspice process.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 16 16 12 28
-
-   * - cell
-     - benches
-     - worker time s
-     - parse share
-     - proof s
-     - written
-   * - a2111oi_2
-     - 1536
-     - 528.9
-     - 10.8%
-     - none
-     - no, its fit fails on D1 falling
-   * - mux2_4
-     - 240
-     - 76.2
-     - 25.3%
-     - 65.2
-     - yes
-   * - fa_1
-     - 240
-     - 153.2
-     - 12.7%
-     - 81.3
-     - yes
-   * - xnor3_1
-     - 240
-     - 67.9
-     - 29.0%
-     - 66.6
-     - no, misses C rising
-   * - nor4b_1
-     - 624
-     - 112.0
-     - 19.0%
-     - 82.2
-     - yes
-   * - ebufn_8
-     - 112
-     - 58.4
-     - 33.9%
-     - 62.4
-     - no, misses Z falling
-   * - inv_1
-     - 24
-     - 20.4
-     - 97.0%
-     - 7.2
-     - yes
-   * - buf_1
-     - 24
-     - 21.2
-     - 94.0%
-     - 10.1
-     - yes
-   * - nand2_1
-     - 84
-     - 25.9
-     - 81.5%
-     - 16.8
-     - yes
-
-The whole run took 3 min 35 s on eight workers, signoff included. The 22 model parses took 217.4 s against 846.6 s of benches, a parse share of 20.4%, still above the 10% that the plan sets (DR12). Every pin and edge of the eight cells with a report settled in the first pass of the fit, with six fit R values, and no simulated R came within 2% of a proof R, so none was left out.
-
-Six cells pass the proof and are written to the merged library: mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1. xnor3_1 misses on C rising (+5.90% at 2 times the reference transition and -5.64% at 0.5 times, against a predicted 6.00%), and ebufn_8 on Z falling with its driver off (-6.60% at 0.5 times and +6.40% at 2 times in state !A&TE_B, against a predicted 6.63%). On both pins C_eff moves by more than 10.5% over the span, so no single value can hold it within 5%. a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which the fit refuses as not monotonic (section 5.7). The closest passes are nor4b_1 D_N rising (4.72%), buf_1 A rising (4.57%) and xnor3_1 B rising (4.78%, on a cell that misses elsewhere). Each cell that misses stands on ``signoff/pending`` by name with its pins, states and errors, and the signoff run ended SIGNOFF OPEN with only those rows and the two corners not built.
-
-The fit's predicted worst error and the proof's worst delay error agree within 1 point on every pin and edge of the eight cells (section 9.2), at most 0.55 points apart (fa_1 CIN falling). The proof runs at an output load between two grid points and at R values that no fit bench ran, so this is the second simulation for the predicted figure.
-
-The series resistor that every input of every circuit now carries moved no figure of the stiff-ramp tables by more than 0.0003 fF against run 106b676. Of the 160 stiff-ramp delay capacitances of the eight cells, 155 agree to the four decimals of the reports, and the largest change is 0.008%.
-
-fa_1 has two outputs, and both are loaded with their own reference load (COUT 8.848 fF, SUM 8.822 fF) and left free in the loaded run. A pin of fa_1 switches SUM in every state and COUT only where the other two inputs differ, so A in state !B&!CIN switches SUM alone. xnor3_1's arcs are all non-unate, and every side state switches X, rising in half of the states of a pin edge and falling in the other half. The report names the switched outputs and their directions on every edge (section 3).
-
-The full-window Miller part of mux2_4 S in state !A0&A1, the case of DR3, is +0.638 fF falling and +0.568 fF rising, with every channel-connected net of S held. ebufn_8 TE_B falling keeps the largest full-window Miller part, +1.181 fF in state A.
-
-.. Generated by Lucap 0.1.0 from the reports of run 6835ef8 at tt_025C_1v80. Edits are lost when it is generated again.
-.. Command: python -m lucap results build/reports/tt_025C_1v80/sky130_fd_sc_hd__mux2_4.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__fa_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__xnor3_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__nor4b_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__ebufn_8.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__inv_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__buf_1.json build/reports/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.json --proof build/proof --out build/results.rst --section 9
-
-The tables below are generated from the reports of run 6835ef8 at tt_025C_1v80. Capacitances are in fF. The written value of a pin and edge is the greatest over the side states of the capacitance fitted under a resistive drive, which is the mid-range of the effective capacitance over the drive span of each state. The stiff-ramp greatest is the greatest delay capacitance of the stiff-ramp run over the same states, kept for reference, and the static and Miller parts are stiff-ramp figures at the state of the written value. A three-state output is measured with its driver off and has no held run, so its parts read none.
-
-9.1 Proof verdicts
-------------------
-
-The proof verdicts are summarised below, with the delay comparison of largest error in each cell and its bound, both in percent.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 8 10 8 8 6 6 16 8
-
-   * - cell
-     - verdict
-     - comparisons
-     - misses
-     - worst %
-     - pin
-     - edge
-     - state
-     - bound %
-   * - mux2_4
-     - pass
-     - 192
-     - 0
-     - +3.84
-     - A1
-     - rise
-     - A0&!S
-     - 5.00
-   * - fa_1
-     - pass
-     - 192
-     - 0
-     - +3.37
-     - CIN
-     - rise
-     - A&B
-     - 5.00
-   * - xnor3_1
-     - miss
-     - 192
-     - 6
-     - +5.90
-     - C
-     - rise
-     - A&!B
-     - 5.00
-   * - nor4b_1
-     - pass
-     - 416
-     - 0
-     - -4.72
-     - D_N
-     - rise
-     - !A&B&C
-     - 5.00
-   * - ebufn_8
-     - miss
-     - 124
-     - 3
-     - -6.60
-     - Z
-     - fall
-     - !A&TE_B
-     - 5.00
-   * - inv_1
-     - pass
-     - 34
-     - 0
-     - -2.26
-     - A
-     - rise
-     - 1
-     - 5.00
-   * - buf_1
-     - pass
-     - 34
-     - 0
-     - +4.57
-     - A
-     - rise
-     - 1
-     - 5.00
-   * - nand2_1
-     - pass
-     - 88
-     - 0
-     - -2.53
-     - B
-     - rise
-     - A
-     - 5.00
-
-9.2 Predicted and proved worst error per pin and edge
------------------------------------------------------
-
-The worst error that the fit predicts for each pin and edge is set below against the proof's delay comparison of largest error on the same pin and edge, both in percent. The difference is the size of the proved error less the predicted one, in points, and a pin and edge is marked where the two differ by more than 1 point. The mark is set from the unrounded figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 6 6 8 8 8 16 8 8 8
-
-   * - cell
-     - pin
-     - edge
-     - predicted %
-     - proved %
-     - check
-     - state
-     - R kohm
-     - difference
-     - over 1 point
-   * - mux2_4
-     - A0
-     - rise
-     - 3.81
-     - +3.83
-     - minimum
-     - A1&S
-     - 209.72
-     - +0.02
-     - no
-   * - mux2_4
-     - A0
-     - fall
-     - 0.80
-     - +0.75
-     - minimum
-     - !A1&S
-     - 248.01
-     - -0.05
-     - no
-   * - mux2_4
-     - A1
-     - rise
+     - merged
      - 3.82
      - +3.84
-     - minimum
-     - A0&!S
-     - 209.72
-     - +0.02
-     - no
-   * - mux2_4
-     - A1
-     - fall
-     - 0.80
-     - +0.75
-     - minimum
-     - !A0&!S
-     - 248.01
-     - -0.05
-     - no
-   * - mux2_4
-     - S
-     - rise
-     - 3.52
-     - +3.52
-     - nominal
-     - !A0&A1
-     - 98.29
-     - +0.00
-     - no
-   * - mux2_4
-     - S
-     - fall
-     - 0.62
-     - +0.49
-     - nominal
-     - !A0&!A1
-     - 121.43
-     - -0.13
-     - no
    * - fa_1
-     - A
-     - rise
-     - 2.81
-     - -2.77
-     - minimum
-     - !B&!CIN
-     - 25.64
-     - -0.05
-     - no
-   * - fa_1
-     - A
-     - fall
-     - 0.46
-     - +0.47
-     - nominal
-     - !B&!CIN
-     - 109.18
-     - +0.01
-     - no
-   * - fa_1
-     - B
-     - rise
-     - 2.95
-     - +2.86
-     - nominal
-     - !A&CIN
-     - 106.80
-     - -0.10
-     - no
-   * - fa_1
-     - B
-     - fall
-     - 0.96
-     - +0.64
-     - minimum
-     - !A&!CIN
-     - 112.58
-     - -0.32
-     - no
-   * - fa_1
-     - CIN
-     - rise
+     - merged
      - 3.34
      - +3.37
-     - minimum
-     - A&B
-     - 148.53
-     - +0.03
-     - no
-   * - fa_1
-     - CIN
-     - fall
-     - 1.33
-     - +0.78
-     - minimum
-     - !A&B
-     - 153.90
-     - -0.55
-     - no
    * - xnor3_1
-     - A
-     - rise
-     - 2.82
-     - +2.84
-     - nominal
-     - B&C
-     - 204.32
-     - +0.02
-     - no
-   * - xnor3_1
-     - A
-     - fall
-     - 0.40
-     - +0.41
-     - inside
-     - !B&!C
-     - 246.99
-     - +0.00
-     - no
-   * - xnor3_1
-     - B
-     - rise
-     - 4.80
-     - +4.78
-     - nominal
-     - !A&!C
-     - 83.75
-     - -0.02
-     - no
-   * - xnor3_1
-     - B
-     - fall
-     - 0.84
-     - +0.84
-     - minimum
-     - A&!C
-     - 99.19
-     - +0.00
-     - no
-   * - xnor3_1
-     - C
-     - rise
+     - left out, misses the proof on C rising
      - 6.00
      - +5.90
-     - nominal
-     - A&!B
-     - 130.58
-     - -0.10
-     - no
-   * - xnor3_1
-     - C
-     - fall
-     - 0.99
-     - +1.00
-     - minimum
-     - A&B
-     - 156.48
-     - +0.02
-     - no
    * - nor4b_1
-     - A
-     - rise
-     - 1.26
-     - -1.11
-     - minimum
-     - !B&!C&D_N
-     - 52.03
-     - -0.14
-     - no
-   * - nor4b_1
-     - A
-     - fall
-     - 0.74
-     - +0.24
-     - minimum
-     - B&!C&D_N
-     - 242.43
-     - -0.50
-     - no
-   * - nor4b_1
-     - B
-     - rise
-     - 1.88
-     - -1.61
-     - nominal
-     - !A&!C&!D_N
-     - 52.25
-     - -0.26
-     - no
-   * - nor4b_1
-     - B
-     - fall
-     - 0.87
-     - +0.35
-     - nominal
-     - !A&!C&!D_N
-     - 244.89
-     - -0.52
-     - no
-   * - nor4b_1
-     - C
-     - rise
-     - 2.85
-     - -2.58
-     - nominal
-     - !A&!B&D_N
-     - 52.11
-     - -0.27
-     - no
-   * - nor4b_1
-     - C
-     - fall
-     - 0.89
-     - +0.90
-     - nominal
-     - !A&!B&D_N
-     - 250.48
-     - +0.01
-     - no
-   * - nor4b_1
-     - D_N
-     - rise
+     - merged
      - 4.72
      - -4.72
-     - nominal
-     - !A&B&C
-     - 99.20
-     - -0.01
-     - no
-   * - nor4b_1
-     - D_N
-     - fall
-     - 0.43
-     - +0.44
-     - inside
-     - !A&!B&C
-     - 441.03
-     - +0.01
-     - no
    * - ebufn_8
-     - A
-     - rise
-     - 3.06
-     - +3.07
-     - nominal
-     - TE_B
-     - 101.93
-     - +0.01
-     - no
-   * - ebufn_8
-     - A
-     - fall
-     - 0.40
-     - +0.40
-     - nominal
-     - TE_B
-     - 122.42
-     - +0.01
-     - no
-   * - ebufn_8
-     - TE_B
-     - rise
-     - 1.67
-     - +1.69
-     - minimum
-     - !A
-     - 35.48
-     - +0.02
-     - no
-   * - ebufn_8
-     - TE_B
-     - fall
-     - 0.55
-     - +0.57
-     - minimum
-     - !A
-     - 59.04
-     - +0.02
-     - no
-   * - ebufn_8
-     - Z
-     - rise
-     - 3.41
-     - +3.43
-     - nominal
-     - !A&TE_B
-     - 30.40
-     - +0.02
-     - no
-   * - ebufn_8
-     - Z
-     - fall
+     - left out, misses the proof on Z falling
      - 6.63
      - -6.60
-     - minimum
-     - !A&TE_B
-     - 6.15
-     - -0.03
-     - no
    * - inv_1
-     - A
-     - rise
+     - merged
      - 2.28
      - -2.26
-     - nominal
-     - 1
-     - 51.56
-     - -0.01
-     - no
-   * - inv_1
-     - A
-     - fall
-     - 0.32
-     - +0.25
-     - nominal
-     - 1
-     - 244.94
-     - -0.07
-     - no
    * - buf_1
-     - A
-     - rise
+     - merged
      - 4.58
      - +4.57
-     - nominal
-     - 1
-     - 246.60
-     - -0.01
-     - no
-   * - buf_1
-     - A
-     - fall
-     - 0.52
-     - +0.54
-     - nominal
-     - 1
-     - 305.28
-     - +0.01
-     - no
    * - nand2_1
-     - A
-     - rise
-     - 2.03
-     - -1.89
-     - nominal
-     - B
-     - 52.51
-     - -0.14
-     - no
-   * - nand2_1
-     - A
-     - fall
-     - 0.55
-     - +0.50
-     - minimum
-     - !B
-     - 245.45
-     - -0.05
-     - no
-   * - nand2_1
-     - B
-     - rise
+     - merged
      - 2.95
      - -2.53
-     - nominal
-     - A
-     - 49.20
-     - -0.41
-     - no
-   * - nand2_1
-     - B
-     - fall
-     - 0.31
-     - +0.32
-     - nominal
-     - !A
-     - 240.24
-     - +0.01
-     - no
 
-9.3 mux2_4
-----------
-
-The pin capacitance of mux2_4 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A0
-     - rise
-     - 1.9420
-     - 1.0749
-     - A1&S
-     - 1.9420
-     - A1&!S
-     - 1.9199
-     - 3.81
-     - 2.0566
-     - A1&!S
-     - 1.9306
-     - -0.0107
-     - +0.3129
-   * - A0
-     - fall
-     - 1.6422
-     - 1.0895
-     - !A1&S
-     - 1.6422
-     - !A1&!S
-     - 1.6254
-     - 0.80
-     - 2.0563
-     - !A1&!S
-     - 1.6450
-     - -0.0196
-     - +0.3554
-   * - A1
-     - rise
-     - 1.9421
-     - 1.0749
-     - A0&!S
-     - 1.9421
-     - A0&S
-     - 1.9198
-     - 3.82
-     - 2.0566
-     - !A0&S
-     - 1.9306
-     - -0.0108
-     - +0.3130
-   * - A1
-     - fall
-     - 1.6422
-     - 1.0895
-     - !A0&!S
-     - 1.6422
-     - !A0&S
-     - 1.6254
-     - 0.80
-     - 2.0564
-     - !A0&S
-     - 1.6450
-     - -0.0197
-     - +0.3556
-   * - S
-     - rise
-     - 4.1436
-     - 3.9936
-     - A0&!A1
-     - 4.1436
-     - !A0&A1
-     - 4.0487
-     - 3.52
-     - 4.0561
-     - !A0&A1
-     - 3.8613
-     - +0.1874
-     - +0.5683
-   * - S
-     - fall
-     - 3.3541
-     - 3.3035
-     - A0&!A1
-     - 3.3541
-     - !A0&!A1
-     - 3.3073
-     - 0.62
-     - 4.0402
-     - !A0&A1
-     - 3.3222
-     - -0.0149
-     - +0.3321
-
-9.4 fa_1
---------
-
-The pin capacitance of fa_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 3.9707
-     - 3.9578
-     - B&CIN
-     - 3.9707
-     - B&!CIN
-     - 3.9144
-     - 2.81
-     - 3.9250
-     - !B&!CIN
-     - 3.8887
-     - +0.0257
-     - +0.1384
-   * - A
-     - fall
-     - 3.7303
-     - 3.6694
-     - B&CIN
-     - 3.7303
-     - !B&!CIN
-     - 3.6862
-     - 0.46
-     - 3.9072
-     - B&CIN
-     - 3.7125
-     - -0.0263
-     - +0.1024
-   * - B
-     - rise
-     - 3.8136
-     - 3.3642
-     - A&CIN
-     - 3.8136
-     - !A&CIN
-     - 3.7547
-     - 2.95
-     - 3.7113
-     - A&!CIN
-     - 3.8606
-     - -0.1059
-     - -0.0065
-   * - B
-     - fall
-     - 3.6177
-     - 3.1279
-     - !A&!CIN
-     - 3.6177
-     - A&!CIN
-     - 3.5901
-     - 0.96
-     - 3.7137
-     - A&!CIN
-     - 3.6953
-     - -0.1052
-     - +0.0032
-   * - CIN
-     - rise
-     - 2.7421
-     - 2.5259
-     - A&B
-     - 2.7421
-     - !A&!B
-     - 2.7165
-     - 3.34
-     - 2.8262
-     - !A&!B
-     - 2.8566
-     - -0.1400
-     - +0.1200
-   * - CIN
-     - fall
-     - 2.6465
-     - 2.4084
-     - !A&B
-     - 2.6465
-     - A&B
-     - 2.6377
-     - 1.33
-     - 2.8269
-     - !A&!B
-     - 2.7460
-     - -0.1082
-     - +0.0860
-
-9.5 xnor3_1
------------
-
-The pin capacitance of xnor3_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 1.9933
-     - 1.9882
-     - !B&C
-     - 1.9933
-     - B&C
-     - 1.9693
-     - 2.82
-     - 2.0416
-     - B&C
-     - 1.9208
-     - +0.0485
-     - +0.3093
-   * - A
-     - fall
-     - 1.6490
-     - 1.6488
-     - B&!C
-     - 1.6490
-     - !B&!C
-     - 1.6275
-     - 0.40
-     - 2.0412
-     - !B&C
-     - 1.6301
-     - -0.0027
-     - +0.3528
-   * - B
-     - rise
-     - 4.8634
-     - 4.5553
-     - A&!C
-     - 4.8634
-     - !A&!C
-     - 4.6968
-     - 4.80
-     - 4.5296
-     - !A&!C
-     - 4.5522
-     - +0.1447
-     - +0.1742
-   * - B
-     - fall
-     - 4.1062
-     - 4.0834
-     - A&!C
-     - 4.1062
-     - !A&!C
-     - 4.0534
-     - 0.84
-     - 4.5285
-     - !A&C
-     - 4.0937
-     - -0.0402
-     - +0.2074
-   * - C
-     - rise
-     - 3.1191
-     - 2.2800
-     - !A&!B
-     - 3.1191
-     - !A&B
-     - 3.0292
-     - 6.00
-     - 3.2056
-     - !A&B
-     - 2.9599
-     - +0.0692
-     - +0.4995
-   * - C
-     - fall
-     - 2.6029
-     - 2.1097
-     - A&B
-     - 2.6029
-     - !A&B
-     - 2.5714
-     - 0.99
-     - 3.2051
-     - !A&B
-     - 2.5969
-     - -0.0255
-     - +0.5565
-
-9.6 nor4b_1
------------
-
-The pin capacitance of nor4b_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 1.9570
-     - 1.9409
-     - B&!C&D_N
-     - 1.9570
-     - !B&!C&!D_N
-     - 1.9473
-     - 1.26
-     - 2.0202
-     - !B&!C&D_N
-     - 1.9648
-     - -0.0175
-     - -0.0036
-   * - A
-     - fall
-     - 1.6800
-     - 1.6425
-     - B&!C&D_N
-     - 1.6800
-     - !B&!C&!D_N
-     - 1.6560
-     - 0.74
-     - 2.0386
-     - !B&!C&D_N
-     - 1.6760
-     - -0.0200
-     - +0.0006
-   * - B
-     - rise
-     - 1.9488
-     - 1.1128
-     - A&!C&D_N
-     - 1.9488
-     - !A&!C&D_N
-     - 1.9282
-     - 1.88
-     - 2.0222
-     - !A&!C&D_N
-     - 1.9306
-     - -0.0091
-     - +0.2784
-   * - B
-     - fall
-     - 1.6632
-     - 1.5144
-     - A&!C&D_N
-     - 1.6632
-     - !A&!C&!D_N
-     - 1.6426
-     - 0.87
-     - 2.0391
-     - !A&!C&D_N
-     - 1.6754
-     - -0.0328
-     - +0.0010
-   * - C
-     - rise
-     - 1.9539
-     - 1.1123
-     - !A&B&D_N
-     - 1.9539
-     - !A&!B&D_N
-     - 1.9175
-     - 2.85
-     - 2.0260
-     - !A&!B&D_N
-     - 1.9306
-     - -0.0131
-     - +0.2823
-   * - C
-     - fall
-     - 1.6260
-     - 1.5144
-     - !A&B&D_N
-     - 1.6260
-     - !A&!B&!D_N
-     - 1.6117
-     - 0.89
-     - 2.0405
-     - !A&!B&D_N
-     - 1.6740
-     - -0.0623
-     - +0.0021
-   * - D_N
-     - rise
-     - 1.0264
-     - 1.0258
-     - A&B&!C
-     - 1.0264
-     - !A&!B&C
-     - 0.9947
-     - 4.72
-     - 1.0904
-     - !A&B&!C
-     - 0.9560
-     - +0.0387
-     - +0.1859
-   * - D_N
-     - fall
-     - 0.9235
-     - 0.9233
-     - !A&!B&!C
-     - 0.9235
-     - A&B&C
-     - 0.9142
-     - 0.43
-     - 1.0900
-     - !A&!B&C
-     - 0.9163
-     - -0.0021
-     - +0.1899
-
-9.7 ebufn_8
------------
-
-The pin capacitance of ebufn_8 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 3.9957
-     - 3.9797
-     - !TE_B
-     - 3.9957
-     - TE_B
-     - 3.9509
-     - 3.06
-     - 4.1132
-     - !TE_B
-     - 3.8613
-     - +0.0896
-     - +0.6254
-   * - A
-     - fall
-     - 3.3270
-     - 3.3267
-     - !TE_B
-     - 3.3270
-     - TE_B
-     - 3.2843
-     - 0.40
-     - 4.1125
-     - TE_B
-     - 3.2901
-     - -0.0058
-     - +0.7107
-   * - TE_B
-     - rise
-     - 11.4786
-     - 11.3479
-     - !A
-     - 11.4786
-     - A
-     - 11.5865
-     - 1.67
-     - 9.5924
-     - A
-     - 11.6822
-     - -0.0956
-     - +0.2868
-   * - TE_B
-     - fall
-     - 6.8982
-     - 6.8086
-     - !A
-     - 6.8982
-     - A
-     - 6.6948
-     - 0.55
-     - 9.7330
-     - A
-     - 6.7157
-     - -0.0209
-     - +1.1814
-   * - Z
-     - rise
-     - 13.3964
-     - 4.4197
-     - A&TE_B
-     - 13.3964
-     - !A&TE_B
-     - 13.6611
-     - 3.41
-     - 12.8819
-     - A&TE_B
-     - none
-     - none
-     - none
-   * - Z
-     - fall
-     - 16.5603
-     - 4.4486
-     - !A&TE_B
-     - 16.5603
-     - A&TE_B
-     - 17.4192
-     - 6.63
-     - 12.3034
-     - A&TE_B
-     - none
-     - none
-     - none
-
-9.8 inv_1
----------
-
-The pin capacitance of inv_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 1.9749
-     - 1.9749
-     - 1
-     - 1.9749
-     - 1
-     - 1.9542
-     - 2.28
-     - 2.0565
-     - 1
-     - 1.9306
-     - +0.0236
-     - +0.3127
-   * - A
-     - fall
-     - 1.6628
-     - 1.6628
-     - 1
-     - 1.6628
-     - 1
-     - 1.6421
-     - 0.32
-     - 2.0563
-     - 1
-     - 1.6450
-     - -0.0030
-     - +0.3554
-
-9.9 buf_1
----------
-
-The pin capacitance of buf_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 1.6516
-     - 1.6516
-     - 1
-     - 1.6516
-     - 1
-     - 1.6023
-     - 4.58
-     - 1.6408
-     - 1
-     - 1.5347
-     - +0.0676
-     - +0.2498
-   * - A
-     - fall
-     - 1.3341
-     - 1.3341
-     - 1
-     - 1.3341
-     - 1
-     - 1.3151
-     - 0.52
-     - 1.6404
-     - 1
-     - 1.3163
-     - -0.0013
-     - +0.2850
-
-9.10 nand2_1
-------------
-
-The pin capacitance of nand2_1 is given below per pin and edge. The stiff-ramp greatest and the fit's predicted worst error in percent stand beside the written value, and the parts are those at the state of the written value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 6 8 8 14 8 14 8 8 8 14 8 8 8
-
-   * - pin
-     - edge
-     - written
-     - least
-     - state
-     - greatest
-     - state
-     - stiff-ramp greatest
-     - predicted %
-     - greatest edge
-     - state
-     - static delay
-     - Miller delay
-     - Miller edge
-   * - A
-     - rise
-     - 1.9392
-     - 1.7733
-     - !B
-     - 1.9392
-     - B
-     - 1.9273
-     - 2.03
-     - 2.0565
-     - B
-     - 1.9306
-     - -0.0033
-     - +0.3127
-   * - A
-     - fall
-     - 1.6594
-     - 1.1623
-     - !B
-     - 1.6594
-     - B
-     - 1.6379
-     - 0.55
-     - 2.0564
-     - B
-     - 1.6450
-     - -0.0072
-     - +0.3555
-   * - B
-     - rise
-     - 2.0694
-     - 1.9623
-     - !A
-     - 2.0694
-     - A
-     - 2.0326
-     - 2.95
-     - 2.0299
-     - A
-     - 1.9307
-     - +0.1019
-     - +0.2858
-   * - B
-     - fall
-     - 1.6954
-     - 1.6622
-     - A
-     - 1.6954
-     - !A
-     - 1.6690
-     - 0.31
-     - 2.0022
-     - A
-     - 1.6772
-     - -0.0082
-     - -0.0233
+a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and then turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which section 5.7 refuses as not monotonic. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
 
 10. Not built
 =============

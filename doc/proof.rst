@@ -24,59 +24,49 @@ The R values are set per pin and edge from the reference transition T of the Luc
 2.2 Comparisons
 ---------------
 
-Times are taken from the middle of the step's ramp to the 50% crossing. A state's measured capacitance against a written value C is C times the pin's time over the time of C's capacitor. The comparisons of each pin, edge and R are listed below.
+Times are taken from the middle of the step's ramp to the 50% crossing. A state's measured capacitance against a written value C is C times the pin's time over the time of C's capacitor. The comparisons of each pin, edge and R are listed below, and their bounds are given in section 5.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 50 36
+   :widths: 14 86
 
    * - check
      - compared
-     - bound
    * - nominal
      - the state with the greatest pin time against ``rise_capacitance`` or ``fall_capacitance``
-     - 5%, or the time that 0.05 fF adds, whichever is larger
    * - maximum
      - the same state against the range maximum
-     - as nominal
    * - minimum
      - the state with the least pin time against the range minimum
-     - as nominal
    * - inside
      - every state against the range, zero inside it
-     - as nominal, beyond the nearer end
    * - charge
      - the greatest charge over swing through R over the whole edge, among the states, against ``lucap_rise_edge_capacitance`` or ``lucap_fall_edge_capacitance``
-     - 1%
    * - settle
      - the pin's charge at the end against the charge 5 ns earlier
-     - 0.1%
 
 The greatest and least state are the proof's own picks from its own times, the first state on a tie. A written value that sits on a state other than the one that gives the greatest time is therefore judged against the state that does.
 
 2.3 Calibration
 ---------------
 
-Every transient also measures the three reference capacitors. Each must cross 50% at R C ln 2 and take C times the swing through R, each within 0.1% of the hand value, and the nominal capacitor's AC capacitance must come back within 0.1%. A deck whose reference misses this cannot judge, and the proof stops with exit 2. On the 2 fF test case of ``tests/test_proof_ngspice.py`` the pin itself is a linear capacitor and every comparison lies within 0.1%.
+Every transient also measures the three reference capacitors. Each must cross 50% at R C ln 2 and take C times the swing through R, and the nominal capacitor's AC capacitance must come back to its value, each within the calibration bound of section 5. A deck whose reference misses this cannot judge, and the proof stops with exit 2. On the 2 fF test case of ``tests/test_proof_ngspice.py`` the pin itself is a linear capacitor and every comparison lies within 0.1%.
 
 3. AC admittance
 ================
 
-Each input pin is also judged at its quiescent states, with the pin's R set to 1 mohm and the step source held at a level. A 1 V AC source on the pin at 10 MHz gives the small-signal capacitance Im(Y) / (2 pi f).
+Each input pin is also judged at its quiescent states, with the pin's R set to 1 mohm and the step source held at a level. A 1 V AC source on the pin at 10 MHz gives the small-signal capacitance Im(Y) / (2 pi f). The comparisons are listed below, and their bounds are given in section 5.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 50 36
+   :widths: 14 86
 
    * - check
      - compared
-     - bound
    * - ac_start
      - the AC capacitance with the pin at the edge's starting rail against ``static_start_fF`` of the Lucap report (the held run's charge over the first 5% of the swing, over 5% of the swing)
-     - 5%, or 0.05 fF, whichever is larger
    * - ac_static
      - the AC capacitance at 37 pin levels from 0 to VDD, with the drain and source nets of the pin's transistors held at their levels at the edge's starting state, integrated by Simpson's rule and divided by VDD, against ``static_edge_fF`` of the Lucap report
-     - 2%, or 0.05 fF, whichever is larger
 
 A net is held by a 1 mohm resistor to a source set to the net's operating-point level, and let go by setting the resistor to 1e18 ohm. Lucap has no held run of a three-state output, so a three-state output has no AC comparison.
 
@@ -92,87 +82,43 @@ It exits 0 when every cell passed, 1 when a comparison missed and 2 when it coul
 5. Bounds
 =========
 
-The bounds are those of the specification and the plan, and none was changed by a result. The bounds of sections 2.2, 2.3 and 3 are collected below for reference.
+The bounds are those of the specification and the plan, and none was changed by a result. Each check of sections 2 and 3 is held to the bound below, and a comparison outside it is a miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 18 42 40
 
-   * - figure
+   * - check
+     - figure
      - bound
-   * - 50% time of the pin against a capacitor of the written value
+   * - nominal, maximum, minimum
+     - 50% time of the pin against a capacitor of the written value
      - 5% of the capacitor's time, or the time that 0.05 fF adds, whichever is larger
-   * - charge through R over the whole edge against the written edge charge
+   * - inside
+     - 50% time of the pin against the capacitors of the range ends
+     - as nominal, beyond the nearer end
+   * - charge
+     - charge through R over the whole edge against the written edge charge
      - 1%
-   * - settling of that charge over the last 5 ns
+   * - settle
+     - the pin's charge at the end against the charge 5 ns earlier
      - 0.1%
-   * - AC capacitance at the quiescent state against the held run's first 5%
+   * - ac_start
+     - AC capacitance at the quiescent state against the held run's first 5%
      - 5%, or 0.05 fF, whichever is larger
-   * - integrated AC capacitance against the static part of the edge charge
+   * - ac_static
+     - integrated AC capacitance against the static part of the edge charge
      - 2%, or 0.05 fF, whichever is larger
-   * - reference capacitors against their hand values
+   * - calibration
+     - reference capacitors against their hand values (50% time, charge and AC capacitance)
      - 0.1%, else the deck cannot judge
 
 6. Results of the library run
 =============================
 
-The nine cells of release 1 were characterised afresh at tt_025C_1v80 in run 6835ef8, made by ``make JOBS=8 FRESH=--fresh`` on commit 6835ef8, with the written capacitance fitted under a resistive drive (Lucap method, section 5.7), and the eight cells with a Liberty file were proved at the reference transition of 0.282311 ns. a2111oi_2 failed its fit and has no Liberty file, so it was not proved. The verdicts are summarised below.
+The proof verdicts of the library run are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generates from the run's reports and verdicts and which names the run. Its section 2 gives the verdict of each cell with its delay comparison of largest error, section 3 the comparison of largest error of each check over every cell, and section 4 the delay comparison of largest error of every pin and edge set against the fit's predicted error. The outcome of each cell is summarised in the Lucap method, section 9.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 10 12 10 54
-
-   * - cell
-     - verdict
-     - comparisons
-     - misses
-     - worst delay comparison
-   * - mux2_4
-     - pass
-     - 192
-     - 0
-     - +3.84%, A1 rising, minimum, state A0&!S
-   * - fa_1
-     - pass
-     - 192
-     - 0
-     - +3.37%, CIN rising, minimum, state A&B
-   * - xnor3_1
-     - miss
-     - 192
-     - 6
-     - +5.90%, C rising, nominal, state A&!B, R 130.6 kohm
-   * - nor4b_1
-     - pass
-     - 416
-     - 0
-     - -4.72%, D_N rising, nominal, state !A&B&C
-   * - ebufn_8
-     - miss
-     - 124
-     - 3
-     - -6.60%, Z falling, minimum, state !A&TE_B, R 6.149 kohm
-   * - inv_1
-     - pass
-     - 34
-     - 0
-     - -2.26%, A rising, nominal
-   * - buf_1
-     - pass
-     - 34
-     - 0
-     - +4.57%, A rising, nominal
-   * - nand2_1
-     - pass
-     - 88
-     - 0
-     - -2.53%, B rising, nominal, state A
-
-Six cells pass and are written to the merged library. xnor3_1 misses on C rising at both ends of the span (+5.90% at 2 times and -5.64% at 0.5 times the reference transition), and ebufn_8 on Z falling in state !A&TE_B (-6.60% and +6.40%). On both pins C_eff moves by more than 10.5% over the span, so no single value holds it within 5%. The worst delay comparison of every pin and edge is set against the fit's predicted error in the Lucap method, section 9.2, generated from the verdicts, and the two agree within 0.55 points on every pin and edge.
-
-The other checks passed on every pin of the eight cells. The charge through R lies within 0.66% of the written edge charge against 1% (ebufn_8 Z falling, state A&TE_B). The quiescent AC capacitance lies within 1.39% of the held run's first 5% against 5% (ebufn_8 TE_B falling, state A), and the integrated AC capacitance within 0.03% of the static part of the edge charge against 2%.
-
-ebufn_8 TE_B passes at worst +1.69% rising and +0.57% falling. Its written fall capacitance, 6.90 fF, lies below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures (design review DR16). ebufn_8 is left out for Z, so signoff judges no TE_B item, and the pin has no 'tool:' row.
+ebufn_8 TE_B passes at worst +1.69% rising and +0.57% falling in run c3db214. Its written fall capacitance, 6.90 fF, lies below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures (design review DR16). ebufn_8 is left out for Z, so signoff judges no TE_B item, and the pin has no 'tool:' row.
 
 7. Planted faults
 =================

@@ -88,8 +88,6 @@ def results_command(args, folder=None):
     if args.proof is not None:
         words += ["--proof", shown(args.proof)]
     words += ["--out", shown(args.out)]
-    if getattr(args, "section", None) is not None:
-        words += ["--section", str(args.section)]
     return " ".join(shlex.quote(word) for word in words)
 
 
@@ -214,7 +212,6 @@ def main(argv=None):
     tables.add_argument("reports", nargs="+", help="per-cell reports, build/reports/CORNER/CELL.json")
     tables.add_argument("--proof", help="folder of CORNER/CELL.json proof verdicts, such as build/proof")
     tables.add_argument("--out", required=True, help="the reStructuredText file to write")
-    tables.add_argument("--section", type=int, help="number the subsection titles N.1, N.2 and so on under section N")
     tables.set_defaults(handler=results)
     studies.add_parsers(commands, study)
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")

@@ -1,17 +1,18 @@
 # ----------------------------------------------------------------------------
-# results.py : results tables of the method document
+# results.py : the results document of a library run
 # ----------------------------------------------------------------------------
 import contextlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from lucap import __version__
+from lucap import __version__, rst
 from lucap.errors import InputError
 from lucap.merge import finite, read_json, verdict_data
 
 EDGES        = ("rise", "fall")
 DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
+CHECKS       = DELAY_CHECKS + ("charge", "settle", "ac_start", "ac_static")
 PARTS        = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
 EDGE_FIGURES = ("written_fF", "delay_capacitance_fF", "predicted_pct")
 AGREEMENT    = 1.0      # points between the predicted and proved error before a pin and edge is marked
@@ -54,6 +55,7 @@ class Verdict:
     misses: int
     worst: dict
     pins: dict                   # (pin, edge): the delay comparison of largest |error|
+    points: list
 
 
 # ---- fields ----------------------------------------------------------------
@@ -223,7 +225,7 @@ def read_verdict(path, cell):
         if pins[key] is None:
             raise InputError(f"{path}: the proof verdict judges no delay of {' '.join(key)}, which "
                              f"{cell.path} reports")
-    return Verdict(word, len(points), len(misses), found, pins)
+    return Verdict(word, len(points), len(misses), found, pins, points)
 
 
 # ---- text ------------------------------------------------------------------
@@ -235,32 +237,47 @@ def signed(value):
     return "none" if value is None else f"{value:+.4f}"
 
 
-def list_table(widths, header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in (header, *rows):
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {item}" for item in row[1:]]
-    return lines
+def title(words, mark):
+    return [words, mark * len(words), ""]
 
 
-def title(name, section=None):
-    words = name if section is None else f"{section} {name}"
-    return [words, "-" * len(words), ""]
-
-
-def summary_lines(cells, verdicts, number=None):
+def summary_lines(cells, verdicts):
     header = ("cell", "verdict", "comparisons", "misses", "worst %", "pin", "edge", "state", "bound %")
     rows = []
     for cell, verdict in zip(cells, verdicts):
         point = verdict.worst
         rows.append((cell.short, verdict.word, verdict.comparisons, verdict.misses, f"{point['error_pct']:+.2f}",
                      point["pin"], point["edge"], point["state"], f"{point['bound_pct']:.2f}"))
-    return (title("Proof verdicts", number) + ["The proof verdicts are summarised below, with the delay comparison of largest error in each cell "
+    return (["The proof verdicts are summarised below, with the delay comparison of largest error in each cell "
              "and its bound, both in percent.", ""]
-            + list_table((10, 8, 10, 8, 8, 6, 6, 16, 8), header, rows) + [""])
+            + rst.table(header, rows) + [""])
 
 
-def error_lines(cells, verdicts, number=None):
+def check_lines(cells, verdicts):
+    """Each check's comparison of largest |error| over every cell, the first one on a tie. The proof's own
+    checks come in the order of CHECKS, and any other after them as found."""
+    found = {}
+    for cell, verdict in zip(cells, verdicts):
+        for point in verdict.points:
+            entry = found.setdefault(point["check"], {"comparisons": 0, "misses": 0, "point": None})
+            entry["comparisons"] += 1
+            entry["misses"] += not point["passed"]
+            if entry["point"] is None or abs(point["error_pct"]) > abs(entry["point"]["error_pct"]):
+                entry["point"], entry["cell"] = point, cell.short
+    order = [check for check in CHECKS if check in found] + [check for check in found if check not in CHECKS]
+    header = ("check", "comparisons", "misses", "largest %", "cell", "pin", "edge", "state", "bound %")
+    rows = []
+    for check in order:
+        entry = found[check]
+        point = entry["point"]
+        rows.append((check, entry["comparisons"], entry["misses"], f"{point['error_pct']:+.2f}", entry["cell"],
+                     point["pin"], point["edge"], point["state"], f"{point['bound_pct']:.2f}"))
+    return (["The comparison of largest error of each check over every cell is given below with its bound, both "
+             "in percent, beside the number of comparisons and misses of the check.", ""]
+            + rst.table(header, rows) + [""])
+
+
+def error_lines(cells, verdicts):
     header = ("cell", "pin", "edge", "predicted %", "proved %", "check", "state", "R kohm", "difference",
               f"over {AGREEMENT:g} point")
     rows = []
@@ -271,47 +288,61 @@ def error_lines(cells, verdicts, number=None):
             rows.append((cell.short, row.pin, row.edge, f"{row.predicted:.2f}", f"{point['error_pct']:+.2f}",
                          point["check"], point["state"], f"{point['r_kohm']:.2f}", f"{difference:+.2f}",
                          "yes" if abs(difference) > AGREEMENT else "no"))
-    return (title("Predicted and proved worst error per pin and edge", number) + [
-             "The worst error that the fit predicts for each pin and edge is set below against the proof's delay "
+    return (["The worst error that the fit predicts for each pin and edge is set below against the proof's delay "
              "comparison of largest error on the same pin and edge, both in percent. The difference is the size "
              "of the proved error less the predicted one, in points, and a pin and edge is marked where the two "
              f"differ by more than {AGREEMENT:g} point. The mark is set from the unrounded figures.", ""]
-            + list_table((10, 6, 6, 8, 8, 8, 16, 8, 8, 8), header, rows) + [""])
+            + rst.table(header, rows) + [""])
 
 
-def cell_lines(cell, number=None):
+def cell_lines(cell):
     header = ("pin", "edge", "written", "least", "state", "greatest", "state", "stiff-ramp greatest",
               "predicted %", "greatest edge", "state", "static delay", "Miller delay", "Miller edge")
     rows = [(row.pin, row.edge, femto(row.greatest), femto(row.least), row.least_state, femto(row.greatest),
              row.greatest_state, femto(row.stiff_greatest), f"{row.predicted:.2f}", femto(row.edge_greatest),
              row.edge_state, femto(row.static_delay), signed(row.miller_delay), signed(row.miller_edge))
             for row in cell.rows]
-    return (title(cell.short, number) + [
-             f"The pin capacitance of {cell.short} is given below per pin and edge. The stiff-ramp greatest and "
-             "the fit's predicted worst error in percent stand beside the written value, and the parts are those "
-             "at the state of the written value.", ""]
-            + list_table((6, 6, 8, 8, 14, 8, 14, 8, 8, 8, 14, 8, 8, 8), header, rows) + [""])
+    return ([f"The pin capacitance of {cell.short} is given below per pin and edge.", ""]
+            + rst.table(header, rows) + [""])
 
 
-def document(cells, verdicts, command, section=None):
-    """The tables as RST; with a section number, each subsection title is numbered under it."""
+def document(cells, verdicts, command):
+    """The results document in reStructuredText, its proof sections only where verdicts are given."""
     first = cells[0]
+    heading = f"Lucap results of run {first.run} at {first.corner}"
     lines = [f".. Generated by Lucap {__version__} from the reports of run {first.run} at {first.corner}. "
              "Edits are lost when it is generated again.",
              f".. Command: {command}", "",
-             f"The tables below are generated from the reports of run {first.run} at {first.corner}. Capacitances "
-             "are in fF. The written value of a pin and edge is the greatest over the side states of the capacitance "
-             "fitted under a resistive drive, which is the mid-range of the effective capacitance over the drive "
-             "span of each state. The stiff-ramp greatest is the greatest delay capacitance of the "
-             "stiff-ramp run over the same states, kept for reference, and the static and Miller parts are "
-             "stiff-ramp figures at the state of the written value. A three-state output is measured with its "
-             "driver off and has no held run, so its parts read none.", ""]
-    numbers = iter(f"{section}.{index}" if section is not None else None for index in range(1, len(cells) + 3))
+             "=" * len(heading), heading, "=" * len(heading), ""]
+    numbers = iter(range(1, 6))
+
+    # run
+    proved = " and from the proof verdicts of the same cells" if verdicts is not None else ""
+    lines += title(f"{next(numbers)}. Run", "=")
+    lines += [f"This document is generated from the reports of run {first.run} at {first.corner}{proved}. It "
+              f"holds {len(cells)} cells: {', '.join(cell.short for cell in cells)}. Capacitances are in fF. The "
+              "method that gives each figure is described in the Lucap method, and the proof's checks and bounds "
+              "in the Lucap capacitance proof.", ""]
+
+    # proof
     if verdicts is not None:
-        lines += summary_lines(cells, verdicts, next(numbers))
-        lines += error_lines(cells, verdicts, next(numbers))
-    for cell in cells:
-        lines += cell_lines(cell, next(numbers))
+        lines += title(f"{next(numbers)}. Proof verdicts", "=") + summary_lines(cells, verdicts)
+        lines += title(f"{next(numbers)}. Largest error of each check", "=") + check_lines(cells, verdicts)
+        lines += title(f"{next(numbers)}. Predicted and proved worst error per pin and edge", "=")
+        lines += error_lines(cells, verdicts)
+
+    # pin capacitance per cell
+    number = next(numbers)
+    lines += title(f"{number}. Pin capacitance", "=")
+    lines += ["The written value of a pin and edge is the greatest over the side states of the capacitance "
+              "fitted under a resistive drive, which is the mid-range of the effective capacitance over the drive "
+              "span of each state. The fit's predicted worst error stands beside it in percent. The stiff-ramp "
+              "greatest is the greatest delay capacitance of the stiff-ramp run over the same states, kept for "
+              "reference, and the static and Miller parts are stiff-ramp figures at the state of the written "
+              "value. A three-state output is measured with its driver off and has no held run, so its parts "
+              "read none.", ""]
+    for index, cell in enumerate(cells, 1):
+        lines += title(f"{number}.{index} {cell.short}", "-") + cell_lines(cell)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -350,6 +381,6 @@ def write(target, text):
 
 def main(args, command):
     cells, verdicts = read_all(args.reports, args.proof)
-    write(args.out, document(cells, verdicts, command, args.section))
+    write(args.out, document(cells, verdicts, command))
     print(f"lucap results: wrote {args.out} with {len(cells)} cells")
     return 0

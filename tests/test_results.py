@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_results.py : the results tables of the method document
+# test_results.py : the results document of a library run
 # ----------------------------------------------------------------------------
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -20,6 +21,8 @@ EXTREMES = ("written", "least", "least state", "greatest", "greatest state")
 EDGE = ("edge greatest", "edge state")
 PARTS = ("static delay", "miller delay", "miller edge")
 ERRORS = "Predicted and proved worst error per pin and edge"
+LARGEST = "Largest error of each check"
+RULE = re.compile(r"=+(  +=+)+")      # a table rule of two columns or more
 
 
 @pytest.fixture
@@ -52,18 +55,76 @@ def generate(*reports, proof=True, out="results.rst"):
     return cli.main(argv + ["--out", out])
 
 
+def sections(lines):
+    """(title, underline character, line number) of each section title, the document title left out."""
+    found = []
+    for at, (line, below) in enumerate(zip(lines, lines[1:] + [""])):
+        above = lines[at - 1] if at else ""
+        if line.strip() and len(set(below)) == 1 and below[0] in "=-" and len(below) == len(line) \
+                and above != below:
+            found.append((line, below[0], at))
+    return found
+
+
+def simple_tables(lines):
+    """(line number, header, rows) of each simple table, each row cut at the columns of the table's rules."""
+    found, at = [], 0
+    while at < len(lines):
+        if not RULE.fullmatch(lines[at]):
+            at += 1
+            continue
+        rule, start = lines[at], at
+        spans = [match.span() for match in re.finditer("=+", rule)]
+        assert lines[at + 2] == rule, f"line {at + 3}: the rule under the header differs from the top rule"
+        end = lines.index(rule, at + 3)
+        rows = []
+        for number, line in enumerate([lines[at + 1]] + lines[at + 3:end], at + 2):
+            assert line.strip() and not RULE.fullmatch(line), f"line {number}: a blank line or rule inside a table"
+            for (_, stop), (following, _) in zip(spans, spans[1:]):
+                assert not line[stop:following].strip(), f"line {number}: text crosses a column gap: {line}"
+            bounds = [first for first, _ in spans] + [None]
+            cells = [line[first:following].strip() for first, following in zip(bounds, bounds[1:])]
+            assert cells[0], f"line {number}: the first column is empty"
+            rows.append(cells)
+        found.append((start, rows[0], rows[1:]))
+        at = end + 1
+    return found
+
+
+def check_document(text):
+    """Check by hand what docutils would refuse or misread: title underlines, numbering, table columns, and the
+    sentence before each table."""
+    lines = text.splitlines()
+    titles = sections(lines)
+    numbers = []
+    for words, mark, at in titles:
+        number = words.split(" ", 1)[0]
+        if mark == "=":
+            assert re.fullmatch(r"\d+\.", number), f"line {at + 1}: section {words} is not numbered"
+            numbers.append([int(number[:-1]), 0])
+        else:
+            assert numbers and number == f"{numbers[-1][0]}.{numbers[-1][1] + 1}", f"line {at + 1}: {words}"
+            numbers[-1][1] += 1
+    assert [item[0] for item in numbers] == list(range(1, len(numbers) + 1))
+    underlines = {at + 1 for _, _, at in titles}
+    for at, line in enumerate(lines):
+        if re.fullmatch(r"[=-]+", line) and at not in underlines:
+            heading = at + 2 < len(lines) and lines[at + 2] == line and len(lines[at + 1]) == len(line)
+            assert heading or at >= 2 and lines[at - 2] == line, f"line {at + 1}: a rule that underlines no title"
+    tables = simple_tables(lines)
+    for start, _, _ in tables:
+        assert lines[start - 1] == "" and lines[start - 2].endswith("."), f"line {start + 1}: no sentence before"
+    return titles, tables
+
+
 def tables(path="results.rst"):
-    """{section title or None: [rows of cells]} of the list-tables of a written file, header rows left out."""
-    lines = Path(path).read_text().splitlines()
-    found, title = {}, None
-    for line, below in zip(lines, lines[1:] + [""]):
-        if line and below == "-" * len(line):
-            title = line
-        elif line.startswith("   * - "):
-            found.setdefault(title, []).append([line[7:]])
-        elif line.startswith("     - "):
-            found[title][-1].append(line[7:])
-    return {name: rows[1:] for name, rows in found.items()}
+    """{section title without its number: [rows of cells]} of the tables of a written file, header left out."""
+    titles, found = check_document(Path(path).read_text())
+    named = {}
+    for start, _, rows in found:
+        words = [title for title, _, at in titles if at < start][-1]
+        named[words.split(" ", 1)[1]] = rows
+    return named
 
 
 def rows_of(cell, path="results.rst"):
@@ -86,12 +147,17 @@ def errors(cell, pin, edge, path="results.rst"):
 
 
 # ---- cell tables -----------------------------------------------------------
-def test_a_section_number_numbers_every_title_under_it(build):
-    assert cli.main(["results", str(report_path(NOR4B)), str(report_path(EBUFN)), "--proof", "build/proof",
-                     "--out", "results.rst", "--section", "9"]) == 0
-    assert list(tables()) == ["9.1 Proof verdicts", f"9.2 {ERRORS}", "9.3 nor4b_1", "9.4 ebufn_8"]
-    assert "--section 9" in Path("results.rst").read_text().splitlines()[1]
+def test_every_section_title_is_numbered(build):
+    assert generate() == 0
+    lines = Path("results.rst").read_text().splitlines()
+    assert [title for title, _, _ in sections(lines)] == ["1. Run", "2. Proof verdicts", f"3. {LARGEST}",
+                                                          f"4. {ERRORS}", "5. Pin capacitance", "5.1 nor4b_1",
+                                                          "5.2 ebufn_8"]
+    assert list(tables()) == ["Proof verdicts", LARGEST, ERRORS, "nor4b_1", "ebufn_8"]
     assert generate(proof=False) == 0
+    lines = Path("results.rst").read_text().splitlines()
+    assert [title for title, _, _ in sections(lines)] == ["1. Run", "2. Pin capacitance", "2.1 nor4b_1",
+                                                          "2.2 ebufn_8"]
     assert list(tables()) == ["nor4b_1", "ebufn_8"]
 
 
@@ -99,7 +165,7 @@ def test_each_cell_gets_a_titled_table_in_the_order_given(build):
     assert generate(report_path(EBUFN), report_path(NOR4B), proof=False) == 0
     assert list(tables()) == ["ebufn_8", "nor4b_1"]
     text = Path("results.rst").read_text()
-    assert "ebufn_8\n-------\n\nThe pin capacitance of ebufn_8 is given below" in text
+    assert "2.1 ebufn_8\n-----------\n\nThe pin capacitance of ebufn_8 is given below" in text
 
 
 def test_rows_run_over_the_inputs_then_the_three_state_output(build):
@@ -177,10 +243,44 @@ def test_the_predicted_error_is_that_of_the_fit(build):
     assert [row("ebufn_8", "TE_B", edge)["predicted"] for edge in ("rise", "fall")] == ["1.75", "3.02"]
 
 
+# ---- document --------------------------------------------------------------
+@pytest.mark.parametrize("proof", [True, False], ids=["with proof", "reports alone"])
+def test_the_written_document_is_well_formed_restructured_text(build, proof):
+    assert generate(proof=proof) == 0
+    titles, found = check_document(Path("results.rst").read_text())
+    assert len(found) == (5 if proof else 2)
+    for _, header, rows in found:
+        assert rows and all(len(row) == len(header) for row in rows)
+
+
+def test_the_committed_results_document_is_well_formed():
+    titles, found = check_document((REPOSITORY / "doc" / "results.rst").read_text())
+    assert [title for title, mark, _ in titles if mark == "="][:4] == ["1. Run", "2. Proof verdicts", f"3. {LARGEST}",
+                                                                       f"4. {ERRORS}"]
+    assert len(found) == len(titles) - 2
+
+
+@pytest.mark.parametrize("fault, words", [
+    (lambda text: text.replace("nor4b_1  miss ", "nor4b_1 miss  ", 1), "crosses a column gap"),
+    (lambda text: text.replace("\ncell     verdict", "\n         verdict", 1), "the first column is empty"),
+    (lambda text: text.replace("\n5.2 ebufn_8\n-----------\n", "\n5.2 ebufn_8\n----------\n"), "underlines no title"),
+    (lambda text: text.replace("\n5.2 ebufn_8\n", "\n5.3 ebufn_8\n"), "5.3 ebufn_8"),
+    (lambda text: text.replace("in each cell and its bound, both in percent.\n", "in each cell\n"), "no sentence"),
+])
+def test_the_document_check_finds_a_fault(build, fault, words):
+    assert generate() == 0
+    text = Path("results.rst").read_text()
+    check_document(text)
+    broken = fault(text)
+    assert broken != text
+    with pytest.raises(AssertionError, match=words):
+        check_document(broken)
+
+
 # ---- proof summary ---------------------------------------------------------
 def test_the_summary_comes_before_the_cell_tables(build):
     assert generate() == 0
-    assert list(tables()) == ["Proof verdicts", ERRORS, "nor4b_1", "ebufn_8"]
+    assert list(tables()) == ["Proof verdicts", LARGEST, ERRORS, "nor4b_1", "ebufn_8"]
     assert generate(proof=False, out="plain.rst") == 0
     assert list(tables("plain.rst")) == ["nor4b_1", "ebufn_8"]
 
@@ -212,6 +312,50 @@ def test_a_tie_goes_to_the_first_point(build, first):
     assert generate() == 0
     assert summary("ebufn_8")[4:8] == (["+4.50", "A", "rise", "TE_B"] if not first else
                                        ["-4.50", "TE_B", "fall", "A"])
+
+
+# ---- largest error of each check -------------------------------------------
+def test_each_check_gives_its_largest_error_over_every_cell(build):
+    assert generate() == 0
+    # the AC error of nor4b_1 A fall is the largest of all, but only in its own check
+    assert tables()[LARGEST] == [
+        ["nominal", "5", "1", "-7.32", "nor4b_1", "D_N", "rise", "!A&!B&!C", "5.00"],
+        ["maximum", "3", "0", "-1.41", "nor4b_1", "A", "fall", "!B&!C&!D_N", "5.00"],
+        ["minimum", "2", "0", "-2.99", "ebufn_8", "TE_B", "rise", "!A", "5.00"],
+        ["inside", "2", "1", "+6.12", "nor4b_1", "D_N", "rise", "A&B&C", "5.03"],
+        ["charge", "1", "0", "+0.61", "ebufn_8", "Z", "rise", "!A&TE_B", "1.00"],
+        ["ac_start", "1", "0", "-4.33", "ebufn_8", "TE_B", "fall", "!A", "5.00"],
+        ["ac_static", "1", "1", "-15.20", "nor4b_1", "A", "fall", "!B&!C&D_N", "2.00"]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_largest_error_of_a_check_does_not_depend_on_the_order(build, reverse):
+    # maximum: ebufn_8 A fall +0.95 against nor4b_1 D_N fall +0.81 and A fall -1.41 made -0.5
+    edit(verdict_path(NOR4B), put(-0.5, "points", 6, "error_pct"))
+    if reverse:
+        for name in (NOR4B, EBUFN):
+            edit(verdict_path(name), lambda data: data["points"].reverse())
+    assert generate(report_path(EBUFN), report_path(NOR4B)) == 0
+    [maximum] = [row for row in tables()[LARGEST] if row[0] == "maximum"]
+    assert maximum[3:8] == ["+0.95", "ebufn_8", "A", "fall", "!TE_B"]
+
+
+@pytest.mark.parametrize("first", [NOR4B, EBUFN])
+def test_a_tie_between_cells_goes_to_the_first_cell_given(build, first):
+    # nor4b_1 A rise minimum and ebufn_8 TE_B rise minimum both at 2.9935 in size
+    edit(verdict_path(NOR4B), put(2.9935, "points", 1, "error_pct"))
+    edit(verdict_path(EBUFN), put(-2.9935, "points", 1, "error_pct"))
+    second = EBUFN if first == NOR4B else NOR4B
+    assert generate(report_path(first), report_path(second)) == 0
+    [minimum] = [row for row in tables()[LARGEST] if row[0] == "minimum"]
+    assert minimum[3:6] == (["+2.99", "nor4b_1", "A"] if first == NOR4B else ["-2.99", "ebufn_8", "TE_B"])
+
+
+def test_a_check_the_proof_does_not_list_comes_last(build):
+    edit(verdict_path(EBUFN), put("slope", "points", 4, "check"))
+    assert generate() == 0
+    assert [row[0] for row in tables()[LARGEST]] == ["nominal", "maximum", "minimum", "inside", "ac_start",
+                                                     "ac_static", "slope"]
 
 
 # ---- predicted and proved error --------------------------------------------
@@ -264,7 +408,8 @@ def test_the_header_names_the_run_and_the_command(build):
     assert "from the reports of run r42 at tt_025C_1v80" in lines[0]
     assert lines[1] == (f".. Command: python -m lucap results build/reports/{CORNER}/{NOR4B}.json "
                         f"build/reports/{CORNER}/{EBUFN}.json --proof build/proof --out results.rst")
-    assert "generated from the reports of run r42 at tt_025C_1v80" in lines[3]
+    assert lines[3:6] == ["=" * 40, "Lucap results of run r42 at tt_025C_1v80", "=" * 40]
+    assert "generated from the reports of run r42 at tt_025C_1v80" in lines[lines.index("1. Run") + 3]
 
 
 def test_paths_outside_the_folder_are_named_by_their_file_alone(build, tmp_path, monkeypatch):
