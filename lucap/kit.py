@@ -9,7 +9,8 @@ from functools import cached_property
 from pathlib import Path
 
 from lucap import libparse
-from lucap.errors import InputError, SetupError, read_text
+from lucap.errors import InputError, SetupError
+from lucap.files import read_text
 
 KITS = {"sky130A": ("sky130_fd_sc_hd",)}
 SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}

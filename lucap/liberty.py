@@ -1,9 +1,7 @@
 # ----------------------------------------------------------------------------
 # liberty.py : Liberty writer for one cell at one corner
 # ----------------------------------------------------------------------------
-import os
-from pathlib import Path
-
+from lucap.files import write_text
 from lucap.kit import SUPPLIES
 
 HEADER_COPIED = ("delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
@@ -140,9 +138,4 @@ def write_cell(path, result, comments):
     header(writer, result.setup, comments)
     cell_group(writer, result)
     writer.close()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
-    temporary.write_text("\n".join(writer.lines) + "\n")
-    os.replace(temporary, path)
-    return path
+    return write_text(path, "\n".join(writer.lines) + "\n")

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# pending.py : print the pending list and refuse accuracy rows
+# pending.py : pending list rows, keys and the accuracy refusal
 # ----------------------------------------------------------------------------
 import re
 import sys
 from pathlib import Path
 
-from lucap.errors import InputError, read_text
+from lucap.errors import InputError
+from lucap.files import read_text
 
 # ---- accuracy keys ---------------------------------------------------------
 # A delay, slew or kit-median miss of signoff, and every own accuracy gate (lucap-gate:...),
@@ -29,6 +30,16 @@ def rows(path):
             raise InputError(f"{path}:{number}: a row needs a KEY with a ':' and a reason of three words or more")
         found.append((words[0], reason))
     return found
+
+
+def keys(path):
+    """The keys of a pending list; none where no list is given."""
+    return {key for key, _ in rows(path)} if path else set()
+
+
+def liberty_key(signoff_name, cell, corner):
+    """The key under which signoff reports a cell missing from the library of a corner."""
+    return f"{signoff_name}:liberty:{cell}/{corner}/present"
 
 
 def accuracy_rows(found):

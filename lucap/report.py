@@ -4,8 +4,10 @@
 import json
 from pathlib import Path
 
+from lucap import fields
 from lucap.capacitance import START_SHARE
 from lucap.engine.pool import Usage
+from lucap.files import write_text
 
 FEMTO = 1e15
 
@@ -20,35 +22,38 @@ def _kilo(ohms):
 
 def cell_record(result, run):
     setup = result.setup
-    record = {"cell": setup.cell.name, "corner": setup.corner.name, "run": run,
+    record = {fields.CELL: setup.cell.name, fields.CORNER: setup.corner.name, fields.RUN: run,
               "reference_transition_ns": result.transition * 1e9,
               "reference_load_fF": {output: load * FEMTO for output, load in result.loads.items()},
-              "functions": {output: result.logic.function(output) for output in setup.cell.outputs},
-              "three_state": {output: result.logic.three_state(output) for output in setup.cell.outputs},
-              "pins": {}, "fits": [], "edges": []}
+              fields.FUNCTIONS: {output: result.logic.function(output) for output in setup.cell.outputs},
+              fields.THREE_STATE: {output: result.logic.three_state(output) for output in setup.cell.outputs},
+              fields.PINS: {}, fields.FITS: [], fields.EDGES: []}
+
+    # pin summaries
     for pin, summary in {**result.summaries, **result.outputs}.items():
-        record["pins"][pin] = {
-            "rise_min_fF": _femto(summary.rise[0].value), "rise_min_state": summary.rise[0].state,
-            "rise_max_fF": _femto(summary.rise[1].value), "rise_max_state": summary.rise[1].state,
-            "fall_min_fF": _femto(summary.fall[0].value), "fall_min_state": summary.fall[0].state,
-            "fall_max_fF": _femto(summary.fall[1].value), "fall_max_state": summary.fall[1].state,
-            "rise_edge_max_fF": _femto(summary.rise_edge.value), "rise_edge_max_state": summary.rise_edge.state,
-            "fall_edge_max_fF": _femto(summary.fall_edge.value), "fall_edge_max_state": summary.fall_edge.state}
+        item = record[fields.PINS][pin] = {}
+        for edge, kind, extreme in (("rise", "min", summary.rise[0]), ("rise", "max", summary.rise[1]),
+                                    ("fall", "min", summary.fall[0]), ("fall", "max", summary.fall[1]),
+                                    ("rise", "edge_max", summary.rise_edge), ("fall", "edge_max", summary.fall_edge)):
+            item[fields.extreme(edge, kind)] = _femto(extreme.value)
+            item[fields.extreme_state(edge, kind)] = extreme.state
+
+    # fits and edges
     for (pin, rising), group in result.fits.items():
-        record["fits"].append({
-            "pin": pin, "edge": "rise" if rising else "fall", "passes": group.passes,
+        record[fields.FITS].append({
+            fields.PIN: pin, fields.EDGE: "rise" if rising else "fall", "passes": group.passes,
             "seed_fF": _femto(group.seed), "nominal_fF": _femto(group.nominal),
             "span_kohm": [_kilo(group.low), _kilo(group.high)], "proof_kohm": [_kilo(ohms) for ohms in group.proof],
             "fit_kohm": [_kilo(ohms) for ohms in group.used], "left_out_kohm": [_kilo(ohms) for ohms in group.left_out],
-            "predicted_pct": round(group.predicted * 100, 4)})
+            fields.PREDICTED: round(group.predicted * 100, 4)})
     for edge in result.records:
         fitted = edge.fit
-        record["edges"].append({
-            "pin": edge.key.pin, "edge": edge.key.name, "state": edge.key.state_text(),
-            "delay_capacitance_fF": _femto(edge.delay_capacitance), "edge_capacitance_fF": _femto(edge.edge_capacitance),
+        record[fields.EDGES].append({
+            fields.PIN: edge.key.pin, fields.EDGE: edge.key.name, fields.STATE: edge.key.state_text(),
+            fields.DELAY: _femto(edge.delay_capacitance), "edge_capacitance_fF": _femto(edge.edge_capacitance),
             "static_start_fF": _femto(edge.static_start),
-            "static_delay_fF": _femto(edge.static_delay), "miller_delay_fF": _femto(edge.miller_delay),
-            "static_edge_fF": _femto(edge.static_edge), "miller_edge_fF": _femto(edge.miller_edge),
+            fields.STATIC_DELAY: _femto(edge.static_delay), fields.MILLER_DELAY: _femto(edge.miller_delay),
+            "static_edge_fF": _femto(edge.static_edge), fields.MILLER_EDGE: _femto(edge.miller_edge),
             "tail_ns": edge.tail * 1e9,
             "delay_ps": None if edge.delay is None else round(edge.delay * 1e12, 4),
             "slew_ps": None if edge.slew is None else round(edge.slew * 1e12, 4),
@@ -57,10 +62,10 @@ def cell_record(result, run):
                              "edge_capacitance_fF": _femto(item.edge_capacitance),
                              "drain_charge_fC": _femto(item.drain_charge),
                              "drain_peak_uA": round(item.drain_peak * 1e6, 4)} for item in edge.transistors],
-            "written_fF": _femto(edge.written),
+            fields.WRITTEN: _femto(edge.written),
             "fit_least_fF": None if fitted is None else _femto(fitted.least),
             "fit_greatest_fF": None if fitted is None else _femto(fitted.greatest),
-            "predicted_pct": None if fitted is None else round(fitted.predicted * 100, 4),
+            fields.PREDICTED: None if fitted is None else round(fitted.predicted * 100, 4),
             "fit_points": [] if fitted is None else [{"kohm": _kilo(ohms), "c_eff_fF": _femto(value)}
                                                      for ohms, value in fitted.points],
             "outputs": result.logic.switched(edge.key.pin, dict(edge.key.state), edge.key.rising)})
@@ -73,58 +78,60 @@ def outputs_text(switched):
 
 def cell_text(record):
     lines = [record["generated"]] if record.get("generated") else []
-    lines += [f"{record['cell']} at {record['corner']}, run {record['run']}",
+    lines += [f"{record[fields.CELL]} at {record[fields.CORNER]}, run {record[fields.RUN]}",
              f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
              "Written pin capacitance (fitted under a resistive drive) over the side states, with the state of "
              "each extreme and the greatest edge capacitance:", "",
              f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]
-    for pin, item in record["pins"].items():
+    for pin, item in record[fields.PINS].items():
         for edge in ("rise", "fall"):
-            lines.append(f"{pin:<6}{edge:<6}{item[edge + '_min_fF']:>9.4f}  {item[edge + '_min_state']:<18}"
-                         f"{item[edge + '_max_fF']:>9.4f}  {item[edge + '_max_state']:<18}{item[edge + '_edge_max_fF']:>12.4f}")
+            least, greatest, widest = (item[fields.extreme(edge, kind)] for kind in fields.EXTREMES)
+            least_state, greatest_state = (item[fields.extreme_state(edge, kind)] for kind in ("min", "max"))
+            lines.append(f"{pin:<6}{edge:<6}{least:>9.4f}  {least_state:<18}{greatest:>9.4f}  {greatest_state:<18}"
+                         f"{widest:>12.4f}")
     lines += ["", "Fit under a resistive drive per pin and edge: the stiff-ramp nominal that set the first pass, "
               "the solved nominal, its drive span and proof R values, and the fit R values (kohm):", "",
               f"{'pin':<6}{'edge':<6}{'passes':>7}{'seed fF':>9}{'nominal':>9}{'span':>18}  {'proof R':<26}"
               f"{'pred %':>7}  fit R (left out)"]
-    for item in record["fits"]:
+    for item in record[fields.FITS]:
         left = f" ({', '.join(f'{ohms:.4g}' for ohms in item['left_out_kohm'])})" if item["left_out_kohm"] else ""
-        lines.append(f"{item['pin']:<6}{item['edge']:<6}{item['passes']:>7}{item['seed_fF']:>9.4f}"
+        lines.append(f"{item[fields.PIN]:<6}{item[fields.EDGE]:<6}{item['passes']:>7}{item['seed_fF']:>9.4f}"
                      f"{item['nominal_fF']:>9.4f}{item['span_kohm'][0]:>9.4g}{item['span_kohm'][1]:>9.4g}  "
-                     f"{' '.join(f'{ohms:.4g}' for ohms in item['proof_kohm']):<26}{item['predicted_pct']:>7.2f}  "
+                     f"{' '.join(f'{ohms:.4g}' for ohms in item['proof_kohm']):<26}{item[fields.PREDICTED]:>7.2f}  "
                      + " ".join(f"{ohms:.4g}" for ohms in item["fit_kohm"]) + left)
     lines += ["", "Fit per side state: the written mid-range, the least and greatest C_eff over the span, the "
               "predicted worst error, and C_eff at every fit R in rising order of R (fF):", "",
               f"{'pin':<6}{'edge':<6}{'state':<18}{'written':>8}{'least':>8}{'most':>8}{'pred %':>7}  C_eff"]
-    for edge in record["edges"]:
-        if edge["written_fF"] is None:
+    for edge in record[fields.EDGES]:
+        if edge[fields.WRITTEN] is None:
             continue
-        lines.append(f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}{edge['written_fF']:>8.4f}"
-                     f"{edge['fit_least_fF']:>8.4f}{edge['fit_greatest_fF']:>8.4f}{edge['predicted_pct']:>7.2f}  "
+        lines.append(f"{edge[fields.PIN]:<6}{edge[fields.EDGE]:<6}{edge[fields.STATE]:<18}{edge[fields.WRITTEN]:>8.4f}"
+                     f"{edge['fit_least_fF']:>8.4f}{edge['fit_greatest_fF']:>8.4f}{edge[fields.PREDICTED]:>7.2f}  "
                      + " ".join(f"{point['c_eff_fF']:.4f}" for point in edge["fit_points"]))
     lines += ["", "Stiff-ramp figures at the reference point: static and Miller parts per edge (fF), with the held "
               "run's start capacitance up to "
               f"{START_SHARE * 100:g}% of the swing, and the outputs that the edge switches:", "",
               f"{'pin':<6}{'edge':<6}{'state':<18}{'start':>8}{'delay':>8}{'static':>8}{'miller':>8}{'edge':>8}"
               f"{'static':>8}{'miller':>8}  outputs"]
-    for edge in record["edges"]:
-        lead = f"{edge['pin']:<6}{edge['edge']:<6}{edge['state']:<18}"
+    for edge in record[fields.EDGES]:
+        lead = f"{edge[fields.PIN]:<6}{edge[fields.EDGE]:<6}{edge[fields.STATE]:<18}"
         switched = outputs_text(edge["outputs"])
-        if edge["static_delay_fF"] is None:
-            lines.append(f"{lead}{'':>8}{edge['delay_capacitance_fF']:>8.4f}{'':>16}"
+        if edge[fields.STATIC_DELAY] is None:
+            lines.append(f"{lead}{'':>8}{edge[fields.DELAY]:>8.4f}{'':>16}"
                          f"{edge['edge_capacitance_fF']:>8.4f}{'':>16}  {switched}")
             continue
-        lines.append(f"{lead}{edge['static_start_fF']:>8.4f}{edge['delay_capacitance_fF']:>8.4f}"
-                     f"{edge['static_delay_fF']:>8.4f}{edge['miller_delay_fF']:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
-                     f"{edge['static_edge_fF']:>8.4f}{edge['miller_edge_fF']:>8.4f}  {switched}")
+        lines.append(f"{lead}{edge['static_start_fF']:>8.4f}{edge[fields.DELAY]:>8.4f}"
+                     f"{edge[fields.STATIC_DELAY]:>8.4f}{edge[fields.MILLER_DELAY]:>8.4f}{edge['edge_capacitance_fF']:>8.4f}"
+                     f"{edge['static_edge_fF']:>8.4f}{edge[fields.MILLER_EDGE]:>8.4f}  {switched}")
     lines += ["", "Per-transistor charge of the stiff-ramp run at the state of each pin's greatest written capacitance "
               "(probe charge as capacitance, drain charge and peak drain current):", "",
               f"{'pin':<6}{'edge':<6}{'device':<8}{'term':<6}{'delay fF':>10}{'edge fF':>10}{'drain fC':>10}{'peak uA':>10}"]
-    for pin, item in record["pins"].items():
+    for pin, item in record[fields.PINS].items():
         for edge_name in ("rise", "fall"):
-            state = item[edge_name + "_max_state"]
-            for edge in record["edges"]:
-                if edge["pin"] == pin and edge["edge"] == edge_name and edge["state"] == state:
+            state = item[fields.extreme_state(edge_name, "max")]
+            for edge in record[fields.EDGES]:
+                if edge[fields.PIN] == pin and edge[fields.EDGE] == edge_name and edge[fields.STATE] == state:
                     for part in edge["transistors"]:
                         lines.append(f"{pin:<6}{edge_name:<6}{part['device']:<8}{part['terminal']:<6}"
                                      f"{part['delay_capacitance_fF']:>10.4f}{part['edge_capacitance_fF']:>10.4f}"
@@ -134,13 +141,11 @@ def cell_text(record):
 
 def write_cell(folder, result, run, generated=None):
     """The JSON and text reports of a cell; generated is the line that names the tool, run and command."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     record = cell_record(result, run)
     if generated:
         record["generated"] = generated
-    (folder / f"{result.setup.cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
-    (folder / f"{result.setup.cell.name}.txt").write_text(cell_text(record))
+    write_text(Path(folder) / f"{result.setup.cell.name}.json", json.dumps(record, indent=1) + "\n")
+    write_text(Path(folder) / f"{result.setup.cell.name}.txt", cell_text(record))
     return record
 
 
@@ -168,8 +173,6 @@ def run_lines(corner, run, timing, failures, results):
 
 
 def write_run(folder, corner, run, timing, failures, results):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     lines = run_lines(corner, run, timing, failures, results)
-    (folder / "run.txt").write_text("\n".join(lines) + "\n")
+    write_text(Path(folder) / "run.txt", "\n".join(lines) + "\n")
     return lines

@@ -1,19 +1,18 @@
 # ----------------------------------------------------------------------------
 # results.py : results tables of the method document
 # ----------------------------------------------------------------------------
-import contextlib
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from lucap import __version__
+from lucap import __version__, fields
 from lucap.errors import InputError
-from lucap.merge import finite, read_json, verdict_data
+from lucap.files import finite, read_json, write_text
+from lucap.verdict import verdict_data
 
 EDGES        = ("rise", "fall")
 DELAY_CHECKS = ("nominal", "maximum", "minimum", "inside")
-PARTS        = ("static_delay_fF", "miller_delay_fF", "miller_edge_fF")
-EDGE_FIGURES = ("written_fF", "delay_capacitance_fF", "predicted_pct")
+PARTS        = (fields.STATIC_DELAY, fields.MILLER_DELAY, fields.MILLER_EDGE)
+EDGE_FIGURES = (fields.WRITTEN, fields.DELAY, fields.PREDICTED)
 AGREEMENT    = 1.0      # points between the predicted and proved error before a pin and edge is marked
 
 
@@ -91,10 +90,10 @@ def records(data, key, path):
 # ---- report ----------------------------------------------------------------
 def read_report(path):
     data = read_json(path, "Lucap report")
-    name, corner, run = (text(data, key, path) for key in ("cell", "corner", "run"))
-    functions = mapping(data, "functions", path)
-    three_state = mapping(data, "three_state", path)
-    pins = mapping(data, "pins", path)
+    name, corner, run = (text(data, key, path) for key in (fields.CELL, fields.CORNER, fields.RUN))
+    functions = mapping(data, fields.FUNCTIONS, path)
+    three_state = mapping(data, fields.THREE_STATE, path)
+    pins = mapping(data, fields.PINS, path)
     if not pins:
         raise InputError(f"{path}: the report holds no pin")
 
@@ -107,8 +106,8 @@ def read_report(path):
 
     # edge entries by pin, edge and state
     entries = {}
-    for item in records(data, "edges", path):
-        key = tuple(text(item, field, path, "an edge's ") for field in ("pin", "edge", "state"))
+    for item in records(data, fields.EDGES, path):
+        key = tuple(text(item, field, path, "an edge's ") for field in (fields.PIN, fields.EDGE, fields.STATE))
         if key in entries:
             raise InputError(f"{path}: edge {' '.join(key)} is reported twice")
         for field in EDGE_FIGURES:
@@ -129,45 +128,45 @@ def read_report(path):
 def read_fits(path, data, pins):
     """{(pin, edge): predicted worst error in percent} of the report's fits."""
     found = {}
-    for item in records(data, "fits", path):
-        key = tuple(text(item, field, path, "a fit's ") for field in ("pin", "edge"))
+    for item in records(data, fields.FITS, path):
+        key = tuple(text(item, field, path, "a fit's ") for field in (fields.PIN, fields.EDGE))
         where = f"fit {' '.join(key)} "
         if key[0] not in pins or key[1] not in EDGES:
             raise InputError(f"{path}: {where}is not of a reported pin and edge")
         if key in found:
             raise InputError(f"{path}: {where}is reported twice")
-        predicted = number(item, "predicted_pct", path, where)
+        predicted = number(item, fields.PREDICTED, path, where)
         if predicted < 0:
-            raise InputError(f"{path}: {where}has a negative predicted_pct {predicted:g}")
+            raise InputError(f"{path}: {where}has a negative {fields.PREDICTED} {predicted:g}")
         found[key] = predicted
     return found
 
 
 def pin_row(path, pin, edge, summary, entries, fits, driver_off):
     where = f"pin {pin} "
-    kinds = ("min", "max", "edge_max")
-    values = [number(summary, f"{edge}_{kind}_fF", path, where) for kind in kinds]
-    states = [text(summary, f"{edge}_{kind}_state", path, where) for kind in kinds]
+    kinds = fields.EXTREMES
+    values = [number(summary, fields.extreme(edge, kind), path, where) for kind in kinds]
+    states = [text(summary, fields.extreme_state(edge, kind), path, where) for kind in kinds]
 
     # written extremes against the fitted values of their states
     for kind, value, state in zip(kinds[:2], values, states):
         entry = entries.get((pin, edge, state))
         if entry is None:
             raise InputError(f"{path}: no {pin} {edge} edge is reported in state {state}, the state of its "
-                             f"{edge}_{kind}_fF")
-        if entry["written_fF"] != value:
-            raise InputError(f"{path}: edge {pin} {edge} {state} has written_fF {entry['written_fF']:g}, not the "
-                             f"{edge}_{kind}_fF {value:g} of pin {pin}")
+                             f"{fields.extreme(edge, kind)}")
+        if entry[fields.WRITTEN] != value:
+            raise InputError(f"{path}: edge {pin} {edge} {state} has {fields.WRITTEN} {entry[fields.WRITTEN]:g}, "
+                             f"not the {fields.extreme(edge, kind)} {value:g} of pin {pin}")
 
     # stiff-ramp greatest and predicted error
     group = [entry for (owner, name, _), entry in entries.items() if (owner, name) == (pin, edge)]
-    stiff = max(entry["delay_capacitance_fF"] for entry in group)
+    stiff = max(entry[fields.DELAY] for entry in group)
     if (pin, edge) not in fits:
         raise InputError(f"{path}: fits has no item for pin {pin} {edge}")
     predicted = fits[(pin, edge)]
-    greatest = max(entry["predicted_pct"] for entry in group)
+    greatest = max(entry[fields.PREDICTED] for entry in group)
     if predicted != greatest:
-        raise InputError(f"{path}: fit {pin} {edge} has predicted_pct {predicted:g}, not the greatest "
+        raise InputError(f"{path}: fit {pin} {edge} has {fields.PREDICTED} {predicted:g}, not the greatest "
                          f"{greatest:g} over its states")
 
     # the parts are those of the edge at the written value's state
@@ -333,19 +332,10 @@ def read_all(report_paths, proof):
 
 
 def write(target, text):
-    """Write through a temporary file, so that a failed run leaves no partial table."""
     target = Path(target)
     if target.is_dir():
         raise InputError(f"--out {target} is a folder, not a file")
-    temporary = target.with_name(target.name + f".{os.getpid()}.tmp")
-    try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        temporary.write_text(text, encoding="utf-8")
-        os.replace(temporary, target)
-    except OSError as error:
-        with contextlib.suppress(OSError):
-            temporary.unlink()
-        raise InputError(f"--out {target} cannot be written: {error.strerror}") from None
+    write_text(target, text)
 
 
 def main(args, command):

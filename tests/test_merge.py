@@ -1,17 +1,21 @@
 # ----------------------------------------------------------------------------
 # test_merge.py : tests of the per-corner library merge
 # ----------------------------------------------------------------------------
+import hashlib
 import itertools
 import json
 import os
+import re
+import shutil
 from types import SimpleNamespace
 
 import pytest
 
 from conftest import pin_summary, write_text
-from lucap import cli, libparse, liberty, merge
+from lucap import admission, cli, libparse, liberty, merge
 from lucap.errors import InputError
 from lucap.logic import Logic
+from mounts import contents, fill, read_only, tmpfs
 
 CORNERS = ("tt_025C_1v80", "ff_n40C_1v95")
 NOR4B = "sky130_fd_sc_hd__nor4b_1"
@@ -22,20 +26,40 @@ library  = "sky130_fd_sc_hd"
 corners  = ["{CORNERS[0]}", "{CORNERS[1]}"]
 cells    = ["nor4b_1", "ebufn_8"]
 """
+PINS = {NOR4B: ["A", "B", "C", "D_N"], EBUFN: ["A", "TE_B", "Z"]}
+
+
+def liberty_path(out, name, corner=CORNERS[0]):
+    return out / "cells" / corner / f"{name}.lib"
+
+
+def report_path(out, name, corner=CORNERS[0]):
+    return out / "reports" / corner / f"{name}.json"
+
+
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else "0" * 64
 
 
 def write_verdict(out, name, corner, word="pass", misses=(), changes=None):
-    """A proof verdict as the proof writes it, with any field changed."""
-    data = {"cell": name, "corner": corner, "liberty": f"build/cells/{corner}/{name}.lib", "verdict": word,
-            "misses": list(misses) if isinstance(misses, tuple) else misses, "points": []}
+    """A proof verdict as the proof writes it, judging the files as they stand, with any field changed."""
+    data = {"cell": name, "corner": corner, "liberty": f"build/cells/{corner}/{name}.lib",
+            "report": f"build/reports/{corner}/{name}.json", "verdict": word,
+            "misses": list(misses) if isinstance(misses, tuple) else misses, "points": [], "pins": PINS[name],
+            "liberty_sha256": digest(liberty_path(out, name, corner)),
+            "report_sha256": digest(report_path(out, name, corner))}
     data.update(changes or {})
     return write_text(out / "proof" / corner / f"{name}.json", json.dumps(data))
 
 
 def prove_again(out):
-    """Renew the time of every verdict, as a proof run after an edited Liberty file would."""
+    """Renew the digests of every verdict, as a proof run after an edited Liberty file would."""
     for path in (out / "proof").rglob("*.json"):
-        path.touch()
+        data = json.loads(path.read_text())
+        corner, name = path.parent.name, path.stem
+        data["liberty_sha256"] = digest(liberty_path(out, name, corner))
+        data["report_sha256"] = digest(report_path(out, name, corner))
+        path.write_text(json.dumps(data))
 
 
 def nor4b_result(setup):
@@ -50,13 +74,15 @@ def nor4b_result(setup):
 
 @pytest.fixture
 def out(tmp_path, nor4b_setup, ebufn_result):
-    """A build folder holding both cells at both corners with their pass verdicts, and the cell list."""
+    """A build folder holding both cells at both corners with their reports and pass verdicts, and the cell
+    list."""
     folder = tmp_path / "build"
     for corner in CORNERS:
         liberty.write_cell(folder / "cells" / corner / f"{NOR4B}.lib", nor4b_result(nor4b_setup),
                            [f"nor4b_1 written for {corner}"])
         liberty.write_cell(folder / "cells" / corner / f"{EBUFN}.lib", ebufn_result(), ["ebufn_8"])
         for name in (NOR4B, EBUFN):
+            write_text(report_path(folder, name, corner), json.dumps({"cell": name, "corner": corner}) + "\n")
             write_verdict(folder, name, corner)
     write_text(tmp_path / "cells.toml", CELL_LIST)
     return folder
@@ -321,15 +347,153 @@ def test_a_verdict_with_garbled_misses_fails(out, capsys, word, misses):
     assert not merged(out).exists()
 
 
-@pytest.mark.parametrize("lag_ns, code", [(0, 0), (-1, 2), (1, 0)], ids=["same time", "1 ns older", "1 ns newer"])
-def test_a_verdict_older_than_its_liberty_file_fails(out, capsys, lag_ns, code):
-    library = out / "cells" / CORNERS[1] / f"{EBUFN}.lib"
+# The file times play no part: a verdict stands for the bytes it judged, whatever its age.
+@pytest.mark.parametrize("lag_ns", [0, -1, 1], ids=["same time", "1 ns older", "1 ns newer"])
+@pytest.mark.parametrize("rewritten, code", [(False, 0), (True, 2)], ids=["same bytes", "rewritten"])
+def test_a_verdict_of_another_version_of_its_liberty_file_fails(out, capsys, lag_ns, rewritten, code):
+    library = liberty_path(out, EBUFN, CORNERS[1])
     path = out / "proof" / CORNERS[1] / f"{EBUFN}.json"
+    if rewritten:
+        library.write_text(library.read_text().replace("/* ebufn_8 */", "/* ebufn_8 written again */"))
     written = library.stat().st_mtime_ns
     os.utime(path, ns=(written + lag_ns, written + lag_ns))
     assert run_merge(out) == code
     if code:
-        assert f"{path}: the proof verdict is older than {library}" in capsys.readouterr().err
+        assert f"{path}: the proof verdict judged another version of {library}" in capsys.readouterr().err
+        assert not merged(out).exists()
+
+
+# ---- proved pins and judged files ------------------------------------------
+def scaled(text, factor, pin=None):
+    """Liberty text with the capacitance attributes of one pin, or of every pin, scaled by factor."""
+    lines, current = text.split("\n"), None
+    for number, line in enumerate(lines):
+        if opened := re.match(r'\s*pin \("(\w+)"\) \{', line):
+            current = opened.group(1)
+        value = re.match(r"(\s*(?:rise_|fall_)?capacitance : )([-+\d.e]+);$", line)
+        if value and pin in (None, current):
+            lines[number] = f"{value.group(1)}{float(value.group(2)) * factor:.6g};"
+    return "\n".join(lines)
+
+
+def pin_capacitance(path, cell, pin):
+    return float(libparse.parse(path.read_text()).find("cell", cell).find("pin", pin).attributes["capacitance"])
+
+
+def test_a_proof_of_one_pin_does_not_admit_a_cell_whose_other_pin_was_cut(out, capsys):
+    library = liberty_path(out, NOR4B)
+    before = pin_capacitance(library, NOR4B, "B")
+    library.write_text(scaled(library.read_text(), 0.1, "B"))
+    assert pin_capacitance(library, NOR4B, "B") == pytest.approx(before / 10, rel=1e-5)
+    path = write_verdict(out, NOR4B, CORNERS[0], changes={"pins": ["A"]})
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict leaves B, C, D_N of {library} unproved (it proved A)" \
+        in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+def test_a_liberty_file_replaced_under_an_old_pass_is_refused(out, tmp_path, capsys):
+    library = liberty_path(out, NOR4B)
+    path = out / "proof" / CORNERS[0] / f"{NOR4B}.json"
+    before = pin_capacitance(library, NOR4B, "A")
+    copy = write_text(tmp_path / "copy.lib", scaled(library.read_text(), 10))
+    older = path.stat().st_mtime_ns - 10**10
+    os.utime(copy, ns=(older, older))
+    shutil.copy2(copy, library)
+    assert library.stat().st_mtime_ns < path.stat().st_mtime_ns
+    assert pin_capacitance(library, NOR4B, "A") == pytest.approx(before * 10, rel=1e-5)
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict judged another version of {library} (liberty_sha256 differs" \
+        in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+def test_a_report_changed_after_the_proof_is_refused(out, capsys):
+    report = report_path(out, EBUFN, CORNERS[1])
+    report.write_text(report.read_text().replace("}", ', "run": "later"}'))
+    assert run_merge(out) == 2
+    assert f"the proof verdict judged another version of {report} (report_sha256 differs" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+def test_a_missing_report_is_refused(out, capsys):
+    report = report_path(out, EBUFN, CORNERS[1])
+    report.unlink()
+    assert run_merge(out) == 2
+    assert f"{report}: the Lucap report does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, pin", [(NOR4B, "A"), (NOR4B, "B"), (NOR4B, "C"), (NOR4B, "D_N"), (EBUFN, "A"),
+                                       (EBUFN, "TE_B"), (EBUFN, "Z")])
+def test_a_pass_that_leaves_one_pin_unproved_is_refused(out, capsys, name, pin):
+    library = liberty_path(out, name, CORNERS[1])
+    path = write_verdict(out, name, CORNERS[1], changes={"pins": [other for other in PINS[name] if other != pin]})
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict leaves {pin} of {library} unproved" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+@pytest.mark.parametrize("pins", [["A", "B", "C", "D_N", "Q"], ["Q", "A", "B", "C", "D_N"]],
+                         ids=["unknown pin last", "unknown pin first"])
+def test_a_verdict_that_names_a_pin_the_file_lacks_is_refused(out, capsys, pins):
+    path = write_verdict(out, NOR4B, CORNERS[0], changes={"pins": pins})
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict names pin Q, which {liberty_path(out, NOR4B)} does not hold" \
+        in capsys.readouterr().err
+
+
+def test_pins_in_another_order_or_with_the_output_are_admitted(out):
+    write_verdict(out, NOR4B, CORNERS[0], changes={"pins": ["D_N", "Y", "C", "B", "A"]})
+    assert run_merge(out) == 0
+    assert merged_cells(out) == [NOR4B, EBUFN]
+
+
+def test_a_miss_of_some_pins_leaves_the_cell_out_without_a_refusal(out, capsys):
+    write_verdict(out, NOR4B, CORNERS[0], "miss", [MISS], changes={"pins": ["A"]})
+    assert run_merge(out) == 1
+    assert merged_cells(out) == [EBUFN]
+
+
+@pytest.mark.parametrize("field, value", [
+    ("pins", None), ("pins", "A"), ("pins", []), ("pins", [1]), ("pins", [""]), ("pins", {"A": True}),
+    ("liberty_sha256", None), ("liberty_sha256", 12), ("liberty_sha256", "0" * 63), ("liberty_sha256", "0" * 65),
+    ("liberty_sha256", "A" * 64), ("liberty_sha256", "g" + "0" * 63), ("report_sha256", ""),
+    ("report_sha256", "0" * 63), ("report_sha256", "0" * 65), ("report_sha256", " " + "0" * 63),
+], ids=["pins null", "pins text", "pins empty", "pin number", "pin empty", "pins object", "liberty null",
+        "liberty number", "liberty 63", "liberty 65", "liberty upper case", "liberty not hex", "report empty",
+        "report 63", "report 65", "report blank"])
+def test_a_verdict_with_a_garbled_pins_or_digest_field_fails(out, capsys, field, value):
+    path = write_verdict(out, NOR4B, CORNERS[0], changes={field: value})
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict's {field} is missing or not" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+@pytest.mark.parametrize("field", ["pins", "liberty_sha256", "report_sha256"])
+def test_a_verdict_without_a_new_field_fails(out, capsys, field):
+    path = out / "proof" / CORNERS[1] / f"{EBUFN}.json"
+    data = json.loads(path.read_text())
+    del data[field]
+    path.write_text(json.dumps(data))
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict's {field} is missing" in capsys.readouterr().err
+
+
+def test_a_digest_of_64_hex_digits_that_differs_is_refused(out, capsys):
+    assert digest(liberty_path(out, NOR4B)) != "f" * 64
+    path = write_verdict(out, NOR4B, CORNERS[0], changes={"liberty_sha256": "f" * 64})
+    assert run_merge(out) == 2
+    assert f"{path}: the proof verdict judged another version" in capsys.readouterr().err
+
+
+# ---- corners ---------------------------------------------------------------
+def test_a_corner_that_the_cell_list_lacks_fails_naming_both(out, capsys):
+    cells = write_text(out.parent / "cells.toml", CELL_LIST.replace(f', "{CORNERS[1]}"', ""))
+    assert run_merge(out, corner="ss_125C_1v60") == 2
+    assert f"lucap: error: corner ss_125C_1v60 is not a corner of {cells}, whose corners are {CORNERS[0]}" \
+        in capsys.readouterr().err
+    assert not (out / "lib").exists()
+
 
 # ---- headers and garbled files ---------------------------------------------
 def test_different_headers_fail(out, capsys):
@@ -447,3 +611,74 @@ def test_cell_file_that_is_not_utf8_fails_naming_it(out, capsys):
     error = capsys.readouterr().err
     assert str(path) in error and "is not UTF-8 text" in error
     assert not merged(out).exists()
+
+
+# ---- pure join -------------------------------------------------------------
+def test_join_reads_no_file(out, tmp_path):
+    texts = [(tmp_path / "absent" / f"{name}.lib", liberty_path(out, name).read_text(), kept)
+             for name, kept in ((NOR4B, False), (EBUFN, True))]
+    text, count = merge.join(texts, CORNERS[0], "cells.toml")
+    assert count == 1
+    assert text.startswith(f"/* Merged by Lucap from 1 per-cell files of {CORNERS[0]}, cell list cells.toml */\n")
+    assert [cell.args[0] for cell in libparse.parse(text).all("cell")] == [EBUFN]
+
+
+def test_join_of_no_file_gives_no_library():
+    assert merge.join([], CORNERS[0], "cells.toml") == (None, 0)
+
+
+@pytest.mark.parametrize("first", [0, 1], ids=["changed first", "changed second"])
+def test_join_refuses_headers_that_differ_in_either_order(out, first):
+    texts = [liberty_path(out, name).read_text() for name in (NOR4B, EBUFN)]
+    texts[first] = texts[first].replace("nom_voltage : 1.8;", "nom_voltage : 1.7;")
+    names = ["first.lib", "second.lib"]
+    with pytest.raises(InputError, match="second.lib: its library header differs from the first cell's"):
+        merge.join([(names[k], texts[k], True) for k in range(2)], CORNERS[0], "cells.toml")
+
+
+# ---- output on a read-only or full file system -----------------------------
+@pytest.fixture
+def mounted(out, tmp_path):
+    """The build folder and cell list copied onto a small tmpfs, unmounted after the test."""
+    with tmpfs(tmp_path / "mount", "1m") as folder:
+        shutil.copytree(out, folder / "build")
+        shutil.copy(out.parent / "cells.toml", folder / "cells.toml")
+        yield folder / "build"
+
+
+def test_merge_onto_a_read_only_file_system_exits_2_and_writes_nothing(mounted, capsys):
+    before = contents(mounted)
+    read_only(mounted.parent)
+    assert run_merge(mounted) == 2
+    err = capsys.readouterr().err
+    assert f"lucap: error: {mounted / 'lib' / CORNERS[0]} cannot be made: Read-only file system" in err
+    assert "Traceback" not in err
+    assert contents(mounted) == before
+
+
+def test_merge_onto_a_full_file_system_exits_2_and_leaves_no_partial_file(mounted, capsys):
+    before = contents(mounted)
+    fill(mounted.parent)
+    assert run_merge(mounted) == 2
+    err = capsys.readouterr().err
+    assert f"lucap: error: {merged(mounted)} cannot be written: No space left on device" in err
+    assert contents(mounted) == before
+    assert not list(mounted.rglob("*.tmp"))
+
+
+# ---- pins a proof must cover -----------------------------------------------
+def test_the_pins_to_prove_are_the_inputs_and_three_state_outputs(out):
+    assert admission.liberty_pins(liberty_path(out, NOR4B).read_text(), "x.lib", NOR4B) == \
+        (["A", "B", "C", "D_N"], ["A", "B", "C", "D_N", "Y"])
+    assert admission.liberty_pins(liberty_path(out, EBUFN).read_text(), "x.lib", EBUFN) == \
+        (["A", "TE_B", "Z"], ["A", "TE_B", "Z"])
+
+
+def test_a_liberty_file_of_another_cell_is_refused(out):
+    with pytest.raises(InputError, match=f"x.lib: the Liberty file holds no cell {EBUFN}"):
+        admission.liberty_pins(liberty_path(out, NOR4B).read_text(), "x.lib", EBUFN)
+
+
+def test_a_garbled_liberty_text_is_refused_with_its_path(out):
+    with pytest.raises(InputError, match="x.lib: "):
+        admission.liberty_pins(liberty_path(out, NOR4B).read_text()[:-3], "x.lib", NOR4B)

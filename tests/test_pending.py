@@ -69,3 +69,16 @@ def test_a_list_that_is_not_utf8_fails(tmp_path):
 def test_the_project_list_reads_and_holds_no_accuracy_row():
     found = pending.rows(Path(__file__).parent.parent / "signoff" / "pending")
     assert found and not pending.accuracy_rows(found)
+
+
+# ---- keys ------------------------------------------------------------------
+def test_keys_of_a_list_and_of_no_list(tmp_path):
+    path = listed(tmp_path, "# comment\nlucap:liberty:x/tt/present   left out of the library\n"
+                            "lucap-spec:hdll-twins   not built yet at all\n")
+    assert pending.keys(path) == {"lucap:liberty:x/tt/present", "lucap-spec:hdll-twins"}
+    assert pending.keys(None) == set()
+
+
+def test_the_liberty_key_is_that_of_signoff():
+    assert pending.liberty_key("library", "sky130_fd_sc_hd__nor4b_1", "tt_025C_1v80") == \
+        "library:liberty:sky130_fd_sc_hd__nor4b_1/tt_025C_1v80/present"
