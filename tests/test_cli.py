@@ -76,6 +76,25 @@ def test_cell_option_not_in_the_kit_exits_2(tmp_path):
     assert not out.exists()
 
 
+def test_cell_option_not_in_the_cell_list_exits_2_naming_both(tmp_path):
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace("nor4b_1", "inv_1"))
+    out = tmp_path / "out"
+    done = characterise(cells, out, "--cell", "nand2_1")
+    assert done.returncode == 2, done.stderr
+    assert done.stderr == f"lucap: error: --cell sky130_fd_sc_hd__nand2_1 is not a cell of {cells}, which lists inv_1\n"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["inv_1", "sky130_fd_sc_hd__inv_1"], ids=["short", "full"])
+def test_cell_option_of_a_listed_cell_passes_to_the_engine(tmp_path, name):
+    # A missing libngspice stops the run at the engine, after the cell was accepted.
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace('["nor4b_1"]', '["nor4b_1", "inv_1"]'))
+    path = tmp_path / "lib" / "libngspice.so"
+    done = characterise(cells, tmp_path / "out", "--cell", name, env={"LUCAP_NGSPICE": str(path)})
+    assert done.returncode == 2, done.stderr
+    assert str(path) in done.stderr and "is not a cell of" not in done.stderr
+
+
 def test_garbled_cell_list_exits_2_naming_the_line(tmp_path):
     cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace('corners  = ["tt_025C_1v80"]', "corners  = ["))
     out = tmp_path / "out"
