@@ -2,16 +2,22 @@
 # cli.py : python -m proof, verdicts per cell and corner
 # ----------------------------------------------------------------------------
 import argparse
+import hashlib
 import json
 import os
+import signal
 import sys
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
-from proof import deck, judge, kit, liberty, logic
+from proof import deck, judge, kit, liberty, logic, verdict
 from proof.errors import ProofError
-from proof.run import run_all, run_deck
+from proof.run import Runner, run_all, run_deck
 
 FEMTO = 1e-15
+INTERRUPTED = 130
 
 
 # ---- inputs ------------------------------------------------------------------
@@ -31,9 +37,10 @@ def femto(item, key, where):
 
 
 def read_report(path, cell):
-    """(reference transition in seconds, {(pin, edge, state key): (static start, static edge)})."""
+    """(reference transition in seconds, {(pin, edge, state key): (static start, static edge)}, SHA-256)."""
     try:
-        record = json.loads(Path(path).read_text(encoding="utf-8"))
+        data = Path(path).read_bytes()
+        record = json.loads(data.decode("utf-8"))
     except FileNotFoundError:
         raise ProofError(f"{path}: the Lucap report does not exist") from None
     except (UnicodeDecodeError, json.JSONDecodeError, OSError) as error:
@@ -56,73 +63,54 @@ def read_report(path, cell):
         where = f"{path}: {item.get('pin')} {item.get('edge')} {item.get('state')}"
         key = (item["pin"], item.get("edge"), frozenset(logic.parse_state(str(item.get("state")))))
         edges[key] = (femto(item, "static_start_fF", where), femto(item, "static_edge_fF", where))
-    return transition, edges
+    return transition, edges, hashlib.sha256(data).hexdigest()
 
 
 # ---- one cell ------------------------------------------------------------------
 class CellProof:
-    def __init__(self, library_path, reports, root, out, pins=None):
+    def __init__(self, library_path, reports, pins=None):
+        self.library = Path(library_path)
         self.cell = liberty.read(library_path)
         if unknown := sorted(set(pins or ()) - set(self.cell.proved)):
             raise ProofError(f"{library_path}: {', '.join(unknown)} is not a proved pin of {self.cell.name}")
+        self.pins = [pin for pin in self.cell.proved if not pins or pin in pins]
         self.report = report_path(library_path, reports)
-        self.transition, self.edges = read_report(self.report, self.cell)
+        self.transition, self.edges, self.report_sha256 = read_report(self.report, self.cell)
+        self.loads = {}
+        self.decks = []
+        self.results = []
+
+    @property
+    def name(self):
+        return f"{self.cell.name}/{self.cell.corner}"
+
+    def target(self, out):
+        return Path(out) / self.cell.corner / f"{self.cell.name}.json"
+
+    def build(self, root, out):
         netlist = kit.netlist_path(root, self.cell.name)
-        self.circuit = kit.subcircuit(netlist, self.cell.name)
-        self.models = kit.models_path(root, self.cell.process)
+        circuit = kit.subcircuit(netlist, self.cell.name)
+        models = kit.models_path(root, self.cell.process)
         grid_file = kit.kit_liberty_path(root, self.cell.name, self.cell.corner)
         self.loads = {output: kit.between(kit.load_grid(grid_file, self.cell.name, output))
                       for output in self.cell.outputs}
         self.folder = Path(out) / "run" / self.cell.corner / self.cell.name
-        self.decks = []
-        for pin in self.cell.proved:
-            if pins and pin not in pins:
-                continue
-            lines, plan = deck.pin_deck(self.cell, self.circuit, pin, logic.states(self.cell, pin), self.transition,
-                                        self.loads, self.models, pin in self.cell.inputs)
+        for pin in self.pins:
+            lines, plan = deck.pin_deck(self.cell, circuit, pin, logic.states(self.cell, pin), self.transition,
+                                        self.loads, models, pin in self.cell.inputs)
             self.decks.append((pin, lines, plan))
+        self.results = [None] * len(self.decks)
 
-    def judge(self, results):
+    def judge(self):
         comparisons = []
-        for (pin, lines, plan), (values, seconds) in zip(self.decks, results):
-            comparisons += judge.transient_comparisons(plan, values)
-            if plan.admittance:
-                comparisons += judge.admittance_comparisons(plan, values, self.edges)
+        try:
+            for (pin, lines, plan), (values, seconds) in zip(self.decks, self.results):
+                comparisons += judge.transient_comparisons(plan, values)
+                if plan.admittance:
+                    comparisons += judge.admittance_comparisons(plan, values, self.edges)
+        except KeyError as error:
+            raise ProofError(f"{self.name}: the figure {error} is missing") from None
         return comparisons
-
-
-# ---- verdicts --------------------------------------------------------------------
-def miss_line(cell, item):
-    where = f"{cell.name}/{cell.corner} {item.pin} {item.edge} {item.check} state {item.state}"
-    if item.resistance is not None:
-        where += f" R {item.resistance / 1e3:.4g} kohm"
-    return (f"proof: miss {where}: measured {item.measured / FEMTO:.4f} fF against {item.written / FEMTO:.4f} fF, "
-            f"error {item.error * 100:+.2f}% outside {item.bound * 100:.2f}%")
-
-
-def verdict(proof, comparisons, results, library_path):
-    cell = proof.cell
-    misses = [item for item in comparisons if not item.passed]
-    worst = max(comparisons, key=lambda item: abs(item.error) / item.bound)
-    record = {"cell": cell.name, "corner": cell.corner, "liberty": str(library_path), "report": str(proof.report),
-              "verdict": "miss" if misses else "pass",
-              "reference_transition_ns": proof.transition * 1e9,
-              "loads_fF": {name: value / FEMTO for name, value in proof.loads.items()},
-              "misses": [dict(item.record(), line=miss_line(cell, item)) for item in misses],
-              "decks": [{"pin": pin, "seconds": round(seconds, 2), "figures": len(values)}
-                        for (pin, _, _), (values, seconds) in zip(proof.decks, results)],
-              "points": [item.record() for item in comparisons]}
-    text = (f"proof: {record['verdict']} {cell.name}/{cell.corner}: {len(comparisons)} comparisons, "
-            f"{len(misses)} missed, worst {worst.error * 100:+.2f}% against {worst.bound * 100:.2f}% "
-            f"at {worst.pin} {worst.edge} {worst.check} state {worst.state}")
-    return record, text, [miss_line(cell, item) for item in misses]
-
-
-def write_json(path, record):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(temporary, path)
 
 
 # ---- command ---------------------------------------------------------------------
@@ -133,6 +121,19 @@ def default_jobs():
         return os.cpu_count() or 1
 
 
+@contextmanager
+def interrupts(runner):
+    """Ctrl-C stops the runner rather than raising wherever the main thread happens to be."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, lambda number, frame: runner.stop())
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="proof", description="resistor-drive and AC proof of written pin capacitance")
     parser.add_argument("libraries", nargs="+", help="per-cell Liberty files, build/cells/CORNER/CELL.lib")
@@ -141,57 +142,113 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once; default: one per core")
     parser.add_argument("--kit-root", help="folder holding the sky130A kit; default: PDK_ROOT")
     parser.add_argument("--pin", action="append", help="prove only this pin, repeatable; default: every proved pin")
+    parser.add_argument("--again", action="store_true",
+                        help="prove every cell, also one whose verdict of an earlier run matches its files")
     args = parser.parse_args(argv)
     jobs = args.jobs if args.jobs is not None else default_jobs()
     if not 1 <= jobs <= 256:
         print("proof: error: --jobs must lie between 1 and 256", file=sys.stderr)
         return 2
     out = Path(args.out)
-    try:
-        return prove(args, jobs, out)
-    except ProofError as error:
-        print(f"proof: error: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:           # a crash must never read as a miss, which is exit 1
-        print(f"proof: error: the proof crashed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+    runner = Runner()
+    with interrupts(runner):
+        try:
+            return prove(args, jobs, out, runner)
+        except ProofError as error:
+            print(f"proof: error: {error}", file=sys.stderr)
+            return 2
+        except Exception as error:       # a crash must never read as a miss, which is exit 1
+            print(f"proof: error: the proof crashed: {type(error).__name__}: {error}", file=sys.stderr)
+            return 2
 
 
-def prove(args, jobs, out):
-    """Every cell's decks at once, then one verdict per cell; 0 when all passed, 1 on a miss."""
+def prove(args, jobs, out, runner):
+    """One verdict per cell, each written as soon as its own decks have run; 0 when all passed, 1 on a miss."""
+    start = time.monotonic()
+    proofs, kept = sort_cells(args, out)
 
-    # a verdict left from an earlier run must not stand for this one if it stops early
+    status = 0
+    standing = []
+    for proof, record in kept:
+        print(f"proof: {record['verdict']} {proof.name}: the verdict of an earlier run on the same Liberty file "
+              f"and report is kept", flush=True)
+        for item in record["misses"]:
+            print(item["line"], flush=True)
+        standing.append(proof.name)
+        status = status or int(record["verdict"] != "pass")
+
+    if proofs and not runner.stopped.is_set():
+        root = kit.kit_root(args.kit_root)
+        for proof in proofs:
+            proof.build(root, out)
+        status = max(status, run_cells(proofs, jobs, out, runner, standing, start))
+
+    if runner.stopped.is_set():
+        if len(standing) > 1:
+            kept_text = f"the verdicts of {', '.join(standing)} are kept"
+        else:
+            kept_text = f"the verdict of {standing[0]} is kept" if standing else "no verdict is kept"
+        unproved = len(args.libraries) - len(standing)
+        print(f"proof: interrupted; {kept_text}, {unproved} of {len(args.libraries)} cells are left unproved",
+              file=sys.stderr, flush=True)
+        return INTERRUPTED
+    return status
+
+
+def sort_cells(args, out):
+    """([CellProof to run], [(CellProof, record) kept from an earlier run]), every input read first."""
+    proofs, kept, failure = [], [], None
     for path in args.libraries:
-        path = Path(path)
-        (out / path.parent.name / f"{path.stem}.json").unlink(missing_ok=True)
+        try:
+            proof = CellProof(path, args.reports, args.pin)
+        except ProofError as error:
+            path = Path(path)
+            (out / path.parent.name / f"{path.stem}.json").unlink(missing_ok=True)
+            failure = failure or error
+            continue
+        record = None if args.again else verdict.standing(proof.target(out), proof.cell, proof.report_sha256,
+                                                          proof.pins)
+        if record:
+            kept.append((proof, record))
+        else:
+            # a verdict left from an earlier run must not stand for this one if it stops early
+            proof.target(out).unlink(missing_ok=True)
+            proofs.append(proof)
+    if failure:
+        raise failure
+    return proofs, kept
 
-    root = kit.kit_root(args.kit_root)
-    proofs = [CellProof(path, args.reports, root, out, args.pin) for path in args.libraries]
+
+def run_cells(proofs, jobs, out, runner, standing, start):
+    """Every deck, cell after cell, each cell's verdict written once its own decks are done; 0, or 1 on a miss."""
     work = [(proof, position) for proof in proofs for position in range(len(proof.decks))]
+    left = {id(proof): len(proof.decks) for proof in proofs}
+    done = 0
+    status = 0
 
     def run(index):
         proof, position = work[index]
         pin, lines, plan = proof.decks[position]
-        return run_deck(lines, proof.folder / pin, judge.names(plan))
+        return run_deck(lines, proof.folder / pin, judge.names(plan), runner)
 
-    results = run_all(jobs, len(work), run)
-    judged = []
-    start = 0
-    for proof, library_path in zip(proofs, args.libraries):
-        own = results[start:start + len(proof.decks)]
-        start += len(proof.decks)
-        try:
-            judged.append((proof, library_path, own, proof.judge(own)))
-        except KeyError as error:
-            raise ProofError(f"{proof.cell.name}/{proof.cell.corner}: the figure {error} is missing") from None
-
-    status = 0
-    for proof, library_path, own, comparisons in judged:
-        record, text, lines = verdict(proof, comparisons, own, library_path)
-        write_json(out / proof.cell.corner / f"{proof.cell.name}.json", record)
-        print(text)
+    def finish(index, result):
+        nonlocal done, status
+        proof, position = work[index]
+        proof.results[position] = result
+        done += 1
+        left[id(proof)] -= 1
+        if left[id(proof)]:
+            return
+        record, text, lines = verdict.record_of(proof, proof.judge(), proof.results)
+        verdict.write(proof.target(out), record)
+        standing.append(proof.name)
+        print(text, flush=True)
         for line in lines:
-            print(line)
+            print(line, flush=True)
+        print(f"proof: {proof.name} done, {done} of {len(work)} decks, {time.monotonic() - start:.1f} s",
+              file=sys.stderr, flush=True)
         if record["verdict"] != "pass":
             status = 1
+
+    run_all(runner, jobs, len(work), run, finish)
     return status

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # liberty.py : written per-cell Liberty, read for the proof
 # ----------------------------------------------------------------------------
+import hashlib
 import math
 import re
 from dataclasses import dataclass, field
@@ -43,6 +44,7 @@ class Cell:
     path: Path
     pins: dict                 # name: Pin, every signal pin
     supplies: dict             # pg pin name: "power" or "ground"
+    sha256: str = None         # of the bytes that were parsed
 
     @property
     def inputs(self):
@@ -108,7 +110,8 @@ def read(path):
     """The one cell of a per-cell Liberty file, with every attribute the proof compares."""
     path = Path(path)
     try:
-        source = path.read_text(encoding="utf-8")
+        data = path.read_bytes()
+        source = data.decode("utf-8")
     except FileNotFoundError:
         raise ProofError(f"{path}: the Liberty file does not exist") from None
     except (UnicodeDecodeError, OSError) as error:
@@ -164,4 +167,4 @@ def read(path):
                     raise ProofError(f"{where} {attribute} is not positive")
     if not any(pin.direction == "input" for pin in pins.values()):
         raise ProofError(f"{path}: cell {name} has no input pin")
-    return Cell(name, corner, process, vdd, temp, path, pins, supplies)
+    return Cell(name, corner, process, vdd, temp, path, pins, supplies, hashlib.sha256(data).hexdigest())

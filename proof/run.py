@@ -1,18 +1,27 @@
 # ----------------------------------------------------------------------------
 # run.py : ngspice batch runs, one process per deck
 # ----------------------------------------------------------------------------
+import ctypes
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from proof.errors import ProofError
 
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
+PARENT_DEATH = 1                     # PR_SET_PDEATHSIG of linux/prctl.h
+LIBRARY_C = ctypes.CDLL(None, use_errno=True)
+
+
+class Stopped(Exception):
+    """A deck ended, or never started, because the run was stopped."""
 
 
 def simulator():
@@ -37,12 +46,70 @@ def figures(log, names):
     return values
 
 
-def run_deck(lines, folder, names):
+# ---- child processes -----------------------------------------------------------
+def dying_with(parent):
+    """A preexec function that kills the child when the thread that started it ends.
+
+    Linux sends the signal when the starting thread ends, not the process, so every child is started
+    and waited for by one pool thread that lives on until the child is gone. The parent may already
+    have died before prctl took hold, which getppid shows.
+    """
+    prctl = LIBRARY_C.prctl
+
+    def arm():
+        if prctl(PARENT_DEATH, signal.SIGKILL, 0, 0, 0) != 0 or os.getppid() != parent:
+            os._exit(127)
+
+    return arm
+
+
+class Runner:
+    """The ngspice processes of one proof, every one of them ended at once by stop()."""
+
+    def __init__(self):
+        self.lock = threading.RLock()       # reentrant, because a second Ctrl-C can land inside stop()
+        self.stopped = threading.Event()
+        self.children = set()
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped.is_set():
+                raise Stopped
+            child = subprocess.Popen(command, start_new_session=True, preexec_fn=dying_with(os.getpid()),
+                                     **options)
+            self.children.add(child)
+        return child
+
+    def wait(self, child):
+        try:
+            status = child.wait()
+        finally:
+            with self.lock:
+                self.children.discard(child)
+        if self.stopped.is_set():
+            raise Stopped
+        return status
+
+    def stop(self):
+        self.stopped.set()
+        with self.lock:
+            for child in self.children:
+                try:
+                    os.killpg(child.pid, signal.SIGKILL)
+                except OSError:
+                    pass
+
+
+# ---- one deck ------------------------------------------------------------------
+def run_deck(lines, folder, names, runner=None):
     """Run one deck in its own folder with one thread; (figures, seconds).
 
     Standard output and error go to two files, because ngspice writes its notes to the error stream
     unbuffered, and in one file they cut printed figures in two.
     """
+    runner = runner or Runner()
+    if runner.stopped.is_set():
+        raise Stopped
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log, errors = folder / "deck.sp", folder / "deck.log", folder / "deck.err"
@@ -50,8 +117,9 @@ def run_deck(lines, folder, names):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(log, "w") as output, open(errors, "w") as error_output:
-        status = subprocess.run([simulator(), "-b", deck.name], cwd=folder, stdout=output, stderr=error_output,
-                                stdin=subprocess.DEVNULL, env=environment).returncode
+        child = runner.start([simulator(), "-b", deck.name], cwd=folder, stdout=output, stderr=error_output,
+                             stdin=subprocess.DEVNULL, env=environment)
+        status = runner.wait(child)
     seconds = time.monotonic() - start
     if status != 0:
         raise ProofError(f"{deck}: ngspice exited with {status}")
@@ -62,8 +130,30 @@ def run_deck(lines, folder, names):
         raise ProofError(f"{log}: {error}") from None
 
 
-def run_all(jobs, count, work):
-    """work(position) for each of count decks, jobs at a time, results in order; the first error is raised."""
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(work, position) for position in range(count)]
-        return [future.result() for future in futures]
+# ---- many decks ------------------------------------------------------------------
+def run_all(runner, jobs, count, work, finish):
+    """work(position) for each of count decks, jobs at a time, and finish(position, result) in this
+    thread as each one ends, in the order they end.
+
+    A stop, an error of a deck or an error of finish ends every running deck at once, and no queued
+    deck starts after it.
+    """
+    pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+    try:
+        futures = {pool.submit(work, position): position for position in range(count)}
+        pending = set(futures)
+        while pending and not runner.stopped.is_set():
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in sorted(done, key=futures.get):
+                if runner.stopped.is_set():
+                    return
+                try:
+                    result = future.result()
+                except Stopped:
+                    return
+                finish(futures[future], result)
+    except BaseException:
+        runner.stop()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)

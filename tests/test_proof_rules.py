@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_proof_rules.py : bounds, picks and inputs of the capacitance proof
 # ----------------------------------------------------------------------------
+import hashlib
 import json
 import math
 import shutil
@@ -240,6 +241,24 @@ def test_the_test_case_reads():
     assert cell.proved == ["A"]
 
 
+def test_the_liberty_file_is_read_once_and_its_bytes_hashed(monkeypatch):
+    reads = []
+    original = Path.read_bytes
+
+    def read_bytes(path):
+        reads.append(path)
+        return original(path)
+
+    def read_text(path, *args, **keywords):
+        raise AssertionError(f"{path} read as text, apart from its hashed bytes")
+
+    monkeypatch.setattr(Path, "read_bytes", read_bytes)
+    monkeypatch.setattr(Path, "read_text", read_text)
+    cell = liberty.read(LINEAR)
+    assert reads == [LINEAR]
+    assert cell.sha256 == hashlib.sha256(LINEAR.read_bytes()).hexdigest()
+
+
 def test_a_missing_liberty_file_fails(tmp_path):
     with pytest.raises(ProofError, match="does not exist"):
         liberty.read(tmp_path / "absent.lib")
@@ -375,9 +394,15 @@ def write_report(tmp_path, **changes):
 
 
 def test_the_report_is_read(tmp_path):
-    transition, edges = cli.read_report(write_report(tmp_path), liberty.read(LINEAR))
+    transition, edges, digest = cli.read_report(write_report(tmp_path), liberty.read(LINEAR))
     assert transition == pytest.approx(0.1224745e-9)
     assert edges[("A", "rise", frozenset())] == pytest.approx((2e-15, 2e-15))
+
+
+def test_the_report_is_hashed_as_read(tmp_path):
+    path = write_report(tmp_path)
+    transition, edges, digest = cli.read_report(path, liberty.read(LINEAR))
+    assert digest == hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 @pytest.mark.parametrize("changes", [{"cell": "other"}, {"reference_transition_ns": "fast"},
@@ -420,7 +445,7 @@ def test_a_pin_that_the_cell_does_not_prove_fails_with_exit_2(tmp_path, capsys):
 
 
 def test_a_crash_exits_2_and_never_1(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(cli, "prove", lambda args, jobs, out: {}["no such figure"])
+    monkeypatch.setattr(cli, "prove", lambda args, jobs, out, runner: {}["no such figure"])
     assert cli.main([str(LINEAR), "--out", str(tmp_path)]) == 2
     assert "the proof crashed" in capsys.readouterr().err
 

@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# verdict.py : verdict files of one cell and corner
+# ----------------------------------------------------------------------------
+import json
+import os
+
+FEMTO = 1e-15
+WORDS = ("pass", "miss")
+
+
+# ---- lines -------------------------------------------------------------------
+def miss_line(cell, item):
+    where = f"{cell.name}/{cell.corner} {item.pin} {item.edge} {item.check} state {item.state}"
+    if item.resistance is not None:
+        where += f" R {item.resistance / 1e3:.4g} kohm"
+    return (f"proof: miss {where}: measured {item.measured / FEMTO:.4f} fF against {item.written / FEMTO:.4f} fF, "
+            f"error {item.error * 100:+.2f}% outside {item.bound * 100:.2f}%")
+
+
+# ---- record ------------------------------------------------------------------
+def record_of(proof, comparisons, results):
+    """(record, summary line, miss lines) of one cell's run."""
+    cell = proof.cell
+    misses = [item for item in comparisons if not item.passed]
+    worst = max(comparisons, key=lambda item: abs(item.error) / item.bound)
+    record = {"cell": cell.name, "corner": cell.corner, "liberty": str(proof.library), "report": str(proof.report),
+              "verdict": "miss" if misses else "pass",
+              "pins": list(proof.pins),
+              "liberty_sha256": cell.sha256,
+              "report_sha256": proof.report_sha256,
+              "reference_transition_ns": proof.transition * 1e9,
+              "loads_fF": {name: value / FEMTO for name, value in proof.loads.items()},
+              "misses": [dict(item.record(), line=miss_line(cell, item)) for item in misses],
+              "decks": [{"pin": pin, "seconds": round(seconds, 2), "figures": len(values)}
+                        for (pin, _, _), (values, seconds) in zip(proof.decks, results)],
+              "points": [item.record() for item in comparisons]}
+    text = (f"proof: {record['verdict']} {cell.name}/{cell.corner}: {len(comparisons)} comparisons, "
+            f"{len(misses)} missed, worst {worst.error * 100:+.2f}% against {worst.bound * 100:.2f}% "
+            f"at {worst.pin} {worst.edge} {worst.check} state {worst.state}")
+    return record, text, [miss_line(cell, item) for item in misses]
+
+
+def write(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(temporary, path)
+
+
+# ---- earlier runs --------------------------------------------------------------
+def standing(path, cell, report_sha256, pins):
+    """The record at path when it judged these very bytes and proved every pin asked for, else None.
+
+    Anything short of that, a garbled file included, gives None, and the cell is proved again.
+    """
+    try:
+        record = json.loads(path.read_bytes())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict):
+        return None
+    proved = record.get("pins")
+    misses = record.get("misses")
+    if (record.get("cell"), record.get("corner")) != (cell.name, cell.corner) or record.get("verdict") not in WORDS:
+        return None
+    if record.get("liberty_sha256") != cell.sha256 or record.get("report_sha256") != report_sha256:
+        return None
+    if not isinstance(proved, list) or not all(isinstance(pin, str) for pin in proved) or set(pins) - set(proved):
+        return None
+    if not isinstance(misses, list) or not all(isinstance(item, dict) and isinstance(item.get("line"), str)
+                                               for item in misses):
+        return None
+    if (record["verdict"] == "pass") != (not misses):
+        return None
+    return record
