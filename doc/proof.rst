@@ -7,7 +7,7 @@ Lucap capacitance proof
 
 The proof judges every written pin capacitance by simulations that Lucap never ran. It lives in the package ``proof/``, which imports nothing from ``lucap/``. It reads the per-cell Liberty file through the liberty-parser package, the cell's Lucap report for the reference transition and the static parts, the cell's subcircuit from the kit netlist, and the load index of the cell's delay tables from the kit Liberty of the corner. It writes its own batch decks from the template ``proof/decks/pin.sp`` and runs ``ngspice -b``, one process and one thread per deck, several decks at once, each in its own folder under ``build/proof/run/CORNER/CELL/PIN/``. A fault planted in Lucap's netlist handling, deck writing or reduction therefore cannot move the proof with it.
 
-A batch deck parses the device models again (6 to 8 s here), so there is one deck per cell, corner and pin. Its ``.control`` block steps through the side states, the edges and the R values with ``alter`` and prints every figure. A figure missing from the log, an ``Error`` line on either output stream or a non-zero exit of ngspice stops the proof with exit 2, and no verdict is written for that run.
+A batch deck parses the device models again (6 to 8 s here), so there is one deck per cell, corner and pin. Its ``.control`` block steps through the side states, the edges and the R values with ``alter`` and prints every figure. A figure missing from the log, an ``Error`` line on either output stream or a non-zero exit of ngspice stops the proof with exit 2, and no verdict is written for that deck's cell.
 
 The proved pins are every input and every three-state output. An input is run in every side state (every assignment of the other inputs, sensitising or not). A three-state output is run in every input vector that its ``three_state`` condition turns off, with the output itself as the driven pin.
 
@@ -83,11 +83,77 @@ A net is held by a 1 mohm resistor to a source set to the net's operating-point 
 4. Verdicts and place in the flow
 =================================
 
-``make`` characterises, proves and then merges. The proof writes one verdict per cell and corner, ``build/proof/CORNER/CELL.json``, with every comparison (pin, edge, check, state, R, measured and written value, error and bound) and the seconds of each deck. It prints one summary line per cell and one line per missed comparison, for example::
+``make`` characterises, proves and then merges. The proof queues the decks cell after cell and writes the verdict of a cell, ``build/proof/CORNER/CELL.json``, as soon as that cell's own decks have finished, through a temporary file and a rename. Each input file is read once, and the same bytes are hashed and parsed, so a file that changes during the run cannot be judged under one hash and parsed from another. The fields of a verdict are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - field
+     - type
+     - content
+   * - ``cell``, ``corner``
+     - string
+     - the cell and corner judged
+   * - ``liberty``, ``report``
+     - string
+     - paths of the per-cell Liberty file and the Lucap report that were read
+   * - ``verdict``
+     - string
+     - ``pass``, or ``miss`` when any comparison missed
+   * - ``pins``
+     - list of strings
+     - the pins this run proved, in the Liberty file's order (every proved pin, or the ``--pin`` selection)
+   * - ``liberty_sha256``
+     - string, 64 hex digits
+     - SHA-256 of the Liberty file's bytes as the proof read them
+   * - ``report_sha256``
+     - string, 64 hex digits
+     - SHA-256 of the Lucap report's bytes as the proof read them
+   * - ``reference_transition_ns``
+     - number
+     - reference transition of the report, in ns
+   * - ``loads_fF``
+     - object
+     - load on each output, in fF
+   * - ``misses``
+     - list of objects
+     - every missed comparison, with its printed line
+   * - ``decks``
+     - list of objects
+     - pin, seconds and number of figures of each deck
+   * - ``points``
+     - list of objects
+     - every comparison (pin, edge, check, state, R, measured and written value, error and bound)
+
+The proof prints one summary line per cell and one line per missed comparison on standard output, for example::
 
     proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 D_N rise nominal state !A&B&C R 409.5 kohm: measured 1.0782 fF against 0.9947 fF, error +8.40% outside 5.03%
 
-It exits 0 when every cell passed, 1 when a comparison missed and 2 when it could not run. The merge leaves a cell with a missed comparison at any corner out of every corner's library, and fails unless the cell stands on ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` for every corner of the cell list.
+On standard error it prints one line per finished cell, with the decks finished out of all decks of the run and the seconds since the start::
+
+    proof: sky130_fd_sc_hd__inv_1/tt_025C_1v80 done, 1 of 8 decks, 11.4 s
+
+A verdict left by an earlier run is kept, and its cell is not proved again, when it judged the same cell and corner, both of its hashes match the files as they are now, and its pins include every pin asked for. Its summary line then says that the verdict of an earlier run is kept, and its miss lines are printed again. Any other verdict of a cell on the command line is removed before the first deck starts, so a run that stops early never leaves an old verdict standing for a cell it did not finish. A change of the kit or of the proof itself is not seen by this rule, and ``--again`` proves every cell whatever its verdict.
+
+Ctrl-C ends every running ngspice at once, and no queued deck starts after it. The verdicts already written stay, and one line on standard error names them. Every ngspice runs in its own process group with the Linux parent-death signal set to SIGKILL, so it also dies when the proof is killed outright. The exit codes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - exit
+     - meaning
+   * - 0
+     - every cell passed, kept verdicts included
+   * - 1
+     - a comparison missed
+   * - 2
+     - the proof could not run (a bad input, or a deck that failed, which ends the other decks as Ctrl-C does)
+   * - 130
+     - interrupted by Ctrl-C
+
+The merge admits a cell at a corner only when its verdict is ``pass`` with no misses, both hashes equal the SHA-256 of ``OUT/cells/CORNER/CELL.lib`` and ``OUT/reports/CORNER/CELL.json`` at the time of the merge, and ``pins`` holds every input pin and every three-state output of the Liberty file. Otherwise the cell is refused, naming the verdict and the file whose hash differs, or the pins left unproved. The merge leaves a cell with a missed comparison at any corner out of every corner's library, and fails unless the cell stands on ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` for every corner of the cell list.
 
 5. Bounds
 =========
