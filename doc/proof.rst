@@ -110,6 +110,15 @@ A net is held by a 1 mohm resistor to a source set to the net's operating-point 
    * - ``report_sha256``
      - string, 64 hex digits
      - SHA-256 of the Lucap report's bytes as the proof read them
+   * - ``proof_sha256``
+     - string, 64 hex digits
+     - SHA-256 of the proof's own source, every ``proof/*.py`` and ``proof/decks/*`` file in order of its path (``proof/cli.py``), each as its path and its bytes
+   * - ``kit_sha256``
+     - string, 64 hex digits
+     - SHA-256 of the kit netlist's bytes, then the model library's path as the deck's ``.lib`` line names it, then the model library's bytes
+   * - ``ngspice_version``
+     - string
+     - the version word that ``ngspice -v`` prints (``ngspice-45``), read once per run in under 20 ms here
    * - ``reference_transition_ns``
      - number
      - reference transition of the report, in ns
@@ -126,6 +135,8 @@ A net is held by a 1 mohm resistor to a source set to the net's operating-point 
      - list of objects
      - every comparison (pin, edge, check, state, R, measured and written value, error and bound)
 
+Every part hashed into ``proof_sha256`` and ``kit_sha256`` is preceded by its length in bytes as an 8-byte big-endian integer, so that two different lists of parts never hash alike. The kit netlist and the model library are read once for every cell of the run.
+
 The proof prints one summary line per cell and one line per missed comparison on standard output, for example::
 
     proof: miss sky130_fd_sc_hd__nor4b_1/tt_025C_1v80 D_N rise nominal state !A&B&C R 409.5 kohm: measured 1.0782 fF against 0.9947 fF, error +8.40% outside 5.03%
@@ -134,7 +145,7 @@ On standard error it prints one line per finished cell, with the decks finished 
 
     proof: sky130_fd_sc_hd__inv_1/tt_025C_1v80 done, 1 of 8 decks, 11.4 s
 
-A verdict left by an earlier run is kept, and its cell is not proved again, when it judged the same cell and corner, both of its hashes match the files as they are now, and its pins include every pin asked for. Its summary line then says that the verdict of an earlier run is kept, and its miss lines are printed again. Any other verdict of a cell on the command line is removed before the first deck starts, so a run that stops early never leaves an old verdict standing for a cell it did not finish. A change of the kit or of the proof itself is not seen by this rule, and ``--again`` proves every cell whatever its verdict.
+A verdict left by an earlier run is kept, and its cell is not proved again, when it judged the same cell and corner, its four hashes and its ngspice version equal those of this run's files, proof source and ngspice, and its pins include every pin asked for. Its summary line then says that the verdict of an earlier run is kept, and its miss lines are printed again. Any other verdict of a cell on the command line is removed before the first deck starts, so a run that stops early never leaves an old verdict standing for a cell it did not finish. A verdict that lacks any of these fields is never kept. The kit Liberty of the corner, which sets the output loads, and the files that the model library includes are not hashed, so a change in them alone is not seen by this rule, and ``--again`` proves every cell whatever its verdict.
 
 Ctrl-C ends every running ngspice at once, and no queued deck starts after it. The verdicts already written stay, and one line on standard error names them. Every ngspice runs in its own process group with the Linux parent-death signal set to SIGKILL, so it also dies when the proof is killed outright. The exit codes are listed below.
 

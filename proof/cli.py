@@ -14,7 +14,7 @@ from pathlib import Path
 
 from proof import deck, judge, kit, liberty, logic, verdict
 from proof.errors import ProofError
-from proof.run import Runner, run_all, run_deck
+from proof.run import Runner, run_all, run_deck, version
 
 FEMTO = 1e-15
 INTERRUPTED = 130
@@ -76,6 +76,9 @@ class CellProof:
         self.pins = [pin for pin in self.cell.proved if not pins or pin in pins]
         self.report = report_path(library_path, reports)
         self.transition, self.edges, self.report_sha256 = read_report(self.report, self.cell)
+        self.root = None
+        self.kit = None
+        self.stamp = {}
         self.loads = {}
         self.decks = []
         self.results = []
@@ -87,17 +90,26 @@ class CellProof:
     def target(self, out):
         return Path(out) / self.cell.corner / f"{self.cell.name}.json"
 
-    def build(self, root, out):
-        netlist = kit.netlist_path(root, self.cell.name)
-        circuit = kit.subcircuit(netlist, self.cell.name)
-        models = kit.models_path(root, self.cell.process)
-        grid_file = kit.kit_liberty_path(root, self.cell.name, self.cell.corner)
+    def read_kit(self, root, read):
+        """kit_sha256 of the cell's kit netlist and model library, each file read once per run through read."""
+        self.root = kit.kit_root(root)
+        key = (kit.netlist_path(self.root, self.cell.name), kit.models_path(self.root))
+        if key not in read:
+            files = kit.KitFiles.read(*key)
+            read[key] = (files, verdict.kit_sha256(files))
+        self.kit, kit_sha256 = read[key]
+        self.kit.check_section(self.cell.process)
+        return kit_sha256
+
+    def build(self, out):
+        circuit = kit.subcircuit(self.kit.netlist, self.cell.name, self.kit.netlist_text)
+        grid_file = kit.kit_liberty_path(self.root, self.cell.name, self.cell.corner)
         self.loads = {output: kit.between(kit.load_grid(grid_file, self.cell.name, output))
                       for output in self.cell.outputs}
         self.folder = Path(out) / "run" / self.cell.corner / self.cell.name
         for pin in self.pins:
             lines, plan = deck.pin_deck(self.cell, circuit, pin, logic.states(self.cell, pin), self.transition,
-                                        self.loads, models, pin in self.cell.inputs)
+                                        self.loads, self.kit.models, pin in self.cell.inputs)
             self.decks.append((pin, lines, plan))
         self.results = [None] * len(self.decks)
 
@@ -178,9 +190,8 @@ def prove(args, jobs, out, runner):
         status = status or int(record["verdict"] != "pass")
 
     if proofs and not runner.stopped.is_set():
-        root = kit.kit_root(args.kit_root)
         for proof in proofs:
-            proof.build(root, out)
+            proof.build(out)
         status = max(status, run_cells(proofs, jobs, out, runner, standing, start))
 
     if runner.stopped.is_set():
@@ -198,16 +209,25 @@ def prove(args, jobs, out, runner):
 def sort_cells(args, out):
     """([CellProof to run], [(CellProof, record) kept from an earlier run]), every input read first."""
     proofs, kept, failure = [], [], None
+    try:
+        common = {"proof_sha256": verdict.proof_sha256(), "ngspice_version": version()}
+    except ProofError as error:
+        common, failure = None, error
+    read = {}
     for path in args.libraries:
         try:
             proof = CellProof(path, args.reports, args.pin)
+            kit_sha256 = proof.read_kit(args.kit_root, read)
         except ProofError as error:
             path = Path(path)
             (out / path.parent.name / f"{path.stem}.json").unlink(missing_ok=True)
             failure = failure or error
             continue
-        record = None if args.again else verdict.standing(proof.target(out), proof.cell, proof.report_sha256,
-                                                          proof.pins)
+        record = None
+        if common:
+            proof.stamp = dict(common, kit_sha256=kit_sha256)
+            if not args.again:
+                record = verdict.standing(proof.target(out), proof.cell, proof.report_sha256, proof.pins, proof.stamp)
         if record:
             kept.append((proof, record))
         else:

@@ -82,16 +82,43 @@ def netlist_path(root, cell):
     return existing(root / "libs.ref" / library / "spice" / f"{library}.spice", "kit netlist")
 
 
-def models_path(root, process):
-    path = existing(root / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
-    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", path.read_text(errors="replace"), re.M):
-        raise ProofError(f"{path}: has no section {process}")
-    return path
+def models_path(root):
+    return existing(root / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
 
 
 def kit_liberty_path(root, cell, corner):
     library = library_of(cell)
     return existing(root / "libs.ref" / library / "lib" / f"{library}__{corner}.lib", "kit Liberty of the corner")
+
+
+# ---- files read once -----------------------------------------------------------
+@dataclass(frozen=True)
+class KitFiles:
+    """A kit netlist and the model library that the decks name, as read."""
+
+    netlist: Path
+    netlist_data: bytes
+    models: Path
+    models_data: bytes
+
+    @classmethod
+    def read(cls, netlist, models):
+        return cls(netlist, read_bytes(netlist, "kit netlist"), models, read_bytes(models, "model library"))
+
+    def check_section(self, process):
+        if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", self.models_data.decode(errors="replace"), re.M):
+            raise ProofError(f"{self.models}: has no section {process}")
+
+    @property
+    def netlist_text(self):
+        return self.netlist_data.decode(errors="replace")
+
+
+def read_bytes(path, what):
+    try:
+        return Path(path).read_bytes()
+    except OSError as error:
+        raise ProofError(f"{path}: the {what} cannot be read: {error}") from None
 
 
 # ---- netlist -----------------------------------------------------------------
@@ -104,10 +131,12 @@ def spice_number(token):
     return float(match[1]) * scale
 
 
-def subcircuit(path, cell):
-    """The cell's subcircuit from the kit netlist, continuation lines joined."""
+def subcircuit(path, cell, source=None):
+    """The cell's subcircuit from the kit netlist at path, or from its text as read, continuation lines joined."""
+    if source is None:
+        source = Path(path).read_text(errors="replace")
     lines, inside = [], False
-    for raw in Path(path).read_text(errors="replace").splitlines():
+    for raw in source.splitlines():
         line = raw.strip()
         if not inside:
             words = line.split()

@@ -14,6 +14,8 @@ from pathlib import Path
 
 from proof.errors import ProofError
 
+VERSION = re.compile(r"\bngspice-\S+")
+VERSION_SECONDS = 10
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
 PARENT_DEATH = 1                     # PR_SET_PDEATHSIG of linux/prctl.h
@@ -29,6 +31,24 @@ def simulator():
     if not found:
         raise ProofError("ngspice is not on PATH")
     return found
+
+
+def version():
+    """The version word that ngspice -v prints, for example ngspice-45.
+
+    It runs in its own session, so that a Ctrl-C typed at the terminal reaches the proof alone.
+    """
+    try:
+        done = subprocess.run([simulator(), "-v"], capture_output=True, text=True, errors="replace",
+                              stdin=subprocess.DEVNULL, timeout=VERSION_SECONDS, start_new_session=True)
+    except subprocess.TimeoutExpired:
+        raise ProofError(f"ngspice -v did not end within {VERSION_SECONDS} s") from None
+    except OSError as error:
+        raise ProofError(f"ngspice -v did not start: {error}") from None
+    found = VERSION.search(done.stdout)
+    if done.returncode != 0 or not found:
+        raise ProofError(f"ngspice -v exited with {done.returncode} and printed no version")
+    return found[0]
 
 
 def figures(log, names):

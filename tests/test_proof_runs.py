@@ -4,6 +4,7 @@
 import hashlib
 import json
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -13,8 +14,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from proof import verdict
 from proof.errors import ProofError
-from proof.run import Runner, Stopped, run_all, run_deck
+from proof.run import Runner, Stopped, run_all, run_deck, version
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LINEAR = REPOSITORY / "tests" / "cases" / "proof" / "linear_capacitor.lib"
@@ -247,6 +249,19 @@ def test_each_verdict_holds_the_hashes_of_the_files_it_judged(interrupted, resum
         report = interrupted.base / "reports" / CORNER / f"{library.stem}.json"
         assert record["liberty_sha256"] == hashlib.sha256(library.read_bytes()).hexdigest()
         assert record["report_sha256"] == hashlib.sha256(report.read_bytes()).hexdigest()
+
+
+def test_each_verdict_holds_the_proof_kit_and_ngspice_it_was_made_with(interrupted, resumed):
+    netlist = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    for short in (FIRST, SECOND, THIRD):
+        record = json.loads(verdict_path(interrupted.base, short).read_text())
+        deck = interrupted.base / "proof" / "run" / CORNER / f"{LIBRARY}__{short}" / "A" / "deck.sp"
+        models = re.search(r"^\.lib (\S+) tt$", deck.read_text(), re.M)[1]
+        parts = [netlist.read_bytes(), models.encode(), Path(models).read_bytes()]
+        expected = hashlib.sha256(b"".join(len(part).to_bytes(8, "big") + part for part in parts)).hexdigest()
+        assert record["kit_sha256"] == expected
+        assert record["proof_sha256"] == verdict.proof_sha256()
+        assert record["ngspice_version"] == version()
 
 
 def test_each_verdict_names_the_pins_it_proved(interrupted, resumed):
