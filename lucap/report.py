@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from lucap.capacitance import START_SHARE
-from lucap.engine.pool import Usage
+from lucap.engine.timing import Usage
 
 FEMTO = 1e15
 

@@ -4,7 +4,7 @@
 from types import SimpleNamespace
 
 from lucap.bench import PoolRun, pool_lines
-from lucap.engine.pool import Timing, Usage
+from lucap.engine.timing import Timing, Usage
 
 
 def cell(name):

@@ -18,7 +18,8 @@ import pytest
 from conftest import REPOSITORY, processes, write_text
 from lucap import cli, report
 from lucap.engine.cache import Cache
-from lucap.engine.pool import Timing, usable_cores
+from lucap.engine.pool import usable_cores
+from lucap.engine.timing import Timing
 from lucap.errors import InputError
 
 GOOD_LIST = """\

@@ -5,7 +5,7 @@ import pytest
 
 from lucap.engine.deck import Bench, Circuit
 from lucap.engine.ngspice import NgSpice
-from lucap.engine.pool import run_bench
+from lucap.engine.worker import run_bench
 from lucap.errors import BenchError
 
 

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from lucap.capacitance import EdgeKey, EdgeRecord
-from lucap.engine.pool import Timing, Usage
+from lucap.engine.timing import Timing, Usage
 from lucap.errors import BenchError
 from lucap.kit import CORNERS
 from lucap.logic import Logic

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# worker.py : worker process loop and ngspice error-stream rules
+# ----------------------------------------------------------------------------
+import multiprocessing
+import multiprocessing.connection
+import os
+import re
+import signal
+import threading
+import time
+from pathlib import Path
+
+from lucap.errors import BenchError
+
+# A transient paused by a stop condition writes these lines to ngspice's error stream.
+CONDITION = re.compile(r"^\d+ *: condition met: stop\b")
+PAUSE = re.compile(r"^(\d+ *: condition met: stop\b|doAnalyses: pause requested$|(tran )?simulation interrupted$)")
+# A meas whose point lies past the data so far writes this line and leaves no vector.
+UNFOUND = "out of interval"
+
+
+# ---- error stream ----------------------------------------------------------
+def unpaused(errors):
+    """The error lines less those of a pause at a stop condition, which count only beside a condition line."""
+    if not any(CONDITION.match(line) for line in errors):
+        return list(errors)
+    return [line for line in errors if not PAUSE.match(line)]
+
+
+def run_bench(ngspice, bench):
+    """Run one bench on the loaded circuit, stage by stage, and read its meas vectors.
+
+    A stage before the last may leave a meas unfound, because the output can still be moving when the
+    pin's window is judged; the bench then goes on to its next stage. The last stage must find them all.
+    """
+    stages = (bench.commands, *bench.stages)
+    count = 0
+    try:
+        # a stop condition left by the bench before would pause this one
+        ngspice.command("delete all")
+        for count, commands in enumerate(stages, 1):
+            ngspice.errors.clear()
+            ngspice.notes.clear()
+            for command in commands:
+                ngspice.command(command)
+            final = count == len(stages)
+            errors = unpaused(ngspice.errors)
+            if errors and (final or any(line != UNFOUND for line in errors)):
+                raise BenchError("ngspice error: " + "; ".join(errors[:3]))
+            figures = {name: values[0] for name in bench.figures if (values := ngspice.vector(name))}
+            if missing := [name for name in bench.figures if name not in figures]:
+                if final:
+                    raise BenchError(f"the meas vector {missing[0]} is missing")
+                continue
+            if final or bench.until(figures):
+                break
+        ngspice.command("destroy all")
+        return figures
+    except BenchError as error:
+        error.stages = max(0, count - 1)
+        raise
+    finally:
+        ngspice.forget()
+
+
+# ---- process life ----------------------------------------------------------
+def watch_parent():
+    """End this process as soon as its parent dies, however it died, so that no worker is orphaned."""
+    parent = multiprocessing.parent_process()
+    if parent is None:
+        return
+
+    def watch():
+        multiprocessing.connection.wait([parent.sentinel])
+        os._exit(3)
+
+    threading.Thread(target=watch, name="parent-watch", daemon=True).start()
+
+
+def library_version():
+    from lucap.engine.ngspice import NgSpice
+    return NgSpice().version
+
+
+# ---- worker loop -----------------------------------------------------------
+def serve(ident, folder, tasks, results):
+    """Load one circuit and run the benches sent for it, reporting each bench as soon as it ends."""
+    # Ctrl-C reaches the whole process group; the parent alone decides, and stops the workers.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    watch_parent()
+    from lucap.engine.ngspice import NgSpice
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    try:
+        ngspice = NgSpice()
+    except Exception as error:  # reported to the parent, which fails the chunk
+        results.put(("failed", ident, f"worker {ident}: {error}"))
+        return
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    loaded = None
+    while (task := tasks.get()) is not None:
+        circuit, benches = task
+        refusal = ""
+        if loaded is None:
+            start = time.perf_counter()
+            try:
+                ngspice.circuit(list(circuit.lines))
+                loaded = circuit.key
+            except BenchError as error:
+                deck = folder / f"{circuit.name}.sp"
+                deck.write_text("\n".join(circuit.lines) + "\n")
+                refusal = (str(error), str(deck))
+            results.put(("parsed", ident, time.perf_counter() - start))
+        elif loaded != circuit.key:
+            refusal = (f"worker {ident} holds another circuit and takes no second one", "")
+        for index, bench in enumerate(benches):
+            if refusal or ngspice.exits:
+                error, deck = refusal or ("ngspice exited during an earlier bench of the chunk", "")
+                results.put(("bench", ident, index, None, error, deck, 0.0))
+                continue
+            start = time.perf_counter()
+            try:
+                figures, error, deck = run_bench(ngspice, bench), "", ""
+            except BenchError as failure:
+                deck = folder / (bench.label.replace("/", "_") + ".sp")
+                deck.write_text("\n".join(bench.deck(getattr(failure, "stages", None))) + "\n")
+                figures, error, deck = None, str(failure), str(deck)
+                if not ngspice.exits:
+                    ngspice.command("destroy all")
+            results.put(("bench", ident, index, figures, error, deck, time.perf_counter() - start))
+        results.put(("chunk", ident, bool(ngspice.exits)))
+        if ngspice.exits:
+            return
