@@ -1,14 +1,23 @@
 # ----------------------------------------------------------------------------
 # test_cache.py : tests of the bench cache and the bench key
 # ----------------------------------------------------------------------------
+import math
+import os
 import sqlite3
+import subprocess
+import sys
 from dataclasses import replace
 
 import pytest
 
+from conftest import REPOSITORY, write_text
+from lucap import logic
+from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import Bench, Circuit
+from lucap.engine.pool import probe_version
 from lucap.errors import CacheError
+from lucap.kit import CORNERS, Kit
 
 VERSION = "ngspice-45"
 CIRCUIT = Circuit("c", ("* title", "R1 a 0 1e3", "V1 a 0 1.8", ".end"))
@@ -200,6 +209,125 @@ def test_cache_damaged_while_open(tmp_path, action):
         action(cache)
     assert str(path) in str(caught.value)
     cache.close()
+
+
+# ---- damaged row -----------------------------------------------------------
+# Each text replaces the figures of one row; None stands for an SQL null.
+DAMAGED_ROWS = pytest.mark.parametrize("figures, problem", [
+    ('{"dc_y": 1.8', "holds figures that are not JSON"),
+    ("not figures", "holds figures that are not JSON"),
+    ("[1.8]", "holds a JSON list in place of an object of figures"),
+    ("1.8", "holds a JSON number in place of an object of figures"),
+    ("null", "holds a JSON null in place of an object of figures"),
+    (None, "holds no figures"),
+    ('{"dc_y": "1.8"}', 'holds "1.8" as its figure dc_y, not a number'),
+    ('{"dc_y": null}', "holds null as its figure dc_y, not a number"),
+    ('{"dc_y": true}', "holds true as its figure dc_y, not a number"),
+    ('{"dc_y": [1.8]}', "holds [1.8] as its figure dc_y, not a number"),
+], ids=["cut short", "plain text", "list", "number", "json null", "sql null", "string value", "null value",
+        "boolean value", "list value"])
+
+
+def damage_row(path, key, figures):
+    db = sqlite3.connect(path)
+    with db:
+        assert db.execute("update bench set figures = ? where key = ?", (figures, key)).rowcount == 1
+    db.close()
+
+
+@DAMAGED_ROWS
+def test_a_row_whose_figures_are_not_an_object_of_numbers_is_a_damaged_cache(tmp_path, figures, problem):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_many([("k1", "inv_1/logic", {"dc_y": 1.8}), ("k2", "inv_1/other", {"dc_y": 0.0})])
+    damage_row(path, "k1", figures)
+    with pytest.raises(CacheError) as caught:
+        cache.get("k1")
+    assert caught.value.exit_code == 2
+    assert str(caught.value) == (f"the cache {path} is damaged (the row of inv_1/logic {problem}); "
+                                 "run again with --fresh, which simulates every bench afresh and writes its row anew")
+    assert cache.get("k2") == {"dc_y": 0.0}
+    cache.close()
+
+
+def test_a_blob_in_place_of_figures_is_a_damaged_cache(tmp_path):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_many([("k1", "inv_1/logic", {"dc_y": 1.8})])
+    damage_row(path, "k1", b'{"dc_y": 1.8}')
+    with pytest.raises(CacheError, match="holds a blob in place of its figures"):
+        cache.get("k1")
+    cache.close()
+
+
+@pytest.mark.parametrize("stored, names", [
+    ({"dc_y": 1.8, "dc_z": 0.0}, ("dc_y",)),
+    ({"dc_y": 1.8}, ("dc_y", "dc_z")),
+    ({}, ("dc_y",)),
+], ids=["one name more", "one name less", "none"])
+def test_a_row_without_exactly_the_bench_figures_is_a_damaged_cache(tmp_path, stored, names):
+    cache = Cache(tmp_path / "cache.sqlite")
+    cache.put_many([("k1", "inv_1/logic", stored)])
+    with pytest.raises(CacheError, match=r"is damaged \(the row of inv_1/logic holds the figures .*--fresh"):
+        cache.get("k1", names)
+    cache.close()
+
+
+def test_a_row_of_numbers_is_served_whatever_their_value(tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite")
+    stored = {"q": -1.25e-15, "n": 3, "big": 1e300, "nan": float("nan"), "inf": float("-inf")}
+    cache.put_many([("k1", "edge", stored)])
+    for names in (("q", "n", "big", "nan", "inf"), None):
+        found = cache.get("k1", names)
+        assert math.isnan(found.pop("nan"))
+        assert found == {"q": -1.25e-15, "n": 3, "big": 1e300, "inf": float("-inf")}
+    cache.close()
+
+
+INV_LIST = """\
+kit      = "sky130A"
+library  = "sky130_fd_sc_hd"
+corners  = ["tt_025C_1v80"]
+cells    = ["inv_1"]
+"""
+
+
+def first_logic_bench():
+    kit, corner = Kit(), CORNERS["tt_025C_1v80"]
+    return logic.benches(Setup(kit, kit.cell("inv_1"), corner, kit.header(corner)))[0]
+
+
+@pytest.fixture(scope="module")
+def logic_key():
+    bench = first_logic_bench()
+    return bench.key(probe_version()), bench.label, bench.figures
+
+
+@pytest.mark.parametrize("figures, problem", [
+    ('{"dc_y": 1.8', "holds figures that are not JSON"),
+    ("[1.8]", "holds a JSON list in place of an object of figures"),
+    ("1.8", "holds a JSON number in place of an object of figures"),
+    ("null", "holds a JSON null in place of an object of figures"),
+    ('{"dc_y": "1.8"}', 'holds "1.8" as its figure dc_y, not a number'),
+], ids=["cut short", "list", "number", "null", "string value"])
+def test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice(tmp_path, logic_key, figures, problem):
+    key, label, names = logic_key
+    assert names == ("dc_y",)
+    out = tmp_path / "out"
+    path = out / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_many([(key, label, {"dc_y": 1.8})])
+    cache.close()
+    damage_row(path, key, figures)
+    cells = write_text(tmp_path / "cells.toml", INV_LIST)
+    done = subprocess.run([sys.executable, "-m", "lucap", "characterise", str(cells), "--out", str(out), "--jobs", "1"],
+                          cwd=REPOSITORY, env={**os.environ, "LUCAP_JOBS": "1"}, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 2, done.stderr
+    assert "Traceback" not in done.stderr, done.stderr
+    assert (f"lucap: error: the cache {path} is damaged (the row of {label} {problem}); run again with --fresh, "
+            "which simulates every bench afresh and writes its row anew") in done.stderr
+    assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite"]
 
 
 # ---- bench key -------------------------------------------------------------

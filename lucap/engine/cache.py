@@ -9,12 +9,35 @@ from lucap.errors import CacheError
 
 DAMAGED = (sqlite3.SQLITE_CORRUPT, sqlite3.SQLITE_NOTADB)
 RECOVERY = "run again with --fresh, which moves the damaged file aside and starts a new cache"
+ROW_RECOVERY = "run again with --fresh, which simulates every bench afresh and writes its row anew"
 
 
 class Damaged(sqlite3.DatabaseError):
     """Raised where quick_check reports problems as rows rather than as an exception."""
 
     sqlite_errorcode = sqlite3.SQLITE_CORRUPT
+
+
+JSON_KINDS = {list: "list", int: "number", float: "number", str: "string", bool: "boolean", type(None): "null"}
+
+
+def stored_figures(text, names=None):
+    """The figures of a row as put_many stored them. A ValueError says what the row holds instead."""
+    if not isinstance(text, str):
+        raise ValueError("holds no figures" if text is None else "holds a blob in place of its figures")
+    try:
+        figures = json.loads(text)
+    except ValueError:
+        raise ValueError("holds figures that are not JSON") from None
+    if not isinstance(figures, dict):
+        raise ValueError(f"holds a JSON {JSON_KINDS.get(type(figures), 'value')} in place of an object of figures")
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"holds {json.dumps(value)} as its figure {name}, not a number")
+    if names is not None and set(figures) != set(names):
+        raise ValueError(f"holds the figures {', '.join(sorted(figures)) or 'none'}, "
+                         f"not {', '.join(sorted(names))}")
+    return figures
 
 
 class Cache:
@@ -63,16 +86,24 @@ class Cache:
 
     # ---- rows --------------------------------------------------------------
     # A binding error is a fault of the caller rather than of the file, so it keeps its traceback.
-    def get(self, key):
+    def get(self, key, names=None):
+        """The figures stored under key, or None. Where names are given the row must hold exactly those."""
         if self.fresh:
             return None
         try:
-            row = self.db.execute("select figures from bench where key = ?", (key,)).fetchone()
+            row = self.db.execute("select label, figures from bench where key = ?", (key,)).fetchone()
         except sqlite3.ProgrammingError:
             raise
         except sqlite3.DatabaseError as error:
             raise self._failed("read", error) from None
-        return json.loads(row[0]) if row else None
+        if row is None:
+            return None
+        label, text = row
+        try:
+            return stored_figures(text, names)
+        except ValueError as problem:
+            raise CacheError(f"the cache {self.path} is damaged (the row of {label} {problem}); "
+                             f"{ROW_RECOVERY}") from None
 
     def put_many(self, rows):
         """Store (key, label, figures) rows in one transaction."""
@@ -103,7 +134,7 @@ class Cache:
 class NoCache:
     """Stands in where a run must simulate everything afresh."""
 
-    def get(self, key):
+    def get(self, key, names=None):
         return None
 
     def put_many(self, rows):

@@ -104,7 +104,7 @@ class Pool:
         """Queue a bench; done(result) is called from drain(). Urgent benches gate others, so a circuit
         with one waiting is served before any circuit without."""
         key = bench.key(self.ngspice_version())
-        if (figures := self.cache.get(key)) is not None:
+        if (figures := self.cache.get(key, bench.figures)) is not None:
             self.timing.served(bench.circuit.name)
             self.ready.append((done, Result(bench.label, figures, cached=True)))
             return
