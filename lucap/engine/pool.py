@@ -12,7 +12,7 @@ from pathlib import Path
 
 from lucap.engine import schedule
 from lucap.engine.timing import Timing, bench_seconds, spend
-from lucap.engine.worker import library_version, serve
+from lucap.engine.worker import interrupts_held, library_version, serve
 
 CHUNK = 16
 SHARED = 4
@@ -187,7 +187,8 @@ class Pool:
         tasks = self.context.Queue()
         process = self.context.Process(target=serve, daemon=True, name=f"lucap-w{slot}",
                                        args=(ident, self.run_root / f"w{slot}", tasks, self.results))
-        process.start()
+        with interrupts_held():
+            process.start()
         worker = Worker(ident, slot, process, tasks)
         self.workers[ident] = worker
         return worker
@@ -320,5 +321,7 @@ class Pool:
 def probe_version():
     """The ngspice version, asked of the library in a short-lived process."""
     context = multiprocessing.get_context("spawn")
-    with context.Pool(1) as pool:
+    with interrupts_held():
+        pool = context.Pool(1)
+    with pool:
         return pool.apply(library_version)

@@ -8,6 +8,8 @@ import re
 import signal
 import threading
 import time
+from contextlib import contextmanager
+from multiprocessing import resource_tracker
 from pathlib import Path
 
 from lucap.errors import BenchError
@@ -75,6 +77,23 @@ def watch_parent():
         os._exit(3)
 
     threading.Thread(target=watch, name="parent-watch", daemon=True).start()
+
+
+@contextmanager
+def interrupts_held():
+    """Start child processes inside this block so that they never see Ctrl-C.
+
+    A signal mask survives fork and exec, so a child started with SIGINT blocked keeps it blocked while
+    Python starts and imports, before it could ignore the signal; the parent decides and ends it. The
+    resource tracker is started first because its own start unblocks SIGINT. A SIGINT that reaches the
+    parent meanwhile is delivered when the block ends.
+    """
+    resource_tracker.ensure_running()
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
 
 
 def library_version():
