@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # characterise.py : a cell list at its corners, from benches to records
 # ----------------------------------------------------------------------------
+import sys
+import time
 from dataclasses import dataclass, field
 from functools import partial
 
@@ -210,13 +212,68 @@ def logic_done(pool, result, outcomes):
     submit_edges(pool, result)
 
 
-def characterise(kit, cells, corners, pool):
+# ---- progress --------------------------------------------------------------
+def to_stderr(line):
+    print(line, file=sys.stderr)
+
+
+class Progress:
+    """Counts the benches of a run and reports each cell once none of its benches is outstanding."""
+
+    def __init__(self, say=to_stderr):
+        self.say = say
+        self.start = time.monotonic()
+        self.submitted = 0
+        self.done = 0
+
+    def report(self, result):
+        state = "done" if result.ok else "failed"
+        seconds = time.monotonic() - self.start
+        self.say(f"lucap: {result.setup.cell.name} at {result.setup.corner.name} {state}, "
+                 f"{self.done} of {self.submitted} benches, {seconds:.0f} s")
+
+
+class CellPool:
+    """The pool as one cell's benches see it. A callback may submit more benches, so the cell is
+    finished only when nothing is outstanding after a callback has run."""
+
+    def __init__(self, pool, progress, result, finish):
+        self.pool, self.progress, self.result, self.finish = pool, progress, result, finish
+        self.outstanding = 0
+
+    def submit(self, bench, done, urgent=False):
+        self.outstanding += 1
+        self.progress.submitted += 1
+        self.pool.submit(bench, partial(self.arrived, done), urgent)
+
+    def arrived(self, done, outcome):
+        self.progress.done += 1
+        done(outcome)
+        self.outstanding -= 1
+        if not self.outstanding:
+            self.finish(self.result)
+
+
+def settle(progress, result):
+    """Reduce a cell whose benches are all in, and report it."""
+    if result.ok:
+        try:
+            reduce(result)
+        except BenchError as error:
+            result.error = f"{result.setup.cell.name}: {error}"
+    progress.report(result)
+
+
+# ---- run -------------------------------------------------------------------
+def characterise(kit, cells, corners, pool, say=to_stderr):
     """CellResults for every cell at every corner. A cell whose bench fails carries its error and no
     records.
 
     Every cell's logic is submitted at once, and each cell's edges as soon as its truth table is known,
-    so that the pool runs the whole list in one drain.
+    so that the pool runs the whole list in one drain. Each cell is reduced as soon as its last bench
+    is in, and say gets one progress line for it.
     """
+    progress = Progress(say)
     results = []
     for corner in corners:
         header = kit.header(corner)
@@ -227,17 +284,9 @@ def characterise(kit, cells, corners, pool):
             result.grid = transition_grid(kit, setup)
             results.append(result)
     for result in results:
-        gather(pool, logic.benches(result.setup), partial(logic_done, pool, result), urgent=True)
+        cell_pool = CellPool(pool, progress, result, partial(settle, progress))
+        gather(cell_pool, logic.benches(result.setup), partial(logic_done, cell_pool, result), urgent=True)
     pool.drain()
-
-    # ---- reduction
-    for result in results:
-        if not result.ok:
-            continue
-        try:
-            reduce(result)
-        except BenchError as error:
-            result.error = f"{result.setup.cell.name}: {error}"
     return results
 
 
