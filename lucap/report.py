@@ -6,7 +6,7 @@ from pathlib import Path
 
 from lucap import fields
 from lucap.capacitance import START_SHARE
-from lucap.engine.pool import Usage
+from lucap.engine.timing import Usage
 from lucap.files import write_text
 
 FEMTO = 1e15

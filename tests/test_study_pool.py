@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from types import SimpleNamespace
 
-from lucap.engine.pool import Timing, Usage
+from lucap.engine.timing import Timing, Usage
 from lucap.studies.pool import PoolRun, pool_lines
 
 
