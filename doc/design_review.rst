@@ -432,3 +432,93 @@ The table below holds the cases found while the fit was built and the nine cells
      - Each proof fault's build characterises nor4b_1 alone, the cell it is planted in.
      - The three proof entries of ``signoff/lucap.toml``, run whole by CI.
 
+
+9. Cases of the review of the proof and the nine cells
+=======================================================
+
+A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a user who relies on it would, in 40 cases. The table below holds its 13 failures and the cases found while they were mended. Each covering test fails on the code before its mend, except where the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - A cache row whose figures are not the expected JSON object ended ``characterise`` with a traceback and exit 1. A row holding ``null`` was taken as a miss and simulated again without a word.
+     - medium
+     - A served row must be a JSON object holding exactly the bench's figure names with numbers, or the damaged-cache message with its ``--fresh`` advice is given, exit 2.
+     - ``tests/test_cache.py``: ``test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice`` (five rows) and the unit tests of ``Cache.get``.
+   * - F2
+     - Ctrl-C in the first second of ``characterise``, while sympy is imported, printed a traceback of 21 to 52 lines.
+     - low
+     - ``lucap/__main__.py`` catches the interrupt around every import and the run, prints one line and exits 130. SIGINT stays blocked until the exit, because CPython kills itself by SIGINT at exit once a KeyboardInterrupt has passed through an exec of a string, and the exit code would then be -2. Worker and version-probe children start with SIGINT blocked.
+     - ``tests/test_interrupt.py``: Ctrl-C while a module is imported, swept over the start, and as the workers start.
+   * - F3
+     - Ctrl-C during the proof let every queued deck run to its end, then printed a traceback and exit 130 about 20 s later.
+     - medium
+     - The proof ends every running ngspice at once, starts no queued deck, prints one line naming the verdicts kept, and exits 130.
+     - ``tests/test_proof_runs.py``: ``test_ctrl_c_ends_the_decks_at_once_with_one_line_and_exit_130``, ``test_no_queued_deck_starts_after_ctrl_c``.
+   * - F4
+     - Ctrl-C after one cell's decks finished kept no verdict for any cell.
+     - medium
+     - Each cell's verdict is written as soon as its own decks finish. A rerun keeps a verdict whose Liberty file, report, kit netlist and models, ngspice version and proof code all hash as they did, and skips its cell; ``--again`` proves every cell.
+     - ``tests/test_proof_runs.py``: ``test_a_cell_whose_decks_finished_keeps_its_verdict_after_ctrl_c``, ``test_a_rerun_proves_only_the_cells_left``; ``tests/test_proof_verdict.py``: the keep rule.
+   * - F5
+     - After SIGKILL of the proof its ngspice children ran on for 8 to 9 s under PID 1.
+     - medium
+     - Each ngspice runs in its own process group with the parent-death signal set to SIGKILL, and is started and waited for by one pool thread, which outlives it.
+     - ``tests/test_proof_runs.py``: ``test_ngspice_dies_with_a_killed_proof``.
+   * - F6
+     - A per-cell Liberty file replaced by one with capacitance times 10 and an older file time (as ``cp -p`` gives) was merged under the old pass.
+     - high
+     - The verdict records the SHA-256 of the Liberty file and of the report as the proof read and parsed them. The merge refuses a verdict whose hash differs from the file as it stands, naming both, exit 2. The file-time check is gone.
+     - ``tests/test_merge.py``: ``test_a_liberty_file_replaced_under_an_old_pass_is_refused``; ``tests/test_proof_runs.py``: ``test_each_verdict_holds_the_hashes_of_the_files_it_judged``.
+   * - F7
+     - ``python -m proof CELL.lib --pin A`` after pin B's capacitance was cut by 10, then ``lucap merge``: the proof passed, the merge exited 0, and B stood at a tenth of its value in the merged library.
+     - high
+     - The verdict names the pins it proved, and the merge admits a cell only when they hold every input and three-state pin of its Liberty file.
+     - ``tests/test_merge.py``: ``test_a_proof_of_one_pin_does_not_admit_a_cell_whose_other_pin_was_cut``; ``tests/test_proof_runs.py``: ``test_each_verdict_names_the_pins_it_proved``.
+   * - F8
+     - ``lucap merge --corner ss_125C_1v60`` with a cell list that has only tt ended with a traceback and exit 1.
+     - low
+     - Exit 2 naming the corner and the corners of the list.
+     - ``tests/test_merge.py``: ``test_a_corner_that_the_cell_list_lacks_fails_naming_both``.
+   * - F9
+     - Two ``characterise`` runs at once on one ``--out`` left ``reports/CORNER/run.txt`` of the last run only.
+     - medium
+     - A run takes a lock on ``OUT/lock`` once its cache is open, and a second run is refused naming the folder and the holder's process, exit 2.
+     - ``tests/test_output.py``: ``test_a_second_run_on_one_out_is_refused_while_the_first_holds_it``.
+   * - F10, F11, F12
+     - ``--out`` on a read-only or full file system, for ``characterise`` and ``merge``: a traceback and exit 1, with 0-byte reports or ``.lib.NNNN.tmp`` files left behind.
+     - medium
+     - Every file is written through one helper that writes a temporary file, renames it and removes it on failure, and every failure to write or to make a folder exits 2 naming the path and the system's reason. The cache keeps what it held.
+     - ``tests/test_output.py`` and ``tests/test_merge.py``: characterise and merge onto a read-only and onto a full tmpfs mounted by the test, which fails when the mount cannot be made.
+   * - F13
+     - ``characterise LIST --cell nand2_1``, where the list has only inv_1, characterised nand2_1.
+     - low
+     - Exit 2 naming the cell and the list.
+     - ``tests/test_cli.py``: ``test_cell_option_not_in_the_cell_list_exits_2_naming_both``.
+   * - F14
+     - ``.ci/run`` with a PATH that lacks the system administration folders printed ``ldconfig: command not found`` and installed libngspice0 again.
+     - low
+     - The missing packages are found by ``.ci/packages``, which looks libngspice up through the loader cache as the engine does (``ctypes.util.find_library``), whatever PATH holds.
+     - ``tests/test_ci.py``. The old check, run under the same PATH, printed ``ldconfig: command not found``. The test cannot run the old check itself, because it lived inside ``.ci/run``.
+   * - R1
+     - The first form of the proof's rerun rule kept a verdict whose Liberty file and report were unchanged, although the proof's own code, the kit netlist, the models or ngspice could have changed since.
+     - high
+     - The verdict also records ``proof_sha256``, ``kit_sha256`` and ``ngspice_version``, and a verdict is kept only when all match.
+     - ``tests/test_proof_verdict.py``: each field changed or missing.
+   * - R2
+     - The rerun rule does not hash the files that the model library includes, nor the kit Liberty whose load grid sets the proof's loads, so a change to those alone leaves a verdict kept.
+     - low
+     - None yet. The kit is installed read-only on this machine and ``--again`` proves every cell. CI starts from a clean clone, where no verdict is kept.
+     - Stated in the Lucap capacitance proof, section 4.
+   * - R3
+     - Ctrl-C in the first tens of milliseconds of ``python -m lucap``, during Python's own start-up before any line of the package runs, still prints Python's own output.
+     - low
+     - None. No code of the package runs yet.
+     - Not tested.

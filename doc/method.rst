@@ -21,7 +21,9 @@ One pool serves a whole run, every corner included. A bench is submitted with a 
 
 Benches wait in one queue per circuit. An idle worker takes up to 16 benches of the circuit it holds, fewer when the queue would otherwise not be shared out evenly among the workers that hold it. A circuit that no worker holds is given a worker, in a free slot or in place of an idle worker whose circuit has nothing waiting. A circuit that h workers hold gets another only when its waiting work W exceeds P h (h + 1), where P is a parse, because only then does W / h exceed P + W / (h + 1). W is the waiting benches times their measured mean time for their kind (a logic point or an edge bench), and P is the run's mean parse time. Logic points gate everything after them, so a circuit with one waiting goes first. Among the rest, the circuit that would take longest as it stands goes first (P + W unheld, W / h held). When three workers in a row die or fail to start, every bench left fails with that reason, so a run ends rather than restarting workers without end.
 
-Each worker reports every bench as soon as it ends, and the parent stores the results of a chunk in one transaction when the chunk ends. A worker ignores SIGINT, because Ctrl-C reaches the whole process group and the parent alone decides. A thread in each worker watches the parent's process sentinel and ends the worker the moment the parent dies, however it died. When the parent stops on an exception or on Ctrl-C, it first stores every bench it has received, then ends its workers at once rather than waiting for their chunks. The run report gives the worker time of each cell (model parses and benches, summed over the workers that served its two circuits) with its parse share.
+Each worker reports every bench as soon as it ends, and the parent stores the results of a chunk in one transaction when the chunk ends. A worker ignores SIGINT, because Ctrl-C reaches the whole process group and the parent alone decides. A thread in each worker watches the parent's process sentinel and ends the worker the moment the parent dies, however it died. When the parent stops on an exception or on Ctrl-C, it first stores every bench it has received, then ends its workers at once rather than waiting for their chunks. The run report gives the worker time of each cell (model parses and benches, summed over the workers that served its two circuits) with its parse share. A cell is finished when none of its benches is outstanding after a callback has run, and it is then reduced and one progress line is printed on stderr (cell, corner, benches done of those submitted so far in the run, and seconds since the start).
+
+The engine is laid out in four files. ``engine/worker.py`` holds the worker process and ngspice's error-stream rules, ``engine/schedule.py`` the rule above as a pure function, ``engine/timing.py`` the time accounting, and ``engine/pool.py`` submitting, draining, collecting and closing.
 
 The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
 
@@ -289,7 +291,9 @@ The two ``lucap_`` attributes are declared with ``define`` and carry the load fo
 6.2 Files and merge
 -------------------
 
-Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. A cell that failed at any corner of the cell list, or whose proof verdict there is a miss, is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A proof verdict that is missing, garbled, older than its Liberty file or written for another cell or corner fails the merge with exit 2.
+Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. Reports, failure markers and the merged library are written the same way. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. A run holds a lock on its ``--out`` folder (``OUT/lock``) from the opening of the cache to its end, and a second run on the same folder is refused while the first holds it.
+
+Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. The merge first admits cells and then joins their Liberty text. A cell is admitted at a corner only when its proof verdict judges that cell and corner with the word pass, its ``liberty_sha256`` and ``report_sha256`` equal the SHA-256 of the Liberty file and report as they stand, and its ``pins`` hold every input and three-state pin of the Liberty file. The proof verdict format is given in the Lucap capacitance proof, section 4. A cell that failed at any corner of the cell list, or whose verdict there is a miss, is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A verdict that is missing, garbled, written for another cell or corner, written for other bytes of its Liberty file or report, or short of a pin fails the merge with exit 2 and names the verdict and the file.
 
 7. Errors and bad input
 =======================
@@ -320,10 +324,20 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - one worker per core that the process may run on, at most 256
    * - an ``--out`` of ``characterise``, ``merge`` or ``study`` that is a file or lies under one
      - error naming the path, exit 2, nothing simulated or written
+   * - a ``--cell`` that the cell list does not hold
+     - error naming the cell and the cell list, exit 2, nothing simulated or written
+   * - a ``merge --corner`` that the cell list does not hold
+     - error naming the corner and the corners of the list, exit 2, nothing written
+   * - an ``--out`` on a read-only or full file system, for ``characterise`` or ``merge``
+     - error naming the path and the system's reason, exit 2; no partial or temporary file is left, and the cache keeps what it held
+   * - a second ``characterise`` on an ``--out`` that a running one holds
+     - error naming the folder and the process that holds it, exit 2, nothing simulated or written
    * - a damaged ``cache.sqlite`` (truncated, or holding other bytes)
      - error naming the file and telling the user to run again with ``--fresh``, exit 2
    * - a damaged ``cache.sqlite`` with ``--fresh``
      - the file is renamed to ``cache.sqlite.damaged-N`` with the first free N, one line names it, and a new cache is started
+   * - a cache row whose figures are not a JSON object holding exactly the bench's figures as numbers
+     - error naming the file and telling the user to run again with ``--fresh``, which simulates every bench afresh and writes its row anew, exit 2
    * - a cache that cannot be opened, read or written for another reason (for example a folder in its place)
      - error naming the file and the SQLite message, exit 2
    * - a cell list or ``--out`` given as an absolute path
@@ -338,6 +352,8 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
    * - Ctrl-C during a run
      - every bench received is stored, the workers are ended at once, one line says how many benches of the run are safe in the cache, exit 130
+   * - Ctrl-C before the run starts (while modules are imported or options are checked)
+     - one line, ``lucap: interrupted``, exit 130, nothing written
    * - the parent killed (SIGKILL included)
      - each worker ends by itself within about a second, so no worker or resource tracker is left
    * - a worker that dies during a chunk

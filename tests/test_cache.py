@@ -327,7 +327,7 @@ def test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice(tmp_path, l
     assert "Traceback" not in done.stderr, done.stderr
     assert (f"lucap: error: the cache {path} is damaged (the row of {label} {problem}); run again with --fresh, "
             "which simulates every bench afresh and writes its row anew") in done.stderr
-    assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite"]
+    assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite", "lock"]
 
 
 # ---- bench key -------------------------------------------------------------

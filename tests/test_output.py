@@ -44,9 +44,12 @@ def rows(out):
         return db.execute("select key, label, figures from bench order by key").fetchall()
 
 
+PROGRESS = re.compile(r"lucap: \S+ at \S+ (done|failed), \d+ of \d+ benches, \d+ s")
+
+
 def failure(stderr, reason):
-    """The path of the one error line that names a path and the system's reason."""
-    lines = stderr.strip().splitlines()
+    """The path of the one error line that names a path and the system's reason; progress lines aside."""
+    lines = [line for line in stderr.strip().splitlines() if not PROGRESS.fullmatch(line)]
     assert "Traceback" not in stderr and len(lines) == 1, stderr
     found = re.fullmatch(rf"lucap: error: (\S+) cannot be (?:written|made): {reason}", lines[0])
     assert found, lines[0]

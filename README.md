@@ -11,17 +11,18 @@ make        # characterise, prove, merge and sign off the library
 make test   # tests, the CI sample, its proof, its sign-off and the pending list
 ```
 
-`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy, liberty-parser and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, proves the written capacitance of each of them, merges the cells that passed into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes of Lucap and of the proof, 1 to 256 (default: one per core that the process may run on). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache.
+`make` runs the main job. It sets up a Python virtual environment in `.venv` (numpy, sympy, liberty-parser and pytest from PyPI), characterises the cell list `cells/library.toml` at its corners, writes one Liberty file per cell and corner under `build/cells/CORNER/`, proves the written capacitance of each of them, merges the cells that passed into `build/lib/CORNER/lucap_CORNER.lib`, and runs `signoff run signoff/library.toml`. `JOBS=N` sets the number of ngspice worker processes of Lucap and of the proof, 1 to 256 (default: one per core that the process may run on). Ctrl-C stops a run with exit 130 after storing every finished bench, and a rerun resumes from the cache. Both `characterise` and the proof print one progress line per finished cell on stderr.
 
-The proof is a separate package (`python -m proof`) that checks the written capacitance independently of Lucap. It reads each per-cell Liberty file with its report, drives the pin through a resistor in ngspice, and compares the response with that of a linear capacitor of the written value. It writes one verdict per cell and corner to `build/proof/CORNER/CELL.json`, either `pass` or `miss` with every missed point. The exit codes of the proof decide how make goes on.
+The proof is a separate package (`python -m proof`) that checks the written capacitance independently of Lucap. It reads each per-cell Liberty file with its report, drives the pin through a resistor in ngspice, and compares the response with that of a linear capacitor of the written value. It writes one verdict per cell and corner to `build/proof/CORNER/CELL.json` as soon as that cell's decks are done, either `pass` or `miss` with every missed point. A rerun keeps a verdict whose Liberty file, report, kit netlist, models, ngspice and proof code are unchanged and skips its cell, and `--again` proves every cell. Ctrl-C ends every ngspice of the proof at once with exit 130 and keeps the verdicts already written. The exit codes of the proof decide how make goes on.
 
 | proof exit | meaning | make |
 |---|---|---|
 | 0 | every cell passed | goes on to the merge |
 | 1 | at least one point missed | goes on to the merge, which leaves the missed cell out |
 | 2 | the proof could not run (a missing or garbled file, an ngspice failure) | stops |
+| 130 | interrupted by Ctrl-C | stops |
 
-The merge reads the verdict of every written cell at every corner of the cell list. A cell that missed at any corner is left out of every corner's library, and the merge prints each miss with its pin, edge, side-input state and error. A verdict that is missing, does not parse, names another cell or corner, carries a word other than `pass` or `miss`, or is older than its Liberty file fails the merge with exit 2.
+The merge reads the verdict of every written cell at every corner of the cell list. A cell that missed at any corner is left out of every corner's library, and the merge prints each miss with its pin, edge, side-input state and error. A cell is admitted only when its verdict was written for the Liberty file and report as they stand (their SHA-256 in the verdict) and proved every input and three-state pin of the Liberty file. A verdict that is missing, does not parse, names another cell or corner, carries a word other than `pass` or `miss`, judged other bytes of either file or left a pin unproved fails the merge with exit 2.
 
 `make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), proves and merges it, has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
 
@@ -57,6 +58,7 @@ The files below are written under `build/` and never committed.
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
+| `build/lock` | the lock that a running `characterise` holds on its `--out` folder |
 | `build/pool-bench.txt`, `build/pool-jN/` | report and run folders of the pool study at N jobs |
 
 ## Other targets
