@@ -522,3 +522,13 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
      - low
      - None. No code of the package runs yet.
      - Not tested.
+   * - R4
+     - The progress line of ``characterise`` comes when a cell is finished, and the pool interleaves every cell of a run, so the first line comes late. The CI sample on two cores printed its first line at 542 s of 612 s, and run 06da6c9 on five workers at 191 s of 219 s.
+     - low
+     - None. The lines follow the cells as they finish, one per cell, and the order of the work is the scheduler's, which this change leaves as it was.
+     - ``tests/test_progress.py``; the logs of the two runs named.
+   * - R5
+     - A relative ``--kit-root`` of the proof was written into each deck's ``.lib`` line as it stood, and ngspice, which runs in the deck's own folder, would look for the models from there.
+     - low
+     - The kit root is made absolute before any deck is written.
+     - ``tests/test_proof_rules.py``: ``test_a_relative_kit_root_is_made_absolute``.

@@ -58,7 +58,8 @@ def kit_root(root=None):
     base = root or os.environ.get("PDK_ROOT")
     if not base:
         raise ProofError("PDK_ROOT is not set, so the kit cannot be found")
-    path = Path(base) / KIT
+    # absolute, because each deck runs in its own folder and names the models by this path
+    path = Path(base).resolve() / KIT
     if not path.is_dir():
         raise ProofError(f"the kit {KIT} is not under {base}")
     return path

@@ -334,6 +334,13 @@ def test_a_load_grid_of_one_point_fails():
         kit.between([8 * FEMTO])
 
 
+def test_a_relative_kit_root_is_made_absolute(tmp_path, monkeypatch):
+    (tmp_path / "pdk" / kit.KIT).mkdir(parents=True)
+    monkeypatch.chdir(tmp_path)
+    found = kit.kit_root("pdk")
+    assert found.is_absolute() and found == tmp_path.resolve() / "pdk" / kit.KIT
+
+
 def test_a_missing_kit_root_fails(tmp_path):
     with pytest.raises(ProofError):
         kit.kit_root(str(tmp_path))
