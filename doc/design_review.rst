@@ -532,3 +532,8 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
      - low
      - The kit root is made absolute before any deck is written.
      - ``tests/test_proof_rules.py``: ``test_a_relative_kit_root_is_made_absolute``.
+   * - R6
+     - A Ctrl-C that lands inside a weakref callback or a finaliser, such as the module lock's callback of an import, is printed by Python as "Exception ignored" and dropped. ``characterise`` then went on with SIGINT ignored, and the proof went on to prove every cell. The CI run of ae6b1f6 on two cores met it once in the sweep of ``tests/test_interrupt.py``, where the run did not end within 30 s.
+     - medium
+     - Both entry points set ``sys.unraisablehook``. A dropped KeyboardInterrupt arms the handler again and interrupts the main thread once more from a short-lived thread, because an interrupt raised inside the hook would be dropped in turn.
+     - ``tests/test_interrupt.py``: a KeyboardInterrupt raised in a weakref callback while ``lucap.cli``, sympy or ``proof.cli`` is imported, for both commands.

@@ -11,13 +11,34 @@ def interrupted(number, frame):
     raise KeyboardInterrupt
 
 
+def unraisable(item):
+    """Deliver again a Ctrl-C that Python dropped.
+
+    A KeyboardInterrupt raised inside a weakref callback or a finaliser (the module lock of an import
+    is one) is printed and dropped, and the run would go on with SIGINT ignored. The handler is set
+    again and a short-lived thread interrupts the main thread once more. It is a thread, because an
+    interrupt raised from this hook would land in the hook and be dropped in turn. Should the second
+    one land in a callback too, this hook runs again.
+    """
+    if not issubclass(item.exc_type, KeyboardInterrupt):
+        sys.__unraisablehook__(item)
+        return
+    try:
+        signal.signal(signal.SIGINT, interrupted)
+    except ValueError:              # not the main thread; the handler set there still stands
+        pass
+    _thread.start_new_thread(_thread.interrupt_main, (signal.SIGINT,))
+
+
 # Only the first Ctrl-C interrupts, so that a second one cannot break into the handling of the first.
 # The block opens before the first import that runs Python code. A SIGINT that the process was started
 # to ignore stays ignored.
 try:
+    import _thread
     import signal
     if signal.getsignal(signal.SIGINT) is signal.default_int_handler:
         signal.signal(signal.SIGINT, interrupted)
+        sys.unraisablehook = unraisable
     from lucap.cli import main
     code = main()
 except KeyboardInterrupt:

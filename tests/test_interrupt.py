@@ -36,6 +36,7 @@ import time
 MARKS = os.environ.pop("LUCAP_TEST_MARKS", None)
 HELD = os.environ.pop("LUCAP_TEST_HELD", None)
 EXEC = os.environ.pop("LUCAP_TEST_EXEC", None)
+DROPPED = os.environ.pop("LUCAP_TEST_DROPPED", None)
 
 
 def mark(text):
@@ -52,6 +53,20 @@ class Watch:
         self.seen.add(name)
         if name == "lucap.cli":
             mark("cli")
+        if name == DROPPED:
+            # a KeyboardInterrupt raised in a weakref callback, where Python prints it and drops it
+            mark("dropped")
+            import weakref
+
+            class Thing:
+                pass
+
+            def callback(reference):
+                raise KeyboardInterrupt
+
+            thing = Thing()
+            reference = weakref.ref(thing, callback)
+            del thing
         if name == HELD:
             mark("held")
             if EXEC:
@@ -69,7 +84,7 @@ def group_members(group):
     return [pid for pid, state, _, member in processes() if member == group and state != "Z"]
 
 
-def start(tmp_path, name, held=None, in_exec=False):
+def start(tmp_path, name, held=None, in_exec=False, dropped=None):
     """characterise in a session of its own, so that SIGINT reaches the whole group as a terminal's
     Ctrl-C does; (process, file of marks)."""
     hook = write_text(tmp_path / "hook" / "sitecustomize.py", HOOK).parent
@@ -81,6 +96,8 @@ def start(tmp_path, name, held=None, in_exec=False):
         environment["LUCAP_TEST_HELD"] = held
     if in_exec:
         environment["LUCAP_TEST_EXEC"] = "1"
+    if dropped:
+        environment["LUCAP_TEST_DROPPED"] = dropped
     process = subprocess.Popen([sys.executable, "-m", "lucap", "characterise", str(cells), "--out",
                                 str(tmp_path / name), "--jobs", "2"], cwd=REPOSITORY, env=environment,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
@@ -120,6 +137,32 @@ def test_ctrl_c_while_a_module_is_imported_gives_one_line_and_exit_130(tmp_path,
     wait_for(marks, "held", process)
     code, lines = interrupt(process)
     assert (code, lines) == (130, [EARLY])
+
+
+@pytest.mark.parametrize("dropped", ["lucap.cli", "sympy"])
+def test_ctrl_c_that_python_drops_in_a_callback_still_stops_the_run(tmp_path, dropped):
+    """SIGINT that lands in a weakref callback, such as the module lock's of an import, is printed and
+    dropped by Python; the run must still stop with one line and exit 130."""
+    process, marks = start(tmp_path, "out", dropped=dropped)
+    try:
+        _, stderr = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    assert "dropped" in marks.read_text().split()
+    assert (process.returncode, stderr.splitlines()) == (130, [EARLY])
+
+
+def test_ctrl_c_that_python_drops_while_the_proof_imports_still_stops_it(tmp_path):
+    hook = write_text(tmp_path / "hook" / "sitecustomize.py", HOOK).parent
+    marks = tmp_path / "marks"
+    environment = {**os.environ, "LUCAP_TEST_MARKS": str(marks), "LUCAP_TEST_DROPPED": "proof.cli",
+                   "PYTHONPATH": os.pathsep.join(filter(None, [str(hook), os.environ.get("PYTHONPATH")]))}
+    done = subprocess.run([sys.executable, "-m", "proof", str(tmp_path / "none.lib"), "--out", str(tmp_path / "proof")],
+                          cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=60)
+    assert "dropped" in marks.read_text().split()
+    assert (done.returncode, done.stderr.splitlines()) == (130, ["proof: interrupted; no verdict was changed"])
 
 
 # ---- from the imports to the run -------------------------------------------
