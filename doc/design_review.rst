@@ -385,7 +385,7 @@ The written capacitance changed from a stiff ramp at one transition to a fit und
      - Iterating C_nom to 0.1% takes three passes, about 21 transients per pin, state and edge, over 10 more minutes of CI on 2 cores.
      - medium
      - One fit pass, C_nom solved as the fixed point of the interpolated curves, a second pass only where the span leaves the bracket.
-     - Run 6835ef8: every pin and edge of the eight cells with a report settled in one pass with six fit benches per state. The timed two-core CI run of commit 7cc6ec1, 1359 s in all, is recorded in ``cells/ci.toml``.
+     - Run 6835ef8: every pin and edge of the eight cells with a report settled in one pass with six fit benches per state. The timed two-core CI run of commit 7cc6ec1 took 1359 s in all.
    * - DR32
      - charge_x1000 no longer reaches any written capacitance, because the written value comes from the 50% time, so a catch by the resistor drive cannot happen.
      - medium
@@ -523,7 +523,7 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
      - None. No code of the package runs yet.
      - Not tested.
    * - R4
-     - The progress line of ``characterise`` comes when a cell is finished, and the pool interleaves every cell of a run, so the first line comes late. The CI sample on two cores printed its first line at 542 s of 612 s, and run 06da6c9 on five workers at 191 s of 219 s.
+     - The progress line of ``characterise`` comes when a cell is finished, and the pool interleaves every cell of a run, so the first line comes late. The CI run of d482549 on two cores printed its first line at 542 s of 612 s, and run 06da6c9 on five workers at 191 s of 219 s.
      - low
      - None. The lines follow the cells as they finish, one per cell, and the order of the work is the scheduler's, which this change leaves as it was.
      - ``tests/test_progress.py``; the logs of the two runs named.
