@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import capacitance, fit, logic
+from lucap import arcs, capacitance, fit, logic
 from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.circuit import Setup
 from lucap.errors import BenchError, LucapError
@@ -24,6 +24,9 @@ class CellResult:
     grid: tuple = ()                                 # the kit's transition grid of the cell, in seconds
     edges: dict = field(default_factory=dict)        # (EdgeKey, kind): figures of a closed full window
     fits: dict = field(default_factory=dict)         # (pin, rising): GroupFit
+    kit_grids: dict = field(default_factory=dict)    # output: the kit's (transitions, loads) in header units
+    arcs: list = field(default_factory=list)         # arcs.Arc
+    arc_misses: list = field(default_factory=list)   # arcs.Miss of arcs left out
     error: str = ""
 
     @property
@@ -210,6 +213,10 @@ def logic_done(pool, result, outcomes):
         result.error = str(error)
         return
     submit_edges(pool, result)
+    try:
+        arcs.submit_arcs(pool, result)
+    except LucapError as error:
+        result.error = result.error or str(error)
 
 
 # ---- progress --------------------------------------------------------------
@@ -282,6 +289,7 @@ def characterise(kit, cells, corners, pool, say=to_stderr):
             result = CellResult(setup)
             result.transition, result.loads = reference_point(kit, setup)
             result.grid = transition_grid(kit, setup)
+            result.kit_grids = kit.grids(corner, cell)
             results.append(result)
     for result in results:
         cell_pool = CellPool(pool, progress, result, partial(settle, progress))
@@ -292,6 +300,10 @@ def characterise(kit, cells, corners, pool, say=to_stderr):
 
 def reduce(result):
     vdd = result.setup.corner.vdd
+    cell = result.setup.cell
+    order = list(cell.inputs) + list(cell.outputs)
+    result.arcs.sort(key=lambda arc: (order.index(arc.output), order.index(arc.pin)))
+    result.arc_misses.sort(key=lambda miss: (order.index(miss.output), order.index(miss.pin)))
     for key in edge_keys(result):
         swing = vdd if key.rising else -vdd
         figures = result.edges[(key, "loaded")]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # liberty.py : Liberty writer for one cell at one corner
 # ----------------------------------------------------------------------------
+from lucap import sense
 from lucap.files import write_text
 from lucap.kit import SUPPLIES
 
@@ -13,6 +14,7 @@ STRINGS = {"delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_
            "pulling_resistance_unit"}
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 EDGE_ATTRIBUTES = ("lucap_rise_edge_capacitance", "lucap_fall_edge_capacitance")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def fmt(value):
@@ -48,7 +50,7 @@ def library_name(corner):
     return f"lucap_{corner.name}"
 
 
-def header(writer, setup, comments):
+def header(writer, setup, comments, templates=()):
     corner, kit_header = setup.corner, setup.header
     for comment in comments:
         writer.line(f"/* {comment} */")
@@ -73,6 +75,13 @@ def header(writer, setup, comments):
     writer.close()
     for name in ("VPWR", "VGND", "VPB", "VNB"):
         writer.line(f'voltage_map ("{name}", {fmt(setup.level(name))});')
+    for rows, columns in templates:
+        writer.open("lu_table_template", quoted(template_name(rows, columns)))
+        writer.attribute("variable_1", "input_net_transition")
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f'index_1 ("{", ".join(str(n + 1) for n in range(rows))}");')
+        writer.line(f'index_2 ("{", ".join(str(n + 1) for n in range(columns))}");')
+        writer.close()
     transitions, voltages, rows = kit_header.driver
     writer.open("lu_table_template", quoted("driver_waveform_template"))
     writer.attribute("variable_1", "input_net_transition")
@@ -101,6 +110,58 @@ def capacitance_attributes(writer, summary, unit):
     writer.attribute("lucap_fall_edge_capacitance", fmt(summary.fall_edge.value / unit))
 
 
+# ---- timing ----------------------------------------------------------------
+def template_name(rows, columns):
+    return f"del_1_{rows}_{columns}"
+
+
+def templates(result):
+    return sorted({(len(table.transitions), len(table.loads)) for arc in result.arcs for group in arc.groups
+                   for table in group.tables.values()})
+
+
+def table_group(writer, name, table, header):
+    time_unit, load_unit = header.time_unit, header.capacitance_unit
+    writer.open(name, quoted(template_name(len(table.transitions), len(table.loads))))
+    writer.line(f'index_1 ("{", ".join(fmt(t / time_unit) for t in table.transitions)}");')
+    writer.line(f'index_2 ("{", ".join(fmt(l / load_unit) for l in table.loads)}");')
+    indent = "    " * (writer.depth + 1)
+    rows = [f'"{", ".join(fmt(value / time_unit) for value in row)}"' for row in table.values]
+    writer.line("values (" + f", \\\n{indent}".join(rows) + ");")
+    writer.close()
+
+
+def timing_group(writer, arc, group, header):
+    writer.open("timing", "")
+    writer.attribute("related_pin", arc.pin, True)
+    writer.attribute("timing_type", "combinational")
+    writer.attribute("timing_sense", group.sense)
+    if group.state is not None:
+        writer.attribute("when", sense.when(group.state), True)
+        writer.attribute("sdf_cond", sense.sdf_cond(group.state), True)
+    for name in TABLES:
+        table_group(writer, name, group.tables[name], header)
+    writer.close()
+
+
+def max_transition(result, pin):
+    """The greatest input transition that every table of the pin's arcs covers, else the kit grid's."""
+    covered = [table.transitions[-1] for arc in result.arcs if arc.pin == pin for group in arc.groups
+               for table in group.tables.values()]
+    if covered:
+        return min(covered)
+    return min(grid[0][-1] for grid in result.kit_grids.values()) * result.setup.header.time_unit
+
+
+def max_capacitance(result, output):
+    """The greatest load that every table of the output's arcs covers, else the kit grid's."""
+    covered = [table.loads[-1] for arc in result.arcs if arc.output == output for group in arc.groups
+               for table in group.tables.values()]
+    if covered:
+        return min(covered)
+    return result.kit_grids[output][1][-1] * result.setup.header.capacitance_unit
+
+
 def cell_group(writer, result):
     setup = result.setup
     cell, unit = setup.cell, setup.header.capacitance_unit
@@ -118,6 +179,7 @@ def cell_group(writer, result):
         writer.attribute("related_power_pin", "VPWR", True)
         writer.attribute("related_ground_pin", "VGND", True)
         capacitance_attributes(writer, summary, unit)
+        writer.attribute("max_transition", fmt(max_transition(result, pin) / setup.header.time_unit))
         writer.close()
     for output in cell.outputs:
         writer.open("pin", quoted(output))
@@ -128,6 +190,12 @@ def cell_group(writer, result):
         if condition := result.logic.three_state(output):
             writer.attribute("three_state", condition, True)
             capacitance_attributes(writer, result.outputs[output], unit)
+        writer.attribute("max_capacitance", fmt(max_capacitance(result, output) / unit))
+        for miss in (miss for miss in result.arc_misses if miss.output == output):
+            writer.line(f"/* arc from {miss.pin} left out: {miss.text} */")
+        for arc in (arc for arc in result.arcs if arc.output == output):
+            for group in arc.groups:
+                timing_group(writer, arc, group, setup.header)
         writer.close()
     writer.close()
 
@@ -135,7 +203,7 @@ def cell_group(writer, result):
 def write_cell(path, result, comments):
     """One whole library holding one cell, written to a temporary name and renamed."""
     writer = Writer()
-    header(writer, result.setup, comments)
+    header(writer, result.setup, comments, templates(result))
     cell_group(writer, result)
     writer.close()
     return write_text(path, "\n".join(writer.lines) + "\n")

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# tables.py : NLDM tables, bilinear interpolation and grid refinement
+# ----------------------------------------------------------------------------
+import bisect
+import math
+
+from lucap.errors import BenchError, InputError
+
+MISS_SHARE = 0.02        # a probe misses when it is off by more than this share of the simulated value
+MISS_FLOOR = 0.8e-12     # and by more than this many seconds
+AXIS_POINTS = 13         # refinement stops adding points to an axis that holds this many
+PROBE_SHARES = (1 / 3, 2 / 3)
+
+
+# ---- grids -----------------------------------------------------------------
+def check_axis(axis, what):
+    """An index: at least two finite points in strictly rising order."""
+    if len(axis) < 2:
+        raise InputError(f"the {what} index holds {len(axis)} point(s), fewer than two")
+    for point in axis:
+        if not isinstance(point, (int, float)) or not math.isfinite(point):
+            raise InputError(f"the {what} index holds {point!r}, which is not a finite number")
+    for low, high in zip(axis, axis[1:]):
+        if not low < high:
+            raise InputError(f"the {what} index does not rise at {low:g}, {high:g}")
+    return tuple(axis)
+
+
+def interval(axis, value):
+    """The index of the interval that holds value, the last one for its upper end."""
+    if not axis[0] <= value <= axis[-1]:
+        raise InputError(f"{value:g} lies outside the index {axis[0]:g} to {axis[-1]:g}")
+    return min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+
+
+def interpolate(transitions, loads, values, transition, load):
+    """Bilinear interpolation of values[i][j] (transition i, load j) inside the grid."""
+    i, j = interval(transitions, transition), interval(loads, load)
+    t0, t1, l0, l1 = transitions[i], transitions[i + 1], loads[j], loads[j + 1]
+    u, v = (transition - t0) / (t1 - t0), (load - l0) / (l1 - l0)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def probe_points(transitions, loads):
+    """(axis, interval, transition, load) at one third and two thirds of every interval of each axis, on
+    every grid line of the other axis. A probe lies on a grid line, so it is never the centre of a grid
+    cell, where signoff judges between points, however the grid is refined later."""
+    points = []
+    for i in range(len(transitions) - 1):
+        for load in loads:
+            for share in PROBE_SHARES:
+                points.append(("transition", i, transitions[i] + share * (transitions[i + 1] - transitions[i]), load))
+    for j in range(len(loads) - 1):
+        for transition in transitions:
+            for share in PROBE_SHARES:
+                points.append(("load", j, transition, loads[j] + share * (loads[j + 1] - loads[j])))
+    return points
+
+
+def misses(interpolated, simulated):
+    """How far an interpolated value is off, as (error, bound); it misses when error exceeds bound."""
+    for value, what in ((interpolated, "interpolated"), (simulated, "simulated")):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"the {what} value {value!r} is not a finite number")
+    return abs(interpolated - simulated), max(MISS_SHARE * abs(simulated), MISS_FLOOR)
+
+
+def parts(ratio):
+    """How many parts a missed interval is cut into. Linear interpolation's error falls with the square of
+    the interval, so a probe that misses by ratio times its bound needs about sqrt(ratio) parts."""
+    if not ratio > 1:
+        raise BenchError(f"an interval that passed (ratio {ratio:g}) is not cut")
+    return max(2, math.ceil(math.sqrt(ratio)))
+
+
+def cut(low, high, count):
+    """The count - 1 points that cut an interval into count parts of equal ratio on a positive axis, else
+    of equal width. The kit's grids are geometric, and the delay bends most near their low ends."""
+    if low > 0:
+        return [low * (high / low) ** (part / count) for part in range(1, count)]
+    return [low + (high - low) * part / count for part in range(1, count)]
+
+
+def refined(axis, misses):
+    """The axis with each missed interval cut, {interval: worst ratio}, within AXIS_POINTS points. The
+    worst intervals are cut first; None when the axis has no room for any cut."""
+    room = AXIS_POINTS - len(axis)
+    if room <= 0:
+        return None
+    added = []
+    for index, ratio in sorted(misses.items(), key=lambda item: (-item[1], item[0])):
+        count = min(parts(ratio), room - len(added) + 1)
+        if count < 2:
+            break
+        added += cut(axis[index], axis[index + 1], count)
+    return tuple(sorted(set(axis) | set(added)))
+
+
+# ---- slowest side state ----------------------------------------------------
+def slowest(states):
+    """(state, delay, slew) of the greatest delay of {state: (delay, slew)}. Ties go to the first state."""
+    if not states:
+        raise BenchError("no side state has a value")
+    best = None
+    for state, (delay, slew) in states.items():
+        for value in (delay, slew):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"state {state} has the value {value!r}, not a finite number")
+        if best is None or delay > best[1]:
+            best = (state, delay, slew)
+    return best
