@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # admission.py : which cells of a cell list enter the merged library
 # ----------------------------------------------------------------------------
+import json
 from dataclasses import dataclass, field
 
 from lucap import libparse, pending, verdict
@@ -15,6 +16,7 @@ class Admission:
     failed: dict = field(default_factory=dict)     # name: corners where it failed or is missing
     missed: dict = field(default_factory=dict)     # name: {corner: misses}
     texts: dict = field(default_factory=dict)      # (name, corner): Liberty text as judged
+    arcs: dict = field(default_factory=dict)       # (name, corner): arcs that the cell's file leaves out
 
     @property
     def left_out(self):
@@ -24,6 +26,12 @@ class Admission:
         """(name, key) of each pending row that a cell left out needs and the list lacks."""
         return [(name, key) for name in self.left_out for corner in self.corners
                 if (key := pending.liberty_key(signoff_name, name, corner)) not in listed]
+
+    def unlisted_arcs(self, listed):
+        """(name, key, reason) of each arc left out of a merged cell whose pending row the list lacks."""
+        return [(name, key, miss["reason"]) for (name, corner), misses in self.arcs.items()
+                if name not in self.left_out for miss in misses
+                if (key := pending.arc_key(name, corner, miss["pin"], miss["output"])) not in listed]
 
 
 def liberty_pins(text, path, name):
@@ -51,14 +59,30 @@ def judge(out, name, corner):
     # The bytes that are hashed are the bytes that are parsed and merged.
     content = read_bytes(library, "Liberty file")
     verdict.check_digest(data, path, "liberty_sha256", library, content)
-    verdict.check_digest(data, path, "report_sha256", report, read_bytes(report, "Lucap report"))
+    report_bytes = read_bytes(report, "Lucap report")
+    verdict.check_digest(data, path, "report_sha256", report, report_bytes)
     text = decoded(content, library, "Liberty file")
+    arcs = arcs_left_out(report_bytes, report)
 
     # pins
     required, present = liberty_pins(text, library, name)
     if not found:
         verdict.check_pins(data, path, library, required, present)
-    return found, text
+    return found, text, arcs
+
+
+def arcs_left_out(content, path):
+    """The report's arcs_left_out, each with pin, output and reason."""
+    try:
+        record = json.loads(decoded(content, path, "Lucap report"))
+        misses = record["arcs_left_out"]
+    except (ValueError, KeyError, TypeError):
+        raise InputError(f"{path}: the report has no readable arcs_left_out list") from None
+    if not isinstance(misses, list) or not all(
+            isinstance(miss, dict) and all(isinstance(miss.get(key), str) and miss.get(key)
+                                           for key in ("pin", "output", "reason")) for miss in misses):
+        raise InputError(f"{path}: arcs_left_out holds an entry without pin, output and reason")
+    return misses
 
 
 def admit(out, names, corners):
@@ -70,7 +94,9 @@ def admit(out, names, corners):
             if (folder / f"{name}.failed").exists() or not (folder / f"{name}.lib").exists():
                 admission.failed.setdefault(name, []).append(corner)
                 continue
-            found, admission.texts[(name, corner)] = judge(out, name, corner)
+            found, admission.texts[(name, corner)], arcs = judge(out, name, corner)
+            if arcs:
+                admission.arcs[(name, corner)] = arcs
             if found:
                 admission.missed.setdefault(name, {})[corner] = found
     return admission

@@ -96,6 +96,17 @@ def merge(args):
         for key in (key for owner, key in unlisted if owner == name):
             print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
 
+    # arcs left out of merged cells
+    unlisted_arcs = admission.unlisted_arcs(listed_keys)
+    for (name, corner), misses in admission.arcs.items():
+        if name in admission.left_out:
+            continue
+        for miss in misses:
+            print(f"lucap merge: {name} at {corner} leaves out the arc from {miss['pin']} to {miss['output']}: "
+                  f"{miss['reason']}", file=sys.stderr)
+    for name, key, _ in unlisted_arcs:
+        print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
+
     # join
     folder = out / "cells" / args.corner
     files = [(folder / f"{name}.lib", admission.texts[(name, args.corner)], name not in admission.left_out)
@@ -110,4 +121,4 @@ def merge(args):
 
     target = write_text(out / "lib" / args.corner / f"lucap_{args.corner}.lib", text)
     print(f"lucap merge: wrote {target} with {count} cells")
-    return 1 if unlisted else 0
+    return 1 if unlisted or unlisted_arcs else 0

@@ -69,7 +69,26 @@ def cell_record(result, run):
             "fit_points": [] if fitted is None else [{"kohm": _kilo(ohms), "c_eff_fF": _femto(value)}
                                                      for ohms, value in fitted.points],
             "outputs": result.logic.switched(edge.key.pin, dict(edge.key.state), edge.key.rising)})
+
+    # timing arcs
+    record["arcs"] = [arc_record(arc) for arc in result.arcs]
+    record["arcs_left_out"] = [{fields.PIN: miss.pin, "output": miss.output, "reason": miss.text}
+                               for miss in result.arc_misses]
     return record
+
+
+def arc_record(arc):
+    error, bound, where = arc.worst
+    grids = {}
+    for group in arc.groups:
+        for name, table in group.tables.items():
+            grids[name] = [len(table.transitions), len(table.loads)]
+    return {fields.PIN: arc.pin, "output": arc.output, "timing_sense": arc.sense,
+            "states": [group.state and "&".join(f"{'' if level else '!'}{name}" for name, level in group.state)
+                       for group in arc.groups if group.state is not None],
+            "grid_points": grids, "points_added": arc.added, "probes": arc.probes,
+            "worst_probe_ps": round(error * 1e12, 4), "worst_probe_bound_ps": round(bound * 1e12, 4),
+            "worst_probe": where}
 
 
 def outputs_text(switched):
@@ -136,6 +155,18 @@ def cell_text(record):
                         lines.append(f"{pin:<6}{edge_name:<6}{part['device']:<8}{part['terminal']:<6}"
                                      f"{part['delay_capacitance_fF']:>10.4f}{part['edge_capacitance_fF']:>10.4f}"
                                      f"{part['drain_charge_fC']:>10.3f}{part['drain_peak_uA']:>10.2f}")
+    lines += ["", "Timing arcs: the grid of each table after refinement (transitions x loads), the points that "
+              "refinement added and the probes run over both output edges, and the worst probe that passed:", "",
+              f"{'pin':<6}{'output':<8}{'sense':<16}{'states':>7}  {'rise grid':<10}{'fall grid':<10}{'added':>6}"
+              f"{'probes':>8}{'worst ps':>10}{'bound ps':>10}  where"]
+    for arc in record.get("arcs", []):
+        rise, fall = (arc["grid_points"].get(name) for name in ("cell_rise", "cell_fall"))
+        lines.append(f"{arc[fields.PIN]:<6}{arc['output']:<8}{arc['timing_sense']:<16}{len(arc['states']):>7}  "
+                     f"{'x'.join(map(str, rise)):<10}{'x'.join(map(str, fall)):<10}{arc['points_added']:>6}"
+                     f"{arc['probes']:>8}{arc['worst_probe_ps']:>10.3f}{arc['worst_probe_bound_ps']:>10.3f}  "
+                     f"{arc['worst_probe']}")
+    for miss in record.get("arcs_left_out", []):
+        lines.append(f"{miss[fields.PIN]:<6}{miss['output']:<8}left out: {miss['reason']}")
     return "\n".join(lines) + "\n"
 
 

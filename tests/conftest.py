@@ -106,7 +106,8 @@ def ebufn_result(ebufn_setup):
         logic = Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE))
         return SimpleNamespace(setup=ebufn_setup, logic=logic,
                                summaries=inputs if summaries is None else summaries,
-                               outputs=floating if outputs is None else outputs)
+                               outputs=floating if outputs is None else outputs, arcs=[], arc_misses=[],
+                               kit_grids=ebufn_setup.kit.grids(ebufn_setup.corner, ebufn_setup.cell))
     return build
 
 

@@ -69,7 +69,7 @@ def nor4b_result(setup):
                                   ((1.01 + k / 10, "s1"), (1.07 + k / 10, "s0")), (1.3 + k, "s0"), (1.4 + k, "s1"))
                  for k, pin in enumerate(setup.cell.inputs)}
     return SimpleNamespace(setup=setup, logic=Logic(list(setup.cell.inputs), ["Y"], table), summaries=summaries,
-                           outputs={})
+                           outputs={}, arcs=[], arc_misses=[], kit_grids=setup.kit.grids(setup.corner, setup.cell))
 
 
 @pytest.fixture
@@ -82,7 +82,8 @@ def out(tmp_path, nor4b_setup, ebufn_result):
                            [f"nor4b_1 written for {corner}"])
         liberty.write_cell(folder / "cells" / corner / f"{EBUFN}.lib", ebufn_result(), ["ebufn_8"])
         for name in (NOR4B, EBUFN):
-            write_text(report_path(folder, name, corner), json.dumps({"cell": name, "corner": corner}) + "\n")
+            write_text(report_path(folder, name, corner),
+                       json.dumps({"cell": name, "corner": corner, "arcs_left_out": []}) + "\n")
             write_verdict(folder, name, corner)
     write_text(tmp_path / "cells.toml", CELL_LIST)
     return folder
