@@ -98,15 +98,21 @@ def ebufn_summaries():
     return inputs, outputs
 
 
+@pytest.fixture(scope="session")
+def ebufn_grids(kit, ebufn, tt):
+    return kit.grids(tt, ebufn)
+
+
 @pytest.fixture
-def ebufn_result(ebufn_setup):
-    """A CellResult-like record of ebufn_8 for the Liberty writer."""
-    def build(summaries=None, outputs=None):
+def ebufn_result(ebufn_setup, ebufn_grids):
+    """A CellResult-like record of ebufn_8 for the Liberty writer, with no arcs unless given."""
+    def build(summaries=None, outputs=None, arcs=None):
         inputs, floating = ebufn_summaries()
         logic = Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE))
         return SimpleNamespace(setup=ebufn_setup, logic=logic,
                                summaries=inputs if summaries is None else summaries,
-                               outputs=floating if outputs is None else outputs)
+                               outputs=floating if outputs is None else outputs,
+                               kit_grids=dict(ebufn_grids), arcs=[] if arcs is None else arcs, arc_misses=[])
     return build
 
 

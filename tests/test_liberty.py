@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from lucap import libparse, liberty
+from lucap import arcs, libparse, liberty
 from lucap.liberty import fmt
 
 PICO = 1e-12
@@ -157,3 +157,66 @@ def test_small_capacitance_keeps_its_digits(tmp_path, ebufn_result):
     path = liberty.write_cell(tmp_path / "cell.lib", result, [])
     pin = libparse.parse(path.read_text()).find("cell").find("pin", "A")
     assert float(pin.complex["rise_capacitance_range"][0][0]) == pytest.approx(0.0123456e-3, rel=1e-6)
+
+
+# ---- timing groups ---------------------------------------------------------
+NANO = 1e-9
+RISE_GRID = ((0.01 * NANO, 0.5 * NANO), (0.001 * PICO, 0.01 * PICO, 0.05 * PICO))
+FALL_GRID = ((0.01 * NANO, 0.4 * NANO), (0.001 * PICO, 0.01 * PICO, 0.06 * PICO))
+STATE = (("TE_B", 0),)
+
+
+def nldm(grid, first):
+    """A 2x3 table whose values all differ, first is the corner value in seconds."""
+    transitions, loads = grid
+    values = [[first + (3 * i + j) * 1.25e-12 + i * j * 0.5e-12 for j in range(3)] for i in range(2)]
+    return arcs.Table(transitions, loads, values)
+
+
+def a_to_z(rise_grid, fall_grid):
+    groups = []
+    for state, first in ((None, 20e-12), (STATE, 40e-12)):
+        found = {"cell_rise": nldm(rise_grid, first), "rise_transition": nldm(rise_grid, first + 7e-12),
+                 "cell_fall": nldm(fall_grid, first + 3e-12), "fall_transition": nldm(fall_grid, first + 11e-12)}
+        groups.append(arcs.Group(state, "positive_unate", found))
+    return arcs.Arc("A", "Z", "positive_unate", groups)
+
+
+@pytest.mark.parametrize("rise_grid, fall_grid", [(RISE_GRID, FALL_GRID), (FALL_GRID, RISE_GRID)])
+def test_timing_groups(tmp_path, ebufn_result, tt_header, rise_grid, fall_grid):
+    arc = a_to_z(rise_grid, fall_grid)
+    result = ebufn_result(arcs=[arc])
+    path = liberty.write_cell(tmp_path / "ebufn_8.lib", result, [])
+    library = libparse.parse(path.read_text())
+
+    templates = {group.args[0]: group for group in library.all("lu_table_template")}
+    assert set(templates) == {"del_1_2_3", "driver_waveform_template"}
+    assert templates["del_1_2_3"].attributes["variable_1"] == "input_net_transition"
+    assert templates["del_1_2_3"].attributes["variable_2"] == "total_output_net_capacitance"
+
+    cell = library.find("cell")
+    timings = cell.find("pin", "Z").all("timing")
+    assert len(timings) == 2
+    for timing, group in zip(timings, arc.groups):
+        assert timing.attributes["related_pin"] == "A"
+        assert timing.attributes["timing_type"] == "combinational"
+        assert timing.attributes["timing_sense"] == "positive_unate"
+        if group.state is None:
+            assert "when" not in timing.attributes and "sdf_cond" not in timing.attributes
+        else:
+            assert timing.attributes["when"] == "!TE_B"
+            assert timing.attributes["sdf_cond"] == "TE_B == 1'b0"
+        for name in liberty.TABLES:
+            table, written_table = group.tables[name], timing.find(name)
+            assert written_table.args == ["del_1_2_3"]
+            assert libparse.floats(written_table.complex["index_1"][0][0]) == \
+                pytest.approx([t / NANO for t in table.transitions], rel=1e-9)
+            assert libparse.floats(written_table.complex["index_2"][0][0]) == \
+                pytest.approx([l / PICO for l in table.loads], rel=1e-9)
+            rows = [libparse.floats(row) for row in written_table.complex["values"][0]]
+            assert rows == [pytest.approx([value / NANO for value in row], rel=1e-9) for row in table.values]
+
+    assert cell.find("pin", "A").number("max_transition") == pytest.approx(0.4, rel=1e-12)
+    assert cell.find("pin", "TE_B").number("max_transition") == \
+        pytest.approx(result.kit_grids["Z"][0][-1], rel=1e-12)
+    assert cell.find("pin", "Z").number("max_capacitance") == pytest.approx(0.05, rel=1e-12)

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# test_arcs.py : timing figures, sheet refinement and arc pairs
+# ----------------------------------------------------------------------------
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import EBUFN_TABLE
+from lucap import arcs, tables
+from lucap.circuit import Setup
+from lucap.errors import BenchError
+from lucap.logic import Logic
+
+PICO = 1e-12
+FEMTO = 1e-15
+TRANSITIONS = (10 * PICO, 40 * PICO, 160 * PICO)
+LOADS = (1 * FEMTO, 4 * FEMTO, 16 * FEMTO)
+LOW = (("A1", 0), ("S", 0))     # the two side states that sensitise A0 of mux2_4
+HIGH = (("A1", 1), ("S", 0))
+
+
+def outcome(figures, ok=True):
+    return SimpleNamespace(ok=ok, figures=figures, label="mux2_4/tt/timing/A0", error="ngspice stopped",
+                           deck="/tmp/bench.cir")
+
+
+# ---- figures ---------------------------------------------------------------
+def test_figures_of_a_good_bench():
+    delay, slew = arcs.figures(outcome({"delay": 30 * PICO, "slew": 48 * PICO}), 0.6)
+    assert delay == 30 * PICO
+    assert slew == pytest.approx(80 * PICO, rel=1e-12)
+
+
+@pytest.mark.parametrize("figures", [
+    {"slew": 48 * PICO},
+    {"delay": "3e-11", "slew": 48 * PICO},
+    {"delay": math.nan, "slew": 48 * PICO},
+    {"delay": math.inf, "slew": 48 * PICO},
+    {"delay": True, "slew": 48 * PICO},
+    {"delay": 30 * PICO},
+    {"delay": 30 * PICO, "slew": None},
+    {"delay": 30 * PICO, "slew": 0.0},
+    {"delay": 30 * PICO, "slew": -1 * PICO},
+])
+def test_figures_missing_or_garbled_fail(figures):
+    with pytest.raises(BenchError):
+        arcs.figures(outcome(figures), 0.6)
+
+
+def test_figures_of_a_failed_bench_fail():
+    with pytest.raises(BenchError, match="ngspice stopped"):
+        arcs.figures(outcome({"delay": 30 * PICO, "slew": 48 * PICO}, ok=False), 0.6)
+
+
+# ---- refinement with a fake pool -------------------------------------------
+class Pool:
+    """Answers every bench at once from an analytic (delay, slew) of each state."""
+
+    def __init__(self, responses):
+        self.responses, self.submitted = responses, 0
+
+    def submit(self, bench, done):
+        self.submitted += 1
+        delay, slew = self.responses[bench.state](bench.transition, bench.load)
+        done(outcome({"delay": delay, "slew": slew}))
+
+
+@pytest.fixture(scope="module")
+def mux2_setup(kit, tt, tt_header):
+    return Setup(kit, kit.cell("mux2_4"), tt, tt_header)
+
+
+@pytest.fixture
+def sheet(monkeypatch, mux2_setup):
+    def fake_bench(setup, key, output, positive, transition, load, loads):
+        return SimpleNamespace(state=key.state, transition=transition, load=load)
+    monkeypatch.setattr(arcs, "timing_bench", fake_bench)
+
+    def build(responses, states=((LOW, True),)):
+        result = SimpleNamespace(setup=mux2_setup, loads={"X": 1e-14}, error="")
+        ended = []
+        made = arcs.Sheet(result, "A0", "X", True, list(states), (TRANSITIONS, LOADS), 1.0, ended.append)
+        pool = Pool(responses)
+        made.run(pool)
+        assert result.error == ""
+        return made, ended, pool
+    return build
+
+
+def bilinear(a, b, c, d):
+    return lambda t, l: a * PICO + b * t + c * l / FEMTO * PICO + d * (t / PICO) * (l / FEMTO) * PICO
+
+
+def test_bilinear_response_passes_with_no_point_added(sheet):
+    delay, slew = bilinear(12, 0.3, 4.0, 0.05), bilinear(20, 0.6, 9.0, 0.02)
+    made, ended, pool = sheet({LOW: lambda t, l: (delay(t, l), slew(t, l))})
+    assert ended == [made] and made.error == ""
+    assert (made.transitions, made.loads) == (TRANSITIONS, LOADS)
+    assert pool.submitted == 9 + len(tables.probe_points(TRANSITIONS, LOADS))
+    assert made.worst[0] < 1e-6 * PICO
+
+
+def test_curvature_in_load_adds_load_points_only(sheet):
+    def response(t, l):
+        curve = (l / FEMTO) ** 2 * PICO
+        return 12 * PICO + 0.3 * t + curve, 20 * PICO + 0.6 * t + 2 * curve
+    made, ended, _ = sheet({LOW: response})
+    assert ended == [made] and made.error == ""
+    assert made.transitions == TRANSITIONS
+    assert len(made.loads) > len(LOADS) and set(LOADS) <= set(made.loads)
+
+
+def test_response_that_never_passes_ends_at_thirteen_points(sheet):
+    def response(t, l):
+        ripple = 5 * PICO * math.sin(2 * math.pi * l / (0.37 * FEMTO))
+        return 30 * PICO + ripple, 50 * PICO + ripple
+    made, ended, _ = sheet({LOW: response})
+    assert ended == [made]
+    assert len(made.loads) == tables.AXIS_POINTS
+    assert "with 13 points on the load axis" in made.error
+
+
+def crossing():
+    """LOW is slower below 60 ps of input transition and HIGH above it, and LOW's slew is 1 ps shorter.
+
+    The slowest slew steps by 1 ps where the delays cross. A step of about 36 ps was run and never passed
+    the probes, so that sheet ended at 13 transition points."""
+    def low(t, l):
+        return 30 * PICO + 0.1 * t + 2 * l / FEMTO * PICO, 60 * PICO + 0.2 * t + 3 * l / FEMTO * PICO
+
+    def high(t, l):
+        return 24 * PICO + 0.2 * t + 2 * l / FEMTO * PICO, 61 * PICO + 0.2 * t + 3 * l / FEMTO * PICO
+    return {LOW: low, HIGH: high}
+
+
+@pytest.mark.parametrize("states", [((LOW, True), (HIGH, True)), ((HIGH, True), (LOW, True))])
+def test_slowest_group_takes_delay_and_slew_of_the_slower_state(sheet, states):
+    responses = crossing()
+    made, ended, _ = sheet(responses, states)
+    assert ended == [made] and made.error == ""
+    groups = made.groups()
+    assert set(groups) == {LOW, HIGH, None}
+    winners = set()
+    for i, t in enumerate(made.transitions):
+        for j, l in enumerate(made.loads):
+            state = max((LOW, HIGH), key=lambda name: responses[name](t, l)[0])
+            winners.add(state)
+            delay, slew = responses[state](t, l)
+            assert groups[None]["cell_rise"].values[i][j] == delay
+            assert groups[None]["rise_transition"].values[i][j] == slew
+            for name in (LOW, HIGH):
+                assert groups[name]["cell_rise"].values[i][j] == responses[name](t, l)[0]
+    assert winners == {LOW, HIGH}
+
+
+# ---- pairs -----------------------------------------------------------------
+def test_pairs_of_ebufn(ebufn_setup):
+    result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)))
+    assert arcs.pairs(result) == {("A", "Z"): [((("TE_B", 0),), True)]}
