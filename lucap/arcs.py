@@ -127,7 +127,7 @@ class Sheet:
         return [[self.simulated[(state, t, l)][index] for l in self.loads] for t in self.transitions]
 
     def slowest_table(self, index):
-        return [[tables.slowest({state: self.simulated[(state, t, l)] for state, _ in self.states})[1 + index]
+        return [[tables.slowest({state: self.simulated[(state, t, l)] for state, _ in self.states})[index]
                  for l in self.loads] for t in self.transitions]
 
     def judge(self, pool):
@@ -170,7 +170,7 @@ class Sheet:
     def probe_values(self, t, l):
         """(state or None, (delay, slew)) simulated at a probe, for every state and the slowest."""
         values = [(state, self.simulated[(state, t, l)]) for state, _ in self.states]
-        values.append((None, tables.slowest(dict(values))[1:]))
+        values.append((None, tables.slowest(dict(values))))
         return values
 
     def groups(self):

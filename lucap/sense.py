@@ -6,7 +6,7 @@ import re
 
 from lucap.errors import InputError
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+'])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[0-9]+)|([!&|^()*+'])|(\S))")
 SENSES = {(True, False): "positive_unate", (False, True): "negative_unate", (True, True): "non_unate"}
 
 

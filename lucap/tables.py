@@ -99,14 +99,13 @@ def refined(axis, misses):
 
 # ---- slowest side state ----------------------------------------------------
 def slowest(states):
-    """(state, delay, slew) of the greatest delay of {state: (delay, slew)}. Ties go to the first state."""
+    """(delay, slew) of a when-less arc from {state: (delay, slew)}: the greatest delay over the states and
+    the greatest slew. Each is taken alone, because the state of the greatest delay can change between grid
+    points, and a slew that followed it would step there and never interpolate."""
     if not states:
         raise BenchError("no side state has a value")
-    best = None
-    for state, (delay, slew) in states.items():
-        for value in (delay, slew):
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+    for state, values in states.items():
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise BenchError(f"state {state} has the value {value!r}, not a finite number")
-        if best is None or delay > best[1]:
-            best = (state, delay, slew)
-    return best
+    return (max(delay for delay, _ in states.values()), max(slew for _, slew in states.values()))

@@ -122,10 +122,7 @@ def test_response_that_never_passes_ends_at_thirteen_points(sheet):
 
 
 def crossing():
-    """LOW is slower below 60 ps of input transition and HIGH above it, and LOW's slew is 1 ps shorter.
-
-    The slowest slew steps by 1 ps where the delays cross. A step of about 36 ps was run and never passed
-    the probes, so that sheet ended at 13 transition points."""
+    """LOW is slower below 60 ps of input transition and HIGH above it, and LOW's slew is 1 ps shorter."""
     def low(t, l):
         return 30 * PICO + 0.1 * t + 2 * l / FEMTO * PICO, 60 * PICO + 0.2 * t + 3 * l / FEMTO * PICO
 
@@ -135,7 +132,7 @@ def crossing():
 
 
 @pytest.mark.parametrize("states", [((LOW, True), (HIGH, True)), ((HIGH, True), (LOW, True))])
-def test_slowest_group_takes_delay_and_slew_of_the_slower_state(sheet, states):
+def test_slowest_group_takes_the_greatest_delay_and_slew(sheet, states):
     responses = crossing()
     made, ended, _ = sheet(responses, states)
     assert ended == [made] and made.error == ""
@@ -146,7 +143,8 @@ def test_slowest_group_takes_delay_and_slew_of_the_slower_state(sheet, states):
         for j, l in enumerate(made.loads):
             state = max((LOW, HIGH), key=lambda name: responses[name](t, l)[0])
             winners.add(state)
-            delay, slew = responses[state](t, l)
+            delay = responses[state](t, l)[0]
+            slew = max(responses[name](t, l)[1] for name in (LOW, HIGH))
             assert groups[None]["cell_rise"].values[i][j] == delay
             assert groups[None]["rise_transition"].values[i][j] == slew
             for name in (LOW, HIGH):

@@ -57,8 +57,6 @@ def test_other_syntaxes_read_as_the_plain_one(plain, other):
         assert sense_or_none(other, pin, inputs) == sense_or_none(plain, pin, inputs), pin
 
 
-@pytest.mark.xfail(strict=True, reason="measured: 'A & 1' fails with InputError \"holds '1', which is no Liberty "
-                                       "operator\"; TOKEN reads no digit, so Parser.operand never sees a constant")
 def test_constants_are_read():
     assert sense.timing_sense("A & 1", "A", ["A", "B"]) == "positive_unate"
     assert sense.timing_sense("(A | 0) ^ B", "A", ["A", "B"]) == "non_unate"

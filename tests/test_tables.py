@@ -168,13 +168,16 @@ def test_refined_cuts_the_worst_interval_first_when_room_is_short(misses, cut_in
     {"!B": (20 * PICO, 50 * PICO), "B": (30 * PICO, 40 * PICO)},
     {"B": (30 * PICO, 40 * PICO), "!B": (20 * PICO, 50 * PICO)},
 ])
-def test_slowest_takes_the_greater_delay_with_its_own_slew(states):
-    assert tables.slowest(states) == ("B", 30 * PICO, 40 * PICO)
+def test_slowest_takes_the_greatest_delay_and_the_greatest_slew(states):
+    assert tables.slowest(states) == (30 * PICO, 50 * PICO)
 
 
-def test_slowest_tie_goes_to_the_first_state():
-    assert tables.slowest({"!B": (30 * PICO, 50 * PICO), "B": (30 * PICO, 40 * PICO)})[0] == "!B"
-    assert tables.slowest({"B": (30 * PICO, 40 * PICO), "!B": (30 * PICO, 50 * PICO)})[0] == "B"
+@pytest.mark.parametrize("states", [
+    {"!B": (30 * PICO, 50 * PICO), "B": (20 * PICO, 40 * PICO)},
+    {"B": (20 * PICO, 40 * PICO), "!B": (30 * PICO, 50 * PICO)},
+])
+def test_slowest_of_one_state_ahead_on_both(states):
+    assert tables.slowest(states) == (30 * PICO, 50 * PICO)
 
 
 @pytest.mark.parametrize("states", [
