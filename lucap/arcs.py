@@ -10,6 +10,11 @@ from lucap import capacitance, sense, tables
 from lucap.capacitance import EdgeKey
 from lucap.errors import BenchError, InputError
 
+# A step cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three
+# times faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the
+# slews by at most 0.35% against 2 ps.
+TABLE_STEP = 5e-12
+
 
 @dataclass
 class Table:
@@ -64,7 +69,7 @@ def figures(outcome, derate):
 
 def timing_bench(setup, key, output, positive, transition, load, loads):
     bench = capacitance.edge_bench(setup, key, "loaded", transition, {**loads, output: load},
-                                   sense=(output, positive))
+                                   sense=(output, positive), max_step=TABLE_STEP, steps_per_edge=1)
     label = (f"{setup.cell.short}/{setup.corner.name}/timing/{key.pin}/{output}/{key.name}/{key.state_text()}/"
              f"{transition * 1e12:.6g}ps/{load * 1e15:.6g}fF")
     return dataclasses.replace(bench, label=label)

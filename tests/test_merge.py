@@ -683,3 +683,51 @@ def test_a_liberty_file_of_another_cell_is_refused(out):
 def test_a_garbled_liberty_text_is_refused_with_its_path(out):
     with pytest.raises(InputError, match="x.lib: "):
         admission.liberty_pins(liberty_path(out, NOR4B).read_text()[:-3], "x.lib", NOR4B)
+
+
+# ---- arcs left out ---------------------------------------------------------
+def leave_out_arc(out, name=NOR4B, corner=CORNERS[0], misses=None):
+    report = report_path(out, name, corner)
+    record = json.loads(report.read_text())
+    record["arcs_left_out"] = ([{"pin": "A", "output": "Y", "reason": "cell_fall off by 1.2 ps against 0.8 ps"}]
+                               if misses is None else misses)
+    report.write_text(json.dumps(record) + "\n")
+    prove_again(out)
+
+
+def test_an_arc_left_out_needs_its_pending_row(out, tmp_path, capsys):
+    leave_out_arc(out)
+    rows = write_text(tmp_path / "pending", "lucap-spec:other  a row of another part\n")
+    assert run_merge(out, pending=rows) == 1
+    error = capsys.readouterr().err
+    assert f"{NOR4B} at {CORNERS[0]} leaves out the arc from A to Y: cell_fall off by 1.2 ps" in error
+    assert f"needs the pending row lucap-arc:{NOR4B}/{CORNERS[0]}/A/Y" in error
+    assert NOR4B in merged_cells(out)
+
+
+def test_an_arc_left_out_with_its_row_merges(out, tmp_path):
+    leave_out_arc(out)
+    rows = write_text(tmp_path / "pending", f"lucap-arc:{NOR4B}/{CORNERS[0]}/A/Y  left out with its error\n")
+    assert run_merge(out, pending=rows) == 0
+
+
+def test_an_arc_row_of_another_corner_does_not_stand_in(out, tmp_path):
+    leave_out_arc(out)
+    rows = write_text(tmp_path / "pending", f"lucap-arc:{NOR4B}/{CORNERS[1]}/A/Y  left out with its error\n")
+    assert run_merge(out, pending=rows) == 1
+
+
+@pytest.mark.parametrize("misses", [{"pin": "A"}, [{"pin": "A", "output": "Y"}], [{"pin": "", "output": "Y",
+                                                                                     "reason": "x"}], ["A"]])
+def test_a_garbled_list_of_arcs_left_out_fails(out, capsys, misses):
+    leave_out_arc(out, misses=misses)
+    assert run_merge(out) == 2
+    assert "arcs_left_out" in capsys.readouterr().err
+
+
+def test_a_report_without_its_list_of_arcs_left_out_fails(out, capsys):
+    report = report_path(out, NOR4B, CORNERS[0])
+    report.write_text(json.dumps({"cell": NOR4B, "corner": CORNERS[0]}) + "\n")
+    prove_again(out)
+    assert run_merge(out) == 2
+    assert "the report has no readable arcs_left_out list" in capsys.readouterr().err
