@@ -8,6 +8,8 @@ from functools import partial
 
 from lucap import capacitance, sense, tables
 from lucap.capacitance import EdgeKey
+from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, edge
+from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
 
 # A step cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three
@@ -29,6 +31,7 @@ class Group:
     state: tuple
     sense: str
     tables: dict = field(default_factory=dict)    # cell_rise, rise_transition, cell_fall, fall_transition
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -37,6 +40,7 @@ class Arc:
     output: str
     sense: str
     groups: list = field(default_factory=list)
+    timing_type: str = "combinational"
     added: int = 0          # grid points added by refinement over both output edges
     probes: int = 0
     worst: tuple = ()       # (error, bound, what) of the worst passing probe
@@ -47,6 +51,9 @@ class Miss:
     pin: str
     output: str
     text: str
+
+
+EDGES = {True: "rise", False: "fall"}
 
 
 # ---- benches ---------------------------------------------------------------
@@ -77,16 +84,20 @@ def timing_bench(setup, key, output, positive, transition, load, loads):
 
 # ---- one output edge of one pin and output ---------------------------------
 class Sheet:
-    """The tables of one output edge of a pin and output over its sensitising states, on one grid that
-    every state and the slowest-state table share, refined where a probe misses."""
+    """The tables of one output edge of a pin and output over its states, on one grid that every state and
+    the slowest-state table share, refined where a probe misses.
 
-    def __init__(self, result, pin, output, rising, states, grid, derate, finished):
+    bench(state, transition, load) makes the bench of a point, read(outcome) gives its figures, one per
+    table name in names.
+    """
+
+    def __init__(self, result, pin, output, rising, states, grid, finished, bench, read, names):
         self.result, self.pin, self.output, self.rising = result, pin, output, rising
-        self.states = states                 # [(state tuple, positive)]
+        self.states = states                 # [state tuple]
         self.transitions, self.loads = grid
         self.base = len(self.transitions) + len(self.loads)
-        self.derate, self.finished = derate, finished
-        self.simulated = {}                  # (state, transition, load): (delay, slew)
+        self.finished, self.bench, self.read, self.names = finished, bench, read, names
+        self.simulated = {}                  # (state, transition, load): figures
         self.asked = set()
         self.left = 0
         self.probed = set()
@@ -94,25 +105,16 @@ class Sheet:
         self.error = ""
         self.done = False
 
-    @property
-    def edge(self):
-        return "rise" if self.rising else "fall"
-
     def points(self):
         grid = [(t, l) for t in self.transitions for l in self.loads]
         return grid + [(t, l) for _, _, t, l in tables.probe_points(self.transitions, self.loads)]
 
     def run(self, pool):
-        setup = self.result.setup
-        wanted = [(state, t, l) for state, _ in self.states for t, l in self.points()
-                  if (state, t, l) not in self.asked]
+        wanted = [(state, t, l) for state in self.states for t, l in self.points() if (state, t, l) not in self.asked]
         self.left = len(wanted)
         for state, t, l in wanted:
             self.asked.add((state, t, l))
-            positive = dict(self.states)[state]
-            key = EdgeKey(self.pin, state, self.rising == positive)
-            bench = timing_bench(setup, key, self.output, positive, t, l, self.result.loads)
-            pool.submit(bench, partial(self.arrived, pool, (state, t, l)))
+            pool.submit(self.bench(state, t, l), partial(self.arrived, pool, (state, t, l)))
         if not wanted:
             self.judge(pool)
 
@@ -121,7 +123,7 @@ class Sheet:
         if self.result.error:
             return
         try:
-            self.simulated[point] = figures(outcome, self.derate)
+            self.simulated[point] = self.read(outcome)
         except BenchError as error:
             self.result.error = str(error)
             return
@@ -129,15 +131,14 @@ class Sheet:
             self.judge(pool)
 
     def table(self, state, index):
+        if state is None:
+            return [[tables.slowest({state: self.simulated[(state, t, l)] for state in self.states})[index]
+                     for l in self.loads] for t in self.transitions]
         return [[self.simulated[(state, t, l)][index] for l in self.loads] for t in self.transitions]
 
-    def slowest_table(self, index):
-        return [[tables.slowest({state: self.simulated[(state, t, l)] for state, _ in self.states})[index]
-                 for l in self.loads] for t in self.transitions]
-
     def judge(self, pool):
-        grids = {state: (self.table(state, 0), self.table(state, 1)) for state, _ in self.states}
-        grids[None] = (self.slowest_table(0), self.slowest_table(1))
+        grids = {state: [self.table(state, index) for index in range(len(self.names))]
+                 for state in [*self.states, None]}
         missed = {"transition": {}, "load": {}}
         worst_miss = {"transition": None, "load": None}
         for axis, index, t, l in tables.probe_points(self.transitions, self.loads):
@@ -146,8 +147,7 @@ class Sheet:
                 for column, grid in enumerate(grids[state]):
                     error, bound = tables.misses(tables.interpolate(self.transitions, self.loads, grid, t, l),
                                                  values[column])
-                    name = f"{self.edge}_transition" if column else f"cell_{self.edge}"
-                    what = (f"{name} {sense.when(state) if state else 'slowest'} at {t * 1e12:.4g} ps, "
+                    what = (f"{self.names[column]} {sense.when(state) if state else 'slowest'} at {t * 1e12:.4g} ps, "
                             f"{l * 1e15:.4g} fF")
                     ratio = error / bound
                     if ratio > 1:
@@ -174,20 +174,14 @@ class Sheet:
 
     def probe_values(self, t, l):
         """(state or None, (delay, slew)) simulated at a probe, for every state and the slowest."""
-        values = [(state, self.simulated[(state, t, l)]) for state, _ in self.states]
+        values = [(state, self.simulated[(state, t, l)]) for state in self.states]
         values.append((None, tables.slowest(dict(values))))
         return values
 
     def groups(self):
         """{state or None: {table name: Table}} of the finished sheet."""
-        names = (f"cell_{self.edge}", f"{self.edge}_transition")
-        out = {}
-        for state, _ in self.states:
-            out[state] = {name: Table(self.transitions, self.loads, self.table(state, index))
-                          for index, name in enumerate(names)}
-        out[None] = {name: Table(self.transitions, self.loads, self.slowest_table(index))
-                     for index, name in enumerate(names)}
-        return out
+        return {state: {name: Table(self.transitions, self.loads, self.table(state, index))
+                        for index, name in enumerate(self.names)} for state in [*self.states, None]}
 
 
 # ---- arcs of a cell --------------------------------------------------------
@@ -204,8 +198,8 @@ def pairs(result):
     return found
 
 
-def kit_grid(result, output):
-    transitions, loads = result.kit_grids[output]
+def kit_grid(result, output, grids=None):
+    transitions, loads = (grids or result.kit_grids)[output]
     header = result.setup.header
     return (tables.check_axis([t * header.time_unit for t in transitions], f"{output} transition"),
             tables.check_axis([l * header.capacitance_unit for l in loads], f"{output} load"))
@@ -213,18 +207,27 @@ def kit_grid(result, output):
 
 def submit_arcs(pool, result):
     """Queue every sheet of a cell whose logic is known; result.arcs and result.arc_misses fill as they end."""
-    derate = float(result.setup.header.attributes.get("slew_derate_from_library", 1.0))
+    setup = result.setup
+    derate = float(setup.header.attributes.get("slew_derate_from_library", 1.0))
     if not derate > 0:
         raise InputError(f"the Liberty header's slew_derate_from_library is {derate:g}, not positive")
-    function = {output: result.logic.function(output) for output in result.setup.cell.outputs}
+    read = partial(figures, derate=derate)
+    function = {output: result.logic.function(output) for output in setup.cell.outputs}
     for (pin, output), states in pairs(result).items():
         sheets = []
-        arc = Arc(pin, output, sense.timing_sense(function[output], pin, result.setup.cell.inputs))
+        arc = Arc(pin, output, sense.timing_sense(function[output], pin, setup.cell.inputs))
         finish = partial(sheet_done, result, arc, sheets, function[output])
+        positive = dict(states)
         for rising in (True, False):
-            sheets.append(Sheet(result, pin, output, rising, states, kit_grid(result, output), derate, finish))
+            def bench(state, t, l, rising=rising):
+                key = EdgeKey(pin, state, rising == positive[state])
+                return timing_bench(setup, key, output, positive[state], t, l, result.loads)
+            names = (f"cell_{EDGES[rising]}", f"{EDGES[rising]}_transition")
+            sheets.append(Sheet(result, pin, output, rising, list(positive), kit_grid(result, output), finish,
+                                bench, read, names))
         for sheet in sheets:
             sheet.run(pool)
+    submit_three_state(pool, result, derate)
 
 
 def sheet_done(result, arc, sheets, function, sheet):
@@ -241,10 +244,148 @@ def sheet_done(result, arc, sheets, function, sheet):
     merged = {}
     for s in sheets:
         for state, found in s.groups().items():
-            merged.setdefault(state, {}).update(found)
+            if state is None or function is not None:
+                merged.setdefault(state, {}).update(found)
     for state, found in merged.items():
         group_sense = arc.sense if state is None else sense.timing_sense(function, arc.pin, inputs, dict(state))
-        arc.groups.append(Group(state, group_sense, found))
+        arc.groups.append(Group(state, group_sense, found, arc.timing_type))
     arc.groups.sort(key=lambda group: (group.state is not None, group.state or ()))
     result.arcs.append(arc)
 
+
+# ---- three-state arcs ------------------------------------------------------
+START_LIMIT = 1e-3      # an output to be enabled starts within this share of the swing from the other rail
+DISABLE_MOVE = 0.10     # the disable delay ends when the output has moved this share of the swing
+DISABLE_PULL = 1e-4     # siemens of the pull toward the opposite rail that a disabled output follows
+THREE_STATE_TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)
+
+
+def all_found(figures):
+    return True
+
+
+def three_state_pairs(result):
+    """{(pin, output): [(state, enabling edge rising, driven level)]} of every pin that takes an output
+    between high impedance and a driven level, in some side state."""
+    cell, logic = result.setup.cell, result.logic
+    found = {}
+    for pin in cell.inputs:
+        for output in cell.outputs:
+            for state in logic.states(pin):
+                low, high = (logic.level(output, {**state, pin: level}) for level in (0, 1))
+                if (low == "z") != (high == "z"):
+                    driven = high if low == "z" else low
+                    found.setdefault((pin, output), []).append((tuple(state.items()), low == "z", driven))
+    return found
+
+
+def three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads):
+    """One edge of a three-state arc. enable: the output is held at the other rail by a pull that lets go
+    at the pin's edge, and the delay runs to its output threshold. Else the output is driven at the start,
+    a pull toward the other rail engages at the edge, and the delay runs until it has moved DISABLE_MOVE."""
+    vdd, header = setup.corner.vdd, setup.header
+    rising = enabling if enable else not enabling
+    wave = edge(header, vdd, transition, rising)
+    levels = {name: level * vdd for name, level in state}
+    levels[pin] = wave
+    other = (1 - driven) * vdd
+    if enable:
+        control = ([0.0, EDGE_START, EDGE_START + SETTLE], [1.0, 1.0, 0.0])
+    else:
+        control = ([0.0, EDGE_START, EDGE_START + SETTLE], [0.0, 0.0, DISABLE_PULL])
+    preamble = setup.preamble(levels, loads={**loads, output: load}, driven={output: other},
+                              conductance={output: control})
+    in_edge = "rise" if rising else "fall"
+    crossing = capacitance.threshold(header, f"input_threshold_pct_{in_edge}") * vdd
+    out_rising = driven == 1 if enable else driven == 0
+    out_edge = "rise" if out_rising else "fall"
+    if enable:
+        target = capacitance.threshold(header, f"output_threshold_pct_{out_edge}") * vdd
+        low, high = (share * vdd for share in capacitance.slew_thresholds(header, out_edge))
+        ends = [f"meas tran slew trig v({output}) val={number(low if out_rising else high)} {out_edge}=1 "
+                f"targ v({output}) val={number(high if out_rising else low)} {out_edge}=1"]
+        names = ["start", "delay", "slew"]
+    else:
+        target = (DISABLE_MOVE if out_rising else 1 - DISABLE_MOVE) * vdd
+        ends = []
+        names = ["start", "delay"]
+    end = wave[0][-1]
+    step = min(TABLE_STEP, end - EDGE_START)
+    commands = [f"meas tran start find v({output}) at={number(EDGE_START)}",
+                f"meas tran delay trig v({pin}) val={number(crossing)} {in_edge}=1 "
+                f"targ v({output}) val={number(target)} {out_edge}=1", *ends]
+
+    def pause(position):
+        if position == len(THREE_STATE_TAILS) - 1:
+            return []
+        return [f"stop when v({TIME_NODE}) > {number(end + THREE_STATE_TAILS[position] + 2 * step)}"]
+
+    last = end + THREE_STATE_TAILS[-1] + 2 * step
+    first = preamble + pause(0) + [f"tran {number(step)} {number(last)} 0 {number(step)}"] + commands
+    stages = tuple(tuple(["delete all"] + pause(position) + ["resume"] + commands)
+                   for position in range(1, len(THREE_STATE_TAILS)))
+    kind = "enable" if enable else "disable"
+    label = (f"{setup.cell.short}/{setup.corner.name}/{kind}/{pin}/{output}/{out_edge}/{sense.when(state)}/"
+             f"{transition * 1e12:.6g}ps/{load * 1e15:.6g}fF")
+    return Bench(setup.main, tuple(first), tuple(names), label, setup.stamp, stages, all_found, kind)
+
+
+def three_state_figures(outcome, derate, rail, vdd, enable):
+    """(delay, slew) of an enable bench, (delay,) of a disable bench. An enabled output must start within
+    START_LIMIT of the swing from the other rail, and a disabled one from its driven rail."""
+    if not outcome.ok:
+        raise BenchError(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
+    start = outcome.figures.get("start")
+    if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
+        raise BenchError(f"{outcome.label}: the start level is {'missing' if start is None else repr(start)}")
+    check_start(start, rail, vdd, outcome.label)
+    if enable:
+        return figures(outcome, derate)
+    delay = outcome.figures.get("delay")
+    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay):
+        raise BenchError(f"{outcome.label}: the delay figure is {'missing' if delay is None else repr(delay)}")
+    return (delay,)
+
+
+def check_start(level, rail, vdd, label):
+    if not abs(level - rail) <= START_LIMIT * vdd:
+        raise BenchError(f"{label}: the output starts at {level:.6g} V, {abs(level - rail) / vdd * 100:.3g}% of "
+                         f"the swing from the rail at {rail:g} V, beyond {START_LIMIT * 100:g}%")
+
+
+def submit_three_state(pool, result, derate):
+    setup = result.setup
+    vdd = setup.corner.vdd
+    grids = setup.kit.grids(setup.corner, setup.cell, "three_state_enable")
+    for (pin, output), cases in three_state_pairs(result).items():
+        if output not in grids:
+            raise InputError(f"cell {setup.cell.name}: the kit Liberty has no three_state_enable table for "
+                             f"{pin} to {output}")
+        enabling = {rising for _, rising, _ in cases}
+        if len(enabling) != 1:
+            raise BenchError(f"{pin} enables {output} on both edges, so its three-state arcs have no sense")
+        enabling = enabling.pop()
+        grid = kit_grid(result, output, grids)
+        for enable in (True, False):
+            sheets = []
+            kind = "three_state_enable" if enable else "three_state_disable"
+            enable_sense = "positive_unate" if enabling else "negative_unate"
+            other_sense = "negative_unate" if enabling else "positive_unate"
+            arc = Arc(pin, output, enable_sense if enable else other_sense, kind)
+            finish = partial(sheet_done, result, arc, sheets, None)
+            for driven in (1, 0):
+                out_rising = driven == 1 if enable else driven == 0
+                states = [state for state, _, level in cases if level == driven]
+                if not states:
+                    continue
+                rail = (1 - driven) * vdd if enable else driven * vdd
+
+                def bench(state, t, l, driven=driven, enable=enable):
+                    return three_state_bench(setup, pin, output, state, enabling, driven, enable, t, l,
+                                             result.loads)
+                edge_name = EDGES[out_rising]
+                names = ((f"cell_{edge_name}", f"{edge_name}_transition") if enable else (f"cell_{edge_name}",))
+                read = partial(three_state_figures, derate=derate, rail=rail, vdd=vdd, enable=enable)
+                sheets.append(Sheet(result, pin, output, out_rising, states, grid, finish, bench, read, names))
+            for sheet in sheets:
+                sheet.run(pool)

@@ -279,23 +279,23 @@ class Kit:
     def header(self, corner):
         return read_header(self.liberty_text(corner.header))
 
-    def grids(self, corner, cell):
-        """{output: (transitions, loads)} from the kit's delay tables of the cell, in ns and pF."""
+    def grids(self, corner, cell, timing_type="combinational"):
+        """{output: (transitions, loads)} from the kit's delay tables of one timing type of the cell, in ns
+        and pF. For combinational arcs every output must have one; three-state groups carry other load grids."""
         text = libparse.cell_text(self.liberty_text(corner.header), cell.name)
         if text is None:
             raise InputError(f"cell {cell.name} is not in the kit Liberty of {corner.header}")
         group = libparse.parse(text)
         grids = {}
         for pin in group.all("pin"):
-            # combinational groups first: the three-state groups of a cell carry other load grids
-            timings = sorted(pin.all("timing"), key=lambda timing: timing.attributes.get("timing_type",
-                             "combinational") != "combinational")
-            for timing in timings:
+            for timing in pin.all("timing"):
+                if timing.attributes.get("timing_type", "combinational") != timing_type:
+                    continue
                 table = timing.find("cell_rise") or timing.find("cell_fall")
                 if table and "index_1" in table.complex and pin.args[0] not in grids:
                     grids[pin.args[0]] = (libparse.floats(table.complex["index_1"][0][0]),
                                           libparse.floats(table.complex["index_2"][0][0]))
-        if missing := [output for output in cell.outputs if output not in grids]:
+        if timing_type == "combinational" and (missing := [output for output in cell.outputs if output not in grids]):
             raise InputError(f"cell {cell.name}: the kit Liberty has no delay table for {missing}")
         return grids
 

@@ -134,12 +134,12 @@ def table_group(writer, name, table, header):
 def timing_group(writer, arc, group, header):
     writer.open("timing", "")
     writer.attribute("related_pin", arc.pin, True)
-    writer.attribute("timing_type", "combinational")
+    writer.attribute("timing_type", group.timing_type)
     writer.attribute("timing_sense", group.sense)
     if group.state is not None:
         writer.attribute("when", sense.when(group.state), True)
         writer.attribute("sdf_cond", sense.sdf_cond(group.state), True)
-    for name in TABLES:
+    for name in (name for name in TABLES if name in group.tables):
         table_group(writer, name, group.tables[name], header)
     writer.close()
 

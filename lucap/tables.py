@@ -99,7 +99,7 @@ def refined(axis, misses):
 
 # ---- slowest side state ----------------------------------------------------
 def slowest(states):
-    """(delay, slew) of a when-less arc from {state: (delay, slew)}: the greatest delay over the states and
+    """The figures of a when-less arc from {state: (delay, slew)}: the greatest delay over the states and
     the greatest slew. Each is taken alone, because the state of the greatest delay can change between grid
     points, and a slew that followed it would step there and never interpolate."""
     if not states:
@@ -108,4 +108,7 @@ def slowest(states):
         for value in values:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise BenchError(f"state {state} has the value {value!r}, not a finite number")
-    return (max(delay for delay, _ in states.values()), max(slew for _, slew in states.values()))
+    columns = {len(values) for values in states.values()}
+    if len(columns) != 1:
+        raise BenchError("the side states hold different numbers of figures")
+    return tuple(max(values[index] for values in states.values()) for index in range(columns.pop()))

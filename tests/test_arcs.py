@@ -72,15 +72,16 @@ def mux2_setup(kit, tt, tt_header):
 
 
 @pytest.fixture
-def sheet(monkeypatch, mux2_setup):
-    def fake_bench(setup, key, output, positive, transition, load, loads):
-        return SimpleNamespace(state=key.state, transition=transition, load=load)
-    monkeypatch.setattr(arcs, "timing_bench", fake_bench)
+def sheet(mux2_setup):
+    def fake_bench(state, transition, load):
+        return SimpleNamespace(state=state, transition=transition, load=load)
 
     def build(responses, states=((LOW, True),)):
         result = SimpleNamespace(setup=mux2_setup, loads={"X": 1e-14}, error="")
         ended = []
-        made = arcs.Sheet(result, "A0", "X", True, list(states), (TRANSITIONS, LOADS), 1.0, ended.append)
+        made = arcs.Sheet(result, "A0", "X", True, [state for state, _ in states], (TRANSITIONS, LOADS),
+                          ended.append, fake_bench, lambda outcome: arcs.figures(outcome, 1.0),
+                          ("cell_rise", "rise_transition"))
         pool = Pool(responses)
         made.run(pool)
         assert result.error == ""
@@ -156,3 +157,60 @@ def test_slowest_group_takes_the_greatest_delay_and_slew(sheet, states):
 def test_pairs_of_ebufn(ebufn_setup):
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)))
     assert arcs.pairs(result) == {("A", "Z"): [((("TE_B", 0),), True)]}
+
+
+# ---- three-state arcs ------------------------------------------------------
+def test_three_state_pairs_of_ebufn(ebufn_setup):
+    result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)))
+    # TE_B low drives Z, so its falling edge enables, and Z takes A's level
+    assert arcs.three_state_pairs(result) == {("TE_B", "Z"): [((("A", 0),), False, 0), ((("A", 1),), False, 1)]}
+
+
+@pytest.mark.parametrize("rail, level, passes", [
+    (0.0, 0.0018 * 0.999, True), (0.0, 0.0018 * 1.001, False),
+    (1.8, 1.8 - 0.0018 * 0.999, True), (1.8, 1.8 - 0.0018 * 1.001, False),
+    (1.8, 1.8 + 0.0018 * 1.001, False), (0.0, -0.0018 * 1.001, False),
+])
+def test_start_level_just_inside_and_past_a_thousandth_of_the_swing(rail, level, passes):
+    if passes:
+        arcs.check_start(level, rail, 1.8, "ebufn_8/enable")
+    else:
+        with pytest.raises(BenchError, match="beyond 0.1%"):
+            arcs.check_start(level, rail, 1.8, "ebufn_8/enable")
+
+
+@pytest.mark.parametrize("figures", [
+    {"delay": 30 * PICO, "slew": 48 * PICO},
+    {"start": None, "delay": 30 * PICO, "slew": 48 * PICO},
+    {"start": math.nan, "delay": 30 * PICO, "slew": 48 * PICO},
+    {"start": "0", "delay": 30 * PICO, "slew": 48 * PICO},
+    {"start": 0.0, "slew": 48 * PICO},
+    {"start": 0.0, "delay": 30 * PICO},
+])
+def test_enable_figures_missing_or_garbled_fail(figures):
+    with pytest.raises(BenchError):
+        arcs.three_state_figures(outcome(figures), 1.0, 0.0, 1.8, True)
+
+
+@pytest.mark.parametrize("figures", [{"start": 1.8}, {"start": 1.8, "delay": math.nan}, {"delay": 30 * PICO}])
+def test_disable_figures_missing_or_garbled_fail(figures):
+    with pytest.raises(BenchError):
+        arcs.three_state_figures(outcome(figures), 1.0, 1.8, 1.8, False)
+
+
+def test_three_state_figures_of_good_benches():
+    assert arcs.three_state_figures(outcome({"start": 0.0, "delay": 30 * PICO, "slew": 48 * PICO}), 1.0, 0.0,
+                                    1.8, True) == (30 * PICO, 48 * PICO)
+    assert arcs.three_state_figures(outcome({"start": 1.8, "delay": -5 * PICO}), 1.0, 1.8, 1.8,
+                                    False) == (-5 * PICO,)
+
+
+def test_enable_bench_holds_the_output_at_the_other_rail_until_the_edge(ebufn_setup):
+    bench = arcs.three_state_bench(ebufn_setup, "TE_B", "Z", (("A", 1),), False, 1, True, 50 * PICO, 20 * FEMTO,
+                                   {"Z": 20 * FEMTO})
+    text = "\n".join(bench.commands)
+    assert "alter @VDR_" in text and "[ 0 0 " in text.split("alter @VDR_")[1].split("\n")[0]
+    control = [line for line in bench.commands if line.startswith("alter @VDC_")][0]
+    assert control.split("=", 1)[1].split()[1:7] == ["0", "1", "2e-11", "1", "2.1e-11", "0"]
+    assert bench.figures == ("start", "delay", "slew")
+    assert any("meas tran start find v(Z) at=2e-11" == line for line in bench.commands)
