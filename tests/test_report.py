@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from lucap.arcs import Arc, Group, Miss, Table
 from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.engine.timing import Timing, Usage
 from lucap.errors import BenchError
@@ -165,7 +166,8 @@ def two_output_result(table=None):
     records = [EdgeRecord(key, 1.5e-15, 2.5e-15) for key in keys]
     return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=CORNERS["tt_025C_1v80"]),
                            logic=Logic(cell.inputs, cell.outputs, table), transition=0.282311e-9,
-                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records, fits={})
+                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records, fits={},
+                           arcs=[], arc_misses=[])
 
 
 def test_each_edge_names_every_output_it_switches_with_its_direction():
@@ -218,3 +220,36 @@ def test_a_garbled_level_fails_the_report():
     result.logic.table[(1, 0, 0)]["Z"] = None
     with pytest.raises(BenchError, match="gives Z the level None"):
         cell_record(result, "r1")
+
+
+# ---- timing arcs -----------------------------------------------------------
+def arc_result():
+    made = two_output_result()
+    grid = ((1e-11, 5e-11, 2e-10), (1e-15, 4e-15))
+    tables = {name: Table(*grid, [[1e-11, 2e-11], [3e-11, 4e-11], [5e-11, 6e-11]])
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    arc = Arc("A", "X", "non_unate", [Group(None, "non_unate", tables), Group((("B", 0), ("E_B", 0)),
+                                                                              "positive_unate", tables)],
+              added=3, probes=120, worst=(0.7e-12, 0.8e-12, "cell_fall slowest at 30 ps, 2 fF"))
+    made.arcs = [arc]
+    made.arc_misses = [Miss("B", "X", "cell_rise !A at 1500 ps: off by 1.2 ps against 0.8 ps")]
+    return made
+
+
+def test_the_json_report_gives_each_arc_and_each_arc_left_out():
+    record = cell_record(arc_result(), "r1")
+    assert record["arcs"] == [{"pin": "A", "output": "X", "timing_sense": "non_unate", "states": ["!B&!E_B"],
+                               "grid_points": {name: [3, 2] for name in ("cell_rise", "rise_transition",
+                                                                         "cell_fall", "fall_transition")},
+                               "points_added": 3, "probes": 120, "worst_probe_ps": 0.7,
+                               "worst_probe_bound_ps": 0.8, "worst_probe": "cell_fall slowest at 30 ps, 2 fF"}]
+    assert record["arcs_left_out"] == [{"pin": "B", "output": "X",
+                                        "reason": "cell_rise !A at 1500 ps: off by 1.2 ps against 0.8 ps"}]
+
+
+def test_the_text_report_gives_each_arc_and_each_arc_left_out():
+    lines = cell_text(cell_record(arc_result(), "r1")).splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("Timing arcs")))
+    arc_line = next(line for line in lines[start:] if line.startswith("A "))
+    assert arc_line.split()[:9] == ["A", "X", "non_unate", "1", "3x2", "3x2", "3", "120", "0.700"]
+    assert any(line.startswith("B     X       left out: cell_rise !A at 1500 ps") for line in lines[start:])
