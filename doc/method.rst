@@ -257,10 +257,47 @@ A curve is taken as turned back when, having moved more than 0.1% one way from i
 
 The stiff-ramp bench of section 5.1 stays. The edge charge, the static and Miller parts, the per-transistor breakdown and the output delay and slew are taken from it at the reference point, and its delay capacitance is reported beside the fitted value as ``delay_capacitance_fF``. The report gives, per pin and edge, the seed, the solved nominal, the span, the proof's R values, the fit R values and those left out, and per state C_eff at every fit R, its least and greatest over the span, the written value and the predicted worst error.
 
-6. Liberty output
-=================
+6. Timing arcs and tables
+=========================
 
-6.1 Written attributes
+6.1 Arcs
+--------
+
+Every input pin, output and side state in which the discovered truth table toggles the output with the pin is an arc of the cell. Each becomes a ``timing`` group with ``related_pin``, ``timing_type : combinational``, a ``when`` for its state and the matching ``sdf_cond`` (``B == 1'b0 && C == 1'b1``). Each pin and output also gets one group without ``when``, and it is written first. The ``timing_sense`` of a group is read from the output's Liberty function over the states that its ``when`` allows, so a group with a ``when`` is positive or negative unate and the group without one is ``non_unate`` where the pin moves the output both ways (the select of mux2_4, every pin of xnor3_1 and of the sum of fa_1). The function is parsed with Liberty's operators (``!`` and postfix ``'``, ``&``, ``*`` or a space, ``|``, ``+``, ``^``, parentheses, 0 and 1), and a function that does not parse, names a pin that is not an input, or does not depend on the pin fails the cell.
+
+The group without ``when`` holds, at every grid point, the greatest delay over the states, as the sign-off rule for an arc without ``when`` requires, and the greatest output transition over the states. Each is taken alone, because the state with the greatest delay can change between two grid points, and a transition that followed that state would step there. No interpolation passes such a step, so the arc could never be written.
+
+6.2 Tables in one pass
+----------------------
+
+Every table point is one loaded edge bench of section 5.1, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``), the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers) and the pin charge. A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
+
+The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps, and the benches ran about 3 times faster (run on this machine with one worker). The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
+
+``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` are named by the output's edge, so a negative unate arc takes ``cell_rise`` from the falling input.
+
+6.3 Grids and refinement
+------------------------
+
+The base grid of each table is the kit's own index of the cell's combinational delay tables at the corner (input transition and total output capacitance, seven by seven at tt_025C_1v80). Each output edge of a pin and output has one grid, which every state and the group without ``when`` share. It is refined as follows.
+
+1. Every point of the grid is simulated in every state.
+2. Each interval of the transition axis is probed at one third and two thirds of its width on every load of the grid, and each interval of the load axis likewise on every transition. A probe lies on a grid line, so it is never the centre of a grid cell, where signoff judges between points, however the grid is refined later.
+3. At each probe the bilinear interpolation of each table (every state and the group without ``when``, delay and transition) is compared with the simulated value. A probe misses when it is off by more than 2% of the simulated value and by more than 0.8 ps.
+4. Each interval with a miss is cut into n parts of equal ratio, where n is the square root of its worst miss over its bound, rounded up and at least 2, because the error of linear interpolation falls with the square of the interval. The worst intervals are cut first, and no axis takes more than 13 points.
+5. Steps 1 to 4 repeat until every probe passes. An axis that has 13 points and still misses ends the arc, which is left out of the cell's Liberty file, named in a comment there and in the report with its worst miss, and needs the pending row ``lucap-arc:CELL/CORNER/PIN/OUTPUT``.
+
+The probes are run in ngspice like the grid points. They are never written to a table and are not signoff's points. The report gives per arc the grid of each table, the points that refinement added, the probes run and the worst probe that passed.
+
+6.4 Three-state arcs
+--------------------
+
+A pin that takes an output between high impedance and a driven level (TE_B of ebufn_8) gets one ``three_state_enable`` and one ``three_state_disable`` group without ``when``, on the kit's grid of its three-state tables. The enable bench holds the output at the other rail through its drive pull of 1 S, which lets go over 1 ps at the start of the pin's edge, and the delay runs from the pin's threshold to the output's. The output must start within 0.1% of the swing from that rail, or the bench fails. The disable bench starts with the output driven, a pull of 10 kohm toward the other rail engages over 1 ps at the start of the edge, and the delay ends when the output has moved 10% of the swing. The disable group carries ``cell_rise`` (0 to Z) and ``cell_fall`` (1 to Z) alone. A pull of 1 kohm moved the driven output of ebufn_8 by more than 10% before the driver turned off, so the disable delays came out near minus the ramp time. Enabling on a falling edge makes the enable group ``negative_unate`` and the disable group ``positive_unate``, as in the kit.
+
+7. Liberty output
+================
+
+7.1 Written attributes
 ----------------------
 
 Each input pin and each three-state output carries the attributes below, written in the same order for both, each in the kit's capacitance unit. The capacitance of each side state is the value fitted under a resistive drive (section 5.7). Ranges span every side state, sensitising or not. The states that gave each range's extremes are named in a comment in the pin group and in the report.
@@ -288,14 +325,16 @@ Each input pin and each three-state output carries the attributes below, written
 
 The two ``lucap_`` attributes are declared with ``define`` and carry the load for electromigration sign-off. A three-state output's values are measured with the driver off (section 5.5), and its ranges span the states that float it. OpenSTA 3.1 reads all seven attributes on a three-state output without a warning. Output pins also carry ``function`` and ``three_state``.
 
-6.2 Files and merge
+Each input pin carries ``max_transition`` and each output ``max_capacitance``, the greatest input transition and load that every written table of the pin covers (1.5 ns and the last load of the kit's grid, since refinement only adds points inside the grid). A pin with no written table takes the last point of the kit's grid. The timing groups of section 6 follow in each output pin, and each table carries its own ``index_1`` and ``index_2`` under a template ``del_1_N_M`` of its size, declared in the header with indices 1 to N and 1 to M as the kit declares its own.
+
+7.2 Files and merge
 -------------------
 
 Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. Reports, failure markers and the merged library are written the same way. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. A run holds a lock on its ``--out`` folder (``OUT/lock``) from the opening of the cache to its end, and a second run on the same folder is refused while the first holds it.
 
 Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. The merge first admits cells and then joins their Liberty text. A cell is admitted at a corner only when its proof verdict judges that cell and corner with the word pass, its ``liberty_sha256`` and ``report_sha256`` equal the SHA-256 of the Liberty file and report as they stand, and its ``pins`` hold every input and three-state pin of the Liberty file. The proof verdict format is given in the Lucap capacitance proof, section 4. A cell that failed at any corner of the cell list, or whose verdict there is a miss, is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A verdict that is missing, garbled, written for another cell or corner, written for other bytes of its Liberty file or report, or short of a pin fails the merge with exit 2 and names the verdict and the file.
 
-7. Errors and bad input
+8. Errors and bad input
 =======================
 
 Bad input is refused with exit 2 and a message naming the file and, where there is one, the line. The responses are listed below.
@@ -350,6 +389,10 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
    * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
+   * - an arc whose refinement ends with 13 points on an axis and a probe still missing
+     - the arc is left out of the cell's file with a comment, the report lists it with its worst miss, and the merge fails unless ``signoff/pending`` holds ``lucap-arc:CELL/CORNER/PIN/OUTPUT``
+   * - an output function that does not parse as Liberty, or that does not depend on a pin of one of its arcs
+     - the cell fails with the function and the offending token or pin, exit 1
    * - Ctrl-C during a run
      - every bench received is stored, the workers are ended at once, one line says how many benches of the run are safe in the cache, exit 130
    * - Ctrl-C before the run starts (while modules are imported or options are checked)
@@ -361,7 +404,7 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
    * - an interrupted run, run again
      - the benches stored in the cache are served from it and the rest are simulated
 
-8. Planted faults
+9. Planted faults
 =================
 
 Each planted fault is a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug. ``signoff run signoff/lucap.toml`` applies each to a copy of the project, rebuilds there from the cache, and requires its check to go from pass to fail. The faults are listed below.
@@ -390,11 +433,15 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - the netlist reader, X9 on nor4b_1 A at twice its length
      - the proof of nor4b_1 A
      - caught
+   * - timing_sense
+     - the Liberty writer, the group without ``when`` from nor4b_1 D_N to Y written ``negative_unate``
+     - signoff's liberty check (senses fit the function) on the merged library
+     - see section 10
 
-The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. The wrong timing sense needs timing arcs and is not planted yet.
+The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. timing_sense builds the CI sample again from the cache, proves and merges it, because its wrong sense is judged in the merged library.
 
-9. Results of the library run
-=============================
+10. Results of the library run
+==============================
 
 Run c3db214 characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit c3db214, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 5 min 41 s on an 8-core machine. Its per-cell tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts.
 
@@ -447,7 +494,7 @@ The outcome of each cell is summarised below. The worst predicted error is the g
 
 a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and then turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which section 5.7 refuses as not monotonic. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
 
-10. Not built
+11. Not built
 =============
 
 Release 1 as built covers the engine, logic discovery, the pin capacitance of the nine cells at tt_025C_1v80 fitted under a resistive drive, with the stiff-ramp edge charge, static and Miller parts, per-transistor breakdown and the driver-off measurement of the three-state pins, the reference transition study, the resistor and AC proofs, and three planted faults caught by the proof. Six of the nine cells pass the proof and are written to the merged library. xnor3_1 and ebufn_8 miss it, and a2111oi_2 fails its fit. The receiver capacitance tables, timing tables, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.

@@ -193,7 +193,7 @@ The bounds are those of the specification and the plan, and none was changed by 
 6. Results of the library run
 =============================
 
-The proof verdicts of the library run are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generates from the run's reports and verdicts and which names the run. Its section 2 gives the verdict of each cell with its delay comparison of largest error, section 3 the comparison of largest error of each check over every cell, and section 4 the delay comparison of largest error of every pin and edge set against the fit's predicted error. The outcome of each cell is summarised in the Lucap method, section 9.
+The proof verdicts of the library run are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generates from the run's reports and verdicts and which names the run. Its section 2 gives the verdict of each cell with its delay comparison of largest error, section 3 the comparison of largest error of each check over every cell, and section 4 the delay comparison of largest error of every pin and edge set against the fit's predicted error. The outcome of each cell is summarised in the Lucap method, section 10.
 
 ebufn_8 TE_B passes at worst +1.69% rising and +0.57% falling in run c3db214. Its written fall capacitance, 6.90 fF, lies below the charge over swing of 9.43 to 9.76 fF that signoff's capacitance comparison measures (design review DR16). ebufn_8 is left out for Z, so signoff judges no TE_B item, and the pin has no 'tool:' row.
 
