@@ -219,15 +219,19 @@ def submit_arcs(pool, result):
         finish = partial(sheet_done, result, arc, sheets, function[output])
         positive = dict(states)
         for rising in (True, False):
-            def bench(state, t, l, rising=rising):
-                key = EdgeKey(pin, state, rising == positive[state])
-                return timing_bench(setup, key, output, positive[state], t, l, result.loads)
+            bench = partial(combinational_bench, setup, pin, output, rising, positive, result.loads)
             names = (f"cell_{EDGES[rising]}", f"{EDGES[rising]}_transition")
             sheets.append(Sheet(result, pin, output, rising, list(positive), kit_grid(result, output), finish,
                                 bench, read, names))
         for sheet in sheets:
             sheet.run(pool)
     submit_three_state(pool, result, derate)
+
+
+def combinational_bench(setup, pin, output, rising, positive, loads, state, transition, load):
+    """The bench of one table point of a combinational arc, for the output edge rising or falling."""
+    key = EdgeKey(pin, state, rising == positive[state])
+    return timing_bench(setup, key, output, positive[state], transition, load, loads)
 
 
 def sheet_done(result, arc, sheets, function, sheet):
@@ -330,6 +334,10 @@ def three_state_bench(setup, pin, output, state, enabling, driven, enable, trans
     return Bench(setup.main, tuple(first), tuple(names), label, setup.stamp, stages, all_found, kind)
 
 
+def three_state_point(setup, pin, output, enabling, driven, enable, loads, state, transition, load):
+    return three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads)
+
+
 def three_state_figures(outcome, derate, rail, vdd, enable):
     """(delay, slew) of an enable bench, (delay,) of a disable bench. An enabled output must start within
     START_LIMIT of the swing from the other rail, and a disabled one from its driven rail."""
@@ -380,9 +388,7 @@ def submit_three_state(pool, result, derate):
                     continue
                 rail = (1 - driven) * vdd if enable else driven * vdd
 
-                def bench(state, t, l, driven=driven, enable=enable):
-                    return three_state_bench(setup, pin, output, state, enabling, driven, enable, t, l,
-                                             result.loads)
+                bench = partial(three_state_point, setup, pin, output, enabling, driven, enable, result.loads)
                 edge_name = EDGES[out_rising]
                 names = ((f"cell_{edge_name}", f"{edge_name}_transition") if enable else (f"cell_{edge_name}",))
                 read = partial(three_state_figures, derate=derate, rail=rail, vdd=vdd, enable=enable)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_arcs.py : timing figures, sheet refinement and arc pairs
 # ----------------------------------------------------------------------------
+import itertools
 import math
 from types import SimpleNamespace
 
@@ -214,3 +215,47 @@ def test_enable_bench_holds_the_output_at_the_other_rail_until_the_edge(ebufn_se
     assert control.split("=", 1)[1].split()[1:7] == ["0", "1", "2e-11", "1", "2.1e-11", "0"]
     assert bench.figures == ("start", "delay", "slew")
     assert any("meas tran start find v(Z) at=2e-11" == line for line in bench.commands)
+
+
+# ---- every arc of a cell ---------------------------------------------------
+def mux_table():
+    return {(a0, a1, s): {"X": a1 if s else a0} for a0, a1, s in itertools.product((0, 1), repeat=3)}
+
+
+def test_each_sheet_runs_the_benches_of_its_own_pin_and_state(monkeypatch, mux2_setup):
+    asked = []
+
+    def fake_bench(setup, key, output, positive, transition, load, loads):
+        asked.append((key.pin, key.state, key.rising, positive))
+        return SimpleNamespace(state=key.state, transition=transition, load=load)
+    monkeypatch.setattr(arcs, "timing_bench", fake_bench)
+    result = SimpleNamespace(setup=mux2_setup, logic=Logic(["A0", "A1", "S"], ["X"], mux_table()),
+                             loads={"X": 1e-14}, error="", arcs=[], arc_misses=[],
+                             kit_grids={"X": ((0.01, 0.04, 0.16), (0.001, 0.004, 0.016))})
+    plane = bilinear(12, 0.3, 4.0, 0.05)
+    arcs.submit_arcs(Pool(FakeResponses(plane)), result)
+    assert result.error == "" and result.arc_misses == []
+    assert sorted((arc.pin, arc.sense) for arc in result.arcs) == [
+        ("A0", "positive_unate"), ("A1", "positive_unate"), ("S", "non_unate")]
+    pins = {pin for pin, _, _, _ in asked}
+    assert pins == {"A0", "A1", "S"}
+    for pin, state, rising, positive in asked:
+        names = {name for name, _ in state}
+        assert pin not in names and len(names) == 2
+        if pin == "S":
+            levels = dict(state)
+            # S rising moves X from A0 to A1, so the edge is positive where A1 is high
+            assert positive == (levels["A1"] == 1)
+        else:
+            assert positive
+
+
+class FakeResponses(dict):
+    """The same (delay, slew) for every state."""
+
+    def __init__(self, plane):
+        super().__init__()
+        self.plane = plane
+
+    def __missing__(self, state):
+        return lambda t, l: (self.plane(t, l), 2 * self.plane(t, l))
