@@ -40,7 +40,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - ebufn_8 enable arc, TE_B falling with A=0: held behind 1e12 ohm, Z starts at 0.49 V (tt), below its 50% threshold, so the falling crossing is missing and ``meas`` fails. Behind 1 ohm the cell cannot move Z.
      - high
      - Releasing pulls hold Z at the opposite rail until the TE_B edge.
-     - Release 2 (timing arcs).
+     - ``tests/test_arcs.py``: a start level just inside and just past 0.1% of the swing, from both rails. ``tests/test_three_state.py``: the enable and disable benches of ebufn_8 at tt_025C_1v80 in ngspice start within 0.1% of their rail. tt_025C_1v80 is the only corner built, so the other corners are not run (``lucap-spec:corner/*`` on ``signoff/pending``).
    * - DR6
      - nor4b_1 leakage at the default gmin of 1e-12 is 9.28 pW (A&B&C&!D_N, tt) against 2.80 pW at 1e-15, and 1.8 to 4.5 times high across corners.
      - medium
@@ -50,7 +50,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - nor4b_1 A falling after a rise in the same transient: the PMOS stack nodes sit at 0.89 to 0.95 V instead of their DC 0.51 to 0.54 V, and the delay is 146.5 ps against 162.1 ps from DC, 9.6% off.
      - high
      - Each edge is its own transient from the DC operating point of its starting state.
-     - ``tests/test_method.py``: a DC-started edge against a freshly loaded circuit, within 0.1 ps.
+     - ``tests/test_method.py``: a DC-started edge against a freshly loaded circuit, within 0.1 ps. Every table point and probe of release 2 is its own DC-started transient (Lucap method, section 6.2).
    * - DR8
      - ss_125C takes the ss_100C_1v60 grid (up to 5 ns, about 2.2 times the tt loads), where one edge takes 0.8 s (a2111oi_2) to 2.0 s (ebufn_8). Refinement adds about 275 runs per arc (a2111oi_2 D1: 65 of 480 probes missed 2% or 0.8 ps). At the old 0.5 s cap the probes alone would take 48.6 min of CI on 2 cores.
      - medium
@@ -60,7 +60,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - signoff places its between-point check at the arithmetic centre of a grid cell (202.4 ps = (122.5 + 282.3) / 2). Refinement that probes the same centres would have the unseen-points gate judge points that the fit had seen.
      - high
      - Refinement probes at one third and two thirds of each interval, never at a centre.
-     - Release 2 (grid refinement).
+     - Every probe lies on a grid line of the other axis (Lucap method, section 6.3), so it cannot be a centre however the grid is refined. ``tests/test_tables.py``: after three rounds of refinement on both axes, no probe of any round lies at the centre of a final grid cell.
    * - DR10
      - A CI sample of seven cells at tt and two at ss and ff is not one signoff configuration, because signoff judges every listed cell at every corner, so ten cell-corners would read as absent.
      - medium

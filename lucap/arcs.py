@@ -379,7 +379,7 @@ def submit_three_state(pool, result, derate):
             kind = "three_state_enable" if enable else "three_state_disable"
             enable_sense = "positive_unate" if enabling else "negative_unate"
             other_sense = "negative_unate" if enabling else "positive_unate"
-            arc = Arc(pin, output, enable_sense if enable else other_sense, kind)
+            arc = Arc(pin, output, enable_sense if enable else other_sense, timing_type=kind)
             finish = partial(sheet_done, result, arc, sheets, None)
             for driven in (1, 0):
                 out_rising = driven == 1 if enable else driven == 0

@@ -259,3 +259,38 @@ class FakeResponses(dict):
 
     def __missing__(self, state):
         return lambda t, l: (self.plane(t, l), 2 * self.plane(t, l))
+
+
+def test_three_state_arcs_of_ebufn_with_a_fake_pool(monkeypatch, ebufn_setup):
+    asked = []
+
+    def fake_point(setup, pin, output, enabling, driven, enable, loads, state, transition, load):
+        asked.append((pin, output, enabling, driven, enable, state))
+        return SimpleNamespace(state=state, transition=transition, load=load, enable=enable, driven=driven)
+
+    class ThreeStatePool:
+        def submit(self, bench, done):
+            start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
+            delay = 20 * PICO + 0.5 * bench.transition + 3 * PICO * bench.load / FEMTO
+            figures = {"start": start, "delay": delay}
+            if bench.enable:
+                figures["slew"] = 2 * delay
+            done(outcome(figures))
+    monkeypatch.setattr(arcs, "three_state_point", fake_point)
+    result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
+                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
+    arcs.submit_three_state(ThreeStatePool(), result, 1.0)
+    assert result.error == "" and result.arc_misses == []
+    found = {arc.timing_type: arc for arc in result.arcs}
+    assert set(found) == {"three_state_enable", "three_state_disable"}
+    assert found["three_state_enable"].sense == "negative_unate"
+    assert found["three_state_disable"].sense == "positive_unate"
+    enable, = found["three_state_enable"].groups
+    disable, = found["three_state_disable"].groups
+    assert enable.state is None and enable.timing_type == "three_state_enable"
+    assert set(enable.tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert set(disable.tables) == {"cell_rise", "cell_fall"}
+    assert {(pin, output, enabling) for pin, output, enabling, *_ in asked} == {("TE_B", "Z", False)}
+    # the enable arc's rise comes from A high, the disable arc's rise (0 to Z) from A low
+    assert {(driven, enable, state) for _, _, _, driven, enable, state in asked} == {
+        (1, True, (("A", 1),)), (0, True, (("A", 0),)), (0, False, (("A", 0),)), (1, False, (("A", 1),))}

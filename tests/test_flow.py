@@ -54,9 +54,23 @@ def test_edges_are_submitted_once_the_logic_is_known(ebufn_setup, monkeypatch):
     table = SimpleNamespace(states=lambda pin: [{"TE_B": 0}] if pin == "A" else [{"A": 0}],
                             floats=lambda output: [], sense=lambda pin, output, state: None)
     monkeypatch.setattr("lucap.logic.discover", lambda setup, outcomes: table)
+    arcs_of = []
+    monkeypatch.setattr("lucap.arcs.submit_arcs", lambda pool, result: arcs_of.append(result))
     logic_done(pool, result, [])
     labels = sorted(bench.label.split("/", 2)[2] for bench, _ in pool.submitted)
     assert len(labels) == 12 and labels[0] == "breakdown/A/fall/!TE_B" and labels[-1] == "loaded/TE_B/rise/!A"
+    assert arcs_of == [result]
+
+
+def test_an_arc_that_cannot_be_set_up_fails_the_cell(ebufn_setup, monkeypatch):
+    pool, result = Recorder(), CellResult(ebufn_setup, transition=0.1e-9, loads={"Z": 8e-15})
+    table = SimpleNamespace(states=lambda pin: [{"TE_B": 0}] if pin == "A" else [{"A": 0}],
+                            floats=lambda output: [], sense=lambda pin, output, state: None,
+                            function=lambda output: "(A", level=lambda output, state: 0)
+    monkeypatch.setattr("lucap.logic.discover", lambda setup, outcomes: table)
+    monkeypatch.setattr("lucap.arcs.pairs", lambda result: {("A", "Z"): [((("TE_B", 0),), True)]})
+    logic_done(pool, result, [])
+    assert not result.ok and "the function '(A' has an unclosed parenthesis" in result.error
 
 
 def test_an_edge_result_is_kept_only_when_its_window_closed(ebufn_setup):
