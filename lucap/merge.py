@@ -41,26 +41,43 @@ def split(text, path):
     return text[:groups[0][1]].rstrip() + "\n", cells
 
 
+TEMPLATE = re.compile(r'[ \t]*lu_table_template \("del_1_\d+_\d+"\) \{[^{}]*\}\n')
+
+
+def templates(header):
+    """(header without its table templates, {name: template text}). Each cell's file declares only the
+    table sizes it uses, so the merged header declares every size of its cells."""
+    found = {re.search(r'"(del_1_\d+_\d+)"', text).group(1): text for text in TEMPLATE.findall(header)}
+    return TEMPLATE.sub("", header), found
+
+
 def join(files, corner, cell_list):
     """One library from (path, text, kept) per-cell files whose headers agree, holding the cells of the kept
     ones, and its cell count. A file left out still gives its header, so that a corner whose every cell is
     left out gets a library with no cells rather than none. The path only names a file in a message."""
-    header, blocks = None, []
+    header, blocks, declared = None, [], {}
     for path, text, kept in files:
         try:
             libparse.parse(text)
         except InputError as error:
             raise InputError(f"{path}: {error}") from None
         own_header, cells = split(text, path)
-        own_header = re.sub(r"/\*.*?\*/\s*", "", own_header, flags=re.S)
+        own_header, own_templates = templates(re.sub(r"/\*.*?\*/\s*", "", own_header, flags=re.S))
         if header is None:
             header = own_header
         elif own_header != header:
             raise InputError(f"{path}: its library header differs from the first cell's")
+        for name, template in own_templates.items():
+            if declared.setdefault(name, template) != template:
+                raise InputError(f"{path}: its template {name} differs from an earlier cell's")
         if kept:
             blocks += ["    " + block for block in cells.values()]
     if header is None:
         return None, 0
+    anchor = header.find("    lu_table_template (\"driver_waveform_template\")")
+    if anchor < 0:
+        raise InputError(f"{files[0][0]}: the header has no driver_waveform_template to place the table templates by")
+    header = header[:anchor] + "".join(declared[name] for name in sorted(declared)) + header[anchor:]
     comment = f"/* Merged by Lucap from {len(blocks)} per-cell files of {corner}, cell list {cell_list} */\n"
     merged = comment + header + "\n".join(blocks) + "\n}\n"
     libparse.parse(merged)

@@ -731,3 +731,36 @@ def test_a_report_without_its_list_of_arcs_left_out_fails(out, capsys):
     prove_again(out)
     assert run_merge(out) == 2
     assert "the report has no readable arcs_left_out list" in capsys.readouterr().err
+
+
+# ---- table templates -------------------------------------------------------
+def with_templates(text, sizes, variable="input_net_transition"):
+    blocks = "".join(f'    lu_table_template ("del_1_{rows}_{columns}") {{\n'
+                     f'        variable_1 : {variable};\n'
+                     f'        variable_2 : total_output_net_capacitance;\n'
+                     f'        index_1 ("{", ".join(str(n + 1) for n in range(rows))}");\n'
+                     f'        index_2 ("{", ".join(str(n + 1) for n in range(columns))}");\n'
+                     f'    }}\n' for rows, columns in sizes)
+    anchor = '    lu_table_template ("driver_waveform_template")'
+    return text.replace(anchor, blocks + anchor, 1)
+
+
+def test_the_merged_header_declares_every_template_of_its_cells_once(out):
+    first = liberty_path(out, NOR4B).read_text()
+    second = liberty_path(out, EBUFN).read_text()
+    files = [("a.lib", with_templates(first, [(7, 7), (9, 7)]), True),
+             ("b.lib", with_templates(second, [(7, 7), (8, 13)]), True)]
+    text, count = merge.join(files, CORNERS[0], "cells.toml")
+    assert count == 2
+    library = libparse.parse(text)
+    names = [group.args[0] for group in library.all("lu_table_template")]
+    assert sorted(names) == ["del_1_7_7", "del_1_8_13", "del_1_9_7", "driver_waveform_template"]
+
+
+def test_templates_of_one_name_that_differ_fail(out):
+    first = liberty_path(out, NOR4B).read_text()
+    second = liberty_path(out, EBUFN).read_text()
+    files = [("a.lib", with_templates(first, [(7, 7)]), True),
+             ("b.lib", with_templates(second, [(7, 7)], variable="constrained_pin_transition"), True)]
+    with pytest.raises(InputError, match="b.lib: its template del_1_7_7 differs"):
+        merge.join(files, CORNERS[0], "cells.toml")
