@@ -537,3 +537,53 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
      - medium
      - Both entry points set ``sys.unraisablehook``. A dropped KeyboardInterrupt arms the handler again and interrupts the main thread once more from a short-lived thread, because an interrupt raised inside the hook would be dropped in turn.
      - ``tests/test_interrupt.py``: a KeyboardInterrupt raised in a weakref callback while ``lucap.cli``, sympy or ``proof.cli`` is imported, for both commands.
+
+5. Cases of release 2 at tt
+===========================
+
+The arcs and tables of release 2 met the cases below while they were built and run. Each was found by a run or a test here, and no separate reviewer worked through this change, so the table holds what the runs showed rather than a review. The library run is run 21f8fa4, characterised with ``make lib JOBS=6`` on an 8-core machine into a folder whose cache held the benches of an earlier interrupted run of the same benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - Probes at one third and two thirds of both axes at once, inside each grid cell, cannot tell which axis misses. On inv_1 A, Y falling, the axis guessed from second differences grew both axes to 13 points and a probe still missed by 1.23 ps against 1.21 ps.
+     - high
+     - Probes lie on the grid lines, each at one third or two thirds of one axis's interval, so a miss names its axis. A missed interval is cut into parts by the square root of its miss over the bound.
+     - ``tests/test_arcs.py``: curvature in load alone adds load points alone; a response that never passes ends at 13 points. ``tests/test_tables.py``: the cut counts just past 4 and the 13-point limit.
+   * - T2
+     - A group without ``when`` whose transition follows the state of the greatest delay steps where two states' delays cross. A step of 36 ps between two states never passed refinement and ended at 13 points (a fake-pool case of ``tests/test_arcs.py``).
+     - medium
+     - The greatest delay and the greatest transition over the states are taken alone.
+     - ``tests/test_tables.py`` and ``tests/test_arcs.py``: unequal states in both orders.
+   * - T3
+     - Table points at the pin-charge benches' step cap (2 ps, or 1% of a short ramp) took 2334 s of worker time for nor4b_1's 3051 benches, 0.77 s each, too slow for the CI sample.
+     - medium
+     - Table points run at a 5 ps cap. On nor4b_1 A at ten corner and centre points of its grid the delays moved by at most 0.05 ps and the transitions by at most 0.35% against 2 ps, and nor4b_1 then took 511 s. The pin-charge benches keep 2 ps.
+     - The timing runs named here were made on this machine and are not repeated in CI. The arcs check of signoff compares every written table against its own ngspice runs.
+   * - T4
+     - ebufn_8 disable with a 1 kohm pull toward the other rail: the driven Z moved 10% of the swing before the driver turned off, so the delays came out near minus the ramp time (-228 ps at a 282 ps ramp).
+     - medium
+     - The pull is 10 kohm and engages at the start of TE_B's edge.
+     - ``tests/test_three_state.py``: each enable and disable bench starts within 0.1% of its rail and gives a delay above minus the ramp time.
+   * - T5
+     - The first library run stopped with a KeyError: each sheet's bench was a closure over the loop's pin and states, bound late, so a sheet of mux2_4 asked for another pin's state.
+     - high
+     - Each sheet's bench is a ``partial`` of its own pin, output and states.
+     - ``tests/test_arcs.py``: every arc of a mux with a fake pool asks only for its own pin and states.
+   * - T6
+     - Each cell declares only the table templates of its own sizes, so the merge refused the library run's per-cell headers as different.
+     - high
+     - The merge compares headers without their ``del_1_N_M`` templates and declares every size of its cells once, refusing two templates of one name that differ.
+     - ``tests/test_merge.py``: templates of two cells declared once; two that differ fail.
+   * - T7
+     - inv_1 A, Y falling needs more than 13 load points. Refinement cut the load intervals from 1.335 fF up, with six points in all, and at 13 points the probe at 1500 ps and 1.057 fF, in the first interval, still misses by 1.23 ps against 0.8 ps, where the bound is its 0.8 ps floor.
+     - medium
+     - None. The bound and the 13 points are the specification's, so the arc is left out of inv_1 and stands on ``signoff/pending`` with this error.
+     - Run 21f8fa4; the pending row ``lucap-arc:sky130_fd_sc_hd__inv_1/tt_025C_1v80/A/Y``.

@@ -8,6 +8,7 @@ from contextlib import contextmanager
 from dataclasses import replace
 from functools import cache
 from pathlib import Path
+from unittest.mock import patch
 
 import pytest
 
@@ -344,20 +345,24 @@ def mux_runs():
 
 
 # ---- ebufn_8 ---------------------------------------------------------------
+def pin_capacitance_of(short):
+    """A cell characterised the way the product does it, without its timing arcs. These tests judge the pin
+    capacitance, and the table points of mux2_4's arcs alone are about 4000 benches. The arcs are judged by
+    tests/test_arcs.py, tests/test_three_state.py and signoff's arcs check of the CI sample."""
+    recycle()
+    with patch("lucap.arcs.submit_arcs", lambda pool, result: None):
+        [result] = characterise(kit(), [kit().cell(short)], [CORNER], shared_pool())
+    return result
+
+
 @cache
 def ebufn_characterised():
-    """ebufn_8 characterised the way the product does it."""
-    recycle()
-    [result] = characterise(kit(), [kit().cell("ebufn_8")], [CORNER], shared_pool())
-    return result
+    return pin_capacitance_of("ebufn_8")
 
 
 @cache
 def mux_characterised():
-    """mux2_4 characterised the way the product does it."""
-    recycle()
-    [result] = characterise(kit(), [kit().cell("mux2_4")], [CORNER], shared_pool())
-    return result
+    return pin_capacitance_of("mux2_4")
 
 
 # ---- logic -----------------------------------------------------------------
