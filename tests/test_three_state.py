@@ -4,11 +4,12 @@
 import pytest
 
 from lucap import arcs
-from simulation import CORNER, FEMTO, PICO, run, setup
+from simulation import CORNER, FEMTO, PICO, pool, run, setup
+
 
 @pytest.mark.parametrize("enable", [True, False])
 @pytest.mark.parametrize("driven", [0, 1])
-def test_three_state_bench_starts_at_its_rail(enable, driven):
+def test_three_state_bench_starts_at_its_rail(pool, enable, driven):
     # Only the typical corner is built, so the start level is run there alone.
     cell = setup("ebufn_8")
     bench = arcs.three_state_bench(cell, "TE_B", "Z", (("A", driven),), False, driven, enable, 282.311 * PICO,
