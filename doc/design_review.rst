@@ -55,7 +55,7 @@ Before design work, concrete cases were worked through the plan with short ngspi
      - ss_125C takes the ss_100C_1v60 grid (up to 5 ns, about 2.2 times the tt loads), where one edge takes 0.8 s (a2111oi_2) to 2.0 s (ebufn_8). Refinement adds about 275 runs per arc (a2111oi_2 D1: 65 of 480 probes missed 2% or 0.8 ps). At the old 0.5 s cap the probes alone would take 48.6 min of CI on 2 cores.
      - medium
      - Budgets set per edge and per arc, ``tmax`` scaled with the edge, and the CI sample sized by one timed CI run on 2 cores.
-     - The CI sample of release 1 (all nine cells at tt_025C_1v80) is sized by the timed CI run recorded in ``cells/ci.toml``. The budgets per edge and per arc and the ss_125C grid come with release 2.
+     - The CI sample of release 2 at tt (nor4b_1, ebufn_8, inv_1, buf_1 and nand2_1, 10464 benches) is sized by the timed CI run recorded in ``cells/ci.toml``. Run 5e0187b characterised the nine cells at tt_025C_1v80 alone in 23 min 43 s on 6 workers (44383 benches, 7909 s of bench time, 0.18 s per bench), with 416 to 1292 probes per arc over both edges beyond the kit grid's 98 points, against the plan's 275 probes and points, so the plan's 30 minutes for three corners on 8 cores is not met by this method. The ss_125C grid is not built.
    * - DR9
      - signoff places its between-point check at the arithmetic centre of a grid cell (202.4 ps = (122.5 + 282.3) / 2). Refinement that probes the same centres would have the unseen-points gate judge points that the fit had seen.
      - high
@@ -541,7 +541,7 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
 5. Cases of release 2 at tt
 ===========================
 
-The arcs and tables of release 2 met the cases below while they were built and run. Each was found by a run or a test here, and no separate reviewer worked through this change, so the table holds what the runs showed rather than a review. The library run is run 21f8fa4, characterised with ``make lib JOBS=6`` on an 8-core machine into a folder whose cache held the benches of an earlier interrupted run of the same benches.
+The arcs and tables of release 2 met the cases below while they were built and run. Each was found by a run or a test here, and no separate reviewer worked through this change, so the table holds what the runs showed rather than a review. The library run is run 5e0187b, characterised afresh with ``make lib JOBS=6 FRESH=--fresh`` on an 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +563,9 @@ The arcs and tables of release 2 met the cases below while they were built and r
      - The greatest delay and the greatest transition over the states are taken alone.
      - ``tests/test_tables.py`` and ``tests/test_arcs.py``: unequal states in both orders.
    * - T3
-     - Table points at the pin-charge benches' step cap (2 ps, or 1% of a short ramp) took 2334 s of worker time for nor4b_1's 3051 benches, 0.77 s each, too slow for the CI sample.
+     - Table points at the pin-charge benches' step cap (2 ps, or 1% of a short ramp) took 2334 s of worker time for nor4b_1's 3051 benches, 0.77 s each, in a run that shared the machine with another library run, too slow for the CI sample.
      - medium
-     - Table points run at a 5 ps cap. On nor4b_1 A at ten corner and centre points of its grid the delays moved by at most 0.05 ps and the transitions by at most 0.35% against 2 ps, and nor4b_1 then took 511 s. The pin-charge benches keep 2 ps.
+     - Table points run at a 5 ps cap. On nor4b_1 A at ten corner and centre points of its grid the delays moved by at most 0.05 ps and the transitions by at most 0.35% against 2 ps. Its 98 grid points took a median of 27.0 s against 45.8 s in one process, a ratio of 0.58 over three pairs of runs with the model parse included. The pin-charge benches keep 2 ps.
      - The timing runs named here were made on this machine and are not repeated in CI. The arcs check of signoff compares every written table against its own ngspice runs.
    * - T4
      - ebufn_8 disable with a 1 kohm pull toward the other rail: the driven Z moved 10% of the swing before the driver turned off, so the delays came out near minus the ramp time (-228 ps at a 282 ps ramp).
@@ -586,4 +586,4 @@ The arcs and tables of release 2 met the cases below while they were built and r
      - inv_1 A, Y falling needs more than 13 load points. Refinement cut the load intervals from 1.335 fF up, with six points in all, and at 13 points the probe at 1500 ps and 1.057 fF, in the first interval, still misses by 1.23 ps against 0.8 ps, where the bound is its 0.8 ps floor.
      - medium
      - None. The bound and the 13 points are the specification's, so the arc is left out of inv_1 and stands on ``signoff/pending`` with this error.
-     - Run 21f8fa4; the pending row ``lucap-arc:sky130_fd_sc_hd__inv_1/tt_025C_1v80/A/Y``.
+     - Run 5e0187b; the pending row ``lucap-arc:sky130_fd_sc_hd__inv_1/tt_025C_1v80/A/Y``.

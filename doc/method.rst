@@ -272,7 +272,7 @@ The group without ``when`` holds, at every grid point, the greatest delay over t
 
 Every table point is one loaded edge bench of section 5.1, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``), the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers) and the pin charge. A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
 
-The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps, and the benches ran about 3 times faster (run on this machine with one worker). The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
+The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The 98 grid points of that arc in one process with one worker took a median of 27.0 s of wall time against 45.8 s at 2 ps, a ratio of 0.58 over three pairs of runs taken in turn, with the model parse and start-up in both. The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
 
 ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` are named by the output's edge, so a negative unate arc takes ``cell_rise`` from the falling input.
 
@@ -443,7 +443,7 @@ The last three build the CI sample without proof or merge and run the proof on n
 10. Results of the library run
 ==============================
 
-Run c3db214 characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit c3db214, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 5 min 41 s on an 8-core machine. Its per-cell tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts.
+Run 5e0187b characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 5e0187b, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 25 min 32 s on an 8-core machine (44383 benches, 27 model parses, parse share 3.2%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
 
 The outcome of each cell is summarised below. The worst predicted error is the greatest over the cell's pins and edges, and the worst proved error is the proof's delay comparison of largest size, both in percent.
 
@@ -480,7 +480,7 @@ The outcome of each cell is summarised below. The worst predicted error is the g
      - 6.63
      - -6.60
    * - inv_1
-     - merged
+     - merged, without its arc
      - 2.28
      - -2.26
    * - buf_1
@@ -494,7 +494,86 @@ The outcome of each cell is summarised below. The worst predicted error is the g
 
 a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and then turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which section 5.7 refuses as not monotonic. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
 
+The timing arcs of the run are summarised below per cell. Pairs are the pins and outputs with an arc, and groups the ``timing`` groups written for them (one per state and one without ``when``). Points added are those that refinement added over every grid of the cell, and probes are the probe points run. The worst probe is the passing probe nearest its bound, as a share of that bound. The last column is the worst error of signoff's between-point comparisons of the cell, in percent of ngspice and in ps, read from the ``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's ``report.json`` (for a group without ``when``, against the slowest state). A cell left out of the library is not judged by signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 12 12 12 30
+
+   * - cell
+     - pairs
+     - groups
+     - points added
+     - probes
+     - worst probe
+     - signoff between points
+   * - mux2_4
+     - 3
+     - 9
+     - 12
+     - 1502
+     - 0.9998
+     - 1.76% (2.91 ps)
+
+   * - fa_1
+     - 6
+     - 24
+     - 23
+     - 2952
+     - 0.9984
+     - 2.35% (10.71 ps)
+
+   * - xnor3_1
+     - 3
+     - 15
+     - 14
+     - 1558
+     - 0.9996
+     - not judged, cell left out
+
+   * - nor4b_1
+     - 4
+     - 8
+     - 15
+     - 1930
+     - 0.9945
+     - 2.72% (0.41 ps)
+
+   * - ebufn_8
+     - 2
+     - 3
+     - 6
+     - 920
+     - 0.9902
+     - not judged, cell left out
+
+   * - inv_1
+     - 0
+     - 0
+     - 0
+     - 0
+     - none
+     - no arc written
+
+   * - buf_1
+     - 1
+     - 2
+     - 3
+     - 456
+     - 0.9614
+     - 0.55% (4.97 ps)
+
+   * - nand2_1
+     - 2
+     - 4
+     - 35
+     - 2392
+     - 0.9971
+     - 4.78% (0.30 ps)
+
+a2111oi_2 fails its fit before its arcs are written, so they are not reported. inv_1 A to Y is left out, because its falling output still misses a load-axis probe at 13 load points (design review T7), so inv_1 is written with its capacitance and no timing group. ebufn_8's disable arc misses on the transition axis, but the whole cell is left out by the proof of its pin capacitance. Over the five cells that signoff judged with tables, its reference check gives a kit median of 13.7% of 12828 entries against the 25% of plain netlists (fa_1 furthest, at 19.7%), and its arcs check passes all 390 items, every table within 5% or 2 ps of ngspice at one grid point and one between point.
+
 11. Not built
 =============
 
-Release 1 as built covers the engine, logic discovery, the pin capacitance of the nine cells at tt_025C_1v80 fitted under a resistive drive, with the stiff-ramp edge charge, static and Miller parts, per-transistor breakdown and the driver-off measurement of the three-state pins, the reference transition study, the resistor and AC proofs, and three planted faults caught by the proof. Six of the nine cells pass the proof and are written to the merged library. xnor3_1 and ebufn_8 miss it, and a2111oi_2 fails its fit. The receiver capacitance tables, timing tables, the corners ss_125C_1v60 and ff_n40C_1v95, and the project's own checks are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
+Release 2 at tt_025C_1v80 as built covers the combinational arcs of every cell with their ``when``, ``sdf_cond`` and sense, the group without ``when`` per pin and output, the three-state enable and disable arcs of ebufn_8, the NLDM delay and transition tables from DC-started benches on the kit's grids refined by probes, ``max_transition`` and ``max_capacitance``, and the wrong-sense fault. The corners ss_125C_1v60 and ff_n40C_1v95, leakage and internal power, the receiver capacitance tables, the project's own kit comparison and histograms, the timed paths and the Yosys mapping are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
