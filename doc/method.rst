@@ -287,7 +287,7 @@ The base grid of each table is the kit's own index of the cell's combinational d
 4. Each interval with a miss is cut into n parts of equal ratio, where n is the square root of its worst miss over its bound, rounded up and at least 2, because the error of linear interpolation falls with the square of the interval. The worst intervals are cut first, and no axis takes more than 13 points.
 5. Steps 1 to 4 repeat until every probe passes. An axis that has 13 points and still misses ends the arc, which is left out of the cell's Liberty file, named in a comment there and in the report with its worst miss, and needs the pending row ``lucap-arc:CELL/CORNER/PIN/OUTPUT``.
 
-The probes are run in ngspice like the grid points. They are never written to a table and are not signoff's points. The report gives per arc the grid of each table, the points that refinement added, the probes run and the worst probe that passed.
+The probes are run in ngspice like the grid points. They are never written to a table and are not signoff's points. The report gives per arc the grid of each table, the points that refinement added, the probes run and the worst probe that passed in any round, which can lie in an interval that a later round cut.
 
 6.4 Three-state arcs
 --------------------
@@ -494,7 +494,7 @@ The outcome of each cell is summarised below. The worst predicted error is the g
 
 a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and then turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which section 5.7 refuses as not monotonic. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
 
-The timing arcs of the run are summarised below per cell. Pairs are the pins and outputs with an arc, and groups the ``timing`` groups written for them (one per state and one without ``when``). Points added are those that refinement added over every grid of the cell, and probes are the probe points run. The worst probe is the passing probe nearest its bound, as a share of that bound. The last column is the worst error of signoff's between-point comparisons of the cell, in percent of ngspice and in ps, read from the ``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's ``report.json`` (for a group without ``when``, against the slowest state). A cell left out of the library is not judged by signoff.
+The timing arcs of the run are summarised below per cell. Pairs are the pins and outputs with an arc, and groups the ``timing`` groups written for them (one per state and one without ``when``). Points added are those that refinement added over every grid of the cell, and probes are the probe points run. The worst probe is the passing probe nearest its bound in any round of refinement, as a share of that bound. The last column is the worst error of signoff's between-point comparisons of the cell, in percent of ngspice and in ps, read from the ``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's ``report.json`` (for a group without ``when``, against the slowest state). A cell left out of the library is not judged by signoff.
 
 .. list-table::
    :header-rows: 1

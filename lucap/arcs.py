@@ -239,7 +239,8 @@ def sheet_done(result, arc, sheets, function, sheet):
     if not all(other.done for other in sheets):
         return
     if errors := [s.error for s in sheets if s.error]:
-        result.arc_misses.append(Miss(arc.pin, arc.output, "; ".join(errors)))
+        kind = "" if arc.timing_type == "combinational" else f"{arc.timing_type}: "
+        result.arc_misses.append(Miss(arc.pin, arc.output, kind + "; ".join(errors)))
         return
     inputs = result.setup.cell.inputs
     arc.added = sum(len(s.transitions) + len(s.loads) - s.base for s in sheets)

@@ -294,3 +294,29 @@ def test_three_state_arcs_of_ebufn_with_a_fake_pool(monkeypatch, ebufn_setup):
     # the enable arc's rise comes from A high, the disable arc's rise (0 to Z) from A low
     assert {(driven, enable, state) for _, _, _, driven, enable, state in asked} == {
         (1, True, (("A", 1),)), (0, True, (("A", 0),)), (0, False, (("A", 0),)), (1, False, (("A", 1),))}
+
+
+def test_a_three_state_arc_left_out_names_its_timing_type(monkeypatch, ebufn_setup):
+    def fake_point(setup, pin, output, enabling, driven, enable, loads, state, transition, load):
+        return SimpleNamespace(transition=transition, load=load, enable=enable, driven=driven)
+
+    class RipplePool:
+        """The disable delay ripples in transition, so that no grid of 13 points passes."""
+
+        def submit(self, bench, done):
+            start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
+            delay = 20 * PICO + 0.5 * bench.transition
+            if not bench.enable:
+                delay += 5 * PICO * math.sin(2 * math.pi * bench.transition / (7 * PICO))
+            figures = {"start": start, "delay": delay}
+            if bench.enable:
+                figures["slew"] = 2 * delay
+            done(outcome(figures))
+    monkeypatch.setattr(arcs, "three_state_point", fake_point)
+    result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
+                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
+    arcs.submit_three_state(RipplePool(), result, 1.0)
+    assert [arc.timing_type for arc in result.arcs] == ["three_state_enable"]
+    miss, = result.arc_misses
+    assert (miss.pin, miss.output) == ("TE_B", "Z")
+    assert miss.text.startswith("three_state_disable: cell_") and "13 points on the transition axis" in miss.text
