@@ -436,7 +436,7 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
    * - timing_sense
      - the Liberty writer, the group without ``when`` from nor4b_1 D_N to Y written ``negative_unate``
      - signoff's liberty check (senses fit the function) on the merged library
-     - see section 10
+     - caught
 
 The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. timing_sense builds the CI sample again from the cache, proves and merges it, because its wrong sense is judged in the merged library.
 
