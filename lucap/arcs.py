@@ -2,7 +2,6 @@
 # arcs.py : combinational arcs, their tables and grid refinement
 # ----------------------------------------------------------------------------
 import dataclasses
-import math
 from dataclasses import dataclass, field
 from functools import partial
 
@@ -11,6 +10,7 @@ from lucap.capacitance import EdgeKey
 from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, edge
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
+from lucap.files import finite
 
 # A step cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three
 # times faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the
@@ -57,17 +57,19 @@ EDGES = {True: "rise", False: "fall"}
 
 
 # ---- benches ---------------------------------------------------------------
-def figures(outcome, derate):
-    """(delay, slew) of a finished timing bench. A missing or garbled figure fails the bench."""
+def figure(outcome, name):
+    """One figure of a finished bench. A failed bench, or a missing or garbled figure, fails."""
     if not outcome.ok:
         raise BenchError(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
-    values = []
-    for name in ("delay", "slew"):
-        value = outcome.figures.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{outcome.label}: the {name} figure is {'missing' if value is None else repr(value)}")
-        values.append(value)
-    delay, slew = values
+    value = outcome.figures.get(name)
+    if not finite(value):
+        raise BenchError(f"{outcome.label}: the {name} figure is {'missing' if value is None else repr(value)}")
+    return value
+
+
+def figures(outcome, derate):
+    """(delay, slew) of a finished timing bench."""
+    delay, slew = figure(outcome, "delay"), figure(outcome, "slew")
     if not slew > 0:
         raise BenchError(f"{outcome.label}: the slew figure is {slew!r}, not positive")
     # Liberty's transition times derated by slew_derate_from_library give the time between the slew thresholds
@@ -342,18 +344,8 @@ def three_state_point(setup, pin, output, enabling, driven, enable, loads, state
 def three_state_figures(outcome, derate, rail, vdd, enable):
     """(delay, slew) of an enable bench, (delay,) of a disable bench. An enabled output must start within
     START_LIMIT of the swing from the other rail, and a disabled one from its driven rail."""
-    if not outcome.ok:
-        raise BenchError(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
-    start = outcome.figures.get("start")
-    if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
-        raise BenchError(f"{outcome.label}: the start level is {'missing' if start is None else repr(start)}")
-    check_start(start, rail, vdd, outcome.label)
-    if enable:
-        return figures(outcome, derate)
-    delay = outcome.figures.get("delay")
-    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not math.isfinite(delay):
-        raise BenchError(f"{outcome.label}: the delay figure is {'missing' if delay is None else repr(delay)}")
-    return (delay,)
+    check_start(figure(outcome, "start"), rail, vdd, outcome.label)
+    return figures(outcome, derate) if enable else (figure(outcome, "delay"),)
 
 
 def check_start(level, rail, vdd, label):

@@ -34,8 +34,8 @@ class CellResult:
         return not self.error
 
 
-def reference_point(kit, setup):
-    grids = kit.grids(setup.corner, setup.cell)
+def reference_point(kit, setup, grids=None):
+    grids = grids or kit.grids(setup.corner, setup.cell)
     scale = setup.header.time_unit
     load_scale = setup.header.capacitance_unit
     first = grids[setup.cell.outputs[0]][0]
@@ -45,9 +45,9 @@ def reference_point(kit, setup):
     return transition, loads
 
 
-def transition_grid(kit, setup):
+def transition_grid(kit, setup, grids=None):
     """The kit's input transition grid of the cell's first output, in seconds."""
-    grids = kit.grids(setup.corner, setup.cell)
+    grids = grids or kit.grids(setup.corner, setup.cell)
     return tuple(point * setup.header.time_unit for point in grids[setup.cell.outputs[0]][0])
 
 
@@ -287,9 +287,9 @@ def characterise(kit, cells, corners, pool, say=to_stderr):
         for cell in cells:
             setup = Setup(kit, cell, corner, header)
             result = CellResult(setup)
-            result.transition, result.loads = reference_point(kit, setup)
-            result.grid = transition_grid(kit, setup)
             result.kit_grids = kit.grids(corner, cell)
+            result.transition, result.loads = reference_point(kit, setup, result.kit_grids)
+            result.grid = transition_grid(kit, setup, result.kit_grids)
             results.append(result)
     for result in results:
         cell_pool = CellPool(pool, progress, result, partial(settle, progress))

@@ -5,6 +5,7 @@ import bisect
 import math
 
 from lucap.errors import BenchError, InputError
+from lucap.files import finite
 
 MISS_SHARE = 0.02        # a probe misses when it is off by more than this share of the simulated value
 MISS_FLOOR = 0.8e-12     # and by more than this many seconds
@@ -18,7 +19,7 @@ def check_axis(axis, what):
     if len(axis) < 2:
         raise InputError(f"the {what} index holds {len(axis)} point(s), fewer than two")
     for point in axis:
-        if not isinstance(point, (int, float)) or not math.isfinite(point):
+        if not finite(point):
             raise InputError(f"the {what} index holds {point!r}, which is not a finite number")
     for low, high in zip(axis, axis[1:]):
         if not low < high:
@@ -61,7 +62,7 @@ def probe_points(transitions, loads):
 def misses(interpolated, simulated):
     """How far an interpolated value is off, as (error, bound); it misses when error exceeds bound."""
     for value, what in ((interpolated, "interpolated"), (simulated, "simulated")):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite(value):
             raise BenchError(f"the {what} value {value!r} is not a finite number")
     return abs(interpolated - simulated), max(MISS_SHARE * abs(simulated), MISS_FLOOR)
 
@@ -106,7 +107,7 @@ def slowest(states):
         raise BenchError("no side state has a value")
     for state, values in states.items():
         for value in values:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise BenchError(f"state {state} has the value {value!r}, not a finite number")
     columns = {len(values) for values in states.values()}
     if len(columns) != 1:

@@ -261,6 +261,22 @@ class FakeResponses(dict):
         return lambda t, l: (self.plane(t, l), 2 * self.plane(t, l))
 
 
+class ThreeStatePool:
+    """Answers each three-state bench at once: the output starts at its rail, and the delay is a line in
+    transition plus extra(bench)."""
+
+    def __init__(self, extra):
+        self.extra = extra
+
+    def submit(self, bench, done):
+        start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
+        delay = 20 * PICO + 0.5 * bench.transition + self.extra(bench)
+        figures = {"start": start, "delay": delay}
+        if bench.enable:
+            figures["slew"] = 2 * delay
+        done(outcome(figures))
+
+
 def test_three_state_arcs_of_ebufn_with_a_fake_pool(monkeypatch, ebufn_setup):
     asked = []
 
@@ -268,18 +284,10 @@ def test_three_state_arcs_of_ebufn_with_a_fake_pool(monkeypatch, ebufn_setup):
         asked.append((pin, output, enabling, driven, enable, state))
         return SimpleNamespace(state=state, transition=transition, load=load, enable=enable, driven=driven)
 
-    class ThreeStatePool:
-        def submit(self, bench, done):
-            start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
-            delay = 20 * PICO + 0.5 * bench.transition + 3 * PICO * bench.load / FEMTO
-            figures = {"start": start, "delay": delay}
-            if bench.enable:
-                figures["slew"] = 2 * delay
-            done(outcome(figures))
     monkeypatch.setattr(arcs, "three_state_point", fake_point)
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
                              loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
-    arcs.submit_three_state(ThreeStatePool(), result, 1.0)
+    arcs.submit_three_state(ThreeStatePool(lambda bench: 3 * PICO * bench.load / FEMTO), result, 1.0)
     assert result.error == "" and result.arc_misses == []
     found = {arc.timing_type: arc for arc in result.arcs}
     assert set(found) == {"three_state_enable", "three_state_disable"}
@@ -300,22 +308,13 @@ def test_a_three_state_arc_left_out_names_its_timing_type(monkeypatch, ebufn_set
     def fake_point(setup, pin, output, enabling, driven, enable, loads, state, transition, load):
         return SimpleNamespace(transition=transition, load=load, enable=enable, driven=driven)
 
-    class RipplePool:
+    def ripple(bench):
         """The disable delay ripples in transition, so that no grid of 13 points passes."""
-
-        def submit(self, bench, done):
-            start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
-            delay = 20 * PICO + 0.5 * bench.transition
-            if not bench.enable:
-                delay += 5 * PICO * math.sin(2 * math.pi * bench.transition / (7 * PICO))
-            figures = {"start": start, "delay": delay}
-            if bench.enable:
-                figures["slew"] = 2 * delay
-            done(outcome(figures))
+        return 0.0 if bench.enable else 5 * PICO * math.sin(2 * math.pi * bench.transition / (7 * PICO))
     monkeypatch.setattr(arcs, "three_state_point", fake_point)
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
                              loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
-    arcs.submit_three_state(RipplePool(), result, 1.0)
+    arcs.submit_three_state(ThreeStatePool(ripple), result, 1.0)
     assert [arc.timing_type for arc in result.arcs] == ["three_state_enable"]
     miss, = result.arc_misses
     assert (miss.pin, miss.output) == ("TE_B", "Z")
