@@ -16,6 +16,8 @@ from lucap.files import finite
 # times faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the
 # slews by at most 0.35% against 2 ps.
 TABLE_STEP = 5e-12
+BEYOND = 0.5            # a table bench stops once its output is this share of the way from the last threshold to the rail
+TAIL = 32e-9            # and fails if the output has not got there this long after the input edge
 
 
 @dataclass
@@ -76,12 +78,47 @@ def figures(outcome, derate):
     return delay, slew / derate
 
 
-def timing_bench(setup, key, output, positive, transition, load, loads):
-    bench = capacitance.edge_bench(setup, key, "loaded", transition, {**loads, output: load},
-                                   sense=(output, positive), max_step=TABLE_STEP, steps_per_edge=1)
+def found(figures):
+    return True
+
+
+def stopped_transient(preamble, output, rising, level, end, step, commands):
+    """(first commands, stages) of a transient that pauses once the output is past level, beyond every
+    threshold that the commands measure, and measures there. The pin's own crossing can come later on a
+    slow edge, so a second stage runs past the input edge, and a third to the end."""
+    last = end + TAIL
+    first = (*preamble, f"stop when v({output}) {'>' if rising else '<'} {number(level)}",
+             f"tran {number(step)} {number(last)} 0 {number(step)}", *commands)
+    stages = (("delete all", f"stop when v({TIME_NODE}) > {number(end + 2 * step)}", "resume", *commands),
+              ("delete all", "resume", *commands))
+    return first, stages
+
+
+def timing_bench(setup, key, output, positive, transition, load, loads, cap=TABLE_STEP):
+    """One edge of a table point: the delay from the pin's threshold to the output's, and the output's
+    slew between its slew thresholds, read once the output is past both."""
+    header, vdd = setup.header, setup.corner.vdd
+    wave = edge(header, vdd, transition, key.rising)
+    levels = {name: level * vdd for name, level in key.state}
+    levels[key.pin] = wave
+    preamble = setup.preamble(levels, loads={**loads, output: load})
+    end = wave[0][-1]
+    step = min(cap, end - EDGE_START)
+    crossing = capacitance.threshold(header, f"input_threshold_pct_{key.name}") * vdd
+    out_rising = key.rising == positive
+    out_edge = "rise" if out_rising else "fall"
+    target = capacitance.threshold(header, f"output_threshold_pct_{out_edge}") * vdd
+    low, high = (share * vdd for share in capacitance.slew_thresholds(header, out_edge))
+    # Liberty gives a falling output's slew thresholds as shares of VDD too, so it runs from high to low
+    commands = (f"meas tran delay trig v({key.pin}) val={number(crossing)} {key.name}=1 "
+                f"targ v({output}) val={number(target)} {out_edge}=1",
+                f"meas tran slew trig v({output}) val={number(low if out_rising else high)} {out_edge}=1 "
+                f"targ v({output}) val={number(high if out_rising else low)} {out_edge}=1")
+    level = high + BEYOND * (vdd - high) if out_rising else low * (1 - BEYOND)
+    first, stages = stopped_transient(preamble, output, out_rising, level, end, step, commands)
     label = (f"{setup.cell.short}/{setup.corner.name}/timing/{key.pin}/{output}/{key.name}/{key.state_text()}/"
              f"{transition * 1e12:.6g}ps/{load * 1e15:.6g}fF")
-    return dataclasses.replace(bench, label=label)
+    return Bench(setup.main, first, ("delay", "slew"), label, setup.stamp, stages, found, "timing")
 
 
 # ---- one output edge of one pin and output ---------------------------------
@@ -102,23 +139,31 @@ class Sheet:
         self.simulated = {}                  # (state, transition, load): figures
         self.asked = set()
         self.left = 0
+        self.then = None
+        self.predicted = 0                   # rounds cut by the prediction alone
         self.probed = set()
         self.worst = (0.0, 1.0, "")
         self.error = ""
         self.done = False
 
-    def points(self):
-        grid = [(t, l) for t in self.transitions for l in self.loads]
-        return grid + [(t, l) for _, _, t, l in tables.probe_points(self.transitions, self.loads)]
+    def grid_points(self):
+        return [(t, l) for t in self.transitions for l in self.loads]
 
-    def run(self, pool):
-        wanted = [(state, t, l) for state in self.states for t, l in self.points() if (state, t, l) not in self.asked]
+    def probe_points(self):
+        return [(t, l) for _, _, t, l in tables.probe_points(self.transitions, self.loads)]
+
+    def run(self, pool, points=None, then=None):
+        """Simulate the points (the grid by default) in every state, then call then (predict by default)."""
+        points = self.grid_points() if points is None else points
+        then = then or self.predict
+        wanted = [(state, t, l) for state in self.states for t, l in points if (state, t, l) not in self.asked]
         self.left = len(wanted)
+        self.then = then
         for state, t, l in wanted:
             self.asked.add((state, t, l))
             pool.submit(self.bench(state, t, l), partial(self.arrived, pool, (state, t, l)))
         if not wanted:
-            self.judge(pool)
+            then(pool)
 
     def arrived(self, pool, point, outcome):
         self.left -= 1
@@ -130,13 +175,38 @@ class Sheet:
             self.result.error = str(error)
             return
         if not self.left:
-            self.judge(pool)
+            self.then(pool)
 
     def table(self, state, index):
         if state is None:
             return [[tables.slowest({state: self.simulated[(state, t, l)] for state in self.states})[index]
                      for l in self.loads] for t in self.transitions]
         return [[self.simulated[(state, t, l)][index] for l in self.loads] for t in self.transitions]
+
+    def tables(self):
+        return [self.table(state, index) for state in [*self.states, None] for index in range(len(self.names))]
+
+    def predict(self, pool):
+        """Cut every interval that the grid's own curvature predicts over the miss level, before any probe
+        runs there. The prediction only cuts. An axis with no room left is left to the probes."""
+        predicted = {"transition": {}, "load": {}}
+        for grid in self.tables():
+            along = tables.predictions(self.transitions, self.loads, grid)
+            for axis, found in zip(predicted, along):
+                for index, ratio in found.items():
+                    if ratio > 1:
+                        predicted[axis][index] = max(predicted[axis].get(index, 0.0), ratio)
+        axes = {"transition": self.transitions, "load": self.loads}
+        moved = False
+        for axis in axes:
+            if predicted[axis] and (cut := tables.refined(axes[axis], predicted[axis])) is not None:
+                axes[axis], moved = cut, True
+        if moved:
+            self.predicted += 1
+            self.transitions, self.loads = axes["transition"], axes["load"]
+            self.run(pool)
+        else:
+            self.run(pool, self.probe_points(), self.judge)
 
     def judge(self, pool):
         grids = {state: [self.table(state, index) for index in range(len(self.names))]
@@ -264,11 +334,7 @@ def sheet_done(result, arc, sheets, function, sheet):
 START_LIMIT = 1e-3      # an output to be enabled starts within this share of the swing from the other rail
 DISABLE_MOVE = 0.10     # the disable delay ends when the output has moved this share of the swing
 DISABLE_PULL = 1e-4     # siemens of the pull toward the opposite rail that a disabled output follows
-THREE_STATE_TAILS = (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)
-
-
-def all_found(figures):
-    return True
+DISABLE_STOP = 2 * DISABLE_MOVE   # and its bench stops once the output has moved this share
 
 
 def three_state_pairs(result):
@@ -318,23 +384,18 @@ def three_state_bench(setup, pin, output, state, enabling, driven, enable, trans
         names = ["start", "delay"]
     end = wave[0][-1]
     step = min(TABLE_STEP, end - EDGE_START)
-    commands = [f"meas tran start find v({output}) at={number(EDGE_START)}",
+    commands = (f"meas tran start find v({output}) at={number(EDGE_START)}",
                 f"meas tran delay trig v({pin}) val={number(crossing)} {in_edge}=1 "
-                f"targ v({output}) val={number(target)} {out_edge}=1", *ends]
-
-    def pause(position):
-        if position == len(THREE_STATE_TAILS) - 1:
-            return []
-        return [f"stop when v({TIME_NODE}) > {number(end + THREE_STATE_TAILS[position] + 2 * step)}"]
-
-    last = end + THREE_STATE_TAILS[-1] + 2 * step
-    first = preamble + pause(0) + [f"tran {number(step)} {number(last)} 0 {number(step)}"] + commands
-    stages = tuple(tuple(["delete all"] + pause(position) + ["resume"] + commands)
-                   for position in range(1, len(THREE_STATE_TAILS)))
+                f"targ v({output}) val={number(target)} {out_edge}=1", *ends)
+    if enable:
+        level = high + BEYOND * (vdd - high) if out_rising else low * (1 - BEYOND)
+    else:
+        level = (DISABLE_STOP if out_rising else 1 - DISABLE_STOP) * vdd
+    first, stages = stopped_transient(preamble, output, out_rising, level, end, step, commands)
     kind = "enable" if enable else "disable"
     label = (f"{setup.cell.short}/{setup.corner.name}/{kind}/{pin}/{output}/{out_edge}/{sense.when(state)}/"
              f"{transition * 1e12:.6g}ps/{load * 1e15:.6g}fF")
-    return Bench(setup.main, tuple(first), tuple(names), label, setup.stamp, stages, all_found, kind)
+    return Bench(setup.main, first, tuple(names), label, setup.stamp, stages, found, kind)
 
 
 def three_state_point(setup, pin, output, enabling, driven, enable, loads, state, transition, load):

@@ -9,8 +9,7 @@ from lucap.files import finite
 
 MISS_SHARE = 0.02        # a probe misses when it is off by more than this share of the simulated value
 MISS_FLOOR = 0.8e-12     # and by more than this many seconds
-AXIS_POINTS = 13         # refinement stops adding points to an axis that holds this many
-PROBE_SHARES = (1 / 3, 2 / 3)
+AXIS_POINTS = 20         # refinement stops adding points to an axis that holds this many
 
 
 # ---- grids -----------------------------------------------------------------
@@ -44,19 +43,62 @@ def interpolate(transitions, loads, values, transition, load):
 
 
 def probe_points(transitions, loads):
-    """(axis, interval, transition, load) at one third and two thirds of every interval of each axis, on
-    every grid line of the other axis. A probe lies on a grid line, so it is never the centre of a grid
-    cell, where signoff judges between points, however the grid is refined later."""
+    """(axis, interval, transition, load) at the middle of every interval of each axis, on every grid line
+    of the other axis. On a grid line the bilinear value is a linear interpolation, whose error under
+    constant curvature is largest at the middle. A probe lies on a grid line, so it is never the centre of
+    a grid cell, where signoff judges between points, however the grid is refined later."""
     points = []
     for i in range(len(transitions) - 1):
-        for load in loads:
-            for share in PROBE_SHARES:
-                points.append(("transition", i, transitions[i] + share * (transitions[i + 1] - transitions[i]), load))
+        middle = (transitions[i] + transitions[i + 1]) / 2
+        points += [("transition", i, middle, load) for load in loads]
     for j in range(len(loads) - 1):
-        for transition in transitions:
-            for share in PROBE_SHARES:
-                points.append(("load", j, transition, loads[j] + share * (loads[j + 1] - loads[j])))
+        middle = (loads[j] + loads[j + 1]) / 2
+        points += [("load", j, transition, middle) for transition in transitions]
     return points
+
+
+# ---- prediction from the grid ----------------------------------------------
+def curvature(x, y):
+    """The second derivative through three points of a line, from their divided differences."""
+    for value in (*x, *y):
+        if not finite(value):
+            raise BenchError(f"the grid holds {value!r}, not a finite number")
+    if not x[0] < x[1] < x[2]:
+        raise BenchError(f"the points {x[0]:g}, {x[1]:g}, {x[2]:g} do not rise")
+    return 2 * ((y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])) / (x[2] - x[0])
+
+
+def line_predictions(axis, values):
+    """{interval: ratio} of one grid line: the error that linear interpolation makes at the middle of each
+    interval under the curvature of its neighbouring points, |f''| h^2 / 8, over the miss level there.
+    An interval with neighbours on both sides takes the greater of its two curvatures."""
+    if len(axis) != len(values):
+        raise BenchError(f"a grid line of {len(axis)} points holds {len(values)} values")
+    if len(axis) < 3:
+        return {}
+    bends = [curvature(axis[k - 1:k + 2], values[k - 1:k + 2]) for k in range(1, len(axis) - 1)]
+    found = {}
+    for index in range(len(axis) - 1):
+        near = [abs(bends[k - 1]) for k in (index, index + 1) if 1 <= k <= len(axis) - 2]
+        width = axis[index + 1] - axis[index]
+        error = max(near) * width ** 2 / 8
+        middle = (values[index] + values[index + 1]) / 2
+        found[index] = error / max(MISS_SHARE * abs(middle), MISS_FLOOR)
+    return found
+
+
+def predictions(transitions, loads, grid):
+    """({interval: worst ratio} of the transition axis over every load line, the same of the load axis
+    over every transition line) of one table values[i][j]."""
+    along = {"transition": {}, "load": {}}
+    for j in range(len(loads)):
+        line = line_predictions(transitions, [grid[i][j] for i in range(len(transitions))])
+        for index, ratio in line.items():
+            along["transition"][index] = max(along["transition"].get(index, 0.0), ratio)
+    for i in range(len(transitions)):
+        for index, ratio in line_predictions(loads, grid[i]).items():
+            along["load"][index] = max(along["load"].get(index, 0.0), ratio)
+    return along["transition"], along["load"]
 
 
 def misses(interpolated, simulated):

@@ -60,9 +60,11 @@ class Pool:
 
     def __init__(self, responses):
         self.responses, self.submitted = responses, 0
+        self.points = []
 
     def submit(self, bench, done):
         self.submitted += 1
+        self.points.append((bench.transition, bench.load))
         delay, slew = self.responses[bench.state](bench.transition, bench.load)
         done(outcome({"delay": delay, "slew": slew}))
 
@@ -113,14 +115,89 @@ def test_curvature_in_load_adds_load_points_only(sheet):
     assert len(made.loads) > len(LOADS) and set(LOADS) <= set(made.loads)
 
 
-def test_response_that_never_passes_ends_at_thirteen_points(sheet):
+def test_response_that_never_passes_ends_at_twenty_points(sheet):
     def response(t, l):
         ripple = 5 * PICO * math.sin(2 * math.pi * l / (0.37 * FEMTO))
         return 30 * PICO + ripple, 50 * PICO + ripple
     made, ended, _ = sheet({LOW: response})
     assert ended == [made]
     assert len(made.loads) == tables.AXIS_POINTS
-    assert "with 13 points on the load axis" in made.error
+    assert "with 20 points on the load axis" in made.error
+
+
+def test_prediction_cuts_before_any_probe_runs(sheet):
+    # a strong load curvature, which the grid's own points predict over the miss level
+    def response(t, l):
+        curve = 3 * (l / FEMTO) ** 2 * PICO
+        return 12 * PICO + 0.3 * t + curve, 20 * PICO + 0.6 * t + curve
+    made, ended, pool = sheet({LOW: response})
+    assert ended == [made] and made.error == "" and made.predicted >= 1
+    first_probe = next(index for index, (t, l) in enumerate(pool.points)
+                       if t not in made.transitions or l not in made.loads)
+    assert len(set(pool.points[:first_probe])) > 9
+    assert all(t in TRANSITIONS for t, _ in pool.points[:first_probe])
+
+
+def test_a_knee_that_the_prediction_misses_is_cut_by_its_probe(sheet):
+    # a square-root knee in the first load interval; the one-sided curvature sees the flat part beyond it
+    loads = (0.0, 1 * FEMTO, 4 * FEMTO, 9 * FEMTO)
+    law = lambda l: 20 * math.sqrt(l / FEMTO + 0.1) * PICO
+    assert tables.line_predictions(loads, [law(l) for l in loads])[0] < 1
+    result = SimpleNamespace(setup=None, loads={}, error="")
+    ended = []
+    made = arcs.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
+                      lambda state, t, l: SimpleNamespace(state=state, transition=t, load=l),
+                      lambda outcome: arcs.figures(outcome, 1.0), ("cell_rise", "rise_transition"))
+    pool = Pool({LOW: lambda t, l: (law(l), law(l) + 10 * PICO)})
+    made.run(pool)
+    assert ended == [made] and made.error == ""
+    added = [l for l in made.loads if 0.0 < l < 1 * FEMTO]
+    assert added
+    probe = pool.points.index((TRANSITIONS[0], 0.5 * FEMTO))
+    assert all(probe <= pool.points.index((TRANSITIONS[0], l)) for l in added)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.4, 0.2), (0.2, 0.4)])
+def test_worst_passing_probe_is_the_greater_error_in_both_orders(sheet, amplitudes):
+    # a bump in the first and in the last load interval, each below the 0.8 ps floor at its probe
+    first, last = amplitudes
+
+    def bump(l, low, high, height):
+        if not low < l < high:
+            return 0.0
+        share = (l - low) / (high - low)
+        return 4 * height * share * (1 - share) * PICO
+
+    def response(t, l):
+        extra = bump(l, LOADS[0], LOADS[1], first) + bump(l, LOADS[1], LOADS[2], last)
+        return 30 * PICO + extra, 50 * PICO + extra
+    made, ended, _ = sheet({LOW: response})
+    assert ended == [made] and made.error == ""
+    assert made.worst[0] == pytest.approx(max(amplitudes) * PICO, rel=1e-6)
+    middle = (LOADS[0] + LOADS[1]) / 2 if first > last else (LOADS[1] + LOADS[2]) / 2
+    assert f"{middle * 1e15:.4g} fF" in made.worst[2]
+
+
+@pytest.mark.parametrize("count, left_out", [(19, False), (20, True)])
+def test_a_miss_on_nineteen_points_still_cuts_and_on_twenty_leaves_the_arc_out(count, left_out):
+    # one miss in the first interval of a geometric load axis of count points; the rest is a plane
+    loads = tuple(FEMTO * 1.3 ** n for n in range(count))
+    low, high = loads[0], loads[1]
+
+    def response(t, l):
+        extra = 4 * 1.5 * PICO * (l - low) * (high - l) / (high - low) ** 2 if low < l < high else 0.0
+        return 30 * PICO + extra, 50 * PICO + extra
+    result = SimpleNamespace(setup=None, loads={}, error="")
+    ended = []
+    made = arcs.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
+                      lambda state, t, l: SimpleNamespace(state=state, transition=t, load=l),
+                      lambda outcome: arcs.figures(outcome, 1.0), ("cell_rise", "rise_transition"))
+    made.run(Pool({LOW: response}))
+    assert ended == [made]
+    if left_out:
+        assert "with 20 points on the load axis" in made.error and len(made.loads) == 20
+    else:
+        assert made.error == "" and len(made.loads) == 20
 
 
 def crossing():
@@ -309,7 +386,7 @@ def test_a_three_state_arc_left_out_names_its_timing_type(monkeypatch, ebufn_set
         return SimpleNamespace(transition=transition, load=load, enable=enable, driven=driven)
 
     def ripple(bench):
-        """The disable delay ripples in transition, so that no grid of 13 points passes."""
+        """The disable delay ripples in transition, so that no grid of 20 points passes."""
         return 0.0 if bench.enable else 5 * PICO * math.sin(2 * math.pi * bench.transition / (7 * PICO))
     monkeypatch.setattr(arcs, "three_state_point", fake_point)
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
@@ -318,4 +395,4 @@ def test_a_three_state_arc_left_out_names_its_timing_type(monkeypatch, ebufn_set
     assert [arc.timing_type for arc in result.arcs] == ["three_state_enable"]
     miss, = result.arc_misses
     assert (miss.pin, miss.output) == ("TE_B", "Z")
-    assert miss.text.startswith("three_state_disable: cell_") and "13 points on the transition axis" in miss.text
+    assert miss.text.startswith("three_state_disable: cell_") and "20 points on the transition axis" in miss.text

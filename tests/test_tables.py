@@ -87,18 +87,16 @@ def on(value, points):
     return any(math.isclose(value, point, rel_tol=1e-9, abs_tol=1e-30) for point in points)
 
 
-def test_probes_sit_at_thirds_of_one_axis_on_a_grid_line_of_the_other():
+def test_probes_sit_at_the_middle_of_one_axis_on_a_grid_line_of_the_other():
     transitions, loads = (10e-12, 40e-12, 160e-12), (1e-15, 3e-15, 9e-15, 27e-15)
     probes = tables.probe_points(transitions, loads)
-    assert len(probes) == 2 * (2 * 4) + 2 * (3 * 3)
+    assert len(probes) == 2 * 4 + 3 * 3
     for axis, index, transition, load in probes:
         if axis == "transition":
-            low, high = transitions[index], transitions[index + 1]
-            assert on(transition, [low + (high - low) / 3, low + 2 * (high - low) / 3])
+            assert on(transition, [(transitions[index] + transitions[index + 1]) / 2])
             assert load in loads
         else:
-            low, high = loads[index], loads[index + 1]
-            assert on(load, [low + (high - low) / 3, low + 2 * (high - low) / 3])
+            assert on(load, [(loads[index] + loads[index + 1]) / 2])
             assert transition in transitions
 
 
@@ -117,6 +115,86 @@ def test_no_probe_of_any_round_lies_at_a_cell_centre_of_the_final_grid():
     middles_l = [(low + high) / 2 for low, high in zip(loads, loads[1:])]
     centred = [(t, l) for _, _, t, l in probes if on(t, middles_t) and on(l, middles_l)]
     assert centred == []
+
+
+# ---- prediction from the grid ----------------------------------------------
+def test_curvature_is_exact_on_a_quadratic_with_unequal_spacing():
+    assert tables.curvature((1.0, 2.0, 5.0), (3.0, 12.0, 75.0)) == pytest.approx(6.0, rel=1e-12)
+
+
+def test_prediction_is_exact_on_a_quadratic_line():
+    # f = 3 x^2 + x: linear interpolation is off by 3 h^2 / 4 at the middle of every interval
+    axis = (1.0, 2.0, 4.0, 7.0)
+    values = [(3 * x * x + x) * PICO for x in axis]
+    found = tables.line_predictions(axis, values)
+    for index in range(3):
+        low, high = axis[index], axis[index + 1]
+        middle = (low + high) / 2
+        true = abs((values[index] + values[index + 1]) / 2 - (3 * middle ** 2 + middle) * PICO)
+        assert true == pytest.approx(3 * (high - low) ** 2 / 4 * PICO, rel=1e-9)
+        level = max(0.02 * abs(values[index] + values[index + 1]) / 2, 0.8 * PICO)
+        assert found[index] == pytest.approx(true / level, rel=1e-9)
+
+
+def test_prediction_on_a_square_root_line_is_low_and_the_probe_still_cuts():
+    # a knee: the one-sided second difference of the first interval sees the flatter points beyond it
+    axis = (0.0, 1.0, 4.0, 9.0)
+    law = lambda x: 40 * math.sqrt(x + 0.05) * PICO
+    values = [law(x) for x in axis]
+    predicted = tables.line_predictions(axis, values)[0]
+    middle = 0.5
+    error, bound = tables.misses((values[0] + values[1]) / 2, law(middle))
+    assert predicted < error / bound
+    assert error / bound > 1
+    assert len(tables.refined(axis, {0: error / bound})) > len(axis)
+
+
+@pytest.mark.parametrize("curvature, cut", [(1.0 - 1e-6, False), (1.0 + 1e-6, True)])
+def test_prediction_just_under_and_past_the_floor(curvature, cut):
+    # values near zero, so the 0.8 ps floor is the level; |f''| h^2 / 8 = 0.8 ps * curvature for h = 1
+    bend = 8 * 0.8 * PICO * curvature
+    axis = (0.0, 1.0, 2.0)
+    values = [bend / 2 * x * x for x in axis]
+    found = tables.line_predictions(axis, values)
+    assert (found[0] > 1) is cut and (found[1] > 1) is cut
+
+
+@pytest.mark.parametrize("share, cut", [(0.02 * (1 - 1e-6), False), (0.02 * (1 + 1e-6), True)])
+def test_prediction_just_under_and_past_the_share(share, cut):
+    # one interval of width 1 between values near 1 ns: the level is 2% of the middle value
+    base = 1000 * PICO
+    axis = (0.0, 1.0, 2.0)
+    bend = 8 * share * base
+    values = [base + bend / 2 * (x - 0.5) ** 2 - bend / 8 for x in axis]
+    middle = (values[0] + values[1]) / 2
+    found = tables.line_predictions(axis, values)
+    assert found[0] == pytest.approx(bend / 8 / (0.02 * middle), rel=1e-9)
+    assert (found[0] > 1) is cut
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.0, 0.0, 60 * PICO], [60 * PICO, 0.0, 0.0, 0.0]])
+def test_prediction_of_an_interior_interval_takes_the_greater_curvature(values):
+    # interval 1 has a flat triple on one side and a bent one (f'' = 60 ps) on the other, in both orders
+    found = tables.line_predictions((0.0, 1.0, 2.0, 3.0), values)
+    assert found[1] == pytest.approx(60 * PICO / 8 / (0.8 * PICO), rel=1e-9)
+
+
+def test_predictions_take_the_worst_line_of_each_axis():
+    transitions, loads = (0.0, 1.0, 2.0), (0.0, 1.0, 2.0)
+    grid = [[0.0, 0.0, 0.0],
+            [0.0, 0.0, 40 * PICO],
+            [8 * PICO, 0.0, 0.0]]
+    along_t, along_l = tables.predictions(transitions, loads, grid)
+    # transition lines: load column 2 bends by 2 * (-40 - 40) ps over 2, column 0 by 8 ps
+    assert along_t[0] == pytest.approx(abs(2 * ((-40 - 40) / 1) / 2) / 8 / 0.8, rel=1e-9)
+    assert along_l[0] == pytest.approx(abs(2 * ((40 - 0) / 1 - 0) / 2) / 8 / 0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[0.0, math.nan, 1e-12], [0.0, None, 1e-12], [0.0, "1e-12", 1e-12],
+                                    [0.0, 1e-12]])
+def test_prediction_of_a_garbled_line_fails(values):
+    with pytest.raises(BenchError):
+        tables.line_predictions((0.0, 1.0, 2.0), values)
 
 
 # ---- parts, cut and refined ------------------------------------------------
@@ -143,21 +221,21 @@ def geometric(count):
     return tuple(1e-15 * 2 ** n for n in range(count))
 
 
-def test_refined_axis_of_twelve_gets_exactly_one_point():
-    axis = geometric(12)
+def test_refined_axis_of_nineteen_gets_exactly_one_point():
+    axis = geometric(19)
     found = tables.refined(axis, {3: 100.0})
-    assert len(found) == tables.AXIS_POINTS == 13
+    assert len(found) == tables.AXIS_POINTS == 20
     assert sorted(set(found) - set(axis)) == pytest.approx([math.sqrt(axis[3] * axis[4])], rel=1e-12)
 
 
-def test_refined_axis_of_thirteen_is_full():
-    assert tables.refined(geometric(13), {3: 100.0}) is None
+def test_refined_axis_of_twenty_is_full():
+    assert tables.refined(geometric(20), {3: 100.0}) is None
 
 
 @pytest.mark.parametrize("misses, cut_index", [({1: 5.0, 4: 3.0}, 1), ({4: 3.0, 1: 5.0}, 1),
                                                ({1: 3.0, 4: 5.0}, 4), ({4: 5.0, 1: 3.0}, 4)])
 def test_refined_cuts_the_worst_interval_first_when_room_is_short(misses, cut_index):
-    axis = geometric(11)
+    axis = geometric(18)
     added = sorted(set(tables.refined(axis, misses)) - set(axis))
     assert len(added) == 2
     assert all(axis[cut_index] < point < axis[cut_index + 1] for point in added)
