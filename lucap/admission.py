@@ -14,24 +14,18 @@ class Admission:
     names: list                                    # full names in the cell list's order
     corners: list
     failed: dict = field(default_factory=dict)     # name: corners where it failed or is missing
-    missed: dict = field(default_factory=dict)     # name: {corner: misses}
+    missed: dict = field(default_factory=dict)     # name: {corner: proof misses}
+    arcs: dict = field(default_factory=dict)       # name: {corner: arcs that its file leaves out}
     texts: dict = field(default_factory=dict)      # (name, corner): Liberty text as judged
-    arcs: dict = field(default_factory=dict)       # (name, corner): arcs that the cell's file leaves out
 
     @property
     def left_out(self):
-        return [name for name in self.names if name in self.failed or name in self.missed]
+        return [name for name in self.names if name in self.failed or name in self.missed or name in self.arcs]
 
     def unlisted(self, signoff_name, listed):
         """(name, key) of each pending row that a cell left out needs and the list lacks."""
         return [(name, key) for name in self.left_out for corner in self.corners
                 if (key := pending.liberty_key(signoff_name, name, corner)) not in listed]
-
-    def unlisted_arcs(self, listed):
-        """(name, key, reason) of each arc left out of a merged cell whose pending row the list lacks."""
-        return [(name, key, miss["reason"]) for (name, corner), misses in self.arcs.items()
-                if name not in self.left_out for miss in misses
-                if (key := pending.arc_key(name, corner, miss["pin"], miss["output"])) not in listed]
 
 
 def liberty_pins(text, path, name):
@@ -86,7 +80,7 @@ def arcs_left_out(content, path):
 
 
 def admit(out, names, corners):
-    """Failure markers and proof verdicts of every cell at every corner of the list."""
+    """Failure markers, proof verdicts and arcs left out of every cell at every corner of the list."""
     admission = Admission(names, corners)
     for corner in corners:
         for name in names:
@@ -96,7 +90,7 @@ def admit(out, names, corners):
                 continue
             found, admission.texts[(name, corner)], arcs = judge(out, name, corner)
             if arcs:
-                admission.arcs[(name, corner)] = arcs
+                admission.arcs.setdefault(name, {})[corner] = arcs
             if found:
                 admission.missed.setdefault(name, {})[corner] = found
     return admission

@@ -100,7 +100,7 @@ def merge(args):
     admission = admit(out, names, cell_list.corners)
     unlisted = admission.unlisted(signoff_name, listed_keys)
 
-    # a cell that failed or missed at any corner is left out at every corner
+    # a cell that failed, missed or left out an arc at any corner is left out at every corner
     for name in admission.left_out:
         if name in admission.failed:
             print(f"lucap merge: {name} failed or is missing at {', '.join(admission.failed[name])}",
@@ -109,20 +109,13 @@ def merge(args):
             for miss in misses:
                 print(f"lucap merge: {name} missed the proof at {corner}: pin {miss['pin']} {miss['edge']}, "
                       f"state {miss['state']}, error {miss['error_pct']:+.1f}%", file=sys.stderr)
+        for corner, misses in admission.arcs.get(name, {}).items():
+            for miss in misses:
+                print(f"lucap merge: {name} leaves out the arc from {miss['pin']} to {miss['output']} at {corner}: "
+                      f"{miss['reason']}", file=sys.stderr)
         print(f"lucap merge: {name} is left out of the library at every corner of {args.cells}", file=sys.stderr)
         for key in (key for owner, key in unlisted if owner == name):
             print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
-
-    # arcs left out of merged cells
-    unlisted_arcs = admission.unlisted_arcs(listed_keys)
-    for (name, corner), misses in admission.arcs.items():
-        if name in admission.left_out:
-            continue
-        for miss in misses:
-            print(f"lucap merge: {name} at {corner} leaves out the arc from {miss['pin']} to {miss['output']}: "
-                  f"{miss['reason']}", file=sys.stderr)
-    for name, key, _ in unlisted_arcs:
-        print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
 
     # join
     folder = out / "cells" / args.corner
@@ -138,4 +131,4 @@ def merge(args):
 
     target = write_text(out / "lib" / args.corner / f"lucap_{args.corner}.lib", text)
     print(f"lucap merge: wrote {target} with {count} cells")
-    return 1 if unlisted or unlisted_arcs else 0
+    return 1 if unlisted else 0

@@ -42,11 +42,6 @@ def liberty_key(signoff_name, cell, corner):
     return f"{signoff_name}:liberty:{cell}/{corner}/present"
 
 
-def arc_key(cell, corner, pin, output):
-    """The key of an arc that a written cell leaves out, a row of the project's own."""
-    return f"lucap-arc:{cell}/{corner}/{pin}/{output}"
-
-
 def accuracy_rows(found):
     return [(key, reason) for key, reason in found if any(pattern.search(key) for pattern in ACCURACY)]
 

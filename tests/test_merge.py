@@ -686,51 +686,123 @@ def test_a_garbled_liberty_text_is_refused_with_its_path(out):
 
 
 # ---- arcs left out ---------------------------------------------------------
-def leave_out_arc(out, name=NOR4B, corner=CORNERS[0], misses=None):
+ARC_A = {"pin": "A", "output": "Y",
+         "reason": "refinement of Y falling ends with 13 load points, off by 1.23 ps against 0.8 ps (cell_fall)"}
+ARC_B = {"pin": "B", "output": "Y",
+         "reason": "refinement of Y rising ends with 13 transition points, off by 2.6% against 2% (rise_transition)"}
+DISABLE = {"pin": "TE_B", "output": "Z",
+           "reason": "three_state_disable: refinement of Z falling ends with 13 transition points, off by 0.945 ps "
+                     "against 0.8 ps (cell_fall)"}
+ENABLE = {"pin": "TE_B", "output": "Z", "reason": "three_state_enable"}
+
+
+def leave_out_arcs(out, name=NOR4B, corner=CORNERS[0], misses=(ARC_A,), kept=()):
+    """The cell's report at one corner with the misses left out and the kept arcs built, proved again."""
     report = report_path(out, name, corner)
     record = json.loads(report.read_text())
-    record["arcs_left_out"] = ([{"pin": "A", "output": "Y", "reason": "cell_fall off by 1.2 ps against 0.8 ps"}]
-                               if misses is None else misses)
+    record["arcs"] = [{"pin": arc["pin"], "output": arc["output"]} for arc in kept]
+    record["arcs_left_out"] = list(misses) if isinstance(misses, tuple) else misses
     report.write_text(json.dumps(record) + "\n")
     prove_again(out)
 
 
-def test_an_arc_left_out_needs_its_pending_row(out, tmp_path, capsys):
-    leave_out_arc(out)
+def arc_line(miss, name=NOR4B, corner=CORNERS[0]):
+    return f"{name} leaves out the arc from {miss['pin']} to {miss['output']} at {corner}: {miss['reason']}"
+
+
+@pytest.mark.parametrize("missed_corner", CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_an_arc_left_out_at_one_corner_leaves_the_cell_out_of_both(out, tmp_path, capsys, corner, missed_corner):
+    leave_out_arcs(out, corner=missed_corner)
     rows = write_text(tmp_path / "pending", "lucap-spec:other  a row of another part\n")
+    assert run_merge(out, corner=corner, pending=rows) == 1
+    assert merged_cells(out, corner) == [EBUFN]
+    err = capsys.readouterr().err
+    assert arc_line(ARC_A, corner=missed_corner) in err
+    assert f"{NOR4B} is left out of the library at every corner" in err
+    for row_corner in CORNERS:
+        assert f"{NOR4B} needs the pending row lucap:liberty:{NOR4B}/{row_corner}/present" in err
+
+
+@pytest.mark.parametrize("corners, code", [(CORNERS, 0), (CORNERS[:1], 1), (CORNERS[1:], 1), ((), 1)],
+                         ids=["both rows", "row at tt only", "row at ff only", "no row"])
+def test_an_arc_left_out_needs_the_cell_row_at_every_corner(out, tmp_path, corners, code):
+    leave_out_arcs(out, corner=CORNERS[1])
+    pending = pending_rows(tmp_path, NOR4B, corners)
+    for corner in CORNERS:
+        assert run_merge(out, corner=corner, pending=pending) == code
+        assert merged_cells(out, corner) == [EBUFN]
+
+
+def test_an_arc_row_does_not_stand_in_for_the_cell_row(out, tmp_path, capsys):
+    leave_out_arcs(out)
+    rows = write_text(tmp_path / "pending", "".join(f"lucap-arc:{NOR4B}/{corner}/A/Y  left out with its error\n"
+                                                    for corner in CORNERS))
     assert run_merge(out, pending=rows) == 1
-    error = capsys.readouterr().err
-    assert f"{NOR4B} at {CORNERS[0]} leaves out the arc from A to Y: cell_fall off by 1.2 ps" in error
-    assert f"needs the pending row lucap-arc:{NOR4B}/{CORNERS[0]}/A/Y" in error
-    assert NOR4B in merged_cells(out)
+    assert merged_cells(out) == [EBUFN]
+    assert f"needs the pending row lucap:liberty:{NOR4B}/{CORNERS[0]}/present" in capsys.readouterr().err
 
 
-def test_an_arc_left_out_with_its_row_merges(out, tmp_path):
-    leave_out_arc(out)
-    rows = write_text(tmp_path / "pending", f"lucap-arc:{NOR4B}/{CORNERS[0]}/A/Y  left out with its error\n")
-    assert run_merge(out, pending=rows) == 0
+@pytest.mark.parametrize("left, kept", [(ARC_A, ARC_B), (ARC_B, ARC_A)], ids=["A out, B in", "A in, B out"])
+@pytest.mark.parametrize("corners, code", [(CORNERS, 0), ((), 1)], ids=["rows", "no rows"])
+def test_one_arc_of_two_left_out_leaves_the_cell_out(out, tmp_path, capsys, left, kept, corners, code):
+    leave_out_arcs(out, misses=(left,), kept=(kept,))
+    assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, corners)) == code
+    assert merged_cells(out) == [EBUFN]
+    captured = capsys.readouterr()
+    assert arc_line(left) in captured.err
+    assert f"arc from {kept['pin']} to" not in captured.err
+    assert "with 1 cells" in captured.out
 
 
-def test_an_arc_row_of_another_corner_does_not_stand_in(out, tmp_path):
-    leave_out_arc(out)
-    rows = write_text(tmp_path / "pending", f"lucap-arc:{NOR4B}/{CORNERS[1]}/A/Y  left out with its error\n")
-    assert run_merge(out, pending=rows) == 1
+def test_every_arc_left_out_is_printed(out, tmp_path, capsys):
+    leave_out_arcs(out, misses=(ARC_B, ARC_A))
+    assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, CORNERS)) == 0
+    err = capsys.readouterr().err
+    assert arc_line(ARC_A) in err and arc_line(ARC_B) in err
+    assert merged_cells(out) == [EBUFN]
 
 
-@pytest.mark.parametrize("misses", [{"pin": "A"}, [{"pin": "A", "output": "Y"}], [{"pin": "", "output": "Y",
-                                                                                     "reason": "x"}], ["A"]])
-def test_a_garbled_list_of_arcs_left_out_fails(out, capsys, misses):
-    leave_out_arc(out, misses=misses)
-    assert run_merge(out) == 2
+@pytest.mark.parametrize("row_name, code", [("library", 0), ("lucap", 1)])
+def test_a_three_state_cell_whose_disable_arc_is_left_out_is_left_out(out, tmp_path, capsys, row_name, code):
+    leave_out_arcs(out, name=EBUFN, misses=(DISABLE,), kept=(ENABLE,))
+    config = write_text(tmp_path / "library.toml", f'[library]\ncells = ["{NOR4B}", "{EBUFN}"]\n')
+    assert run_merge(out, config=config, pending=pending_rows(tmp_path, EBUFN, CORNERS, row_name)) == code
+    assert merged_cells(out) == [NOR4B]
+    assert arc_line(DISABLE, name=EBUFN) in capsys.readouterr().err
+
+
+def test_a_cell_that_missed_the_proof_and_left_out_an_arc_prints_both(out, tmp_path, capsys):
+    leave_out_arcs(out)
+    write_verdict(out, NOR4B, CORNERS[1], "miss", [MISS])
+    assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, CORNERS)) == 0
+    err = capsys.readouterr().err
+    assert arc_line(ARC_A) in err
+    assert f"{NOR4B} missed the proof at {CORNERS[1]}: pin A rise" in err
+    assert merged_cells(out) == [EBUFN]
+
+
+# A garbled list fails even where the cell's rows stand, so it never passes as a cell left out.
+@pytest.mark.parametrize("misses", [
+    {"pin": "A"}, None, "A/Y", ["A"], [{"pin": "A", "output": "Y"}], [{"pin": "", "output": "Y", "reason": "x"}],
+    [dict(ARC_A, pin=1)], [dict(ARC_A, reason=None)], [ARC_A, {"pin": "B", "output": "Y"}],
+], ids=["object", "null", "text", "entry as text", "no reason", "empty pin", "numeric pin", "null reason",
+        "second entry without a reason"])
+def test_a_garbled_list_of_arcs_left_out_fails(out, tmp_path, capsys, misses):
+    leave_out_arcs(out, misses=misses)
+    assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, CORNERS)) == 2
     assert "arcs_left_out" in capsys.readouterr().err
+    assert not merged(out).exists()
 
 
-def test_a_report_without_its_list_of_arcs_left_out_fails(out, capsys):
-    report = report_path(out, NOR4B, CORNERS[0])
-    report.write_text(json.dumps({"cell": NOR4B, "corner": CORNERS[0]}) + "\n")
+@pytest.mark.parametrize("text", [json.dumps({"cell": NOR4B, "corner": CORNERS[0]}), "{", "[]", ""],
+                         ids=["no list", "open brace", "list", "empty"])
+def test_a_report_without_a_readable_list_of_arcs_left_out_fails(out, tmp_path, capsys, text):
+    report = write_text(report_path(out, NOR4B, CORNERS[0]), text + "\n")
     prove_again(out)
-    assert run_merge(out) == 2
-    assert "the report has no readable arcs_left_out list" in capsys.readouterr().err
+    assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, CORNERS)) == 2
+    assert f"{report}: the report has no readable arcs_left_out list" in capsys.readouterr().err
+    assert not merged(out).exists()
 
 
 # ---- table templates -------------------------------------------------------

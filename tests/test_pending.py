@@ -71,6 +71,12 @@ def test_the_project_list_reads_and_holds_no_accuracy_row():
     assert found and not pending.accuracy_rows(found)
 
 
+def test_the_project_list_holds_no_arc_row():
+    # an arc left out leaves its whole cell out, which stands under the cell's liberty key
+    found = pending.rows(Path(__file__).parent.parent / "signoff" / "pending")
+    assert not [key for key, _ in found if key.startswith("lucap-arc:")]
+
+
 # ---- keys ------------------------------------------------------------------
 def test_keys_of_a_list_and_of_no_list(tmp_path):
     path = listed(tmp_path, "# comment\nlucap:liberty:x/tt/present   left out of the library\n"
