@@ -225,19 +225,31 @@ def to_stderr(line):
 
 
 class Progress:
-    """Counts the benches of a run and reports each cell once none of its benches is outstanding."""
+    """Counts the benches and cells of a run; a line every STEP finished benches and one per finished cell."""
+
+    STEP = 500
 
     def __init__(self, say=to_stderr):
         self.say = say
         self.start = time.monotonic()
         self.submitted = 0
         self.done = 0
+        self.cells = 0
+        self.cells_done = 0
+
+    def counts(self):
+        seconds = time.monotonic() - self.start
+        return (f"{self.done} benches finished, {self.submitted - self.done} queued, "
+                f"{self.cells_done} of {self.cells} cells finished, {seconds:.0f} s")
+
+    def step(self):
+        if not self.done % self.STEP:
+            self.say(f"lucap: {self.counts()}")
 
     def report(self, result):
+        self.cells_done += 1
         state = "done" if result.ok else "failed"
-        seconds = time.monotonic() - self.start
-        self.say(f"lucap: {result.setup.cell.name} at {result.setup.corner.name} {state}, "
-                 f"{self.done} of {self.submitted} benches, {seconds:.0f} s")
+        self.say(f"lucap: {result.setup.cell.name} at {result.setup.corner.name} {state}, {self.counts()}")
 
 
 class CellPool:
@@ -247,6 +259,7 @@ class CellPool:
     def __init__(self, pool, progress, result, finish):
         self.pool, self.progress, self.result, self.finish = pool, progress, result, finish
         self.outstanding = 0
+        progress.cells += 1
 
     def submit(self, bench, done, urgent=False):
         self.outstanding += 1
@@ -254,11 +267,14 @@ class CellPool:
         self.pool.submit(bench, partial(self.arrived, done), urgent)
 
     def arrived(self, done, outcome):
+        # The count line comes last, so that it counts the benches this callback submitted and a cell
+        # that it finished.
         self.progress.done += 1
         done(outcome)
         self.outstanding -= 1
         if not self.outstanding:
             self.finish(self.result)
+        self.progress.step()
 
 
 def settle(progress, result):
