@@ -5,7 +5,7 @@ import dataclasses
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import capacitance, sense, tables
+from lucap import capacitance, sense, tables, unseen
 from lucap.capacitance import EdgeKey
 from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, edge
 from lucap.engine.deck import Bench, number
@@ -46,6 +46,7 @@ class Arc:
     added: int = 0          # grid points added by refinement over both output edges
     probes: int = 0
     worst: tuple = ()       # (error, bound, what) of the worst passing probe
+    unseen: dict = field(default_factory=dict)    # table name: (error, bound, what) at unseen points
 
 
 @dataclass
@@ -142,6 +143,7 @@ class Sheet:
         self.then = None
         self.predicted = 0                   # rounds cut by the prediction alone
         self.probed = set()
+        self.unseen = {}                     # table name: (error, bound, where) at unseen points
         self.worst = (0.0, 1.0, "")
         self.error = ""
         self.done = False
@@ -288,7 +290,7 @@ def submit_arcs(pool, result):
     for (pin, output), states in pairs(result).items():
         sheets = []
         arc = Arc(pin, output, sense.timing_sense(function[output], pin, setup.cell.inputs))
-        finish = partial(sheet_done, result, arc, sheets, function[output])
+        finish = judged(pool, result, partial(sheet_done, result, arc, sheets, function[output]))
         positive = dict(states)
         for rising in (True, False):
             bench = partial(combinational_bench, setup, pin, output, rising, positive, result.loads)
@@ -306,6 +308,11 @@ def combinational_bench(setup, pin, output, rising, positive, loads, state, tran
     return timing_bench(setup, key, output, positive[state], transition, load, loads)
 
 
+def judged(pool, result, finish):
+    """finish, run after the unseen points of a cell whose tables are judged there."""
+    return unseen.Unseen(pool, finish) if result.unseen else finish
+
+
 def sheet_done(result, arc, sheets, function, sheet):
     sheet.done = True
     if not all(other.done for other in sheets):
@@ -318,6 +325,9 @@ def sheet_done(result, arc, sheets, function, sheet):
     arc.added = sum(len(s.transitions) + len(s.loads) - s.base for s in sheets)
     arc.probes = sum(len(s.probed) for s in sheets)
     arc.worst = max((s.worst for s in sheets), key=lambda item: item[0] / item[1])
+    for s in sheets:
+        for name, found in s.unseen.items():
+            unseen.worst(arc.unseen, name, *found)
     merged = {}
     for s in sheets:
         for state, found in s.groups().items():
@@ -434,7 +444,7 @@ def submit_three_state(pool, result, derate):
             enable_sense = "positive_unate" if enabling else "negative_unate"
             other_sense = "negative_unate" if enabling else "positive_unate"
             arc = Arc(pin, output, enable_sense if enable else other_sense, timing_type=kind)
-            finish = partial(sheet_done, result, arc, sheets, None)
+            finish = judged(pool, result, partial(sheet_done, result, arc, sheets, None))
             for driven in (1, 0):
                 out_rising = driven == 1 if enable else driven == 0
                 states = [state for state, _, level in cases if level == driven]

@@ -27,6 +27,7 @@ class CellResult:
     kit_grids: dict = field(default_factory=dict)    # output: the kit's (transitions, loads) in header units
     arcs: list = field(default_factory=list)         # arcs.Arc
     arc_misses: list = field(default_factory=list)   # arcs.Miss of arcs left out
+    unseen: bool = False                             # tables judged at unseen points once finished
     error: str = ""
 
     @property
@@ -288,7 +289,7 @@ def settle(progress, result):
 
 
 # ---- run -------------------------------------------------------------------
-def characterise(kit, cells, corners, pool, say=to_stderr):
+def characterise(kit, cells, corners, pool, say=to_stderr, unseen=()):
     """CellResults for every cell at every corner. A cell whose bench fails carries its error and no
     records.
 
@@ -302,7 +303,7 @@ def characterise(kit, cells, corners, pool, say=to_stderr):
         header = kit.header(corner)
         for cell in cells:
             setup = Setup(kit, cell, corner, header)
-            result = CellResult(setup)
+            result = CellResult(setup, unseen=cell.name in unseen)
             result.kit_grids = kit.grids(corner, cell)
             result.transition, result.loads = reference_point(kit, setup, result.kit_grids)
             result.grid = transition_grid(kit, setup, result.kit_grids)

@@ -129,7 +129,7 @@ def characterise(args):
     failed, pool = 0, None
     try:
         with files.held(out), Pool(out / "run", cache, jobs) as pool:
-            results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool)
+            results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool, unseen=cell_list.unseen)
             for name in corners:
                 failed += write_corner(out, CORNERS[name], results, pool, args.run, command)
     except KeyboardInterrupt:

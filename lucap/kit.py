@@ -58,6 +58,7 @@ class CellList:
     library: str
     cells: list
     corners: list
+    unseen: list = field(default_factory=list)     # cells whose tables are judged at unseen points
 
 
 def full_name(library, short):
@@ -84,7 +85,7 @@ def read_cell_list(path):
     for key, kind in (("kit", str), ("library", str), ("cells", list), ("corners", list)):
         if not isinstance(data.get(key), kind):
             raise InputError(f"{path}: '{key}' is missing or is not a {kind.__name__}")
-    if unknown := set(data) - {"kit", "library", "cells", "corners"}:
+    if unknown := set(data) - {"kit", "library", "cells", "corners", "unseen"}:
         raise InputError(f"{path}: unknown key {sorted(unknown)[0]}")
     if data["kit"] not in KITS:
         raise InputError(f"{path}: kit '{data['kit']}' is not known (known: {', '.join(KITS)})")
@@ -108,7 +109,19 @@ def read_cell_list(path):
     if twice := repeated(data["cells"], lambda cell: full_name(data["library"], cell)):
         raise InputError(f"{path}: cell '{full_name(data['library'], twice[1])}' is listed twice"
                          + (f" (as '{twice[0]}' and '{twice[1]}')" if twice[0] != twice[1] else ""))
-    return CellList(path, data["kit"], data["library"], list(data["cells"]), list(data["corners"]))
+
+    # cells judged at unseen points
+    unseen = data.get("unseen", [])
+    if not isinstance(unseen, list) or not all(isinstance(cell, str) and cell for cell in unseen):
+        raise InputError(f"{path}: 'unseen' must be a list of cell names")
+    listed = {full_name(data["library"], cell) for cell in data["cells"]}
+    for cell in unseen:
+        if full_name(data["library"], cell) not in listed:
+            raise InputError(f"{path}: 'unseen' names {cell}, which 'cells' does not list")
+    if twice := repeated(unseen, lambda cell: full_name(data["library"], cell)):
+        raise InputError(f"{path}: 'unseen' lists cell '{full_name(data['library'], twice[1])}' twice")
+    return CellList(path, data["kit"], data["library"], list(data["cells"]), list(data["corners"]),
+                    [full_name(data["library"], cell) for cell in unseen])
 
 
 # ---- netlists --------------------------------------------------------------

@@ -88,7 +88,9 @@ def arc_record(arc):
                        for group in arc.groups if group.state is not None],
             "grid_points": grids, "points_added": arc.added, "probes": arc.probes,
             "worst_probe_ps": round(error * 1e12, 4), "worst_probe_bound_ps": round(bound * 1e12, 4),
-            "worst_probe": where}
+            "worst_probe": where,
+            "unseen": {name: {"error_ps": round(found[0] * 1e12, 4), "bound_ps": round(found[1] * 1e12, 4),
+                              "where": found[2]} for name, found in sorted(arc.unseen.items())}}
 
 
 def outputs_text(switched):
@@ -167,6 +169,15 @@ def cell_text(record):
                      f"{arc['worst_probe']}")
     for miss in record.get("arcs_left_out", []):
         lines.append(f"{miss[fields.PIN]:<6}{miss['output']:<8}left out: {miss['reason']}")
+    judged = [arc for arc in record.get("arcs", []) if arc.get("unseen")]
+    if judged:
+        lines += ["", "Unseen points: the greatest error of each table type at one quarter and three quarters of "
+                  "every interval of both axes, against 5% or 2 ps:", "",
+                  f"{'pin':<6}{'output':<8}{'table':<18}{'error ps':>10}{'bound ps':>10}  where"]
+        for arc in judged:
+            for name, found in arc["unseen"].items():
+                lines.append(f"{arc[fields.PIN]:<6}{arc['output']:<8}{name:<18}{found['error_ps']:>10.3f}"
+                             f"{found['bound_ps']:>10.3f}  {found['where']}")
     return "\n".join(lines) + "\n"
 
 

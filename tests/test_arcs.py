@@ -307,7 +307,7 @@ def test_each_sheet_runs_the_benches_of_its_own_pin_and_state(monkeypatch, mux2_
         return SimpleNamespace(state=key.state, transition=transition, load=load)
     monkeypatch.setattr(arcs, "timing_bench", fake_bench)
     result = SimpleNamespace(setup=mux2_setup, logic=Logic(["A0", "A1", "S"], ["X"], mux_table()),
-                             loads={"X": 1e-14}, error="", arcs=[], arc_misses=[],
+                             loads={"X": 1e-14}, error="", arcs=[], arc_misses=[], unseen=False,
                              kit_grids={"X": ((0.01, 0.04, 0.16), (0.001, 0.004, 0.016))})
     plane = bilinear(12, 0.3, 4.0, 0.05)
     arcs.submit_arcs(Pool(FakeResponses(plane)), result)
@@ -363,7 +363,7 @@ def test_three_state_arcs_of_ebufn_with_a_fake_pool(monkeypatch, ebufn_setup):
 
     monkeypatch.setattr(arcs, "three_state_point", fake_point)
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
-                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
+                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[], unseen=False)
     arcs.submit_three_state(ThreeStatePool(lambda bench: 3 * PICO * bench.load / FEMTO), result, 1.0)
     assert result.error == "" and result.arc_misses == []
     found = {arc.timing_type: arc for arc in result.arcs}
@@ -390,7 +390,7 @@ def test_a_three_state_arc_left_out_names_its_timing_type(monkeypatch, ebufn_set
         return 0.0 if bench.enable else 5 * PICO * math.sin(2 * math.pi * bench.transition / (7 * PICO))
     monkeypatch.setattr(arcs, "three_state_point", fake_point)
     result = SimpleNamespace(setup=ebufn_setup, logic=Logic(["A", "TE_B"], ["Z"], dict(EBUFN_TABLE)),
-                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[])
+                             loads={"Z": 1e-14}, error="", arcs=[], arc_misses=[], unseen=False)
     arcs.submit_three_state(ThreeStatePool(ripple), result, 1.0)
     assert [arc.timing_type for arc in result.arcs] == ["three_state_enable"]
     miss, = result.arc_misses

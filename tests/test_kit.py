@@ -2,6 +2,7 @@
 # test_kit.py : tests of cell lists, kit reading, headers and grids
 # ----------------------------------------------------------------------------
 import math
+import re
 
 import pytest
 
@@ -25,6 +26,24 @@ def test_good_cell_list(cell_list):
     assert (read.kit, read.library) == ("sky130A", "sky130_fd_sc_hd")
     assert read.cells == ["nor4b_1", "ebufn_8"]
     assert read.corners == ["tt_025C_1v80", "ff_n40C_1v95"]
+
+
+def test_cell_list_names_the_cells_judged_at_unseen_points(cell_list):
+    assert read_cell_list(cell_list(GOOD_LIST)).unseen == []
+    read = read_cell_list(cell_list(GOOD_LIST + 'unseen   = ["ebufn_8", "sky130_fd_sc_hd__nor4b_1"]\n'))
+    assert read.unseen == ["sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__nor4b_1"]
+
+
+@pytest.mark.parametrize("line, words", [
+    ('unseen = ["inv_1"]', "'unseen' names inv_1, which 'cells' does not list"),
+    ('unseen = "nor4b_1"', "'unseen' must be a list of cell names"),
+    ('unseen = ["nor4b_1", 3]', "'unseen' must be a list of cell names"),
+    ('unseen = [""]', "'unseen' must be a list of cell names"),
+    ('unseen = ["nor4b_1", "sky130_fd_sc_hd__nor4b_1"]', "lists cell 'sky130_fd_sc_hd__nor4b_1' twice"),
+])
+def test_cell_list_with_a_bad_unseen_entry(cell_list, line, words):
+    with pytest.raises(InputError, match=re.escape(words)):
+        read_cell_list(cell_list(GOOD_LIST + line + "\n"))
 
 
 def test_missing_cell_list(tmp_path):

@@ -230,7 +230,9 @@ def arc_result():
               for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     arc = Arc("A", "X", "non_unate", [Group(None, "non_unate", tables), Group((("B", 0), ("E_B", 0)),
                                                                               "positive_unate", tables)],
-              added=3, probes=120, worst=(0.7e-12, 0.8e-12, "cell_fall slowest at 30 ps, 2 fF"))
+              added=3, probes=120, worst=(0.7e-12, 0.8e-12, "cell_fall slowest at 30 ps, 2 fF"),
+              unseen={"cell_rise": (1.5e-12, 2e-12, "cell_rise slowest at 17.5 ps, 1.5 fF"),
+                      "cell_fall": (0.25e-12, 2.5e-12, "cell_fall !B&!E_B at 130 ps, 9.75 fF")})
     made.arcs = [arc]
     made.arc_misses = [Miss("B", "X", "cell_rise !A at 1500 ps: off by 1.2 ps against 0.8 ps")]
     return made
@@ -242,7 +244,11 @@ def test_the_json_report_gives_each_arc_and_each_arc_left_out():
                                "grid_points": {name: [3, 2] for name in ("cell_rise", "rise_transition",
                                                                          "cell_fall", "fall_transition")},
                                "points_added": 3, "probes": 120, "worst_probe_ps": 0.7,
-                               "worst_probe_bound_ps": 0.8, "worst_probe": "cell_fall slowest at 30 ps, 2 fF"}]
+                               "worst_probe_bound_ps": 0.8, "worst_probe": "cell_fall slowest at 30 ps, 2 fF",
+                               "unseen": {"cell_fall": {"error_ps": 0.25, "bound_ps": 2.5,
+                                                        "where": "cell_fall !B&!E_B at 130 ps, 9.75 fF"},
+                                          "cell_rise": {"error_ps": 1.5, "bound_ps": 2.0,
+                                                        "where": "cell_rise slowest at 17.5 ps, 1.5 fF"}}}]
     assert record["arcs_left_out"] == [{"pin": "B", "output": "X",
                                         "reason": "cell_rise !A at 1500 ps: off by 1.2 ps against 0.8 ps"}]
 
@@ -253,3 +259,6 @@ def test_the_text_report_gives_each_arc_and_each_arc_left_out():
     arc_line = next(line for line in lines[start:] if line.startswith("A "))
     assert arc_line.split()[:9] == ["A", "X", "non_unate", "1", "3x2", "3x2", "3", "120", "0.700"]
     assert any(line.startswith("B     X       left out: cell_rise !A at 1500 ps") for line in lines[start:])
+    unseen = lines.index(next(line for line in lines if line.startswith("Unseen points")))
+    assert lines[unseen + 3].split()[:5] == ["A", "X", "cell_fall", "0.250", "2.500"]
+    assert lines[unseen + 4].split()[:5] == ["A", "X", "cell_rise", "1.500", "2.000"]
