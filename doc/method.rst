@@ -270,9 +270,11 @@ The group without ``when`` holds, at every grid point, the greatest delay over t
 6.2 Tables in one pass
 ----------------------
 
-Every table point is one loaded edge bench of section 5.1, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``), the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers) and the pin charge. A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
+Every table point is one edge bench, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``) and the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers). A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
 
-The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The 98 grid points of that arc in one process with one worker took a median of 27.0 s of wall time against 45.8 s at 2 ps, a ratio of 0.58 over three pairs of runs taken in turn, with the model parse and start-up in both. The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
+A table bench carries no pin-charge window, so it does not run on until the pin current has died away. The transient stops once the output is halfway from its last slew threshold to the rail it is heading for (90% of VDD on a rising output, 10% on a falling one, with the kit's 20% and 80% thresholds), and the delay and transition are measured there. On a slow input edge the output can get there before the input has crossed its own threshold, so a second stage runs on to two steps past the end of the input ramp and measures again, and a third runs to 32 ns past the ramp. A bench whose figures are still missing after the third stage fails. Stopping early moves no figure, because the transient up to the stop is the same transient. On the 98 grid points of inv_1 A and of nand2_1 A (both edges) the delays and transitions were equal to the last digit with and without the early stop, and the points ran 2.4 to 3.0 times faster (a scratch comparison on this machine with two workers, not kept in the project).
+
+The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
 
 ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` are named by the output's edge, so a negative unate arc takes ``cell_rise`` from the falling input.
 
@@ -282,14 +284,21 @@ The table benches run with a step cap of 5 ps instead of the pin-charge benches'
 The base grid of each table is the kit's own index of the cell's combinational delay tables at the corner (input transition and total output capacitance, seven by seven at tt_025C_1v80). Each output edge of a pin and output has one grid, which every state and the group without ``when`` share. It is refined as follows.
 
 1. Every point of the grid is simulated in every state.
-2. Each interval of the transition axis is probed at one third and two thirds of its width on every load of the grid, and each interval of the load axis likewise on every transition. A probe lies on a grid line, so it is never the centre of a grid cell, where signoff judges between points, however the grid is refined later.
-3. At each probe the bilinear interpolation of each table (every state and the group without ``when``, delay and transition) is compared with the simulated value. A probe misses when it is off by more than 2% of the simulated value and by more than 0.8 ps.
-4. Each interval with a miss is cut into n parts of equal ratio, where n is the square root of its worst miss over its bound, rounded up and at least 2, because the error of linear interpolation falls with the square of the interval. The worst intervals are cut first, and no axis takes more than 13 points.
-5. Steps 1 to 4 repeat until every probe passes. An axis that has 13 points and still misses ends the arc, which is left out of the cell's Liberty file, named in a comment there and in the report with its worst miss, and needs the pending row ``lucap-arc:CELL/CORNER/PIN/OUTPUT``.
+2. On every grid line of each axis, the error of linear interpolation at the middle of each interval is predicted from the line's own points as one eighth of the curvature times the square of the interval's width, where the curvature is the second divided difference of three neighbouring points. An interval with neighbours on both sides takes the greater of its two curvatures. The prediction is made for every table (every state and the group without ``when``, delay and transition).
+3. An interval predicted over the miss level (2% of its middle value and 0.8 ps) is cut before any probe runs there, and the new points are simulated as in step 1. Steps 2 and 3 repeat until no interval is predicted over the level or its axis is full. The prediction only cuts. At the small-load knee of a slow input a one-sided second difference predicts about half the true error, so it never passes an interval.
+4. Each interval of the transition axis is probed at its middle on every load of the grid, and each interval of the load axis at its middle on every transition. On a grid line the bilinear value is a linear interpolation, whose error under constant curvature is greatest at the middle. A probe lies on a grid line, so it is never the centre of a grid cell, where signoff judges between points, however the grid is refined later.
+5. At each probe the bilinear interpolation of each table is compared with the simulated value. A probe misses when it is off by more than 2% of the simulated value and by more than 0.8 ps. The error at a cell centre is about the mean of the transition-axis errors on the cell's two load lines plus the load-axis error at the centre transition, so a level of 40% of the sign-off bound per axis keeps the centre within 80% of it.
+6. Each interval with a miss is cut into n parts of equal ratio, where n is the square root of its worst miss over its level, rounded up and at least 2, because the error of linear interpolation falls with the square of the interval. The worst intervals are cut first, and no axis takes more than 20 points.
+7. Steps 1 to 6 repeat until every probe passes. An axis that has 20 points and still misses ends the arc, which is left out of the cell's Liberty file, named in a comment there and in the report with its worst miss. The merge then leaves the whole cell out, as section 7.2 describes.
 
 The probes are run in ngspice like the grid points. They are never written to a table and are not signoff's points. The report gives per arc the grid of each table, the points that refinement added, the probes run and the worst probe that passed in any round, which can lie in an interval that a later round cut.
 
-6.4 Three-state arcs
+6.4 Unseen points
+-----------------
+
+The tables of the cells that a cell list names under ``unseen`` are judged once they are finished at points that no round of refinement ran: one quarter and three quarters of every interval of both axes, crossed, four points in every grid cell. These lie off every grid line and are never a cell centre. Each point is simulated in every state, and each table (every state and the group without ``when``) is compared there with its bilinear interpolation. A point that is off by more than 5% of the simulated value and by more than 2 ps leaves its arc out, with the error, and nothing found at these points moves a table. The report gives per arc and table type the greatest error and where it lies.
+
+6.5 Three-state arcs
 --------------------
 
 A pin that takes an output between high impedance and a driven level (TE_B of ebufn_8) gets one ``three_state_enable`` and one ``three_state_disable`` group without ``when``, on the kit's grid of its three-state tables. The enable bench holds the output at the other rail through its drive pull of 1 S, which lets go over 1 ps at the start of the pin's edge, and the delay runs from the pin's threshold to the output's. The output must start within 0.1% of the swing from that rail, or the bench fails. The disable bench starts with the output driven, a pull of 10 kohm toward the other rail engages over 1 ps at the start of the edge, and the delay ends when the output has moved 10% of the swing. The disable group carries ``cell_rise`` (0 to Z) and ``cell_fall`` (1 to Z) alone. A pull of 1 kohm moved the driven output of ebufn_8 by more than 10% before the driver turned off, so the disable delays came out near minus the ramp time. Enabling on a falling edge makes the enable group ``negative_unate`` and the disable group ``positive_unate``, as in the kit.
@@ -332,7 +341,7 @@ Each input pin carries ``max_transition`` and each output ``max_capacitance``, t
 
 Each cell and corner is written as one whole library to ``build/cells/CORNER/CELL.lib``, first under a temporary name and then renamed, so that a failed run leaves no partial file. Reports, failure markers and the merged library are written the same way. The header attributes (delay model, units, thresholds, slew derate and driver waveform) are copied from the kit's Liberty header of the corner. A run holds a lock on its ``--out`` folder (``OUT/lock``) from the opening of the cache to its end, and a second run on the same folder is refused while the first holds it.
 
-Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. The merge first admits cells and then joins their Liberty text. A cell is admitted at a corner only when its proof verdict judges that cell and corner with the word pass, its ``liberty_sha256`` and ``report_sha256`` equal the SHA-256 of the Liberty file and report as they stand, and its ``pins`` hold every input and three-state pin of the Liberty file. The proof verdict format is given in the Lucap capacitance proof, section 4. A cell that failed at any corner of the cell list, or whose verdict there is a miss, is left out of every corner's merged file. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A verdict that is missing, garbled, written for another cell or corner, written for other bytes of its Liberty file or report, or short of a pin fails the merge with exit 2 and names the verdict and the file.
+Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. The merge first admits cells and then joins their Liberty text. A cell is admitted at a corner only when its proof verdict judges that cell and corner with the word pass, its ``liberty_sha256`` and ``report_sha256`` equal the SHA-256 of the Liberty file and report as they stand, and its ``pins`` hold every input and three-state pin of the Liberty file. The proof verdict format is given in the Lucap capacitance proof, section 4. A cell that failed at any corner of the cell list, whose verdict there is a miss, or whose report there lists an arc left out, is left out of every corner's merged file. A cell with one arc left out would give STA no path through it, and the paths it breaks would be reported as unconstrained, so no cell enters the library with part of its timing. The merge prints each arc left out with its reason. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A verdict that is missing, garbled, written for another cell or corner, written for other bytes of its Liberty file or report, or short of a pin fails the merge with exit 2 and names the verdict and the file.
 
 8. Errors and bad input
 =======================
@@ -389,8 +398,8 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
    * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
-   * - an arc whose refinement ends with 13 points on an axis and a probe still missing
-     - the arc is left out of the cell's file with a comment, the report lists it with its worst miss, and the merge fails unless ``signoff/pending`` holds ``lucap-arc:CELL/CORNER/PIN/OUTPUT``
+   * - an arc whose refinement ends with 20 points on an axis and a probe still missing, or whose table misses an unseen point
+     - the arc is left out of the cell's file with a comment, the report lists it with its worst miss, and the merge leaves the whole cell out and fails unless ``signoff/pending`` holds the cell's ``NAME:liberty:CELL/CORNER/present`` row
    * - an output function that does not parse as Liberty, or that does not depend on a pin of one of its arcs
      - the cell fails with the function and the offending token or pin, exit 1
    * - Ctrl-C during a run

@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. xnor3_1 and ebufn_8 miss it on one pin and edge each, and a2111oi_2 fails its fit, so they are left out and stand on `signoff/pending` with their errors. Release 2 adds the timing arcs at tt_025C_1v80: one `timing` group per sensitising pin, output and side state with its `when` and `sdf_cond`, one group without `when` per pin and output holding the slowest state, and the three-state enable and disable groups of ebufn_8. Their `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables come from DC-started edge benches on the kit's own grid of each cell, refined where bilinear interpolation misses ngspice at one third or two thirds of an interval by more than 2% and 0.8 ps, up to 13 points per axis. Inputs carry `max_transition` and outputs `max_capacitance`. The method is described in `doc/method.rst` and the proof in `doc/proof.rst`, and the library run's tables and proof verdicts are in `doc/results.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. xnor3_1 and ebufn_8 miss it on one pin and edge each, and a2111oi_2 fails its fit, so they are left out and stand on `signoff/pending` with their errors. Release 2 adds the timing arcs at tt_025C_1v80: one `timing` group per sensitising pin, output and side state with its `when` and `sdf_cond`, one group without `when` per pin and output holding the slowest state, and the three-state enable and disable groups of ebufn_8. Their `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables come from DC-started edge benches on the kit's own grid of each cell, refined where the grid's own curvature predicts, or a probe at the middle of an interval finds, that bilinear interpolation misses ngspice by more than 2% and 0.8 ps, up to 20 points per axis. The cells that a cell list names under `unseen` have their finished tables judged against ngspice at one quarter and three quarters of every interval of both axes, within 5% or 2 ps. Inputs carry `max_transition` and outputs `max_capacitance`. The method is described in `doc/method.rst` and the proof in `doc/proof.rst`, and the library run's tables and proof verdicts are in `doc/results.rst`.
 
 ## Running
 
@@ -54,7 +54,7 @@ The files below are written under `build/` and never committed.
 | `build/cells/CORNER/CELL.failed` | the reason a cell failed at that corner |
 | `build/proof/CORNER/CELL.json` | the proof verdict of a cell and corner, with every missed point |
 | `build/lib/CORNER/lucap_CORNER.lib` | the merged library of a corner |
-| `build/reports/CORNER/CELL.txt`, `.json` | written pin capacitance per edge and side state, the fit under a resistive drive (R values, C_eff, span, predicted error), the stiff-ramp delay capacitance, static and Miller parts, the held run's start capacitance, per-transistor charges, the outputs each edge switches, and per timing arc its grids, the points refinement added, the probes run and the worst passing probe, with every arc left out and its worst miss |
+| `build/reports/CORNER/CELL.txt`, `.json` | written pin capacitance per edge and side state, the fit under a resistive drive (R values, C_eff, span, predicted error), the stiff-ramp delay capacitance, static and Miller parts, the held run's start capacitance, per-transistor charges, the outputs each edge switches, and per timing arc its grids, the points refinement added, the probes run and the worst passing probe, the greatest error of each table type at the unseen points where they are run, with every arc left out and its worst miss |
 | `build/reports/CORNER/run.txt` | bench counts, cache hits, model parses and parse share, worker time per cell, and failed cells of the run |
 | `build/run/wN/` | run folder of worker N, holding the deck of each failed bench |
 | `build/cache.sqlite` | bench results keyed by a hash of the bench text |
@@ -90,7 +90,7 @@ The studies check the method and the engine rather than build the library. Each 
 
 ## Pending list
 
-`signoff/pending` holds one row per unmet figure or unbuilt part, each a key followed by its reason. Rows under `lucap-spec:` are parts of the specification that are not built yet. A cell that failed or missed the proof at any corner is left out of every corner's merged library. It must then stand on the list as `NAME:liberty:CELL/CORNER/present` at every corner of the cell list, where NAME is the name of the signoff configuration, or the merge fails with exit 1. An arc whose refinement still misses at 13 points is left out of its cell's file, and the merge then needs the row `lucap-arc:CELL/CORNER/PIN/OUTPUT` with its measured error. signoff's arcs and reference checks are accuracy checks: a delay, slew or median that misses may not stand on the list, and its arc or cell is left out instead.
+`signoff/pending` holds one row per unmet figure or unbuilt part, each a key followed by its reason. Rows under `lucap-spec:` are parts of the specification that are not built yet. A cell that failed or missed the proof at any corner is left out of every corner's merged library. It must then stand on the list as `NAME:liberty:CELL/CORNER/present` at every corner of the cell list, where NAME is the name of the signoff configuration, or the merge fails with exit 1. An arc whose refinement still misses at 20 points, or whose table misses an unseen point, is left out of its cell's file, and the merge then leaves the whole cell out, because STA would see no path through it, and needs the cell's row with the arc and its measured error. signoff's arcs and reference checks are accuracy checks: a delay, slew or median that misses may not stand on the list, and its arc or cell is left out instead.
 
 ## Documents
 
