@@ -145,8 +145,9 @@ def edge_done(pool, result, group, key, kind, outcome):
 
 # ---- fit under a resistive drive -------------------------------------------
 class FitGroup:
-    """The fit of one pin and edge over its side states: a first pass from the stiff-ramp nominal, and a
-    second only where the solved span leaves the first pass's R values."""
+    """The fit of one pin and edge over its side states: a first pass from the stiff-ramp nominal, a
+    second only where the solved span leaves the first pass's R values, and one pass more where a
+    state's curve turns over the span."""
 
     def __init__(self, result, keys):
         self.result, self.keys = result, keys
@@ -154,6 +155,7 @@ class FitGroup:
         self.stiff = {}
         self.seed = None
         self.passes = 0
+        self.extra = []
         self.left = 0
 
     def start(self, pool):
@@ -168,10 +170,10 @@ class FitGroup:
         except LucapError as error:
             self.fail(str(error))
             return
+        self.passes += 1
         self.run(pool, ohms)
 
     def run(self, pool, resistances):
-        self.passes += 1
         self.left = len(resistances) * len(self.keys)
         loads = self.result.loads
         for key in self.keys:
@@ -192,11 +194,20 @@ class FitGroup:
             return
         try:
             found, further = fit.solve(self.result.transition, self.seed, self.measured, self.passes,
-                                       self.result.grid)
+                                       self.result.grid, self.extra)
         except LucapError as error:
             self.fail(str(error))
             return
         if found is None:
+            self.passes += 1
+            self.run(pool, further)
+            return
+
+        # a curve that turns gets one pass at the middle of the intervals around its turn, and is then
+        # taken as it stands
+        further = [] if self.extra else fit.turn_resistances(found)
+        if further:
+            self.extra = further
             self.run(pool, further)
         else:
             self.result.fits[(self.keys[0].pin, self.keys[0].rising)] = found

@@ -131,8 +131,8 @@ def bracketed(points, low, high):
     return points[below[-1]:above[0] + 1]
 
 
-def check_monotonic(points, what):
-    """Fail where C_eff, having moved more than FLAT one way from its extreme so far, turns back by more
+def turns(points):
+    """True where C_eff, having moved more than FLAT one way from its extreme so far, turns back by more
     than FLAT the other way. Moves of FLAT or less are numerical noise."""
     least = greatest = points[0][1]
     rose = fell = False
@@ -140,9 +140,32 @@ def check_monotonic(points, what):
         rose = rose or value > least * (1 + FLAT)
         fell = fell or value < greatest * (1 - FLAT)
         least, greatest = min(least, value), max(greatest, value)
-    if rose and fell:
-        shown = ", ".join(f"{ohms / 1e3:.4g} kohm {value * 1e15:.5f} fF" for ohms, value in points)
-        raise BenchError(f"{what}: C_eff is not monotonic over the span ({shown})")
+    return rose and fell
+
+
+def turning_points(points):
+    """The inner points whose C_eff lies above both neighbours or below both."""
+    return [middle for before, middle, after in zip(points, points[1:], points[2:])
+            if (middle[1] - before[1]) * (middle[1] - after[1]) > 0]
+
+
+def turn_resistances(found):
+    """R values at the middle of the two intervals around each turning point of every state that turns,
+    less those near a proof R and those already simulated.
+
+    The middle is taken in R, because the fit R values are spaced evenly in R within each grid interval.
+    """
+    simulated = sorted({ohms for state in found.states.values() for ohms, _ in state.points})
+    middles = set()
+    for state in found.states.values():
+        if not state.turns:
+            continue
+        points = bracketed([point for point in state.points if point[0] in found.used], found.low, found.high)
+        for ohms, _ in turning_points(points):
+            index = [point[0] for point in points].index(ohms)
+            middles.update(((points[index - 1][0] + ohms) / 2, (ohms + points[index + 1][0]) / 2))
+    return [ohms for ohms in sorted(middles)
+            if not near(ohms, found.proof) and not near(ohms, simulated, SAME_POINT)]
 
 
 def fixed_point(curves, transition, start):
@@ -167,6 +190,7 @@ class StateFit:
     greatest: float
     value: float            # mid-range over the span, the written figure of the state
     predicted: float        # (greatest - least) / (greatest + least)
+    turns: bool = False     # C_eff turns back over the span by more than FLAT
 
 
 @dataclass
@@ -183,18 +207,20 @@ class GroupFit:
     left_out: list          # simulated R values within SEPARATION of a proof R
     passes: int
     states: dict = field(default_factory=dict)      # state: StateFit
+    extra: list = field(default_factory=list)       # R values of the pass run for a turn
 
     @property
     def predicted(self):
         return max(item.predicted for item in self.states.values())
 
 
-def solve(transition, seed, measured, passes, grid):
+def solve(transition, seed, measured, passes, grid, extra=()):
     """(GroupFit, None) once the span lies inside the fit R values, else (None, further R values).
 
     measured: {state: {ohms: C_eff}}, every state at every R. Points within SEPARATION of a proof R
     for the solved nominal are left out and the nominal solved again, until none is. A span that leaves
-    the points asks for a second pass, from the nominal found; after it the fit must settle.
+    the points asks for a second pass, from the nominal found; after it the fit must settle. A state
+    whose curve turns is marked, and extra names the R values already run for a turn.
     """
     if not measured:
         raise BenchError("no side state was fitted")
@@ -231,11 +257,12 @@ def solve(transition, seed, measured, passes, grid):
             raise BenchError("the second pass has no R value left to simulate")
         return None, further
 
-    result = GroupFit(transition, seed, nominal, low, high, proof, used, sorted(left_out), passes)
+    result = GroupFit(transition, seed, nominal, low, high, proof, used, sorted(left_out), passes,
+                      extra=sorted(extra))
     for state, points in kept.items():
-        check_monotonic(bracketed(points, low, high), f"state {state}")
         least, greatest, value, predicted = spread(*extent(points, low, high))
-        result.states[state] = StateFit(state, curves[state], least, greatest, value, predicted)
+        result.states[state] = StateFit(state, curves[state], least, greatest, value, predicted,
+                                        turns(bracketed(points, low, high)))
     return result, None
 
 

@@ -144,50 +144,165 @@ def test_a_missing_or_garbled_curve_fails(points):
         fit.curve(points, "state 1")
 
 
-# ---- monotonic over the span -----------------------------------------------
-def test_a_curve_that_falls_and_rises_fails():
+# ---- turns over the span --------------------------------------------------
+def test_a_curve_that_falls_and_rises_turns():
     points = [(10e3, 1.00e-15), (20e3, 1.05e-15), (40e3, 1.03e-15), (80e3, 1.08e-15)]
-    with pytest.raises(BenchError, match="not monotonic"):
-        fit.check_monotonic(points, "state 1")
+    assert fit.turns(points)
+    assert fit.turning_points(points) == [(20e3, 1.05e-15), (40e3, 1.03e-15)]
 
 
-@pytest.mark.parametrize("dip, fails", [(0.999e-3, False), (1.001e-3, True)])
-def test_a_reversal_just_past_the_noise_share_fails(dip, fails):
+@pytest.mark.parametrize("dip, turned", [(0.999e-3, False), (1.001e-3, True)])
+def test_a_reversal_just_past_the_noise_share_turns(dip, turned):
     top = 1.05e-15
     points = [(10e3, 1.00e-15), (20e3, top), (40e3, top * (1 - dip)), (80e3, 1.08e-15)]
-    if fails:
-        with pytest.raises(BenchError, match="not monotonic"):
-            fit.check_monotonic(points, "state 1")
-    else:
-        fit.check_monotonic(points, "state 1")
+    assert fit.turns(points) is turned
 
 
-def test_a_slow_turn_in_steps_each_below_the_noise_share_fails():
+def test_a_slow_turn_in_steps_each_below_the_noise_share_turns():
     # a2111oi_2 D1 falling in state A1&A2&!B1&!C1, measured: up 0.17%, then down 0.24% in steps of 0.1% or less
     points = [(27.23e3, 3.24279e-15), (39.08e3, 3.24685e-15), (50.93e3, 3.24831e-15), (90.08e3, 3.24664e-15),
               (117.4e3, 3.24369e-15), (144.7e3, 3.24039e-15)]
-    with pytest.raises(BenchError, match="not monotonic"):
-        fit.check_monotonic(points, "state A1&A2&!B1&!C1")
+    assert fit.turns(points)
+    assert fit.turning_points(points) == [(50.93e3, 3.24831e-15)]
 
 
-def test_a_hump_within_the_noise_share_passes():
+def test_a_hump_within_the_noise_share_does_not_turn():
     # nor4b_1 B falling in state A&!C&D_N, measured: 0.05% up and 0.05% down
     points = [(53.78e3, 1.5140e-15), (77.18e3, 1.5146e-15), (100.6e3, 1.5147e-15), (177.9e3, 1.5146e-15),
               (231.8e3, 1.5143e-15), (285.8e3, 1.5139e-15)]
-    fit.check_monotonic(points, "state A&!C&D_N")
+    assert not fit.turns(points)
 
 
 @pytest.mark.parametrize("points", [CURVE, [(ohms, 2.4e-15 - value) for ohms, value in CURVE]])
-def test_a_rising_or_a_falling_curve_passes(points):
-    fit.check_monotonic(points, "state 1")
+def test_a_rising_or_a_falling_curve_does_not_turn(points):
+    assert not fit.turns(points)
+    assert fit.turning_points(points) == []
 
 
-def test_solve_fails_a_state_that_is_not_monotonic_over_the_span():
-    seed = 2e-15
-    resistances = fit.fit_resistances(GRID, T, seed, seed)
-    wobble = {ohms: 2e-15 * (1 + (0.02 if position % 2 else 0.0)) for position, ohms in enumerate(resistances)}
-    with pytest.raises(BenchError, match="not monotonic"):
-        fit.solve(T, seed, {"A": wobble}, 1, GRID)
+# a2111oi_2 D1 falling in state A1&A2&!B1&!C1 at its six first-pass R values, measured in run 6835ef8
+A2111OI_STATE = "A1&A2&!B1&!C1"
+A2111OI_SEED = 3.2445e-15
+A2111OI = (3.24279e-15, 3.24685e-15, 3.24831e-15, 3.24664e-15, 3.24369e-15, 3.24039e-15)
+
+
+def fixed_point_below_the_top(greatest, points):
+    """Hand value of the nominal whose least lies on the interval from points[0] to points[1] at R_2:
+    2 C = greatest + y(2 T / (C ln 4)) with y linear, so 2 C^2 - B C - s k = 0."""
+    (x0, y0), (x1, y1) = points
+    slope, k = (y1 - y0) / (x1 - x0), 2 * T / math.log(4)
+    base = greatest + y0 - slope * x0
+    return (base + math.sqrt(base ** 2 + 8 * slope * k)) / 4
+
+
+def test_a_turning_curve_is_written_at_the_mid_range_of_its_least_and_greatest():
+    resistances = fit.fit_resistances(GRID, T, A2111OI_SEED, A2111OI_SEED)
+    assert resistances == pytest.approx([27.23e3, 39.08e3, 50.93e3, 90.08e3, 117.4e3, 144.7e3], rel=1e-3)
+    found, further = fit.solve(T, A2111OI_SEED, {A2111OI_STATE: dict(zip(resistances, A2111OI))}, 1, GRID)
+    assert further is None
+    state = found.states[A2111OI_STATE]
+    assert state.turns
+
+    # greatest at the third point, least at R_2 on the fifth interval
+    hand = fixed_point_below_the_top(A2111OI[2], list(zip(resistances, A2111OI))[4:6])
+    assert found.nominal == pytest.approx(hand, rel=1e-9)
+    assert resistances[4] < found.high < resistances[5]
+    assert state.greatest == A2111OI[2]
+    assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12)
+
+    # by hand: R_2 = 125.49 kohm, where C_eff is 3.24271 fF, and (3.24271 + 3.24831) / 2 = 3.24551 fF
+    assert found.high == pytest.approx(125.49e3, abs=5)
+    assert state.least * 1e15 == pytest.approx(3.24271, abs=5e-6)
+    assert state.value * 1e15 == pytest.approx(3.24551, abs=5e-6)
+
+
+def test_the_extra_r_values_lie_at_the_middle_of_the_intervals_around_the_turn():
+    resistances = fit.fit_resistances(GRID, T, A2111OI_SEED, A2111OI_SEED)
+    found, _ = fit.solve(T, A2111OI_SEED, {A2111OI_STATE: dict(zip(resistances, A2111OI))}, 1, GRID)
+    extra = fit.turn_resistances(found)
+    assert extra == pytest.approx([(resistances[1] + resistances[2]) / 2, (resistances[2] + resistances[3]) / 2],
+                                  rel=1e-12)
+    assert not any(fit.near(ohms, found.proof) for ohms in extra)
+    assert not any(fit.near(ohms, resistances, fit.SAME_POINT) for ohms in extra)
+
+
+SEED = 2e-15
+FIRST = fit.fit_resistances(GRID, T, SEED, SEED)
+
+
+def turned(values, extra=None):
+    """The fit of one state with C_eff values at the first pass's R values, and at the extra ones if given.
+    Each end interval is flat, so C_eff at the span's ends is the end value whatever the nominal."""
+    measured = dict(zip(FIRST, values))
+    measured.update(extra or {})
+    return fit.solve(T, SEED, {"1": measured}, 1, GRID, sorted(extra or {}))
+
+
+@pytest.mark.parametrize("values, least, greatest", [
+    ((1.98, 1.98, 2.03, 2.01, 1.99, 1.99), 1.98, 2.03),       # top inside, left end the least
+    ((1.99, 1.99, 2.03, 2.01, 1.98, 1.98), 1.98, 2.03),       # top inside, right end the least
+    ((2.02, 2.02, 1.97, 1.99, 2.01, 2.01), 1.97, 2.02),       # bottom inside, left end the greatest
+    ((2.01, 2.01, 1.97, 1.99, 2.02, 2.02), 1.97, 2.02)])      # bottom inside, right end the greatest
+def test_a_turn_at_the_greatest_or_the_least_is_written_at_the_mid_range(values, least, greatest):
+    found, further = turned([value * FEMTO for value in values])
+    assert further is None
+    assert FIRST[0] < found.low < FIRST[1] and FIRST[4] < found.high < FIRST[5]
+    state = found.states["1"]
+    assert state.turns
+    assert (state.least, state.greatest) == pytest.approx((least * FEMTO, greatest * FEMTO), rel=1e-12)
+    assert state.value == pytest.approx((least + greatest) / 2 * FEMTO, rel=1e-12)
+    assert found.nominal == pytest.approx(state.value, rel=1e-9)
+    assert fit.turn_resistances(found) == pytest.approx([(FIRST[1] + FIRST[2]) / 2, (FIRST[2] + FIRST[3]) / 2],
+                                                        rel=1e-12)
+
+
+@pytest.mark.parametrize("middle, greatest", [(2.035, 2.035), (2.025, 2.03)])
+def test_the_extra_points_set_the_greatest_where_they_pass_the_turn(middle, greatest):
+    values = [value * FEMTO for value in (1.98, 1.98, 2.03, 2.01, 1.99, 1.99)]
+    found, _ = turned(values)
+    first, second = fit.turn_resistances(found)
+    found, further = turned(values, {first: middle * FEMTO, second: 2.02 * FEMTO})
+    assert further is None
+    state = found.states["1"]
+    assert state.turns and found.extra == [first, second]
+    assert state.greatest == pytest.approx(greatest * FEMTO, rel=1e-12)
+    assert state.value == pytest.approx((1.98 + greatest) / 2 * FEMTO, rel=1e-12)
+    assert found.used == sorted(FIRST + [first, second])
+
+
+def test_an_extra_r_within_2_percent_of_a_proof_r_is_left_out():
+    # a nominal that puts R_1 of the proof on the middle of the interval above the top, which is dropped
+    middle = (FIRST[2] + FIRST[3]) / 2
+    nominal = T / (middle * math.log(4))
+    values = [nominal - 0.02 * FEMTO] * 2 + [nominal + 0.02 * FEMTO] + [nominal] + [nominal - 0.02 * FEMTO] * 2
+    found, _ = turned(values)
+    assert found.nominal == pytest.approx(nominal, rel=1e-9)
+    assert fit.near(middle, found.proof)
+    assert fit.turn_resistances(found) == pytest.approx([(FIRST[1] + FIRST[2]) / 2], rel=1e-12)
+
+
+def test_every_turn_of_a_wobble_is_refined_once():
+    wobble = [2e-15 * (1 + (0.02 if position % 2 else 0.0)) for position in range(len(FIRST))]
+    found, further = turned(wobble)
+    assert further is None and found.states["1"].turns
+    middles = [(first + second) / 2 for first, second in zip(FIRST, FIRST[1:])]
+    assert fit.turn_resistances(found) == pytest.approx(middles, rel=1e-12)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), None, "2.03e-15"])
+def test_a_garbled_value_at_an_extra_r_fails(garbled):
+    values = [value * FEMTO for value in (1.98, 1.98, 2.03, 2.01, 1.99, 1.99)]
+    found, _ = turned(values)
+    first, second = fit.turn_resistances(found)
+    with pytest.raises(BenchError, match="C_eff at an R"):
+        turned(values, {first: garbled, second: 2.02 * FEMTO})
+
+
+@pytest.mark.parametrize("states", [{"1": linear(1.8e-15, 1e-21)}, {"1": linear(2.2e-15, -1e-21)}])
+def test_a_monotonic_curve_asks_for_no_extra_r(states):
+    found, further = fit.solve(T, SEED, measure(states, FIRST), 1, GRID)
+    assert further is None and found.extra == []
+    assert not found.states["1"].turns
+    assert fit.turn_resistances(found) == []
 
 
 # ---- fixed point -----------------------------------------------------------
@@ -346,6 +461,10 @@ def test_a_linear_capacitor_gives_r_c_ln_2_at_every_fit_r(capacitor_runs):
 
 
 # ---- fit of one pin and edge in the flow -----------------------------------
+def driven(bench):
+    return next(float(command.split()[-1]) for command in bench.commands if command.startswith("alter RSER_A ="))
+
+
 class FakePool:
     """Answers each fit bench at once with the 50% time of a pin whose C_eff follows law(R)."""
 
@@ -355,8 +474,7 @@ class FakePool:
     def submit(self, bench, done, urgent=False):
         from lucap.engine.pool import Result
         self.benches.append(bench)
-        ohms = next(float(command.split()[-1]) for command in bench.commands
-                    if command.startswith("alter RSER_A ="))
+        ohms = driven(bench)
         t50 = EDGE_START + fit.RAMP / 2 + ohms * self.law(ohms) * math.log(2)
         garbled = self.garble is not None and abs(ohms / self.garble - 1) < 1e-9
         found = {"t50": float("nan")} if garbled else {"t50": t50}
@@ -382,6 +500,56 @@ def test_the_flow_writes_the_fit_of_a_pin_and_edge(nor4b_setup):
     found = result.fits[("A", True)]
     assert found.passes == 1 and len(pool.benches) == 12
     assert set(found.states) == {"!B&!C&!D_N", "!B&!C&D_N"}
+
+
+def test_a_monotonic_fit_keeps_its_r_values_and_benches(nor4b_setup):
+    from lucap.characterise import FitGroup
+    from lucap.engine.deck import number
+    result, keys = flow_result(nor4b_setup)
+    pool = FakePool(lambda ohms: 2.0e-15 + 1e-21 * ohms)
+    FitGroup(result, keys).start(pool)
+    found = result.fits[("A", True)]
+    first = fit.fit_resistances(GRID, T, 2.0e-15, 2.0e-15)
+    assert [bench.label.rsplit("/", 1)[1] for bench in pool.benches] == [number(ohms) for ohms in first] * 2
+    assert sorted(found.used + found.left_out) == first and found.extra == []
+    assert not any(state.turns for state in found.states.values())
+
+
+def hump(ohms):
+    """C_eff that tops out near 85 kohm, inside the span of a 2 fF pin, by 1%."""
+    return 2.0e-15 + 2e-17 * max(0.0, 1 - abs(ohms - 85e3) / 60e3)
+
+
+def test_a_fit_that_turns_runs_one_pass_at_the_middles_and_writes_its_value(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup)
+    pool = FakePool(hump)
+    FitGroup(result, keys).start(pool)
+    assert not result.error
+    found = result.fits[("A", True)]
+    first = fit.fit_resistances(GRID, T, 2.0e-15, 2.0e-15)
+    middles = [(first[1] + first[2]) / 2, (first[2] + first[3]) / 2]
+    assert found.extra == pytest.approx(middles, rel=1e-12)
+    assert [driven(bench) for bench in pool.benches[12:]] == pytest.approx(middles * 2, rel=1e-9)
+    assert len(pool.benches) == 16 and found.passes == 1
+    assert not any(fit.near(ohms, found.proof) for ohms in found.used)
+
+    # the curve still turns after the extra pass and is taken as it stands
+    for state in found.states.values():
+        assert state.turns
+        assert state.greatest == pytest.approx(hump(first[2]), rel=1e-6)
+        assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12)
+
+
+def test_a_garbled_t50_at_an_extra_r_fails_the_fit_and_writes_no_value(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup)
+    first = fit.fit_resistances(GRID, T, 2.0e-15, 2.0e-15)
+    pool = FakePool(hump, garble=(first[2] + first[3]) / 2)
+    FitGroup(result, keys).start(pool)
+    assert "t50 is missing or garbled" in result.error
+    assert len(pool.benches) == 16
+    assert result.fits == {}
 
 
 def test_a_fit_that_does_not_settle_in_the_second_pass_writes_no_value(nor4b_setup):
