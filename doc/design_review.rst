@@ -414,8 +414,8 @@ The table below holds the cases found while the fit was built and the nine cells
    * - W1
      - a2111oi_2 D1 falling in state A1&A2&!B1&!C1: C_eff rises 0.17% from 27.2 to 50.9 kohm and turns back 0.24% by 144.7 kohm (3.2428, 3.2468, 3.2483, 3.2466, 3.2437 and 3.2404 fF). The fit refuses a curve that is not monotonic over the span, so the cell fails and no Liberty file is written, although a single value would hold this state within 0.2%.
      - medium
-     - None. The rule stands as the fit's definition, because a curve that turns can hide an extreme between simulated points. Its noise share (0.1%) is the accuracy the fit bench holds on a linear capacitor and is not moved. a2111oi_2 stands on ``signoff/pending`` with the case.
-     - ``tests/test_fit.py``: this curve fails, and a turn within 0.1% (nor4b_1 B falling in state A&!C&D_N) passes. The failure marker of run 6835ef8 in ``doc/samples/``.
+     - A curve that turns over the span is no longer refused. One more pass runs at the middle in R of the two intervals around each point where C_eff turns, an extra R within 2% of a proof R being left out like every fit R, and the state is written at the mid-range of its least and greatest C_eff over the simulated points and the span's ends (Lucap method, section 5.7). The pass runs once per pin and edge, and a curve that still turns after it is taken as it stands. Characterised alone at tt_025C_1v80 on commit 129fb48, D1 falling got 45.00 and 70.51 kohm, where the state reads 3.24778 and 3.24815 fF, so its greatest stays 3.24831 fF at 50.93 kohm and it is written at 3.24557 fF. D1's ``fall_capacitance`` is 3.26909 fF (state !A1&!A2&!B1&!C1), and the proof passes D1 falling at worst +0.57%. The proof now misses a2111oi_2 on D1 rising (+6.05% against 5% at 103.3 kohm, state A1&!A2&!B1&!C1), which the failed fit had hidden, so the cell stays left out under that miss.
+     - ``tests/test_fit.py``: this curve, setting its own span, is written at the mid-range of a hand calculation (3.24551 fF), its extra R values lie at the middle of the two intervals and clear of the proof's R values, a turn at the greatest and at the least passes with either end the other extreme, a garbled value at an extra R fails with no value written, and a monotonic curve keeps its R values and benches. The proof of a2111oi_2 at tt_025C_1v80 on commit 129fb48 (five decks, 920 comparisons).
    * - W2
      - ``make`` stopped at the characterisation when one cell failed (exit 1), so neither the proof nor the merge ran and no library was written, although the merge is the step that leaves a failed cell out and demands its pending row. Run a64634d, the first with a cell that failed, showed it.
      - high
