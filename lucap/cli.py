@@ -166,7 +166,8 @@ def write_corner(out, corner, results, pool, run, command):
             comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
         liberty.write_cell(out / "cells" / corner.name / f"{cell.name}.lib", result, comments)
         files.remove(marker)
-    lines = report.write_run(out / "reports" / corner.name, corner, run, pool.timing, failures, at_corner)
+    lines = report.write_run(out / "reports" / corner.name, corner, run, pool.timing, failures, at_corner,
+                             pool.spent)
     print("\n".join(lines))
     return len(failures)
 

@@ -8,6 +8,7 @@ from lucap import fields
 from lucap.capacitance import START_SHARE
 from lucap.engine.timing import Usage
 from lucap.files import write_text
+from lucap.unseen import KIND as UNSEEN
 
 FEMTO = 1e15
 
@@ -191,7 +192,7 @@ def write_cell(folder, result, run, generated=None):
     return record
 
 
-def run_lines(corner, run, timing, failures, results):
+def run_lines(corner, run, timing, failures, results, spent=None):
     """The run report of one corner: totals, then worker time per cell from its circuits' usage."""
     lines = [f"run {run} at {corner.name}"]
     if corner.extrapolated:
@@ -210,11 +211,19 @@ def run_lines(corner, run, timing, failures, results):
         lines.append(f"{name:<30}{usage.benches:>8}{usage.cached:>8}{usage.parses:>8}{usage.parse_seconds:>9.1f}"
                      f"{usage.run_seconds:>9.1f}{usage.seconds:>9.1f}{usage.parse_share * 100:>12.1f}%")
     lines.append("")
+    judged = [(result.setup.cell.name, [spent.get((circuit, UNSEEN), (0.0, 0)) for circuit in result.setup.circuits])
+              for result in results if result.unseen] if spent else []
+    if judged:
+        lines += ["Benches of the unseen points, counted in the table above (bench seconds over workers):", "",
+                  f"{'cell':<30}{'benches':>8}{'bench s':>9}"]
+        for name, parts in judged:
+            lines.append(f"{name:<30}{sum(part[1] for part in parts):>8}{sum(part[0] for part in parts):>9.1f}")
+        lines.append("")
     lines += [f"failed: {name}: {error}" for name, error in failures.items()] or ["failed: none"]
     return lines
 
 
-def write_run(folder, corner, run, timing, failures, results):
-    lines = run_lines(corner, run, timing, failures, results)
+def write_run(folder, corner, run, timing, failures, results, spent=None):
+    lines = run_lines(corner, run, timing, failures, results, spent)
     write_text(Path(folder) / "run.txt", "\n".join(lines) + "\n")
     return lines

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # unseen.py : finished tables judged at points no round ran
 # ----------------------------------------------------------------------------
+import dataclasses
 from functools import partial
 
 from lucap import sense, tables
@@ -10,6 +11,7 @@ from lucap.files import finite
 SHARE = 0.05             # a table misses an unseen point by more than this share of the simulated value
 FLOOR = 2e-12            # and by more than this many seconds
 SHARES = (0.25, 0.75)    # of every interval of both axes, so off every grid line and never a cell centre
+KIND = "unseen"          # the bench kind, so that the run report gives these benches apart
 
 
 def points(transitions, loads):
@@ -73,7 +75,7 @@ class Unseen:
             self.finish(sheet)
             return
         wanted = [(state, t, l) for state in sheet.states for t, l in points(sheet.transitions, sheet.loads)]
-        benches = [sheet.bench(state, t, l) for state, t, l in wanted]
+        benches = [dataclasses.replace(sheet.bench(state, t, l), kind=KIND) for state, t, l in wanted]
         from lucap.characterise import gather
         gather(self.pool, benches, partial(self.arrived, sheet, wanted))
 

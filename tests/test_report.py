@@ -47,6 +47,19 @@ def test_a_cell_sums_its_circuits_and_its_share_is_parse_over_parse_and_benches(
     assert lines[-1] == "failed: none"
 
 
+def test_the_unseen_benches_of_each_judged_cell_are_given_apart():
+    judged, plain = result("nor4b_1"), result("ebufn_8")
+    judged.unseen, plain.unseen = True, False
+    spent = {("nor4b_1.tt_025C_1v80.main", "unseen"): [12.5, 80], ("nor4b_1.tt_025C_1v80.main", "timing"): [20.0, 100],
+             ("ebufn_8.tt_025C_1v80.main", "unseen"): [9.0, 9]}
+    lines = run_lines(CORNERS["tt_025C_1v80"], "r1", timing(), {}, [judged, plain], spent)
+    start = lines.index(next(line for line in lines if line.startswith("Benches of the unseen points")))
+    assert lines[start + 3].split() == ["sky130_fd_sc_hd__nor4b_1", "80", "12.5"]
+    assert lines[start + 4] == ""
+    assert not any(line.startswith("Benches of the unseen") for line in run_lines(
+        CORNERS["tt_025C_1v80"], "r1", timing(), {}, [plain], spent))
+
+
 def test_a_cell_that_never_ran_reports_zeros_not_a_share():
     lines = run_lines(CORNERS["tt_025C_1v80"], "r1", Timing(), {"sky130_fd_sc_hd__inv_1": "its logic failed"},
                       [result("inv_1")])

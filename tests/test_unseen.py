@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_unseen.py : finished tables judged at unseen points
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -169,9 +170,16 @@ class Pool:
                              error="ngspice stopped", deck="/work/build/run/w0/nand2_1_A.sp"))
 
 
+@dataclasses.dataclass(frozen=True)
+class FakeBench:
+    transition: float
+    load: float
+    kind: str = "timing"
+
+
 def run_sheet(pool):
     sheet = fake_sheet()
-    sheet.bench = lambda state, t, l: SimpleNamespace(transition=t, load=l)
+    sheet.bench = lambda state, t, l: FakeBench(t, l)
     sheet.read = lambda outcome: arcs.figures(outcome, 1.0)
     ended = []
     unseen.Unseen(pool, ended.append)(sheet)
@@ -182,7 +190,7 @@ def test_a_finished_sheet_runs_every_unseen_point_once_and_moves_no_table():
     pool = Pool(lambda t, l: (bilinear(t, l), 2 * bilinear(t, l)))
     sheet, ended = run_sheet(pool)
     assert ended == [sheet] and sheet.error == ""
-    assert len(pool.benches) == 16
+    assert len(pool.benches) == 16 and {bench.kind for bench in pool.benches} == {"unseen"}
     assert (sheet.transitions, sheet.loads) == (TRANSITIONS, LOADS)
 
 
