@@ -9,6 +9,7 @@ from functools import partial
 from lucap import arcs, capacitance, fit, logic
 from lucap.capacitance import EdgeKey, EdgeRecord
 from lucap.circuit import Setup
+from lucap.engine.pool import gather
 from lucap.errors import BenchError, LucapError
 
 
@@ -74,22 +75,6 @@ def sensitised(result, key):
         if sense:
             return output, sense == "positive"
     return None
-
-
-def gather(pool, benches, then, urgent=False):
-    """Submit the benches; then(results in their order) is called once the last of them has arrived."""
-    results, left = [None] * len(benches), [len(benches)]
-
-    def arrived(position, result):
-        results[position] = result
-        left[0] -= 1
-        if not left[0]:
-            then(results)
-
-    for position, bench in enumerate(benches):
-        pool.submit(bench, partial(arrived, position), urgent)
-    if not benches:
-        then(results)
 
 
 def run_logic(pool, setups):

@@ -8,34 +8,14 @@ import sys
 from pathlib import Path
 
 from lucap import __version__, files, liberty, report, studies
-from lucap.engine.pool import usable_cores
+from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
 from lucap.kit import CORNERS, Kit, read_cell_list, repeated
 
-WORKER_LIMITS = (1, 256)
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
 
 
 # ---- checked options -------------------------------------------------------
-def worker_count(option, environment=None):
-    """--jobs, else LUCAP_JOBS, else one per core, as an int within WORKER_LIMITS."""
-    environment = os.environ if environment is None else environment
-    least, greatest = WORKER_LIMITS
-    if option is not None:
-        source, text = "--jobs", option
-    elif (text := environment.get("LUCAP_JOBS", "")).strip():
-        source = "LUCAP_JOBS"
-    else:
-        return min(usable_cores(), greatest)
-    try:
-        count = int(text)
-    except ValueError:
-        raise InputError(f"{source} '{text}' is not a whole number (allowed: {least} to {greatest})") from None
-    if not least <= count <= greatest:
-        raise InputError(f"{source} {count} is out of range (allowed: {least} to {greatest})")
-    return count
-
-
 def output_folder(text):
     """The --out folder, refused where it or an existing parent is a file."""
     path = Path(text)

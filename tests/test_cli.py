@@ -18,7 +18,7 @@ import pytest
 from conftest import REPOSITORY, processes, write_text
 from lucap import cli, report
 from lucap.engine.cache import Cache
-from lucap.engine.pool import usable_cores
+from lucap.engine.pool import usable_cores, worker_count
 from lucap.engine.timing import Timing
 from lucap.errors import InputError
 
@@ -213,8 +213,8 @@ def test_jobs_at_the_limits_pass_to_the_engine(tmp_path, option, variable):
     (None, {"LUCAP_JOBS": "1"}, 1), (None, {"LUCAP_JOBS": "256"}, 256),
 ])
 def test_worker_count_accepted(option, environment, count):
-    assert cli.worker_count(option, environment) == count
-    assert type(cli.worker_count(option, environment)) is int
+    assert worker_count(option, environment) == count
+    assert type(worker_count(option, environment)) is int
 
 
 @pytest.mark.parametrize("option, environment, word", [
@@ -226,16 +226,16 @@ def test_worker_count_accepted(option, environment, count):
 ])
 def test_worker_count_refused(option, environment, word):
     with pytest.raises(InputError) as caught:
-        cli.worker_count(option, environment)
+        worker_count(option, environment)
     assert str(caught.value) == f"{word} (allowed: 1 to 256)"
     assert caught.value.exit_code == 2
 
 
 @pytest.mark.parametrize("cores, count", [(1, 1), (8, 8), (256, 256), (257, 256), (1024, 256)])
 def test_worker_count_defaults_to_the_cores_within_the_limit(monkeypatch, cores, count):
-    monkeypatch.setattr(cli, "usable_cores", lambda: cores)
-    assert cli.worker_count(None, {}) == count
-    assert cli.worker_count(None, {"LUCAP_JOBS": " "}) == count
+    monkeypatch.setattr("lucap.engine.pool.usable_cores", lambda: cores)
+    assert worker_count(None, {}) == count
+    assert worker_count(None, {"LUCAP_JOBS": " "}) == count
 
 
 @pytest.mark.parametrize("affinity, cores, count", [({0, 1}, 8, 2), ({3}, 8, 1), (None, 8, 8), (None, None, 1)])

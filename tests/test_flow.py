@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from lucap.capacitance import EdgeKey
-from lucap.characterise import CellResult, FitGroup, edge_done, gather, logic_done
+from lucap.characterise import CellResult, FitGroup, edge_done, logic_done
 from lucap.engine.pool import Result
 
 CLOSED = {"window_tail": 2e-9, "i_peak": 1e-5, "i_end": 1e-9, "q_full": -2e-15, "q_back": -2e-15, "q_half": -1e-15}
@@ -24,21 +24,6 @@ class Recorder:
 
     def submit(self, bench, done, urgent=False):
         self.submitted.append((bench, done))
-
-
-def test_gather_calls_back_once_with_the_results_in_bench_order():
-    pool, calls = Recorder(), []
-    gather(pool, ["first", "second", "third"], calls.append)
-    for position in (2, 0, 1):
-        assert not calls
-        pool.submitted[position][1](f"result {position}")
-    assert calls == [["result 0", "result 1", "result 2"]]
-
-
-def test_gather_of_no_bench_calls_back_at_once():
-    calls = []
-    gather(Recorder(), [], calls.append)
-    assert calls == [[]]
 
 
 def test_a_failed_logic_bench_fails_the_cell_and_submits_no_edge(ebufn_setup):

@@ -17,7 +17,7 @@ from lucap.capacitance import full_window, window_closed
 from lucap.circuit import TIME_NODE
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import Bench, Circuit, number
-from lucap.engine.pool import MAX_FAILED_STARTS, Pool, Task, Worker
+from lucap.engine.pool import MAX_FAILED_STARTS, Pool, Result, Task, Worker, gather
 
 
 CASE = Path(__file__).parent / "cases" / "sim" / "resistor_capacitor.sp"
@@ -31,6 +31,40 @@ def circuit(resistance):
 
 def level(circuit, label):
     return Bench(circuit, ("op", "let level = v(out)"), ("level",), label)
+
+
+# ---- gathered results ------------------------------------------------------
+class Recorder:
+    """Keeps what is submitted; the test calls the callbacks itself."""
+
+    def __init__(self):
+        self.submitted = []
+
+    def submit(self, bench, done, urgent=False):
+        self.submitted.append((bench, done, urgent))
+
+
+def test_gather_calls_back_once_with_the_results_in_bench_order():
+    pool, calls = Recorder(), []
+    gather(pool, ["first", "second", "third"], calls.append, urgent=True)
+    assert all(urgent for _, _, urgent in pool.submitted)
+    for position in (2, 0, 1):
+        assert not calls
+        pool.submitted[position][1](f"result {position}")
+    assert calls == [["result 0", "result 1", "result 2"]]
+
+
+def test_gather_of_no_bench_calls_back_at_once():
+    calls = []
+    gather(Recorder(), [], calls.append)
+    assert calls == [[]]
+
+
+def test_a_failure_names_the_bench_its_error_and_its_deck():
+    assert Result("inv_1/tt/logic/0/+0", None, "ngspice error: x", "w0/deck.sp").failure == \
+        "inv_1/tt/logic/0/+0: ngspice error: x (deck w0/deck.sp)"
+    assert Result("inv_1/tt/logic/0/+0", None, "worker 0 died").failure == \
+        "inv_1/tt/logic/0/+0: worker 0 died (deck not written)"
 
 
 # ---- one circuit per worker process ----------------------------------------

@@ -8,17 +8,20 @@ import queue
 import time
 from collections import deque
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from lucap.engine import schedule
 from lucap.engine.timing import Timing, bench_seconds, spend
 from lucap.engine.worker import interrupts_held, library_version, serve
+from lucap.errors import InputError
 
 CHUNK = 16
 SHARED = 4
 MAX_FAILED_STARTS = 3
 STOP_WAIT = 10.0        # seconds a worker gets to finish its chunk when the pool closes normally
 KILL_WAIT = 2.0         # seconds a terminated worker gets before it is killed
+WORKER_LIMITS = (1, 256)
 
 
 @dataclass
@@ -35,7 +38,13 @@ class Result:
     def ok(self):
         return self.figures is not None
 
+    @property
+    def failure(self):
+        """Why a failed bench failed, with the deck that shows it."""
+        return f"{self.label}: {self.error} (deck {self.deck or 'not written'})"
 
+
+# ---- workers ---------------------------------------------------------------
 def usable_cores():
     """The cores this process may run on: its CPU affinity where the system keeps one (taskset and
     container limits narrow it), else every core, and at least one."""
@@ -43,6 +52,41 @@ def usable_cores():
         return len(os.sched_getaffinity(0)) or 1
     except AttributeError:
         return os.cpu_count() or 1
+
+
+def worker_count(option, environment=None):
+    """--jobs, else LUCAP_JOBS, else one per core, as an int within WORKER_LIMITS."""
+    environment = os.environ if environment is None else environment
+    least, greatest = WORKER_LIMITS
+    if option is not None:
+        source, text = "--jobs", option
+    elif (text := environment.get("LUCAP_JOBS", "")).strip():
+        source = "LUCAP_JOBS"
+    else:
+        return min(usable_cores(), greatest)
+    try:
+        count = int(text)
+    except ValueError:
+        raise InputError(f"{source} '{text}' is not a whole number (allowed: {least} to {greatest})") from None
+    if not least <= count <= greatest:
+        raise InputError(f"{source} {count} is out of range (allowed: {least} to {greatest})")
+    return count
+
+
+def gather(pool, benches, then, urgent=False):
+    """Submit the benches; then(results in their order) is called once the last of them has arrived."""
+    results, left = [None] * len(benches), [len(benches)]
+
+    def arrived(position, result):
+        results[position] = result
+        left[0] -= 1
+        if not left[0]:
+            then(results)
+
+    for position, bench in enumerate(benches):
+        pool.submit(bench, partial(arrived, position), urgent)
+    if not benches:
+        then(results)
 
 
 # ---- pool ------------------------------------------------------------------
@@ -113,9 +157,8 @@ class Pool:
 
     def run(self, benches):
         """Results in the order of the benches."""
-        results = [None] * len(benches)
-        for position, bench in enumerate(benches):
-            self.submit(bench, lambda result, position=position: results.__setitem__(position, result))
+        results = []
+        gather(self, benches, results.extend)
         self.drain()
         return results
 

@@ -6,9 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lucap.characterise import characterise
-from lucap.cli import worker_count
 from lucap.engine.cache import NoCache
-from lucap.engine.pool import Pool, probe_version, usable_cores
+from lucap.engine.pool import Pool, probe_version, usable_cores, worker_count
 from lucap.errors import BenchError
 from lucap.kit import CORNERS, Kit, read_cell_list
 from lucap.studies.common import command_line, run_line, today, write_report
