@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from functools import partial
 
 from lucap import arcs, capacitance, fit, logic
-from lucap.capacitance import EdgeKey, EdgeRecord
+from lucap.benches import EdgeKey, edge_bench
+from lucap.capacitance import EdgeRecord
 from lucap.circuit import Setup
 from lucap.engine.pool import gather
 from lucap.errors import BenchError, LucapError
@@ -113,8 +114,8 @@ def submit_edges(pool, result):
         group = FitGroup(result, keys)
         for key in keys:
             for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
-                bench = capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads,
-                                               sense=sensitised(result, key))
+                bench = edge_bench(result.setup, key, kind, result.transition, result.loads,
+                                   sense=sensitised(result, key))
                 pool.submit(bench, partial(edge_done, pool, result, group, key, kind))
 
 

@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass, field
 
-from lucap.capacitance import MAX_STEP
+from lucap.benches import MAX_STEP
 from lucap.circuit import EDGE_START
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError

@@ -3,13 +3,24 @@
 # ----------------------------------------------------------------------------
 import bisect
 import math
+from dataclasses import dataclass
+from functools import partial
 
+from lucap.engine.pool import gather
 from lucap.errors import BenchError, InputError
 from lucap.files import finite
+from lucap.sense import when
 
 MISS_SHARE = 0.02        # a probe misses when it is off by more than this share of the simulated value
 MISS_FLOOR = 0.8e-12     # and by more than this many seconds
 AXIS_POINTS = 20         # refinement stops adding points to an axis that holds this many
+
+
+@dataclass
+class Table:
+    transitions: tuple     # seconds
+    loads: tuple           # farads
+    values: list           # values[i][j], seconds
 
 
 # ---- grids -----------------------------------------------------------------
@@ -155,3 +166,130 @@ def slowest(states):
     if len(columns) != 1:
         raise BenchError("the side states hold different numbers of figures")
     return tuple(max(values[index] for values in states.values()) for index in range(columns.pop()))
+
+
+# ---- one output edge of one pin and output ---------------------------------
+class Sheet:
+    """The tables of one output edge of a pin and output over its states, on one grid that every state and
+    the slowest-state table share, refined where a probe misses.
+
+    bench(state, transition, load) makes the bench of a point, read(outcome) gives its figures, one per
+    table name in names.
+    """
+
+    def __init__(self, result, pin, output, rising, states, grid, finished, bench, read, names):
+        self.result, self.pin, self.output, self.rising = result, pin, output, rising
+        self.states = states                 # [state tuple]
+        self.transitions, self.loads = grid
+        self.base = len(self.transitions) + len(self.loads)
+        self.finished, self.bench, self.read, self.names = finished, bench, read, names
+        self.simulated = {}                  # (state, transition, load): figures
+        self.asked = set()
+        self.predicted = 0                   # rounds cut by the prediction alone
+        self.probed = set()
+        self.worst = (0.0, 1.0, "")
+        self.error = ""
+        self.done = False
+
+    def grid_points(self):
+        return [(t, l) for t in self.transitions for l in self.loads]
+
+    def probe_points(self):
+        return [(t, l) for _, _, t, l in probe_points(self.transitions, self.loads)]
+
+    def run(self, pool, points=None, then=None):
+        """Simulate the points (the grid by default) in every state, then call then (predict by default)."""
+        points = self.grid_points() if points is None else points
+        wanted = [(state, t, l) for state in self.states for t, l in points if (state, t, l) not in self.asked]
+        self.asked.update(wanted)
+        gather(pool, [self.bench(*point) for point in wanted],
+               partial(self.arrived, pool, wanted, then or self.predict))
+
+    def arrived(self, pool, points, then, outcomes):
+        if self.result.error:
+            return
+        try:
+            for point, outcome in zip(points, outcomes):
+                self.simulated[point] = self.read(outcome)
+        except BenchError as error:
+            self.result.error = str(error)
+            return
+        then(pool)
+
+    def table(self, state, index):
+        if state is None:
+            return [[slowest({state: self.simulated[(state, t, l)] for state in self.states})[index]
+                     for l in self.loads] for t in self.transitions]
+        return [[self.simulated[(state, t, l)][index] for l in self.loads] for t in self.transitions]
+
+    def tables(self):
+        return [self.table(state, index) for state in [*self.states, None] for index in range(len(self.names))]
+
+    def predict(self, pool):
+        """Cut every interval that the grid's own curvature predicts over the miss level, before any probe
+        runs there. The prediction only cuts. An axis with no room left is left to the probes."""
+        predicted = {"transition": {}, "load": {}}
+        for grid in self.tables():
+            along = predictions(self.transitions, self.loads, grid)
+            for axis, found in zip(predicted, along):
+                for index, ratio in found.items():
+                    if ratio > 1:
+                        predicted[axis][index] = max(predicted[axis].get(index, 0.0), ratio)
+        axes = {"transition": self.transitions, "load": self.loads}
+        moved = False
+        for axis in axes:
+            if predicted[axis] and (cut := refined(axes[axis], predicted[axis])) is not None:
+                axes[axis], moved = cut, True
+        if moved:
+            self.predicted += 1
+            self.transitions, self.loads = axes["transition"], axes["load"]
+            self.run(pool)
+        else:
+            self.run(pool, self.probe_points(), self.judge)
+
+    def judge(self, pool):
+        grids = {state: [self.table(state, index) for index in range(len(self.names))]
+                 for state in [*self.states, None]}
+        missed = {"transition": {}, "load": {}}
+        worst_miss = {"transition": None, "load": None}
+        for axis, index, t, l in probe_points(self.transitions, self.loads):
+            self.probed.add((t, l))
+            for state, values in self.probe_values(t, l):
+                for column, grid in enumerate(grids[state]):
+                    error, bound = misses(interpolate(self.transitions, self.loads, grid, t, l),
+                                                 values[column])
+                    what = (f"{self.names[column]} {when(state) if state else 'slowest'} at {t * 1e12:.4g} ps, "
+                            f"{l * 1e15:.4g} fF")
+                    ratio = error / bound
+                    if ratio > 1:
+                        missed[axis][index] = max(missed[axis].get(index, 0.0), ratio)
+                        if worst_miss[axis] is None or ratio > worst_miss[axis][0] / worst_miss[axis][1]:
+                            worst_miss[axis] = (error, bound, what)
+                    elif ratio > self.worst[0] / self.worst[1]:
+                        self.worst = (error, bound, what)
+        if not missed["transition"] and not missed["load"]:
+            self.finished(self)
+            return
+        axes = {"transition": self.transitions, "load": self.loads}
+        for axis in axes:
+            if missed[axis]:
+                axes[axis] = refined(axes[axis], missed[axis])
+                if axes[axis] is None:
+                    error, bound, what = worst_miss[axis]
+                    self.error = (f"{what}: interpolation off by {error * 1e12:.3g} ps against {bound * 1e12:.3g} ps "
+                                  f"with {AXIS_POINTS} points on the {axis} axis")
+                    self.finished(self)
+                    return
+        self.transitions, self.loads = axes["transition"], axes["load"]
+        self.run(pool)
+
+    def probe_values(self, t, l):
+        """(state or None, (delay, slew)) simulated at a probe, for every state and the slowest."""
+        values = [(state, self.simulated[(state, t, l)]) for state in self.states]
+        values.append((None, slowest(dict(values))))
+        return values
+
+    def groups(self):
+        """{state or None: {table name: Table}} of the finished sheet."""
+        return {state: {name: Table(self.transitions, self.loads, self.table(state, index))
+                        for index, name in enumerate(self.names)} for state in [*self.states, None]}

@@ -12,8 +12,9 @@ from unittest.mock import patch
 
 import pytest
 
-from lucap import capacitance, logic
-from lucap.capacitance import EdgeKey, EdgeRecord, TAILS
+from lucap import benches, capacitance, logic
+from lucap.benches import TAILS, EdgeKey
+from lucap.capacitance import EdgeRecord
 from lucap.characterise import CellResult, characterise, edge_keys, reference_point
 from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import NoCache
@@ -164,7 +165,7 @@ def side_states(cell_setup, pin):
 def edge_bench(short, edge_key, kind, sense=None, tails=TAILS):
     """An edge bench as the product builds it, whose full window closes at the first tail that closes it."""
     transition, loads = reference(short)
-    return capacitance.edge_bench(setup(short), edge_key, kind, transition, loads, tails, sense)
+    return benches.edge_bench(setup(short), edge_key, kind, transition, loads, tails, sense)
 
 
 def held_on(short, edge_key, nets, label):
@@ -190,7 +191,7 @@ def two_edge_bench(short, pin, state, output):
     fall = edge(cell_setup.header, vdd, transition, False, start=EDGE_START + SECOND_EDGE)
     levels = {name: level * vdd for name, level in state.items()}
     levels[pin] = (rise[0] + fall[0][1:], rise[1] + fall[1][1:])
-    step = min(capacitance.MAX_STEP, (rise[0][-1] - EDGE_START) / capacitance.STEPS_PER_EDGE)
+    step = min(benches.MAX_STEP, (rise[0][-1] - EDGE_START) / benches.STEPS_PER_EDGE)
     stop = fall[0][-1] + TAILS[0]
     middle = number(0.5 * vdd)
     commands = cell_setup.preamble(levels, loads=loads) + [

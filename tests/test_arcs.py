@@ -62,7 +62,7 @@ class Pool:
         self.responses, self.submitted = responses, 0
         self.points = []
 
-    def submit(self, bench, done):
+    def submit(self, bench, done, urgent=False):
         self.submitted += 1
         self.points.append((bench.transition, bench.load))
         delay, slew = self.responses[bench.state](bench.transition, bench.load)
@@ -82,7 +82,7 @@ def sheet(mux2_setup):
     def build(responses, states=((LOW, True),)):
         result = SimpleNamespace(setup=mux2_setup, loads={"X": 1e-14}, error="")
         ended = []
-        made = arcs.Sheet(result, "A0", "X", True, [state for state, _ in states], (TRANSITIONS, LOADS),
+        made = tables.Sheet(result, "A0", "X", True, [state for state, _ in states], (TRANSITIONS, LOADS),
                           ended.append, fake_bench, lambda outcome: arcs.figures(outcome, 1.0),
                           ("cell_rise", "rise_transition"))
         pool = Pool(responses)
@@ -145,7 +145,7 @@ def test_a_knee_that_the_prediction_misses_is_cut_by_its_probe(sheet):
     assert tables.line_predictions(loads, [law(l) for l in loads])[0] < 1
     result = SimpleNamespace(setup=None, loads={}, error="")
     ended = []
-    made = arcs.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
+    made = tables.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
                       lambda state, t, l: SimpleNamespace(state=state, transition=t, load=l),
                       lambda outcome: arcs.figures(outcome, 1.0), ("cell_rise", "rise_transition"))
     pool = Pool({LOW: lambda t, l: (law(l), law(l) + 10 * PICO)})
@@ -189,7 +189,7 @@ def test_a_miss_on_nineteen_points_still_cuts_and_on_twenty_leaves_the_arc_out(c
         return 30 * PICO + extra, 50 * PICO + extra
     result = SimpleNamespace(setup=None, loads={}, error="")
     ended = []
-    made = arcs.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
+    made = tables.Sheet(result, "A0", "X", True, [LOW], (TRANSITIONS, loads), ended.append,
                       lambda state, t, l: SimpleNamespace(state=state, transition=t, load=l),
                       lambda outcome: arcs.figures(outcome, 1.0), ("cell_rise", "rise_transition"))
     made.run(Pool({LOW: response}))
@@ -345,7 +345,7 @@ class ThreeStatePool:
     def __init__(self, extra):
         self.extra = extra
 
-    def submit(self, bench, done):
+    def submit(self, bench, done, urgent=False):
         start = (1 - bench.driven) * 1.8 if bench.enable else bench.driven * 1.8
         delay = 20 * PICO + 0.5 * bench.transition + self.extra(bench)
         figures = {"start": start, "delay": delay}

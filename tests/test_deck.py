@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from lucap import capacitance, logic
-from lucap.capacitance import EdgeKey
+from lucap import benches, logic
+from lucap.benches import EdgeKey
 from lucap.engine.deck import TEMPLATES, Bench, Circuit, check_deck, suffixed_numbers
 from lucap.errors import InputError
 
@@ -119,7 +119,7 @@ def test_circuits_and_commands_hold_no_suffixed_number(request, setup_name):
     key = EdgeKey(pin, tuple((name, 0) for name in other), True)
     commands = list(logic.benches(setup)[0].commands)
     for kind in ("loaded", "held", "breakdown"):
-        bench = capacitance.edge_bench(setup, key, kind, 0.122474e-9, {setup.cell.outputs[0]: 8.31108e-15},
+        bench = benches.edge_bench(setup, key, kind, 0.122474e-9, {setup.cell.outputs[0]: 8.31108e-15},
                                        sense=(setup.cell.outputs[0], False))
         commands += bench.commands + tuple(line for stage in bench.stages for line in stage)
     assert len(commands) > 50

@@ -7,7 +7,7 @@ from dataclasses import replace
 import pytest
 
 from lucap import fit
-from lucap.capacitance import EdgeKey
+from lucap.benches import EdgeKey
 from lucap.circuit import EDGE_START
 from lucap.errors import BenchError, InputError
 from simulation import pool

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from lucap.capacitance import EdgeKey
+from lucap.benches import EdgeKey
 from lucap.characterise import CellResult, FitGroup, edge_done, logic_done
 from lucap.engine.pool import Result
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from lucap import arcs, libparse, liberty
+from lucap import arcs, libparse, liberty, tables
 from lucap.liberty import fmt
 
 PICO = 1e-12
@@ -170,7 +170,7 @@ def nldm(grid, first):
     """A 2x3 table whose values all differ, first is the corner value in seconds."""
     transitions, loads = grid
     values = [[first + (3 * i + j) * 1.25e-12 + i * j * 0.5e-12 for j in range(3)] for i in range(2)]
-    return arcs.Table(transitions, loads, values)
+    return tables.Table(transitions, loads, values)
 
 
 def a_to_z(rise_grid, fall_grid):

@@ -139,7 +139,7 @@ WINDOW = ("window_tail", "q_half", "q_full", "q_back", "i_peak", "i_end")
 
 
 def staged(resistance, tails=TAILS, label="staged"):
-    """A bench built as capacitance.edge_bench builds one: paused two steps past each tail but the last."""
+    """A bench built as benches.edge_bench builds one: paused two steps past each tail but the last."""
     pause = [[f"stop when v({TIME_NODE}) > {number(tail + 2 * STEP)}"] for tail in tails[:-1]] + [[]]
     last = number(tails[-1] + 2 * STEP)
     commands = pause[0] + [f"tran {number(STEP)} {last} 0 {number(STEP)}"] + window(tails[0])

@@ -7,8 +7,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from lucap.arcs import Arc, Group, Miss, Table
-from lucap.capacitance import EdgeKey, EdgeRecord
+from lucap.arcs import Arc, Group, Miss
+from lucap.benches import EdgeKey
+from lucap.capacitance import EdgeRecord
+from lucap.tables import Table
 from lucap.engine.timing import Timing, Usage
 from lucap.errors import BenchError
 from lucap.kit import CORNERS

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from lucap import capacitance, circuit
-from lucap.capacitance import EdgeKey
+from lucap import benches, circuit
+from lucap.benches import EdgeKey
 from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.deck import number
 from lucap.errors import BenchError, InputError
@@ -162,7 +162,7 @@ OTHER_OPTIONS = "method=trap reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18 tr
 
 
 def module_settings():
-    return circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE
+    return circuit.OPTIONS, benches.MAX_STEP, benches.STEPS_PER_EDGE
 
 
 def options_lines(setup):
@@ -195,11 +195,11 @@ def test_edge_bench_takes_its_step_settings_as_arguments(nor4b_setup):
                                            [[0.001, 0.013, 0.029], [0.003, 0.061, 0.127], [0.007, 0.433, 0.881]]))
     key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), True)
     before = module_settings()
-    bounded = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,), max_step=1e-12,
+    bounded = benches.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,), max_step=1e-12,
                                      steps_per_edge=100)
-    divided = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,), max_step=5e-12,
+    divided = benches.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,), max_step=5e-12,
                                      steps_per_edge=1000)
-    default = capacitance.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,))
+    default = benches.edge_bench(setup, key, "loaded", 0.1e-9, {"Y": 8e-15}, (2e-9,))
     assert tran_line(bounded) == "tran 1e-12 2.149e-09 0 1e-12"
     assert tran_line(divided) == "tran 1.27e-13 2.147254e-09 0 1.27e-13"
     assert tran_line(default) == "tran 1.27e-12 2.14954e-09 0 1.27e-12"

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_switched.py : outputs switched per edge in the cell report
 # ----------------------------------------------------------------------------
-from lucap.capacitance import EdgeKey
+from lucap.benches import EdgeKey
 from lucap.characterise import sensitised
 from lucap.report import cell_record, cell_text
 from simulation import logic_result, pool

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lucap import capacitance, circuit, logic
-from lucap.capacitance import TAILS, EdgeKey
+from lucap.benches import MAX_STEP, STEPS_PER_EDGE, TAILS, EdgeKey, edge_bench
 from lucap.characterise import CellResult, edge_outcome, run_logic, sensitised
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
@@ -175,9 +175,9 @@ class Subject:
         return self.setups[option_set.options]
 
     def bench(self, kit, option_set, key, tails):
-        return capacitance.edge_bench(self.setup(kit, option_set), key, "loaded", self.result.transition,
-                                      self.result.loads, tails, sensitised(self.result, key),
-                                      max_step=option_set.max_step, steps_per_edge=option_set.steps_per_edge)
+        return edge_bench(self.setup(kit, option_set), key, "loaded", self.result.transition, self.result.loads,
+                          tails, sensitised(self.result, key), max_step=option_set.max_step,
+                          steps_per_edge=option_set.steps_per_edge)
 
 
 def edge_label(subject, key):
@@ -427,7 +427,7 @@ def main(args):
     jobs = JOBS if args.jobs is None else max(1, min(args.jobs, JOBS))
     command = command_line("convergence", ["--out", args.out, "--jobs", jobs] + ["--no-cache"] * args.no_cache)
     date = today()
-    sets = option_sets(circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE)
+    sets = option_sets(circuit.OPTIONS, MAX_STEP, STEPS_PER_EDGE)
 
     def pools(count):
         cache = NoCache() if args.no_cache else Cache(out / "cache.sqlite")

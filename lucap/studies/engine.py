@@ -10,8 +10,8 @@ import subprocess
 import time
 from pathlib import Path
 
-from lucap import capacitance, logic
-from lucap.capacitance import TAILS
+from lucap import logic
+from lucap.benches import TAILS, edge_bench
 from lucap.characterise import edge_keys, sensitised
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import check_deck
@@ -39,8 +39,8 @@ def loaded_benches(kit, count, folder):
     keys = [key for key in edge_keys(result) if key.pin in setup.cell.inputs]
     if not 0 < count <= len(keys):
         raise InputError(f"{setup.cell.name} has {len(keys)} loaded benches, so a count of {count} cannot be run")
-    return [capacitance.edge_bench(setup, key, "loaded", result.transition, result.loads, (TAILS[0],),
-                                   sensitised(result, key)) for key in keys[:count]]
+    return [edge_bench(setup, key, "loaded", result.transition, result.loads, (TAILS[0],), sensitised(result, key))
+            for key in keys[:count]]
 
 
 # ---- batch runs ------------------------------------------------------------
