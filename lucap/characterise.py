@@ -111,21 +111,31 @@ def submit_edges(pool, result):
     for key in edge_keys(result):
         groups.setdefault((key.pin, key.rising), []).append(key)
     for keys in groups.values():
-        group = FitGroup(result, keys)
-        for key in keys:
-            for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
-                bench = edge_bench(result.setup, key, kind, result.transition, result.loads,
-                                   sense=sensitised(result, key))
-                pool.submit(bench, partial(edge_done, pool, result, group, key, kind))
+        loaded = [(key, "loaded") for key in keys]
+        static = [(key, kind) for key in keys if key.pin in inputs for kind in ("held", "breakdown")]
+        gather(pool, edge_benches(result, loaded), partial(loaded_done, pool, result, FitGroup(result, keys), loaded))
+        gather(pool, edge_benches(result, static), partial(edges_done, result, static))
 
 
-def edge_done(pool, result, group, key, kind, outcome):
-    figures, error = edge_outcome(outcome)
-    if error:
-        result.error = result.error or error
-        return
-    result.edges[(key, kind)] = figures
-    if kind == "loaded" and not result.error and all((other, "loaded") in result.edges for other in group.keys):
+def edge_benches(result, places):
+    return [edge_bench(result.setup, key, kind, result.transition, result.loads, sense=sensitised(result, key))
+            for key, kind in places]
+
+
+def edges_done(result, places, outcomes):
+    """Keep the figures of each (key, kind) place whose full window closed; the first that did not fails
+    the cell. True while the cell has not failed."""
+    for place, outcome in zip(places, outcomes):
+        figures, error = edge_outcome(outcome)
+        if error:
+            result.error = result.error or error
+            return False
+        result.edges[place] = figures
+    return result.ok
+
+
+def loaded_done(pool, result, group, places, outcomes):
+    if edges_done(result, places, outcomes):
         group.start(pool)
 
 
