@@ -37,7 +37,7 @@ Every Lucap circuit is loaded with one ``.options`` line, and every edge transie
      - ``OPTIONS``
    * - time step
      - min(2e-12 s, ramp / 100)
-     - ``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``
+     - ``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/benches.py``
 
 2. Acceptance rule
 ==================

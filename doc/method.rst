@@ -25,7 +25,7 @@ Each worker reports every bench as soon as it ends, and the parent stores the re
 
 The engine is laid out in four files. ``engine/worker.py`` holds the worker process and ngspice's error-stream rules, ``engine/schedule.py`` the rule above as a pure function, ``engine/timing.py`` the time accounting, and ``engine/pool.py`` submitting, draining, collecting and closing.
 
-The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/capacitance.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
+The simulator options (``OPTIONS`` in ``lucap/circuit.py``) and the time step settings (``MAX_STEP`` and ``STEPS_PER_EDGE`` in ``lucap/benches.py``) were chosen by the project's convergence study. A circuit setup takes its options line and an edge bench its step settings as arguments that default to these values, so the study builds its tightened sets side by side and changes no module value.
 
 2.2 Benches
 -----------
@@ -263,7 +263,7 @@ The stiff-ramp bench of section 5.1 stays. The edge charge, the static and Mille
 6.1 Arcs
 --------
 
-Every input pin, output and side state in which the discovered truth table toggles the output with the pin is an arc of the cell. Each becomes a ``timing`` group with ``related_pin``, ``timing_type : combinational``, a ``when`` for its state and the matching ``sdf_cond`` (``B == 1'b0 && C == 1'b1``). Each pin and output also gets one group without ``when``, and it is written first. The ``timing_sense`` of a group is read from the output's Liberty function over the states that its ``when`` allows, so a group with a ``when`` is positive or negative unate and the group without one is ``non_unate`` where the pin moves the output both ways (the select of mux2_4, every pin of xnor3_1 and of the sum of fa_1). The function is parsed with Liberty's operators (``!`` and postfix ``'``, ``&``, ``*`` or a space, ``|``, ``+``, ``^``, parentheses, 0 and 1), and a function that does not parse, names a pin that is not an input, or does not depend on the pin fails the cell.
+Every input pin, output and side state in which the discovered truth table toggles the output with the pin is an arc of the cell. Each becomes a ``timing`` group with ``related_pin``, ``timing_type : combinational``, a ``when`` for its state and the matching ``sdf_cond`` (``B == 1'b0 && C == 1'b1``). Each pin and output also gets one group without ``when``, and it is written first. The ``timing_sense`` of a group is read from the truth table over the states that its ``when`` allows, so a group with a ``when`` is positive or negative unate and the group without one is ``non_unate`` where the pin moves the output both ways (the select of mux2_4, every pin of xnor3_1 and of the sum of fa_1). A state in which the output floats adds nothing to the sense. A test parses the written ``function`` with Liberty's operators (``!`` and postfix ``'``, ``&``, ``*`` or a space, ``|``, ``+``, ``^``, parentheses, 0 and 1) and requires the sense of every written combinational group, with and without ``when``, to be the sense of that function. It does so for the Liberty files of the tests and of the samples, and for cells written through the table path with a stand-in pool.
 
 The group without ``when`` holds, at every grid point, the greatest delay over the states, as the sign-off rule for an arc without ``when`` requires, and the greatest output transition over the states. Each is taken alone, because the state with the greatest delay can change between two grid points, and a transition that followed that state would step there. No interpolation passes such a step, so the arc could never be written.
 

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import sense, tables
+from lucap import tables
 # found names the stage rule of the table benches in their cache keys, so it must stay importable here
 from lucap.benches import EdgeKey, found, three_state_bench, timing_bench
 from lucap.errors import BenchError, InputError
@@ -93,11 +93,10 @@ def submit_arcs(pool, result):
     if not derate > 0:
         raise InputError(f"the Liberty header's slew_derate_from_library is {derate:g}, not positive")
     read = partial(figures, derate=derate)
-    function = {output: result.logic.function(output) for output in setup.cell.outputs}
     for (pin, output), states in pairs(result).items():
         sheets = []
-        arc = Arc(pin, output, sense.timing_sense(function[output], pin, setup.cell.inputs))
-        finish = partial(sheet_done, result, arc, sheets, function[output])
+        arc = Arc(pin, output, result.logic.timing_sense(pin, output))
+        finish = partial(sheet_done, result, arc, sheets, result.logic)
         positive = dict(states)
         for rising in (True, False):
             bench = partial(combinational_bench, setup, pin, output, rising, positive, result.loads)
@@ -115,7 +114,9 @@ def combinational_bench(setup, pin, output, rising, positive, loads, state, tran
     return timing_bench(setup, key, output, positive[state], transition, load, loads)
 
 
-def sheet_done(result, arc, sheets, function, sheet):
+def sheet_done(result, arc, sheets, logic, sheet):
+    """Merge the finished sheets of an arc into its groups, one per side state where the cell's logic is
+    given and the when-less one, or leave the arc out with the misses of its sheets."""
     sheet.done = True
     if not all(other.done for other in sheets):
         return
@@ -123,17 +124,16 @@ def sheet_done(result, arc, sheets, function, sheet):
         kind = "" if arc.timing_type == "combinational" else f"{arc.timing_type}: "
         result.arc_misses.append(Miss(arc.pin, arc.output, kind + "; ".join(errors)))
         return
-    inputs = result.setup.cell.inputs
     arc.added = sum(len(s.transitions) + len(s.loads) - s.base for s in sheets)
     arc.probes = sum(len(s.probed) for s in sheets)
     arc.worst = max((s.worst for s in sheets), key=lambda item: item[0] / item[1])
     merged = {}
     for s in sheets:
         for state, found in s.groups().items():
-            if state is None or function is not None:
+            if state is None or logic is not None:
                 merged.setdefault(state, {}).update(found)
     for state, found in merged.items():
-        group_sense = arc.sense if state is None else sense.timing_sense(function, arc.pin, inputs, dict(state))
+        group_sense = arc.sense if state is None else logic.timing_sense(arc.pin, arc.output, dict(state))
         arc.groups.append(Group(state, group_sense, found, arc.timing_type))
     arc.groups.sort(key=lambda group: (group.state is not None, group.state or ()))
     result.arcs.append(arc)

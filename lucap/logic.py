@@ -59,6 +59,23 @@ class Logic:
             return None
         return "positive" if high == 1 else "negative"
 
+    def timing_sense(self, pin, output, state=None):
+        """positive_unate, negative_unate or non_unate of an output for one pin, over every side state that
+        state (a {name: level} part of one) allows. A side state that floats the output adds nothing, and a
+        pin that toggles the output in none of them has no sense and fails."""
+        fixed = dict(state or {})
+        if pin not in self.inputs or output not in self.outputs:
+            raise BenchError(f"{pin} to {output} is not an arc of the inputs {', '.join(self.inputs)} and the "
+                             f"outputs {', '.join(self.outputs)}")
+        if unknown := sorted(set(fixed) - set(self.inputs) | ({pin} & set(fixed))):
+            raise BenchError(f"the side state {fixed} names {', '.join(unknown)}, which is not another input")
+        found = {self.sense(pin, output, side) for side in self.states(pin) if fixed.items() <= side.items()}
+        found.discard(None)
+        if not found:
+            raise BenchError(f"{pin} toggles {output} in no side state of {fixed or 'the cell'}, so it has no "
+                             "timing sense")
+        return "non_unate" if len(found) > 1 else f"{found.pop()}_unate"
+
     def switched(self, pin, state, rising):
         """{output: 'rise' or 'fall'} of every output that the pin's edge toggles in the state, in output order.
 

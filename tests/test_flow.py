@@ -48,14 +48,15 @@ def test_edges_are_submitted_once_the_logic_is_known(ebufn_setup, monkeypatch):
 
 
 def test_an_arc_that_cannot_be_set_up_fails_the_cell(ebufn_setup, monkeypatch):
-    pool, result = Recorder(), CellResult(ebufn_setup, transition=0.1e-9, loads={"Z": 8e-15})
+    pool = Recorder()
+    result = CellResult(ebufn_setup, transition=0.1e-9, loads={"Z": 8e-15}, kit_grids={"Z": ((0.1,), (0.001, 0.01))})
     table = SimpleNamespace(states=lambda pin: [{"TE_B": 0}] if pin == "A" else [{"A": 0}],
                             floats=lambda output: [], sense=lambda pin, output, state: None,
-                            function=lambda output: "(A", level=lambda output, state: 0)
+                            timing_sense=lambda pin, output, state=None: "positive_unate")
     monkeypatch.setattr("lucap.logic.discover", lambda setup, outcomes: table)
     monkeypatch.setattr("lucap.arcs.pairs", lambda result: {("A", "Z"): [((("TE_B", 0),), True)]})
     logic_done(pool, result, [])
-    assert not result.ok and "the function '(A' has an unclosed parenthesis" in result.error
+    assert not result.ok and "the Z transition index holds 1 point(s), fewer than two" in result.error
 
 
 def test_an_edge_result_is_kept_only_when_its_window_closed(ebufn_setup):
