@@ -49,7 +49,7 @@ EDGES = {True: "rise", False: "fall"}
 def figure(outcome, name):
     """One figure of a finished bench. A failed bench, or a missing or garbled figure, fails."""
     if not outcome.ok:
-        raise BenchError(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
+        raise BenchError(outcome.failure)
     value = outcome.figures.get(name)
     if not finite(value):
         raise BenchError(f"{outcome.label}: the {name} figure is {'missing' if value is None else repr(value)}")

@@ -92,7 +92,7 @@ def run_logic(pool, setups):
 def edge_outcome(outcome):
     """(figures, error) of one finished edge bench; error is empty when its full window closed."""
     if not outcome.ok:
-        return None, f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})"
+        return None, outcome.failure
     try:
         reason = capacitance.full_window(outcome.figures)
     except BenchError as error:

@@ -174,7 +174,7 @@ def discover(setup, results):
     cell, vdd = setup.cell, setup.corner.vdd
     failed = [result for result in results if not result.ok]
     if failed:
-        raise BenchError(f"{failed[0].label}: {failed[0].error} (deck {failed[0].deck or 'not written'})")
+        raise BenchError(failed[0].failure)
     table = {}
     vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     for index, vector in enumerate(vectors):

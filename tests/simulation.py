@@ -94,7 +94,7 @@ def run(benches):
 
 def figures(result):
     """The figures of a result; a failed bench fails the test with its label, error and deck."""
-    assert result.ok, f"{result.label}: {result.error} (deck {result.deck or 'not written'})"
+    assert result.ok, result.failure
     return result.figures
 
 

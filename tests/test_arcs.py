@@ -10,6 +10,7 @@ import pytest
 from conftest import EBUFN_TABLE
 from lucap import arcs, tables
 from lucap.circuit import Setup
+from lucap.engine.pool import Result
 from lucap.errors import BenchError
 from lucap.logic import Logic
 
@@ -22,8 +23,7 @@ HIGH = (("A1", 1), ("S", 0))
 
 
 def outcome(figures, ok=True):
-    return SimpleNamespace(ok=ok, figures=figures, label="mux2_4/tt/timing/A0", error="ngspice stopped",
-                           deck="/tmp/bench.cir")
+    return Result("mux2_4/tt/timing/A0", figures if ok else None, "" if ok else "ngspice stopped", "/tmp/bench.cir")
 
 
 # ---- figures ---------------------------------------------------------------

@@ -9,6 +9,7 @@ import pytest
 from conftest import REPOSITORY, pin_summary
 from lucap import arcs, libparse, liberty, sense
 from lucap.circuit import Setup
+from lucap.engine.pool import Result
 from lucap.errors import BenchError
 from lucap.logic import Logic
 
@@ -161,7 +162,7 @@ class Pool:
         transition, load = float(parts[-2].removesuffix("ps")) * PICO, float(parts[-1].removesuffix("fF")) * FEMTO
         delay = 20 * PICO + 0.4 * transition + 3 * PICO * load / FEMTO
         figures = {"delay": delay, "slew": 2 * delay, "start": 0.0 if parts[5] == "rise" else self.vdd}
-        done(SimpleNamespace(ok=True, figures={name: figures[name] for name in bench.figures}, label=bench.label))
+        done(Result(bench.label, {name: figures[name] for name in bench.figures}))
 
 
 @pytest.mark.parametrize("short", ["nor4b_1", "mux2_4", "ebufn_8", "fa_1"])

@@ -210,7 +210,7 @@ def run_set(pool, kit, subject, option_set, base_edges):
     edges = {}
     for key, outcome in zip(keys, results):
         if not outcome.ok:
-            edges[key] = {"error": f"{outcome.error} (deck {outcome.deck or 'not written'})"}
+            edges[key] = {"error": outcome.failure}
             continue
         edges[key] = {"figures": outcome.figures, "tail": base_edges[key]["tail"],
                       "window": capacitance.full_window(outcome.figures)}

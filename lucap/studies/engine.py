@@ -123,7 +123,7 @@ def main(args):
         timing = pool.timing
     failed = [result for result in results if not result.ok]
     if failed:
-        raise BenchError(f"{failed[0].label}: {failed[0].error} (deck {failed[0].deck or 'not written'})")
+        raise BenchError(failed[0].failure)
 
     folder = out / "batch"
     folder.mkdir(parents=True, exist_ok=True)
