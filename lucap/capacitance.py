@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # capacitance.py : pin-charge reduction, records and pin summaries
 # ----------------------------------------------------------------------------
-import math
 from dataclasses import dataclass, field
 from typing import TYPE_CHECKING
 
 from lucap.errors import BenchError
+from lucap.files import finite
 
 if TYPE_CHECKING:
     from lucap.benches import EdgeKey
@@ -85,7 +85,7 @@ class EdgeRecord:
 def start_capacitance(figures, swing):
     """Charge of the held run's start window over START_SHARE of the swing, signed as capacitances()."""
     charge = figures.get("q_start")
-    if not isinstance(charge, (int, float)) or not math.isfinite(charge):
+    if not finite(charge):
         raise BenchError(f"the held run's start charge q_start is {'missing' if charge is None else charge}")
     return -charge / (START_SHARE * swing)
 
@@ -155,7 +155,7 @@ def extremes(records, attribute="written"):
         raise BenchError("no side state was measured")
     values = [(getattr(record, attribute), record.key.state_text()) for record in records]
     for value, state in values:
-        if value is None or value != value:
+        if not finite(value):
             raise BenchError(f"a capacitance is missing in state {state}")
     least = min(values, key=lambda item: item[0])
     greatest = max(values, key=lambda item: item[0])

@@ -8,6 +8,7 @@ from lucap.benches import MAX_STEP
 from lucap.circuit import EDGE_START
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
+from lucap.files import finite
 
 # ---- settings --------------------------------------------------------------
 SHARES          = (0.5, 1.0, 2.0)   # drive span: RC 20% to 80% time over the reference transition
@@ -26,7 +27,7 @@ LN4             = math.log(4)
 
 # ---- drive span ------------------------------------------------------------
 def positive(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not finite(value) or value <= 0:
         raise BenchError(f"{what} is missing or is not a positive number ({value!r})")
     return float(value)
 
@@ -283,7 +284,7 @@ def step_bench(setup, key, ohms, loads, capacitance):
 def effective_capacitance(figures, ohms):
     """The linear capacitor that crosses 50% at the pin's time: (t50 - ramp / 2) / (R ln 2)."""
     crossing = figures.get("t50") if isinstance(figures, dict) else None
-    if isinstance(crossing, bool) or not isinstance(crossing, (int, float)) or not math.isfinite(crossing):
+    if not finite(crossing):
         raise BenchError(f"the 50% time t50 is missing or garbled ({crossing!r})")
     return positive((crossing - EDGE_START - RAMP / 2) / (positive(ohms, "the resistance") * math.log(2)),
                     "the effective capacitance")

@@ -9,6 +9,7 @@ from sympy.logic import SOPform
 
 from lucap.engine.deck import Bench
 from lucap.errors import BenchError
+from lucap.files import finite
 
 # The test current is 0.1 uA, not 1 uA: nor4b_1 Y driven high through its four-PMOS stack moved
 # 16.8 mV under 1 uA (16.8 kohm) at tt, which no driven/floating threshold pair at 1 uA separates.
@@ -21,7 +22,7 @@ RAIL_SHARE = 0.10       # a driven output lies within this share of the supply f
 def classify(resting, pushed, pulled, vdd):
     """0, 1 or 'z' for an output from its DC levels with no, positive and negative test current."""
     for level in (resting, pushed, pulled):
-        if level is None or level != level:
+        if not finite(level):
             raise BenchError("an output level is missing from the DC runs")
     move = max(abs(pushed - resting), abs(pulled - resting))
     if move > FLOAT_MOVE:

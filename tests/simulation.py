@@ -2,7 +2,6 @@
 # simulation.py : shared ngspice pool and benches for simulation tests
 # ----------------------------------------------------------------------------
 import itertools
-import math
 import tempfile
 from contextlib import contextmanager
 from dataclasses import replace
@@ -244,10 +243,6 @@ def with_fits(short, records, figures):
     assert result.ok, result.error
     return [replace(item, fit=result.fits[(item.key.pin, item.key.rising)].states[item.key.state_text()])
             for item in records]
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)
 
 
 def fF(value):

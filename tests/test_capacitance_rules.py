@@ -335,7 +335,7 @@ def test_extremes_tie_goes_to_the_first_state():
     assert least.state == greatest.state == "B&!C"
 
 
-@pytest.mark.parametrize("missing", [None, float("nan")])
+@pytest.mark.parametrize("missing", [None, float("nan"), float("inf")])
 def test_extremes_with_a_missing_value_fail(missing):
     records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)]
     records[1].fit.value = missing

@@ -47,7 +47,8 @@ def test_driven_output_just_past_10_percent_of_a_rail_fails(resting):
 
 
 @pytest.mark.parametrize("levels", [(None, 0.0, 0.0), (0.0, None, 0.0), (0.0, 0.0, None),
-                                    (float("nan"), 0.0, 0.0), (0.0, float("nan"), 0.0), (0.0, 0.0, float("nan"))])
+                                    (float("nan"), 0.0, 0.0), (0.0, float("nan"), 0.0), (0.0, 0.0, float("nan")),
+                                    (float("inf"), 0.0, 0.0), (0.0, 0.0, float("-inf"))])
 def test_missing_or_nan_level_fails(levels):
     with pytest.raises(BenchError, match="missing"):
         classify(*levels, VDD)

@@ -13,10 +13,11 @@ from lucap.capacitance import check_sum
 from lucap.circuit import channel_nets
 from lucap.engine.deck import number
 from lucap.errors import BenchError
+from lucap.files import finite
 from lucap.logic import DRIVEN_MOVE, PROBE_CURRENT, classify
 from lucap.report import cell_record
 from simulation import (AC_POINTS, CORNER, EXTRA_CAPACITANCE, FEMTO, NOR4B_STATE, PICO, closed, discovered,
-                        ebufn_characterised, edge_bench, fF, figures, finite, inv_runs, mux_characterised, mux_runs,
+                        ebufn_characterised, edge_bench, fF, figures, inv_runs, mux_characterised, mux_runs,
                         nor4b_runs, pool, ps, record, reference, setup, trapezoid, with_fits)
 
 VDD = CORNER.vdd

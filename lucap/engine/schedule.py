@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # schedule.py : which circuit gets the next worker
 # ----------------------------------------------------------------------------
-import math
 from typing import NamedTuple
+
+from lucap.files import finite
 
 
 class Demand(NamedTuple):
@@ -13,7 +14,7 @@ class Demand(NamedTuple):
 
 
 def is_time(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
+    return finite(value) and value >= 0
 
 
 def gains(work, holders, parse):

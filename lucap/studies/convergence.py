@@ -2,7 +2,6 @@
 # convergence.py : convergence study of simulator options and step
 # ----------------------------------------------------------------------------
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -16,6 +15,7 @@ from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import number
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError
+from lucap.files import finite
 from lucap.kit import Kit
 from lucap.rst import table
 from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
@@ -118,7 +118,7 @@ class Movement:
 
 def figure(figures, name):
     value = figures.get(name) if isinstance(figures, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite(value):
         raise BenchError(f"the figure {name} is missing or is not a number")
     return float(value)
 

@@ -2,7 +2,6 @@
 # engine.py : engine timing against batch ngspice
 # ----------------------------------------------------------------------------
 import json
-import math
 import os
 import re
 import shutil
@@ -18,6 +17,7 @@ from lucap.engine.deck import check_deck
 from lucap.engine.ngspice import is_error
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError, SetupError
+from lucap.files import finite
 from lucap.kit import Kit
 from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
 
@@ -94,7 +94,7 @@ def compare(benches, engine, batch):
     for bench, ours, theirs in zip(benches, engine, batch, strict=True):
         for name in bench.figures:
             values = [figures.get(name) if isinstance(figures, dict) else None for figures in (ours, theirs)]
-            if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            if not all(finite(value) for value in values):
                 raise BenchError(f"{bench.label}: the figure {name} is missing or is not a number")
             found.append((difference(*values, name), bench.label, name))
     if not found:
