@@ -150,7 +150,6 @@ class FitGroup:
         self.stiff = {}
         self.seed = None
         self.passes = 0
-        self.left = 0
 
     def start(self, pool):
         vdd = self.result.setup.corner.vdd
@@ -168,23 +167,21 @@ class FitGroup:
 
     def run(self, pool, resistances):
         self.passes += 1
-        self.left = len(resistances) * len(self.keys)
-        loads = self.result.loads
-        for key in self.keys:
-            for ohms in resistances:
-                bench = fit.step_bench(self.result.setup, key, ohms, loads, self.stiff[key])
-                pool.submit(bench, partial(self.done, pool, key, ohms))
+        points = [(key, ohms) for key in self.keys for ohms in resistances]
+        benches = [fit.step_bench(self.result.setup, key, ohms, self.result.loads, self.stiff[key])
+                   for key, ohms in points]
+        gather(pool, benches, partial(self.done, pool, points))
 
-    def done(self, pool, key, ohms, outcome):
-        self.left -= 1
-        if not outcome.ok:
-            self.fail(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
-        else:
-            try:
-                self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
-            except BenchError as error:
-                self.fail(f"{outcome.label}: {error}")
-        if self.left or self.result.error:
+    def done(self, pool, points, outcomes):
+        for (key, ohms), outcome in zip(points, outcomes):
+            if not outcome.ok:
+                self.fail(outcome.failure)
+            else:
+                try:
+                    self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
+                except BenchError as error:
+                    self.fail(f"{outcome.label}: {error}")
+        if self.result.error:
             return
         try:
             found, further = fit.solve(self.result.transition, self.seed, self.measured, self.passes,
