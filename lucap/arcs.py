@@ -5,11 +5,10 @@ from dataclasses import dataclass, field
 from functools import partial
 
 from lucap import tables
-# found names the stage rule of the table benches in their cache keys, so it must stay importable here
+# The table benches' cache keys and pickled form name their stage rule lucap.arcs.found, so it is imported here
 from lucap.benches import EdgeKey, found, three_state_bench, timing_bench
 from lucap.errors import BenchError, InputError
 from lucap.files import finite
-from lucap.tables import Sheet
 
 START_LIMIT = 1e-3      # an output to be enabled starts within this share of the swing from the other rail
 
@@ -101,8 +100,8 @@ def submit_arcs(pool, result):
         for rising in (True, False):
             bench = partial(combinational_bench, setup, pin, output, rising, positive, result.loads)
             names = (f"cell_{EDGES[rising]}", f"{EDGES[rising]}_transition")
-            sheets.append(Sheet(result, pin, output, rising, list(positive), kit_grid(result, output), finish,
-                                bench, read, names))
+            sheets.append(tables.Sheet(result, pin, output, rising, list(positive), kit_grid(result, output),
+                                       finish, bench, read, names))
         for sheet in sheets:
             sheet.run(pool)
     submit_three_state(pool, result, derate)
@@ -203,6 +202,6 @@ def submit_three_state(pool, result, derate):
                 edge_name = EDGES[out_rising]
                 names = ((f"cell_{edge_name}", f"{edge_name}_transition") if enable else (f"cell_{edge_name}",))
                 read = partial(three_state_figures, derate=derate, rail=rail, vdd=vdd, enable=enable)
-                sheets.append(Sheet(result, pin, output, out_rising, states, grid, finish, bench, read, names))
+                sheets.append(tables.Sheet(result, pin, output, out_rising, states, grid, finish, bench, read, names))
             for sheet in sheets:
                 sheet.run(pool)
