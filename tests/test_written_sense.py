@@ -170,11 +170,11 @@ def test_the_written_sense_of_a_characterised_cell_is_the_sense_of_its_written_f
                                                                                           tt_header, short):
     cell = kit.cell(short)
     setup = Setup(kit, cell, tt, tt_header)
-    femto = [(0.1 * index, "1") for index in (1, 2)]
+    span = ((0.1, "1"), (0.2, "1"))
     result = SimpleNamespace(setup=setup, logic=logic_of(cell, TABLES[short]), error="", arcs=[], arc_misses=[],
                              loads={output: 5 * FEMTO for output in cell.outputs}, kit_grids=kit.grids(tt, cell),
-                             summaries={pin: pin_summary(pin, femto, femto, femto[0], femto[0]) for pin in cell.inputs},
-                             outputs={output: pin_summary(output, femto, femto, femto[0], femto[0])
+                             summaries={pin: pin_summary(pin, span, span, span[0], span[0]) for pin in cell.inputs},
+                             outputs={output: pin_summary(output, span, span, span[0], span[0])
                                       for output in cell.outputs})
     arcs.submit_arcs(Pool(tt.vdd), result)
     assert result.error == "" and result.arc_misses == [] and result.arcs
