@@ -7,8 +7,10 @@ from dataclasses import dataclass, field
 from functools import partial
 
 from lucap import arcs, capacitance, fit, logic
-from lucap.capacitance import EdgeKey, EdgeRecord
+from lucap.benches import EdgeKey, edge_bench
+from lucap.capacitance import EdgeRecord
 from lucap.circuit import Setup
+from lucap.engine.pool import gather
 from lucap.errors import BenchError, LucapError
 
 
@@ -77,22 +79,6 @@ def sensitised(result, key):
     return None
 
 
-def gather(pool, benches, then, urgent=False):
-    """Submit the benches; then(results in their order) is called once the last of them has arrived."""
-    results, left = [None] * len(benches), [len(benches)]
-
-    def arrived(position, result):
-        results[position] = result
-        left[0] -= 1
-        if not left[0]:
-            then(results)
-
-    for position, bench in enumerate(benches):
-        pool.submit(bench, partial(arrived, position), urgent)
-    if not benches:
-        then(results)
-
-
 def run_logic(pool, setups):
     """The results of each setup's DC benches, in the order logic.benches gives them."""
     plans = [logic.benches(setup) for setup in setups]
@@ -107,7 +93,7 @@ def run_logic(pool, setups):
 def edge_outcome(outcome):
     """(figures, error) of one finished edge bench; error is empty when its full window closed."""
     if not outcome.ok:
-        return None, f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})"
+        return None, outcome.failure
     try:
         reason = capacitance.full_window(outcome.figures)
     except BenchError as error:
@@ -126,21 +112,31 @@ def submit_edges(pool, result):
     for key in edge_keys(result):
         groups.setdefault((key.pin, key.rising), []).append(key)
     for keys in groups.values():
-        group = FitGroup(result, keys)
-        for key in keys:
-            for kind in ("loaded", "held", "breakdown") if key.pin in inputs else ("loaded",):
-                bench = capacitance.edge_bench(result.setup, key, kind, result.transition, result.loads,
-                                               sense=sensitised(result, key))
-                pool.submit(bench, partial(edge_done, pool, result, group, key, kind))
+        loaded = [(key, "loaded") for key in keys]
+        static = [(key, kind) for key in keys if key.pin in inputs for kind in ("held", "breakdown")]
+        gather(pool, edge_benches(result, loaded), partial(loaded_done, pool, result, FitGroup(result, keys), loaded))
+        gather(pool, edge_benches(result, static), partial(edges_done, result, static))
 
 
-def edge_done(pool, result, group, key, kind, outcome):
-    figures, error = edge_outcome(outcome)
-    if error:
-        result.error = result.error or error
-        return
-    result.edges[(key, kind)] = figures
-    if kind == "loaded" and not result.error and all((other, "loaded") in result.edges for other in group.keys):
+def edge_benches(result, places):
+    return [edge_bench(result.setup, key, kind, result.transition, result.loads, sense=sensitised(result, key))
+            for key, kind in places]
+
+
+def edges_done(result, places, outcomes):
+    """Keep the figures of each (key, kind) place whose full window closed; the first that did not fails
+    the cell. True while the cell has not failed."""
+    for place, outcome in zip(places, outcomes):
+        figures, error = edge_outcome(outcome)
+        if error:
+            result.error = result.error or error
+            return False
+        result.edges[place] = figures
+    return result.ok
+
+
+def loaded_done(pool, result, group, places, outcomes):
+    if edges_done(result, places, outcomes):
         group.start(pool)
 
 
@@ -157,7 +153,6 @@ class FitGroup:
         self.seed = None
         self.passes = 0
         self.extra = []
-        self.left = 0
 
     def start(self, pool):
         vdd = self.result.setup.corner.vdd
@@ -175,23 +170,21 @@ class FitGroup:
         self.run(pool, ohms)
 
     def run(self, pool, resistances):
-        self.left = len(resistances) * len(self.keys)
-        loads = self.result.loads
-        for key in self.keys:
-            for ohms in resistances:
-                bench = fit.step_bench(self.result.setup, key, ohms, loads, self.stiff[key])
-                pool.submit(bench, partial(self.done, pool, key, ohms))
+        points = [(key, ohms) for key in self.keys for ohms in resistances]
+        benches = [fit.step_bench(self.result.setup, key, ohms, self.result.loads, self.stiff[key])
+                   for key, ohms in points]
+        gather(pool, benches, partial(self.done, pool, points))
 
-    def done(self, pool, key, ohms, outcome):
-        self.left -= 1
-        if not outcome.ok:
-            self.fail(f"{outcome.label}: {outcome.error} (deck {outcome.deck or 'not written'})")
-        else:
-            try:
-                self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
-            except BenchError as error:
-                self.fail(f"{outcome.label}: {error}")
-        if self.left or self.result.error:
+    def done(self, pool, points, outcomes):
+        for (key, ohms), outcome in zip(points, outcomes):
+            if not outcome.ok:
+                self.fail(outcome.failure)
+            else:
+                try:
+                    self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
+                except BenchError as error:
+                    self.fail(f"{outcome.label}: {error}")
+        if self.result.error:
             return
         try:
             found, further = fit.solve(self.result.transition, self.seed, self.measured, self.passes,

@@ -9,6 +9,7 @@ from sympy.logic import SOPform
 
 from lucap.engine.deck import Bench
 from lucap.errors import BenchError
+from lucap.files import finite
 
 # The test current is 0.1 uA, not 1 uA: nor4b_1 Y driven high through its four-PMOS stack moved
 # 16.8 mV under 1 uA (16.8 kohm) at tt, which no driven/floating threshold pair at 1 uA separates.
@@ -21,7 +22,7 @@ RAIL_SHARE = 0.10       # a driven output lies within this share of the supply f
 def classify(resting, pushed, pulled, vdd):
     """0, 1 or 'z' for an output from its DC levels with no, positive and negative test current."""
     for level in (resting, pushed, pulled):
-        if level is None or level != level:
+        if not finite(level):
             raise BenchError("an output level is missing from the DC runs")
     move = max(abs(pushed - resting), abs(pulled - resting))
     if move > FLOAT_MOVE:
@@ -58,6 +59,23 @@ class Logic:
         if "z" in (low, high) or low == high:
             return None
         return "positive" if high == 1 else "negative"
+
+    def timing_sense(self, pin, output, state=None):
+        """positive_unate, negative_unate or non_unate of an output for one pin, over every side state that
+        state (a {name: level} part of one) allows. A side state that floats the output adds nothing, and a
+        pin that toggles the output in none of them has no sense and fails."""
+        fixed = dict(state or {})
+        if pin not in self.inputs or output not in self.outputs:
+            raise BenchError(f"{pin} to {output} is not an arc of the inputs {', '.join(self.inputs)} and the "
+                             f"outputs {', '.join(self.outputs)}")
+        if unknown := sorted(set(fixed) - set(self.inputs) | ({pin} & set(fixed))):
+            raise BenchError(f"the side state {fixed} names {', '.join(unknown)}, which is not another input")
+        found = {self.sense(pin, output, side) for side in self.states(pin) if fixed.items() <= side.items()}
+        found.discard(None)
+        if not found:
+            raise BenchError(f"{pin} toggles {output} in no side state of {fixed or 'the cell'}, so it has no "
+                             "timing sense")
+        return "non_unate" if len(found) > 1 else f"{found.pop()}_unate"
 
     def switched(self, pin, state, rising):
         """{output: 'rise' or 'fall'} of every output that the pin's edge toggles in the state, in output order.
@@ -157,7 +175,7 @@ def discover(setup, results):
     cell, vdd = setup.cell, setup.corner.vdd
     failed = [result for result in results if not result.ok]
     if failed:
-        raise BenchError(f"{failed[0].label}: {failed[0].error} (deck {failed[0].deck or 'not written'})")
+        raise BenchError(failed[0].failure)
     table = {}
     vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     for index, vector in enumerate(vectors):

@@ -5,6 +5,7 @@ import dataclasses
 from functools import partial
 
 from lucap import sense, tables
+from lucap.engine.pool import gather
 from lucap.errors import BenchError
 from lucap.files import finite
 
@@ -76,7 +77,6 @@ class Unseen:
             return
         wanted = [(state, t, l) for state in sheet.states for t, l in points(sheet.transitions, sheet.loads)]
         benches = [dataclasses.replace(sheet.bench(state, t, l), kind=KIND) for state, t, l in wanted]
-        from lucap.characterise import gather
         gather(self.pool, benches, partial(self.arrived, sheet, wanted))
 
     def arrived(self, sheet, wanted, outcomes):

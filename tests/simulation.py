@@ -2,7 +2,6 @@
 # simulation.py : shared ngspice pool and benches for simulation tests
 # ----------------------------------------------------------------------------
 import itertools
-import math
 import tempfile
 from contextlib import contextmanager
 from dataclasses import replace
@@ -12,8 +11,9 @@ from unittest.mock import patch
 
 import pytest
 
-from lucap import capacitance, logic
-from lucap.capacitance import EdgeKey, EdgeRecord, TAILS
+from lucap import benches, capacitance, logic
+from lucap.benches import TAILS, EdgeKey
+from lucap.capacitance import EdgeRecord
 from lucap.characterise import CellResult, characterise, edge_keys, reference_point
 from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import NoCache
@@ -93,7 +93,7 @@ def run(benches):
 
 def figures(result):
     """The figures of a result; a failed bench fails the test with its label, error and deck."""
-    assert result.ok, f"{result.label}: {result.error} (deck {result.deck or 'not written'})"
+    assert result.ok, result.failure
     return result.figures
 
 
@@ -164,7 +164,7 @@ def side_states(cell_setup, pin):
 def edge_bench(short, edge_key, kind, sense=None, tails=TAILS):
     """An edge bench as the product builds it, whose full window closes at the first tail that closes it."""
     transition, loads = reference(short)
-    return capacitance.edge_bench(setup(short), edge_key, kind, transition, loads, tails, sense)
+    return benches.edge_bench(setup(short), edge_key, kind, transition, loads, tails, sense)
 
 
 def held_on(short, edge_key, nets, label):
@@ -190,7 +190,7 @@ def two_edge_bench(short, pin, state, output):
     fall = edge(cell_setup.header, vdd, transition, False, start=EDGE_START + SECOND_EDGE)
     levels = {name: level * vdd for name, level in state.items()}
     levels[pin] = (rise[0] + fall[0][1:], rise[1] + fall[1][1:])
-    step = min(capacitance.MAX_STEP, (rise[0][-1] - EDGE_START) / capacitance.STEPS_PER_EDGE)
+    step = min(benches.MAX_STEP, (rise[0][-1] - EDGE_START) / benches.STEPS_PER_EDGE)
     stop = fall[0][-1] + TAILS[0]
     middle = number(0.5 * vdd)
     commands = cell_setup.preamble(levels, loads=loads) + [
@@ -243,10 +243,6 @@ def with_fits(short, records, figures):
     assert result.ok, result.error
     return [replace(item, fit=result.fits[(item.key.pin, item.key.rising)].states[item.key.state_text()])
             for item in records]
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)
 
 
 def fF(value):

@@ -20,7 +20,7 @@ FEMTO = 1e-15
 COUNTS = r"(\d+) benches finished, (\d+) queued, (\d+) of (\d+) cells finished, \d+ s"
 CELL_LINE = re.compile(r"lucap: (sky130_fd_sc_hd__\w+) at tt_025C_1v80 (done|failed), " + COUNTS)
 COUNT_LINE = re.compile(r"lucap: " + COUNTS)
-FUNCTIONS = {"inv_1": lambda A: not A, "nand2_1": lambda A, B: not (A and B)}
+FUNCTIONS = {"inv_1": lambda A: not A, "nand2_1": lambda A, B: not (A and B), "buf_1": lambda A: bool(A)}
 
 
 def steady(ohms):
@@ -227,14 +227,14 @@ def test_queued_benches_include_those_a_callback_submits():
 
 def test_count_lines_of_a_characterised_run_give_the_pool_as_it_stood(kit):
     pool = FakePool()
-    results, lines, _, queued = run(kit, pool, ["inv_1", "nand2_1"])
+    results, lines, _, queued = run(kit, pool, ["inv_1", "nand2_1", "buf_1"])
     assert all(result.ok for result in results), [result.error for result in results]
     found = counted(lines)
-    assert len(found) == len(pool.submitted) // 500 == 2
-    assert [finished for finished, *_ in found] == [500, 1000]
+    assert len(found) == len(pool.submitted) // 500 >= 2
+    assert [finished for finished, *_ in found] == [500 * (index + 1) for index in range(len(found))]
     assert [waiting for _, waiting, _, _ in found] == queued
-    assert all(waiting > 0 for waiting in queued)
-    assert all(cells == 2 for *_, cells in found)
+    assert all(waiting > 0 for waiting in queued[:2])
+    assert all(cells == 3 for *_, cells in found)
 
 
 # ---- where the lines go ----------------------------------------------------
@@ -248,8 +248,9 @@ def test_lines_go_to_stderr_without_carriage_returns(kit, capsys):
 
 
 def test_count_lines_go_to_stderr_too(kit, capsys):
-    characterise(kit, [kit.cell("inv_1"), kit.cell("nand2_1")], [CORNER], FakePool())
+    pool = FakePool()
+    characterise(kit, [kit.cell(name) for name in ("inv_1", "nand2_1", "buf_1")], [CORNER], pool)
     captured = capsys.readouterr()
     assert captured.out == ""
     lines = captured.err.splitlines()
-    assert len(counted(lines)) == 2 and len(parsed(lines)) == 2
+    assert len(counted(lines)) == len(pool.submitted) // 500 >= 2 and len(parsed(lines)) == 3

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from lucap import arcs, unseen
+from lucap.engine.pool import Result
 from lucap.errors import BenchError
 
 PICO = 1e-12
@@ -166,8 +167,8 @@ class Pool:
         self.benches.append(bench)
         ok = self.fail_at is None or len(self.benches) != self.fail_at
         delay, slew = self.response(bench.transition, bench.load)
-        done(SimpleNamespace(ok=ok, figures={"delay": delay, "slew": slew}, label="nand2_1/tt/timing/A",
-                             error="ngspice stopped", deck="/work/build/run/w0/nand2_1_A.sp"))
+        done(Result("nand2_1/tt/timing/A", {"delay": delay, "slew": slew} if ok else None,
+                    "" if ok else "ngspice stopped", "" if ok else "/work/build/run/w0/nand2_1_A.sp"))
 
 
 @dataclasses.dataclass(frozen=True)

@@ -2,20 +2,20 @@
 # convergence.py : convergence study of simulator options and step
 # ----------------------------------------------------------------------------
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from lucap import capacitance, circuit, logic
-from lucap.capacitance import TAILS, EdgeKey
+from lucap.benches import MAX_STEP, STEPS_PER_EDGE, TAILS, EdgeKey, edge_bench
 from lucap.characterise import CellResult, edge_outcome, run_logic, sensitised
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import number
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError
+from lucap.files import finite
 from lucap.kit import Kit
 from lucap.rst import table
 from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
@@ -118,7 +118,7 @@ class Movement:
 
 def figure(figures, name):
     value = figures.get(name) if isinstance(figures, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite(value):
         raise BenchError(f"the figure {name} is missing or is not a number")
     return float(value)
 
@@ -175,9 +175,9 @@ class Subject:
         return self.setups[option_set.options]
 
     def bench(self, kit, option_set, key, tails):
-        return capacitance.edge_bench(self.setup(kit, option_set), key, "loaded", self.result.transition,
-                                      self.result.loads, tails, sensitised(self.result, key),
-                                      max_step=option_set.max_step, steps_per_edge=option_set.steps_per_edge)
+        return edge_bench(self.setup(kit, option_set), key, "loaded", self.result.transition, self.result.loads,
+                          tails, sensitised(self.result, key), max_step=option_set.max_step,
+                          steps_per_edge=option_set.steps_per_edge)
 
 
 def edge_label(subject, key):
@@ -210,7 +210,7 @@ def run_set(pool, kit, subject, option_set, base_edges):
     edges = {}
     for key, outcome in zip(keys, results):
         if not outcome.ok:
-            edges[key] = {"error": f"{outcome.error} (deck {outcome.deck or 'not written'})"}
+            edges[key] = {"error": outcome.failure}
             continue
         edges[key] = {"figures": outcome.figures, "tail": base_edges[key]["tail"],
                       "window": capacitance.full_window(outcome.figures)}
@@ -427,7 +427,7 @@ def main(args):
     jobs = JOBS if args.jobs is None else max(1, min(args.jobs, JOBS))
     command = command_line("convergence", ["--out", args.out, "--jobs", jobs] + ["--no-cache"] * args.no_cache)
     date = today()
-    sets = option_sets(circuit.OPTIONS, capacitance.MAX_STEP, capacitance.STEPS_PER_EDGE)
+    sets = option_sets(circuit.OPTIONS, MAX_STEP, STEPS_PER_EDGE)
 
     def pools(count):
         cache = NoCache() if args.no_cache else Cache(out / "cache.sqlite")

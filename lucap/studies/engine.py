@@ -2,7 +2,6 @@
 # engine.py : engine timing against batch ngspice
 # ----------------------------------------------------------------------------
 import json
-import math
 import os
 import re
 import shutil
@@ -10,14 +9,15 @@ import subprocess
 import time
 from pathlib import Path
 
-from lucap import capacitance, logic
-from lucap.capacitance import TAILS
+from lucap import logic
+from lucap.benches import TAILS, edge_bench
 from lucap.characterise import edge_keys, sensitised
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import check_deck
 from lucap.engine.ngspice import is_error
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError, SetupError
+from lucap.files import finite
 from lucap.kit import Kit
 from lucap.studies.common import CORNER, command_line, reference_cell, run_line, today, write_report
 
@@ -39,8 +39,8 @@ def loaded_benches(kit, count, folder):
     keys = [key for key in edge_keys(result) if key.pin in setup.cell.inputs]
     if not 0 < count <= len(keys):
         raise InputError(f"{setup.cell.name} has {len(keys)} loaded benches, so a count of {count} cannot be run")
-    return [capacitance.edge_bench(setup, key, "loaded", result.transition, result.loads, (TAILS[0],),
-                                   sensitised(result, key)) for key in keys[:count]]
+    return [edge_bench(setup, key, "loaded", result.transition, result.loads, (TAILS[0],), sensitised(result, key))
+            for key in keys[:count]]
 
 
 # ---- batch runs ------------------------------------------------------------
@@ -94,7 +94,7 @@ def compare(benches, engine, batch):
     for bench, ours, theirs in zip(benches, engine, batch, strict=True):
         for name in bench.figures:
             values = [figures.get(name) if isinstance(figures, dict) else None for figures in (ours, theirs)]
-            if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            if not all(finite(value) for value in values):
                 raise BenchError(f"{bench.label}: the figure {name} is missing or is not a number")
             found.append((difference(*values, name), bench.label, name))
     if not found:
@@ -123,7 +123,7 @@ def main(args):
         timing = pool.timing
     failed = [result for result in results if not result.ok]
     if failed:
-        raise BenchError(f"{failed[0].label}: {failed[0].error} (deck {failed[0].deck or 'not written'})")
+        raise BenchError(failed[0].failure)
 
     folder = out / "batch"
     folder.mkdir(parents=True, exist_ok=True)
