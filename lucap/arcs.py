@@ -5,17 +5,13 @@ import dataclasses
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import capacitance, sense, tables
+from lucap import capacitance, sense, steps, tables
 from lucap.capacitance import EdgeKey
 from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, edge
 from lucap.engine.deck import Bench, number
 from lucap.errors import BenchError, InputError
 from lucap.files import finite
 
-# A step cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three
-# times faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the
-# slews by at most 0.35% against 2 ps.
-TABLE_STEP = 5e-12
 BEYOND = 0.5            # a table bench stops once its output is this share of the way from the last threshold to the rail
 TAIL = 32e-9            # and fails if the output has not got there this long after the input edge
 
@@ -94,15 +90,17 @@ def stopped_transient(preamble, output, rising, level, end, step, commands):
     return first, stages
 
 
-def timing_bench(setup, key, output, positive, transition, load, loads, cap=TABLE_STEP):
+def timing_bench(setup, key, output, positive, transition, load, loads, cap=None):
     """One edge of a table point: the delay from the pin's threshold to the output's, and the output's
-    slew between its slew thresholds, read once the output is past both."""
+    slew between its slew thresholds, read once the output is past both. The step cap is the corner's
+    rule unless given."""
     header, vdd = setup.header, setup.corner.vdd
     wave = edge(header, vdd, transition, key.rising)
     levels = {name: level * vdd for name, level in key.state}
     levels[key.pin] = wave
     preamble = setup.preamble(levels, loads={**loads, output: load})
     end = wave[0][-1]
+    cap = steps.cap(setup.corner.name, transition, load) if cap is None else cap
     step = min(cap, end - EDGE_START)
     crossing = capacitance.threshold(header, f"input_threshold_pct_{key.name}") * vdd
     out_rising = key.rising == positive
@@ -352,7 +350,7 @@ def three_state_pairs(result):
     return found
 
 
-def three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads):
+def three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads, cap=None):
     """One edge of a three-state arc. enable: the output is held at the other rail by a pull that lets go
     at the pin's edge, and the delay runs to its output threshold. Else the output is driven at the start,
     a pull toward the other rail engages at the edge, and the delay runs until it has moved DISABLE_MOVE."""
@@ -383,7 +381,8 @@ def three_state_bench(setup, pin, output, state, enabling, driven, enable, trans
         ends = []
         names = ["start", "delay"]
     end = wave[0][-1]
-    step = min(TABLE_STEP, end - EDGE_START)
+    cap = steps.cap(setup.corner.name, transition, load) if cap is None else cap
+    step = min(cap, end - EDGE_START)
     commands = (f"meas tran start find v({output}) at={number(EDGE_START)}",
                 f"meas tran delay trig v({pin}) val={number(crossing)} {in_edge}=1 "
                 f"targ v({output}) val={number(target)} {out_edge}=1", *ends)

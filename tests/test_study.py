@@ -12,7 +12,7 @@ from conftest import REPOSITORY, write_text
 from lucap import cli
 from lucap.studies import STUDIES
 
-NAMES = ["convergence", "engine", "pool"]
+NAMES = ["convergence", "engine", "pool", "steps"]
 
 
 def test_study_help_lists_every_study(capsys):

@@ -31,6 +31,15 @@ def pool_arguments(parser):
     parser.add_argument("--run", default="local", help="name of the run, written into the report")
 
 
+def steps_arguments(parser):
+    parser.add_argument("cells", nargs="?", default="cells/library.toml", help="cell list (TOML)")
+    parser.add_argument("--corner", action="append", help="corner name; default: the cell list's corners")
+    parser.add_argument("--out", default="build/steps")
+    parser.add_argument("--jobs", help="worker processes; default: LUCAP_JOBS, else one per core")
+    parser.add_argument("--run", default="local", help="name of the run, written into the step table")
+    parser.add_argument("--tables", help="folder of the step tables; default: the one the characteriser reads")
+
+
 # ---- handlers --------------------------------------------------------------
 # Each study module is imported only when it runs, because the characteriser's imports take about
 # a second and every other command would pay for them.
@@ -49,11 +58,18 @@ def run_pool(args):
     return main(args)
 
 
+def run_steps(args):
+    from lucap.studies.steps import main
+    return main(args)
+
+
 STUDIES = {
     "convergence": Study("tighten the simulator options and the time step tenfold against the base set",
                          convergence_arguments, run_convergence),
     "engine":      Study("time the engine against one ngspice process per bench", engine_arguments, run_engine),
     "pool":        Study("characterise a cell list afresh at several worker counts", pool_arguments, run_pool),
+    "steps":       Study("halve the step cap of the table benches at every grid corner and choose its rule",
+                         steps_arguments, run_steps),
 }
 
 
