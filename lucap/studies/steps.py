@@ -11,7 +11,7 @@ from lucap import arcs, files, logic, steps
 from lucap.capacitance import EdgeKey
 from lucap.characterise import CellResult, reference_point, run_logic
 from lucap.circuit import EDGE_START, Setup, edge
-from lucap.cli import worker_count
+from lucap.cli import relative, worker_count
 from lucap.engine.cache import Cache
 from lucap.engine.pool import Pool
 from lucap.errors import BenchError, InputError
@@ -257,15 +257,16 @@ def move_cells(found):
 def summary_lines(rows, rule, mean_cap, mean_step, grid_points):
     at = CAPS.index(steps.FLOOR)
     tables = axes(rows)
-    lines = ["Per cell, the table below gives the worst move of the delay and of the slew at the 5 ps cap "
-             "against 2.5 ps, in ps, in percent of the value at 2.5 ps and as a share of the limit "
-             "max(0.2%, 0.1 ps), and the least largest passing cap in ps over the points at each grid corner (none where 5 ps failed).", ""]
-    header = ["cell", "points", "delay ps", "delay %", "delay / limit", "slew ps", "slew %", "slew / limit",
-              *CORNER_NAMES]
+    lines = ["Per cell, the table below gives the points at which 5 ps failed, the worst move of the delay and "
+             "of the slew at the 5 ps cap against 2.5 ps, in ps, in percent of the value at 2.5 ps and as a share "
+             "of the limit max(0.2%, 0.1 ps), and the least largest passing cap in ps over the points at each grid "
+             "corner (none where 5 ps failed).", ""]
+    header = ["cell", "points", "5 ps failed", "delay ps", "delay %", "delay / limit", "slew ps", "slew %",
+              "slew / limit", *CORNER_NAMES]
     body = []
     for cell in dict.fromkeys(row["cell"] for row in rows):
         mine = [row for row in rows if row["cell"] == cell]
-        entry = [cell, str(len(mine))]
+        entry = [cell, str(len(mine)), str(sum(not row["largest_ps"] for row in mine))]
         entry += move_cells(worst(mine, "delay_ps", at)) + move_cells(worst(mine, "slew_ps", at))
         for index in range(len(CORNER_NAMES)):
             picked = [row["largest_ps"] for row in mine if corner_of(row, tables) == index]
@@ -312,9 +313,14 @@ def main(args):
             raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
     cells = [kit.cell(name) for name in cell_list.cells]
     folder = Path(args.tables) if args.tables else steps.FOLDER
-    words = [args.cells, *(word for name in args.corner or [] for word in ("--corner", name)),
-             "--out", args.out, "--jobs", jobs, "--run", args.run]
-    command = command_line("steps", words + (["--tables", args.tables] if args.tables else []))
+    # the command is written into the step table, so a folder outside the working one is left out of it
+    words = [args.cells, *(word for name in args.corner or [] for word in ("--corner", name))]
+    if (shown := relative(args.out, Path.cwd())) is not None:
+        words += ["--out", shown]
+    words += ["--jobs", jobs, "--run", args.run]
+    if args.tables and (shown := relative(args.tables, Path.cwd())) is not None:
+        words += ["--tables", shown]
+    command = command_line("steps", words)
     date = today()
 
     lines, failed = [], False
