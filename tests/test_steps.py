@@ -249,3 +249,10 @@ def test_table_benches_take_the_corners_rule(monkeypatch, ebufn_setup):
     assert tran_step(arcs.timing_bench(ebufn_setup, key, "Z", True, 1e-9, 390 * FEMTO, loads, 2.5 * PICO)) == 2.5 * PICO
     enable = arcs.three_state_bench(ebufn_setup, "TE_B", "Z", (("A", 1),), False, 1, True, 1e-9, 390 * FEMTO, loads)
     assert tran_step(enable) == 50 * PICO
+
+
+def test_the_committed_tables_read():
+    for path in sorted(steps.FOLDER.glob("*.toml")):
+        rule = steps.read(path, path.stem)
+        assert rule.floor == steps.FLOOR
+    assert steps.table_path("tt_025C_1v80").is_file()
