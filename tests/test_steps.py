@@ -226,6 +226,40 @@ def test_a_table_that_is_not_text_fails(tmp_path):
         steps.read(path, "tt_025C_1v80")
 
 
+# ---- study summary ---------------------------------------------------------
+def row(cell, transition, load, delays, slews=None, kind="combinational"):
+    found = {"cell": cell, "kind": kind, "pin": "A", "output": "Y", "edge": "rise", "state": "B",
+             "transition_ps": transition, "load_fF": load, "delay_ps": list(delays)}
+    if slews:
+        found["slew_ps"] = list(slews)
+    found["largest_ps"] = steps.point_largest(found, CAPS) / PICO
+    return found
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_worst_move_is_the_one_nearest_its_limit_in_both_orders(swap):
+    # 0.15 ps on 20 ps is 1.5 limits; 1.5 ps on 1000 ps is 0.75 of its 2 ps limit, though the larger move
+    near = row("inv_1", 10, 0.5, [20, 20.15, 20.15, 20.15, 20.15])
+    far = row("buf_1", 1500, 100, [1000, 1001.5, 1001.5, 1001.5, 1001.5])
+    rows = [far, near] if swap else [near, far]
+    (move, share, ratio), found = study.worst(rows, "delay_ps", 1)
+    assert found is near and move == pytest.approx(0.15 * PICO) and ratio == pytest.approx(1.5)
+    assert share == pytest.approx(0.0075)
+
+
+def test_a_failed_bench_has_no_move_and_a_disable_point_no_slew():
+    failed = row("ebufn_8", 10, 10, [30, math.nan, 30, 30, 30], kind="three_state_disable")
+    assert study.moved(failed, "delay_ps", 1) is None and study.moved(failed, "slew_ps", 1) is None
+    assert study.worst([failed], "delay_ps", 1) is None and failed["largest_ps"] == 0.0
+
+
+def test_each_row_lies_on_its_own_tables_grid_corner():
+    rows = [row("nand2_1", t, load, [50] * 5) for t in (10, 1500) for load in (0.5, 166.6)]
+    rows += [row("mux2_4", t, load, [50] * 5) for t in (10, 1500) for load in (0.5, 536.5)]
+    tables = study.axes(rows)
+    assert [study.corner_of(item, tables) for item in rows] == [0, 1, 2, 3, 0, 1, 2, 3]
+
+
 # ---- the characteriser's benches -------------------------------------------
 def tran_step(bench):
     line, = [line for line in bench.commands if line.startswith("tran ")]

@@ -240,52 +240,57 @@ def saving(kit, cells, corner, rule):
     return sum(caps) / len(caps), sum(ratios) / len(ratios), len(caps)
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header] + rows:
         lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return lines
 
 
-def move_cells(found):
+def move_text(found):
     if found is None:
-        return ["", "", ""]
-    (move, share, ratio), _ = found
-    return [f"{move / PICO:.4f}", f"{share * 100:.4f}", f"{ratio:.3f}"]
+        return "none"
+    (move, share, _), _ = found
+    return f"{move / PICO:.4f} ({share * 100:.3f}%)"
+
+
+def where(row):
+    return (f"{row['cell']} {row['pin']} to {row['output']} {row['edge']}, {row['state']}, "
+            f"{row['transition_ps']:g} ps, {row['load_fF']:g} fF")
 
 
 def summary_lines(rows, rule, mean_cap, mean_step, grid_points):
+    """The study's tables and rule as the method document gives them."""
     at = CAPS.index(steps.FLOOR)
     tables = axes(rows)
-    lines = ["Per cell, the table below gives the points at which 5 ps failed, the worst move of the delay and "
-             "of the slew at the 5 ps cap against 2.5 ps, in ps, in percent of the value at 2.5 ps and as a share "
-             "of the limit max(0.2%, 0.1 ps), and the least largest passing cap in ps over the points at each grid "
-             "corner (none where 5 ps failed).", ""]
-    header = ["cell", "points", "5 ps failed", "delay ps", "delay %", "delay / limit", "slew ps", "slew %",
-              "slew / limit", *CORNER_NAMES]
+    lines = ["The table below gives per cell the points studied and those at which 5 ps failed, the worst move of "
+             "the delay and of the slew at 5 ps against 2.5 ps in ps (and in percent of the value at 2.5 ps), and "
+             "the least largest passing cap in ps over the points at each grid corner (none where 5 ps failed).", ""]
+    header = ["cell", "points", "5 ps failed", "delay move", "slew move",
+              *(f"{name.split()[0]}, {name.split()[1]}" for name in CORNER_NAMES)]
     body = []
     for cell in dict.fromkeys(row["cell"] for row in rows):
         mine = [row for row in rows if row["cell"] == cell]
-        entry = [cell, str(len(mine)), str(sum(not row["largest_ps"] for row in mine))]
-        entry += move_cells(worst(mine, "delay_ps", at)) + move_cells(worst(mine, "slew_ps", at))
+        entry = [cell, str(len(mine)), str(sum(not row["largest_ps"] for row in mine)),
+                 move_text(worst(mine, "delay_ps", at)), move_text(worst(mine, "slew_ps", at))]
         for index in range(len(CORNER_NAMES)):
             picked = [row["largest_ps"] for row in mine if corner_of(row, tables) == index]
             entry.append(("none" if not min(picked) else f"{min(picked):g}") if picked else "")
         body.append(entry)
-    lines += list_table(header, body)
+    lines += list_table(header, body, (12, 8, 8, 16, 16, 10, 10, 10, 10))
 
-    lines += ["", "Per cap, the table below gives the points at which it passed together with every smaller cap, "
-                  "and the worst move of each figure against the halved cap as a share of the limit, with its point.",
-              ""]
+    lines += ["", "The table below gives per cap the points at which it passed together with every smaller cap, and "
+                  "the worst move of each figure against the halved cap as a share of its limit, with its point.", ""]
     body = []
     for index in range(1, len(CAPS)):
         passed = sum(row["largest_ps"] * PICO >= CAPS[index] * (1 - steps.SLACK) for row in rows)
         entry = [f"{CAPS[index] / PICO:g}", f"{passed} of {len(rows)}"]
         for name in ("delay_ps", "slew_ps"):
             found = worst(rows, name, index)
-            entry += [f"{found[0][2]:.3f}", where(found[1])] if found else ["", ""]
+            entry += [f"{found[0][2]:.3f}", where(found[1])] if found else ["none", ""]
         body.append(entry)
-    lines += list_table(["cap ps", "points passed", "delay / limit", "at", "slew / limit", "at"], body)
+    lines += list_table(["cap ps", "points passed", "delay / limit", "at", "slew / limit", "at"], body,
+                        (8, 12, 10, 30, 10, 30))
 
     steps_text = "off" if math.isinf(rule.steps) else f"{rule.steps:g}"
     lines += ["", f"Rule: cap = max({rule.floor / PICO:g} ps, t / {steps_text}, C x {rule.rho:g} s/F), "
@@ -293,11 +298,6 @@ def summary_lines(rows, rule, mean_cap, mean_step, grid_points):
                   f"the cells' tables the cap is on average {mean_cap:.3f} times the floor, and the bench step, "
                   f"which is at most the input ramp, {mean_step:.3f} times the step at the floor."]
     return lines
-
-
-def where(row):
-    return (f"{row['cell']} {row['pin']} {row['output']} {row['edge']} {row['state']} "
-            f"{row['transition_ps']:g} ps {row['load_fF']:g} fF")
 
 
 # ---- run -------------------------------------------------------------------
