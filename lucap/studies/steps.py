@@ -255,7 +255,8 @@ def move_text(found):
 
 
 def where(row):
-    return (f"{row['cell']} {row['pin']} to {row['output']} {row['edge']}, {row['state']}, "
+    kind = "" if row["kind"] == "combinational" else row["kind"].removeprefix("three_state_") + " "
+    return (f"{row['cell']} {row['pin']} to {row['output']} {kind}{row['edge']}, {row['state']}, "
             f"{row['transition_ps']:g} ps, {row['load_fF']:g} fF")
 
 
