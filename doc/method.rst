@@ -272,7 +272,7 @@ The group without ``when`` holds, at every grid point, the greatest delay over t
 
 Every table point is one loaded edge bench of section 5.1, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``), the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers) and the pin charge. A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
 
-The table benches run with a step cap of 5 ps instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The 98 grid points of that arc in one process with one worker took a median of 27.0 s of wall time against 45.8 s at 2 ps, a ratio of 0.58 over three pairs of runs taken in turn, with the model parse and start-up in both. The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
+The table benches run with a step cap of at least 5 ps (section 6.5) instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The 98 grid points of that arc in one process with one worker took a median of 27.0 s of wall time against 45.8 s at 2 ps, a ratio of 0.58 over three pairs of runs taken in turn, with the model parse and start-up in both. The refinement bound of section 6.3 is 2% or 0.8 ps, so this is within its margin. The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
 
 ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` are named by the output's edge, so a negative unate arc takes ``cell_rise`` from the falling input.
 
@@ -293,6 +293,252 @@ The probes are run in ngspice like the grid points. They are never written to a 
 --------------------
 
 A pin that takes an output between high impedance and a driven level (TE_B of ebufn_8) gets one ``three_state_enable`` and one ``three_state_disable`` group without ``when``, on the kit's grid of its three-state tables. The enable bench holds the output at the other rail through its drive pull of 1 S, which lets go over 1 ps at the start of the pin's edge, and the delay runs from the pin's threshold to the output's. The output must start within 0.1% of the swing from that rail, or the bench fails. The disable bench starts with the output driven, a pull of 10 kohm toward the other rail engages over 1 ps at the start of the edge, and the delay ends when the output has moved 10% of the swing. The disable group carries ``cell_rise`` (0 to Z) and ``cell_fall`` (1 to Z) alone. A pull of 1 kohm moved the driven output of ebufn_8 by more than 10% before the driver turned off, so the disable delays came out near minus the ramp time. Enabling on a falling edge makes the enable group ``negative_unate`` and the disable group ``positive_unate``, as in the kit.
+
+6.5 Time step of the table benches
+----------------------------------
+
+Every table and three-state bench takes as its time step (the print step and ``tmax`` of its ``tran``) the lesser of its input ramp and the cap below, where t is the point's input transition and C its load.
+
+.. code-block:: none
+
+   cap(t, C) = max(5 ps, t / N, C rho)
+
+N and rho are set per corner by the step study of this section and read from the corner's step table, ``lucap/step_caps/CORNER.toml``, which the study writes. On reading it the characteriser judges the table's points again and chooses N and rho again from them, and it refuses a table whose written values differ. A corner without a step table, and a table that does not parse, is written for another corner or is refused, fail the cell with an error naming the file. The values in use are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 30 30
+
+   * - corner
+     - N
+     - rho
+     - run
+   * - tt_025C_1v80
+     - 320
+     - 50 s/F (0.05 ps per fF)
+     - 89c3a84
+   * - ss_125C_1v60
+     - none
+     - none
+     - not run, corner not built
+   * - ff_n40C_1v95
+     - none
+     - none
+     - not run, corner not built
+
+At tt_025C_1v80 the transition branch stays below 5 ps at every grid transition (1.5 ns / 320 is 4.7 ps), so the cap grows with the load alone, from 100 fF up to 26.8 ps at the greatest load of mux2_4 (536.5 fF).
+
+The study (``python -m lucap study steps CELLS``) runs the four corners of the kit grid of every table of every cell in the cell list (least and greatest input transition by least and greatest load) for every arc, output edge and side state, the three-state enable and disable groups included, at caps of 2.5, 5, 10, 20, 40, 80 and 160 ps. It discovers each cell's logic first, as the characteriser does, and then runs the characteriser's own benches with the cap given. A cap passes at a point when the delay and the slew (the delay alone in a disable group) each move from their values at half the cap by no more than 0.2% of the value at half the cap or 0.1 ps, whichever is larger. The largest passing cap of a point is the largest cap that passed together with every smaller cap, so a cap that fails ends the count even where a larger one passes again. A bench that fails fails its cap, and a point whose bench fails at 2.5 or 5 ps stops the study at that corner without a step table.
+
+N is taken from 5, 10, 20, 40, 80, 160 and 320 and rho from 12.5 to 800 s/F in doublings, each as the most generous value for which the rule's cap at every studied point is at most that point's largest passing cap, or at most 5 ps where 5 ps failed. The two branches are bound separately, so the least N and the greatest rho that pass make the most generous pair. The rule is judged at the grid corners alone. Its branches grow in proportion to t and C, so at a point inside the grid they give no more than at the corners beyond it, but no point inside the grid was run.
+
+Run 89c3a84 (``python -m lucap study steps cells/library.toml --jobs 4 --run 89c3a84``) studied 464 points of the nine cells of ``cells/library.toml`` at tt_025C_1v80 on four pinned cores of an 8-core machine shared with other runs. It took 2552 distinct table benches, because a cap above a point's input ramp gives the same bench as the one below it and that bench runs once, and 252 logic points, in 796 s of worker time and 223 s of wall time. Runs c3d6b44 and 44ec36e, whose code differs from 89c3a84 only in the written summary, gave the same table to the last written digit in 149 s and 201 s of wall time.
+
+The table below gives per cell the points studied and those at which 5 ps failed, the worst move of the delay and of the slew at 5 ps against 2.5 ps in ps (and in percent of the value at 2.5 ps), and the least largest passing cap in ps over the points at each grid corner (none where 5 ps failed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 16 16 10 10 10 10
+
+   * - cell
+     - points
+     - 5 ps failed
+     - delay move
+     - slew move
+     - tmin, Cmin
+     - tmin, Cmax
+     - tmax, Cmin
+     - tmax, Cmax
+   * - a2111oi_2
+     - 88
+     - 2
+     - 0.1763 (0.411%)
+     - 0.0962 (0.082%)
+     - 5
+     - 5
+     - none
+     - 20
+   * - mux2_4
+     - 48
+     - 11
+     - 0.0919 (0.037%)
+     - 0.1747 (0.336%)
+     - none
+     - 160
+     - none
+     - 80
+   * - fa_1
+     - 144
+     - 59
+     - 0.0376 (0.052%)
+     - 0.2907 (1.243%)
+     - none
+     - 160
+     - none
+     - 40
+   * - xnor3_1
+     - 96
+     - 19
+     - 0.1140 (0.090%)
+     - 0.2453 (0.584%)
+     - none
+     - 160
+     - none
+     - 40
+   * - nor4b_1
+     - 32
+     - 1
+     - 0.0437 (0.230%)
+     - 0.1127 (0.234%)
+     - 10
+     - 10
+     - none
+     - 5
+   * - ebufn_8
+     - 24
+     - 5
+     - 0.1714 (0.110%)
+     - 0.2179 (0.830%)
+     - none
+     - 160
+     - none
+     - 20
+   * - inv_1
+     - 8
+     - 0
+     - 0.0113 (0.066%)
+     - 0.0502 (0.442%)
+     - 160
+     - 160
+     - 10
+     - 40
+   * - buf_1
+     - 8
+     - 2
+     - 0.0244 (0.039%)
+     - 0.1990 (0.542%)
+     - 160
+     - 160
+     - none
+     - 80
+   * - nand2_1
+     - 16
+     - 0
+     - 0.0247 (0.125%)
+     - 0.0346 (0.167%)
+     - 160
+     - 160
+     - 10
+     - 40
+
+The table below gives per cap the points at which it passed together with every smaller cap, and the worst move of each figure against the halved cap as a share of its limit, with its point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 30 10 30
+
+   * - cap ps
+     - points passed
+     - delay / limit
+     - at
+     - slew / limit
+     - at
+   * - 5
+     - 365 of 464
+     - 1.763
+     - a2111oi_2 D1 to Y fall, A1&!A2&!B1&!C1, 1500 ps, 0.5 fF
+     - 2.907
+     - fa_1 B to SUM rise, !A&CIN, 10 ps, 0.5 fF
+   * - 10
+     - 351 of 464
+     - 1.417
+     - ebufn_8 TE_B to Z disable rise, !A, 1500 ps, 10.2496 fF
+     - 3.967
+     - ebufn_8 A to Z rise, !TE_B, 1500 ps, 10.2496 fF
+   * - 20
+     - 324 of 464
+     - 2.109
+     - a2111oi_2 B1 to Y fall, A1&!A2&!C1&!D1, 1500 ps, 0.5 fF
+     - 4.156
+     - inv_1 A to Y fall, 1, 1500 ps, 0.5 fF
+   * - 40
+     - 306 of 464
+     - 1.866
+     - nor4b_1 A to Y fall, !B&!C&D_N, 1500 ps, 0.5 fF
+     - 2.481
+     - inv_1 A to Y rise, 1, 1500 ps, 0.5 fF
+   * - 80
+     - 281 of 464
+     - 4.848
+     - ebufn_8 TE_B to Z disable fall, A, 1500 ps, 390.619 fF
+     - 2.379
+     - fa_1 B to SUM fall, !A&!CIN, 1500 ps, 155.65 fF
+   * - 160
+     - 248 of 464
+     - 4.544
+     - ebufn_8 TE_B to Z disable fall, A, 1500 ps, 390.619 fF
+     - 2.401
+     - nand2_1 A to Y fall, B, 1500 ps, 166.636 fF
+
+5 ps itself fails at 99 of the 464 points, every one of them at the least load of its table, and at 97 of them on the slew, because a small load lets the output move fastest. The largest moves there are 0.29 ps (1.24%) of the slew of fa_1 B to SUM rising at 10 ps and 0.5 fF, and 0.18 ps (0.41%) of the delay of a2111oi_2 D1 to Y falling at 1.5 ns and 0.5 fF. These points keep the 5 ps floor, because the rule never goes below it, and their moves lie within the refinement's probe bound of 2% or 0.8 ps (section 6.3).
+
+Over the 539 kit grid points of the nine cells' tables (each output and timing type once) the cap is on average 1.195 times 5 ps, and the bench step, which is at most the input ramp, 1.189 times the step at 5 ps. nand2_1 was characterised alone three times with the 5 ps cap of commit c86e352 and three times with the rule, in turn, with ``--jobs 4 --fresh`` on the same four cores. The run times printed by those runs are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - cap
+     - run
+     - wall s
+     - benches
+     - bench s
+     - model parses
+     - parse s
+   * - 5 ps
+     - 1
+     - 43
+     - 1833
+     - 32.5
+     - 2
+     - 18.2
+   * - rule
+     - 1
+     - 51
+     - 1833
+     - 39.3
+     - 2
+     - 19.4
+   * - 5 ps
+     - 2
+     - 58
+     - 1833
+     - 40.5
+     - 2
+     - 24.3
+   * - rule
+     - 2
+     - 50
+     - 1833
+     - 36.2
+     - 2
+     - 18.6
+   * - 5 ps
+     - 3
+     - 60
+     - 1833
+     - 43.1
+     - 2
+     - 25.4
+   * - rule
+     - 3
+     - 52
+     - 1833
+     - 37.1
+     - 2
+     - 24.0
+
+The rule changes nand2_1's cap only at loads above 100 fF, to at most 8.3 ps at 166.6 fF, and every run took the same 1833 benches (the first pair, compared in full, refined to the same grids and probes). The spread between runs of one kind, in which the model parses alone took 18 to 25 s, is larger than that change, so these runs measure no saving on nand2_1.
 
 7. Liberty output
 ================
@@ -389,6 +635,8 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
    * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
+   * - a corner without a step table, or a step table that does not parse, is written for another corner, or whose points do not give its written rule
+     - the cell fails with an error naming the table, gets ``CELL.failed`` and no Liberty, and no cap is assumed, exit 1
    * - an arc whose refinement ends with 13 points on an axis and a probe still missing
      - the arc is left out of the cell's file with a comment, the report lists it with its worst miss, and the merge fails unless ``signoff/pending`` holds ``lucap-arc:CELL/CORNER/PIN/OUTPUT``
    * - an output function that does not parse as Liberty, or that does not depend on a pin of one of its arcs
