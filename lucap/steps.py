@@ -12,9 +12,9 @@ from lucap.errors import InputError
 
 FOLDER = Path(__file__).resolve().parent / "step_caps"
 
-# A cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three times
-# faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the slews
-# by at most 0.35% against 2 ps. The rule never goes below it.
+# The rule never goes below 5 ps, which runs a table point about three times faster than the pin-charge
+# benches' 2 ps. At tt the step study finds that 5 ps moves the delay or slew past the limits below at 99
+# of its 464 points, each at the least load of its table, by at most 0.29 ps (1.24%) of a slew.
 FLOOR       = 5e-12
 SHARE_LIMIT = 0.002       # a figure may move this share of its value at the halved cap
 TIME_LIMIT  = 0.1e-12     # or this many seconds, whichever is larger
@@ -65,7 +65,6 @@ class Rule:
     steps: float           # steps per input transition, inf where that branch is off
     rho: float             # seconds of cap per farad of load, 0 where that branch is off
     run: str = ""
-    path: str = ""
 
     def cap(self, transition, load):
         return max(self.floor, transition / self.steps, load * self.rho)
@@ -171,7 +170,7 @@ def read(path, corner):
                              f"{chosen[1]:g}, not the {steps:g} and {rho:g} written")
     except ValueError as error:
         raise InputError(f"{path}: the step table is not usable: {error}") from None
-    return Rule(corner, floor, steps, rho, str(data.get("run", "")), str(path))
+    return Rule(corner, floor, steps, rho, str(data.get("run", "")))
 
 
 @lru_cache(maxsize=None)
