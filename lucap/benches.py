@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
+from lucap import steps
 from lucap.capacitance import START_SHARE, window_closed
 from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, channel_nets, edge, waveform_time
 from lucap.engine.deck import Bench, number
@@ -16,10 +17,6 @@ LEAD = 1e-2                     # the held run's pin rests at one more point thi
 STEPS_PER_EDGE = 100            # at most this many steps over the ramp, and no step above MAX_STEP
 MAX_STEP = 2e-12
 
-# A step cap of 5 ps, not the pin-charge benches' 2 ps or 1% of the edge, runs a table point about three
-# times faster. On nor4b_1 A at ten corner points of its grid the delays moved by at most 0.05 ps and the
-# slews by at most 0.35% against 2 ps.
-TABLE_STEP = 5e-12
 BEYOND = 0.5            # a table bench stops once its output is this share of the way from the last threshold to the rail
 TAIL = 32e-9            # and fails if the output has not got there this long after the input edge
 
@@ -202,7 +199,7 @@ def edge_bench(setup, key, kind, transition, loads, tails=TAILS, sense=None, max
 
 
 # ---- table points ----------------------------------------------------------
-def timing_bench(setup, key, output, positive, transition, load, loads, cap=TABLE_STEP):
+def timing_bench(setup, key, output, positive, transition, load, loads, cap=None):
     """One edge of a table point: the delay from the pin's threshold to the output's, and the output's
     slew between its slew thresholds, read once the output is past both."""
     header, vdd = setup.header, setup.corner.vdd
@@ -211,6 +208,7 @@ def timing_bench(setup, key, output, positive, transition, load, loads, cap=TABL
     levels[key.pin] = wave
     preamble = setup.preamble(levels, loads={**loads, output: load})
     end = wave[0][-1]
+    cap = steps.cap(setup.corner.name, transition, load) if cap is None else cap
     step = min(cap, end - EDGE_START)
     out_rising = key.rising == positive
     commands, level = timing_lines(header, vdd, key.pin, key.name, output, out_rising)
@@ -220,7 +218,7 @@ def timing_bench(setup, key, output, positive, transition, load, loads, cap=TABL
     return Bench(setup.main, first, ("delay", "slew"), label, setup.stamp, stages, found, "timing")
 
 
-def three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads):
+def three_state_bench(setup, pin, output, state, enabling, driven, enable, transition, load, loads, cap=None):
     """One edge of a three-state arc. enable: the output is held at the other rail by a pull that lets go
     at the pin's edge, and the delay runs to its output threshold. Else the output is driven at the start,
     a pull toward the other rail engages at the edge, and the delay runs until it has moved DISABLE_MOVE."""
@@ -247,7 +245,8 @@ def three_state_bench(setup, pin, output, state, enabling, driven, enable, trans
         lines = (delay_line(pin, crossing, in_edge, output, target, out_edge),)
         level = (DISABLE_STOP if out_rising else 1 - DISABLE_STOP) * vdd
     end = wave[0][-1]
-    step = min(TABLE_STEP, end - EDGE_START)
+    cap = steps.cap(setup.corner.name, transition, load) if cap is None else cap
+    step = min(cap, end - EDGE_START)
     commands = (f"meas tran start find v({output}) at={number(EDGE_START)}", *lines)
     first, stages = stopped_transient(preamble, output, out_rising, level, end, step, commands)
     kind = "enable" if enable else "disable"

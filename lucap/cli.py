@@ -10,6 +10,7 @@ from pathlib import Path
 from lucap import __version__, files, liberty, report, studies
 from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
+from lucap.files import relative
 from lucap.kit import CORNERS, Kit, read_cell_list, repeated
 
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
@@ -24,16 +25,6 @@ def output_folder(text):
             where = "is a file" if folder == path else f"lies under {folder}, which is a file"
             raise InputError(f"--out {path} {where}, not a folder")
     return path
-
-
-def relative(path, folder):
-    """path relative to folder where it lies inside it, else None."""
-    joined = os.path.join(folder, path)
-    for normal in (os.path.abspath, os.path.realpath):
-        inner, outer = Path(normal(joined)), Path(normal(folder))
-        if inner.is_relative_to(outer):
-            return inner.relative_to(outer)
-    return None
 
 
 def recorded_command(args, folder=None):

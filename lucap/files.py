@@ -132,3 +132,13 @@ def held(folder):
         yield path
     finally:
         os.close(descriptor)
+
+
+def relative(path, folder):
+    """path relative to folder where it lies inside it, else None."""
+    joined = os.path.join(folder, path)
+    for normal in (os.path.abspath, os.path.realpath):
+        inner, outer = Path(normal(joined)), Path(normal(folder))
+        if inner.is_relative_to(outer):
+            return inner.relative_to(outer)
+    return None

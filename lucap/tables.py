@@ -82,7 +82,9 @@ def curvature(x, y):
 def line_predictions(axis, values):
     """{interval: ratio} of one grid line: the error that linear interpolation makes at the middle of each
     interval under the curvature of its neighbouring points, |f''| h^2 / 8, over the miss level there.
-    An interval with neighbours on both sides takes the greater of its two curvatures."""
+    An interval with neighbours on both sides takes the mean of its two curvatures, which are centred on
+    its two ends; the greater of them over-predicts on the far side of a knee and cut intervals that
+    passed."""
     if len(axis) != len(values):
         raise BenchError(f"a grid line of {len(axis)} points holds {len(values)} values")
     if len(axis) < 3:
@@ -92,7 +94,7 @@ def line_predictions(axis, values):
     for index in range(len(axis) - 1):
         near = [abs(bends[k - 1]) for k in (index, index + 1) if 1 <= k <= len(axis) - 2]
         width = axis[index + 1] - axis[index]
-        error = max(near) * width ** 2 / 8
+        error = sum(near) / len(near) * width ** 2 / 8
         middle = (values[index] + values[index + 1]) / 2
         found[index] = error / max(MISS_SHARE * abs(middle), MISS_FLOOR)
     return found

@@ -173,10 +173,14 @@ def test_prediction_just_under_and_past_the_share(share, cut):
 
 
 @pytest.mark.parametrize("values", [[0.0, 0.0, 0.0, 60 * PICO], [60 * PICO, 0.0, 0.0, 0.0]])
-def test_prediction_of_an_interior_interval_takes_the_greater_curvature(values):
-    # interval 1 has a flat triple on one side and a bent one (f'' = 60 ps) on the other, in both orders
+def test_prediction_of_an_interior_interval_takes_the_mean_curvature(values):
+    # interval 1 has a flat triple on one side and a bent one (f'' = 60 ps) on the other, in both orders;
+    # the end intervals see their one triple alone
     found = tables.line_predictions((0.0, 1.0, 2.0, 3.0), values)
-    assert found[1] == pytest.approx(60 * PICO / 8 / (0.8 * PICO), rel=1e-9)
+    assert found[1] == pytest.approx(30 * PICO / 8 / (0.8 * PICO), rel=1e-9)
+    bent = 2 if values[-1] else 0
+    assert found[bent] == pytest.approx(60 * PICO / 8 / (0.8 * PICO), rel=1e-9)
+    assert found[2 - bent] == 0.0
 
 
 def test_predictions_take_the_worst_line_of_each_axis():
