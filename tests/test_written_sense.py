@@ -171,7 +171,7 @@ def test_the_written_sense_of_a_characterised_cell_is_the_sense_of_its_written_f
     cell = kit.cell(short)
     setup = Setup(kit, cell, tt, tt_header)
     span = ((0.1, "1"), (0.2, "1"))
-    result = SimpleNamespace(setup=setup, logic=logic_of(cell, TABLES[short]), error="", arcs=[], arc_misses=[],
+    result = SimpleNamespace(setup=setup, logic=logic_of(cell, TABLES[short]), error="", arcs=[], arc_misses=[], unseen=False,
                              loads={output: 5 * FEMTO for output in cell.outputs}, kit_grids=kit.grids(tt, cell),
                              summaries={pin: pin_summary(pin, span, span, span[0], span[0]) for pin in cell.inputs},
                              outputs={output: pin_summary(output, span, span, span[0], span[0])
