@@ -270,7 +270,7 @@ The group without ``when`` holds, at every grid point, the greatest delay over t
 
 Every table point is one edge bench, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``) and the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers). A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
 
-A table bench carries no pin-charge window, so it does not run on until the pin current has died away. The transient stops once the output is halfway from its last slew threshold to the rail it is heading for (90% of VDD on a rising output, 10% on a falling one, with the kit's 20% and 80% thresholds), and the delay and transition are measured there. On a slow input edge the output can get there before the input has crossed its own threshold, so a second stage runs on to two steps past the end of the input ramp and measures again, and a third runs to 32 ns past the ramp. A bench whose figures are still missing after the third stage fails. Stopping early moves no figure, because the transient up to the stop is the same transient. On the 98 grid points of inv_1 A and of nand2_1 A (both edges) the delays and transitions were equal to the last digit with and without the early stop, and the points ran 2.4 to 3.0 times faster (a scratch comparison on this machine with two workers, not kept in the project).
+A table bench carries no pin-charge window, so it does not run on until the pin current has died away. The transient stops once the output is halfway from its last slew threshold to the rail it is heading for (90% of VDD on a rising output, 10% on a falling one, with the kit's 20% and 80% thresholds), and the delay and transition are measured there. On a slow input edge the output can get there before the input has crossed its own threshold, so a second stage runs on to two steps past the end of the input ramp and measures again, and a third runs to 32 ns past the ramp. A bench whose figures are still missing after the third stage fails. Stopping early moves no figure, because the transient up to the stop is the same transient. On the 98 grid points of inv_1 A and of nand2_1 A (both edges) the delays and transitions were equal to the last digit with and without the early stop. The 98 points of nand2_1 A, run four times over in one process with one worker and the model parse included, took a median of 21.3 s of wall time against 34.1 s with the full window at the same cap, a ratio of 0.63 over three pairs of runs taken in turn. Stopping at 82% of VDD instead of 90% gave the same figures in the same time. These comparisons were run with a script outside the project and are not repeated in CI.
 
 The table benches run with a step cap of at least 5 ps, set by the rule of section 6.6, instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
 
@@ -698,7 +698,7 @@ The last three build the CI sample without proof or merge and run the proof on n
 10. Results of the library run
 ==============================
 
-Run 5e0187b characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 5e0187b, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 25 min 32 s on an 8-core machine (44383 benches, 27 model parses, parse share 3.2%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
+Run 8e3da5a characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 8e3da5a, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 14 min 14 s on an 8-core machine, of which 11 min 31 s were characterisation (34905 benches, 26 model parses, parse share 8.3%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
 
 The outcome of each cell is summarised below. The worst predicted error is the greatest over the cell's pins and edges, and the worst proved error is the proof's delay comparison of largest size, both in percent.
 
@@ -711,9 +711,9 @@ The outcome of each cell is summarised below. The worst predicted error is the g
      - worst predicted %
      - worst proved %
    * - a2111oi_2
-     - left out, its fit fails on D1 falling
-     - none
-     - none
+     - left out, misses the proof on D1 rising
+     - 4.58
+     - +6.05
    * - mux2_4
      - merged
      - 3.82
@@ -735,7 +735,7 @@ The outcome of each cell is summarised below. The worst predicted error is the g
      - 6.63
      - -6.60
    * - inv_1
-     - merged, without its arc
+     - merged
      - 2.28
      - -2.26
    * - buf_1
@@ -747,9 +747,9 @@ The outcome of each cell is summarised below. The worst predicted error is the g
      - 2.95
      - -2.53
 
-a2111oi_2 fails its fit, because the C_eff of D1 falling in state A1&A2&!B1&!C1 rises 0.17% and then turns back 0.24% over the span (3.2428 to 3.2483 fF and back to 3.2404 fF), which section 5.7 refuses as not monotonic. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
+a2111oi_2 now passes its fit, with one more pass at the middle of the intervals around the turn of D1 falling in state A1&A2&!B1&!C1 (section 5.7), and the proof judges it. D1 falling passes, but D1 rising misses at 103.3 kohm by +6.05%, against the 4.58% that the fit predicted from its own R values. xnor3_1 C rising and ebufn_8 Z falling miss at both ends of the span, because their C_eff moves by more than 10.5% across it. Each cell left out stands on ``signoff/pending`` by name with its pins, states and errors.
 
-The timing arcs of the run are summarised below per cell. Pairs are the pins and outputs with an arc, and groups the ``timing`` groups written for them (one per state and one without ``when``). Points added are those that refinement added over every grid of the cell, and probes are the probe points run. The worst probe is the passing probe nearest its bound in any round of refinement, as a share of that bound. The last column is the worst error of signoff's between-point comparisons of the cell, in percent of ngspice and in ps, read from the ``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's ``report.json`` (for a group without ``when``, against the slowest state). A cell left out of the library is not judged by signoff.
+The timing arcs of the run are summarised below per cell. Pairs are the pins and outputs with an arc, and groups the ``timing`` groups written for them (one per state and one without ``when``). Points added are those that refinement added over every grid of the cell, and probes are the probe points run. The worst probe is the passing probe nearest its bound in any round of refinement, as a share of that bound. The last column is the worst error of signoff's between-point comparisons of the cell, in percent of ngspice and in ps, read from the ``table_ps`` and ``ngspice_ps`` of the arcs items in signoff's ``report.json`` (for a group without ``when``, against the slowest state). A cell left out of the library is not judged by signoff. No arc of the run was left out.
 
 .. list-table::
    :header-rows: 1
@@ -762,71 +762,123 @@ The timing arcs of the run are summarised below per cell. Pairs are the pins and
      - probes
      - worst probe
      - signoff between points
+   * - a2111oi_2
+     - 5
+     - 16
+     - 46
+     - 1578
+     - 0.9606
+     - not judged, cell left out
    * - mux2_4
      - 3
      - 9
-     - 12
-     - 1502
-     - 0.9998
+     - 20
+     - 827
+     - 0.9981
      - 1.76% (2.91 ps)
-
    * - fa_1
      - 6
      - 24
-     - 23
-     - 2952
-     - 0.9984
+     - 29
+     - 1465
+     - 0.9950
      - 2.35% (10.71 ps)
-
    * - xnor3_1
      - 3
      - 15
-     - 14
-     - 1558
-     - 0.9996
+     - 19
+     - 776
+     - 0.9289
      - not judged, cell left out
-
    * - nor4b_1
      - 4
      - 8
-     - 15
-     - 1930
-     - 0.9945
+     - 26
+     - 1050
+     - 0.8539
      - 2.72% (0.41 ps)
-
    * - ebufn_8
-     - 2
      - 3
-     - 6
-     - 920
-     - 0.9902
+     - 4
+     - 31
+     - 1094
+     - 0.9971
      - not judged, cell left out
-
    * - inv_1
-     - 0
-     - 0
-     - 0
-     - 0
-     - none
-     - no arc written
-
+     - 1
+     - 2
+     - 22
+     - 574
+     - 0.9225
+     - 0.87% (0.86 ps)
    * - buf_1
      - 1
      - 2
-     - 3
-     - 456
-     - 0.9614
-     - 0.55% (4.97 ps)
-
+     - 7
+     - 259
+     - 0.9198
+     - 0.55% (4.98 ps)
    * - nand2_1
      - 2
      - 4
-     - 35
-     - 2392
-     - 0.9971
-     - 4.78% (0.30 ps)
+     - 38
+     - 1014
+     - 0.9504
+     - 3.10% (0.39 ps)
 
-a2111oi_2 fails its fit before its arcs are written, so they are not reported. inv_1 A to Y is left out, because its falling output still misses a load-axis probe at 13 load points (design review T7), so inv_1 is written with its capacitance and no timing group. ebufn_8's disable arc misses on the transition axis, but the whole cell is left out by the proof of its pin capacitance. Over the five cells that signoff judged with tables, its reference check gives a kit median of 13.7% of 12828 entries against the 25% of plain netlists (fa_1 furthest, at 19.7%), and its arcs check passes all 390 items, every table within 5% or 2 ps of ngspice at one grid point and one between point.
+inv_1 A to Y is written, with a 12 by 12 grid for Y rising and 12 by 15 for Y falling, and ebufn_8's disable arc passes with 16 by 14 points. Over the six cells that signoff judged with tables, its reference check gives a kit median of 13.0% of 15504 entries against the 25% of plain netlists (fa_1 furthest, at 19.7%), and its arcs check passes all 406 items, every table within 5% or 2 ps of ngspice at one grid point and one between point.
+
+The tables of nand2_1, mux2_4 and inv_1 were judged at their unseen points (section 6.4) in the same run, 5744 benches in 226 s of worker time. For each table type the point nearest its bound over every arc, state and group without ``when`` of the cell is given below, as its error of its bound in ps (the bound is 5% of ngspice or 2 ps). No point missed, and the largest share of its bound was 0.40 (nand2_1 cell_fall).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 22
+
+   * - cell
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - nand2_1
+     - 2.09 of 6.54
+     - 0.80 of 2.00
+     - 0.80 of 2.00
+     - 0.62 of 2.00
+   * - mux2_4
+     - 2.87 of 8.37
+     - 4.81 of 18.93
+     - 4.13 of 11.70
+     - 1.19 of 3.44
+   * - inv_1
+     - 0.61 of 2.00
+     - 0.76 of 2.00
+     - 0.69 of 2.00
+     - 0.59 of 2.00
+
+The cost of the run against run 5e0187b is given below. The unseen points are left out of this run's figures, because run 5e0187b had none, and a2111oi_2's arcs are counted in both, because run 5e0187b simulated them before its fit failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - run 5e0187b
+     - run 8e3da5a
+     - budget
+   * - benches of the nine cells at tt
+     - 44383
+     - 29161
+     - 22000
+   * - worker time, model parses included
+     - 8169 s
+     - 3701 s
+     - 3500 s
+   * - wall time of the characterisation, 6 workers
+     - 23 min 43 s
+     - 11 min 31 s
+     - none
+
+Both budgets are missed and stand on ``signoff/pending`` as ``lucap-spec:budget-tt``. The final round of probes, one per interval and grid line on both axes and in every side state, holds about twice the grid points, and the many-state cells a2111oi_2, fa_1 and xnor3_1 took 19314 of the 29161 benches.
 
 11. Not built
 =============
