@@ -179,19 +179,26 @@ def check_start(level, rail, vdd, label):
                          f"the swing from the rail at {rail:g} V, beyond {START_LIMIT * 100:g}%")
 
 
-def submit_three_state(pool, result, derate):
+def three_state_arcs(result):
+    """(pin, output, cases, enabling edge rising, grid) of every pin that takes an output to and from high
+    impedance, each on the kit's grid of its three-state tables."""
     setup = result.setup
-    vdd = setup.corner.vdd
-    grids = setup.kit.grids(setup.corner, setup.cell, "three_state_enable")
-    for (pin, output), cases in three_state_pairs(result).items():
+    found = three_state_pairs(result)
+    grids = setup.kit.grids(setup.corner, setup.cell, "three_state_enable") if found else {}
+    for (pin, output), cases in found.items():
         if output not in grids:
             raise InputError(f"cell {setup.cell.name}: the kit Liberty has no three_state_enable table for "
                              f"{pin} to {output}")
         enabling = {rising for _, rising, _ in cases}
         if len(enabling) != 1:
             raise BenchError(f"{pin} enables {output} on both edges, so its three-state arcs have no sense")
-        enabling = enabling.pop()
-        grid = kit_grid(result, output, grids)
+        yield pin, output, cases, enabling.pop(), kit_grid(result, output, grids)
+
+
+def submit_three_state(pool, result, derate):
+    setup = result.setup
+    vdd = setup.corner.vdd
+    for pin, output, cases, enabling, grid in three_state_arcs(result):
         for enable in (True, False):
             sheets = []
             kind = "three_state_enable" if enable else "three_state_disable"

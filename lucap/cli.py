@@ -11,7 +11,7 @@ from lucap import __version__, files, liberty, report, studies
 from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
 from lucap.files import relative
-from lucap.kit import CORNERS, Kit, read_cell_list, repeated
+from lucap.kit import CORNERS, Kit, known_corners, read_cell_list, repeated
 
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
 
@@ -73,10 +73,7 @@ def characterise(args):
     kit = Kit(cell_list.kit, cell_list.library)
 
     # corners and cells
-    corners = args.corner or cell_list.corners
-    for name in corners:
-        if name not in CORNERS:
-            raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
+    corners = known_corners(args.corner or cell_list.corners)
     if twice := repeated(args.corner or []):
         raise InputError(f"--corner {twice[0]} is given twice")
     if twice := repeated(args.cell or [], kit.full_name):

@@ -75,6 +75,14 @@ def repeated(names, key=lambda name: name):
     return None
 
 
+def known_corners(names):
+    """The corner names as given, once each is a corner that Lucap knows."""
+    for name in names:
+        if name not in CORNERS:
+            raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
+    return names
+
+
 def read_cell_list(path):
     path = Path(path)
     text = read_text(path, "cell list")

@@ -15,7 +15,7 @@ from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import Cache
 from lucap.engine.pool import Pool, worker_count
 from lucap.errors import BenchError, InputError
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import CORNERS, Kit, known_corners, read_cell_list
 from lucap.sense import when
 from lucap.studies.common import command_line, run_line, today, write_report
 
@@ -82,18 +82,9 @@ def combinational_points(result, caps):
 def three_state_points(result, caps):
     setup = result.setup
     derate, vdd = derate_of(setup), setup.corner.vdd
-    found = arcs.three_state_pairs(result)
-    grids = setup.kit.grids(setup.corner, setup.cell, "three_state_enable") if found else {}
     points = []
-    for (pin, output), cases in found.items():
-        if output not in grids:
-            raise InputError(f"cell {setup.cell.name}: the kit Liberty has no three_state_enable table for "
-                             f"{pin} to {output}")
-        enabling = {rising for _, rising, _ in cases}
-        if len(enabling) != 1:
-            raise BenchError(f"{pin} enables {output} on both edges, so its three-state arcs have no sense")
-        enabling = enabling.pop()
-        corners = grid_corners(arcs.kit_grid(result, output, grids))
+    for pin, output, cases, enabling, grid in arcs.three_state_arcs(result):
+        corners = grid_corners(grid)
         for enable in (True, False):
             kind = "three_state_enable" if enable else "three_state_disable"
             for state, _, driven in cases:
@@ -308,10 +299,7 @@ def main(args):
     jobs = worker_count(args.jobs)
     cell_list = read_cell_list(args.cells)
     kit = Kit(cell_list.kit, cell_list.library)
-    names = args.corner or cell_list.corners
-    for name in names:
-        if name not in CORNERS:
-            raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
+    names = known_corners(args.corner or cell_list.corners)
     cells = [kit.cell(name) for name in cell_list.cells]
     folder = Path(args.tables) if args.tables else steps.FOLDER
     # the command is written into the step table, so a folder outside the working one is left out of it
