@@ -4,10 +4,9 @@
 from dataclasses import dataclass
 
 from lucap import steps
-from lucap.capacitance import START_SHARE, window_closed
 from lucap.circuit import EDGE_START, SETTLE, TIME_NODE, channel_nets, edge, waveform_time
 from lucap.engine.deck import Bench, number
-from lucap.errors import InputError
+from lucap.errors import BenchError, InputError
 from lucap.sense import when
 
 # ---- settings --------------------------------------------------------------
@@ -16,6 +15,9 @@ LOOKBACK = 1e-9
 LEAD = 1e-2                     # the held run's pin rests at one more point this share of a step before the edge
 STEPS_PER_EDGE = 100            # at most this many steps over the ramp, and no step above MAX_STEP
 MAX_STEP = 2e-12
+CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a share of its peak
+CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
+START_SHARE = 0.05              # the held run's start window closes when the driver has covered this share
 
 BEYOND = 0.5            # a table bench stops once its output is this share of the way from the last threshold to the rail
 TAIL = 32e-9            # and fails if the output has not got there this long after the input edge
@@ -39,6 +41,27 @@ class EdgeKey:
 
     def state_text(self):
         return "&".join(f"{'' if level else '!'}{name}" for name, level in self.state) or "1"
+
+
+# ---- full window -----------------------------------------------------------
+def window_closed(figures):
+    return full_window(figures) is None
+
+
+def full_window(figures):
+    """None when the full window closed, else the reason it did not. A missing or NaN figure never closes it."""
+    try:
+        peak, final = abs(figures["i_peak"]), abs(figures["i_end"])
+        full, back = figures["q_full"], figures["q_back"]
+    except (KeyError, TypeError):
+        raise BenchError("a full-window figure is missing") from None
+    if not peak > 0:
+        raise BenchError("the pin current has no peak")
+    if not final <= CURRENT_FLOOR * peak:
+        return f"the pin current is still {final / peak * 100:.3g}% of its peak"
+    if not abs(full - back) <= CHARGE_AGREEMENT * abs(full):
+        return f"the charge moved {abs(full - back) / abs(full) * 100:.3g}% in the last nanosecond"
+    return None
 
 
 # ---- thresholds ------------------------------------------------------------

@@ -2,46 +2,19 @@
 # capacitance.py : pin-charge reduction, records and pin summaries
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
-from typing import TYPE_CHECKING
 
+from lucap.benches import START_SHARE, EdgeKey
 from lucap.errors import BenchError
 from lucap.files import finite
-
-if TYPE_CHECKING:
-    from lucap.benches import EdgeKey
 
 # ---- settings --------------------------------------------------------------
 REFERENCE_TRANSITION = 0.282311e-9   # Lucap reference transition study, section 6
 REFERENCE_LOAD = 10e-15              # the kit grid point nearest this is the reference load
-CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a share of its peak
-CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
 BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge within this share
-START_SHARE = 0.05              # the held run's start window closes when the driver has covered this share
 
 
 def nearest(grid, target):
     return min(grid, key=lambda point: (abs(point - target), point))
-
-
-# ---- full window -----------------------------------------------------------
-def window_closed(figures):
-    return full_window(figures) is None
-
-
-def full_window(figures):
-    """None when the full window closed, else the reason it did not. A missing or NaN figure never closes it."""
-    try:
-        peak, final = abs(figures["i_peak"]), abs(figures["i_end"])
-        full, back = figures["q_full"], figures["q_back"]
-    except (KeyError, TypeError):
-        raise BenchError("a full-window figure is missing") from None
-    if not peak > 0:
-        raise BenchError("the pin current has no peak")
-    if not final <= CURRENT_FLOOR * peak:
-        return f"the pin current is still {final / peak * 100:.3g}% of its peak"
-    if not abs(full - back) <= CHARGE_AGREEMENT * abs(full):
-        return f"the charge moved {abs(full - back) / abs(full) * 100:.3g}% in the last nanosecond"
-    return None
 
 
 # ---- records ---------------------------------------------------------------
@@ -57,7 +30,7 @@ class Transistor:
 
 @dataclass
 class EdgeRecord:
-    key: "EdgeKey"
+    key: EdgeKey
     delay_capacitance: float
     edge_capacitance: float
     static_delay: float = None

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from functools import partial
 
-from lucap import arcs, capacitance, fit, logic
+from lucap import arcs, benches, capacitance, fit, logic
 from lucap.benches import EdgeKey, edge_bench
 from lucap.capacitance import EdgeRecord
 from lucap.circuit import Setup
@@ -95,7 +95,7 @@ def edge_outcome(outcome):
     if not outcome.ok:
         return None, outcome.failure
     try:
-        reason = capacitance.full_window(outcome.figures)
+        reason = benches.full_window(outcome.figures)
     except BenchError as error:
         return None, f"{outcome.label}: {error}"
     if reason is not None:

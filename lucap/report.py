@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from lucap import fields
-from lucap.capacitance import START_SHARE
+from lucap.benches import START_SHARE
 from lucap.engine.timing import Usage
 from lucap.files import write_text
 from lucap.unseen import KIND as UNSEEN

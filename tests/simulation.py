@@ -100,7 +100,7 @@ def figures(result):
 def closed(result, label):
     """The figures of an edge whose full window closed at the longest tail at most."""
     values = figures(result)
-    reason = capacitance.full_window(values)
+    reason = benches.full_window(values)
     assert reason is None, f"{label}: the full window did not close within {TAILS[-1] * 1e9:g} ns: {reason}"
     return values
 

@@ -9,9 +9,9 @@ from types import SimpleNamespace
 import pytest
 
 from lucap import circuit, libparse, liberty
-from lucap.benches import LEAD, EdgeKey, edge_bench
-from lucap.capacitance import (START_SHARE, EdgeRecord, Extreme, PinSummary, breakdown, capacitances, check_sum, extremes,
-                               full_window, nearest, start_capacitance, summarise)
+from lucap.benches import LEAD, START_SHARE, EdgeKey, edge_bench, full_window
+from lucap.capacitance import (EdgeRecord, Extreme, PinSummary, breakdown, capacitances, check_sum, extremes, nearest,
+                               start_capacitance, summarise)
 from lucap.characterise import CellResult, edge_keys, reduce
 from lucap.circuit import EDGE_START, PWL_POINTS, Probe, driver_times, edge, interpolate_row, pwl, pwl_card
 from lucap.errors import BenchError, InputError

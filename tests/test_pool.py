@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from conftest import REPOSITORY, processes
-from lucap.capacitance import full_window, window_closed
+from lucap.benches import full_window, window_closed
 from lucap.circuit import TIME_NODE
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import Bench, Circuit, number

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lucap import capacitance, circuit, logic
+from lucap import benches, capacitance, circuit, logic
 from lucap.benches import MAX_STEP, STEPS_PER_EDGE, TAILS, EdgeKey, edge_bench
 from lucap.characterise import CellResult, edge_outcome, run_logic, sensitised
 from lucap.circuit import Setup
@@ -213,7 +213,7 @@ def run_set(pool, kit, subject, option_set, base_edges):
             edges[key] = {"error": outcome.failure}
             continue
         edges[key] = {"figures": outcome.figures, "tail": base_edges[key]["tail"],
-                      "window": capacitance.full_window(outcome.figures)}
+                      "window": benches.full_window(outcome.figures)}
     return edges, seconds, simulated
 
 
