@@ -587,6 +587,16 @@ The arcs and tables of release 2 met the cases below while they were built and r
      - medium
      - None at the time. The bound and the 13 points stood, so the arc was left out of inv_1 and stood on ``signoff/pending`` with this error. Section 11 (DR38) raised the axis limit to 20 points.
      - Run 5e0187b. In run 8e3da5a inv_1 A to Y is written with a 12 by 12 rising and a 12 by 15 falling grid, and its row is gone.
+   * - T8
+     - The step study of run 89c3a84 halved the 5 ps cap at the four grid corners of every table of the nine cells at tt. At 99 of the 464 points 5 ps moved a figure by more than 0.2% or 0.1 ps, every one at the least load of its table and 97 on the slew, at most 0.29 ps (1.24%) on fa_1 B to SUM rising at 10 ps and 0.5 fF.
+     - low
+     - None. The cap never goes below 5 ps, and these moves lie within the refinement's level of 2% or 0.8 ps and signoff's 5% or 2 ps. A lower floor at the least loads would be a change of the plan's 5 ps and has not been studied for its cost.
+     - ``lucap/step_caps/tt_025C_1v80.toml`` and the Lucap method, section 6.6.
+   * - T9
+     - A library run's workers are started while the run goes on, and each imports Lucap from the working tree. The tree was changed under a running library run, so later workers could not read the benches that the parent had built, three workers in a row died, and every cell failed.
+     - low
+     - None in the code. Library runs are started from a clone of the commit that they name, as run 8e3da5a was.
+     - The failed run is not kept. Run 8e3da5a was made from a clone.
 
 11. Cases against the cheaper refinement
 ========================================
