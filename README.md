@@ -87,6 +87,7 @@ The studies check the method and the engine rather than build the library. Each 
 | `convergence` | tightens each simulator option and the time step tenfold on nor4b_1 A and ebufn_8 A, and runs nor4b_1's logic at a lower gmin | `build/study/tables.rst`, `study.json` |
 | `engine` | times the engine against one `ngspice -b` process per bench on loaded benches of nor4b_1, and compares their figures | `build/bench.txt`, `bench.json` |
 | `pool` | characterises a cell list afresh at several worker counts (default 8 and 2) and reports the model parses | `build/pool-bench.txt` |
+| `steps` | runs the table benches at the four grid corners of every table of a cell list at caps of 2.5 to 160 ps, and chooses the step-cap rule that the characteriser reads | `lucap/step_caps/CORNER.toml`, `build/steps/steps.rst` |
 
 ## Pending list
 
