@@ -525,8 +525,8 @@ A probe at review ran Lucap at commit 20aacb7 on inv_1 and nand2_1 at tt as a us
    * - R4
      - The progress line of ``characterise`` comes when a cell is finished, and the pool interleaves every cell of a run, so the first line comes late. The CI run of d482549 on two cores printed its first line at 542 s of 612 s, and run 06da6c9 on five workers at 191 s of 219 s.
      - low
-     - None. The lines follow the cells as they finish, one per cell, and the order of the work is the scheduler's, which this change leaves as it was.
-     - ``tests/test_progress.py``; the logs of the two runs named.
+     - None at the time. Later a count line was added after every 500 finished benches, with the benches finished and queued and the cells finished, beside the line of each finished cell.
+     - ``tests/test_progress.py``: 1,001 benches give exactly two count lines and one cell line, 499 give none. Run 8e3da5a printed its first count line at 46 s of 691 s.
    * - R5
      - A relative ``--kit-root`` of the proof was written into each deck's ``.lib`` line as it stood, and ngspice, which runs in the deck's own folder, would look for the models from there.
      - low
