@@ -173,7 +173,8 @@ def slowest(states):
 # ---- one output edge of one pin and output ---------------------------------
 class Sheet:
     """The tables of one output edge of a pin and output over its states, on one grid that every state and
-    the slowest-state table share, refined where a probe misses.
+    the slowest-state table share, refined where the grid's own curvature predicts a miss or a probe finds
+    one.
 
     bench(state, transition, load) makes the bench of a point, read(outcome) gives its figures, one per
     table name in names.
@@ -259,8 +260,7 @@ class Sheet:
             self.probed.add((t, l))
             for state, values in self.probe_values(t, l):
                 for column, grid in enumerate(grids[state]):
-                    error, bound = misses(interpolate(self.transitions, self.loads, grid, t, l),
-                                                 values[column])
+                    error, bound = misses(interpolate(self.transitions, self.loads, grid, t, l), values[column])
                     what = (f"{self.names[column]} {when(state) if state else 'slowest'} at {t * 1e12:.4g} ps, "
                             f"{l * 1e15:.4g} fF")
                     ratio = error / bound
