@@ -19,7 +19,7 @@ CURRENT_FLOOR = 1e-3            # the pin current at the window's close, as a sh
 CHARGE_AGREEMENT = 1e-3         # charge at the close and 1 ns before it agree within this share
 START_SHARE = 0.05              # the held run's start window closes when the driver has covered this share
 
-BEYOND = 0.5            # a table bench stops once its output is this share of the way from the last threshold to the rail
+BEYOND = 0.5            # a table bench stops this share of the way from the output's last threshold to the rail
 TAIL = 32e-9            # and fails if the output has not got there this long after the input edge
 
 DISABLE_MOVE = 0.10     # the disable delay ends when the output has moved this share of the swing

@@ -44,8 +44,8 @@ def rows(out):
         return db.execute("select key, label, figures from bench order by key").fetchall()
 
 
-PROGRESS = re.compile(r"lucap: (\S+ at \S+ (done|failed), )?\d+ benches finished, \d+ queued, \d+ of \d+ cells finished, "
-                      r"\d+ s")
+PROGRESS = re.compile(r"lucap: (\S+ at \S+ (done|failed), )?\d+ benches finished, \d+ queued, "
+                      r"\d+ of \d+ cells finished, \d+ s")
 
 
 def failure(stderr, reason):
