@@ -168,7 +168,7 @@ class Pool:
         ok = self.fail_at is None or len(self.benches) != self.fail_at
         delay, slew = self.response(bench.transition, bench.load)
         done(Result("nand2_1/tt/timing/A", {"delay": delay, "slew": slew} if ok else None,
-                    "" if ok else "ngspice stopped", "" if ok else "/work/build/run/w0/nand2_1_A.sp"))
+                    "" if ok else "ngspice stopped", "" if ok else "run/w0/nand2_1_A.sp"))
 
 
 @dataclasses.dataclass(frozen=True)
