@@ -270,7 +270,7 @@ The group without ``when`` holds, at every grid point, the greatest delay over t
 
 Every table point is one edge bench, started from the DC operating point of its state, with the driver waveform of the header at the point's input transition and the point's load on the arc's output (any other output keeps its reference load). One transient gives the delay (the input at its ``input_threshold_pct`` to the output at its ``output_threshold_pct``) and the output transition (``slew_lower_threshold_pct`` to ``slew_upper_threshold_pct``, divided by ``slew_derate_from_library`` as Liberty defines it, 1.0 in the kit's headers). A missing or unreadable delay or transition, or a transition that is not positive, fails the bench, the cell gets its failure marker and no value is written.
 
-A table bench carries no pin-charge window, so it does not run on until the pin current has died away. The transient stops once the output is halfway from its last slew threshold to the rail it is heading for (90% of VDD on a rising output, 10% on a falling one, with the kit's 20% and 80% thresholds), and the delay and transition are measured there. On a slow input edge the output can get there before the input has crossed its own threshold, so a second stage runs on to two steps past the end of the input ramp and measures again, and a third runs to 32 ns past the ramp. A bench whose figures are still missing after the third stage fails. Stopping early moves no figure, because the transient up to the stop is the same transient. On the 98 grid points of inv_1 A and of nand2_1 A (both edges) the delays and transitions were equal to the last digit with and without the early stop. The 98 points of nand2_1 A, run four times over in one process with one worker and the model parse included, took a median of 21.3 s of wall time against 34.1 s with the full window at the same cap, a ratio of 0.63 over three pairs of runs taken in turn. Stopping at 82% of VDD instead of 90% gave the same figures in the same time. These comparisons were run with a script outside the project and are not repeated in CI.
+A table bench carries no pin-charge window, so it does not run on until the pin current has died away. The transient stops once the output is halfway from its last slew threshold to the rail it is heading for (90% of VDD on a rising output, 10% on a falling one, with the kit's 20% and 80% thresholds), and the delay and transition are measured there. On a slow input edge the output can get there before the input has crossed its own threshold, so a second stage runs on to two steps past the end of the input ramp and measures again, and a third runs to 32 ns past the ramp. A bench whose figures are still missing after the third stage fails. Stopping early moves no figure, because the transient up to the stop is the same transient. On the 98 grid points of inv_1 A and of nand2_1 A (both edges) the delays and transitions were equal to the last digit with and without the early stop. The 98 points of nand2_1 A, run four times over in one process with one worker and the model parse included, took a median of 21.3 s of wall time against 34.1 s with the full window at the same cap, a ratio of 0.63 over three pairs of runs taken in turn. Stopping at 82% of VDD instead of 90% gave the same figures in the same time. These comparisons were run with a script outside the project and are not repeated in CI. ``tests/test_table_bench.py`` holds three points of nand2_1 A on both edges to the whole transient's figures within 0.001 ps, and a bench whose first stop is moved before the input's crossing to the figures of the same bench unmoved.
 
 The table benches run with a step cap of at least 5 ps, set by the rule of section 6.6, instead of the pin-charge benches' 2 ps or 1% of the ramp. On nor4b_1 A (state !B&!C&D_N, both edges) at ten corner and centre points of its grid, the 5 ps cap moved the delays by at most 0.05 ps and the transitions by at most 0.35% against 2 ps (run on this machine with one worker). The pin capacitance keeps its own benches at the reference point with the 2 ps cap, as section 5 describes.
 
