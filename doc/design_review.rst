@@ -586,7 +586,7 @@ The arcs and tables of release 2 met the cases below while they were built and r
      - inv_1 A, Y falling needs more than 13 load points. Refinement cut the load intervals from 1.335 fF up, with six points in all, and at 13 points the probe at 1500 ps and 1.057 fF, in the first interval, still misses by 1.23 ps against 0.8 ps, where the bound is its 0.8 ps floor.
      - medium
      - None at the time. The bound and the 13 points stood, so the arc was left out of inv_1 and stood on ``signoff/pending`` with this error. Section 11 (DR38) raised the axis limit to 20 points.
-     - Run 5e0187b. In run 8e3da5a inv_1 A to Y is written with a 12 by 12 rising and a 12 by 15 falling grid, and its row is gone.
+     - Run 5e0187b. In run 8e3da5a inv_1 A to Y is written with an 11 by 12 rising and a 12 by 15 falling grid (transitions by loads), and its row is gone.
    * - T8
      - The step study of run 89c3a84 halved the 5 ps cap at the four grid corners of every table of the nine cells at tt. At 99 of the 464 points 5 ps moved a figure by more than 0.2% or 0.1 ps, every one at the least load of its table and 97 on the slew, at most 0.29 ps (1.24%) on fa_1 B to SUM rising at 10 ps and 0.5 fF.
      - low
@@ -636,4 +636,4 @@ Refinement moved to a prediction from the grid and one probe per interval and li
      - The middle probe still leaves inv_1 out: the 1.23 ps miss at one third becomes about 1.38 ps at the middle, with 13 load points, and at the small-load knee a one-sided second difference predicts about half the true error, so the prediction does not cut there.
      - medium
      - The prediction only cuts early and never passes an interval, the per-axis level of 40% of the sign-off bound is kept because the centre error sums both axes, and the axis limit rises from 13 to 20 points. An interval with neighbours on both sides takes the mean of its two curvatures.
-     - ``tests/test_tables.py``: the prediction is exact on a quadratic, low on a square root, just under and past each level, and the mean in both orders; the 19-point axis still cuts and the 20-point axis is full. ``tests/test_arcs.py``: a knee that the prediction misses is cut by its probe, and a miss on 20 points leaves the arc out. Run 8e3da5a: inv_1 A to Y is written (12 by 12 and 12 by 15), and its unseen points are within 0.76 ps of ngspice against 2 ps.
+     - ``tests/test_tables.py``: the prediction is exact on a quadratic, low on a square root, just under and past each level, and the mean in both orders; the 19-point axis still cuts and the 20-point axis is full. ``tests/test_arcs.py``: a knee that the prediction misses is cut by its probe, and a miss on 20 points leaves the arc out. Run 8e3da5a: inv_1 A to Y is written (11 by 12 and 12 by 15), and its unseen points are within 0.76 ps of ngspice against 2 ps.

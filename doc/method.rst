@@ -826,7 +826,7 @@ The timing arcs of the run are summarised below per cell. Pairs are the pins and
      - 0.9504
      - 3.10% (0.39 ps)
 
-inv_1 A to Y is written, with a 12 by 12 grid for Y rising and 12 by 15 for Y falling, and ebufn_8's disable arc passes with 16 by 14 points. Over the six cells that signoff judged with tables, its reference check gives a kit median of 13.0% of 15504 entries against the 25% of plain netlists (fa_1 furthest, at 19.7%), and its arcs check passes all 406 items, every table within 5% or 2 ps of ngspice at one grid point and one between point.
+inv_1 A to Y is written, with an 11 by 12 grid (transitions by loads) for Y rising and 12 by 15 for Y falling, and ebufn_8's disable arc passes with 16 by 14 points for Z falling. Over the six cells that signoff judged with tables, its reference check gives a kit median of 13.0% of 15504 entries against the 25% of plain netlists (fa_1 furthest, at 19.7%), and its arcs check passes all 406 items, every table within 5% or 2 ps of ngspice at one grid point and one between point.
 
 The tables of nand2_1, mux2_4 and inv_1 were judged at their unseen points (section 6.4) in the same run, 5744 benches in 226 s of worker time. For each table type the point nearest its bound over every arc, state and group without ``when`` of the cell is given below, as its error of its bound in ps (the bound is 5% of ngspice or 2 ps). No point missed, and the largest share of its bound was 0.40 (nand2_1 cell_fall).
 
