@@ -28,8 +28,8 @@ SLACK = 1e-9
 # ---- pass rule -------------------------------------------------------------
 def within(value, halved):
     """A figure passes when it moved from its value at the halved cap by no more than SHARE_LIMIT of that
-    value or TIME_LIMIT, whichever is larger. A failed bench (None or NaN) never passes."""
-    if value is None or halved is None or math.isnan(value) or math.isnan(halved):
+    value or TIME_LIMIT, whichever is larger. A failed bench (None, NaN or infinite) never passes."""
+    if not (files.finite(value) and files.finite(halved)):
         return False
     return abs(value - halved) <= max(SHARE_LIMIT * abs(halved), TIME_LIMIT)
 

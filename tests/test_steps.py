@@ -38,7 +38,8 @@ def test_a_negative_delay_takes_its_share_of_the_magnitude():
     assert not steps.within(halved - 1.001 * PICO, halved)
 
 
-@pytest.mark.parametrize("value, halved", [(None, 1e-11), (1e-11, None), (math.nan, 1e-11), (1e-11, math.nan)])
+@pytest.mark.parametrize("value, halved", [(None, 1e-11), (1e-11, None), (math.nan, 1e-11), (1e-11, math.nan),
+                                           (math.inf, 1e-11), (1e-11, math.inf), ("1e-11", 1e-11), (True, 1e-11)])
 def test_a_failed_bench_never_passes(value, halved):
     assert not steps.within(value, halved)
 
