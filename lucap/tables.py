@@ -114,12 +114,13 @@ def predictions(transitions, loads, grid):
     return along["transition"], along["load"]
 
 
-def misses(interpolated, simulated):
-    """How far an interpolated value is off, as (error, bound); it misses when error exceeds bound."""
+def misses(interpolated, simulated, share=MISS_SHARE, floor=MISS_FLOOR):
+    """How far an interpolated value is off, as (error, bound); it misses when error exceeds bound, the
+    greater of share of the simulated value and floor."""
     for value, what in ((interpolated, "interpolated"), (simulated, "simulated")):
         if not finite(value):
             raise BenchError(f"the {what} value {value!r} is not a finite number")
-    return abs(interpolated - simulated), max(MISS_SHARE * abs(simulated), MISS_FLOOR)
+    return abs(interpolated - simulated), max(share * abs(simulated), floor)
 
 
 def parts(ratio):

@@ -7,7 +7,6 @@ from functools import partial
 from lucap import sense, tables
 from lucap.engine.pool import gather
 from lucap.errors import BenchError
-from lucap.files import finite
 
 SHARE = 0.05             # a table misses an unseen point by more than this share of the simulated value
 FLOOR = 2e-12            # and by more than this many seconds
@@ -27,10 +26,7 @@ def points(transitions, loads):
 
 def misses(interpolated, simulated):
     """(error, bound) of a table value against the simulated one; it misses when error exceeds bound."""
-    for value, what in ((interpolated, "interpolated"), (simulated, "simulated")):
-        if not finite(value):
-            raise BenchError(f"the {what} value {value!r} is not a finite number")
-    return abs(interpolated - simulated), max(SHARE * abs(simulated), FLOOR)
+    return tables.misses(interpolated, simulated, SHARE, FLOOR)
 
 
 def worst(found, name, error, bound, what):
