@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_cache.py : tests of the bench cache and the bench key
 # ----------------------------------------------------------------------------
-import math
 import os
 import sqlite3
 import subprocess
@@ -224,8 +223,12 @@ DAMAGED_ROWS = pytest.mark.parametrize("figures, problem", [
     ('{"dc_y": null}', "holds null as its figure dc_y, not a number"),
     ('{"dc_y": true}', "holds true as its figure dc_y, not a number"),
     ('{"dc_y": [1.8]}', "holds [1.8] as its figure dc_y, not a number"),
+    ('{"dc_y": NaN}', "holds NaN as its figure dc_y, not a finite number"),
+    ('{"dc_y": 1e999}', "holds Infinity as its figure dc_y, not a finite number"),
+    ('{"dc_y": -Infinity}', "holds -Infinity as its figure dc_y, not a finite number"),
+    ('{"dc_z": 0.5, "dc_y": NaN}', "holds NaN as its figure dc_y, not a finite number"),
 ], ids=["cut short", "plain text", "list", "number", "json null", "sql null", "string value", "null value",
-        "boolean value", "list value"])
+        "boolean value", "list value", "nan", "past the largest", "minus infinity", "nan after a number"])
 
 
 def damage_row(path, key, figures):
@@ -273,14 +276,21 @@ def test_a_row_without_exactly_the_bench_figures_is_a_damaged_cache(tmp_path, st
     cache.close()
 
 
-def test_a_row_of_numbers_is_served_whatever_their_value(tmp_path):
+def test_a_row_of_finite_numbers_is_served_whatever_their_size(tmp_path):
     cache = Cache(tmp_path / "cache.sqlite")
-    stored = {"q": -1.25e-15, "n": 3, "big": 1e300, "nan": float("nan"), "inf": float("-inf")}
+    stored = {"q": -1.25e-15, "n": 3, "big": 1.7976931348623157e308, "tiny": 5e-324}
     cache.put_many([("k1", "edge", stored)])
-    for names in (("q", "n", "big", "nan", "inf"), None):
-        found = cache.get("k1", names)
-        assert math.isnan(found.pop("nan"))
-        assert found == {"q": -1.25e-15, "n": 3, "big": 1e300, "inf": float("-inf")}
+    for names in (("q", "n", "big", "tiny"), None):
+        assert cache.get("k1", names) == stored
+    cache.close()
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")], ids=["nan", "infinity"])
+def test_a_figure_that_is_not_finite_is_never_stored(tmp_path, value):
+    cache = Cache(tmp_path / "cache.sqlite")
+    with pytest.raises(ValueError, match="not JSON compliant"):
+        cache.put_many([("k1", "edge", {"q": 1.0}), ("k2", "edge", {"q": value})])
+    assert cache.count() == 0
     cache.close()
 
 
@@ -309,7 +319,9 @@ def logic_key():
     ("1.8", "holds a JSON number in place of an object of figures"),
     ("null", "holds a JSON null in place of an object of figures"),
     ('{"dc_y": "1.8"}', 'holds "1.8" as its figure dc_y, not a number'),
-], ids=["cut short", "list", "number", "null", "string value"])
+    ('{"dc_y": NaN}', "holds NaN as its figure dc_y, not a finite number"),
+    ('{"dc_y": 1e999}', "holds Infinity as its figure dc_y, not a finite number"),
+], ids=["cut short", "list", "number", "null", "string value", "nan", "past the largest"])
 def test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice(tmp_path, logic_key, figures, problem):
     key, label, names = logic_key
     assert names == ("dc_y",)

@@ -123,3 +123,18 @@ def test_a_window_open_at_the_last_stage_gives_the_last_figures():
     ngspice = Staged({"tran": PAUSED, "resume": RESUMED},
                      {"let stage0": {"level": [0.1]}, "let stage1": {"level": [0.2]}, "let stage2": {"level": [0.3]}})
     assert run_bench(ngspice, staged_bench()) == {"level": 0.3}
+
+
+# ---- figures that are not finite ---------------------------------------------
+@pytest.mark.parametrize("value, shown", [(float("nan"), "nan"), (float("inf"), "inf"), (float("-inf"), "-inf")])
+def test_a_figure_that_is_not_finite_fails_the_bench(value, shown):
+    ngspice = Scripted({})
+    ngspice.vectors = {"level": [value]}
+    with pytest.raises(BenchError, match=f"the meas vector level is {shown}, not a finite number"):
+        run_bench(ngspice, bench())
+
+
+def test_the_largest_finite_figure_is_kept():
+    ngspice = Scripted({})
+    ngspice.vectors = {"level": [1.7976931348623157e308]}
+    assert run_bench(ngspice, bench()) == {"level": 1.7976931348623157e308}

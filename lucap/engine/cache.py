@@ -2,6 +2,7 @@
 # cache.py : bench results keyed by a hash of the deck
 # ----------------------------------------------------------------------------
 import json
+import math
 import sqlite3
 from pathlib import Path
 
@@ -34,6 +35,9 @@ def stored_figures(text, names=None):
     for name, value in figures.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"holds {json.dumps(value)} as its figure {name}, not a number")
+        # no finished bench is stored with NaN or Infinity, so one of them marks a damaged row
+        if not math.isfinite(value):
+            raise ValueError(f"holds {json.dumps(value)} as its figure {name}, not a finite number")
     if names is not None and set(figures) != set(names):
         raise ValueError(f"holds the figures {', '.join(sorted(figures)) or 'none'}, "
                          f"not {', '.join(sorted(names))}")
@@ -110,7 +114,8 @@ class Cache:
         try:
             with self.db:
                 self.db.executemany("insert or replace into bench values (?, ?, ?)",
-                                    [(key, label, json.dumps(figures)) for key, label, figures in rows])
+                                    [(key, label, json.dumps(figures, allow_nan=False))
+                                     for key, label, figures in rows])
         except sqlite3.ProgrammingError:
             raise
         except sqlite3.DatabaseError as error:

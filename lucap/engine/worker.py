@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # worker.py : worker process loop and ngspice error-stream rules
 # ----------------------------------------------------------------------------
+import math
 import multiprocessing
 import multiprocessing.connection
 import os
@@ -56,6 +57,8 @@ def run_bench(ngspice, bench):
                 continue
             if final or bench.until(figures):
                 break
+        if broken := [name for name, value in figures.items() if not math.isfinite(value)]:
+            raise BenchError(f"the meas vector {broken[0]} is {figures[broken[0]]}, not a finite number")
         ngspice.command("destroy all")
         return figures
     except BenchError as error:
