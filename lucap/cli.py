@@ -79,6 +79,10 @@ def characterise(args):
     if twice := repeated(args.cell or [], kit.full_name):
         raise InputError(f"--cell {kit.full_name(twice[1])} is given twice"
                          + (f" (as {twice[0]} and {twice[1]})" if twice[0] != twice[1] else ""))
+    for name in args.corner or []:
+        if name not in cell_list.corners:
+            raise InputError(f"--corner {name} is not a corner of {args.cells}, whose corners are "
+                             f"{', '.join(cell_list.corners)}")
     listed = [kit.full_name(name) for name in cell_list.cells]
     for name in args.cell or []:
         if kit.full_name(name) not in listed:

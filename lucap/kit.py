@@ -4,6 +4,7 @@
 import os
 import re
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
@@ -112,7 +113,9 @@ def read_cell_list(path):
         raise InputError(f"{path}: corner '{twice[0]}' is listed twice")
 
     # cells
-    if not data["cells"] or not all(isinstance(cell, str) and cell for cell in data["cells"]):
+    if not data["cells"]:
+        raise InputError(f"{path}: 'cells' is empty, so there is no cell to characterise")
+    if not all(isinstance(cell, str) and cell for cell in data["cells"]):
         raise InputError(f"{path}: 'cells' must be a list of cell names")
     if twice := repeated(data["cells"], lambda cell: full_name(data["library"], cell)):
         raise InputError(f"{path}: cell '{full_name(data['library'], twice[1])}' is listed twice"
@@ -297,10 +300,23 @@ class Kit:
             self._liberty[corner_name] = self.liberty(corner_name).read_text()
         return self._liberty[corner_name]
 
+    @contextmanager
+    def _reading(self, corner_name):
+        """A Liberty error raised in the block names the kit file it was read from."""
+        try:
+            yield
+        except InputError as error:
+            raise InputError(f"{self.liberty(corner_name)}: {error}") from None
+
     def header(self, corner):
-        return read_header(self.liberty_text(corner.header))
+        with self._reading(corner.header):
+            return read_header(self.liberty_text(corner.header))
 
     def grids(self, corner, cell, timing_type="combinational"):
+        with self._reading(corner.header):
+            return self._grids(corner, cell, timing_type)
+
+    def _grids(self, corner, cell, timing_type):
         """{output: (transitions, loads)} from the kit's delay tables of one timing type of the cell, in ns
         and pF. For combinational arcs every output must have one; three-state groups carry other load grids."""
         text = libparse.cell_text(self.liberty_text(corner.header), cell.name)

@@ -122,6 +122,22 @@ def test_unknown_corner_option_exits_2(tmp_path):
     assert done.returncode == 2
 
 
+@pytest.mark.parametrize("listed, asked", [
+    (["tt_025C_1v80"], "ss_125C_1v60"),
+    (["ss_125C_1v60"], "tt_025C_1v80"),
+    (["tt_025C_1v80", "ff_n40C_1v95"], "ss_125C_1v60"),
+], ids=["ss on a tt list", "tt on an ss list", "ss on a tt and ff list"])
+def test_corner_option_outside_the_cell_list_exits_2_at_once(tmp_path, listed, asked):
+    corners = ", ".join(f'"{name}"' for name in listed)
+    cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace('["tt_025C_1v80"]', f"[{corners}]"))
+    out = tmp_path / "out"
+    done = characterise(cells, out, "--corner", asked)
+    assert done.returncode == 2, done.stderr
+    assert done.stderr == (f"lucap: error: --corner {asked} is not a corner of {cells}, whose corners are "
+                           f"{', '.join(listed)}\n")
+    assert not out.exists()
+
+
 def test_missing_cell_list_exits_2(tmp_path):
     done = characterise(tmp_path / "absent.toml", tmp_path / "out")
     assert done.returncode == 2
@@ -144,7 +160,10 @@ def test_cell_list_that_is_not_utf8_exits_2(tmp_path):
     ('["nor4b_1"]', '["nor4b_1", "sky130_fd_sc_hd__nor4b_1"]', "cell 'sky130_fd_sc_hd__nor4b_1' is listed twice"),
     ('["tt_025C_1v80"]', '["tt_025C_1v80", "tt_025C_1v80"]', "corner 'tt_025C_1v80' is listed twice"),
     ('["tt_025C_1v80"]', "[]", "'corners' names no corner"),
-], ids=["cell twice", "cell short and full", "corner twice", "no corner"])
+    ('["nor4b_1"]', "[]", "'cells' is empty, so there is no cell to characterise"),
+    ('["nor4b_1"]', '["nor4b_1", ""]', "'cells' must be a list of cell names"),
+    ('["nor4b_1"]', '["nor4b_1", 4]', "'cells' must be a list of cell names"),
+], ids=["cell twice", "cell short and full", "corner twice", "no corner", "no cell", "empty name", "number"])
 def test_cell_list_with_repeated_or_empty_entries_exits_2(tmp_path, old, new, message):
     cells = write_text(tmp_path / "cells.toml", GOOD_LIST.replace(old, new))
     out = tmp_path / "out"

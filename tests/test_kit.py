@@ -355,3 +355,33 @@ def test_cell_list_that_is_a_folder(tmp_path):
     with pytest.raises(InputError, match="the cell list cannot be read") as caught:
         read_cell_list(folder)
     assert str(folder) in str(caught.value) and caught.value.exit_code == 2
+
+
+# ---- kit Liberty cut short -------------------------------------------------
+def cut_kit(tmp_path, kit, corner, mark, extra):
+    """A kit folder whose Liberty of the corner ends extra characters after mark; the rest is linked."""
+    reference = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    for folder in ("spice", "verilog", "lef"):
+        (reference / folder).parent.mkdir(parents=True, exist_ok=True)
+        (reference / folder).symlink_to(kit.reference / folder)
+    text = kit.liberty_text(corner.header)
+    path = reference / "lib" / f"sky130_fd_sc_hd__{corner.header}.lib"
+    path.parent.mkdir()
+    path.write_text(text[:text.index(mark) + extra])
+    return Kit(root=tmp_path), path
+
+
+def test_a_kit_liberty_cut_inside_a_cell_is_named(tmp_path, kit, tt):
+    cut, path = cut_kit(tmp_path, kit, tt, 'cell ("sky130_fd_sc_hd__a2111oi_4")', 2000)
+    with pytest.raises(InputError) as caught:
+        cut.grids(tt, cut.cell("nor4b_1"))
+    assert str(caught.value) == f"{path}: cell sky130_fd_sc_hd__a2111oi_4 is not closed in the Liberty text"
+    assert caught.value.exit_code == 2
+
+
+def test_a_kit_liberty_cut_inside_its_header_is_named(tmp_path, kit, tt):
+    cut, path = cut_kit(tmp_path, kit, tt, "normalized_driver_waveform", 40)
+    with pytest.raises(InputError) as caught:
+        cut.header(tt)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert caught.value.exit_code == 2
