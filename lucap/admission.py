@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # admission.py : which cells of a cell list enter the merged library
 # ----------------------------------------------------------------------------
+import hashlib
 import json
+import re
 from dataclasses import dataclass, field
 
 from lucap import libparse, pending, verdict
@@ -55,8 +57,15 @@ def judge(out, name, corner):
     verdict.check_digest(data, path, "liberty_sha256", library, content)
     report_bytes = read_bytes(report, "Lucap report")
     verdict.check_digest(data, path, "report_sha256", report, report_bytes)
+    record = report_record(report_bytes, report)
+    arcs = arcs_left_out(record, report)
+    written = record.get("liberty_sha256")
+    if not isinstance(written, str) or not re.fullmatch(r"[0-9a-f]{64}", written):
+        raise InputError(f"{report}: the report holds no liberty_sha256 of the Liberty file that characterise wrote")
+    if written != hashlib.sha256(content).hexdigest():
+        raise InputError(f"{library}: the Liberty file is not the one that characterise wrote (its SHA-256 differs "
+                         f"from the liberty_sha256 of {report}); characterise the cell again")
     text = decoded(content, library, "Liberty file")
-    arcs = arcs_left_out(report_bytes, report)
 
     # pins
     required, present = liberty_pins(text, library, name)
@@ -65,12 +74,22 @@ def judge(out, name, corner):
     return found, text, arcs
 
 
-def arcs_left_out(content, path):
-    """The report's arcs_left_out, each with pin, output and reason."""
+def report_record(content, path):
+    """The report's JSON object."""
     try:
         record = json.loads(decoded(content, path, "Lucap report"))
+    except ValueError:
+        record = None
+    if not isinstance(record, dict):
+        raise InputError(f"{path}: the report cannot be read as a JSON object")
+    return record
+
+
+def arcs_left_out(record, path):
+    """The report's arcs_left_out, each with pin, output and reason."""
+    try:
         misses = record["arcs_left_out"]
-    except (ValueError, KeyError, TypeError):
+    except KeyError:
         raise InputError(f"{path}: the report has no readable arcs_left_out list") from None
     if not isinstance(misses, list) or not all(
             isinstance(miss, dict) and all(isinstance(miss.get(key), str) and miss.get(key)

@@ -200,10 +200,15 @@ def cell_group(writer, result):
     writer.close()
 
 
-def write_cell(path, result, comments):
-    """One whole library holding one cell, written to a temporary name and renamed."""
+def cell_library(result, comments):
+    """The text of one whole library holding one cell."""
     writer = Writer()
     header(writer, result.setup, comments, templates(result))
     cell_group(writer, result)
     writer.close()
-    return write_text(path, "\n".join(writer.lines) + "\n")
+    return "\n".join(writer.lines) + "\n"
+
+
+def write_cell(path, result, comments):
+    """One whole library holding one cell, written to a temporary name and renamed."""
+    return write_text(path, cell_library(result, comments))

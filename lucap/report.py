@@ -182,11 +182,14 @@ def cell_text(record):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(folder, result, run, generated=None):
-    """The JSON and text reports of a cell; generated is the line that names the tool, run and command."""
+def write_cell(folder, result, run, generated=None, liberty_sha256=None):
+    """The JSON and text reports of a cell; generated is the line that names the tool, run and command, and
+    liberty_sha256 the digest of the Liberty file written with the report."""
     record = cell_record(result, run)
     if generated:
         record["generated"] = generated
+    if liberty_sha256:
+        record["liberty_sha256"] = liberty_sha256
     write_text(Path(folder) / f"{result.setup.cell.name}.json", json.dumps(record, indent=1) + "\n")
     write_text(Path(folder) / f"{result.setup.cell.name}.txt", cell_text(record))
     return record

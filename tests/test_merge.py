@@ -52,11 +52,27 @@ def write_verdict(out, name, corner, word="pass", misses=(), changes=None):
     return write_text(out / "proof" / corner / f"{name}.json", json.dumps(data))
 
 
-def prove_again(out):
-    """Renew the digests of every verdict, as a proof run after an edited Liberty file would."""
+def record_written(out, name, corner):
+    """Set the report's liberty_sha256 to the Liberty file as it stands, as characterise records the file
+    that it writes."""
+    report = report_path(out, name, corner)
+    try:
+        record = json.loads(report.read_text())
+    except (OSError, ValueError):
+        return
+    if isinstance(record, dict):
+        record["liberty_sha256"] = digest(liberty_path(out, name, corner))
+        report.write_text(json.dumps(record) + "\n")
+
+
+def prove_again(out, written=True):
+    """Renew the digests of every verdict, as a proof run after an edited file would. Where written is true
+    the reports record the Liberty files as they stand, as though characterise had written the edited ones."""
     for path in (out / "proof").rglob("*.json"):
         data = json.loads(path.read_text())
         corner, name = path.parent.name, path.stem
+        if written:
+            record_written(out, name, corner)
         data["liberty_sha256"] = digest(liberty_path(out, name, corner))
         data["report_sha256"] = digest(report_path(out, name, corner))
         path.write_text(json.dumps(data))
@@ -83,7 +99,8 @@ def out(tmp_path, nor4b_setup, ebufn_result):
         liberty.write_cell(folder / "cells" / corner / f"{EBUFN}.lib", ebufn_result(), ["ebufn_8"])
         for name in (NOR4B, EBUFN):
             write_text(report_path(folder, name, corner),
-                       json.dumps({"cell": name, "corner": corner, "arcs_left_out": []}) + "\n")
+                       json.dumps({"cell": name, "corner": corner, "arcs_left_out": [],
+                                   "liberty_sha256": digest(liberty_path(folder, name, corner))}) + "\n")
             write_verdict(folder, name, corner)
     write_text(tmp_path / "cells.toml", CELL_LIST)
     return folder
@@ -386,6 +403,7 @@ def test_a_proof_of_one_pin_does_not_admit_a_cell_whose_other_pin_was_cut(out, c
     before = pin_capacitance(library, NOR4B, "B")
     library.write_text(scaled(library.read_text(), 0.1, "B"))
     assert pin_capacitance(library, NOR4B, "B") == pytest.approx(before / 10, rel=1e-5)
+    record_written(out, NOR4B, CORNERS[0])
     path = write_verdict(out, NOR4B, CORNERS[0], changes={"pins": ["A"]})
     assert run_merge(out) == 2
     assert f"{path}: the proof verdict leaves B, C, D_N of {library} unproved (it proved A)" \
@@ -505,6 +523,52 @@ def test_different_headers_fail(out, capsys):
     prove_again(out)
     assert run_merge(out) == 2
     assert "header differs" in capsys.readouterr().err
+    assert not merged(out).exists()
+
+
+# ---- Liberty file as characterise wrote it ----------------------------------
+@pytest.mark.parametrize("edit", [lambda text: text + " ", lambda text: text.replace("1.8", "1.7", 1),
+                                  lambda text: scaled(text, 0.5, "A")],
+                         ids=["one space more", "one digit", "a pin scaled"])
+def test_a_liberty_file_edited_after_characterisation_is_refused_though_proved_again(out, capsys, edit):
+    library = liberty_path(out, NOR4B)
+    library.write_text(edit(library.read_text()))
+    prove_again(out, written=False)
+    assert run_merge(out) == 2
+    assert capsys.readouterr().err == (
+        f"lucap: error: {library}: the Liberty file is not the one that characterise wrote (its SHA-256 differs "
+        f"from the liberty_sha256 of {report_path(out, NOR4B)}); characterise the cell again\n")
+    assert not merged(out).exists()
+
+
+def test_a_three_state_file_that_lost_its_three_state_line_is_refused(out, capsys):
+    library = liberty_path(out, EBUFN, CORNERS[1])
+    line = '            three_state : "(TE_B)";\n'
+    text = library.read_text()
+    assert text.count(line) == 1
+    library.write_text(text.replace(line, ""))
+    prove_again(out, written=False)
+    assert run_merge(out, corner=CORNERS[0]) == 2
+    assert f"{library}: the Liberty file is not the one that characterise wrote" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("written", [None, "", 12, "ab" * 31 + "a", "AB" * 32, "g" * 64, "other cell"],
+                         ids=["missing", "empty", "number", "63 digits", "upper case", "not hex", "other cell"])
+def test_a_report_without_a_sound_digest_of_the_liberty_file_is_refused(out, capsys, written):
+    report = report_path(out, NOR4B)
+    record = json.loads(report.read_text())
+    if written is None:
+        del record["liberty_sha256"]
+    else:
+        record["liberty_sha256"] = digest(liberty_path(out, EBUFN)) if written == "other cell" else written
+    report.write_text(json.dumps(record) + "\n")
+    prove_again(out, written=False)
+    assert run_merge(out) == 2
+    err = capsys.readouterr().err
+    if written == "other cell":
+        assert f"{liberty_path(out, NOR4B)}: the Liberty file is not the one that characterise wrote" in err
+    else:
+        assert f"{report}: the report holds no liberty_sha256 of the Liberty file that characterise wrote" in err
     assert not merged(out).exists()
 
 
@@ -795,13 +859,17 @@ def test_a_garbled_list_of_arcs_left_out_fails(out, tmp_path, capsys, misses):
     assert not merged(out).exists()
 
 
-@pytest.mark.parametrize("text", [json.dumps({"cell": NOR4B, "corner": CORNERS[0]}), "{", "[]", ""],
-                         ids=["no list", "open brace", "list", "empty"])
-def test_a_report_without_a_readable_list_of_arcs_left_out_fails(out, tmp_path, capsys, text):
+@pytest.mark.parametrize("text, problem", [
+    (json.dumps({"cell": NOR4B, "corner": CORNERS[0]}), "has no readable arcs_left_out list"),
+    ("{", "cannot be read as a JSON object"),
+    ("[]", "cannot be read as a JSON object"),
+    ("", "cannot be read as a JSON object"),
+], ids=["no list", "open brace", "list", "empty"])
+def test_a_report_without_a_readable_list_of_arcs_left_out_fails(out, tmp_path, capsys, text, problem):
     report = write_text(report_path(out, NOR4B, CORNERS[0]), text + "\n")
     prove_again(out)
     assert run_merge(out, pending=pending_rows(tmp_path, NOR4B, CORNERS)) == 2
-    assert f"{report}: the report has no readable arcs_left_out list" in capsys.readouterr().err
+    assert f"{report}: the report {problem}" in capsys.readouterr().err
     assert not merged(out).exists()
 
 

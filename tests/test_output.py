@@ -2,6 +2,8 @@
 # test_output.py : writes on read-only and full file systems, run lock
 # ----------------------------------------------------------------------------
 import contextlib
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -245,3 +247,10 @@ def test_a_cache_on_a_full_file_system_refuses_the_write_and_keeps_its_rows(tmp_
             cache.put_many([(f"new{number}", "label", {"q": "x" * 1000}) for number in range(200)])
         cache.close()
         assert len(rows(folder)) == 10
+
+
+# ---- digest of the written Liberty file ------------------------------------
+def test_the_report_records_the_digest_of_the_liberty_file_written_with_it(earlier):
+    library = earlier / "cells" / CORNER / f"{INV}.lib"
+    record = json.loads((earlier / "reports" / CORNER / f"{INV}.json").read_text())
+    assert record["liberty_sha256"] == hashlib.sha256(library.read_bytes()).hexdigest()

@@ -22,7 +22,7 @@ The proof is a separate package (`python -m proof`) that checks the written capa
 | 2 | the proof could not run (a missing or garbled file, an ngspice failure) | stops |
 | 130 | interrupted by Ctrl-C | stops |
 
-The merge reads the verdict of every written cell at every corner of the cell list. A cell that missed at any corner is left out of every corner's library, and the merge prints each miss with its pin, edge, side-input state and error. A cell is admitted only when its verdict was written for the Liberty file and report as they stand (their SHA-256 in the verdict) and proved every input and three-state pin of the Liberty file. A verdict that is missing, does not parse, names another cell or corner, carries a word other than `pass` or `miss`, judged other bytes of either file or left a pin unproved fails the merge with exit 2.
+The merge reads the verdict of every written cell at every corner of the cell list. A cell that missed at any corner is left out of every corner's library, and the merge prints each miss with its pin, edge, side-input state and error. A cell is admitted only when its Liberty file is byte for byte the one that `characterise` wrote (its SHA-256 in the report), its verdict was written for the Liberty file and report as they stand (their SHA-256 in the verdict), and the verdict proved every input and three-state pin of the Liberty file. A Liberty file edited after characterisation, and a verdict that is missing, does not parse, names another cell or corner, carries a word other than `pass` or `miss`, judged other bytes of either file or left a pin unproved, fail the merge with exit 2.
 
 `make test` runs the pytest suite, then characterises the CI sample `cells/ci.toml` afresh (every bench simulated, the cache renewed), proves and merges it, has it judged by `signoff run signoff/lucap.toml`, and finally runs `lucap pending`, which prints `signoff/pending` and fails when an accuracy check stands on it. CI runs `.ci/run`, which calls `make test`.
 
