@@ -36,13 +36,14 @@ The project needs the tools below.
 | ngspice 45 with libngspice | every simulation; the shared library is found by the loader or named by `LUCAP_NGSPICE` | `.ci/run` (ngspice, libngspice0) |
 | liberty-parser | the proof's Liberty reader | `make` (from PyPI into `.venv`) |
 | sky130A kit under `$PDK_ROOT` | netlists, device models, Liberty headers and grids, LEF areas, Verilog models | the user; CI fails when `PDK_ROOT` is unset |
-| Icarus Verilog | tests compare discovered functions with the kit's Verilog models | `.ci/run` (iverilog) |
-| OpenSTA and Yosys | signoff reads the written Liberty with both | `.ci/run` (opensta, yosys) |
+| Icarus Verilog 12.0 | tests compare discovered functions with the kit's Verilog models | `.ci/run` (iverilog) |
+| OpenSTA 3.1.0 and Yosys 0.69 | signoff reads the written Liberty with both | `.ci/run` (opensta, yosys) |
+| C compiler | the version check's tests build a stand-in libngspice | `.ci/run` (gcc) |
 | GNU make | the targets below | `.ci/run` (make) |
 | git, rsync | git names the run in every written file | `.ci/run` (git, rsync) |
 | `signoff` | the project's sign-off command | installed on the machine |
 
-`signoff` is a tool the project needs and cannot install itself, so CI fails without it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which is not a pass. `.ci/run` installs the missing Debian packages of the table with apt-get.
+`signoff` is a tool the project needs and cannot install itself, so CI fails without it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`, which is not a pass. `.ci/run` installs the missing Debian packages of the table with apt-get. It then runs `.ci/versions`, which fails with one line for each tool or libngspice that is missing, prints no version it can read, or is older than the release named in the table, the oldest that the project was run with.
 
 ## Outputs
 
