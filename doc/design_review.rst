@@ -637,3 +637,53 @@ Refinement moved to a prediction from the grid and one probe per interval and li
      - medium
      - The prediction only cuts early and never passes an interval, the per-axis level of 40% of the sign-off bound is kept because the centre error sums both axes, and the axis limit rises from 13 to 20 points. An interval with neighbours on both sides takes the mean of its two curvatures.
      - ``tests/test_tables.py``: the prediction is exact on a quadratic, low on a square root, just under and past each level, and the mean in both orders; the 19-point axis still cuts and the 20-point axis is full. ``tests/test_arcs.py``: a knee that the prediction misses is cut by its probe, and a miss on 20 points leaves the arc out. Run 8e3da5a: inv_1 A to Y is written (11 by 12 and 12 by 15), and its unseen points are within 0.76 ps of ngspice against 2 ps.
+
+12. Cases of the review of release 2
+====================================
+
+A probe of the repairs of release 1 and of the timing arcs was run at review on copies of the project, as a new user would run it. Every earlier failure (F1 to F14) behaved as its row says, and so did a Ctrl-C during the arcs. The table below holds the seven cases that did not, with their mends. Each covering test fails on the code before its mend, except where the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R7
+     - One cache row of inv_1 set to ``{"dc_y": NaN}``, or to ``1e999``, then a rerun: exit 1, the cell failed for a wrong reason ("an output level is missing from the DC runs") with a ``.failed`` file, and ``make lib``, which accepts exit 1, left the cell out without a word.
+     - medium
+     - A served figure must be a finite number, so NaN and Infinity (which ``1e999`` becomes) give the damaged-row message with its ``--fresh`` advice, exit 2. A bench whose figure comes back from ngspice as NaN or Infinity now fails as a bench and is never stored, and the cache refuses to store one.
+     - ``tests/test_cache.py``: four rows of the damaged-row test and two of ``test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice``, and ``test_a_figure_that_is_not_finite_is_never_stored``; ``tests/test_error_lines.py``: ``test_a_figure_that_is_not_finite_fails_the_bench``. The earlier test that served NaN and Infinity from a row is replaced by one that serves the largest and least finite numbers.
+   * - R8
+     - PENDING-R8
+     - medium
+     - PENDING-R8
+     - PENDING-R8
+   * - R9
+     - buf_1's timing group without ``when`` deleted by hand from its per-cell Liberty file, the proof run again (pass), then the merge: exit 0, and buf_1 entered the library with one of its two timing groups.
+     - high
+     - ``characterise`` records the SHA-256 of the Liberty text in the report written with it (``liberty_sha256``), and the merge admits a cell only when its Liberty file has that digest, so an edited file is refused naming it and the report, exit 2. A report without a sound digest is refused too.
+     - ``tests/test_merge.py``: ``test_a_liberty_file_edited_after_characterisation_is_refused_though_proved_again`` (one space, one digit, one pin), ``test_a_three_state_file_that_lost_its_three_state_line_is_refused``, ``test_a_report_without_a_sound_digest_of_the_liberty_file_is_refused``; ``tests/test_output.py``: the digest of a real inv_1 run equals that of its file.
+   * - R10
+     - PENDING-R10
+     - low
+     - PENDING-R10
+     - PENDING-R10
+   * - R11
+     - ``characterise --corner ss_125C_1v60`` on a cell list that holds tt only was accepted, ran for 409 s and wrote files that ``merge --corner`` then refused.
+     - low
+     - Exit 2 at once, naming the corner and the list's corners, before the cache is opened.
+     - ``tests/test_cli.py``: ``test_corner_option_outside_the_cell_list_exits_2_at_once`` (three lists).
+   * - R12
+     - ``cells = []`` gave "'cells' must be a list of cell names", and a kit Liberty cut short gave "cell sky130_fd_sc_hd__a2111oi_4 is not closed in the Liberty text" with no file named.
+     - low
+     - The message says that the list is empty. Every error met while the kit Liberty's header or grids are read is given with the file's path.
+     - ``tests/test_cli.py``: the "no cell" row of ``test_cell_list_with_repeated_or_empty_entries_exits_2``; ``tests/test_kit.py``: ``test_a_kit_liberty_cut_inside_a_cell_is_named``, ``test_a_kit_liberty_cut_inside_its_header_is_named``.
+   * - R13
+     - ``.ci/packages`` under a PATH without the folder of the installed tools listed ngspice, yosys and opensta as missing, so ``.ci/run`` would install Debian's ngspice 44.2, Yosys 0.52 and an older OpenSTA while the README needs ngspice 45.
+     - medium
+     - After the apt step ``.ci/run`` runs ``.ci/versions``, which reads the version of Python, ngspice, libngspice (through its own ``version -s`` command), Icarus Verilog, Yosys and OpenSTA, compares each field as a whole number with the least version that the README's Tools table names, and fails with one line for each tool that is missing, older or prints no version that can be read.
+     - ``tests/test_ci.py``: stand-in tools and a stand-in libngspice just below, at and above each least version, versions that a text comparison would order wrongly in both directions, garbled and empty output, a failing exit, a crashing library and a missing tool, the figures of the README against the script, and the order of the steps in a copy of ``.ci/run``.
