@@ -409,7 +409,7 @@ def test_written_liberty_records_no_absolute_path(tmp_path, monkeypatch, ebufn_r
     result.ok, result.error = True, ""
     monkeypatch.setattr(lucap.engine.pool, "Pool", StandInPool)
     monkeypatch.setattr(lucap.characterise, "characterise", lambda kit, cells, corner, pool, unseen=(): [result])
-    monkeypatch.setattr(report, "write_cell", lambda folder, result, run, generated=None: None)
+    monkeypatch.setattr(report, "write_cell", lambda folder, result, run, generated=None, liberty_sha256=None: None)
     cells = write_text(tmp_path / "project" / "cells" / "list.toml", GOOD_LIST.replace("nor4b_1", "ebufn_8"))
     monkeypatch.chdir(tmp_path / "project")
     out = tmp_path / "project" / "build"
