@@ -12,9 +12,9 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from proof import deck, judge, kit, liberty, logic, verdict
+from proof import deck, files, judge, kit, liberty, logic, verdict
 from proof.errors import ProofError
-from proof.run import Runner, run_all, run_deck, version
+from proof.run import Runner, Stopped, run_all, run_deck, version
 
 FEMTO = 1e-15
 INTERRUPTED = 130
@@ -133,20 +133,41 @@ def default_jobs():
         return os.cpu_count() or 1
 
 
+def take_interrupts(runner):
+    """SIGINT interrupts the runner from now on, rather than raising wherever the main thread happens to be."""
+    return signal.signal(signal.SIGINT, lambda number, frame: runner.interrupt())
+
+
 @contextmanager
 def interrupts(runner):
-    """Ctrl-C stops the runner rather than raising wherever the main thread happens to be."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
-    previous = signal.signal(signal.SIGINT, lambda number, frame: runner.stop())
+    previous = take_interrupts(runner)
     try:
         yield
     finally:
         signal.signal(signal.SIGINT, previous)
 
 
-def main(argv=None):
+def main(argv=None, runner=None):
+    """Exit status of the proof.
+
+    python -m proof passes the runner that it gave SIGINT to, and the process ends after the call. Any
+    other caller goes on after it, so SIGINT is the runner's for the length of the call alone.
+    """
+    if runner:
+        return command(argv, runner)
+    runner = Runner()
+    with interrupts(runner):
+        return command(argv, runner)
+
+
+def command(argv, runner):
+    """Exit status of one proof whose runner already takes SIGINT.
+
+    Every outcome, an error or a crash included, is an interruption once the runner was interrupted.
+    """
     parser = argparse.ArgumentParser(prog="proof", description="resistor-drive and AC proof of written pin capacitance")
     parser.add_argument("libraries", nargs="+", help="per-cell Liberty files, build/cells/CORNER/CELL.lib")
     parser.add_argument("--reports", help="folder of CORNER/CELL.json Lucap reports; default: beside cells/")
@@ -158,29 +179,47 @@ def main(argv=None):
                         help="prove every cell, also one whose verdict of an earlier run matches its files")
     args = parser.parse_args(argv)
     jobs = args.jobs if args.jobs is not None else default_jobs()
+
+    status, failure, standing = 2, None, []
     if not 1 <= jobs <= 256:
-        print("proof: error: --jobs must lie between 1 and 256", file=sys.stderr)
-        return 2
-    out = Path(args.out)
-    runner = Runner()
-    with interrupts(runner):
+        failure = "--jobs must lie between 1 and 256"
+    else:
         try:
-            return prove(args, jobs, out, runner)
+            status = prove(args, jobs, Path(args.out), runner, standing)
+        except Stopped:
+            status = INTERRUPTED
         except ProofError as error:
-            print(f"proof: error: {error}", file=sys.stderr)
-            return 2
+            failure = str(error)
         except Exception as error:       # a crash must never read as a miss, which is exit 1
-            print(f"proof: error: the proof crashed: {type(error).__name__}: {error}", file=sys.stderr)
-            return 2
+            failure = f"the proof crashed: {type(error).__name__}: {error}"
+
+    if status == INTERRUPTED or runner.interrupted.is_set():
+        print(interruption(standing, len(args.libraries)), file=sys.stderr, flush=True)
+        return INTERRUPTED
+    if failure:
+        print(f"proof: error: {failure}", file=sys.stderr, flush=True)
+        return 2
+    return status
 
 
-def prove(args, jobs, out, runner):
-    """One verdict per cell, each written as soon as its own decks have run; 0 when all passed, 1 on a miss."""
+def interruption(standing, count):
+    if len(standing) > 1:
+        kept = f"the verdicts of {', '.join(standing)} are kept"
+    else:
+        kept = f"the verdict of {standing[0]} is kept" if standing else "no verdict is kept"
+    return f"proof: interrupted; {kept}, {count - len(standing)} of {count} cells are left unproved"
+
+
+def prove(args, jobs, out, runner, standing):
+    """One verdict per cell, each written as soon as its own decks have run; 0 when all passed, 1 on a miss.
+
+    The cells whose verdicts stand are added to standing as they are kept or written.
+    """
     start = time.monotonic()
+    files.check_folder(out)
     proofs, kept = sort_cells(args, out)
 
     status = 0
-    standing = []
     for proof, record in kept:
         print(f"proof: {record['verdict']} {proof.name}: the verdict of an earlier run on the same Liberty file "
               f"and report is kept", flush=True)
@@ -193,17 +232,7 @@ def prove(args, jobs, out, runner):
         for proof in proofs:
             proof.build(out)
         status = max(status, run_cells(proofs, jobs, out, runner, standing, start))
-
-    if runner.stopped.is_set():
-        if len(standing) > 1:
-            kept_text = f"the verdicts of {', '.join(standing)} are kept"
-        else:
-            kept_text = f"the verdict of {standing[0]} is kept" if standing else "no verdict is kept"
-        unproved = len(args.libraries) - len(standing)
-        print(f"proof: interrupted; {kept_text}, {unproved} of {len(args.libraries)} cells are left unproved",
-              file=sys.stderr, flush=True)
-        return INTERRUPTED
-    return status
+    return INTERRUPTED if runner.stopped.is_set() else status
 
 
 def sort_cells(args, out):
@@ -220,7 +249,7 @@ def sort_cells(args, out):
             kit_sha256 = proof.read_kit(args.kit_root, read)
         except ProofError as error:
             path = Path(path)
-            (out / path.parent.name / f"{path.stem}.json").unlink(missing_ok=True)
+            files.remove(out / path.parent.name / f"{path.stem}.json")
             failure = failure or error
             continue
         record = None
@@ -232,7 +261,7 @@ def sort_cells(args, out):
             kept.append((proof, record))
         else:
             # a verdict left from an earlier run must not stand for this one if it stops early
-            proof.target(out).unlink(missing_ok=True)
+            files.remove(proof.target(out))
             proofs.append(proof)
     if failure:
         raise failure

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # run.py : ngspice batch runs, one process per deck
 # ----------------------------------------------------------------------------
+import contextlib
 import ctypes
 import os
 import re
@@ -12,6 +13,7 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
+from proof import files
 from proof.errors import ProofError
 
 VERSION = re.compile(r"\bngspice-\S+")
@@ -36,7 +38,9 @@ def simulator():
 def version():
     """The version word that ngspice -v prints, for example ngspice-45.
 
-    It runs in its own session, so that a Ctrl-C typed at the terminal reaches the proof alone.
+    It runs in its own session, so that a Ctrl-C typed at the terminal reaches the proof alone. A SIGINT
+    sent to the whole group can still reach it before it leaves the group, and its death by SIGINT is
+    then taken as the interruption of the proof (Stopped), not as a fault of ngspice.
     """
     try:
         done = subprocess.run([simulator(), "-v"], capture_output=True, text=True, errors="replace",
@@ -45,6 +49,8 @@ def version():
         raise ProofError(f"ngspice -v did not end within {VERSION_SECONDS} s") from None
     except OSError as error:
         raise ProofError(f"ngspice -v did not start: {error}") from None
+    if done.returncode == -signal.SIGINT:
+        raise Stopped
     found = VERSION.search(done.stdout)
     if done.returncode != 0 or not found:
         raise ProofError(f"ngspice -v exited with {done.returncode} and printed no version")
@@ -89,6 +95,7 @@ class Runner:
     def __init__(self):
         self.lock = threading.RLock()       # reentrant, because a second Ctrl-C can land inside stop()
         self.stopped = threading.Event()
+        self.interrupted = threading.Event()
         self.children = set()
 
     def start(self, command, **options):
@@ -100,15 +107,18 @@ class Runner:
             self.children.add(child)
         return child
 
-    def wait(self, child):
+    def communicate(self, child):
+        """(exit status, standard output, standard error) of a child started with two pipes."""
         try:
-            status = child.wait()
+            output, errors = child.communicate()
         finally:
             with self.lock:
                 self.children.discard(child)
-        if self.stopped.is_set():
-            raise Stopped
-        return status
+        return child.returncode, output, errors
+
+    def interrupt(self):
+        self.interrupted.set()
+        self.stop()
 
     def stop(self):
         self.stopped.set()
@@ -124,28 +134,46 @@ class Runner:
 def run_deck(lines, folder, names, runner=None):
     """Run one deck in its own folder with one thread; (figures, seconds).
 
-    Standard output and error go to two files, because ngspice writes its notes to the error stream
-    unbuffered, and in one file they cut printed figures in two.
+    The proof itself writes what ngspice prints to deck.log and deck.err, because ngspice drops a failed
+    write of its own output without a word. Standard output and error come through two pipes, as
+    ngspice writes its notes to the error stream unbuffered, and in one stream they cut printed figures
+    in two. A deck whose files cannot all be written is removed whole.
     """
     runner = runner or Runner()
     if runner.stopped.is_set():
         raise Stopped
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     deck, log, errors = folder / "deck.sp", folder / "deck.log", folder / "deck.err"
-    deck.write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    with open(log, "w") as output, open(errors, "w") as error_output:
-        child = runner.start([simulator(), "-b", deck.name], cwd=folder, stdout=output, stderr=error_output,
-                             stdin=subprocess.DEVNULL, env=environment)
-        status = runner.wait(child)
-    seconds = time.monotonic() - start
+    try:
+        files.make_folder(folder)
+        files.write_bytes(deck, ("\n".join(lines) + "\n").encode())
+        start = time.monotonic()
+        child = runner.start([simulator(), "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, env=environment)
+        status, output, error_output = runner.communicate(child)
+        seconds = time.monotonic() - start
+        files.write_bytes(log, output)
+        files.write_bytes(errors, error_output)
+    except ProofError:
+        for path in (deck, log, errors):
+            with contextlib.suppress(OSError):
+                path.unlink(missing_ok=True)
+        if runner.stopped.is_set():
+            raise Stopped from None
+        raise
+
+    if runner.stopped.is_set():
+        raise Stopped
+    if status == -signal.SIGINT:
+        # an ngspice that died by SIGINT stops the run as a Ctrl-C of the proof would
+        runner.interrupt()
+        raise Stopped
     if status != 0:
         raise ProofError(f"{deck}: ngspice exited with {status}")
     try:
-        figures(errors.read_text(errors="replace"), [])
-        return figures(log.read_text(errors="replace"), names), seconds
+        figures(error_output.decode(errors="replace"), [])
+        return figures(output.decode(errors="replace"), names), seconds
     except ProofError as error:
         raise ProofError(f"{log}: {error}") from None
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 import hashlib
 import json
-import os
 from pathlib import Path
+
+from proof import files
 
 FEMTO = 1e-15
 WORDS = ("pass", "miss")
@@ -73,10 +74,7 @@ def record_of(proof, comparisons, results):
 
 
 def write(path, record):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(temporary, path)
+    files.replace_bytes(path, (json.dumps(record, indent=1) + "\n").encode())
 
 
 # ---- earlier runs --------------------------------------------------------------

@@ -156,13 +156,14 @@ def test_a_failed_verdict_ends_the_run_at_once():
 
 def test_a_stop_ends_a_running_child_at_once():
     runner = Runner()
-    child = runner.start([sys.executable, "-c", "import time; time.sleep(30)"])
+    child = runner.start([sys.executable, "-c", "import time; time.sleep(30)"], stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE)
     began = time.monotonic()
     runner.stop()
-    with pytest.raises(Stopped):
-        runner.wait(child)
+    status, _, _ = runner.communicate(child)
     assert time.monotonic() - began < 2
-    assert child.returncode == -signal.SIGKILL
+    assert status == -signal.SIGKILL
+    assert runner.children == set()
 
 
 def test_no_deck_is_written_or_started_after_a_stop(tmp_path):
