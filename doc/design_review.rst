@@ -641,7 +641,7 @@ Refinement moved to a prediction from the grid and one probe per interval and li
 12. Cases of the review of release 2
 ====================================
 
-A probe of the repairs of release 1 and of the timing arcs was run at review on copies of the project, as a new user would run it. Every earlier failure (F1 to F14) behaved as its row says, and so did a Ctrl-C during the arcs. The table below holds the seven cases that did not, with their mends. Each covering test fails on the code before its mend, except where the column says otherwise.
+A probe of the repairs of release 1 and of the timing arcs was run at review on copies of the project, as a new user would run it. Every earlier failure (F1 to F14) behaved as its row says, and so did a Ctrl-C during the arcs. The table below holds the seven cases that did not, with their mends, and one case (R14) found while they were mended. Each covering test fails on the code before its mend, except where the column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -658,20 +658,25 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
      - A served figure must be a finite number, so NaN and Infinity (which ``1e999`` becomes) give the damaged-row message with its ``--fresh`` advice, exit 2. A bench whose figure comes back from ngspice as NaN or Infinity now fails as a bench and is never stored, and the cache refuses to store one.
      - ``tests/test_cache.py``: four rows of the damaged-row test and two of ``test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice``, and ``test_a_figure_that_is_not_finite_is_never_stored``; ``tests/test_error_lines.py``: ``test_a_figure_that_is_not_finite_fails_the_bench``. The earlier test that served NaN and Infinity from a row is replaced by one that serves the largest and least finite numbers.
    * - R8
-     - PENDING-R8
+     - ``python -m proof`` with ``--out`` on a read-only folder, and on a full disk: "the proof crashed: OSError", with no path named on the full disk, and a 4096-byte ``CELL.json.PID.tmp``, a partial ``deck.sp`` and empty ``deck.sp`` and ``deck.err`` files left. Once "the log lacks the figures" was printed instead, because ngspice's own writes to its log failed without a word.
      - medium
-     - PENDING-R8
-     - PENDING-R8
+     - Every write of the proof goes through one module that names the path and the system's reason and removes what it left. ``--out`` is made and one block is written to it before any deck runs. ngspice's output and error streams come back through two pipes and the proof writes ``deck.log`` and ``deck.err`` itself, so a full disk is reported as such. A deck whose files cannot all be written is removed whole, and a verdict is written through a temporary file that a failed write removes. Empty run folders of such a deck stay.
+     - ``tests/test_proof_disk.py``: a read-only ``--out`` that exists and one that must be made, a full ``--out`` that keeps an earlier verdict, a disk that fills under the first deck, a log or error log that does not fit, a verdict on a full and on a read-only disk, and an ``--out`` that is a file.
+   * - R14
+     - Found while R10 was mended, by reasoning and not by a probe of ``characterise``: ``lucap/__main__.py`` raises KeyboardInterrupt during its imports and blocks SIGINT only in the main thread, so a Ctrl-C that reaches a thread started by numpy's BLAS during the imports could still end in exit -2 or an import error.
+     - low
+     - None yet. The proof's entry point now notes a Ctrl-C during its imports and ends with exit 130 once they are done, and the same change suits ``lucap/__main__.py``.
+     - Not probed on ``characterise``. ``tests/test_interrupt.py`` sweeps Ctrl-C over the start of ``characterise`` and has passed in every CI run so far.
    * - R9
      - buf_1's timing group without ``when`` deleted by hand from its per-cell Liberty file, the proof run again (pass), then the merge: exit 0, and buf_1 entered the library with one of its two timing groups.
      - high
      - ``characterise`` records the SHA-256 of the Liberty text in the report written with it (``liberty_sha256``), and the merge admits a cell only when its Liberty file has that digest, so an edited file is refused naming it and the report, exit 2. A report without a sound digest is refused too.
      - ``tests/test_merge.py``: ``test_a_liberty_file_edited_after_characterisation_is_refused_though_proved_again`` (one space, one digit, one pin), ``test_a_three_state_file_that_lost_its_three_state_line_is_refused``, ``test_a_report_without_a_sound_digest_of_the_liberty_file_is_refused``; ``tests/test_output.py``: the digest of a real inv_1 run equals that of its file.
    * - R10
-     - PENDING-R10
+     - SIGINT to the proof about 0.7 s after its start, in about 100 tries: once "ngspice -v exited with -2 and printed no version", exit 2, and once a 15-line traceback, exit 130.
      - low
-     - PENDING-R10
-     - PENDING-R10
+     - A SIGINT sent to the process group reaches an ngspice child before it leaves the group, so an ngspice killed by SIGINT, and any failure once the run was stopped, counts as an interruption. The entry point takes SIGINT before its imports and only notes a Ctrl-C there, because a KeyboardInterrupt raised inside numpy or after an exec of a string ends in an import error or in exit -2, and the proof ends with exit 130 once the imports are done. The handler is never restored before the exit. A SIGINT that arrives after the outcome is decided changes nothing, so a failed run still exits 2 with its own line.
+     - ``tests/test_proof_interrupt.py``: ``ngspice -v`` and a deck killed by SIGINT, a Ctrl-C at the first line of ``main`` and one dropped by Python there, a failure after a stop, SIGTERM as the contrast, and a sweep of SIGINT to the process group over the first 1.6 s in 0.1 s steps. The sweep also passes on the code before the mend, because the races are narrower than its steps. 320 further tries at 10 ms and 2 ms steps on the mended code all ended with exit 130 and one line.
    * - R11
      - ``characterise --corner ss_125C_1v60`` on a cell list that holds tt only was accepted, ran for 409 s and wrote files that ``merge --corner`` then refused.
      - low
