@@ -662,11 +662,6 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
      - medium
      - Every write of the proof goes through one module that names the path and the system's reason and removes what it left. ``--out`` is made and one block is written to it before any deck runs. ngspice's output and error streams come back through two pipes and the proof writes ``deck.log`` and ``deck.err`` itself, so a full disk is reported as such. A deck whose files cannot all be written is removed whole, and a verdict is written through a temporary file that a failed write removes. Empty run folders of such a deck stay.
      - ``tests/test_proof_disk.py``: a read-only ``--out`` that exists and one that must be made, a full ``--out`` that keeps an earlier verdict, a disk that fills under the first deck, a log or error log that does not fit, a verdict on a full and on a read-only disk, and an ``--out`` that is a file.
-   * - R14
-     - Found while R10 was mended, by reasoning and not by a probe of ``characterise``: ``lucap/__main__.py`` raises KeyboardInterrupt during its imports and blocks SIGINT only in the main thread, so a Ctrl-C that reaches a thread started by numpy's BLAS during the imports could still end in exit -2 or an import error.
-     - low
-     - None yet. The proof's entry point now notes a Ctrl-C during its imports and ends with exit 130 once they are done, and the same change suits ``lucap/__main__.py``.
-     - Not probed on ``characterise``. ``tests/test_interrupt.py`` sweeps Ctrl-C over the start of ``characterise`` and has passed in every CI run so far.
    * - R9
      - buf_1's timing group without ``when`` deleted by hand from its per-cell Liberty file, the proof run again (pass), then the merge: exit 0, and buf_1 entered the library with one of its two timing groups.
      - high
@@ -692,3 +687,8 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
      - medium
      - After the apt step ``.ci/run`` runs ``.ci/versions``, which reads the version of Python, ngspice, libngspice (through its own ``version -s`` command), Icarus Verilog, Yosys and OpenSTA, compares each field as a whole number with the least version that the README's Tools table names, and fails with one line for each tool that is missing, older or prints no version that can be read.
      - ``tests/test_ci.py``: stand-in tools and a stand-in libngspice just below, at and above each least version, versions that a text comparison would order wrongly in both directions, garbled and empty output, a failing exit, a crashing library and a missing tool, the figures of the README against the script, and the order of the steps in a copy of ``.ci/run``.
+   * - R14
+     - Found while R10 was mended, by reasoning and not by a probe of ``characterise``: ``lucap/__main__.py`` raises KeyboardInterrupt during its imports and blocks SIGINT only in the main thread, so a Ctrl-C that reaches a thread started by numpy's BLAS during the imports could still end in exit -2 or an import error.
+     - low
+     - None yet. The proof's entry point now notes a Ctrl-C during its imports and ends with exit 130 once they are done, and the same change suits ``lucap/__main__.py``.
+     - Not probed on ``characterise``. ``tests/test_interrupt.py`` sweeps Ctrl-C over the start of ``characterise`` and has passed in every CI run so far.
