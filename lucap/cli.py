@@ -12,7 +12,7 @@ from lucap import __version__, files, liberty, report, studies
 from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
 from lucap.files import relative
-from lucap.kit import CORNERS, Kit, known_corners, read_cell_list, repeated
+from lucap.kit import Kit, read_cell_list, repeated
 
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
 
@@ -74,7 +74,7 @@ def characterise(args):
     kit = Kit(cell_list.kit, cell_list.library)
 
     # corners and cells
-    corners = known_corners(args.corner or cell_list.corners)
+    corners = [kit.corner(name) for name in args.corner or cell_list.corners]
     if twice := repeated(args.corner or []):
         raise InputError(f"--corner {twice[0]} is given twice")
     if twice := repeated(args.cell or [], kit.full_name):
@@ -102,9 +102,9 @@ def characterise(args):
     failed, pool = 0, None
     try:
         with files.held(out), Pool(out / "run", cache, jobs) as pool:
-            results = run_corners(kit, cells, [CORNERS[name] for name in corners], pool, unseen=cell_list.unseen)
-            for name in corners:
-                failed += write_corner(out, CORNERS[name], results, pool, args.run, command)
+            results = run_corners(kit, cells, corners, pool, unseen=cell_list.unseen)
+            for corner in corners:
+                failed += write_corner(out, corner, results, pool, args.run, command)
     except KeyboardInterrupt:
         # leaving the pool stored every finished bench and stopped the workers
         kept = Cache(out / "cache.sqlite")
@@ -114,6 +114,18 @@ def characterise(args):
               f"{out / 'cache.sqlite'} ({total} in all), and a rerun resumes from them", file=sys.stderr)
         return INTERRUPTED
     return 1 if failed else 0
+
+
+def corner_comments(corner):
+    """The Liberty comments that name the kit file of the header and grids and mark an extrapolated corner."""
+    if corner.reference is None:
+        comments = [f"Header and grids are read from the kit Liberty {corner.header_file}, the nearest that the "
+                    f"kit ships, so this corner has no kit comparison."]
+    else:
+        comments = [f"Header and grids are read from the kit Liberty {corner.header_file}."]
+    if corner.extrapolated:
+        comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
+    return comments
 
 
 def write_corner(out, corner, results, pool, run, command):
@@ -134,8 +146,7 @@ def write_corner(out, corner, results, pool, run, command):
                     "Pin capacitances are fitted to a step through R over RC 20-80% times of 0.5 to 2 times "
                     "the reference transition, at the reference load; lucap_*_edge_capacitance is the charge "
                     "over swing of the whole edge at the reference transition."]
-        if corner.extrapolated:
-            comments.append(f"Temperature {corner.temp:g} C lies outside -40 to 125 C and is extrapolated.")
+        comments += corner_comments(corner)
 
         # the report holds the digest of the Liberty text, so that the merge admits only these bytes
         text = liberty.cell_library(result, comments)

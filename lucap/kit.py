@@ -10,7 +10,7 @@ from functools import cached_property
 from pathlib import Path
 
 from lucap import libparse
-from lucap.errors import InputError, SetupError
+from lucap.errors import InputError, LucapError, SetupError
 from lucap.files import read_text
 
 KITS = {"sky130A": ("sky130_fd_sc_hd",)}
@@ -19,28 +19,86 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
+# ---- corners ---------------------------------------------------------------
+CORNER_NAME            = re.compile(r"(?P<process>[a-z]+(?:_[a-z]+)*)_(?P<minus>n?)(?P<degrees>\d+)C_"
+                                    r"(?P<volts>\d+)v(?P<hundredths>\d\d)")
+SPECIFIED_TEMPERATURES = (-40.0, 125.0)
+FALLBACK_PROCESS       = "tt"
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     section: str
     vdd: float
     temp: float
-    header: str
-    reference: str = None
+    header: str                     # shipped corner whose Liberty gives the header and grids
+    reference: str = None           # shipped corner to compare with, None where the kit ships none
+    library: str = "sky130_fd_sc_hd"
 
     @property
     def extrapolated(self):
-        return not -40.0 <= self.temp <= 125.0
+        return not SPECIFIED_TEMPERATURES[0] <= self.temp <= SPECIFIED_TEMPERATURES[1]
+
+    @property
+    def header_file(self):
+        return liberty_file(self.library, self.header)
+
+    @property
+    def reference_file(self):
+        return None if self.reference is None else liberty_file(self.library, self.reference)
 
 
-# ---- corners ---------------------------------------------------------------
-# The ss corner takes its header and grids from ss_100C_1v60, the nearest shipped file,
-# because the kit ships no Liberty at 125 C.
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt_025C_1v80", "tt", 1.80, 25.0, "tt_025C_1v80", "tt_025C_1v80"),
-    Corner("ss_125C_1v60", "ss", 1.60, 125.0, "ss_100C_1v60", None),
-    Corner("ff_n40C_1v95", "ff", 1.95, -40.0, "ff_n40C_1v95", "ff_n40C_1v95"),
-)}
+def liberty_file(library, corner_name):
+    return f"{library}__{corner_name}.lib"
+
+
+def spelled(process, degrees, hundredths):
+    """The kit's spelling of a corner from whole degrees C and hundredths of a volt, such as ss_n40C_1v60."""
+    temperature = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+    return f"{process}_{temperature}C_{hundredths // 100}v{hundredths % 100:02d}"
+
+
+def corner_parts(name):
+    """(process, whole degrees C, hundredths of a volt) of a corner name."""
+    match = CORNER_NAME.fullmatch(name) if isinstance(name, str) else None
+    if not match:
+        raise InputError(f"corner '{name}' is not of the kit's form PROCESS_TEMP_VOLT (such as tt_025C_1v80 "
+                         f"or ff_n40C_1v95)")
+    degrees = -int(match["degrees"]) if match["minus"] else int(match["degrees"])
+    hundredths = int(match["volts"]) * 100 + int(match["hundredths"])
+
+    # One corner has one name, so that a cell list cannot hold it twice under two spellings.
+    if (kit_name := spelled(match["process"], degrees, hundredths)) != name:
+        raise InputError(f"corner '{name}' is spelled {kit_name} in the kit's pattern")
+    return match["process"], degrees, hundredths
+
+
+def parse_corner(name):
+    """(model section, temperature in C, supply in V) of a corner name such as ff_n40C_1v95."""
+    process, degrees, hundredths = corner_parts(name)
+    return process, float(degrees), hundredths / 100
+
+
+def nearest_liberty(name, shipped):
+    """The shipped corner whose Liberty gives corner name its header and grids: the corner itself where the
+    kit ships it, else the same process (tt where that process has none), the nearest supply, the nearest
+    temperature and the hotter one on a tie."""
+    if name in shipped:
+        return name
+    process, degrees, hundredths = corner_parts(name)
+    parts = {other: corner_parts(other) for other in shipped}
+    candidates = [other for other in shipped if parts[other][0] == process] or \
+                 [other for other in shipped if parts[other][0] == FALLBACK_PROCESS]
+    if not candidates:
+        raise SetupError(f"the kit ships no Liberty of process {process} or {FALLBACK_PROCESS}, so corner {name} "
+                         f"has no header")
+
+    # Two supplies equally far at one temperature are not ordered by the rule, so the lower one is taken.
+    def distance(other):
+        _, other_degrees, other_hundredths = parts[other]
+        return abs(other_hundredths - hundredths), abs(other_degrees - degrees), -other_degrees, other_hundredths
+    return min(candidates, key=distance)
 
 
 def value(text):
@@ -76,12 +134,12 @@ def repeated(names, key=lambda name: name):
     return None
 
 
-def known_corners(names):
-    """The corner names as given, once each is a corner that Lucap knows."""
-    for name in names:
-        if name not in CORNERS:
-            raise InputError(f"corner '{name}' is not known (known: {', '.join(CORNERS)})")
-    return names
+def shipped_note(kit_name, library):
+    """The corners that the kit ships, as the tail of a refusal, or nothing where the kit cannot be found."""
+    try:
+        return f" (the kit ships {', '.join(Kit(kit_name, library).shipped_corners)})"
+    except LucapError:
+        return ""
 
 
 def read_cell_list(path):
@@ -107,8 +165,10 @@ def read_cell_list(path):
     if not all(isinstance(corner, str) for corner in data["corners"]):
         raise InputError(f"{path}: 'corners' must be a list of corner names")
     for corner in data["corners"]:
-        if corner not in CORNERS:
-            raise InputError(f"{path}: corner '{corner}' is not known (known: {', '.join(CORNERS)})")
+        try:
+            corner_parts(corner)
+        except InputError as error:
+            raise InputError(f"{path}: {error}{shipped_note(data['kit'], data['library'])}") from None
     if twice := repeated(data["corners"]):
         raise InputError(f"{path}: corner '{twice[0]}' is listed twice")
 
@@ -218,7 +278,7 @@ class Kit:
             raise SetupError("PDK_ROOT is not set, so the kit cannot be found")
         self.name, self.library, self.root = name, library, Path(root) / name
         self.reference = self.root / "libs.ref" / library
-        self._liberty = {}
+        self._liberty, self._corners = {}, {}
 
     def _file(self, path):
         if not path.is_file():
@@ -246,7 +306,50 @@ class Kit:
         return self._file(self.root / "libs.tech" / "combined" / "sky130.lib.spice")
 
     def liberty(self, corner_name):
-        return self._file(self.reference / "lib" / f"{self.library}__{corner_name}.lib")
+        return self._file(self.reference / "lib" / liberty_file(self.library, corner_name))
+
+    # ---- corners -----------------------------------------------------------
+    @cached_property
+    def shipped_corners(self):
+        """The corners of the kit's own Liberty files, in name order. A noise file such as
+        ff_n40C_1v95_ccsnoise does not parse as a corner and is passed over."""
+        folder = self.reference / "lib"
+        if not folder.is_dir():
+            raise SetupError(f"kit folder {folder} is missing")
+        names = []
+        for path in sorted(folder.glob(liberty_file(self.library, "*"))):
+            name = path.name[len(self.library) + 2:-len(".lib")]
+            try:
+                corner_parts(name)
+            except InputError:
+                continue
+            names.append(name)
+        if not names:
+            raise SetupError(f"kit folder {folder} holds no Liberty file of {self.library}")
+        return names
+
+    @cached_property
+    def model_sections(self):
+        return set(re.findall(r"^\.lib\s+(\S+)\s*$", self.models.read_text(errors="replace"), re.M))
+
+    def corner(self, name):
+        """The Corner of a name: its model section, temperature and supply, and the shipped Liberty that
+        gives its header and grids."""
+        if name not in self._corners:
+            self._corners[name] = self._corner(name)
+        return self._corners[name]
+
+    def _corner(self, name):
+        shipped = self.shipped_corners
+        try:
+            section, temp, vdd = parse_corner(name)
+        except InputError as error:
+            raise InputError(f"{error} (the kit ships {', '.join(shipped)})") from None
+        if section not in self.model_sections:
+            raise InputError(f"corner {name}: the model library {self.models} has no section '{section}' "
+                             f"(the kit ships {', '.join(shipped)})")
+        return Corner(name, section, vdd, temp, nearest_liberty(name, shipped), name if name in shipped else None,
+                      self.library)
 
     @cached_property
     def _netlist_text(self):

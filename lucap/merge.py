@@ -10,7 +10,7 @@ from lucap import libparse, pending
 from lucap.admission import admit
 from lucap.errors import InputError
 from lucap.files import read_text, write_text
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import Kit, read_cell_list
 
 
 def configuration(path):
@@ -87,12 +87,11 @@ def join(files, corner, cell_list):
 # ---- command ---------------------------------------------------------------
 def merge(args):
     cell_list = read_cell_list(args.cells)
-    if args.corner not in CORNERS:
-        raise InputError(f"corner '{args.corner}' is not known")
+    kit = Kit(cell_list.kit, cell_list.library)
+    kit.corner(args.corner)
     if args.corner not in cell_list.corners:
         raise InputError(f"corner {args.corner} is not a corner of {args.cells}, whose corners are "
                          f"{', '.join(cell_list.corners)}")
-    kit = Kit(cell_list.kit, cell_list.library)
     out = Path(args.out)
     listed_keys = pending.keys(args.pending)
     names = [kit.full_name(short) for short in cell_list.cells]

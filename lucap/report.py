@@ -24,6 +24,8 @@ def _kilo(ohms):
 def cell_record(result, run):
     setup = result.setup
     record = {fields.CELL: setup.cell.name, fields.CORNER: setup.corner.name, fields.RUN: run,
+              "kit_liberty": setup.corner.header_file, "kit_reference": setup.corner.reference_file,
+              "temperature_C": setup.corner.temp, "extrapolated": setup.corner.extrapolated,
               "reference_transition_ns": result.transition * 1e9,
               "reference_load_fF": {output: load * FEMTO for output, load in result.loads.items()},
               fields.FUNCTIONS: {output: result.logic.function(output) for output in setup.cell.outputs},
@@ -98,14 +100,27 @@ def outputs_text(switched):
     return ", ".join(f"{output} {direction}" for output, direction in switched.items()) or "none"
 
 
+def kit_liberty_line(corner, header_file, reference_file):
+    if reference_file is None:
+        return f"header and grids from {header_file}, the nearest kit Liberty, as the kit ships none of {corner}"
+    return f"header and grids from {header_file}"
+
+
+def extrapolated_line(temp):
+    return f"temperature {temp:g} C lies outside -40 to 125 C: every figure is extrapolated"
+
+
 def cell_text(record):
     lines = [record["generated"]] if record.get("generated") else []
     lines += [f"{record[fields.CELL]} at {record[fields.CORNER]}, run {record[fields.RUN]}",
-             f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
-             + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
-             "Written pin capacitance (fitted under a resistive drive) over the side states, with the state of "
-             "each extreme and the greatest edge capacitance:", "",
-             f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]
+              kit_liberty_line(record[fields.CORNER], record["kit_liberty"], record["kit_reference"])]
+    if record["extrapolated"]:
+        lines.append(extrapolated_line(record["temperature_C"]))
+    lines += [f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
+              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
+              "Written pin capacitance (fitted under a resistive drive) over the side states, with the state of "
+              "each extreme and the greatest edge capacitance:", "",
+              f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]
     for pin, item in record[fields.PINS].items():
         for edge in ("rise", "fall"):
             least, greatest, widest = (item[fields.extreme(edge, kind)] for kind in fields.EXTREMES)
@@ -197,9 +212,9 @@ def write_cell(folder, result, run, generated=None, liberty_sha256=None):
 
 def run_lines(corner, run, timing, failures, results, spent=None):
     """The run report of one corner: totals, then worker time per cell from its circuits' usage."""
-    lines = [f"run {run} at {corner.name}"]
+    lines = [f"run {run} at {corner.name}", kit_liberty_line(corner.name, corner.header_file, corner.reference_file)]
     if corner.extrapolated:
-        lines.append(f"temperature {corner.temp:g} C lies outside -40 to 125 C: every figure is extrapolated")
+        lines.append(extrapolated_line(corner.temp))
     cells = [(result.setup.cell.name, timing.of(result.setup.circuits)) for result in results]
     total = Usage()
     for _, usage in cells:

@@ -9,7 +9,7 @@ import pytest
 from lucap.capacitance import Extreme, PinSummary
 from lucap.circuit import Setup
 from lucap.fit import GroupFit, StateFit
-from lucap.kit import CORNERS, Kit
+from lucap.kit import Kit
 from lucap.logic import Logic
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -32,8 +32,8 @@ def kit():
 
 
 @pytest.fixture(scope="session")
-def tt():
-    return CORNERS["tt_025C_1v80"]
+def tt(kit):
+    return kit.corner("tt_025C_1v80")
 
 
 @pytest.fixture(scope="session")

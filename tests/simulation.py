@@ -19,10 +19,10 @@ from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import NoCache
 from lucap.engine.deck import Bench, Circuit, number
 from lucap.engine.pool import CHUNK, SHARED, Pool
-from lucap.kit import CORNERS, Kit
+from lucap.kit import Kit
 
 # Only the typical corner is built so far, so every simulation test runs there.
-CORNER = CORNERS["tt_025C_1v80"]
+CORNER = Kit().corner("tt_025C_1v80")
 JOBS = 2
 SLICE = CHUNK * SHARED
 FEMTO = 1e-15

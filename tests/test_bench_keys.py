@@ -51,8 +51,9 @@ def test_the_cache_keys_of_a_fixed_set_of_benches_stay(kit, tt, tt_header):
 
 
 def main():
-    from lucap.kit import CORNERS, Kit
-    kit, corner = Kit(), CORNERS["tt_025C_1v80"]
+    from lucap.kit import Kit
+    kit = Kit()
+    corner = kit.corner("tt_025C_1v80")
     found = keys(fixed_set(kit, corner, kit.header(corner)))
     EXPECTED.write_text(json.dumps({"generated": "by python tests/test_bench_keys.py", "keys": found}, indent=1,
                                    sort_keys=True) + "\n")

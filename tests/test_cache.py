@@ -16,7 +16,7 @@ from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import Bench, Circuit
 from lucap.engine.pool import probe_version
 from lucap.errors import CacheError
-from lucap.kit import CORNERS, Kit
+from lucap.kit import Kit
 
 VERSION = "ngspice-45"
 CIRCUIT = Circuit("c", ("* title", "R1 a 0 1e3", "V1 a 0 1.8", ".end"))
@@ -303,7 +303,8 @@ cells    = ["inv_1"]
 
 
 def first_logic_bench():
-    kit, corner = Kit(), CORNERS["tt_025C_1v80"]
+    kit = Kit()
+    corner = kit.corner("tt_025C_1v80")
     return logic.benches(Setup(kit, kit.cell("inv_1"), corner, kit.header(corner)))[0]
 
 

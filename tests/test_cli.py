@@ -116,8 +116,8 @@ def test_unknown_kit_exits_2(tmp_path):
 
 def test_unknown_corner_option_exits_2(tmp_path):
     cells = write_text(tmp_path / "cells.toml", GOOD_LIST)
-    done = characterise(cells, tmp_path / "out", "--corner", "ss_100C_1v60")
-    assert "ss_100C_1v60" in done.stderr
+    done = characterise(cells, tmp_path / "out", "--corner", "nokit_025C_1v80")
+    assert "no section 'nokit'" in done.stderr and "tt_025C_1v80" in done.stderr
     assert not (tmp_path / "out").exists()
     assert done.returncode == 2
 

@@ -10,7 +10,7 @@ from lucap import kit as kitmodule
 from lucap import capacitance, libparse
 from lucap.characterise import reference_point
 from lucap.errors import InputError, SetupError
-from lucap.kit import CORNERS, Cell, Corner, Kit, read_cell_list, read_header, unit, value
+from lucap.kit import Cell, Corner, Kit, read_cell_list, read_header, unit, value
 
 GOOD_LIST = """\
 kit      = "sky130A"
@@ -64,7 +64,7 @@ def test_cell_list_syntax_error_names_the_line(cell_list):
 @pytest.mark.parametrize("old, new, word", [
     ('"sky130A"', '"nokit"', "nokit"),
     ('"sky130_fd_sc_hd"', '"sky130_fd_io"', "sky130_fd_io"),
-    ('"ff_n40C_1v95"', '"ss_100C_1v60"', "ss_100C_1v60"),
+    ('"ff_n40C_1v95"', '"ss_100C_1v6"', "ss_100C_1v6"),
     ('["nor4b_1", "ebufn_8"]', "[]", "cells"),
     ('["nor4b_1", "ebufn_8"]', '["nor4b_1", ""]', "cells"),
     ('["nor4b_1", "ebufn_8"]', '"nor4b_1"', "cells"),
@@ -220,11 +220,6 @@ def test_subcircuit_reader_joins_continuations_and_refuses_other_devices():
 @pytest.mark.parametrize("temp, extrapolated", [(125.0, False), (125.01, True), (-40.0, False), (-40.01, True)])
 def test_corner_extrapolated_at_each_limit(temp, extrapolated):
     assert Corner("c", "tt", 1.8, temp, "tt_025C_1v80").extrapolated is extrapolated
-
-
-def test_ss_corner_reads_the_nearest_shipped_header():
-    assert CORNERS["ss_125C_1v60"].header == "ss_100C_1v60"
-    assert CORNERS["ss_125C_1v60"].reference is None
 
 
 # ---- header ----------------------------------------------------------------

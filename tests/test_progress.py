@@ -12,9 +12,9 @@ from lucap import fit
 from lucap.characterise import CellPool, Progress, characterise
 from lucap.circuit import EDGE_START
 from lucap.engine.pool import Result
-from lucap.kit import CORNERS, Kit
+from lucap.kit import Kit
 
-CORNER = CORNERS["tt_025C_1v80"]
+CORNER = Kit().corner("tt_025C_1v80")
 VDD = CORNER.vdd
 FEMTO = 1e-15
 COUNTS = r"(\d+) benches finished, (\d+) queued, (\d+) of (\d+) cells finished, \d+ s"

@@ -13,10 +13,12 @@ from lucap.capacitance import EdgeRecord
 from lucap.tables import Table
 from lucap.engine.timing import Timing, Usage
 from lucap.errors import BenchError
-from lucap.kit import CORNERS
+from lucap.kit import Kit
 from lucap.logic import Logic
 from lucap.report import cell_record, cell_text, run_lines, write_cell
 from conftest import group_fit, state_fit
+
+TT = Kit().corner("tt_025C_1v80")
 
 
 def result(name):
@@ -39,7 +41,7 @@ def row(lines, name):
 
 
 def test_a_cell_sums_its_circuits_and_its_share_is_parse_over_parse_and_benches():
-    lines = run_lines(CORNERS["tt_025C_1v80"], "r1", timing(), {}, [result("nor4b_1"), result("ebufn_8")])
+    lines = run_lines(TT, "r1", timing(), {}, [result("nor4b_1"), result("ebufn_8")])
     # nor4b_1: 3 parses of 19.5 s and 40.5 s of benches, 19.5 / 60 = 32.5%
     assert row(lines, "nor4b_1") == ["260", "4", "3", "19.5", "40.5", "60.0", "32.5%"]
     assert row(lines, "ebufn_8") == ["40", "0", "1", "7.0", "3.0", "10.0", "70.0%"]
@@ -54,16 +56,16 @@ def test_the_unseen_benches_of_each_judged_cell_are_given_apart():
     judged.unseen, plain.unseen = True, False
     spent = {("nor4b_1.tt_025C_1v80.main", "unseen"): [12.5, 80], ("nor4b_1.tt_025C_1v80.main", "timing"): [20.0, 100],
              ("ebufn_8.tt_025C_1v80.main", "unseen"): [9.0, 9]}
-    lines = run_lines(CORNERS["tt_025C_1v80"], "r1", timing(), {}, [judged, plain], spent)
+    lines = run_lines(TT, "r1", timing(), {}, [judged, plain], spent)
     start = lines.index(next(line for line in lines if line.startswith("Benches of the unseen points")))
     assert lines[start + 3].split() == ["sky130_fd_sc_hd__nor4b_1", "80", "12.5"]
     assert lines[start + 4] == ""
     assert not any(line.startswith("Benches of the unseen") for line in run_lines(
-        CORNERS["tt_025C_1v80"], "r1", timing(), {}, [plain], spent))
+        TT, "r1", timing(), {}, [plain], spent))
 
 
 def test_a_cell_that_never_ran_reports_zeros_not_a_share():
-    lines = run_lines(CORNERS["tt_025C_1v80"], "r1", Timing(), {"sky130_fd_sc_hd__inv_1": "its logic failed"},
+    lines = run_lines(TT, "r1", Timing(), {"sky130_fd_sc_hd__inv_1": "its logic failed"},
                       [result("inv_1")])
     assert row(lines, "inv_1") == ["0", "0", "0", "0.0", "0.0", "0.0", "0.0%"]
     assert lines[-1] == "failed: sky130_fd_sc_hd__inv_1: its logic failed"
@@ -179,7 +181,7 @@ def two_output_result(table=None):
             EdgeKey("A", (("B", 1), ("E_B", 1)), True), EdgeKey("E_B", (("A", 1), ("B", 0)), True),
             EdgeKey("Z", (("A", 1), ("B", 0), ("E_B", 1)), False)]
     records = [EdgeRecord(key, 1.5e-15, 2.5e-15) for key in keys]
-    return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=CORNERS["tt_025C_1v80"]),
+    return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=TT),
                            logic=Logic(cell.inputs, cell.outputs, table), transition=0.282311e-9,
                            loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records, fits={},
                            arcs=[], arc_misses=[])

@@ -6,7 +6,6 @@ from datetime import datetime, timezone
 
 from lucap.characterise import CellResult, reference_point
 from lucap.circuit import OPTIONS, Setup
-from lucap.kit import CORNERS
 
 CORNER = "tt_025C_1v80"
 
@@ -26,7 +25,7 @@ def run_line(command, date, version, *more):
 
 def reference_cell(kit, name, options=OPTIONS):
     """A cell at CORNER with its reference transition and loads, not yet simulated."""
-    corner = CORNERS[CORNER]
+    corner = kit.corner(CORNER)
     setup = Setup(kit, kit.cell(name), corner, kit.header(corner), options=options)
     result = CellResult(setup)
     result.transition, result.loads = reference_point(kit, setup)

@@ -9,7 +9,7 @@ from lucap.characterise import characterise
 from lucap.engine.cache import NoCache
 from lucap.engine.pool import Pool, probe_version, usable_cores, worker_count
 from lucap.errors import BenchError
-from lucap.kit import CORNERS, Kit, read_cell_list
+from lucap.kit import Kit, read_cell_list
 from lucap.studies.common import command_line, run_line, today, write_report
 
 JOBS = (8, 2)
@@ -68,7 +68,7 @@ def main(args):
     cell_list = read_cell_list(args.cells)
     kit = Kit(cell_list.kit, cell_list.library)
     cells = [kit.cell(name) for name in cell_list.cells]
-    corners = [CORNERS[name] for name in cell_list.corners]
+    corners = [kit.corner(name) for name in cell_list.corners]
     version = probe_version()
     date = today()
     runs = [pool_run(kit, cells, corners, count, out.resolve() / f"pool-j{count}", version) for count in jobs]

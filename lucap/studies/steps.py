@@ -15,7 +15,7 @@ from lucap.circuit import EDGE_START, Setup, edge
 from lucap.engine.cache import Cache
 from lucap.engine.pool import Pool, worker_count
 from lucap.errors import BenchError, InputError
-from lucap.kit import CORNERS, Kit, known_corners, read_cell_list
+from lucap.kit import Kit, read_cell_list
 from lucap.sense import when
 from lucap.studies.common import command_line, run_line, today, write_report
 
@@ -299,7 +299,7 @@ def main(args):
     jobs = worker_count(args.jobs)
     cell_list = read_cell_list(args.cells)
     kit = Kit(cell_list.kit, cell_list.library)
-    names = known_corners(args.corner or cell_list.corners)
+    corners = [kit.corner(name) for name in args.corner or cell_list.corners]
     cells = [kit.cell(name) for name in cell_list.cells]
     folder = Path(args.tables) if args.tables else steps.FOLDER
     # the command is written into the step table, so a folder outside the working one is left out of it
@@ -315,8 +315,8 @@ def main(args):
     lines, failed = [], False
     with Pool(out.resolve() / "run", Cache(out / "cache.sqlite"), jobs) as pool:
         version = pool.ngspice_version()
-        for name in names:
-            corner = CORNERS[name]
+        for corner in corners:
+            name = corner.name
             start, before = time.monotonic(), (pool.timing.benches, pool.timing.cached, pool.timing.seconds)
             points, benches = study_corner(pool, kit, cells, corner)
             wall = time.monotonic() - start
