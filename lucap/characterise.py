@@ -30,6 +30,7 @@ class CellResult:
     arcs: list = field(default_factory=list)         # arcs.Arc
     arc_misses: list = field(default_factory=list)   # arcs.Miss of arcs left out
     unseen: bool = False                             # tables judged at unseen points once finished
+    model_checks: set = field(default_factory=set)   # parameter-check lines of the cell's circuits
     error: str = ""
 
     @property
@@ -126,6 +127,7 @@ def edge_benches(result, places):
 def edges_done(result, places, outcomes):
     """Keep the figures of each (key, kind) place whose full window closed; the first that did not fails
     the cell. True while the cell has not failed."""
+    checked(result, outcomes)
     for place, outcome in zip(places, outcomes):
         figures, error = edge_outcome(outcome)
         if error:
@@ -211,7 +213,15 @@ class FitGroup:
         self.result.error = self.result.error or f"fit of {key.pin} {key.name}: {error}"
 
 
+def checked(result, outcomes):
+    """Add the parameter-check lines recorded for each outcome's circuit to the cell's set. The logic
+    benches run on the main circuit and the edges on both, so together they give the lines of both."""
+    for outcome in outcomes:
+        result.model_checks.update(outcome.checks)
+
+
 def logic_done(pool, result, outcomes):
+    checked(result, outcomes)
     try:
         result.logic = logic.discover(result.setup, outcomes)
     except BenchError as error:

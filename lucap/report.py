@@ -75,6 +75,9 @@ def cell_record(result, run):
     record["arcs"] = [arc_record(arc) for arc in result.arcs]
     record["arcs_left_out"] = [{fields.PIN: miss.pin, "output": miss.output, "reason": miss.text}
                                for miss in result.arc_misses]
+
+    # parameter-check lines; a result made outside characterise() has none
+    record["model_check_lines"] = sorted(getattr(result, "model_checks", ()))
     return record
 
 
@@ -179,6 +182,9 @@ def cell_text(record):
             for name, found in arc["unseen"].items():
                 lines.append(f"{arc[fields.PIN]:<6}{arc['output']:<8}{name:<18}{found['error_ps']:>10.3f}"
                              f"{found['bound_ps']:>10.3f}  {found['where']}")
+    lines += ["", "Parameter-check lines that the operating point after each load of the cell's circuits wrote, "
+              "accepted on every bench of the circuit:", ""]
+    lines += [f"    {line}" for line in record["model_check_lines"]] or ["    none"]
     return "\n".join(lines) + "\n"
 
 

@@ -14,7 +14,7 @@ from lucap import logic
 from lucap.circuit import Setup
 from lucap.engine.cache import Cache, NoCache
 from lucap.engine.deck import Bench, Circuit
-from lucap.engine.pool import probe_version
+from lucap.engine.pool import check_key, probe_version
 from lucap.errors import CacheError
 from lucap.kit import CORNERS, Kit
 
@@ -339,6 +339,97 @@ def test_characterise_on_a_damaged_row_exits_2_with_the_fresh_advice(tmp_path, l
     assert "Traceback" not in done.stderr, done.stderr
     assert (f"lucap: error: the cache {path} is damaged (the row of {label} {problem}); run again with --fresh, "
             "which simulates every bench afresh and writes its row anew") in done.stderr
+    assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite", "lock"]
+
+
+# ---- parameter-check lines -------------------------------------------------
+CHECKS = ("Checking parameters for BSIM 4.5 model xdut.x0:nshort_model.40", "Warning: Eta0 = -0.0328129 is negative.")
+
+
+def test_check_lines_round_trip_and_miss(tmp_path):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_checks([("c1", "inv_1.ff_n40C_1v95.main", CHECKS), ("c2", "inv_1.tt_025C_1v80.main", ())])
+    cache.close()
+    cache = Cache(path)
+    assert cache.get_checks("c1") == CHECKS
+    assert cache.get_checks("c2") == ()
+    assert cache.get_checks("c3") is None
+    assert cache.count() == 0
+    cache.close()
+
+
+def test_a_fresh_cache_serves_no_check_lines(tmp_path):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_checks([("c1", "inv_1.ff_n40C_1v95.main", CHECKS)])
+    cache.close()
+    assert Cache(path, fresh=True).get_checks("c1") is None
+    assert NoCache().get_checks("c1") is None
+
+
+def damage_checks(path, key, lines):
+    db = sqlite3.connect(path)
+    with db:
+        assert db.execute("update model_check set lines = ? where key = ?", (lines, key)).rowcount == 1
+    db.close()
+
+
+DAMAGED_CHECKS = pytest.mark.parametrize("lines, problem", [
+    ('["Checking parameters', "are not JSON"),
+    ('{"line": "Warning"}', "are a JSON object in place of a list of lines"),
+    ("null", "are a JSON null in place of a list of lines"),
+    (None, "are missing"),
+    (b'["x"]', "are a blob"),
+    ("[1.5]", "hold 1.5, which is not a line"),
+    (f'["{CHECKS[1]}", "{CHECKS[0]}"]', "are not sorted and distinct"),
+    (f'["{CHECKS[0]}", "{CHECKS[0]}"]', "are not sorted and distinct"),
+    (f'["{CHECKS[1]}"]', f"hold '{CHECKS[1]}', which is not a parameter-check line under a header"),
+    ('["Error: no such vector v(b)"]', "hold 'Error: no such vector v(b)', which is not a parameter-check line "
+                                      "under a header"),
+], ids=["cut short", "object", "json null", "sql null", "blob", "number", "unsorted", "repeated", "no header",
+        "other form"])
+
+
+@DAMAGED_CHECKS
+def test_garbled_check_lines_are_a_damaged_cache(tmp_path, lines, problem):
+    path = tmp_path / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_checks([("c1", "inv_1.ff_n40C_1v95.main", CHECKS), ("c2", "inv_1.tt_025C_1v80.main", ())])
+    damage_checks(path, "c1", lines)
+    with pytest.raises(CacheError) as caught:
+        cache.get_checks("c1")
+    assert caught.value.exit_code == 2
+    assert str(caught.value) == (f"the cache {path} is damaged (the parameter-check lines of inv_1.ff_n40C_1v95.main "
+                                 f"{problem}); run again with --fresh, which simulates every bench afresh and "
+                                 "writes its row anew")
+    assert cache.get_checks("c2") == ()
+    cache.close()
+
+
+@pytest.mark.parametrize("lines, problem", [
+    ('["Checking parameters', "are not JSON"),
+    ("[1.5]", "hold 1.5, which is not a line"),
+    (f'["{CHECKS[1]}"]', f"hold '{CHECKS[1]}', which is not a parameter-check line under a header"),
+], ids=["cut short", "number", "no header"])
+def test_characterise_on_garbled_check_lines_exits_2_with_the_fresh_advice(tmp_path, lines, problem):
+    bench = first_logic_bench()
+    key = check_key(probe_version(), bench)
+    out = tmp_path / "out"
+    path = out / "cache.sqlite"
+    cache = Cache(path)
+    cache.put_checks([(key, bench.circuit.name, CHECKS)])
+    cache.close()
+    damage_checks(path, key, lines)
+    cells = write_text(tmp_path / "cells.toml", INV_LIST)
+    done = subprocess.run([sys.executable, "-m", "lucap", "characterise", str(cells), "--out", str(out), "--jobs", "1"],
+                          cwd=REPOSITORY, env={**os.environ, "LUCAP_JOBS": "1"}, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 2, done.stderr
+    assert "Traceback" not in done.stderr, done.stderr
+    assert (f"lucap: error: the cache {path} is damaged (the parameter-check lines of {bench.circuit.name} "
+            f"{problem}); run again with --fresh, which simulates every bench afresh and writes its row anew") \
+        in done.stderr
     assert sorted(item.name for item in out.iterdir()) == ["cache.sqlite", "lock"]
 
 

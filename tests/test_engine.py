@@ -60,7 +60,7 @@ def test_altered_run_equals_a_freshly_loaded_run(pool):
 # The worker writes a bench's deck only where run_bench raised a BenchError, so a failed result
 # with a deck is a bench that failed with a BenchError.
 def test_case_circuits_keep_the_deck_rules():
-    for name in ("resistor_capacitor", "unknown_subcircuit"):
+    for name in ("resistor_capacitor", "unknown_subcircuit", "voltage_loop"):
         check_deck(list(case_circuit(name).lines))
 
 
@@ -107,6 +107,19 @@ def test_circuit_that_does_not_load_fails_its_chunk(pool):
         assert Path(result.deck).is_file(), text
         assert Path(result.deck).read_text().splitlines() == list(circuit.lines), text
     assert results[0].ok, f"a bench on another circuit in the same run: {results[0].error}"
+
+
+def test_a_line_of_another_form_in_the_first_analysis_fails_the_load(pool):
+    circuit = case_circuit("voltage_loop")
+    benches = [Bench(circuit, ("op", f"let level{index} = v(a)"), (f"level{index}",), f"loop/{index}")
+               for index in range(2)]
+    results = pool.run(benches)
+    for result in results:
+        text = f"{result.label}: figures {result.figures}, error '{result.error}', deck {result.deck}"
+        assert result.figures is None, text
+        assert result.error == ("the circuit did not load: its first operating point wrote 'Warning: singular "
+                                "matrix:  check node v1#branch', which is not a parameter-check line"), text
+        assert Path(result.deck).read_text().splitlines() == list(circuit.lines), text
 
 
 # ---- cache -----------------------------------------------------------------

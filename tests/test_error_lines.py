@@ -40,7 +40,9 @@ def test_note_lines_are_kept_apart_and_do_not_fail_a_bench():
     assert ngspice.errors == []
 
 
-@pytest.mark.parametrize("line", ["Error: no such vector v(b)", "Warning: singular matrix", "doAnalyses: TRAN: Timestep too small"])
+@pytest.mark.parametrize("line", ["Error: no such vector v(b)", "Warning: singular matrix", "doAnalyses: TRAN: Timestep too small",
+                                  "Checking parameters for BSIM 4.5 model xdut.x0:nshort_model.40",
+                                  "Warning: Eta0 = -0.0328129 is negative."])
 def test_any_other_error_line_fails_the_bench(line):
     ngspice = Scripted({"op": ["Note: Starting dynamic gmin stepping", line]})
     with pytest.raises(BenchError, match="ngspice error"):
@@ -89,6 +91,21 @@ def test_pause_lines_beside_a_condition_line_do_not_fail_a_stage():
     ngspice = Staged({"tran": PAUSED, "resume": RESUMED},
                      {"let stage0": {"level": [0.5]}, "let stage1": {"level": [1.5]}, "let stage2": {"level": [9.0]}})
     assert run_bench(ngspice, staged_bench()) == {"level": 1.5}
+
+
+CHECKS = ("Checking parameters for BSIM 4.5 model xdut.x0:nshort_model.40", "Warning: Eta0 = -0.0328129 is negative.")
+
+
+def test_recorded_check_lines_beside_a_pause_do_not_fail_a_stage():
+    ngspice = Staged({"tran": [*CHECKS, *PAUSED], "resume": [*CHECKS, *RESUMED]},
+                     {"let stage0": {"level": [0.5]}, "let stage1": {"level": [1.5]}})
+    assert run_bench(ngspice, staged_bench(), CHECKS) == {"level": 1.5}
+
+
+def test_a_recorded_check_line_does_not_excuse_another_line_of_its_stage():
+    ngspice = Staged({"tran": [*CHECKS, *PAUSED, "out of interval", "Warning: singular matrix"]}, {"let stage0": {}})
+    with pytest.raises(BenchError, match="ngspice error: out of interval; Warning: singular matrix"):
+        run_bench(ngspice, staged_bench(), CHECKS)
 
 
 @pytest.mark.parametrize("line", ["tran simulation interrupted", "simulation interrupted", "doAnalyses: pause requested"])

@@ -6,6 +6,7 @@ import math
 import sqlite3
 from pathlib import Path
 
+from lucap.engine.worker import unchecked
 from lucap.errors import CacheError
 
 DAMAGED = (sqlite3.SQLITE_CORRUPT, sqlite3.SQLITE_NOTADB)
@@ -19,7 +20,8 @@ class Damaged(sqlite3.DatabaseError):
     sqlite_errorcode = sqlite3.SQLITE_CORRUPT
 
 
-JSON_KINDS = {list: "list", int: "number", float: "number", str: "string", bool: "boolean", type(None): "null"}
+JSON_KINDS = {dict: "object", list: "list", int: "number", float: "number", str: "string", bool: "boolean",
+              type(None): "null"}
 
 
 def stored_figures(text, names=None):
@@ -44,10 +46,32 @@ def stored_figures(text, names=None):
     return figures
 
 
+def stored_checks(text):
+    """The parameter-check lines of a circuit as put_checks stored them. A ValueError says what the row
+    holds instead."""
+    if not isinstance(text, str):
+        raise ValueError("are missing" if text is None else "are a blob")
+    try:
+        lines = json.loads(text)
+    except ValueError:
+        raise ValueError("are not JSON") from None
+    if not isinstance(lines, list):
+        raise ValueError(f"are a JSON {JSON_KINDS.get(type(lines), 'value')} in place of a list of lines")
+    for line in lines:
+        if not isinstance(line, str):
+            raise ValueError(f"hold {json.dumps(line)}, which is not a line")
+    if lines != sorted(set(lines)):
+        raise ValueError("are not sorted and distinct")
+    if (line := unchecked(lines)) is not None:
+        raise ValueError(f"hold '{line}', which is not a parameter-check line under a header")
+    return tuple(lines)
+
+
 class Cache:
     """SQLite store of finished benches. Only the parent process writes it. A fresh cache serves
     nothing and stores every result, so that a later run can reuse what a fresh one simulated.
-    A fresh run moves a damaged file aside to the first free PATH.damaged-N and starts a new one."""
+    A fresh run moves a damaged file aside to the first free PATH.damaged-N and starts a new one.
+    A second table holds the parameter-check lines of each circuit that a worker loaded."""
 
     def __init__(self, path, fresh=False):
         self.path, self.fresh, self.moved = Path(path), fresh, None
@@ -75,6 +99,7 @@ class Cache:
             if problems != ["ok"]:
                 raise Damaged("; ".join(problems[:3]))
             db.execute("create table if not exists bench (key text primary key, label text, figures text)")
+            db.execute("create table if not exists model_check (key text primary key, label text, lines text)")
             db.commit()
         except sqlite3.DatabaseError:
             db.close()
@@ -121,6 +146,36 @@ class Cache:
         except sqlite3.DatabaseError as error:
             raise self._failed("written", error) from None
 
+    def get_checks(self, key):
+        """The parameter-check lines stored under a circuit's key, as a tuple, or None."""
+        if self.fresh:
+            return None
+        try:
+            row = self.db.execute("select label, lines from model_check where key = ?", (key,)).fetchone()
+        except sqlite3.ProgrammingError:
+            raise
+        except sqlite3.DatabaseError as error:
+            raise self._failed("read", error) from None
+        if row is None:
+            return None
+        label, text = row
+        try:
+            return stored_checks(text)
+        except ValueError as problem:
+            raise CacheError(f"the cache {self.path} is damaged (the parameter-check lines of {label} {problem}); "
+                             f"{ROW_RECOVERY}") from None
+
+    def put_checks(self, rows):
+        """Store (key, circuit name, lines) rows in one transaction."""
+        try:
+            with self.db:
+                self.db.executemany("insert or replace into model_check values (?, ?, ?)",
+                                    [(key, label, json.dumps(list(lines))) for key, label, lines in rows])
+        except sqlite3.ProgrammingError:
+            raise
+        except sqlite3.DatabaseError as error:
+            raise self._failed("written", error) from None
+
     def count(self):
         """The number of benches stored."""
         try:
@@ -143,6 +198,12 @@ class NoCache:
         return None
 
     def put_many(self, rows):
+        pass
+
+    def get_checks(self, key):
+        return None
+
+    def put_checks(self, rows):
         pass
 
     def close(self):

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # pool.py : worker processes, each with its own ngspice
 # ----------------------------------------------------------------------------
+import hashlib
 import itertools
 import multiprocessing
 import os
@@ -33,6 +34,7 @@ class Result:
     error: str = ""
     deck: str = ""
     cached: bool = False
+    checks: tuple = ()          # parameter-check lines recorded for the bench's circuit
 
     @property
     def ok(self):
@@ -107,6 +109,19 @@ class Worker:
     loaded: str = None          # key of the circuit it holds
     busy: list = None           # tasks of the chunk it runs
     reported: int = 0           # benches of that chunk reported so far
+    refusal: str = ""           # why its benches fail, where its check lines differ from the first
+
+
+def check_key(version, bench):
+    """The cache key of the parameter-check lines of a bench's circuit, under this ngspice and model files."""
+    return hashlib.sha256("\n".join([version, bench.stamp, *bench.circuit.lines]).encode()).hexdigest()
+
+
+def difference(first, other):
+    """How a set of parameter-check lines differs from the first recorded, naming one line."""
+    if added := sorted(set(other) - set(first)):
+        return f"it wrote '{added[0]}', which they lack"
+    return f"it did not write '{sorted(set(first) - set(other))[0]}'"
 
 
 class Pool:
@@ -114,6 +129,10 @@ class Pool:
 
     Benches are submitted with a callback and run by drain(). A callback may submit more benches, so one
     pool serves a whole run and no stage of it waits for another cell's last chunk.
+
+    Each circuit's parameter-check lines are the first set recorded for it, from the cache or from the
+    first worker that loaded it, and every result carries them. A result served from the cache is held
+    until its circuit's lines are known, which may take a worker loading the circuit with no bench.
     """
 
     def __init__(self, run_root, cache, jobs=None):
@@ -134,6 +153,11 @@ class Pool:
         self.ready = deque()    # (done, Result) not yet called back
         self.unstored = []      # cache rows not yet committed
         self.spent = {}         # (circuit name or None, bench kind): [seconds, benches]
+        self.checks = {}        # circuit key: parameter-check lines first recorded
+        self.origins = {}       # circuit key: where they were recorded
+        self.check_keys = {}    # circuit key: cache key of its lines
+        self.held = {}          # circuit key: [(done, Result)] served from the cache, lines not yet known
+        self.unstored_checks = []
         self.idents = itertools.count()
         self.failed_starts = 0
         self.stored = 0
@@ -147,13 +171,26 @@ class Pool:
     def submit(self, bench, done, urgent=False):
         """Queue a bench; done(result) is called from drain(). Urgent benches gate others, so a circuit
         with one waiting is served before any circuit without."""
-        key = bench.key(self.ngspice_version())
+        key, circuit = bench.key(self.ngspice_version()), bench.circuit.key
+        if circuit not in self.check_keys:
+            self._look_up(bench)
+        self.circuits[circuit] = bench.circuit
         if (figures := self.cache.get(key, bench.figures)) is not None:
             self.timing.served(bench.circuit.name)
-            self.ready.append((done, Result(bench.label, figures, cached=True)))
+            result = Result(bench.label, figures, cached=True)
+            if circuit in self.checks:
+                result.checks = self.checks[circuit]
+                self.ready.append((done, result))
+            else:
+                self.held.setdefault(circuit, []).append((done, result))
             return
-        self.circuits[bench.circuit.key] = bench.circuit
-        self.waiting.setdefault(bench.circuit.key, deque()).append(Task(bench, key, done, urgent))
+        self.waiting.setdefault(circuit, deque()).append(Task(bench, key, done, urgent))
+
+    def _look_up(self, bench):
+        circuit = bench.circuit.key
+        self.check_keys[circuit] = check_key(self.ngspice_version(), bench)
+        if (lines := self.cache.get_checks(self.check_keys[circuit])) is not None:
+            self.checks[circuit], self.origins[circuit] = lines, "stored in the cache by an earlier run"
 
     def run(self, benches):
         """Results in the order of the benches."""
@@ -171,7 +208,7 @@ class Pool:
                 done, result = self.ready.popleft()
                 done(result)
             busy = any(worker.busy is not None for worker in self.workers.values())
-            if not busy and not any(self.waiting.values()):
+            if not busy and not any(self.waiting.values()) and not self.held:
                 self.store()
                 return
             self._assign()
@@ -198,6 +235,10 @@ class Pool:
             if tasks:
                 work, urgent = self._work(key)
                 demands.append(schedule.Demand(key, work, self._holders(key), urgent))
+        # a circuit whose lines cached results wait for is loaded first, with no bench
+        for key in self.held:
+            if not self.waiting.get(key) and not self._holders(key):
+                demands.append(schedule.Demand(key, 0.0, 0, True))
         return schedule.wanted(demands, self.timing.parse_estimate())
 
     def _assign(self):
@@ -205,7 +246,7 @@ class Pool:
         circuits that need one. A worker never loads a second circuit, because each load in one ngspice
         instance parses slower than the last (inv_1 loaded five times took 5.2, 12.2, 23.8, 38.1 and 60.9 s)."""
         for worker in list(self.workers.values()):
-            if worker.busy is None and self.waiting.get(worker.loaded):
+            if worker.busy is None and (self.waiting.get(worker.loaded) or worker.loaded in self.held):
                 self._give(worker, worker.loaded)
         while (key := self._wanted()) is not None:
             slot = self._free_slot()
@@ -243,7 +284,7 @@ class Pool:
 
     def _give(self, worker, key):
         """A chunk of the circuit's waiting benches, shared out evenly among the workers that hold it."""
-        tasks = self.waiting[key]
+        tasks = self.waiting.setdefault(key, deque())
         holders = self._holders(key) + (worker.loaded != key)
         size = min(CHUNK, max(1, -(-len(tasks) // holders)))
         chunk = [tasks.popleft() for _ in range(min(size, len(tasks)))]
@@ -263,9 +304,13 @@ class Pool:
             return
         name = self.circuits[worker.loaded].name
         if kind == "parsed":
-            self.timing.parsed(name, message[2])
+            _, _, seconds, lines, refusal = message
+            self.timing.parsed(name, seconds)
+            self._recorded(worker, lines, refusal)
         elif kind == "bench":
             _, _, index, figures, error, deck, seconds = message
+            if worker.refusal:
+                figures, error, deck = None, worker.refusal, ""
             task = worker.busy[index]
             self.timing.ran(name, seconds)
             spend(self.spent, task.bench.circuit.name, task.bench.kind, seconds)
@@ -278,10 +323,39 @@ class Pool:
             if message[2]:
                 del self.workers[ident]
                 self.retired.append(worker)
+            elif worker.refusal:
+                self._retire(worker)
         elif kind == "failed":
             self._fail_rest(worker, message[2])
             del self.workers[ident]
             self.failed_starts += 1
+
+    def _recorded(self, worker, lines, refusal):
+        """Keep the first parameter-check lines of the worker's circuit, and set a worker whose lines differ
+        to fail its benches. Results held for the lines go out with them, or fail where the load failed."""
+        key = worker.loaded
+        if lines is None:
+            self._release(key, None, refusal)
+            return
+        lines = tuple(lines)
+        if key not in self.checks:
+            self.checks[key], self.origins[key] = lines, f"worker {worker.slot}"
+            self.unstored_checks.append((self.check_keys[key], self.circuits[key].name, lines))
+            self._release(key, lines)
+        elif lines != self.checks[key]:
+            worker.refusal = (f"the parameter-check lines of {self.circuits[key].name} on worker {worker.slot} "
+                              f"differ from those first recorded ({self.origins[key]}): "
+                              f"{difference(self.checks[key], lines)}")
+
+    def _release(self, key, lines, refusal=None):
+        """Send out the results held for a circuit's lines: with the lines, or failed with the load's refusal."""
+        for done, result in self.held.pop(key, []):
+            if refusal:
+                error, deck = refusal
+                result = Result(result.label, None, error, deck)
+            else:
+                result.checks = lines
+            self.ready.append((done, result))
 
     def _bury(self):
         """Fail what a dead worker left unreported."""
@@ -299,12 +373,16 @@ class Pool:
         worker.busy = None
 
     def _finish(self, task, figures, error, deck):
-        self.ready.append((task.done, Result(task.bench.label, figures, error, deck)))
+        checks = self.checks.get(task.bench.circuit.key, ()) if figures is not None else ()
+        self.ready.append((task.done, Result(task.bench.label, figures, error, deck, checks=checks)))
         if figures is not None:
             self.unstored.append((task.key, task.bench.label, figures))
 
     def store(self):
-        """Commit the finished benches to the cache in one transaction."""
+        """Commit the finished benches to the cache in one transaction, and the circuits' check lines in another."""
+        if self.unstored_checks:
+            self.cache.put_checks(self.unstored_checks)
+            self.unstored_checks = []
         if self.unstored:
             self.cache.put_many(self.unstored)
             self.stored += len(self.unstored)
@@ -317,6 +395,8 @@ class Pool:
             for task in tasks:
                 self._finish(task, None, message, "")
             tasks.clear()
+        for key in list(self.held):
+            self._release(key, None, (message, ""))
         for worker in self.workers.values():
             self._fail_rest(worker, message)
         self._stop(list(self.workers.values()), abort=True)

@@ -20,6 +20,10 @@ CONDITION = re.compile(r"^\d+ *: condition met: stop\b")
 PAUSE = re.compile(r"^(\d+ *: condition met: stop\b|doAnalyses: pause requested$|(tran )?simulation interrupted$)")
 # A meas whose point lies past the data so far writes this line and leaves no vector.
 UNFOUND = "out of interval"
+# At ss and ff every analysis repeats BSIM4 parameter-check lines: a header per model, then one
+# warning per parameter under it. No other form is accepted.
+CHECK_HEADER = re.compile(r"Checking parameters for BSIM 4\.5 model \S+")
+CHECK_WARNING = re.compile(r"Warning: [A-Za-z]\w* = [-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)? is \S.*")
 
 
 # ---- error stream ----------------------------------------------------------
@@ -30,8 +34,38 @@ def unpaused(errors):
     return [line for line in errors if not PAUSE.match(line)]
 
 
-def run_bench(ngspice, bench):
-    """Run one bench on the loaded circuit, stage by stage, and read its meas vectors.
+def unchecked(lines):
+    """The first line that is not of the parameter-check form, or that is a warning with no header before
+    it, else None."""
+    header = False
+    for line in lines:
+        if CHECK_HEADER.fullmatch(line):
+            header = True
+        elif not (header and CHECK_WARNING.fullmatch(line)):
+            return line
+    return None
+
+
+def load(ngspice, circuit):
+    """Load the circuit and run an operating point on it, and return the distinct parameter-check lines
+    that the operating point wrote, sorted. Any other error-stream line fails the load."""
+    ngspice.circuit(list(circuit.lines))
+    try:
+        ngspice.errors.clear()
+        ngspice.notes.clear()
+        ngspice.command("op")
+        if (line := unchecked(ngspice.errors)) is not None:
+            raise BenchError(f"the circuit did not load: its first operating point wrote '{line}', "
+                             "which is not a parameter-check line")
+        ngspice.command("destroy all")
+        return tuple(sorted(set(ngspice.errors)))
+    finally:
+        ngspice.forget()
+
+
+def run_bench(ngspice, bench, accepted=()):
+    """Run one bench on the loaded circuit, stage by stage, and read its meas vectors. The accepted lines
+    are the parameter-check lines recorded when the circuit was loaded.
 
     A stage before the last may leave a meas unfound, because the output can still be moving when the
     pin's window is judged; the bench then goes on to its next stage. The last stage must find them all.
@@ -47,7 +81,7 @@ def run_bench(ngspice, bench):
             for command in commands:
                 ngspice.command(command)
             final = count == len(stages)
-            errors = unpaused(ngspice.errors)
+            errors = [line for line in unpaused(ngspice.errors) if line not in accepted]
             if errors and (final or any(line != UNFOUND for line in errors)):
                 raise BenchError("ngspice error: " + "; ".join(errors[:3]))
             figures = {name: values[0] for name in bench.figures if (values := ngspice.vector(name))}
@@ -106,7 +140,8 @@ def library_version():
 
 # ---- worker loop -----------------------------------------------------------
 def serve(ident, folder, tasks, results):
-    """Load one circuit and run the benches sent for it, reporting each bench as soon as it ends."""
+    """Load one circuit and run the benches sent for it, reporting each bench as soon as it ends. The
+    parameter-check lines taken at the load go to the parent with its time, or None where it failed."""
     # Ctrl-C reaches the whole process group; the parent alone decides, and stops the workers.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     watch_parent()
@@ -121,20 +156,20 @@ def serve(ident, folder, tasks, results):
         results.put(("failed", ident, f"worker {ident}: {error}"))
         return
     signal.signal(signal.SIGINT, signal.SIG_IGN)
-    loaded = None
+    loaded, accepted = None, ()
     while (task := tasks.get()) is not None:
         circuit, benches = task
         refusal = ""
         if loaded is None:
             start = time.perf_counter()
             try:
-                ngspice.circuit(list(circuit.lines))
+                accepted = load(ngspice, circuit)
                 loaded = circuit.key
             except BenchError as error:
                 deck = folder / f"{circuit.name}.sp"
                 deck.write_text("\n".join(circuit.lines) + "\n")
                 refusal = (str(error), str(deck))
-            results.put(("parsed", ident, time.perf_counter() - start))
+            results.put(("parsed", ident, time.perf_counter() - start, accepted if loaded else None, refusal))
         elif loaded != circuit.key:
             refusal = (f"worker {ident} holds another circuit and takes no second one", "")
         for index, bench in enumerate(benches):
@@ -144,7 +179,7 @@ def serve(ident, folder, tasks, results):
                 continue
             start = time.perf_counter()
             try:
-                figures, error, deck = run_bench(ngspice, bench), "", ""
+                figures, error, deck = run_bench(ngspice, bench, accepted), "", ""
             except BenchError as failure:
                 deck = folder / (bench.label.replace("/", "_") + ".sp")
                 deck.write_text("\n".join(bench.deck(getattr(failure, "stages", None))) + "\n")
