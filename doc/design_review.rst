@@ -184,8 +184,8 @@ The engine was changed so that one pool serves a whole run through callbacks and
    * - DR20
      - At ff_n40C_1v95 every ``op`` and ``tran`` writes BSIM4 parameter-check lines to ngspice's error stream (``Checking parameters for BSIM 4.5 model ...nshort_model.40`` and ``Warning: Eta0 = -0.0328129 is negative.``), on all nine cells, and at ss_125C_1v60 on fa_1, xnor3_1 and nor4b_1. Every bench of those cells at those corners fails. nor4b_1's first logic point at ff_n40C_1v95 failed so, with ten such lines.
      - high
-     - Not changed here, because those corners are not built. The corner work must record the lines that each circuit's first analysis writes, report them once per cell and corner, and accept exactly those afterwards.
-     - Pending rows ``lucap-spec:corner/ss_125C_1v60`` and ``lucap-spec:corner/ff_n40C_1v95``.
+     - Each worker runs an operating point right after it loads a circuit and records the lines it writes, which must all be of the parameter-check form. A bench accepts exactly the recorded lines of its own circuit, and the set is written into the cell's report once per corner (DR37).
+     - ``tests/test_model_checks.py``: inv_1 at ff_n40C_1v95 in ngspice, run fresh, from the cache and from the cache with its recorded sets deleted.
    * - DR21
      - A worker dies in the middle of a chunk (a2111oi_2's second logic chunk, at its ninth bench). Queued again, a bench that always kills its worker loops at one parse per try. Dropped, the cell's last logic result never arrives, its edges are never submitted, and the drain ends with the cell missing and no failure recorded.
      - high
@@ -259,8 +259,8 @@ Four parts of the plan changed after the first landing: named kit corners, the '
    * - DR17
      - Named corners: tt_025C_1v60, ss_125C_1v80, every sf and fs corner and ss_030C_1v60 have no kit Liberty of their own process and supply, or no tie-break.
      - low
-     - The header comes from the nearest shipped file by a fixed order, named in the file and report.
-     - Not built. Corners other than the three of the specification come with the corner work of release 2 (pending rows ``lucap-spec:corner/ss_125C_1v60`` and ``lucap-spec:corner/ff_n40C_1v95``).
+     - Any corner of the kit's pattern PROCESS_TEMP_VOLT is served. Its header and grids come from the kit Liberty of the same name, else from the nearest shipped file by a fixed order (the same process, else tt; the nearest supply; the nearest temperature; the hotter on a tie), named in the Liberty comment and the reports. Two supplies equally far at one temperature, which the order leaves open (ss_n40C_1v50 with 1v40 and 1v60 alone), take the lower one. A name that does not parse, and a model section that the model library lacks, are refused with exit 2, naming the corners that the kit ships.
+     - ``tests/test_corners.py``: tt_025C_1v60, an sf corner, the tie at ss_030C_1v60, ss_125C_1v60, unequal distances in both orders, the supply tie, refused names, the made-up process ``nokit``, and a model library that lacks a section.
    * - DR18
      - A batch deck parses the models for about 7 s, so one deck per point would cost about 22 minutes of CPU on nor4b_1 alone.
      - medium
@@ -630,8 +630,8 @@ Refinement moved to a prediction from the grid and one probe per interval and li
    * - DR37
      - Accepting whatever a circuit's first analysis writes makes a verdict depend on how chunks were dealt: a worker whose first bench needed gmin stepping would accept that line on every later bench, while the same bench fails on another worker.
      - medium
-     - Only lines of the parameter-check form are accepted, taken from an operating point run right after loading, and the set must be the same on every worker.
-     - Not built: ``lucap-spec:corner/ss_125C_1v60`` and ``lucap-spec:corner/ff_n40C_1v95`` on ``signoff/pending``.
+     - Only lines of the parameter-check form are accepted, taken from an operating point run right after loading, and the set must be the same on every worker. The set is stored in the cache beside the benches, keyed by the circuit, the ngspice version and the model files, and a circuit whose set is not stored is loaded once with no bench, so a run served from the cache reports the same lines.
+     - ``tests/test_model_checks.py``: a recorded line accepted on its own circuit and refused on another, a new line, a line of another form in the first analysis, sets that differ between two workers in both orders, and the set served from the cache; ``tests/test_cache.py``: a garbled stored set is a damaged cache.
    * - DR38
      - The middle probe still leaves inv_1 out: the 1.23 ps miss at one third becomes about 1.38 ps at the middle, with 13 load points, and at the small-load knee a one-sided second difference predicts about half the true error, so the prediction does not cut there.
      - medium

@@ -21,7 +21,7 @@ from lucap.engine.deck import Bench, Circuit, number
 from lucap.engine.pool import CHUNK, SHARED, Pool
 from lucap.kit import Kit
 
-# Only the typical corner is built so far, so every simulation test runs there.
+# Simulation tests run at the typical corner unless they name another.
 CORNER = Kit().corner("tt_025C_1v80")
 JOBS = 2
 SLICE = CHUNK * SHARED
@@ -112,8 +112,8 @@ def kit():
 
 
 @cache
-def setup(short):
-    return Setup(kit(), kit().cell(short), CORNER, kit().header(CORNER))
+def setup(short, corner=CORNER):
+    return Setup(kit(), kit().cell(short), corner, kit().header(corner))
 
 
 @cache
