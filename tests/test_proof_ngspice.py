@@ -36,7 +36,7 @@ def test_a_linear_capacitor_crosses_half_swing_at_r_c_ln_2(linear_run):
     for index, edge, drive in plan.transients:
         resistance = plan.edges[edge]["resistances"][drive]
         crossing = values[f"t_{deck.figure_name('s', index, edge, drive)}_pin"] - middle
-        assert crossing == pytest.approx(resistance * CAPACITANCE * math.log(2), rel=HAND)
+        assert crossing == pytest.approx(resistance * CAPACITANCE * math.log(2), rel=HAND, abs=0)
 
 
 def test_the_charge_through_r_is_c_times_the_swing(linear_run):
@@ -44,17 +44,17 @@ def test_the_charge_through_r_is_c_times_the_swing(linear_run):
     for index, edge, drive in plan.transients:
         swing = plan.vdd if edge == "rise" else -plan.vdd
         charge = -values[f"q_{deck.figure_name('s', index, edge, drive)}_pin"]
-        assert charge == pytest.approx(CAPACITANCE * swing, rel=HAND)
+        assert charge == pytest.approx(CAPACITANCE * swing, rel=HAND, abs=0)
 
 
 def test_the_ac_capacitance_of_a_linear_capacitor_comes_back(linear_run):
     plan, values = linear_run
     for edge in plan.edges:
         tag = deck.figure_name("s", 0, edge)
-        assert values[f"a_{tag}_quiet"] == pytest.approx(CAPACITANCE, rel=HAND)
+        assert values[f"a_{tag}_quiet"] == pytest.approx(CAPACITANCE, rel=HAND, abs=0)
         sweep = [values[f"a_{tag}_bias{point}"] for point in range(deck.BIAS_POINTS)]
         integral = judge.simpson(sweep, plan.vdd / (deck.BIAS_POINTS - 1)) / plan.vdd
-        assert integral == pytest.approx(CAPACITANCE, rel=HAND)
+        assert integral == pytest.approx(CAPACITANCE, rel=HAND, abs=0)
 
 
 def test_the_linear_capacitor_passes_every_comparison(linear_run):

@@ -237,7 +237,7 @@ def test_the_test_case_reads():
     cell = liberty.read(LINEAR)
     assert (cell.name, cell.corner, cell.process, cell.vdd, cell.temp) == ("linear_capacitor", "tt_025C_1v80",
                                                                            "tt", 1.8, 25.0)
-    assert cell.pins["A"].written("rise") == pytest.approx((2e-15, 2e-15, 2e-15, 2e-15))
+    assert cell.pins["A"].written("rise") == pytest.approx((2e-15, 2e-15, 2e-15, 2e-15), rel=1e-9, abs=0)
     assert cell.proved == ["A"]
 
 
@@ -315,7 +315,7 @@ def test_a_subcircuit_with_a_line_the_proof_does_not_read_fails(tmp_path):
 @pytest.mark.parametrize("token, value", [("5f", 5e-15), ("2m", 2e-3), ("3meg", 3e6), ("1Mohm", 1e-3),
                                           ("150000u", 0.15), ("1e+06u", 1.0), ("7", 7.0)])
 def test_scale_suffixes_follow_the_manual(token, value):
-    assert kit.spice_number(token) == pytest.approx(value)
+    assert kit.spice_number(token) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_a_garbled_spice_number_fails():
@@ -326,7 +326,7 @@ def test_a_garbled_spice_number_fails():
 @pytest.mark.parametrize("grid, load", [([4, 8, 16, 32], math.sqrt(8 * 16)), ([12, 14, 20], math.sqrt(12 * 14)),
                                         ([1, 2, 5], math.sqrt(2 * 5)), ([32, 16, 8, 4], math.sqrt(8 * 16))])
 def test_the_output_load_lies_between_two_grid_points(grid, load):
-    assert kit.between([point * FEMTO for point in grid]) == pytest.approx(load * FEMTO)
+    assert kit.between([point * FEMTO for point in grid]) == pytest.approx(load * FEMTO, rel=1e-9, abs=0)
 
 
 def test_a_load_grid_of_one_point_fails():
@@ -384,7 +384,7 @@ def test_deck_rules_refuse_a_card_on_the_title_line_no_output_and_a_suffix():
 def test_resistances_give_the_drive_times():
     values = deck.resistances(0.1224745e-9, 2e-15)
     for share, resistance in zip(deck.DRIVES, values):
-        assert resistance * 2e-15 * math.log(4) == pytest.approx(share * 0.1224745e-9)
+        assert resistance * 2e-15 * math.log(4) == pytest.approx(share * 0.1224745e-9, rel=1e-9, abs=0)
     with pytest.raises(ProofError):
         deck.resistances(0.1e-9, 0.0)
 
@@ -402,8 +402,8 @@ def write_report(tmp_path, **changes):
 
 def test_the_report_is_read(tmp_path):
     transition, edges, digest = cli.read_report(write_report(tmp_path), liberty.read(LINEAR))
-    assert transition == pytest.approx(0.1224745e-9)
-    assert edges[("A", "rise", frozenset())] == pytest.approx((2e-15, 2e-15))
+    assert transition == pytest.approx(0.1224745e-9, rel=1e-9, abs=0)
+    assert edges[("A", "rise", frozenset())] == pytest.approx((2e-15, 2e-15), rel=1e-9, abs=0)
 
 
 def test_the_report_is_hashed_as_read(tmp_path):
