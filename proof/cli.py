@@ -37,7 +37,8 @@ def femto(item, key, where):
 
 
 def read_report(path, cell):
-    """(reference transition in seconds, {(pin, edge, state key): (static start, static edge)}, SHA-256)."""
+    """(reference transition in seconds, {(pin, edge, state key): (static start, static edge)}, SHA-256,
+    kit_liberty unchecked)."""
     try:
         data = Path(path).read_bytes()
         record = json.loads(data.decode("utf-8"))
@@ -63,7 +64,7 @@ def read_report(path, cell):
         where = f"{path}: {item.get('pin')} {item.get('edge')} {item.get('state')}"
         key = (item["pin"], item.get("edge"), frozenset(logic.parse_state(str(item.get("state")))))
         edges[key] = (femto(item, "static_start_fF", where), femto(item, "static_edge_fF", where))
-    return transition, edges, hashlib.sha256(data).hexdigest()
+    return transition, edges, hashlib.sha256(data).hexdigest(), record.get("kit_liberty")
 
 
 # ---- one cell ------------------------------------------------------------------
@@ -75,8 +76,9 @@ class CellProof:
             raise ProofError(f"{library_path}: {', '.join(unknown)} is not a proved pin of {self.cell.name}")
         self.pins = [pin for pin in self.cell.proved if not pins or pin in pins]
         self.report = report_path(library_path, reports)
-        self.transition, self.edges, self.report_sha256 = read_report(self.report, self.cell)
+        self.transition, self.edges, self.report_sha256, self.kit_liberty = read_report(self.report, self.cell)
         self.root = None
+        self.grid_file = None
         self.kit = None
         self.stamp = {}
         self.loads = {}
@@ -93,6 +95,7 @@ class CellProof:
     def read_kit(self, root, read):
         """kit_sha256 of the cell's kit netlist and model library, each file read once per run through read."""
         self.root = kit.kit_root(root)
+        self.grid_file = kit.kit_liberty_path(self.root, self.cell.name, self.kit_liberty, self.report)
         key = (kit.netlist_path(self.root, self.cell.name), kit.models_path(self.root))
         if key not in read:
             files = kit.KitFiles.read(*key)
@@ -103,8 +106,7 @@ class CellProof:
 
     def build(self, out):
         circuit = kit.subcircuit(self.kit.netlist, self.cell.name, self.kit.netlist_text)
-        grid_file = kit.kit_liberty_path(self.root, self.cell.name, self.cell.corner)
-        self.loads = {output: kit.between(kit.load_grid(grid_file, self.cell.name, output))
+        self.loads = {output: kit.between(kit.load_grid(self.grid_file, self.cell.name, output))
                       for output in self.cell.outputs}
         self.folder = Path(out) / "run" / self.cell.corner / self.cell.name
         for pin in self.pins:

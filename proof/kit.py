@@ -10,6 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from proof.errors import ProofError
+from proof.liberty import parse_corner
 
 KIT = "sky130A"
 TARGET_LOAD = 10e-15                 # the output load lies between the grid points around this
@@ -87,9 +88,24 @@ def models_path(root):
     return existing(root / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
 
 
-def kit_liberty_path(root, cell, corner):
+def kit_liberty_path(root, cell, name, report):
+    """The kit Liberty that the cell's report names by its bare file name, LIBRARY__CORNER.lib.
+
+    The kit ships no file of some corners (ss_125C_1v60), whose header and grids Lucap takes from
+    another corner's file, so the name is read from the report rather than built from the corner.
+    """
     library = library_of(cell)
-    return existing(root / "libs.ref" / library / "lib" / f"{library}__{corner}.lib", "kit Liberty of the corner")
+    if not isinstance(name, str) or not name:
+        raise ProofError(f"{report}: kit_liberty is missing or not a file name")
+    prefix, suffix = f"{library}__", ".lib"
+    corner = name[len(prefix):-len(suffix)] if name.startswith(prefix) and name.endswith(suffix) else ""
+    if "/" in name or "\\" in name or parse_corner(corner) is None:
+        raise ProofError(f"{report}: kit_liberty {name!r} is not a file name of the form {library}__CORNER.lib")
+    folder = root / "libs.ref" / library / "lib"
+    path = folder / name
+    if not path.is_file():
+        raise ProofError(f"{report}: kit_liberty {name} does not exist in {folder}")
+    return path
 
 
 # ---- files read once -----------------------------------------------------------

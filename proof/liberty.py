@@ -13,7 +13,8 @@ from proof.errors import ProofError
 
 FEMTO = 1e-15
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
-CORNER_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n?\d+)C_(?P<volts>\d+)v(?P<decimals>\d+)$")
+CORNER_NAME = re.compile(r"(?P<process>[a-z]+(?:_[a-z]+)*)_(?P<minus>n?)(?P<degrees>\d+)C_"
+                         r"(?P<volts>\d+)v(?P<hundredths>\d\d)")
 PIN_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance",
                   "lucap_rise_edge_capacitance", "lucap_fall_edge_capacitance")
 RANGES = ("rise_capacitance_range", "fall_capacitance_range")
@@ -84,6 +85,21 @@ def capacitance_unit(library, path):
     return real(unit[0], f"{path}: capacitive_load_unit") * scale
 
 
+def parse_corner(name):
+    """(process, temperature in C, supply in V) of a corner name of the kit's pattern, else None."""
+    match = CORNER_NAME.fullmatch(name)
+    if not match:
+        return None
+    degrees = -int(match["degrees"]) if match["minus"] else int(match["degrees"])
+    hundredths = int(match["volts"]) * 100 + int(match["hundredths"])
+
+    # A corner has the kit's one spelling, so that tt_25C_1v80 is not taken for tt_025C_1v80.
+    temperature = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+    if name != f"{match['process']}_{temperature}C_{hundredths // 100}v{hundredths % 100:02d}":
+        return None
+    return match["process"], float(degrees), hundredths / 100
+
+
 def corner_of(library, path):
     """(name, process, vdd, temp) of the default operating conditions, checked against the name."""
     name = library.get("default_operating_conditions")
@@ -95,14 +111,14 @@ def corner_of(library, path):
         raise ProofError(f"{path}: operating_conditions ({name}) is missing")
     vdd = real(groups[0].get("voltage"), f"{path}: operating_conditions voltage")
     temp = real(groups[0].get("temperature"), f"{path}: operating_conditions temperature")
-    match = CORNER_NAME.match(name)
-    if not match:
-        raise ProofError(f"{path}: corner name {name!r} is not of the form tt_025C_1v80")
-    named_temp = float(match["temp"].replace("n", "-"))
-    named_vdd = float(f"{match['volts']}.{match['decimals']}")
+    parts = parse_corner(name)
+    if parts is None:
+        raise ProofError(f"{path}: corner name {name!r} is not of the kit's pattern PROCESS_TEMP_VOLT "
+                         f"(such as tt_025C_1v80 or ff_n40C_1v95)")
+    process, named_temp, named_vdd = parts
     if abs(named_temp - temp) > 1e-9 or abs(named_vdd - vdd) > 1e-9:
         raise ProofError(f"{path}: corner {name} does not match its conditions ({vdd:g} V, {temp:g} C)")
-    return name, match["process"], vdd, temp
+    return name, process, vdd, temp
 
 
 # ---- reading -------------------------------------------------------------------

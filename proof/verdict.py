@@ -62,6 +62,7 @@ def record_of(proof, comparisons, results):
               "report_sha256": proof.report_sha256,
               **{key: proof.stamp[key] for key in STAMP},
               "reference_transition_ns": proof.transition * 1e9,
+              "kit_liberty": proof.kit_liberty,
               "loads_fF": {name: value / FEMTO for name, value in proof.loads.items()},
               "misses": [dict(item.record(), line=miss_line(cell, item)) for item in misses],
               "decks": [{"pin": pin, "seconds": round(seconds, 2), "figures": len(values)}

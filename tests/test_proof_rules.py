@@ -401,14 +401,16 @@ def write_report(tmp_path, **changes):
 
 
 def test_the_report_is_read(tmp_path):
-    transition, edges, digest = cli.read_report(write_report(tmp_path), liberty.read(LINEAR))
+    report = write_report(tmp_path, kit_liberty="sky130_fd_sc_hd__ss_100C_1v60.lib")
+    transition, edges, digest, kit_liberty = cli.read_report(report, liberty.read(LINEAR))
     assert transition == pytest.approx(0.1224745e-9, rel=1e-9, abs=0)
     assert edges[("A", "rise", frozenset())] == pytest.approx((2e-15, 2e-15), rel=1e-9, abs=0)
+    assert kit_liberty == "sky130_fd_sc_hd__ss_100C_1v60.lib"
 
 
 def test_the_report_is_hashed_as_read(tmp_path):
     path = write_report(tmp_path)
-    transition, edges, digest = cli.read_report(path, liberty.read(LINEAR))
+    transition, edges, digest, kit_liberty = cli.read_report(path, liberty.read(LINEAR))
     assert digest == hashlib.sha256(path.read_bytes()).hexdigest()
 
 

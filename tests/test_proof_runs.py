@@ -62,7 +62,7 @@ def write_cell(base, short, inputs):
     report = base / "reports" / CORNER / f"{name}.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps({"cell": name, "corner": CORNER, "reference_transition_ns": 0.282311,
-                                  "edges": edges}))
+                                  "kit_liberty": f"{LIBRARY}__{CORNER}.lib", "edges": edges}))
     return library
 
 

@@ -37,7 +37,7 @@ def by_hand(parts):
 # ---- cases -------------------------------------------------------------------
 def write_report(path, **changes):
     record = {"cell": NAME, "corner": CORNER, "reference_transition_ns": 0.1224745,
-              "edges": [{"pin": "A", "edge": edge, "state": "1", "static_start_fF": 2.0, "static_edge_fF": 2.0}
+              "kit_liberty": f"{LIBRARY}__{CORNER}.lib", "edges": [{"pin": "A", "edge": edge, "state": "1", "static_start_fF": 2.0, "static_edge_fF": 2.0}
                         for edge in ("rise", "fall")]}
     record.update(changes)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -51,6 +51,10 @@ def write_kit(base):
     models = base / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     netlist.parent.mkdir(parents=True)
     models.parent.mkdir(parents=True)
+    for corner in (CORNER, "tt_100C_1v80"):
+        path = base / "sky130A" / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"/* kit Liberty of the test at {corner}, never read */\n")
     netlist.write_text("* kit netlist of the test, without the cell\n")
     models.write_text("* model library of the test\n.lib tt\n.endl tt\n")
     return netlist, models
@@ -122,9 +126,10 @@ def test_a_written_verdict_holds_the_proof_kit_and_ngspice_fields_and_stands(lay
     comparison = judge.Comparison("A", "rise", "nominal", "1", 50e3, 2.01e-15, 2e-15, 0.005, 0.05)
     proof = SimpleNamespace(cell=liberty.read(layout.library), library=layout.library, report=layout.report,
                             pins=["A"], report_sha256=sha256(layout.report), transition=0.1224745e-9, loads={},
-                            decks=[], stamp=dict(layout.stamp))
+                            kit_liberty=f"{LIBRARY}__{CORNER}.lib", decks=[], stamp=dict(layout.stamp))
     record, text, lines = verdict.record_of(proof, [comparison], [])
     assert {field: record[field] for field in verdict.STAMP} == layout.stamp
+    assert record["kit_liberty"] == f"{LIBRARY}__{CORNER}.lib"
     assert standing(layout, record) == json.loads(json.dumps(record))
 
 
@@ -257,7 +262,7 @@ def test_a_kept_miss_exits_1_and_prints_its_miss_lines(tmp_path, layout, fixed_v
 
 
 MISSING = {"no proof hash": "proof_sha256", "no kit hash": "kit_sha256", "no ngspice version": "ngspice_version"}
-EDITS = ["liberty", "report", "pin", "again", "proof hash", "kit netlist", "model library", "ngspice version",
+EDITS = ["liberty", "report", "kit Liberty named", "pin", "again", "proof hash", "kit netlist", "model library", "ngspice version",
          *MISSING]
 
 
@@ -270,6 +275,8 @@ def test_a_verdict_that_does_not_stand_is_removed_and_the_cell_proved(tmp_path, 
         layout.library.write_text(layout.library.read_text().replace("area : 1;", "area : 2;"))
     elif edit == "report":
         write_report(layout.report, reference_transition_ns=0.2)
+    elif edit == "kit Liberty named":
+        write_report(layout.report, kit_liberty=f"{LIBRARY}__tt_100C_1v80.lib")
     elif edit == "pin":
         record["pins"] = []
     elif edit == "again":
