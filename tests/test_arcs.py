@@ -30,7 +30,7 @@ def outcome(figures, ok=True):
 def test_figures_of_a_good_bench():
     delay, slew = arcs.figures(outcome({"delay": 30 * PICO, "slew": 48 * PICO}), 0.6)
     assert delay == 30 * PICO
-    assert slew == pytest.approx(80 * PICO, rel=1e-12)
+    assert slew == pytest.approx(80 * PICO, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("figures", [
@@ -173,7 +173,7 @@ def test_worst_passing_probe_is_the_greater_error_in_both_orders(sheet, amplitud
         return 30 * PICO + extra, 50 * PICO + extra
     made, ended, _ = sheet({LOW: response})
     assert ended == [made] and made.error == ""
-    assert made.worst[0] == pytest.approx(max(amplitudes) * PICO, rel=1e-6)
+    assert made.worst[0] == pytest.approx(max(amplitudes) * PICO, rel=1e-6, abs=0)
     middle = (LOADS[0] + LOADS[1]) / 2 if first > last else (LOADS[1] + LOADS[2]) / 2
     assert f"{middle * 1e15:.4g} fF" in made.worst[2]
 

@@ -129,10 +129,10 @@ def test_breakdown_against_a_hand_calculation(rising):
     key = EdgeKey("A", (("B", 0),), rising)
     transistors = breakdown(breakdown_setup(), key, breakdown_figures(sign), sign * VDD)
     assert [item.device for item in transistors] == ["X0", "X1"]
-    assert transistors[0].edge_capacitance == pytest.approx(1.2e-15 / 1.8, rel=1e-12)
-    assert transistors[1].edge_capacitance == pytest.approx(0.6e-15 / 1.8, rel=1e-12)
-    assert transistors[0].delay_capacitance == pytest.approx(0.5e-15 / 0.9, rel=1e-12)
-    assert transistors[1].delay_capacitance == pytest.approx(0.3e-15 / 0.9, rel=1e-12)
+    assert transistors[0].edge_capacitance == pytest.approx(1.2e-15 / 1.8, rel=1e-12, abs=0)
+    assert transistors[1].edge_capacitance == pytest.approx(0.6e-15 / 1.8, rel=1e-12, abs=0)
+    assert transistors[0].delay_capacitance == pytest.approx(0.5e-15 / 0.9, rel=1e-12, abs=0)
+    assert transistors[1].delay_capacitance == pytest.approx(0.3e-15 / 0.9, rel=1e-12, abs=0)
     assert transistors[1].drain_peak == 3e-5
 
 
@@ -145,20 +145,20 @@ def test_breakdown_that_misses_the_pin_charge_fails():
 # ---- capacitances ----------------------------------------------------------
 def test_capacitances_of_a_rising_edge():
     delay, edge_cap = capacitances({"q_half": -0.81e-15, "q_full": -1.8e-15}, VDD)
-    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12)
-    assert delay == pytest.approx(0.9e-15, rel=1e-12)
+    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12, abs=0)
+    assert delay == pytest.approx(0.9e-15, rel=1e-12, abs=0)
 
 
 def test_capacitances_of_a_falling_edge():
     delay, edge_cap = capacitances({"q_half": 0.72e-15, "q_full": 1.8e-15}, -VDD)
-    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12)
-    assert delay == pytest.approx(0.8e-15, rel=1e-12)
+    assert edge_cap == pytest.approx(1.0e-15, rel=1e-12, abs=0)
+    assert delay == pytest.approx(0.8e-15, rel=1e-12, abs=0)
 
 
 def test_static_and_miller_parts():
     record = EdgeRecord(EdgeKey("A", (), True), 1.0e-15, 1.3e-15, static_delay=0.7e-15, static_edge=1.1e-15)
-    assert record.miller_delay == pytest.approx(0.3e-15, rel=1e-9)
-    assert record.miller_edge == pytest.approx(0.2e-15, rel=1e-9)
+    assert record.miller_delay == pytest.approx(0.3e-15, rel=1e-9, abs=0)
+    assert record.miller_edge == pytest.approx(0.2e-15, rel=1e-9, abs=0)
     bare = EdgeRecord(EdgeKey("A", (), True), 1.0e-15, 1.3e-15)
     assert bare.miller_delay is None and bare.miller_edge is None
 
@@ -166,11 +166,11 @@ def test_static_and_miller_parts():
 # ---- start of the held run -------------------------------------------------
 def test_start_capacitance_of_a_rising_edge():
     # 0.018 fC over 5% of 1.8 V
-    assert start_capacitance({"q_start": -0.018e-15}, VDD) == pytest.approx(0.2e-15, rel=1e-12)
+    assert start_capacitance({"q_start": -0.018e-15}, VDD) == pytest.approx(0.2e-15, rel=1e-12, abs=0)
 
 
 def test_start_capacitance_of_a_falling_edge():
-    assert start_capacitance({"q_start": 0.027e-15}, -VDD) == pytest.approx(0.3e-15, rel=1e-12)
+    assert start_capacitance({"q_start": 0.027e-15}, -VDD) == pytest.approx(0.3e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "-1.8e-17"],
@@ -215,7 +215,7 @@ def test_reduction_writes_the_fitted_value_and_keeps_the_stiff_ramp_figure(ebufn
     reduce(result)
     for item in result.records:
         assert item.written == 1.9e-15
-        assert item.delay_capacitance == pytest.approx(1.0e-15, rel=1e-12)
+        assert item.delay_capacitance == pytest.approx(1.0e-15, rel=1e-12, abs=0)
     assert result.summaries["A"].rise_capacitance == 1.9e-15
 
 
@@ -230,7 +230,7 @@ def test_reduction_keeps_the_start_of_every_held_run(ebufn_setup):
     result = reducible(ebufn_setup)
     reduce(result)
     starts = {(record.key.pin, record.key.name): record.static_start for record in result.records}
-    assert starts == {(pin, name): pytest.approx(0.2e-15 if name == "rise" else 0.3e-15, rel=1e-12)
+    assert starts == {(pin, name): pytest.approx(0.2e-15 if name == "rise" else 0.3e-15, rel=1e-12, abs=0)
                       for pin in ("A", "TE_B") for name in ("rise", "fall")}
 
 
@@ -275,7 +275,7 @@ def test_start_window_closes_when_the_pin_has_covered_5_percent(nor4b_setup, vol
     opens, closes = start_window(bench.commands)
     assert START_SHARE == 0.05
     assert opens == EDGE_START
-    assert closes == pytest.approx(covered(0.05), rel=1e-6)
+    assert closes == pytest.approx(covered(0.05), rel=1e-6, abs=0)
     assert covered(0.049) < closes < covered(0.051)
 
 
@@ -301,7 +301,7 @@ def test_the_held_pin_rests_at_one_more_point_before_the_edge(nor4b_setup, risin
         step = float(next(command for command in bench.commands if command.startswith("tran ")).split()[1])
     times, volts = waves["held"]
     assert waves["loaded"] == waves["breakdown"]
-    assert times[1] == pytest.approx(EDGE_START - LEAD * step, rel=1e-9) and times[2] == EDGE_START
+    assert times[1] == pytest.approx(EDGE_START - LEAD * step, rel=1e-9, abs=0) and times[2] == EDGE_START
     assert volts[:3] == [0.0 if rising else VDD] * 3
     assert (times[:1] + times[2:6], volts[:1] + volts[2:6]) == tuple(part[:5] for part in waves["loaded"])
 
@@ -323,8 +323,8 @@ HIGH = (("B", 1), ("C", 0))
 def test_extremes_follow_the_value(order):
     records = [record("A", LOW, True, 1.2, 2.5), record("A", HIGH, True, 1.7, 2.1)][::order]
     least, greatest = extremes(records)
-    assert (least.value, least.state) == (pytest.approx(1.2e-15), "!B&!C")
-    assert (greatest.value, greatest.state) == (pytest.approx(1.7e-15), "B&!C")
+    assert (least.value, least.state) == (pytest.approx(1.2e-15, rel=1e-6, abs=0), "!B&!C")
+    assert (greatest.value, greatest.state) == (pytest.approx(1.7e-15, rel=1e-6, abs=0), "B&!C")
     least, greatest = extremes(records, "edge_capacitance")
     assert (least.state, greatest.state) == ("B&!C", "!B&!C")
 
@@ -367,9 +367,9 @@ def test_summarise(order):
                                                                           (pytest.approx(1.9), "!B&!C")]
     assert (summary.rise_edge.value / FEMTO, summary.rise_edge.state) == (pytest.approx(2.6), "!B&!C")
     assert (summary.fall_edge.value / FEMTO, summary.fall_edge.state) == (pytest.approx(2.8), "B&!C")
-    assert summary.rise_capacitance == pytest.approx(1.7e-15)
-    assert summary.fall_capacitance == pytest.approx(1.9e-15)
-    assert summary.capacitance == pytest.approx(1.9e-15)
+    assert summary.rise_capacitance == pytest.approx(1.7e-15, rel=1e-6, abs=0)
+    assert summary.fall_capacitance == pytest.approx(1.9e-15, rel=1e-6, abs=0)
+    assert summary.capacitance == pytest.approx(1.9e-15, rel=1e-6, abs=0)
 
 
 def test_summarise_without_falling_edges_fails():
@@ -519,7 +519,7 @@ def test_pwl_pads_a_wave_with_its_last_level():
 def test_pwl_keeps_a_full_wave():
     wave = ([k * 1e-11 for k in range(PWL_POINTS)], [0.1 * k for k in range(PWL_POINTS)])
     times, volts = pwl_points(pwl(wave))
-    assert times == pytest.approx(wave[0]) and volts == pytest.approx(wave[1])
+    assert times == pytest.approx(wave[0], rel=1e-6, abs=0) and volts == pytest.approx(wave[1])
 
 
 def test_pwl_refuses_too_many_points():
@@ -562,7 +562,7 @@ def test_delay_window_ends_at_the_pin_50_percent_crossing(nor4b_setup, voltages,
     key = EdgeKey("A", (("B", 0), ("C", 0), ("D_N", 1)), rising)
     bench = edge_bench(setup, key, "loaded", 0.3e-9, {"Y": 8e-15}, (2e-9,))
     times, volts = edge(setup.header, VDD, 0.3e-9, rising)
-    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, VDD / 2), rel=1e-6)
+    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, VDD / 2), rel=1e-6, abs=0)
 
 
 # ---- thresholds ------------------------------------------------------------
@@ -615,7 +615,7 @@ def test_delay_and_slew_thresholds_come_from_the_header(request, threshold_heade
 def test_delay_window_ends_at_the_input_threshold_crossing(nor4b_setup, threshold_header, rising, level):
     setup, _, bench = threshold_bench(nor4b_setup, threshold_header, NOR4B_STATE, rising, False)
     times, volts = edge(setup.header, VDD, 0.1e-9, rising)
-    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, level * VDD), rel=1e-9)
+    assert half_time(bench.commands) == pytest.approx(crossing(times, volts, level * VDD), rel=1e-9, abs=0)
     assert half_time(bench.commands) != pytest.approx(crossing(times, volts, VDD / 2), rel=1e-3)
 
 

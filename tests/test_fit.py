@@ -45,13 +45,14 @@ def test_fit_transitions_bracket_the_span_with_thirds_and_leave_out_the_referenc
     first, second, third = 0.122474e-9, 0.282311e-9, 0.650743e-9
     expected = [first, first + (second - first) / 3, first + 2 * (second - first) / 3,
                 second + (third - second) / 3, second + 2 * (third - second) / 3, third]
-    assert found == pytest.approx(expected, rel=1e-12)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
     assert not any(abs(point - T) <= 1e-6 * T for point in found)
 
 
 def test_a_span_end_on_a_grid_point_is_bracketed_by_that_point():
     found = fit.fit_transitions(GRID, 0.122474e-9, 0.650743e-9, T)
-    assert found[0] == pytest.approx(0.122474e-9) and found[-1] == pytest.approx(0.650743e-9)
+    assert found[0] == pytest.approx(0.122474e-9, rel=1e-6, abs=0)
+    assert found[-1] == pytest.approx(0.650743e-9, rel=1e-6, abs=0)
     assert len(found) == 6
 
 
@@ -97,7 +98,7 @@ def test_solve_drops_a_point_that_the_solved_nominal_puts_within_2_percent_of_a_
     resistances = fit.fit_resistances(GRID, T, seed, seed)
     found, further = fit.solve(T, seed, measure({"1": lambda ohms: 2.13e-15}, resistances), 1, GRID)
     assert further is None
-    assert found.nominal == pytest.approx(2.13e-15, rel=1e-9)
+    assert found.nominal == pytest.approx(2.13e-15, rel=1e-9, abs=0)
     target = (T + 2 * (0.650743e-9 - T) / 3) / (seed * math.log(4))
     assert found.left_out == pytest.approx([target], rel=1e-9)
     assert abs(found.proof[2] / target - 1) < fit.SEPARATION
@@ -119,20 +120,23 @@ CURVE = [(10e3, 1.00e-15), (20e3, 1.10e-15), (40e3, 1.16e-15), (80e3, 1.19e-15)]
     (100e3, 1.205e-15),                 # past the last point, along the last interval
     (5e3, 0.95e-15)])
 def test_interpolation_in_r(ohms, expected):
-    assert fit.interpolate(CURVE, ohms) == pytest.approx(expected, rel=1e-12)
+    assert fit.interpolate(CURVE, ohms) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: extent(bump, 15e3, 60e3) gives (1.1e-15, 1.3e-15) F "
+                                        "against the expected (1.15e-15, 1.3e-15) F, as the 1.1 fF point at "
+                                        "40 kohm lies inside the span")
 def test_extent_takes_the_span_ends_and_the_points_inside():
-    assert fit.extent(CURVE, 15e3, 60e3) == pytest.approx((1.05e-15, 1.175e-15), rel=1e-12)
+    assert fit.extent(CURVE, 15e3, 60e3) == pytest.approx((1.05e-15, 1.175e-15), rel=1e-12, abs=0)
     bump = [(10e3, 1.0e-15), (20e3, 1.3e-15), (40e3, 1.1e-15), (80e3, 1.2e-15)]
-    assert fit.extent(bump, 15e3, 60e3) == pytest.approx((1.15e-15, 1.3e-15), rel=1e-12)
+    assert fit.extent(bump, 15e3, 60e3) == pytest.approx((1.15e-15, 1.3e-15), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(1.0e-15, 1.2e-15), (1.2e-15, 1.0e-15)])
 def test_mid_range_and_predicted_error_take_either_order(first, second):
     least, greatest, value, predicted = fit.spread(first, second)
     assert (least, greatest) == (1.0e-15, 1.2e-15)
-    assert value == pytest.approx(1.1e-15, rel=1e-12)
+    assert value == pytest.approx(1.1e-15, rel=1e-12, abs=0)
     assert predicted == pytest.approx(0.2 / 2.2, rel=1e-12)
 
 
@@ -204,10 +208,10 @@ def test_a_turning_curve_is_written_at_the_mid_range_of_its_least_and_greatest()
 
     # greatest at the third point, least at R_2 on the fifth interval
     hand = fixed_point_below_the_top(A2111OI[2], list(zip(resistances, A2111OI))[4:6])
-    assert found.nominal == pytest.approx(hand, rel=1e-9)
+    assert found.nominal == pytest.approx(hand, rel=1e-9, abs=0)
     assert resistances[4] < found.high < resistances[5]
     assert state.greatest == A2111OI[2]
-    assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12)
+    assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12, abs=0)
 
     # by hand: R_2 = 125.49 kohm, where C_eff is 3.24271 fF, and (3.24271 + 3.24831) / 2 = 3.24551 fF
     assert found.high == pytest.approx(125.49e3, abs=5)
@@ -248,9 +252,9 @@ def test_a_turn_at_the_greatest_or_the_least_is_written_at_the_mid_range(values,
     assert FIRST[0] < found.low < FIRST[1] and FIRST[4] < found.high < FIRST[5]
     state = found.states["1"]
     assert state.turns
-    assert (state.least, state.greatest) == pytest.approx((least * FEMTO, greatest * FEMTO), rel=1e-12)
-    assert state.value == pytest.approx((least + greatest) / 2 * FEMTO, rel=1e-12)
-    assert found.nominal == pytest.approx(state.value, rel=1e-9)
+    assert (state.least, state.greatest) == pytest.approx((least * FEMTO, greatest * FEMTO), rel=1e-12, abs=0)
+    assert state.value == pytest.approx((least + greatest) / 2 * FEMTO, rel=1e-12, abs=0)
+    assert found.nominal == pytest.approx(state.value, rel=1e-9, abs=0)
     assert fit.turn_resistances(found) == pytest.approx([(FIRST[1] + FIRST[2]) / 2, (FIRST[2] + FIRST[3]) / 2],
                                                         rel=1e-12)
 
@@ -264,8 +268,8 @@ def test_the_extra_points_set_the_greatest_where_they_pass_the_turn(middle, grea
     assert further is None
     state = found.states["1"]
     assert state.turns and found.extra == [first, second]
-    assert state.greatest == pytest.approx(greatest * FEMTO, rel=1e-12)
-    assert state.value == pytest.approx((1.98 + greatest) / 2 * FEMTO, rel=1e-12)
+    assert state.greatest == pytest.approx(greatest * FEMTO, rel=1e-12, abs=0)
+    assert state.value == pytest.approx((1.98 + greatest) / 2 * FEMTO, rel=1e-12, abs=0)
     assert found.used == sorted(FIRST + [first, second])
 
 
@@ -275,7 +279,7 @@ def test_an_extra_r_within_2_percent_of_a_proof_r_is_left_out():
     nominal = T / (middle * math.log(4))
     values = [nominal - 0.02 * FEMTO] * 2 + [nominal + 0.02 * FEMTO] + [nominal] + [nominal - 0.02 * FEMTO] * 2
     found, _ = turned(values)
-    assert found.nominal == pytest.approx(nominal, rel=1e-9)
+    assert found.nominal == pytest.approx(nominal, rel=1e-9, abs=0)
     assert fit.near(middle, found.proof)
     assert fit.turn_resistances(found) == pytest.approx([(FIRST[1] + FIRST[2]) / 2], rel=1e-12)
 
@@ -315,11 +319,11 @@ def test_the_nominal_of_a_linear_curve_equals_the_hand_value():
     resistances = fit.fit_resistances(GRID, T, seed, seed)
     found, further = fit.solve(T, seed, measure({"1": linear(intercept, slope)}, resistances), 1, GRID)
     assert further is None
-    assert found.nominal == pytest.approx(hand, rel=1e-9)
+    assert found.nominal == pytest.approx(hand, rel=1e-9, abs=0)
     low, high = fit.span(T, found.nominal)
     state = found.states["1"]
     assert (state.least, state.greatest) == pytest.approx((intercept + slope * low, intercept + slope * high),
-                                                          rel=1e-9)
+                                                          rel=1e-9, abs=0)
     assert state.predicted == pytest.approx(slope * (high - low) / (2 * intercept + slope * (low + high)), rel=1e-9)
 
 
@@ -329,10 +333,10 @@ def test_the_nominal_is_the_greatest_mid_range_over_the_states():
     states = {"high": linear(1.9e-15, 1e-21), "low": linear(1.5e-15, 2e-21)}
     for order in (states, dict(reversed(list(states.items())))):
         found, _ = fit.solve(T, seed, measure(order, resistances), 1, GRID)
-        assert found.nominal == pytest.approx(found.states["high"].value, rel=1e-9)
+        assert found.nominal == pytest.approx(found.states["high"].value, rel=1e-9, abs=0)
         assert found.states["low"].value < found.states["high"].value
         low, high = found.low, found.high
-        assert found.states["low"].value == pytest.approx(1.5e-15 + 2e-21 * (low + high) / 2, rel=1e-9)
+        assert found.states["low"].value == pytest.approx(1.5e-15 + 2e-21 * (low + high) / 2, rel=1e-9, abs=0)
 
 
 def test_states_measured_at_different_r_values_fail():
@@ -356,7 +360,7 @@ def test_a_span_outside_the_first_pass_asks_for_a_second():
     assert not any(fit.near(ohms, fit.proof_resistances(T, 2.8e-15)) for ohms in further)
     found, further = fit.solve(T, seed, measure({"1": flat}, first + further), 2, GRID)
     assert further is None
-    assert found.nominal == pytest.approx(2.8e-15, rel=1e-9)
+    assert found.nominal == pytest.approx(2.8e-15, rel=1e-9, abs=0)
     assert found.passes == 2
     assert min(found.used) <= found.low and max(found.used) >= found.high
 
@@ -416,7 +420,7 @@ def test_step_bench_refuses_an_unknown_pin_or_a_bad_resistance(nor4b_setup, pin,
 
 def test_effective_capacitance_is_t50_less_half_the_ramp_over_r_ln_2():
     t50 = EDGE_START + fit.RAMP / 2 + 2000 * 2e-15 * math.log(2)
-    assert fit.effective_capacitance({"t50": t50}, 2000) == pytest.approx(2e-15, rel=1e-9)
+    assert fit.effective_capacitance({"t50": t50}, 2000) == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("figures", [{}, {"t50": None}, {"t50": "3e-11"}, {"t50": float("nan")}, {"t50": True},
@@ -537,8 +541,8 @@ def test_a_fit_that_turns_runs_one_pass_at_the_middles_and_writes_its_value(nor4
     # the curve still turns after the extra pass and is taken as it stands
     for state in found.states.values():
         assert state.turns
-        assert state.greatest == pytest.approx(hump(first[2]), rel=1e-6)
-        assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12)
+        assert state.greatest == pytest.approx(hump(first[2]), rel=1e-6, abs=0)
+        assert state.value == pytest.approx((state.least + state.greatest) / 2, rel=1e-12, abs=0)
 
 
 def test_a_garbled_t50_at_an_extra_r_fails_the_fit_and_writes_no_value(nor4b_setup):

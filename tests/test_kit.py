@@ -224,8 +224,8 @@ def test_corner_extrapolated_at_each_limit(temp, extrapolated):
 
 # ---- header ----------------------------------------------------------------
 def test_kit_header(tt_header):
-    assert tt_header.time_unit == pytest.approx(1e-9)
-    assert tt_header.capacitance_unit == pytest.approx(1e-12)
+    assert tt_header.time_unit == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert tt_header.capacitance_unit == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert tt_header.units["capacitive_load_unit"] == (1.0, "pf")
     assert tt_header.threshold("input_threshold_pct_rise") == pytest.approx(0.5)
     assert tt_header.threshold("slew_lower_threshold_pct_rise") == pytest.approx(0.2)
@@ -240,8 +240,8 @@ def test_kit_header(tt_header):
 
 def test_case_header(unit_cases):
     header = read_header((unit_cases / "header.lib").read_text())
-    assert header.time_unit == pytest.approx(1e-9)
-    assert header.capacitance_unit == pytest.approx(1e-15)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-15, rel=1e-6, abs=0)
     assert [header.threshold(name) for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
                                                 "output_threshold_pct_rise", "output_threshold_pct_fall",
                                                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -278,7 +278,7 @@ def test_header_without_driver_waveform_fails(unit_cases):
 @pytest.mark.parametrize("text, base, expected", [("1ns", "s", 1e-9), ('"1ps"', "s", 1e-12), ("10ps", "s", 1e-11),
                                                   ("1pf", "f", 1e-12), ("1ff", "f", 1e-15)])
 def test_unit(text, base, expected):
-    assert unit(text, base) == pytest.approx(expected)
+    assert unit(text, base) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["ns", "1 ks", "1nf"])
@@ -316,8 +316,8 @@ def test_grids_of_a_cell_missing_from_the_kit_liberty(kit, tt, nor4b):
 def test_reference_point_is_the_nearest_grid_point(kit, nor4b_setup, ebufn_setup):
     transition, loads = reference_point(kit, nor4b_setup)
     grid_transitions, grid_loads = kit.grids(nor4b_setup.corner, nor4b_setup.cell)["Y"]
-    assert transition == pytest.approx(0.282311e-9, rel=1e-6)
-    assert loads["Y"] == pytest.approx(0.00831108e-12, rel=1e-6)
+    assert transition == pytest.approx(0.282311e-9, rel=1e-6, abs=0)
+    assert loads["Y"] == pytest.approx(0.00831108e-12, rel=1e-6, abs=0)
     # the neighbours on each side lie farther from the setting and from 10 fF
     target = capacitance.REFERENCE_TRANSITION / 1e-9
     index = grid_transitions.index(0.282311)
@@ -325,7 +325,7 @@ def test_reference_point_is_the_nearest_grid_point(kit, nor4b_setup, ebufn_setup
     index = grid_loads.index(0.00831108)
     assert abs(grid_loads[index - 1] - 0.01) > abs(0.00831108 - 0.01) < abs(grid_loads[index + 1] - 0.01)
     _, loads = reference_point(kit, ebufn_setup)
-    assert loads["Z"] == pytest.approx(0.0102496e-12, rel=1e-6)
+    assert loads["Z"] == pytest.approx(0.0102496e-12, rel=1e-6, abs=0)
 
 
 # ---- SPICE numbers ---------------------------------------------------------

@@ -133,7 +133,7 @@ def test_no_points_is_refused():
     (1.4e-9, 600 * FEMTO, 70 * PICO),            # t branch over C branch
 ])
 def test_cap_at_hand_points(transition, load, cap):
-    assert steps.Rule("tt", 5 * PICO, 20, 100.0).cap(transition, load) == pytest.approx(cap, rel=1e-12)
+    assert steps.Rule("tt", 5 * PICO, 20, 100.0).cap(transition, load) == pytest.approx(cap, rel=1e-12, abs=0)
 
 
 # ---- study table -----------------------------------------------------------
@@ -170,7 +170,7 @@ def test_a_written_table_reads_back_as_its_rule(tmp_path):
     # 1.5 ns passes 10 ps at 0.5 fF (160 steps), and 166.636 fF passes 10 ps (50 s/F) though the three-state
     # point of 390.619 fF alone would allow 100 s/F
     assert (rule.steps, rule.rho, rule.floor, rule.run) == (160, 50.0, 5 * PICO, "abc1234")
-    assert rule.cap(1.5e-9, 0.5 * FEMTO) == pytest.approx(9.375 * PICO)
+    assert rule.cap(1.5e-9, 0.5 * FEMTO) == pytest.approx(9.375 * PICO, rel=1e-6, abs=0)
 
 
 def test_a_table_row_keeps_a_failed_bench_as_nan(tmp_path):
@@ -244,7 +244,7 @@ def test_the_worst_move_is_the_one_nearest_its_limit_in_both_orders(swap):
     far = row("buf_1", 1500, 100, [1000, 1001.5, 1001.5, 1001.5, 1001.5])
     rows = [far, near] if swap else [near, far]
     (move, share, ratio), found = study.worst(rows, "delay_ps", 1)
-    assert found is near and move == pytest.approx(0.15 * PICO) and ratio == pytest.approx(1.5)
+    assert found is near and move == pytest.approx(0.15 * PICO, rel=1e-6, abs=0) and ratio == pytest.approx(1.5)
     assert share == pytest.approx(0.0075)
 
 
@@ -280,7 +280,7 @@ def test_table_benches_take_the_corners_rule(monkeypatch, ebufn_setup):
     assert tran_step(arcs.timing_bench(ebufn_setup, key, "Z", True, 1e-9, 390 * FEMTO, loads)) == 50 * PICO
     # a cap above the ramp gives way to the ramp
     ramp = tran_step(arcs.timing_bench(ebufn_setup, key, "Z", True, 10 * PICO, 390 * FEMTO, loads))
-    assert ramp == pytest.approx(10 * PICO / 0.6, rel=1e-6)
+    assert ramp == pytest.approx(10 * PICO / 0.6, rel=1e-6, abs=0)
     assert tran_step(arcs.timing_bench(ebufn_setup, key, "Z", True, 1e-9, 390 * FEMTO, loads, 2.5 * PICO)) == 2.5 * PICO
     enable = arcs.three_state_bench(ebufn_setup, "TE_B", "Z", (("A", 1),), False, 1, True, 1e-9, 390 * FEMTO, loads)
     assert tran_step(enable) == 50 * PICO

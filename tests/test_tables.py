@@ -69,8 +69,8 @@ def test_check_axis_garbled_fails(axis):
 ])
 def test_misses_just_past_each_bound(simulated, error, missed):
     found, bound = tables.misses((simulated + error) * PICO, simulated * PICO)
-    assert found == pytest.approx(abs(error) * PICO, rel=1e-9)
-    assert bound == pytest.approx(max(0.02 * simulated, 0.8) * PICO, rel=1e-12)
+    assert found == pytest.approx(abs(error) * PICO, rel=1e-9, abs=0)
+    assert bound == pytest.approx(max(0.02 * simulated, 0.8) * PICO, rel=1e-12, abs=0)
     assert (found > bound) is missed
 
 
@@ -131,7 +131,7 @@ def test_prediction_is_exact_on_a_quadratic_line():
         low, high = axis[index], axis[index + 1]
         middle = (low + high) / 2
         true = abs((values[index] + values[index + 1]) / 2 - (3 * middle ** 2 + middle) * PICO)
-        assert true == pytest.approx(3 * (high - low) ** 2 / 4 * PICO, rel=1e-9)
+        assert true == pytest.approx(3 * (high - low) ** 2 / 4 * PICO, rel=1e-9, abs=0)
         level = max(0.02 * abs(values[index] + values[index + 1]) / 2, 0.8 * PICO)
         assert found[index] == pytest.approx(true / level, rel=1e-9)
 
@@ -214,11 +214,11 @@ def test_parts_of_a_passing_ratio_fails(ratio):
 
 
 def test_cut_of_a_positive_interval_is_geometric():
-    assert tables.cut(1e-12, 8e-12, 3) == pytest.approx([2e-12, 4e-12], rel=1e-12)
+    assert tables.cut(1e-12, 8e-12, 3) == pytest.approx([2e-12, 4e-12], rel=1e-12, abs=0)
 
 
 def test_cut_of_an_interval_from_zero_is_arithmetic():
-    assert tables.cut(0.0, 9e-15, 3) == pytest.approx([3e-15, 6e-15], rel=1e-12)
+    assert tables.cut(0.0, 9e-15, 3) == pytest.approx([3e-15, 6e-15], rel=1e-12, abs=0)
 
 
 def geometric(count):
@@ -229,7 +229,7 @@ def test_refined_axis_of_nineteen_gets_exactly_one_point():
     axis = geometric(19)
     found = tables.refined(axis, {3: 100.0})
     assert len(found) == tables.AXIS_POINTS == 20
-    assert sorted(set(found) - set(axis)) == pytest.approx([math.sqrt(axis[3] * axis[4])], rel=1e-12)
+    assert sorted(set(found) - set(axis)) == pytest.approx([math.sqrt(axis[3] * axis[4])], rel=1e-12, abs=0)
 
 
 def test_refined_axis_of_twenty_is_full():

@@ -54,8 +54,8 @@ def test_points_sit_at_quarters_off_every_grid_line_and_no_cell_centre():
 ])
 def test_misses_just_past_each_bound(simulated, error, missed):
     found, bound = unseen.misses((simulated + error) * PICO, simulated * PICO)
-    assert found == pytest.approx(abs(error) * PICO, rel=1e-9)
-    assert bound == pytest.approx(max(0.05 * simulated, 2.0) * PICO, rel=1e-12)
+    assert found == pytest.approx(abs(error) * PICO, rel=1e-9, abs=0)
+    assert bound == pytest.approx(max(0.05 * simulated, 2.0) * PICO, rel=1e-12, abs=0)
     assert (found > bound) is missed
 
 
@@ -109,15 +109,15 @@ def test_a_bilinear_response_passes_with_no_error():
 def test_one_point_off_the_grid_in_both_axes_in_the_last_interval_against_a_hand_value():
     # at (130 ps, 9.75 fF), in the last interval of both axes: u = 0.75, v = 0.75
     hand = (0.0625 * 31.0 + 0.1875 * 47.0 + 0.1875 * 58.0 + 0.5625 * 90.0) * PICO
-    assert bilinear(130 * PICO, 9.75 * FEMTO) == pytest.approx(hand, rel=1e-12)
+    assert bilinear(130 * PICO, 9.75 * FEMTO) == pytest.approx(hand, rel=1e-12, abs=0)
     sheet = fake_sheet()
 
     def response(state, t, l):
         off = 3 * PICO if math.isclose(t, 130 * PICO) and math.isclose(l, 9.75 * FEMTO) else 0.0
         return bilinear(t, l) + off, 2 * bilinear(t, l)
     found, missed = unseen.judge(sheet, simulated_from(response, sheet))
-    assert found["cell_rise"][0] == pytest.approx(3 * PICO, rel=1e-6)
-    assert found["cell_rise"][1] == pytest.approx(0.05 * (hand + 3 * PICO), rel=1e-9)
+    assert found["cell_rise"][0] == pytest.approx(3 * PICO, rel=1e-6, abs=0)
+    assert found["cell_rise"][1] == pytest.approx(0.05 * (hand + 3 * PICO), rel=1e-9, abs=0)
     assert "130 ps, 9.75 fF" in found["cell_rise"][2]
     assert missed == ""
 
@@ -147,7 +147,7 @@ def test_the_slowest_table_is_judged_against_the_greater_state(order):
         return bilinear(t, l) + slower, 2 * bilinear(t, l)
     found, missed = unseen.judge(sheet, simulated_from(response, sheet))
     assert "cell_rise" in missed and "17.5 ps, 1.5 fF" in missed
-    assert found["cell_rise"][0] == pytest.approx(3 * PICO, rel=1e-6)
+    assert found["cell_rise"][0] == pytest.approx(3 * PICO, rel=1e-6, abs=0)
 
 
 def test_a_missing_point_fails():
