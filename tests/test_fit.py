@@ -132,6 +132,12 @@ def test_extent_takes_the_span_ends_and_the_points_inside():
     assert fit.extent(bump, 15e3, 60e3) == pytest.approx((1.15e-15, 1.3e-15), rel=1e-12, abs=0)
 
 
+def test_extent_of_a_bump_holds_the_dip_inside_the_span():
+    # by hand: 1.15 fF at both ends of the span, 1.3 fF at 20 kohm and 1.1 fF at 40 kohm inside it
+    bump = [(10e3, 1.0e-15), (20e3, 1.3e-15), (40e3, 1.1e-15), (80e3, 1.2e-15)]
+    assert fit.extent(bump, 15e3, 60e3) == pytest.approx((1.1e-15, 1.3e-15), rel=1e-12, abs=0)
+
+
 @pytest.mark.parametrize("first, second", [(1.0e-15, 1.2e-15), (1.2e-15, 1.0e-15)])
 def test_mid_range_and_predicted_error_take_either_order(first, second):
     least, greatest, value, predicted = fit.spread(first, second)
