@@ -341,6 +341,8 @@ N is taken from 5, 10, 20, 40, 80, 160 and 320 and rho from 12.5 to 800 s/F in d
 
 Run 89c3a84 (``python -m lucap study steps cells/library.toml --jobs 4 --run 89c3a84``) studied 464 points of the nine cells of ``cells/library.toml`` at tt_025C_1v80 on four pinned cores of an 8-core machine shared with other runs. It took 2552 distinct table benches, because a cap above a point's input ramp gives the same bench as the one below it and that bench runs once, and 252 logic points, in 796 s of worker time and 223 s of wall time. Runs c3d6b44 and 44ec36e, whose code differs from 89c3a84 only in the written summary, gave the same table to the last written digit in 149 s and 201 s of wall time.
 
+The study was run at the other two corners with the same code and caps. At ss_125C_1v60 (run 3b43a43, three workers) it took 2,804 benches, logic included, in 1,146 s of worker time and 409 s of wall time, and chose cap = max(5 ps, C x 25 s/F), with no transition branch, because a cap of t/N failed at some point for every N of the ladder. At ff_n40C_1v95 (run 5714829, three workers) it took 2,804 benches in 700 s of worker time and 264 s of wall time, and chose cap = max(5 ps, t/320, C x 12.5 s/F). The floor of 5 ps failed the 0.2% or 0.1 ps test at 98 of 464 points at ss (worst 0.39 ps of ebufn_8's slew) and at 45 at ff (worst 0.25 ps), as at tt (design review T8). Each corner reads its own table, ``lucap/step_caps/CORNER.toml``. The table below is that of tt_025C_1v80.
+
 The table below gives per cell the points studied and those at which 5 ps failed, the worst move of the delay and of the slew at 5 ps against 2.5 ps in ps (and in percent of the value at 2.5 ps), and the least largest passing cap in ps over the points at each grid corner (none where 5 ps failed).
 
 .. list-table::
