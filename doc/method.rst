@@ -64,6 +64,43 @@ The rules below guard against the traps that the *Reference manual for ngspice-j
    * - ``m`` is milli and ``meg`` is mega (section 1, Syntax)
      - numbers are written in plain exponent form (``5e-15``)
      - every circuit is scanned for suffixed numbers when built, and every bench's commands when the bench is made
+   * - at ss and ff every analysis writes BSIM4 parameter-check lines to the error stream
+     - only lines of the parameter-check form are accepted, exactly those that the circuit's first operating point wrote (section 2.5)
+     - a new line, a recorded line on another circuit and a line of another form in the first analysis each fail
+
+2.5 Corners
+-----------
+
+A corner is named by the kit's pattern PROCESS_TEMP_VOLT, with ``n`` for a minus sign and the kit's own spelling (three digits of temperature, two after ``n``, two hundredths of a volt). The name gives the section of the kit's combined model library, the temperature and the supply. The Liberty header and the table grids come from the kit Liberty of the same name. Where the kit ships none, they come from the nearest shipped file, chosen in this order: the same process (tt where the process has no file), the nearest supply, the nearest temperature, and the hotter one on a tie. Two supplies equally far at one temperature, which that order leaves open, take the lower one. The file used is named in each Liberty file's comment, the cell report (``kit_liberty``) and the run report, and a corner without a file of its own has no kit file to compare with (``kit_reference`` is null). The written header names the corner itself, with its own temperature and supply. A name that does not parse, and a model section that the model library lacks, are refused with exit 2, naming the corners that the kit ships. A corner outside -40 to 125 C is run, and its Liberty comment, cell report and run report say that its figures are extrapolated.
+
+The corners of the specification resolve as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 14 42
+
+   * - corner
+     - section
+     - VDD (V)
+     - temperature (C)
+     - header and grids from
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+     - sky130_fd_sc_hd__tt_025C_1v80.lib
+   * - ss_125C_1v60
+     - ss
+     - 1.60
+     - 125
+     - sky130_fd_sc_hd__ss_100C_1v60.lib (the kit ships no file at 125 C)
+   * - ff_n40C_1v95
+     - ff
+     - 1.95
+     - -40
+     - sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+At ss and ff the BSIM4 models write parameter-check lines to ngspice's error stream on every analysis, a ``Checking parameters for BSIM 4.5 model NAME`` header and ``Warning: NAME = VALUE is ...`` lines under it. Each worker runs an operating point right after it loads a circuit and records what it writes. Every line must be of that form, or the load fails and every bench of the chunk with it. A bench then accepts exactly the recorded lines of its own circuit, and any other line fails it as before. The set must be the same on every worker that loads the circuit, and a worker whose set differs fails its benches, naming a line that one set holds and the other lacks. The sets are stored in the cache beside the benches, keyed by the circuit's lines, the ngspice version and the model files, and a circuit whose set is not stored is loaded once with no bench, so a run served from the cache reports the same lines. The sorted set of each cell and corner is written into its report (``model_check_lines``).
 
 3. Logic discovery
 ==================
@@ -325,13 +362,13 @@ N and rho are set per corner by the step study of this section and read from the
      - 50 s/F (0.05 ps per fF)
      - 89c3a84
    * - ss_125C_1v60
-     - none
-     - none
-     - not run, corner not built
+     - off (no transition branch)
+     - 25 s/F (0.025 ps per fF)
+     - 3b43a43
    * - ff_n40C_1v95
-     - none
-     - none
-     - not run, corner not built
+     - 320
+     - 12.5 s/F (0.0125 ps per fF)
+     - 5714829
 
 At tt_025C_1v80 the transition branch stays below 5 ps at every grid transition (1.5 ns / 320 is 4.7 ps), so the cap grows with the load alone, from 100 fF up to 26.8 ps at the greatest load of mux2_4 (536.5 fF).
 
@@ -602,8 +639,16 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
      - response
    * - a cell name not in the kit netlist
      - error naming the cell and the netlist, exit 2, nothing simulated or written
-   * - a cell list that does not parse, or lacks a key, or names an unknown kit, library or corner
+   * - a cell list that does not parse, or lacks a key, or names an unknown kit or library
      - error naming the file and the line or the offending value, exit 2
+   * - a corner name that is not of the kit's pattern, or whose model section the model library lacks
+     - error naming the corner and the corners that the kit ships, exit 2
+   * - a ``characterise --corner`` that the cell list does not hold
+     - error naming the corner and the corners of the list, exit 2, before the cache is opened
+   * - a cache row whose figure is NaN or Infinity, or a stored set of model-check lines that is garbled
+     - the damaged-cache error with its ``--fresh`` advice, exit 2
+   * - a per-cell Liberty file whose SHA-256 differs from the ``liberty_sha256`` of its report
+     - the merge refuses it, naming the file and the report, exit 2
    * - a cell list, pending list or signoff configuration that is not UTF-8 text
      - error naming the file and the line, exit 2
    * - an empty ``cells`` or ``corners`` list, or a cell or corner listed twice in a cell list
@@ -641,7 +686,7 @@ Bad input is refused with exit 2 and a message naming the file and, where there 
    * - a missing kit file, ``PDK_ROOT`` unset, or no libngspice
      - error naming the missing file or library, exit 2
    * - a corner temperature outside -40 to 125 C
-     - run and marked extrapolated in a Liberty comment; no corner of release 1 lies outside, so this path has not run
+     - run and marked extrapolated in the Liberty comment, the cell report and the run report; no corner of the cell lists lies outside, so this path has run in tests alone
    * - a bench that fails to converge, a missing ``meas`` vector, an ngspice error line
      - the bench fails with its deck, the cell gets ``CELL.failed`` and no Liberty, no default value is written, exit 1
    * - a corner without a step table, or a step table that does not parse, is written for another corner, or whose points do not give its written rule
