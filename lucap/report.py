@@ -243,6 +243,11 @@ def run_lines(corner, run, timing, failures, results, spent=None):
         for name, parts in judged:
             lines.append(f"{name:<30}{sum(part[1] for part in parts):>8}{sum(part[0] for part in parts):>9.1f}")
         lines.append("")
+    circuits = {circuit for result in results for circuit in result.setup.circuits}
+    again = [label for circuit, label in timing.reloaded if circuit in circuits]
+    lines.append(f"benches run again on the circuit loaded afresh after a convergence failure: {len(again)}")
+    lines += [f"  {label}" for label in again]
+    lines.append("")
     lines += [f"failed: {name}: {error}" for name, error in failures.items()] or ["failed: none"]
     return lines
 

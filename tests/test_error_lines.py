@@ -5,7 +5,7 @@ import pytest
 
 from lucap.engine.deck import Bench, Circuit
 from lucap.engine.ngspice import NgSpice
-from lucap.engine.worker import run_bench
+from lucap.engine.worker import run_bench, run_or_reload
 from lucap.errors import BenchError
 
 
@@ -155,3 +155,59 @@ def test_the_largest_finite_figure_is_kept():
     ngspice = Scripted({})
     ngspice.vectors = {"level": [1.7976931348623157e308]}
     assert run_bench(ngspice, bench()) == {"level": 1.7976931348623157e308}
+
+
+# ---- convergence failure and a fresh load ------------------------------------
+NO_CONVERGENCE = "doAnalyses: Too many iterations without convergence"
+
+
+class Reloading(Scripted):
+    """A stand-in whose 'op' fails to converge on the loads listed in failing, counted from 1."""
+
+    def __init__(self, failing, checks=((), ())):
+        super().__init__({})
+        self.failing, self.checks, self.loads = failing, checks, 1
+
+    def circuit(self, lines):
+        self.loads += 1
+
+    def command(self, text):
+        if text == "op" and self.loads in self.failing:
+            NgSpice._print(self, f"stderr {NO_CONVERGENCE}".encode(), 0, None)
+        for line in self.checks[min(self.loads, len(self.checks)) - 1] if text == "op" else ():
+            NgSpice._print(self, f"stderr {line}".encode(), 0, None)
+
+
+def test_a_bench_that_fails_to_converge_is_run_once_more_on_a_fresh_load():
+    ngspice, spent = Reloading({1}), []
+    assert run_or_reload(ngspice, bench().circuit, bench(), (), spent.append) == {"level": 0.9}
+    assert ngspice.loads == 2 and len(spent) == 1
+
+
+def test_a_bench_that_fails_to_converge_on_the_fresh_load_too_fails():
+    ngspice, spent = Reloading({1, 2}), []
+    with pytest.raises(BenchError, match="Too many iterations without convergence"):
+        run_or_reload(ngspice, bench().circuit, bench(), (), spent.append)
+    assert ngspice.loads == 2 and len(spent) == 1
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(b)", "Warning: singular matrix"])
+def test_another_failure_is_not_run_again(line):
+    ngspice, spent = Reloading(set()), []
+    ngspice.printed = {"op": [line]}
+    ngspice.command = lambda text, base=Scripted.command: base(ngspice, text)
+    with pytest.raises(BenchError, match="ngspice error"):
+        run_or_reload(ngspice, bench().circuit, bench(), (), spent.append)
+    assert ngspice.loads == 1 and spent == []
+
+
+HEADER = "Checking parameters for BSIM 4.5 model xdut.x0:nshort_model.40"
+WARNING = "Warning: Eta0 = -0.0328129 is negative."
+
+
+@pytest.mark.parametrize("first, second", [((HEADER, WARNING), (HEADER,)), ((HEADER,), (HEADER, WARNING))],
+                         ids=["fewer at the fresh load", "more at the fresh load"])
+def test_a_fresh_load_with_other_check_lines_fails(first, second):
+    ngspice = Reloading({1}, (first, second))
+    with pytest.raises(BenchError, match="other parameter-check lines"):
+        run_or_reload(ngspice, bench().circuit, bench(), tuple(sorted(first)), lambda seconds: None)

@@ -279,3 +279,15 @@ def test_the_text_report_gives_each_arc_and_each_arc_left_out():
     unseen = lines.index(next(line for line in lines if line.startswith("Unseen points")))
     assert lines[unseen + 3].split()[:5] == ["A", "X", "cell_fall", "0.250", "2.500"]
     assert lines[unseen + 4].split()[:5] == ["A", "X", "cell_rise", "1.500", "2.000"]
+
+
+def test_benches_run_again_on_a_fresh_load_are_listed_for_their_own_corner_only():
+    found = timing()
+    found.reloaded = [("nor4b_1.tt_025C_1v80.main", "nor4b_1/tt_025C_1v80/loaded/A/rise/!B&!C&D_N"),
+                      ("nor4b_1.ff_n40C_1v95.main", "nor4b_1/ff_n40C_1v95/loaded/A/rise/!B&!C&D_N")]
+    lines = run_lines(TT, "r1", found, {}, [result("nor4b_1"), result("ebufn_8")])
+    start = lines.index("benches run again on the circuit loaded afresh after a convergence failure: 1")
+    assert lines[start + 1] == "  nor4b_1/tt_025C_1v80/loaded/A/rise/!B&!C&D_N"
+    assert lines[start + 2] == ""
+    plain = run_lines(TT, "r1", timing(), {}, [result("nor4b_1")])
+    assert "benches run again on the circuit loaded afresh after a convergence failure: 0" in plain

@@ -307,6 +307,10 @@ class Pool:
             _, _, seconds, lines, refusal = message
             self.timing.parsed(name, seconds)
             self._recorded(worker, lines, refusal)
+        elif kind == "reloaded":
+            _, _, seconds, label = message
+            self.timing.parsed(name, seconds)
+            self.timing.reloaded.append((name, label))
         elif kind == "bench":
             _, _, index, figures, error, deck, seconds = message
             if worker.refusal:

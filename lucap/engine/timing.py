@@ -37,6 +37,7 @@ class Usage:
 @dataclass
 class Timing(Usage):
     by_circuit: dict = field(default_factory=dict)
+    reloaded: list = field(default_factory=list)     # (circuit, bench label) run again on a fresh load
 
     def circuit(self, name):
         return self.by_circuit.setdefault(name, Usage())

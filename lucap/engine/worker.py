@@ -24,6 +24,9 @@ UNFOUND = "out of interval"
 # warning per parameter under it. No other form is accepted.
 CHECK_HEADER = re.compile(r"Checking parameters for BSIM 4\.5 model \S+")
 CHECK_WARNING = re.compile(r"Warning: [A-Za-z]\w* = [-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)? is \S.*")
+# A failed operating point or time step, which can depend on what the circuit ran before.
+CONVERGENCE = re.compile(r"Too many iterations without convergence|[Tt]imestep too small|gmin stepping failed|"
+                         r"source stepping failed")
 
 
 # ---- error stream ----------------------------------------------------------
@@ -100,6 +103,29 @@ def run_bench(ngspice, bench, accepted=()):
         raise
     finally:
         ngspice.forget()
+
+
+def run_or_reload(ngspice, circuit, bench, accepted, reloaded):
+    """run_bench, and once more on the circuit loaded afresh where it failed to converge.
+
+    A bench of nor4b_1 at ff_n40C_1v95 failed to converge after other benches of its worker, while its
+    batch deck, which loads the circuit afresh, passed (run c95a9cb). reloaded(seconds) is called after
+    the fresh load, whose parameter-check lines must be those recorded at the first.
+    """
+    try:
+        return run_bench(ngspice, bench, accepted)
+    except BenchError as failure:
+        if ngspice.exits or not CONVERGENCE.search(str(failure)):
+            raise
+    start = time.perf_counter()
+    try:
+        again = load(ngspice, circuit)
+    finally:
+        reloaded(time.perf_counter() - start)
+    if again != tuple(accepted):
+        raise BenchError("the circuit loaded afresh after a convergence failure wrote other parameter-check "
+                         "lines than at its first load")
+    return run_bench(ngspice, bench, accepted)
 
 
 # ---- process life ----------------------------------------------------------
@@ -179,7 +205,9 @@ def serve(ident, folder, tasks, results):
                 continue
             start = time.perf_counter()
             try:
-                figures, error, deck = run_bench(ngspice, bench, accepted), "", ""
+                reloaded = (lambda seconds, label=bench.label:
+                            results.put(("reloaded", ident, seconds, label)))
+                figures, error, deck = run_or_reload(ngspice, circuit, bench, accepted, reloaded), "", ""
             except BenchError as failure:
                 deck = folder / (bench.label.replace("/", "_") + ".sp")
                 deck.write_text("\n".join(bench.deck(getattr(failure, "stages", None))) + "\n")
