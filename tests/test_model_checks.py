@@ -13,7 +13,7 @@ from lucap.engine.ngspice import NgSpice
 from lucap.engine.pool import Pool, Worker, check_key
 from lucap.engine.worker import CHECK_HEADER, CHECK_WARNING, load, run_bench
 from lucap.errors import BenchError
-from lucap.kit import CORNERS, Kit
+from lucap.kit import Kit
 
 # lines that ngspice wrote for inv_1 at ff_n40C_1v95 and fa_1 at ss_125C_1v60
 HEADER = "Checking parameters for BSIM 4.5 model xdut.x0:nshort_model.40"
@@ -305,7 +305,8 @@ def test_lines_stored_by_an_earlier_run_are_the_first_record(tmp_path):
 
 # ---- ngspice at ff_n40C_1v95 -----------------------------------------------
 def ff_benches(count=3):
-    kit, corner = Kit(), CORNERS["ff_n40C_1v95"]
+    kit = Kit()
+    corner = kit.corner("ff_n40C_1v95")
     return logic.benches(Setup(kit, kit.cell("inv_1"), corner, kit.header(corner)))[:count]
 
 
