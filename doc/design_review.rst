@@ -626,7 +626,7 @@ Refinement moved to a prediction from the grid and one probe per interval and li
      - Budgets did not add up: 22,000 benches at the tt cost of 0.18 s take 28.4 minutes for three corners on 8 workers even before ss, whose mean grid transition is 1.11 ns against 0.38 ns and whose loads are 2.2 times larger.
      - medium
      - A worker-time budget at tt of 3,500 s for the nine cells is added, so that the cost of a bench must fall as well as their number. Table benches stop once the output is past its last slew threshold (Lucap method, section 6.2), refinement predicts from the grid and probes once per interval and line (section 6.3), and the step cap grows with the load where the step study allows (section 6.6).
-     - Run 8e3da5a: 29,161 benches and 3,701 s of worker time for the nine cells at tt, unseen points left out, against 44,383 and 8,169 s in run 5e0187b. Both still exceed the budget and stand on ``signoff/pending`` as ``lucap-spec:budget-tt``. The ss corner's cost is not measured, because the corner is not built.
+     - Run 8e3da5a: 29,161 benches and 3,701 s of worker time for the nine cells at tt, unseen points left out, against 44,383 and 8,169 s in run 5e0187b. Both still exceed the budget and stand on ``signoff/pending`` as ``lucap-spec:budget-tt``. Run c95a9cb characterised the nine cells at three corners afresh with ``make lib JOBS=8`` on the 8-core machine with nothing else running, in 42 min 8 s of wall time (121,447 benches, 18,792 s of worker time): tt_025C_1v80 34,905 benches and 4,187 s, ss_125C_1v60 46,895 benches and 8,707 s, ff_n40C_1v95 39,647 benches and 5,899 s, where nor4b_1 stopped at one bench that did not converge. At ss a bench costs 1.59 times as much as at tt, and the corner costs 1.34 times the benches and 2.08 times the worker time of tt. The characterisation alone misses the plan's 30 minutes for the whole library, which stands on ``signoff/pending`` as ``lucap-spec:budget-library``.
    * - DR37
      - Accepting whatever a circuit's first analysis writes makes a verdict depend on how chunks were dealt: a worker whose first bench needed gmin stepping would accept that line on every later bench, while the same bench fails on another worker.
      - medium
