@@ -736,11 +736,11 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - the proof of nor4b_1 A
      - caught
    * - timing_sense
-     - the Liberty writer, the group without ``when`` from nor4b_1 D_N to Y written ``negative_unate``
+     - the Liberty writer, every group without ``when`` from a pin named A that is ``negative_unate`` written ``positive_unate`` (in the CI sample's merged library, nand2_1 A to Y)
      - signoff's liberty check (senses fit the function) on the merged library
      - caught
 
-The last three build the CI sample without proof or merge and run the proof on nor4b_1's per-cell files, so that the faulted cell is judged before the merge could leave it out. Their margins are given in the Lucap capacitance proof, section 7. timing_sense builds the CI sample again from the cache, proves and merges it, because its wrong sense is judged in the merged library.
+The last three build nor4b_1 of the CI sample at tt_025C_1v80 alone, without proof or merge, and run the proof on its per-cell file, so that the faulted cell is judged before the merge could leave it out. nor4b_1 itself is left out of the merged libraries, because it misses the proof at ss_125C_1v60 and ff_n40C_1v95, so timing_sense is planted on nand2_1, which the merged libraries hold at every corner. Their margins are given in the Lucap capacitance proof, section 7. timing_sense builds the CI sample again from the cache, proves and merges it, because its wrong sense is judged in the merged library.
 
 10. Results of the library run
 ==============================
