@@ -745,7 +745,83 @@ The last three build nor4b_1 of the CI sample at tt_025C_1v80 alone, without pro
 10. Results of the library run
 ==============================
 
-Run 8e3da5a characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 8e3da5a, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 14 min 14 s on an 8-core machine, of which 11 min 31 s were characterisation (34905 benches, 26 model parses, parse share 8.3%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
+Run c95a9cb characterised the nine cells afresh at the three corners with ``make lib JOBS=8`` on the 8-core machine with nothing else running. Characterisation took 42 min 8 s and 121,447 benches, and nor4b_1 at ff_n40C_1v95 stopped at one loaded bench that did not converge after other benches of its worker, while its batch deck passed. A bench that fails to converge now runs once more on its circuit loaded afresh (section 2.5). Run a9264b2 then took every bench from c95a9cb's cache but the 1,993 of nor4b_1 at ff_n40C_1v95, proved and merged the cells with ``make lib JOBS=6``, in 11 min of which the proof took 7 min 51 s for 75 decks. The cost of each corner in run c95a9cb is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - corner
+     - benches
+     - worker time (s)
+     - seconds per bench
+     - model parses
+   * - tt_025C_1v80
+     - 34,905
+     - 4,187
+     - 0.113
+     - 19
+   * - ss_125C_1v60
+     - 46,895
+     - 8,707
+     - 0.180
+     - 23
+   * - ff_n40C_1v95
+     - 39,647 (nor4b_1 stopped)
+     - 5,899
+     - 0.142
+     - 22
+
+The proof's verdict and the delay comparison of largest size per cell and corner are given below in percent, against the proof's 5%. At ss_125C_1v60 three cells miss only on the proof's settle check, whose charge through R must move less than 0.1% over the last 5 ns of the transient, and moves 0.11% to 0.14% there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - cell
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - a2111oi_2
+     - miss, +6.05
+     - miss on settle, +4.05
+     - miss, -7.67
+   * - mux2_4
+     - pass, +3.84
+     - pass, +3.82
+     - pass, +3.74
+   * - fa_1
+     - pass, +3.37
+     - pass, +2.01
+     - pass, -4.46
+   * - xnor3_1
+     - miss, +5.90
+     - pass, +4.51
+     - miss, +8.29
+   * - nor4b_1
+     - pass, -4.72
+     - miss on settle, +2.65
+     - miss, -10.06
+   * - ebufn_8
+     - miss, -6.60
+     - miss on settle, +4.93
+     - miss, +34.09 (Z falling)
+   * - inv_1
+     - pass, -2.26
+     - pass, -1.10
+     - miss, +5.46
+   * - buf_1
+     - pass, +4.57
+     - pass, +3.60
+     - miss, +6.53
+   * - nand2_1
+     - pass, -2.53
+     - pass, -3.98
+     - pass, +4.37
+
+mux2_4, fa_1 and nand2_1 pass at every corner and form the merged library of each corner. Every other cell is left out of every corner's library and stands on ``signoff/pending`` at each corner. At ff_n40C_1v95 the fit itself predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising, beyond what one value can hold, while inv_1 A rising was predicted at 2.45% and measured at +5.46% at 196 kohm, where the proof's load is 6.5 fF against the fit's 10.9 fF. ``signoff run signoff/library.toml`` on the merged libraries of run a9264b2 passed every arc item (912 of 912) and its reference check at tt_025C_1v80 and ff_n40C_1v95, with kit medians of 14.0% and 11.7% over the three cells, and printed that ss_125C_1v60 was not compared because the kit ships no file at ss, 1.6 V, 125 C (``doc/signoff-library.txt``). The parameter-check lines that each cell's report lists are BSIM4 headers with one or more ``Eta0 ... is negative`` warnings: none at tt, at ss on fa_1 (12 headers), xnor3_1 (2) and nor4b_1 (1), and at ff on every cell (1 to 19 headers).
+
+The rest of this section gives the earlier run 8e3da5a at tt_025C_1v80 alone, which ran as many benches there as run c95a9cb (34,905). Run 8e3da5a characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 8e3da5a, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 14 min 14 s on an 8-core machine, of which 11 min 31 s were characterisation (34905 benches, 26 model parses, parse share 8.3%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
 
 The outcome of each cell is summarised below. The worst predicted error is the greatest over the cell's pins and edges, and the worst proved error is the proof's delay comparison of largest size, both in percent.
 
@@ -930,4 +1006,4 @@ Both budgets are missed and stand on ``signoff/pending`` as ``lucap-spec:budget-
 11. Not built
 =============
 
-Release 2 at tt_025C_1v80 as built covers the combinational arcs of every cell with their ``when``, ``sdf_cond`` and sense, the group without ``when`` per pin and output, the three-state enable and disable arcs of ebufn_8, the NLDM delay and transition tables from DC-started benches on the kit's grids refined by probes, ``max_transition`` and ``max_capacitance``, and the wrong-sense fault. The corners ss_125C_1v60 and ff_n40C_1v95, leakage and internal power, the receiver capacitance tables, the project's own kit comparison and histograms, the timed paths and the Yosys mapping are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
+Release 2 as built covers the three corners of the specification and any corner of the kit's pattern, with the combinational arcs of every cell with their ``when``, ``sdf_cond`` and sense, the group without ``when`` per pin and output, the three-state enable and disable arcs of ebufn_8, the NLDM delay and transition tables from DC-started benches on the kit's grids refined by probes, ``max_transition`` and ``max_capacitance``, and the wrong-sense fault. Leakage and internal power, the receiver capacitance tables, the project's own kit comparison and histograms, the timed paths and the Yosys mapping are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
