@@ -692,3 +692,38 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
      - low
      - None yet. The proof's entry point now notes a Ctrl-C during its imports and ends with exit 130 once they are done, and the same change suits ``lucap/__main__.py``.
      - Not probed on ``characterise``. ``tests/test_interrupt.py`` sweeps Ctrl-C over the start of ``characterise`` and has passed in every CI run so far.
+
+13. Cases of the three corners
+==============================
+
+The corners of release 2 met the cases below while they were built and run. Each was found by a run or a test here. No separate reviewer worked through this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - In run c95a9cb a loaded bench of nor4b_1 at ff_n40C_1v95 (pin A rising, state !B&!C&!D_N) failed with "Too many iterations without convergence" after other benches of its worker, and the cell failed at that corner. Its batch deck, which loads the circuit afresh, passed in 11.7 s.
+     - high
+     - A bench whose ngspice error is a convergence failure runs once more on its circuit loaded afresh, whose parameter-check lines must be those of the first load, and the run report lists every such bench. A second failure fails the bench.
+     - ``tests/test_error_lines.py``: a bench that passes on the fresh load, one that fails on it too, another error that is not run again, and a fresh load with more or fewer check lines in both orders; ``tests/test_report.py``: the listed benches of one corner. The worker sequence that failed was not reproduced in a test. Run a9264b2 simulated nor4b_1 at ff again and listed no bench run again.
+   * - K2
+     - At ss_125C_1v60 the proof's settle check misses on a2111oi_2, nor4b_1 and ebufn_8: the charge through R still moves 0.11% to 0.14% over the last 5 ns of the transient, against 0.1%, at R from 24 to 200 kohm, where the pins pass every delay comparison.
+     - medium
+     - None. The check stays as it is, and the three cells are left out of every corner's library, each on ``signoff/pending`` with its figure. No measurement was made of the current that keeps the charge moving.
+     - Run a9264b2, ``doc/results-ss_125C_1v60.rst``.
+   * - K3
+     - At ff_n40C_1v95 six cells miss the proof, from +5.46% (inv_1 A rising at 196 kohm) to +34.09% (ebufn_8 Z falling, minimum state), so the merged library of every corner holds mux2_4, fa_1 and nand2_1 alone and has no inverter or buffer.
+     - high
+     - None in this change. Each cell stands on ``signoff/pending`` at each corner with its measured error. The fit predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising at ff, beyond what one value holds, and the proof's load there (6.5 fF) lies farther from the fit's reference load (10.9 fF) than at tt.
+     - Run a9264b2, ``doc/results-ff_n40C_1v95.rst``.
+   * - K4
+     - ``pytest.approx`` allows an absolute error of 1e-12 beside its relative one, so 74 checks of capacitances in farads and of times in seconds in the non-proof tests, and those of the proof's tests, passed for values a factor of 2 apart.
+     - medium
+     - Each such check compares relatively only. One expected value proved wrong by a hand calculation (``fit.extent`` of a curve with a dip inside the span, 1.1 fF expected as 1.15 fF), and its test stays in as a strict expected failure, with a new test of the hand value beside it.
+     - ``tests/test_fit.py``: ``test_extent_takes_the_span_ends_and_the_points_inside`` (listed miss) and ``test_extent_of_a_bump_holds_the_dip_inside_the_span``.
