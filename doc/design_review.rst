@@ -720,7 +720,7 @@ The corners of release 2 met the cases below while they were built and run. Each
    * - K3
      - At ff_n40C_1v95 six cells miss the proof, from +5.46% (inv_1 A rising at 196 kohm) to +34.09% (ebufn_8 Z falling, minimum state), so the merged library of every corner holds mux2_4, fa_1 and nand2_1 alone and has no inverter or buffer.
      - high
-     - None in this change. Each cell stands on ``signoff/pending`` at each corner with its measured error. The fit predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising at ff, beyond what one value holds, and the proof's load there (6.5 fF) lies farther from the fit's reference load (10.9 fF) than at tt.
+     - None in this change. Each cell stands on ``signoff/pending`` at each corner with its measured error. The fit predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising at ff, beyond what one value holds. The proof's load there (6.5 fF) is smaller than the fit's reference load (10.9 fF), while at tt it is larger (15.6 against 9.5 fF).
      - Run a9264b2, ``doc/results-ff_n40C_1v95.rst``.
    * - K4
      - ``pytest.approx`` allows an absolute error of 1e-12 beside its relative one, so 74 checks of capacitances in farads and of times in seconds in the non-proof tests, and those of the proof's tests, passed for values a factor of 2 apart.

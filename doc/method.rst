@@ -819,7 +819,7 @@ The proof's verdict and the delay comparison of largest size per cell and corner
      - pass, -3.98
      - pass, +4.37
 
-mux2_4, fa_1 and nand2_1 pass at every corner and form the merged library of each corner. Every other cell is left out of every corner's library and stands on ``signoff/pending`` at each corner. At ff_n40C_1v95 the fit itself predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising, beyond what one value can hold, while inv_1 A rising was predicted at 2.45% and measured at +5.46% at 196 kohm, where the proof's load is 6.5 fF against the fit's 10.9 fF. ``signoff run signoff/library.toml`` on the merged libraries of run a9264b2 passed every arc item (912 of 912) and its reference check at tt_025C_1v80 and ff_n40C_1v95, with kit medians of 14.0% and 11.7% over the three cells, and printed that ss_125C_1v60 was not compared because the kit ships no file at ss, 1.6 V, 125 C (``doc/signoff-library.txt``). The parameter-check lines that each cell's report lists are BSIM4 headers with one or more ``Eta0 ... is negative`` warnings: none at tt, at ss on fa_1 (12 headers), xnor3_1 (2) and nor4b_1 (1), and at ff on every cell (1 to 19 headers).
+mux2_4, fa_1 and nand2_1 pass at every corner and form the merged library of each corner. Every other cell is left out of every corner's library and stands on ``signoff/pending`` at each corner. At ff_n40C_1v95 the fit itself predicts 10.09% for nor4b_1 D_N rising and 6.28% for buf_1 A rising, beyond what one value can hold, while inv_1 A rising was predicted at 2.45% and measured at +5.46% at 196 kohm. The proof's load there is 6.5 fF against the fit's 10.9 fF, smaller where at tt it is larger (15.6 against 9.5 fF). ``signoff run signoff/library.toml`` on the merged libraries of run a9264b2 passed every arc item (912 of 912) and its reference check at tt_025C_1v80 and ff_n40C_1v95, with kit medians of 14.0% and 11.7% over the three cells, and printed that ss_125C_1v60 was not compared because the kit ships no file at ss, 1.6 V, 125 C (``doc/signoff-library.txt``). The parameter-check lines that each cell's report lists are BSIM4 headers with one or more ``Eta0 ... is negative`` warnings: none at tt, at ss on fa_1 (12 headers), xnor3_1 (2) and nor4b_1 (1), and at ff on every cell (1 to 19 headers).
 
 The rest of this section gives the earlier run 8e3da5a at tt_025C_1v80 alone, which ran as many benches there as run c95a9cb (34,905). Run 8e3da5a characterised the nine cells of ``cells/library.toml`` afresh at tt_025C_1v80 on commit 8e3da5a, proved every per-cell file that was written and merged the cells that passed, with ``make lib JOBS=6 FRESH=--fresh`` in 14 min 14 s on an 8-core machine, of which 11 min 31 s were characterisation (34905 benches, 26 model parses, parse share 8.3%). Its pin capacitance tables, proof verdicts and the fit's predicted error set against the proved one per pin and edge are given in the Lucap results document (``doc/results.rst``), which ``python -m lucap results`` generated from the run's reports and verdicts. ``signoff run signoff/library.toml`` then judged the merged library, and its summary is kept in ``doc/signoff-library.txt``.
 
