@@ -736,7 +736,7 @@ Each planted fault is a patch in ``tests/faults/`` whose first lines say that it
      - the proof of nor4b_1 A
      - caught
    * - timing_sense
-     - the Liberty writer, every group without ``when`` from a pin named A that is ``negative_unate`` written ``positive_unate`` (in the CI sample's merged library, nand2_1 A to Y)
+     - the Liberty writer, nand2_1's group without ``when`` from A to Y written ``positive_unate``
      - signoff's liberty check (senses fit the function) on the merged library
      - caught
 
