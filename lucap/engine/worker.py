@@ -105,6 +105,13 @@ def run_bench(ngspice, bench, accepted=()):
         ngspice.forget()
 
 
+def reload(ngspice, circuit):
+    """load() after removing the circuit held. A transient paused at a stop condition leaves the circuit in
+    progress, and a circuit loaded over it makes the next analysis write "losing old state"."""
+    ngspice.command("remcirc")
+    return load(ngspice, circuit)
+
+
 def run_or_reload(ngspice, circuit, bench, accepted, reloaded):
     """run_bench, and once more on the circuit loaded afresh where it failed to converge.
 
@@ -119,7 +126,7 @@ def run_or_reload(ngspice, circuit, bench, accepted, reloaded):
             raise
     start = time.perf_counter()
     try:
-        again = load(ngspice, circuit)
+        again = reload(ngspice, circuit)
     finally:
         reloaded(time.perf_counter() - start)
     if again != tuple(accepted):
