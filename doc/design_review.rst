@@ -710,8 +710,8 @@ The corners of release 2 met the cases below while they were built and run. Each
    * - K1
      - In run c95a9cb a loaded bench of nor4b_1 at ff_n40C_1v95 (pin A rising, state !B&!C&!D_N) failed with "Too many iterations without convergence" after other benches of its worker, and the cell failed at that corner. Its batch deck, which loads the circuit afresh, passed in 11.7 s.
      - high
-     - A bench whose ngspice error is a convergence failure runs once more on its circuit loaded afresh, whose parameter-check lines must be those of the first load, and the run report lists every such bench. A second failure fails the bench.
-     - ``tests/test_error_lines.py``: a bench that passes on the fresh load, one that fails on it too, another error that is not run again, and a fresh load with more or fewer check lines in both orders; ``tests/test_report.py``: the listed benches of one corner. The worker sequence that failed was not reproduced in a test. Run a9264b2 simulated nor4b_1 at ff again and listed no bench run again.
+     - A bench whose ngspice error is a convergence failure runs once more on its circuit loaded afresh, whose parameter-check lines must be those of the first load, and the run report lists every such bench. A second failure fails the bench. The circuit is removed (``remcirc``) before it is loaded again, because the failed bench's transient, paused at its stop condition, leaves the circuit in progress, and a circuit loaded over it made the next operating point write "Warning: losing old state", which failed the fresh load in the first CI run of this change on two cores, where the same bench failed to converge again.
+     - ``tests/test_error_lines.py``: a bench that passes on the fresh load, one that fails on it too, another error that is not run again, and a fresh load with more or fewer check lines in both orders; ``tests/test_report.py``: the listed benches of one corner; ``tests/test_reload.py``: inv_1 at ff_n40C_1v95 loaded afresh over a paused transient gives the check lines of its first load. The worker sequence that failed was not reproduced in a test. Run a9264b2 simulated nor4b_1 at ff again and listed no bench run again.
    * - K2
      - At ss_125C_1v60 the proof's settle check misses on a2111oi_2, nor4b_1 and ebufn_8: the charge through R still moves 0.11% to 0.14% over the last 5 ns of the transient, against 0.1%, at R from 24 to 200 kohm, where the pins pass every delay comparison.
      - medium

@@ -8,7 +8,7 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
-# A process can load libngspice only once, so each case runs in a child process.
+# A process can load libngspice only once, so the case runs in a child process.
 SCRIPT = """\
 import os, sys
 from types import SimpleNamespace
