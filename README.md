@@ -98,7 +98,7 @@ The studies check the method and the engine rather than build the library. Each 
 
 - `doc/method.rst`: the method as built, with a summary of the library run
 - `doc/results.rst`: the per-cell tables and proof verdicts of the library run, written by `python -m lucap results`
-- `doc/samples/`: the per-cell Liberty files of the CI sample's cells and the reports of every cell of that run
+- `doc/samples/`: per-cell Liberty files and the reports of every cell of that run
 - `doc/signoff-library.txt`: the summary of `signoff run signoff/library.toml` after that run
 - `doc/convergence.rst`: the simulator options and the convergence study that chose them
 - `doc/proof.rst`: the independent proof of the written capacitance
