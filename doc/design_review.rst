@@ -696,7 +696,7 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
 13. Cases of the three corners
 ==============================
 
-The corners of release 2 met the cases below while they were built and run. Each was found by a run or a test here. No separate reviewer worked through this change.
+The corners of release 2 met the cases below while they were built and run. Each was found by a run or a test here, K5 by the project's CI. No separate reviewer worked through this change.
 
 .. list-table::
    :header-rows: 1
@@ -727,3 +727,8 @@ The corners of release 2 met the cases below while they were built and run. Each
      - medium
      - Each such check compares relatively only. One expected value proved wrong by a hand calculation (``fit.extent`` of a curve with a dip inside the span, 1.1 fF expected as 1.15 fF), and its test stays in as a strict expected failure, with a new test of the hand value beside it.
      - ``tests/test_fit.py``: ``test_extent_takes_the_span_ends_and_the_points_inside`` (listed miss) and ``test_extent_of_a_bump_holds_the_dip_inside_the_span``.
+   * - K5
+     - The project's CI run of 5fbecda failed two tests of ``tests/test_proof_runs.py``: the proof took 6.4 s to end after a SIGINT sent while nand2_1's deck ran, against 3 s, and inv_2's deck had started after it. The main thread slept in ``concurrent.futures.wait`` until the running deck ended, because the kernel may give a process's SIGINT to a pool thread, and Python runs the handler in the main thread alone, which nothing woke. On this machine 2 of 30 and 1 of 60 SIGINTs to a stand-in of the same shape, on a core shared with a busy loop, waited for the child to end, also with SIGINT blocked in the pool thread; 100 with a timed wait did not.
+     - medium
+     - The wait in ``run_all`` wakes every 0.1 s, so the handler runs within 0.1 s of the signal wherever the kernel gave it.
+     - ``tests/test_proof_runs.py``: ``test_a_ctrl_c_that_does_not_wake_the_waiting_thread_still_ends_the_run_at_once`` schedules the handler with ``_thread.interrupt_main``, which wakes no wait; on the code before the mend it took 30 s, the life of its child.

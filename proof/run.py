@@ -18,6 +18,7 @@ from proof.errors import ProofError
 
 VERSION = re.compile(r"\bngspice-\S+")
 VERSION_SECONDS = 10
+LOOK_SECONDS = 0.1                   # longest sleep of the waiting thread between looks at a Ctrl-C
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
 PARENT_DEATH = 1                     # PR_SET_PDEATHSIG of linux/prctl.h
@@ -184,14 +185,15 @@ def run_all(runner, jobs, count, work, finish):
     thread as each one ends, in the order they end.
 
     A stop, an error of a deck or an error of finish ends every running deck at once, and no queued
-    deck starts after it.
+    deck starts after it. The wait wakes every LOOK_SECONDS, because Python runs the SIGINT handler in
+    this thread alone and the kernel may give the signal to a pool thread, which leaves this one asleep.
     """
     pool = ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
         futures = {pool.submit(work, position): position for position in range(count)}
         pending = set(futures)
         while pending and not runner.stopped.is_set():
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            done, pending = wait(pending, timeout=LOOK_SECONDS, return_when=FIRST_COMPLETED)
             for future in sorted(done, key=futures.get):
                 if runner.stopped.is_set():
                     return

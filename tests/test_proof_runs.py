@@ -8,13 +8,16 @@ import re
 import signal
 import subprocess
 import sys
+import threading
 import time
+import _thread
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from proof import verdict
+from proof.cli import interrupts
 from proof.errors import ProofError
 from proof.run import Runner, Stopped, run_all, run_deck, version
 
@@ -174,6 +177,29 @@ def test_no_deck_is_written_or_started_after_a_stop(tmp_path):
     assert not (tmp_path / "deck").exists()
     with pytest.raises(Stopped):
         runner.start([sys.executable, "-c", "pass"])
+
+
+def test_a_ctrl_c_that_does_not_wake_the_waiting_thread_still_ends_the_run_at_once():
+    # interrupt_main schedules the SIGINT handler without a signal, so no blocked wait returns early: the
+    # case of a SIGINT that the kernel gives to a pool thread, seen once in CI as a 6.4 s stop
+    runner, started = Runner(), []
+
+    def work(position):
+        started.append(position)
+        child = runner.start([sys.executable, "-c", "import time; time.sleep(30)"], stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE)
+        runner.communicate(child)
+        raise Stopped
+
+    timer = threading.Timer(0.5, _thread.interrupt_main, (signal.SIGINT,))
+    began = time.monotonic()
+    with interrupts(runner):
+        timer.start()
+        run_all(runner, 1, 2, work, lambda position, result: None)
+    timer.join()
+    assert time.monotonic() - began < 2
+    assert runner.interrupted.is_set()
+    assert started == [0]
 
 
 # ---- Ctrl-C after the first cell ----------------------------------------------
