@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from lucap.benches import START_SHARE, EdgeKey
-from lucap.errors import BenchError
+from lucap.errors import BenchError, InputError
 from lucap.files import finite
 
 # ---- settings --------------------------------------------------------------
@@ -15,6 +15,17 @@ BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge wi
 
 def nearest(grid, target):
     return min(grid, key=lambda point: (abs(point - target), point))
+
+
+def interval(grid, target):
+    """The two neighbouring grid points that hold target between them; the first two where the grid
+    starts above it, the last two where it ends below it."""
+    points = sorted(set(grid))
+    if len(points) < 2:
+        raise InputError(f"a load grid of two or more points is needed, not {list(grid)}")
+    below = sum(1 for point in points[1:] if point <= target)
+    low = max(0, min(len(points) - 2, below))
+    return points[low], points[low + 1]
 
 
 # ---- records ---------------------------------------------------------------

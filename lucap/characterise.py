@@ -23,6 +23,7 @@ class CellResult:
     outputs: dict = field(default_factory=dict)      # three-state output summaries, driver off
     transition: float = None
     loads: dict = field(default_factory=dict)
+    other_loads: dict = field(default_factory=dict)  # output: the other end of its fit load interval
     grid: tuple = ()                                 # the kit's transition grid of the cell, in seconds
     edges: dict = field(default_factory=dict)        # (EdgeKey, kind): figures of a closed full window
     fits: dict = field(default_factory=dict)         # (pin, rising): GroupFit
@@ -47,6 +48,19 @@ def reference_point(kit, setup, grids=None):
     loads = {output: capacitance.nearest(grids[output][1], capacitance.REFERENCE_LOAD / load_scale) * load_scale
              for output in setup.cell.outputs}
     return transition, loads
+
+
+def other_loads(setup, loads, grids):
+    """Each output's other end of the grid interval that holds REFERENCE_LOAD, whose nearer end is its
+    reference load. The fit runs at both ends, because a switching output's load moves the Miller
+    charge that reaches the pin before its 50% crossing."""
+    load_scale = setup.header.capacitance_unit
+    ends = {}
+    for output in setup.cell.outputs:
+        pair = capacitance.interval(grids[output][1], capacitance.REFERENCE_LOAD / load_scale)
+        reference = loads[output] / load_scale
+        ends[output] = (pair[1] if pair[0] == reference else pair[0]) * load_scale
+    return ends
 
 
 def transition_grid(kit, setup, grids=None):
@@ -150,7 +164,11 @@ class FitGroup:
 
     def __init__(self, result, keys):
         self.result, self.keys = result, keys
-        self.measured = {key.state_text(): {} for key in keys}
+        self.ends = [result.loads]
+        if keys[0].pin in result.setup.cell.inputs and result.other_loads:
+            self.ends.append(result.other_loads)
+        self.groups = {key.state_text(): [self.curve(key, end) for end in range(len(self.ends))] for key in keys}
+        self.measured = {name: {} for names in self.groups.values() for name in names}
         self.stiff = {}
         self.seed = None
         self.passes = 0
@@ -171,26 +189,34 @@ class FitGroup:
         self.passes += 1
         self.run(pool, ohms)
 
+    def curve(self, key, end):
+        """A state's curve at the reference load keeps the state's name, the other gets its loads."""
+        if not end:
+            return key.state_text()
+        loads = ", ".join(f"{output} {load * 1e15:.4g} fF" for output, load in self.ends[end].items())
+        return f"{key.state_text()} at {loads}"
+
     def run(self, pool, resistances):
-        points = [(key, ohms) for key in self.keys for ohms in resistances]
-        benches = [fit.step_bench(self.result.setup, key, ohms, self.result.loads, self.stiff[key])
-                   for key, ohms in points]
+        points = [(key, end, ohms) for key in self.keys for end in range(len(self.ends)) for ohms in resistances]
+        benches = [fit.step_bench(self.result.setup, key, ohms, self.ends[end], self.stiff[key],
+                                  "/at_other_load" if end else "")
+                   for key, end, ohms in points]
         gather(pool, benches, partial(self.done, pool, points))
 
     def done(self, pool, points, outcomes):
-        for (key, ohms), outcome in zip(points, outcomes):
+        for (key, end, ohms), outcome in zip(points, outcomes):
             if not outcome.ok:
                 self.fail(outcome.failure)
             else:
                 try:
-                    self.measured[key.state_text()][ohms] = fit.effective_capacitance(outcome.figures, ohms)
+                    self.measured[self.curve(key, end)][ohms] = fit.effective_capacitance(outcome.figures, ohms)
                 except BenchError as error:
                     self.fail(f"{outcome.label}: {error}")
         if self.result.error:
             return
         try:
             found, further = fit.solve(self.result.transition, self.seed, self.measured, self.passes,
-                                       self.result.grid, self.extra)
+                                       self.result.grid, self.extra, self.groups)
         except LucapError as error:
             self.fail(str(error))
             return
@@ -320,6 +346,7 @@ def characterise(kit, cells, corners, pool, say=to_stderr, unseen=()):
             result = CellResult(setup, unseen=cell.name in unseen)
             result.kit_grids = kit.grids(corner, cell)
             result.transition, result.loads = reference_point(kit, setup, result.kit_grids)
+            result.other_loads = other_loads(setup, result.loads, result.kit_grids)
             result.grid = transition_grid(kit, setup, result.kit_grids)
             results.append(result)
     for result in results:

@@ -156,26 +156,38 @@ def turn_resistances(found):
 
     The middle is taken in R, because the fit R values are spaced evenly in R within each grid interval.
     """
-    simulated = sorted({ohms for state in found.states.values() for ohms, _ in state.points})
+    simulated = sorted({ohms for state in found.states.values() for points in state.all_curves()
+                        for ohms, _ in points})
     middles = set()
     for state in found.states.values():
         if not state.turns:
             continue
-        points = bracketed([point for point in state.points if point[0] in found.used], found.low, found.high)
-        for ohms, _ in turning_points(points):
-            index = [point[0] for point in points].index(ohms)
-            middles.update(((points[index - 1][0] + ohms) / 2, (ohms + points[index + 1][0]) / 2))
+        for curve_points in state.all_curves():
+            points = bracketed([point for point in curve_points if point[0] in found.used], found.low, found.high)
+            if points is None:
+                continue
+            for ohms, _ in turning_points(points):
+                index = [point[0] for point in points].index(ohms)
+                middles.update(((points[index - 1][0] + ohms) / 2, (ohms + points[index + 1][0]) / 2))
     return [ohms for ohms in sorted(middles)
             if not near(ohms, found.proof) and not near(ohms, simulated, SAME_POINT)]
 
 
-def fixed_point(curves, transition, start):
+def group_extent(curves, names, low, high):
+    """(least, greatest) C_eff over the span of every curve of one state."""
+    extents = [extent(curves[name], low, high) for name in names]
+    return min(least for least, _ in extents), max(greatest for _, greatest in extents)
+
+
+def fixed_point(curves, transition, start, groups=None):
     """The nominal C for which the greatest mid-range over the states, taken over the span that C sets,
-    is C itself. Found by iteration from start; curves: {state: points}."""
+    is C itself. Found by iteration from start; curves: {name: points}, groups: {state: [curve names]},
+    by default one curve per state."""
+    groups = groups or {name: [name] for name in curves}
     value = positive(start, "the starting nominal")
     for _ in range(ITERATIONS):
         low, high = span(transition, value)
-        following = max(spread(*extent(points, low, high))[2] for points in curves.values())
+        following = max(spread(*group_extent(curves, names, low, high))[2] for names in groups.values())
         if abs(following - value) <= SETTLED * value:
             return following
         value = positive(following, "the nominal of an iteration")
@@ -192,6 +204,10 @@ class StateFit:
     value: float            # mid-range over the span, the written figure of the state
     predicted: float        # (greatest - least) / (greatest + least)
     turns: bool = False     # C_eff turns back over the span by more than FLAT
+    loads: dict = field(default_factory=dict)       # curve name: [(ohms, C_eff)] at each load end
+
+    def all_curves(self):
+        return list(self.loads.values()) or [self.points]
 
 
 @dataclass
@@ -215,16 +231,23 @@ class GroupFit:
         return max(item.predicted for item in self.states.values())
 
 
-def solve(transition, seed, measured, passes, grid, extra=()):
+def solve(transition, seed, measured, passes, grid, extra=(), groups=None):
     """(GroupFit, None) once the span lies inside the fit R values, else (None, further R values).
 
-    measured: {state: {ohms: C_eff}}, every state at every R. Points within SEPARATION of a proof R
-    for the solved nominal are left out and the nominal solved again, until none is. A span that leaves
-    the points asks for a second pass, from the nominal found; after it the fit must settle. A state
-    whose curve turns is marked, and extra names the R values already run for a turn.
+    measured: {curve: {ohms: C_eff}}, every curve at every R; groups: {state: [curve names]}, the curves
+    of one state at the ends of its load interval, by default one curve per state. A state's written
+    value is the mid-range over all its curves. Points within SEPARATION of a proof R for the solved
+    nominal are left out and the nominal solved again, until none is. A span that leaves the points asks
+    for a second pass, from the nominal found; after it the fit must settle. A state whose curve turns is
+    marked, and extra names the R values already run for a turn.
     """
     if not measured:
         raise BenchError("no side state was fitted")
+    groups = groups or {name: [name] for name in measured}
+    if missing := sorted({name for names in groups.values() for name in names} - set(measured)):
+        raise BenchError(f"state {missing[0]}: C_eff is not measured")
+    if unused := sorted(set(measured) - {name for names in groups.values() for name in names}):
+        raise BenchError(f"curve {unused[0]} belongs to no state")
     resistances = None
     for state, values in measured.items():
         if not isinstance(values, dict):
@@ -240,7 +263,7 @@ def solve(transition, seed, measured, passes, grid, extra=()):
         kept = {state: [point for point in points if point[0] in used] for state, points in curves.items()}
         if len(used) < 2:
             raise BenchError("fewer than two fit R values lie clear of the proof's R values")
-        nominal = fixed_point(kept, transition, seed)
+        nominal = fixed_point(kept, transition, seed, groups)
         proof = proof_resistances(transition, nominal)
         close = [ohms for ohms in used if near(ohms, proof)]
         if not close:
@@ -260,10 +283,11 @@ def solve(transition, seed, measured, passes, grid, extra=()):
 
     result = GroupFit(transition, seed, nominal, low, high, proof, used, sorted(left_out), passes,
                       extra=sorted(extra))
-    for state, points in kept.items():
-        least, greatest, value, predicted = spread(*extent(points, low, high))
-        result.states[state] = StateFit(state, curves[state], least, greatest, value, predicted,
-                                        turns(bracketed(points, low, high)))
+    for state, names in groups.items():
+        least, greatest, value, predicted = spread(*group_extent(kept, names, low, high))
+        turned = any(turns(bracketed(kept[name], low, high)) for name in names)
+        loads = {name: curves[name] for name in names} if len(names) > 1 else {}
+        result.states[state] = StateFit(state, curves[names[0]], least, greatest, value, predicted, turned, loads)
     return result, None
 
 
@@ -285,7 +309,7 @@ def step_commands(pin, rising, ohms, capacitance, vdd):
             f"meas tran t50 when v({pin})={number(vdd / 2)} {'rise' if rising else 'fall'}=1"]
 
 
-def step_bench(setup, key, ohms, loads, capacitance):
+def step_bench(setup, key, ohms, loads, capacitance, suffix=""):
     """One edge of a pin driven from a step through R, with the outputs at their loads.
 
     An input is driven through its series resistor. A three-state output with its driver off is driven
@@ -304,7 +328,7 @@ def step_bench(setup, key, ohms, loads, capacitance):
     else:
         raise InputError(f"{cell.name} has no pin {key.pin}")
     commands = preamble + step_commands(key.pin, key.rising, ohms, capacitance, vdd)
-    label = f"{cell.short}/{setup.corner.name}/fit/{key.pin}/{key.name}/{key.state_text()}/{number(ohms)}"
+    label = f"{cell.short}/{setup.corner.name}/fit/{key.pin}/{key.name}/{key.state_text()}/{number(ohms)}" + suffix
     return Bench(setup.main, tuple(commands), ("t50",), label, setup.stamp, kind="fit")
 
 

@@ -28,6 +28,7 @@ def cell_record(result, run):
               "temperature_C": setup.corner.temp, "extrapolated": setup.corner.extrapolated,
               "reference_transition_ns": result.transition * 1e9,
               "reference_load_fF": {output: load * FEMTO for output, load in result.loads.items()},
+              "other_load_fF": {output: load * FEMTO for output, load in result.other_loads.items()},
               fields.FUNCTIONS: {output: result.logic.function(output) for output in setup.cell.outputs},
               fields.THREE_STATE: {output: result.logic.three_state(output) for output in setup.cell.outputs},
               fields.PINS: {}, fields.FITS: [], fields.EDGES: []}
@@ -71,6 +72,9 @@ def cell_record(result, run):
             fields.PREDICTED: None if fitted is None else round(fitted.predicted * 100, 4),
             "fit_points": [] if fitted is None else [{"kohm": _kilo(ohms), "c_eff_fF": _femto(value)}
                                                      for ohms, value in fitted.points],
+            "fit_points_other_load": [] if fitted is None else [
+                {"kohm": _kilo(ohms), "c_eff_fF": _femto(value)}
+                for name, points in list(fitted.loads.items())[1:] for ohms, value in points],
             "outputs": result.logic.switched(edge.key.pin, dict(edge.key.state), edge.key.rising)})
 
     # timing arcs
@@ -120,7 +124,9 @@ def cell_text(record):
     if record["extrapolated"]:
         lines.append(extrapolated_line(record["temperature_C"]))
     lines += [f"reference transition {record['reference_transition_ns']:.6g} ns, loads "
-              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items()), "",
+              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["reference_load_fF"].items())
+              + "; fit also at the other end of each load interval, "
+              + ", ".join(f"{name} {value:.4g} fF" for name, value in record["other_load_fF"].items()), "",
               "Written pin capacitance (fitted under a resistive drive) over the side states, with the state of "
               "each extreme and the greatest edge capacitance:", "",
               f"{'pin':<6}{'edge':<6}{'min fF':>9}  {'state':<18}{'max fF':>9}  {'state':<18}{'edge max fF':>12}"]

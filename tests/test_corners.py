@@ -220,7 +220,7 @@ def inverter_result(corner):
     cell = SimpleNamespace(name="sky130_fd_sc_hd__inv_1", inputs=["A"], outputs=["Y"])
     logic = Logic(["A"], ["Y"], {(0,): {"Y": 1}, (1,): {"Y": 0}})
     return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=corner, circuits=()), logic=logic,
-                           transition=0.282311e-9, loads={"Y": 5e-15}, summaries={}, outputs={}, records=[],
+                           transition=0.282311e-9, loads={"Y": 5e-15}, other_loads={"Y": 14e-15}, summaries={}, outputs={}, records=[],
                            fits={}, arcs=[], arc_misses=[], unseen=False)
 
 

@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from lucap import fit
+from lucap import capacitance, fit
 from lucap.benches import EdgeKey
 from lucap.circuit import EDGE_START
 from lucap.errors import BenchError, InputError
@@ -475,30 +475,111 @@ def driven(bench):
     return next(float(command.split()[-1]) for command in bench.commands if command.startswith("alter RSER_A ="))
 
 
+def loaded(bench):
+    return next(float(command.split()[-1]) for command in bench.commands if command.startswith("alter CLOAD_Y ="))
+
+
 class FakePool:
     """Answers each fit bench at once with the 50% time of a pin whose C_eff follows law(R)."""
 
-    def __init__(self, law, garble=None):
-        self.law, self.garble, self.benches = law, garble, []
+    def __init__(self, law, garble=None, by_load=None):
+        self.law, self.garble, self.benches, self.by_load = law, garble, [], by_load
 
     def submit(self, bench, done, urgent=False):
         from lucap.engine.pool import Result
         self.benches.append(bench)
         ohms = driven(bench)
-        t50 = EDGE_START + fit.RAMP / 2 + ohms * self.law(ohms) * math.log(2)
+        farads = self.by_load(ohms, loaded(bench)) if self.by_load else self.law(ohms)
+        t50 = EDGE_START + fit.RAMP / 2 + ohms * farads * math.log(2)
         garbled = self.garble is not None and abs(ohms / self.garble - 1) < 1e-9
         found = {"t50": float("nan")} if garbled else {"t50": t50}
         done(Result(bench.label, found))
 
 
-def flow_result(nor4b_setup):
+def flow_result(nor4b_setup, other_loads=None):
     from types import SimpleNamespace
     keys = [EdgeKey("A", (("B", 0), ("C", 0), ("D_N", level)), True) for level in (0, 1)]
     # stiff-ramp delay capacitances of 2.0 fF and 1.9 fF, as charges to the 50% point
     edges = {(key, "loaded"): {"q_half": -value * 0.9, "q_full": -value * 1.8} for key, value in zip(keys, (2.0e-15, 1.9e-15))}
     result = SimpleNamespace(setup=nor4b_setup, edges=edges, grid=GRID, transition=T, loads={"Y": 8.311e-15},
-                             fits={}, error="")
+                             other_loads=other_loads or {}, fits={}, error="")
     return result, keys
+
+
+# ---- load interval -----------------------------------------------------------
+LIGHT, HEAVY = 3.1e-15, 8.311e-15
+
+
+def by_load(ohms, farads):
+    """C_eff that rises with R, and by 6% more at the light load than at the heavy one."""
+    return (2.0e-15 + 1e-21 * ohms) * (1.06 if farads < 5e-15 else 1.0)
+
+
+def test_the_fit_runs_every_r_at_both_ends_of_the_load_interval(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup, {"Y": LIGHT})
+    pool = FakePool(None, by_load=by_load)
+    FitGroup(result, keys).start(pool)
+    assert not result.error
+    assert len(pool.benches) == 24
+    assert sorted({loaded(bench) for bench in pool.benches}) == [LIGHT, HEAVY]
+    assert len({bench.label for bench in pool.benches}) == 24
+
+
+def test_the_written_value_is_the_mid_range_over_both_loads_and_the_span(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup, {"Y": LIGHT})
+    pool = FakePool(None, by_load=by_load)
+    FitGroup(result, keys).start(pool)
+    found = result.fits[("A", True)]
+    # C_eff rises with R, so the least lies at the heavy load and R_0.5, the greatest at the light load and R_2
+    least, greatest = by_load(found.low, HEAVY), by_load(found.high, LIGHT)
+    for state in found.states.values():
+        assert state.least == pytest.approx(least, rel=1e-9, abs=0)
+        assert state.greatest == pytest.approx(greatest, rel=1e-9, abs=0)
+        assert state.value == pytest.approx((least + greatest) / 2, rel=1e-9, abs=0)
+        assert len(state.loads) == 2
+    assert found.nominal == pytest.approx((least + greatest) / 2, rel=1e-6, abs=0)
+
+
+def test_the_greater_load_can_give_the_greater_c_eff_too(nor4b_setup):
+    from lucap.characterise import FitGroup
+    result, keys = flow_result(nor4b_setup, {"Y": LIGHT})
+    pool = FakePool(None, by_load=lambda ohms, farads: (2.0e-15 + 1e-21 * ohms) * (0.94 if farads < 5e-15 else 1.0))
+    FitGroup(result, keys).start(pool)
+    found = result.fits[("A", True)]
+    state = found.states["!B&!C&!D_N"]
+    assert state.least == pytest.approx((2.0e-15 + 1e-21 * found.low) * 0.94, rel=1e-9, abs=0)
+    assert state.greatest == pytest.approx(2.0e-15 + 1e-21 * found.high, rel=1e-9, abs=0)
+
+
+def test_a_state_measured_at_one_load_only_fails_the_fit():
+    measured = {"1": {40e3: 2.0e-15, 90e3: 2.05e-15, 210e3: 2.1e-15}}
+    with pytest.raises(BenchError, match="not measured"):
+        fit.solve(T, 2e-15, measured, 1, GRID, groups={"1": ["1", "1 at Y 3.1 fF"]})
+
+
+def test_a_curve_of_no_state_fails_the_fit():
+    measured = {"1": {40e3: 2.0e-15, 90e3: 2.05e-15}, "stray": {40e3: 2.0e-15, 90e3: 2.05e-15}}
+    with pytest.raises(BenchError, match="belongs to no state"):
+        fit.solve(T, 2e-15, measured, 1, GRID, groups={"1": ["1"]})
+
+
+@pytest.mark.parametrize("grid, target, expected", [
+    ([0.5, 1.3, 3.6, 9.5, 25.4], 10.0, (9.5, 25.4)),      # target above a grid point
+    ([0.5, 1.4, 3.9, 10.9, 30.4], 10.0, (3.9, 10.9)),     # below one
+    ([0.5, 1.4, 3.9, 10.0, 30.4], 10.0, (10.0, 30.4)),    # on one: the interval above it
+    ([12.0, 20.0, 40.0], 10.0, (12.0, 20.0)),             # grid starts above the target
+    ([1.0, 2.0, 4.0], 10.0, (2.0, 4.0)),                  # grid ends below it
+    ([30.4, 0.5, 10.9, 3.9, 1.4], 10.0, (3.9, 10.9)),     # unsorted
+])
+def test_the_load_interval_holds_the_target(grid, target, expected):
+    assert capacitance.interval(grid, target) == expected
+
+
+def test_a_load_grid_of_one_point_fails():
+    with pytest.raises(InputError):
+        capacitance.interval([10.0], 10.0)
 
 
 def test_the_flow_writes_the_fit_of_a_pin_and_edge(nor4b_setup):

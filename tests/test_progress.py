@@ -59,7 +59,7 @@ class FakePool:
             inputs = [int(level) for level in rest[0]]
             return Result(bench.label, {name: VDD * FUNCTIONS[short](*inputs) for name in bench.figures})
         if kind == "fit":
-            ohms = float(rest[-1])
+            ohms = float(rest[3])
             return Result(bench.label, {"t50": EDGE_START + fit.RAMP / 2 + ohms * self.law(ohms) * math.log(2)})
         swing = VDD if rest[1] == "rise" else -VDD
         figures = {"window_tail": 2e-9, "q_half": -FEMTO * swing, "q_full": -2 * FEMTO * swing,

@@ -82,6 +82,7 @@ def test_usage_adds_up_field_by_field():
 def cell_result(ebufn_result):
     found = ebufn_result()
     found.transition, found.loads = 0.1224745e-9, {"Z": 10.25e-15}
+    found.other_loads = {"Z": 3.6e-15}
     found.records = [
         EdgeRecord(EdgeKey("A", (("TE_B", 0),), True), 3.84e-15, 4.11e-15, static_delay=3.86e-15,
                    static_edge=3.49e-15, static_start=2.71e-15, fit=state_fit("!TE_B", 3.95e-15)),
@@ -183,7 +184,7 @@ def two_output_result(table=None):
     records = [EdgeRecord(key, 1.5e-15, 2.5e-15) for key in keys]
     return SimpleNamespace(setup=SimpleNamespace(cell=cell, corner=TT),
                            logic=Logic(cell.inputs, cell.outputs, table), transition=0.282311e-9,
-                           loads={"X": 10e-15, "Z": 10e-15}, summaries={}, outputs={}, records=records, fits={},
+                           loads={"X": 10e-15, "Z": 10e-15}, other_loads={"X": 3.6e-15, "Z": 3.6e-15}, summaries={}, outputs={}, records=records, fits={},
                            arcs=[], arc_misses=[])
 
 
@@ -202,7 +203,7 @@ def test_the_outputs_come_last_and_the_earlier_fields_keep_their_order():
     assert fields == ["pin", "edge", "state", "delay_capacitance_fF", "edge_capacitance_fF", "static_start_fF",
                       "static_delay_fF", "miller_delay_fF", "static_edge_fF", "miller_edge_fF", "tail_ns",
                       "delay_ps", "slew_ps", "transistors", "written_fF", "fit_least_fF", "fit_greatest_fF",
-                      "predicted_pct", "fit_points", "outputs"]
+                      "predicted_pct", "fit_points", "fit_points_other_load", "outputs"]
 
 
 def test_the_text_report_gives_the_outputs_of_each_edge():
