@@ -1,0 +1,14 @@
+// ----------------------------------------------------------------------------
+// adder4.v : 4-bit ripple adder with carry in and out
+// ----------------------------------------------------------------------------
+module adder4 (
+    input  wire [3:0] a,
+    input  wire [3:0] b,
+    input  wire       cin,
+    output wire [3:0] sum,
+    output wire       cout
+);
+
+    assign {cout, sum} = a + b + cin;
+
+endmodule
