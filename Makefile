@@ -4,6 +4,7 @@
 PYTHON   ?= .venv/bin/python
 CELLS    ?= cells/library.toml
 CONFIG   ?= signoff/library.toml
+SIGNOFF  ?= build/signoff/library
 OUT      ?= build
 JOBS     ?=
 RUN      ?= $(shell git describe --always --dirty 2>/dev/null || echo local)
@@ -12,10 +13,10 @@ NAMES     = $(shell $(PYTHON) -c "from lucap.kit import read_cell_list, full_nam
 FRESH    ?=
 CHARACTERISE = $(PYTHON) -m lucap characterise $(CELLS) --out $(OUT) $(if $(JOBS),--jobs $(JOBS)) --run $(RUN) $(FRESH)
 
-.PHONY: all setup lib characterise prove merge signoff test unit ci-lib pending bench clean
+.PHONY: all setup lib characterise prove merge map compare signoff test unit ci-lib pending bench clean
 
 # ---- main job --------------------------------------------------------------
-all: lib signoff
+all: lib signoff compare
 
 setup: .venv/lucap.stamp
 
@@ -30,6 +31,7 @@ lib: setup
 	$(CHARACTERISE) || [ $$? -eq 1 ]
 	$(MAKE) prove CELLS=$(CELLS)
 	$(MAKE) merge CELLS=$(CELLS) CONFIG=$(CONFIG)
+	$(MAKE) map CELLS=$(CELLS)
 
 characterise: setup
 	$(CHARACTERISE)
@@ -53,12 +55,21 @@ merge: setup
 	        --pending signoff/pending || exit 1; \
 	done
 
+# Yosys maps the adder and the multiplexer onto every corner's merged library, and OpenSTA times them.
+map: setup
+	$(PYTHON) -m checks map $(CELLS) --out $(OUT) --run $(RUN)
+
+# Pin capacitance against the kit, and the error histograms, which read signoff's reference tables.
+compare: setup
+	$(PYTHON) -m checks compare $(CELLS) --out $(OUT) --signoff $(SIGNOFF) --run $(RUN)
+
 signoff:
 	signoff run $(CONFIG)
 
 # ---- tests and CI sample ---------------------------------------------------
 test: setup unit ci-lib
 	signoff run signoff/lucap.toml
+	$(MAKE) compare CELLS=cells/ci.toml SIGNOFF=build/signoff/lucap
 	$(MAKE) pending
 
 unit: setup

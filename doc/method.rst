@@ -251,7 +251,7 @@ Each threshold is a percentage of VDD on falling edges too, so a falling output'
 
 The written capacitance of each pin, edge and side state is its effective capacitance under a resistive drive, fitted over the drive span that the resistor proof holds it to (Lucap capacitance proof, section 2.1). A stiff ramp fixes the pin's waveform, so the Miller current that a switching output sends back cannot slow the pin, whereas a driver with a finite output resistance is slowed by it. The stiff-ramp value of section 5.1 therefore read low against a resistor drive at twice the reference transition, by 5.0% to 9.4% on the pins that missed the proof in run 106b676.
 
-The fit bench drives the pin from a step through a resistor R, with each output at its reference load, and takes the pin's effective capacitance from its 50% crossing.
+The fit bench drives the pin from a step through a resistor R, with each output at a fixed load, and takes the pin's effective capacitance from its 50% crossing. An input pin is fitted at both ends of each output's load interval, the two neighbouring kit grid points that hold 10 fF between them (the first two where the grid starts above it, the last two where it ends below it), one of which is the reference load. A switching output's load sets how much of the Miller charge reaches the pin before its 50% crossing, and the proof's output load lies inside this interval, so the written value is held over the interval as it is over the drive span. Every output is at its reference load in one set of benches and at the other end of its interval in the other. A three-state output with its driver off is fitted with no load.
 
 .. code-block:: none
 
@@ -267,7 +267,7 @@ For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_
 
 The fit R values are R = t / (C ln 4) at each kit grid transition t that brackets the span, and at the points one third and two thirds of the way between neighbours, less the reference transition itself. In the first pass C is the stiff-ramp nominal (the greatest stiff-ramp delay capacitance over the states), which gives six R values per pin and edge at tt_025C_1v80. C_nom is then found as the fixed point of the interpolated curves, the nominal whose span gives a greatest mid-range over the states equal to itself, by iteration to 1e-9 of its value. C_eff is interpolated linearly in R between simulated points. Every simulated R that lies within 2% of one of the three R values that the proof takes for that nominal is left out and the nominal is found again, until none is, so that the fit never judges a point the proof will judge. The proof's output load also lies between two grid points. Where the span then leaves the fit R values, a second pass runs at the R values that the solved nominal gives (C = C_nom).
 
-The value written for each state is the mid-range of its C_eff over the span, (C_low + C_high) / 2, because the proof's bound is relative to the written value and the mid-range gives the smallest worst error. C_low and C_high are the least and greatest of C_eff at the span's two ends and at every simulated point inside it. The fit reports per state its predicted worst error, (C_high - C_low) / (C_high + C_low), and per pin and edge the greatest over the states. A single value holds a 4:1 span within the proof's delay bound (Lucap capacitance proof, section 5) only where C_eff moves by at most 10.5% across it. The nominal, the ranges and ``capacitance`` then follow section 6.1.
+The value written for each state is the mid-range of its C_eff over the span, (C_low + C_high) / 2, because the proof's bound is relative to the written value and the mid-range gives the smallest worst error. C_low and C_high are the least and greatest of C_eff at the span's two ends and at every simulated point inside it, taken over the curves at both loads. The fit reports per state its predicted worst error, (C_high - C_low) / (C_high + C_low), and per pin and edge the greatest over the states. A single value holds a 4:1 span within the proof's delay bound (Lucap capacitance proof, section 5) only where C_eff moves by at most 10.5% across it. The nominal, the ranges and ``capacitance`` then follow section 6.1.
 
 A curve can turn inside the span, so that its greatest or least C_eff lies between two simulated points and is missed by the mid-range taken from the points. A curve is taken as turning when, over the span and its neighbouring points, it has moved more than 0.1% one way from its extreme so far and then moves more than 0.1% the other way. Smaller moves are numerical noise. 0.1% is the accuracy that the fit bench holds on a linear capacitor, and the C_eff of states whose output does not switch moves by up to 0.05% up and down (nor4b_1 B falling in state A&!C&D_N). Where any state of a pin and edge turns, one more pass runs in every state at the middle of the two intervals on either side of each point whose C_eff lies above both neighbours or below both. The middle is the arithmetic mean of the two R values, because the fit R values are evenly spaced in R within each grid interval. An extra R within 2% of a proof R is left out like every other fit R, and is not moved. C_nom is then solved again over every point, and the written value follows from the same mid-range. The extra pass runs at most once per pin and edge, before or after a second pass, and a curve that still turns after it is taken as it stands, because the extra points serve only to find the extreme. The extra R values are reported among the fit R values. A pin and edge whose curves do not turn runs no extra pass.
 
@@ -290,7 +290,7 @@ The cases below fail the fit. The cell then gets ``CELL.failed`` with the reason
    * - a span that leaves the kit transition grid
      - the span and the grid
 
-The stiff-ramp bench of section 5.1 stays. The edge charge, the static and Miller parts, the per-transistor breakdown and the output delay and slew are taken from it at the reference point, and its delay capacitance is reported beside the fitted value as ``delay_capacitance_fF``. The report gives, per pin and edge, the seed, the solved nominal, the span, the proof's R values, the fit R values and those left out, and per state C_eff at every fit R, its least and greatest over the span, the written value and the predicted worst error.
+The stiff-ramp bench of section 5.1 stays. The edge charge, the static and Miller parts, the per-transistor breakdown and the output delay and slew are taken from it at the reference point, and its delay capacitance is reported beside the fitted value as ``delay_capacitance_fF``. The report gives, per pin and edge, the seed, the solved nominal, the span, the proof's R values, the fit R values and those left out, and per state C_eff at every fit R (``fit_points`` at the reference load, ``fit_points_other_load`` at the other end of the load interval), its least and greatest over the span and both loads, the written value and the predicted worst error. The report's header gives both loads of each output (``reference_load_fF``, ``other_load_fF``).
 
 6. Timing arcs and tables
 =========================
