@@ -1,0 +1,582 @@
+# ----------------------------------------------------------------------------
+# compare.py : written libraries against the kit, with error histograms
+# ----------------------------------------------------------------------------
+import bisect
+import contextlib
+import csv
+import io
+import math
+import os
+import shlex
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lucap import __version__, libparse, rst
+from lucap.errors import InputError, OutputError
+from lucap.files import finite, make_folder, read_json, read_text, relative, remove, write_text
+from lucap.kit import Kit, read_cell_list, repeated, unit
+
+PIN_TYPES     = ("rise_capacitance", "fall_capacitance")
+TABLE_TYPES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TYPES         = PIN_TYPES + TABLE_TYPES
+BOUND_PCT     = 25.0                            # plain netlists
+EDGES_PCT     = tuple(range(-50, 55, 5))        # bins are [low, high), with open bins below and above
+CSV_COLUMNS   = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+FEMTO         = 1e-15
+
+
+# ---- figures ---------------------------------------------------------------
+@dataclass(frozen=True)
+class Entry:
+    kind: str
+    where: str          # cell/pin, or cell/arc/table/index
+    own: float
+    kit: float
+
+    @property
+    def error(self):
+        """written / kit - 1, in percent."""
+        return (self.own / self.kit - 1.0) * 100.0
+
+
+def median(values):
+    ordered = sorted(values)
+    if not ordered:
+        raise ValueError("the median of no values")
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2.0
+
+
+def worst(entries):
+    """The entry of greatest absolute error, the first one on a tie."""
+    found = None
+    for entry in entries:
+        if found is None or abs(entry.error) > abs(found.error):
+            found = entry
+    return found
+
+
+def bin_of(error):
+    """Index of the bin that holds an error in percent; an error on an edge goes to the bin above it."""
+    return bisect.bisect_right(EDGES_PCT, error)
+
+
+def bin_labels():
+    labels = [f"below {EDGES_PCT[0]:+d}"]
+    labels += [f"{low:+d} to {high:+d}" for low, high in zip(EDGES_PCT, EDGES_PCT[1:])]
+    return labels + [f"{EDGES_PCT[-1]:+d} and above"]
+
+
+def histogram(errors):
+    counts = [0] * (len(EDGES_PCT) + 1)
+    for error in errors:
+        counts[bin_of(error)] += 1
+    return counts
+
+
+@dataclass
+class Summary:
+    kind: str
+    count: int
+    median: float           # signed error, percent
+    median_size: float      # absolute error, percent
+    worst: Entry
+    counts: list
+
+
+def summarise(kind, entries):
+    if not entries:
+        raise InputError(f"there is no {kind} entry to summarise")
+    errors = [entry.error for entry in entries]
+    return Summary(kind, len(entries), median(errors), median([abs(error) for error in errors]), worst(entries),
+                   histogram(errors))
+
+
+def gate(entries, bound=BOUND_PCT):
+    """(median absolute error in percent, passed) of the input pin entries of one corner."""
+    size = median([abs(entry.error) for entry in entries])
+    return size, size <= bound
+
+
+# ---- Liberty ---------------------------------------------------------------
+def load_unit(text, path):
+    """Farads of one capacitive_load_unit of a Liberty text."""
+    try:
+        header = libparse.parse(libparse.header_text(text))
+        scale, name = header.complex["capacitive_load_unit"][0]
+        return float(scale) * unit("1" + name, "f")
+    except (KeyError, ValueError):
+        raise InputError(f"{path}: the Liberty header has no capacitive_load_unit that can be read") from None
+    except InputError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
+def attribute(pin, name, where, path):
+    """A positive finite number of a pin attribute; a missing or garbled one is refused by name."""
+    if name not in pin.attributes:
+        raise InputError(f"{path}: {where} has no {name}")
+    text = pin.attributes[name]
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number is None or not math.isfinite(number) or number <= 0.0:
+        raise InputError(f"{path}: {where} {name} '{text}' is not a positive number")
+    return number
+
+
+def parsed(text, path):
+    try:
+        return libparse.parse(text)
+    except InputError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
+def pin_entries(written_text, written_path, kit_text, kit_path, corner_name):
+    """(input pin entries, three-state entries) of a written library against the kit Liberty of its corner.
+    Values are in farads."""
+    written_unit, kit_unit = load_unit(written_text, written_path), load_unit(kit_text, kit_path)
+    library = parsed(written_text, written_path)
+    if (named := library.attributes.get("default_operating_conditions")) != corner_name:
+        raise InputError(f"{written_path}: the library is of corner {named}, not {corner_name}")
+    cells = library.all("cell")
+    if not cells:
+        raise InputError(f"{written_path}: the library holds no cell, so nothing can be compared")
+    if twice := repeated(cell.args[0] for cell in cells):
+        raise InputError(f"{written_path}: cell {twice[0]} is written twice")
+
+    inputs, three_state = [], []
+    for cell in cells:
+        name = cell.args[0]
+        kit_cell_text = libparse.cell_text(kit_text, name)
+        if kit_cell_text is None:
+            raise InputError(f"{kit_path}: cell {name} is not in the kit Liberty")
+        kit_cell = parsed(kit_cell_text, kit_path)
+        for pin in cell.all("pin"):
+            pin_name = pin.args[0]
+            where = f"{name} pin {pin_name}"
+            direction = pin.attributes.get("direction")
+            if direction not in ("input", "output"):
+                raise InputError(f"{written_path}: {where} has no direction input or output")
+            if direction == "output" and "three_state" not in pin.attributes:
+                continue
+            kit_pin = kit_cell.find("pin", pin_name)
+            if kit_pin is None:
+                raise InputError(f"{kit_path}: {where} is not in the kit Liberty")
+            if kit_pin.attributes.get("direction") != direction:
+                raise InputError(f"{kit_path}: {where} is not an {direction} in the kit Liberty")
+            label = f"{name}/{pin_name}"
+
+            # Liberty readers take capacitance for both edges of a pin that gives no rise or fall value,
+            # and the kit gives only capacitance on its three-state output.
+            if direction == "output":
+                kit_value = attribute(kit_pin, "capacitance", where, kit_path) * kit_unit
+                for kind in PIN_TYPES:
+                    own = attribute(pin, kind, where, written_path) * written_unit
+                    three_state.append(Entry(kind, label, own, kit_value))
+                continue
+            for kind in PIN_TYPES:
+                own = attribute(pin, kind, where, written_path) * written_unit
+                inputs.append(Entry(kind, label, own, attribute(kit_pin, kind, where, kit_path) * kit_unit))
+    if not inputs:
+        raise InputError(f"{written_path}: the library has no input pin, so the gate cannot be judged")
+    return inputs, three_state
+
+
+# ---- signoff reference table -----------------------------------------------
+def number(text, column, path, line):
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value is None or not math.isfinite(value):
+        raise InputError(f"{path}: line {line} {column} '{text}' is not a number")
+    return value
+
+
+def table_entries(path):
+    """Entries of signoff's models/reference.CORNER.csv; delays and slews in ps."""
+    text = read_text(path, "signoff reference table")
+    try:
+        rows = list(csv.reader(io.StringIO(text), strict=True))
+    except csv.Error as error:
+        raise InputError(f"{path}: the reference table does not parse: {error}") from None
+    if not rows:
+        raise InputError(f"{path}: the reference table is empty")
+    header = rows[0]
+    if missing := [column for column in CSV_COLUMNS if column not in header]:
+        raise InputError(f"{path}: the reference table has no column {', '.join(missing)}")
+
+    entries = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise InputError(f"{path}: line {line} has {len(row)} fields, not {len(header)}")
+        record = dict(zip(header, row))
+        if record["table"] not in TABLE_TYPES:
+            raise InputError(f"{path}: line {line} table '{record['table']}' is not one of "
+                             f"{', '.join(TABLE_TYPES)}")
+        own = number(record["own_ps"], "own_ps", path, line)
+        kit = number(record["kit_ps"], "kit_ps", path, line)
+        if kit <= 0.0:
+            raise InputError(f"{path}: line {line} kit_ps {record['kit_ps']} is not positive, so it has no error")
+        where = "/".join((record["cell"], record["arc"], record["table"], record["index"]))
+        entries.append(Entry(record["table"], where, own, kit))
+    for kind in TABLE_TYPES:
+        if not any(entry.kind == kind for entry in entries):
+            raise InputError(f"{path}: the reference table holds no {kind} row")
+    return entries
+
+
+# ---- mapping summary -------------------------------------------------------
+SUMMARY_KEYS = {"corner": str, "library": str, "run": str, "input_transition_ns": (int, float),
+                "output_load_pf": (int, float), "designs": list}
+DESIGN_KEYS  = {"design": str, "netlist": str, "cells": dict, "instances": int, "path": dict}
+PATH_KEYS    = {"startpoint": str, "endpoint": str, "arrival_ns": (int, float), "report": str}
+
+
+def checked(data, keys, path, where):
+    for key, kind in keys.items():
+        if key not in data:
+            raise InputError(f"{path}: {where} has no '{key}'")
+        value = data[key]
+        if not isinstance(value, kind) or isinstance(value, bool) or \
+                (kind == (int, float) and not finite(value)):
+            raise InputError(f"{path}: {where} '{key}' is not of the expected kind")
+
+
+def read_mapping(path, corner_name, run):
+    """The mapping summary of a corner, or None where the mapping has not been run."""
+    if not Path(path).exists():
+        return None
+    data = read_json(path, "mapping summary")
+    checked(data, SUMMARY_KEYS, path, "the summary")
+    if data["corner"] != corner_name:
+        raise InputError(f"{path}: the summary is of corner {data['corner']}, not {corner_name}")
+    if data["run"] != run:
+        raise InputError(f"{path}: the summary is of run {data['run']}, not {run}")
+    if not data["designs"]:
+        raise InputError(f"{path}: the summary holds no design")
+    for design in data["designs"]:
+        if not isinstance(design, dict):
+            raise InputError(f"{path}: a design entry is not an object")
+        checked(design, DESIGN_KEYS, path, "a design")
+        checked(design["path"], PATH_KEYS, path, f"the path of {design['design']}")
+        for cell, count in design["cells"].items():
+            if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
+                raise InputError(f"{path}: design {design['design']} cell {cell} count is not a positive whole "
+                                 f"number")
+    return data
+
+
+# ---- corners ---------------------------------------------------------------
+@dataclass
+class CornerResult:
+    name: str
+    reference: str              # kit Liberty compared with, None where the kit ships none
+    header: str                 # kit Liberty of the header, for a corner without comparison
+    library: str = None
+    table: str = None
+    inputs: list = field(default_factory=list)
+    three_state: list = field(default_factory=list)
+    summaries: list = field(default_factory=list)
+    median_size: float = None
+    passed: bool = None
+    mapping: dict = None
+
+    @property
+    def compared(self):
+        return self.reference is not None
+
+    @property
+    def verdict(self):
+        if not self.compared:
+            return "not compared"
+        return "pass" if self.passed else "miss"
+
+
+def compare_corner(corner, kit, out, signoff, run):
+    result = CornerResult(corner.name, corner.reference_file, corner.header_file)
+    result.mapping = read_mapping(out / "map" / corner.name / "summary.json", corner.name, run)
+    if not result.compared:
+        return result
+
+    # pin capacitance
+    written = out / "lib" / corner.name / f"lucap_{corner.name}.lib"
+    kit_path = kit.liberty(corner.reference)
+    result.library = str(written)
+    result.inputs, result.three_state = pin_entries(read_text(written, "merged library"), written,
+                                                    kit.liberty_text(corner.reference), kit_path, corner.name)
+    result.median_size, result.passed = gate(result.inputs)
+
+    # delay and slew tables
+    table = signoff / "models" / f"reference.{corner.name}.csv"
+    result.table = str(table)
+    tables = table_entries(table)
+    written_cells = {entry.where.split("/")[0] for entry in result.inputs}
+    table_cells = {entry.where.split("/")[0] for entry in tables}
+    if extra := sorted(table_cells - written_cells):
+        raise InputError(f"{table}: cell {extra[0]} is not in {written}, so the table is of another build")
+    if absent := sorted(written_cells - table_cells):
+        raise InputError(f"{table}: cell {absent[0]} of {written} has no row")
+
+    for kind in PIN_TYPES:
+        result.summaries.append(summarise(kind, [entry for entry in result.inputs if entry.kind == kind]))
+    for kind in TABLE_TYPES:
+        result.summaries.append(summarise(kind, [entry for entry in tables if entry.kind == kind]))
+    return result
+
+
+# ---- text ------------------------------------------------------------------
+def short(name, library):
+    return name[len(library) + 2:] if name.startswith(library + "__") else name
+
+
+def percent(value):
+    return f"{value:+.2f}"
+
+
+def title(words, mark):
+    return [words, mark * len(words), ""]
+
+
+def entry_rows(entries, library):
+    rows = []
+    for entry in entries:
+        cell, pin = entry.where.split("/")
+        rows.append((short(cell, library), pin, entry.kind.split("_")[0], f"{entry.own / FEMTO:.4f}",
+                     f"{entry.kit / FEMTO:.4f}", percent(entry.error)))
+    return rows
+
+
+def summary_rows(result, library):
+    return [(summary.kind, summary.count, percent(summary.median), f"{summary.median_size:.2f}",
+             percent(summary.worst.error), short(summary.worst.where, library)) for summary in result.summaries]
+
+
+def histogram_rows(result):
+    return [(label, *(summary.counts[k] for summary in result.summaries)) for k, label in enumerate(bin_labels())]
+
+
+SUMMARY_HEADER = ("entry type", "entries", "median %", "median abs %", "worst %", "worst entry")
+
+
+def corner_lines(result, library):
+    """The printed lines of one corner."""
+    if not result.compared:
+        return [f"{result.name}: not compared, because the kit ships no Liberty of that corner (header read from "
+                f"{result.header})"]
+    lines = [f"{result.name}: pin capacitance median abs error {result.median_size:.2f}% over "
+             f"{len(result.inputs)} entries, bound {BOUND_PCT:g}%: {result.verdict}"]
+    for item in result.three_state:
+        lines.append(f"{result.name}: three-state output {short(item.where, library)} {item.kind} "
+                     f"{percent(item.error)}% against the kit capacitance, outside the gate")
+    lines += rst.table(SUMMARY_HEADER, summary_rows(result, library))
+    lines += rst.table(("bin %", *(summary.kind for summary in result.summaries)), histogram_rows(result))
+    return lines
+
+
+def pin_lines(results, library):
+    lines = ["The written rise_capacitance and fall_capacitance of every input pin are compared with the kit "
+             "Liberty of the same corner. The error of an entry is written / kit - 1, and the gate is the median "
+             f"of the absolute errors at each corner, which must be at most {BOUND_PCT:g}% on the plain "
+             "netlists. The verdict of each corner is given below.", ""]
+    rows = []
+    for result in results:
+        if result.compared:
+            rows.append((result.name, result.reference, len(result.inputs), f"{result.median_size:.2f}",
+                         f"{BOUND_PCT:g}", result.verdict))
+        else:
+            rows.append((result.name, "none shipped", "none", "none", f"{BOUND_PCT:g}", result.verdict))
+    lines += rst.table(("corner", "kit Liberty", "entries", "median abs %", "bound %", "verdict"), rows) + [""]
+    for result in results:
+        if not result.compared:
+            lines += [f"{result.name} is not compared, because the kit ships no Liberty of that corner. Its header "
+                      f"and grids were read from {result.header}, the nearest file that the kit ships.", ""]
+    return lines
+
+
+def pin_corner_lines(result, library):
+    header = ("cell", "pin", "edge", "written fF", "kit fF", "error %")
+    lines = [f"The entries of {result.name} are listed below, with capacitances in fF and errors in percent.", ""]
+    lines += rst.table(header, entry_rows(result.inputs, library)) + [""]
+    if result.three_state:
+        lines += ["The kit gives its three-state outputs only capacitance, which Liberty readers take for both "
+                  "edges. The written rise and fall values, measured with the driver off, are compared with it "
+                  "below. These entries are reported apart and stand outside the gate.", ""]
+        lines += rst.table(header, entry_rows(result.three_state, library)) + [""]
+    return lines
+
+
+def histogram_lines(result, library, figures):
+    lines = [f"The errors at {result.name} are summarised below per entry type. The capacitance errors are "
+             f"those of section 2, and the delay and slew errors are read from {Path(result.table).name}, the "
+             "reference table of signoff, as own_ps / kit_ps - 1. The worst entry is the one of greatest absolute "
+             "error, named by cell and pin or by cell, arc, table and grid index.", ""]
+    lines += rst.table(SUMMARY_HEADER, summary_rows(result, library)) + [""]
+    lines += [f"The counts of each bin at {result.name} are given below. A bin holds errors from its low edge up "
+              "to, but not including, its high edge, so an error on an edge is counted in the bin above it.", ""]
+    lines += rst.table(("bin %", *(summary.kind for summary in result.summaries)), histogram_rows(result)) + [""]
+    lines += [f"The histograms of {result.name} are plotted in the figures below.", ""]
+    for path in figures:
+        lines += [f".. image:: {path.name}", "   :width: 80%", ""]
+    return lines
+
+
+def mapping_lines(result, library):
+    if result.mapping is None:
+        return [f"The mapping of {result.name} has not been run, because the build holds no mapping summary of "
+                "that corner. The mapping is a gate of its own, so its absence is shown here and does not fail "
+                "the comparison.", ""]
+    data = result.mapping
+    lines = [f"The designs were mapped on {Path(data['library']).name} by run {data['run']} and timed with an "
+             f"input transition of {data['input_transition_ns']:g} ns and an output load of "
+             f"{data['output_load_pf']:g} pF. The cells and longest path of each design are given below, with "
+             "arrival times in ns.", ""]
+    rows = []
+    for design in data["designs"]:
+        cells = ", ".join(f"{short(cell, library)} {count}" for cell, count in sorted(design["cells"].items()))
+        path = design["path"]
+        rows.append((design["design"], design["instances"], cells, path["startpoint"], path["endpoint"],
+                     f"{path['arrival_ns']:.4f}"))
+    lines += rst.table(("design", "instances", "cells", "startpoint", "endpoint", "arrival ns"), rows) + [""]
+    for design in data["designs"]:
+        lines += [f"The longest path of {design['design']} was reported by OpenSTA as follows.", "", "::", ""]
+        lines += ["    " + line if line.strip() else "" for line in design["path"]["report"].splitlines()]
+        lines += [""]
+    return lines
+
+
+def document(results, library, run, command, figures):
+    heading = f"Lucap comparison with the kit, run {run}"
+    compared = [result.name for result in results if result.compared]
+    skipped = [result.name for result in results if not result.compared]
+    lines = [f".. Generated by Lucap {__version__} from run {run}. Edits are lost when it is generated again.",
+             f".. Command: {command}", "",
+             "=" * len(heading), heading, "=" * len(heading), ""]
+
+    # run
+    lines += title("1. Run", "=")
+    lines += [f"The merged libraries of run {run} are compared with the kit's shipped Liberty files of the same "
+              f"corners, and the mapping summaries of the same run are shown. This document was generated by the "
+              f"command ``{command}``. Capacitances are in fF and errors in percent."]
+    if compared:
+        lines[-1] += (f" The corners compared are {', '.join(compared)}." if len(compared) > 1 else
+                      f" The corner compared is {compared[0]}.")
+    if skipped:
+        lines[-1] += (f" The corners {', '.join(skipped)} are not compared, because the kit ships no Liberty "
+                      "of those names." if len(skipped) > 1 else
+                      f" The corner {skipped[0]} is not compared, because the kit ships no Liberty of that name.")
+    lines += [""]
+
+    # pin capacitance
+    lines += title("2. Pin capacitance", "=") + pin_lines(results, library)
+    for index, result in enumerate([result for result in results if result.compared], 1):
+        lines += title(f"2.{index} {result.name}", "-") + pin_corner_lines(result, library)
+
+    # histograms
+    lines += title("3. Error histograms", "=")
+    lines += ["Errors are counted in bins of 5 percentage points from -50% to +50%, with one open bin below and "
+              "one above. Histograms are given for the compared corners only.", ""]
+    for index, result in enumerate([result for result in results if result.compared], 1):
+        lines += title(f"3.{index} {result.name}", "-")
+        lines += histogram_lines(result, library, figures.get(result.name, []))
+
+    # mapping
+    lines += title("4. Mapping and longest paths", "=")
+    for index, result in enumerate(results, 1):
+        lines += title(f"4.{index} {result.name}", "-") + mapping_lines(result, library)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# ---- figures ---------------------------------------------------------------
+def plot(path, corner_name, summary):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(8, 4.5))
+    axes = figure.subplots()
+    labels = bin_labels()
+    axes.bar(range(len(labels)), summary.counts, width=0.85, color="#4a6f96")
+    axes.set_xticks(range(len(labels)), labels, rotation=90, fontsize=7)
+    axes.set_xlabel("error, written / kit - 1 (%)")
+    axes.set_ylabel("entries")
+    axes.set_title(f"{corner_name} {summary.kind}: {summary.count} entries, median {summary.median:+.2f}%, "
+                   f"median abs {summary.median_size:.2f}%", fontsize=9)
+    figure.tight_layout()
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
+    write_bytes(path, buffer.getvalue())
+
+
+def write_bytes(path, data):
+    """Write through a temporary file and a rename, as files.write_text does for text."""
+    path = Path(path)
+    make_folder(path.parent)
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_bytes(data)
+        os.replace(temporary, path)
+    except OSError as error:
+        with contextlib.suppress(OSError):
+            temporary.unlink()
+        raise OutputError(f"{path} cannot be written: {error.strerror or error}") from None
+
+
+# ---- command ---------------------------------------------------------------
+def recorded_command(args, folder=None):
+    """The compare command as written into the document, each path relative to the folder it ran in or else by
+    its name alone."""
+    folder = Path.cwd() if folder is None else Path(folder)
+
+    def shown_path(path):
+        inner = relative(path, folder)
+        return str(inner) if inner is not None else Path(path).name
+
+    words = ["python", "-m", "checks", "compare", shown_path(args.cells), "--out", shown_path(args.out),
+             "--signoff", shown_path(args.signoff), "--run", args.run]
+    return " ".join(shlex.quote(word) for word in words)
+
+
+def main(args):
+    cell_list = read_cell_list(args.cells)
+    kit = Kit(cell_list.kit, cell_list.library)
+    out, signoff = Path(args.out), Path(args.signoff)
+
+    # A run that fails must not leave the document of an earlier one beside it.
+    folder = out / "results"
+    for path in [folder / "comparison.rst", *folder.glob("histogram.*.png")]:
+        remove(path)
+    results = [compare_corner(kit.corner(name), kit, out, signoff, args.run) for name in cell_list.corners]
+
+    # figures and document
+    figures = {}
+    for result in results:
+        for summary in result.summaries:
+            path = folder / f"histogram.{result.name}.{summary.kind}.png"
+            plot(path, result.name, summary)
+            figures.setdefault(result.name, []).append(path)
+    target = folder / "comparison.rst"
+    write_text(target, document(results, cell_list.library, args.run, recorded_command(args), figures))
+
+    for result in results:
+        print("\n".join(f"checks compare: {line}" if index == 0 else line
+                        for index, line in enumerate(corner_lines(result, cell_list.library))))
+    print(f"checks compare: wrote {target} and {sum(len(paths) for paths in figures.values())} figures")
+    missed = [result for result in results if result.compared and not result.passed]
+    for result in missed:
+        print(f"checks compare: {result.name}: the median abs error of the input pin capacitance is "
+              f"{result.median_size:.2f}%, over the bound of {BOUND_PCT:g}%", file=sys.stderr)
+    return 1 if missed else 0
+
+
+def add_parser(commands):
+    parser = commands.add_parser("compare", help="compare the merged libraries with the kit Liberty files")
+    parser.add_argument("cells", help="cell list (TOML)")
+    parser.add_argument("--out", default="build", help="build folder that holds lib/CORNER/lucap_CORNER.lib")
+    parser.add_argument("--signoff", required=True, help="signoff output folder, such as build/signoff/lucap")
+    parser.add_argument("--run", required=True, help="name of the run, written into the document")
+    parser.set_defaults(handler=main)
+    return parser
