@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from checks import mapping
+from checks import compare, mapping
 from lucap.errors import LucapError
 
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
@@ -14,6 +14,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="checks", description="the project's own checks of written libraries")
     commands = parser.add_subparsers(dest="command", required=True)
     mapping.add_parser(commands)
+    compare.add_parser(commands)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
