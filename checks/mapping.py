@@ -16,6 +16,7 @@ from lucap.capacitance import REFERENCE_TRANSITION
 from lucap.errors import InputError, LucapError, SetupError
 from lucap.files import make_folder, read_text, remove, write_text
 from lucap.kit import read_cell_list
+from lucap.merge import LEFT_OUT
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE / "yosys" / "map.ys"
@@ -242,7 +243,19 @@ def run(args):
             raise InputError(f"{design}: the design does not exist")
     if len({design.stem for design in designs}) != len(designs):
         raise InputError("two designs share a name, so their mapped netlists would collide")
-    libraries = {corner: read_library(out / "lib" / corner / f"lucap_{corner}.lib") for corner in cell_list.corners}
+    # a corner that the merge's pin gate left out has its reason in place of its library
+    libraries, left_out = {}, {}
+    for corner in cell_list.corners:
+        marker = out / "lib" / corner / LEFT_OUT
+        if marker.is_file() and not (out / "lib" / corner / f"lucap_{corner}.lib").exists():
+            left_out[corner] = read_text(marker, "left-out note").strip()
+            print(f"checks map: {corner} is not mapped, because the merge left it out of the library: "
+                  f"{left_out[corner]}", file=sys.stderr)
+            remove(out / "map" / corner / "summary.json")
+            continue
+        libraries[corner] = read_library(out / "lib" / corner / f"lucap_{corner}.lib")
+    if not libraries:
+        raise InputError(f"no corner of {args.cells} has a merged library to map")
     yosys, sta = tool("yosys"), tool("sta")
 
     failed = []
@@ -280,7 +293,8 @@ def run(args):
     if failed:
         print(f"checks map: the mapping check fails at {', '.join(failed)}", file=sys.stderr)
         return 1
-    print(f"checks map: every design maps and is timed at {', '.join(libraries)}")
+    print(f"checks map: every design maps and is timed at {', '.join(libraries)}"
+          + (f"; {', '.join(left_out)} left out by the merge" if left_out else ""))
     return 0
 
 

@@ -9,8 +9,11 @@ from pathlib import Path
 from lucap import libparse, pending
 from lucap.admission import admit
 from lucap.errors import InputError
-from lucap.files import read_text, write_text
+from lucap.files import read_text, remove, write_text
 from lucap.kit import Kit, read_cell_list
+
+
+LEFT_OUT = "left-out.txt"       # written in place of a corner's library that the pin gate leaves out
 
 
 def configuration(path):
@@ -128,6 +131,38 @@ def merge(args):
         if extra := sorted(merged - listed):
             raise InputError(f"the merged library holds {', '.join(extra)}, which {args.config} does not list")
 
-    target = write_text(out / "lib" / args.corner / f"lucap_{args.corner}.lib", text)
+    # pin capacitance against the kit, an accuracy gate that leaves the whole corner out when missed
+    target = out / "lib" / args.corner / f"lucap_{args.corner}.lib"
+    marker = target.with_name(LEFT_OUT)
+    remove(marker)
+    miss = pin_gate(kit, args.corner, text, target)
+    if miss:
+        remove(target)
+        write_text(marker, miss + "\n")
+        key = f"{signoff_name}:liberty:{args.corner}/present"
+        print(f"lucap merge: {args.corner} is left out of the library: {miss}", file=sys.stderr)
+        if key not in listed_keys:
+            print(f"lucap merge: {args.corner} needs the pending row {key}", file=sys.stderr)
+            return 1
+        return 1 if unlisted else 0
+
+    target = write_text(target, text)
     print(f"lucap merge: wrote {target} with {count} cells")
     return 1 if unlisted else 0
+
+
+def pin_gate(kit, corner_name, text, target):
+    """The reason a corner is left out when the median error of its input pin capacitance against the kit
+    Liberty of the same corner exceeds the bound, else None. A corner the kit ships no file of is not judged."""
+    from checks import compare
+
+    corner = kit.corner(corner_name)
+    if corner.reference_file is None:
+        return None
+    inputs, _ = compare.pin_entries(text, target, kit.liberty_text(corner.reference), kit.liberty(corner.reference),
+                                    corner_name)
+    size, passed = compare.gate(inputs)
+    if passed:
+        return None
+    return (f"the median error of its input pin capacitance against {corner.reference_file} is {size:.2f}% over "
+            f"{len(inputs)} entries, over the bound of {compare.BOUND_PCT:g}%")

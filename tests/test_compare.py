@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from checks import compare
+from lucap.merge import LEFT_OUT
 from checks.__main__ import main
 from conftest import REPOSITORY, write_text
 from lucap.errors import InputError
@@ -254,6 +255,19 @@ def test_ss_is_reported_as_not_compared(build, capsys):
     text = (build / "results" / "comparison.rst").read_text()
     assert re.search(rf"{SS}\s+none shipped\s+none\s+none\s+25\s+not compared", text)
     assert f"The corner {SS} is not compared" in text
+    assert not list((build / "results").glob("*.png"))
+
+
+def test_a_corner_the_merge_left_out_is_reported_as_left_out(build, capsys):
+    library = build / "lib" / TT / f"lucap_{TT}.lib"
+    library.unlink()
+    write_text(library.with_name(LEFT_OUT), "the median error of its input pin capacitance is 30.00%\n")
+    assert run() == 0
+    printed = capsys.readouterr().out
+    assert (f"{TT}: not compared, because the merge left it out of the library, because the median error of its "
+            "input pin capacitance is 30.00%") in printed
+    text = (build / "results" / "comparison.rst").read_text()
+    assert re.search(rf"{TT}\s+\S+\.lib\s+none\s+none\s+25\s+left out", text)
     assert not list((build / "results").glob("*.png"))
 
 

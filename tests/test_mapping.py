@@ -11,7 +11,7 @@ import pytest
 from checks import mapping
 from checks.__main__ import main
 from lucap.errors import InputError
-from lucap.merge import join
+from lucap.merge import LEFT_OUT, join
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SAMPLES = REPOSITORY / "doc" / "samples"
@@ -87,6 +87,30 @@ def test_designs_map_and_are_timed_on_the_samples(tmp_path, capsys, monkeypatch)
         assert design["path"]["startpoint"] and design["path"]["endpoint"]
         assert "data arrival time" in design["path"]["report"]
         assert f"{design['design']}:" in out
+
+
+def test_a_corner_the_merge_left_out_is_named_and_the_others_are_mapped(tmp_path, capsys, monkeypatch):
+    merged(tmp_path / "out", HELPERS)
+    note = tmp_path / "out" / "lib" / "ss_125C_1v60" / LEFT_OUT
+    note.parent.mkdir(parents=True)
+    note.write_text("the median error of its input pin capacitance is 30.00%\n")
+    monkeypatch.chdir(REPOSITORY)
+    code, out, err = run(["map", str(cell_list(tmp_path, (CORNER, "ss_125C_1v60"))), "--out", str(tmp_path / "out"),
+                          "--run", "test"], capsys)
+    assert code == 0, err
+    assert ("checks map: ss_125C_1v60 is not mapped, because the merge left it out of the library: the median "
+            "error of its input pin capacitance is 30.00%") in err
+    assert not (tmp_path / "out" / "map" / "ss_125C_1v60" / "summary.json").exists()
+    assert "ss_125C_1v60 left out by the merge" in out
+
+
+def test_a_list_whose_every_corner_was_left_out_has_nothing_to_map(tmp_path, capsys):
+    note = tmp_path / "out" / "lib" / CORNER / LEFT_OUT
+    note.parent.mkdir(parents=True)
+    note.write_text("left out\n")
+    code, _, err = run(["map", str(cell_list(tmp_path)), "--out", str(tmp_path / "out"), "--run", "test"], capsys)
+    assert code == 2
+    assert "has a merged library to map" in err
 
 
 @pytest.mark.parametrize("cells, missing", [

@@ -88,6 +88,13 @@ def nor4b_result(setup):
                            outputs={}, arcs=[], arc_misses=[], kit_grids=setup.kit.grids(setup.corner, setup.cell))
 
 
+@pytest.fixture(autouse=True)
+def no_pin_gate(monkeypatch):
+    """The cells here carry made-up capacitances, so the merge's pin gate against the kit, which
+    tests/test_merge_gate.py covers, is stood in for by one that passes every corner."""
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: None)
+
+
 @pytest.fixture
 def out(tmp_path, nor4b_setup, ebufn_result):
     """A build folder holding both cells at both corners with their reports and pass verdicts, and the cell
@@ -904,3 +911,35 @@ def test_templates_of_one_name_that_differ_fail(out):
              ("b.lib", with_templates(second, [(7, 7)], variable="constrained_pin_transition"), True)]
     with pytest.raises(InputError, match="b.lib: its template del_1_7_7 differs"):
         merge.join(files, CORNERS[0], "cells.toml")
+
+
+# ---- pin capacitance gate ----------------------------------------------------
+GATE_MISS = "the median error of its input pin capacitance against the kit is 30.00% over 12 entries"
+
+
+def test_a_corner_that_misses_the_pin_gate_is_left_out_and_needs_its_row(out, monkeypatch, capsys):
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: GATE_MISS)
+    merged(out).parent.mkdir(parents=True, exist_ok=True)
+    merged(out).write_text("an earlier library\n")
+    assert run_merge(out) == 1
+    assert not merged(out).exists()
+    assert (merged(out).parent / merge.LEFT_OUT).read_text() == GATE_MISS + "\n"
+    errors = capsys.readouterr().err
+    assert f"lucap merge: tt_025C_1v80 is left out of the library: {GATE_MISS}" in errors
+    assert "lucap merge: tt_025C_1v80 needs the pending row lucap:liberty:tt_025C_1v80/present" in errors
+
+
+def test_a_corner_left_out_with_its_row_passes_and_writes_no_library(out, tmp_path, monkeypatch):
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: GATE_MISS)
+    rows = write_text(tmp_path / "pending", "lucap:liberty:tt_025C_1v80/present  left out by the pin gate\n")
+    assert run_merge(out, pending=rows) == 0
+    assert not merged(out).exists()
+
+
+def test_a_corner_that_passes_again_loses_its_left_out_note(out, monkeypatch):
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: GATE_MISS)
+    run_merge(out)
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: None)
+    assert run_merge(out) == 0
+    assert merged(out).exists()
+    assert not (merged(out).parent / merge.LEFT_OUT).exists()
