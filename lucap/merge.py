@@ -100,7 +100,17 @@ def merge(args):
     names = [kit.full_name(short) for short in cell_list.cells]
     signoff_name, listed = configuration(args.config) if args.config else ("lucap", None)
     admission = admit(out, names, cell_list.corners)
-    unlisted = admission.unlisted(signoff_name, listed_keys)
+
+    # The pin gate is judged at every corner, because a corner that it leaves out needs no row for its cells.
+    gated = {}
+    for corner in cell_list.corners:
+        joined = [(out / "cells" / corner / f"{name}.lib", admission.texts[(name, corner)], name not in admission.left_out)
+                  for name in names if (name, corner) in admission.texts]
+        corner_text, _ = join(joined, corner, args.cells)
+        if corner_text is not None:
+            gated[corner] = pin_gate(kit, corner, corner_text, out / "lib" / corner / f"lucap_{corner}.lib")
+    unlisted = [(owner, key) for owner, key in admission.unlisted(signoff_name, listed_keys)
+                if not any(miss and key.endswith(f"/{corner}/present") for corner, miss in gated.items())]
 
     # a cell that failed, missed or left out an arc at any corner is left out at every corner
     for name in admission.left_out:
@@ -135,7 +145,7 @@ def merge(args):
     target = out / "lib" / args.corner / f"lucap_{args.corner}.lib"
     marker = target.with_name(LEFT_OUT)
     remove(marker)
-    miss = pin_gate(kit, args.corner, text, target)
+    miss = gated.get(args.corner)
     if miss:
         remove(target)
         write_text(marker, miss + "\n")

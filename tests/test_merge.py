@@ -943,3 +943,26 @@ def test_a_corner_that_passes_again_loses_its_left_out_note(out, monkeypatch):
     assert run_merge(out) == 0
     assert merged(out).exists()
     assert not (merged(out).parent / merge.LEFT_OUT).exists()
+
+
+@pytest.mark.parametrize("gated", [CORNERS[0], CORNERS[1]])
+def test_a_corner_left_out_by_the_pin_gate_needs_no_row_for_its_cells(out, tmp_path, monkeypatch, gated):
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: GATE_MISS if corner == gated else None)
+    write_verdict(out, NOR4B, CORNERS[1], "miss", [MISS])
+    other = next(corner for corner in CORNERS if corner != gated)
+    rows = write_text(tmp_path / "pending", f"lucap:liberty:{NOR4B}/{other}/present  missed the proof\n"
+                                            f"lucap:liberty:{gated}/present  left out by the pin gate\n")
+    for corner in CORNERS:
+        assert run_merge(out, corner=corner, pending=rows) == 0
+    assert merged_cells(out, other) == [EBUFN]
+    assert not merged(out, gated).exists()
+
+
+def test_a_left_out_corner_still_needs_the_rows_of_the_other_corners(out, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(merge, "pin_gate", lambda kit, corner, text, target: GATE_MISS if corner == CORNERS[0] else None)
+    write_verdict(out, NOR4B, CORNERS[1], "miss", [MISS])
+    rows = write_text(tmp_path / "pending", f"lucap:liberty:{CORNERS[0]}/present  left out by the pin gate\n")
+    assert run_merge(out, corner=CORNERS[1], pending=rows) == 1
+    err = capsys.readouterr().err
+    assert f"needs the pending row lucap:liberty:{NOR4B}/{CORNERS[1]}/present" in err
+    assert f"lucap:liberty:{NOR4B}/{CORNERS[0]}/present" not in err
