@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lucap import libparse, pending
+from lucap import kitpins, libparse, pending
 from lucap.admission import admit
 from lucap.errors import InputError
 from lucap.files import read_text, remove, write_text
@@ -164,15 +164,13 @@ def merge(args):
 def pin_gate(kit, corner_name, text, target):
     """The reason a corner is left out when the median error of its input pin capacitance against the kit
     Liberty of the same corner exceeds the bound, else None. A corner the kit ships no file of is not judged."""
-    from checks import compare
-
     corner = kit.corner(corner_name)
     if corner.reference_file is None:
         return None
-    inputs, _ = compare.pin_entries(text, target, kit.liberty_text(corner.reference), kit.liberty(corner.reference),
+    inputs, _ = kitpins.pin_entries(text, target, kit.liberty_text(corner.reference), kit.liberty(corner.reference),
                                     corner_name)
-    size, passed = compare.gate(inputs)
+    size, passed = kitpins.gate(inputs)
     if passed:
         return None
     return (f"the median error of its input pin capacitance against {corner.reference_file} is {size:.2f}% over "
-            f"{len(inputs)} entries, over the bound of {compare.BOUND_PCT:g}%")
+            f"{len(inputs)} entries, over the bound of {kitpins.BOUND_PCT:g}%")
