@@ -601,7 +601,7 @@ The arcs and tables of release 2 met the cases below while they were built and r
 11. Cases against the cheaper refinement
 ========================================
 
-Refinement moved to a prediction from the grid and one probe per interval and line, the corners gained a rule for ngspice's model-check lines, and the own checks and budgets were restated. One reviewer who had no part in the change was given the specification and the whole plan, worked cases through it by reading, and reported the five faults below. DR34, DR35 and DR37 belong to parts that are not built yet and stand here with their keys on ``signoff/pending``.
+Refinement moved to a prediction from the grid and one probe per interval and line, the corners gained a rule for ngspice's model-check lines, and the own checks and budgets were restated. One reviewer who had no part in the change was given the specification and the whole plan, worked cases through it by reading, and reported the five faults below. DR35 belongs to a part that is not built yet and stands here with its key on ``signoff/pending``; DR34 and DR37 were built later.
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +616,7 @@ Refinement moved to a prediction from the grid and one probe per interval and li
      - The library can lose its only inverter and buffer: inv_1 is left out at tt when its arc misses, and buf_1 A rising holds only 5.7% on the extracted netlists, outside the proof's 5%. ABC then stops ("Cannot find inverter gate in the library", or buffer), and the Yosys gate fails at every corner.
      - high
      - inv_2 and buf_2 join the helper cells, so each function has two candidates, and the mapping check names a missing inverter or buffer.
-     - Not built: ``lucap-spec:yosys-mapping`` on ``signoff/pending``. inv_1 keeps its arc in run 8e3da5a.
+     - ``tests/test_mapping.py``: libraries without an inverter, without a buffer and without either are named, and ABC is not run on them. Run 9294636: inv_2 and buf_1 miss the proof at ff_n40C_1v95 (K6), and inv_1 and buf_2 pass at every corner, so every merged library holds an inverter and a buffer and both designs map at ss_125C_1v60 and ff_n40C_1v95 (tt_025C_1v80 is left out whole by the pin gate, K7).
    * - DR35
      - Timed paths compared the library, characterised from one netlist, with a transistor run of another (the kit's plain subcircuits against an extracted library), so a path would miss the 10% gate by the netlist alone.
      - high
@@ -732,3 +732,38 @@ The corners of release 2 met the cases below while they were built and run. Each
      - medium
      - The wait in ``run_all`` wakes every 0.1 s, so the handler runs within 0.1 s of the signal wherever the kernel gave it.
      - ``tests/test_proof_runs.py``: ``test_a_ctrl_c_that_does_not_wake_the_waiting_thread_still_ends_the_run_at_once`` schedules the handler with ``_thread.interrupt_main``, which wakes no wait; on the code before the mend it took 30 s, the life of its child.
+
+14. Cases of the kit comparison and the mapping
+===============================================
+
+The cases below were met while the helper cells inv_2 and buf_2, the comparison with the kit and the Yosys and OpenSTA checks were built and run. Each was found by a run or a test here. No separate reviewer worked through this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K6
+     - inv_2, run with the fit of release 2 at ff_n40C_1v95, missed the proof by +7.83% at 96.5 kohm (A rising), like inv_1 (+5.46%) and buf_1 (+6.53%) in run a9264b2, so no merged library held an inverter or a buffer (K3). The fit ran at the grid load nearest 10 fF (14.73 fF for inv_2) and the proof at a load between the grid points around 10 fF (8.37 fF), and a switching output's load sets how much Miller charge reaches the pin before its 50% crossing.
+     - high
+     - An input pin is fitted at both ends of each output's grid interval around 10 fF, of which the reference load is one, and the written value is the mid-range over both loads and the drive span (Lucap method, section 5.7). The proof's load lies inside the interval, as its R values lie inside the span, and the fit never runs at it. The fit benches of an input pin double.
+     - ``tests/test_fit.py``: every R at both loads, the mid-range over both loads with the greater C_eff at either load, a state measured at one load only, a curve of no state, and the interval rule on six grids. Run 9294636: inv_1 passes at ff (-4.64%), buf_2 at every corner; inv_2 (-6.21%) and buf_1 (-6.3% and +6.5%) still miss at ff, where their predicted worst error over the box is 7.98% and 6.33%, beyond what one value holds.
+   * - K7
+     - In run 9294636 the median error of the input pin capacitance of the merged tt_025C_1v80 library against the kit is 25.64% over 20 entries, over the bound of 25% (ff_n40C_1v95: 22.81%). Every written value lies below the kit's, by 14.8% (nand2_1 B rising) to 43.1% (fa_1 A falling). The written value is the delay capacitance at the pin's 50% crossing on the plain netlist, which the proof holds within 5%, and the kit's tables track extracted netlists.
+     - high
+     - The merge judges the gate at every corner that the kit ships and leaves a corner that misses it out of the library, with a note in place of the file and its pending row ``NAME:liberty:CORNER/present``; its cells then need no row of their own there. The mapping and the comparison name the corner as left out. ``signoff/library.toml`` holds tt_025C_1v80 with no lib. No change to the written value was made, because its definition is the one the proof judges. The CI sample (nand2_1, inv_1 and buf_2) stays within the bound at both compared corners.
+     - ``tests/test_merge_gate.py`` (the gate on the committed samples, halved capacitances, a corner the kit ships none of, a garbled value, inv_1's rise error against a hand calculation); ``tests/test_merge.py``: a corner left out with and without its row, at either corner, and a corner that passes again; ``tests/test_mapping.py`` and ``tests/test_compare.py``: a corner left out is named. Run 9294636, ``doc/comparison.rst``.
+   * - K8
+     - OpenSTA printed "Warning 1210 ... missing rise_transition" when it timed through ebufn_8's ``three_state_disable`` groups, which Lucap writes with delay tables only, so the timing step fails on any library that holds ebufn_8. The kit gives those groups scalar transitions.
+     - medium
+     - None yet. ebufn_8 misses the proof at every corner and stands in no merged library, so no run meets the warning today.
+     - ``tests/test_mapping.py``: ``test_a_library_with_ebufn_8_is_timed_with_no_warning``, a listed miss (strict expected failure).
+   * - K9
+     - signoff's reference table at ff_n40C_1v95 holds 122 cell_fall entries of nand2_1 whose kit value is zero or below (an output that starts to move before the input reaches its threshold), where own / kit - 1 has no meaning, and near zero the relative error runs to +11,031%.
+     - low
+     - Entries with a kit value at or below zero are set apart from the bins and medians, counted per entry type with the greatest difference in ps in the comparison document. A type whose every kit value is at or below zero fails. Errors near zero still land in the open outer bins.
+     - ``tests/test_compare.py``: a kit value of 0 and of -3.2 is set apart, and a type with no positive kit value fails. Run 9294636, ``doc/comparison.rst`` section 3.

@@ -295,3 +295,12 @@ def test_other_than_one_path_line_fails(text):
     with pytest.raises(mapping.GateError, match="longest-path lines, not one"):
         mapping.read_path(text, 0, "here")
 
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: OpenSTA warns 'missing rise_transition' on ebufn_8's "
+                                       "three_state_disable groups, which Lucap writes with delay tables only")
+def test_a_library_with_ebufn_8_is_timed_with_no_warning(tmp_path, capsys, monkeypatch):
+    merged(tmp_path / "out", HELPERS + ["ebufn_8"])
+    monkeypatch.chdir(REPOSITORY)
+    code, _, err = run(["map", str(cell_list(tmp_path)), "--out", str(tmp_path / "out"), "--run", "test"], capsys)
+    assert code == 0, err
