@@ -2,19 +2,17 @@
 # compare.py : written libraries against the kit, with error histograms
 # ----------------------------------------------------------------------------
 import bisect
-import contextlib
 import csv
 import io
 import math
-import os
 import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from lucap import __version__, rst
-from lucap.errors import InputError, OutputError
-from lucap.files import finite, make_folder, read_json, read_text, relative, remove, write_text
+from lucap.errors import InputError
+from lucap.files import finite, read_json, read_text, remove, shown, write_bytes, write_text
 from lucap.kit import Kit, read_cell_list
 from lucap.kitpins import BOUND_PCT, PIN_TYPES, Entry, gate, median, pin_entries
 from lucap.merge import LEFT_OUT
@@ -442,32 +440,13 @@ def plot(path, corner_name, summary):
     write_bytes(path, buffer.getvalue())
 
 
-def write_bytes(path, data):
-    """Write through a temporary file and a rename, as files.write_text does for text."""
-    path = Path(path)
-    make_folder(path.parent)
-    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_bytes(data)
-        os.replace(temporary, path)
-    except OSError as error:
-        with contextlib.suppress(OSError):
-            temporary.unlink()
-        raise OutputError(f"{path} cannot be written: {error.strerror or error}") from None
-
-
 # ---- command ---------------------------------------------------------------
 def recorded_command(args, folder=None):
     """The compare command as written into the document, each path relative to the folder it ran in or else by
     its name alone."""
     folder = Path.cwd() if folder is None else Path(folder)
-
-    def shown_path(path):
-        inner = relative(path, folder)
-        return str(inner) if inner is not None else Path(path).name
-
-    words = ["python", "-m", "checks", "compare", shown_path(args.cells), "--out", shown_path(args.out),
-             "--signoff", shown_path(args.signoff), "--run", args.run]
+    words = ["python", "-m", "checks", "compare", shown(args.cells, folder), "--out", shown(args.out, folder),
+             "--signoff", shown(args.signoff, folder), "--run", args.run]
     return " ".join(shlex.quote(word) for word in words)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 from lucap import __version__, files, liberty, report, studies
 from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
-from lucap.files import relative
+from lucap.files import relative, shown
 from lucap.kit import Kit, read_cell_list, repeated
 
 INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
@@ -51,15 +51,10 @@ def results_command(args, folder=None):
     """The results command as written into its file, each path relative to the folder it ran in or else by
     its name alone."""
     folder = Path.cwd() if folder is None else Path(folder)
-
-    def shown(path):
-        inner = relative(path, folder)
-        return str(inner) if inner is not None else Path(path).name
-
-    words = ["python", "-m", "lucap", "results", *(shown(path) for path in args.reports)]
+    words = ["python", "-m", "lucap", "results", *(shown(path, folder) for path in args.reports)]
     if args.proof is not None:
-        words += ["--proof", shown(args.proof)]
-    words += ["--out", shown(args.out)]
+        words += ["--proof", shown(args.proof, folder)]
+    words += ["--out", shown(args.out, folder)]
     return " ".join(shlex.quote(word) for word in words)
 
 

@@ -73,12 +73,16 @@ def make_folder(path):
 
 def write_text(path, text):
     """Write through a temporary file and a rename, so that a failed write leaves the old file or none."""
+    return write_bytes(path, text.encode("utf-8"))
+
+
+def write_bytes(path, data):
     path = Path(path)
     make_folder(path.parent)
     temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "w", encoding="utf-8") as stream:
-            stream.write(text)
+        with open(temporary, "wb") as stream:
+            stream.write(data)
         os.replace(temporary, path)
     except OSError as error:
         with contextlib.suppress(OSError):
@@ -132,6 +136,12 @@ def held(folder):
         yield path
     finally:
         os.close(descriptor)
+
+
+def shown(path, folder):
+    """path as a command records it: relative to folder where it lies inside it, else by its name alone."""
+    inner = relative(path, folder)
+    return str(inner) if inner is not None else Path(path).name
 
 
 def relative(path, folder):
