@@ -304,3 +304,13 @@ def test_a_library_with_ebufn_8_is_timed_with_no_warning(tmp_path, capsys, monke
     monkeypatch.chdir(REPOSITORY)
     code, _, err = run(["map", str(cell_list(tmp_path)), "--out", str(tmp_path / "out"), "--run", "test"], capsys)
     assert code == 0, err
+
+
+def test_the_library_without_an_inverter_of_the_cases_is_named_as_such(tmp_path, capsys):
+    library = tmp_path / "out" / "lib" / CORNER / f"lucap_{CORNER}.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(CASES / "no_inverter.lib", library)
+    code, _, err = run(["map", str(cell_list(tmp_path)), "--out", str(tmp_path / "out"), "--run", "test"], capsys)
+    assert code == 1
+    assert f"checks map: {library} has no inverter, so ABC cannot map on it" in err
+    assert not (tmp_path / "out" / "map" / CORNER / "summary.json").exists()
