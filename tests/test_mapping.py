@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -314,3 +315,35 @@ def test_the_library_without_an_inverter_of_the_cases_is_named_as_such(tmp_path,
     assert code == 1
     assert f"checks map: {library} has no inverter, so ABC cannot map on it" in err
     assert not (tmp_path / "out" / "map" / CORNER / "summary.json").exists()
+
+
+# ---- longest path against a hand calculation ----------------------------------
+def first_table(text, kind):
+    """(index_1, index_2, rows) of the first table of a kind in the cell's first timing group."""
+    start = text.index(f"{kind} (", text.index("timing ()"))
+    block = text[start:text.index("}", start)]
+    index_1, index_2 = (list(map(float, re.search(rf'{name} \("([^"]+)"\)', block)[1].split(",")))
+                        for name in ("index_1", "index_2"))
+    rows = [list(map(float, row.split(","))) for row in re.findall(r'"([^"]+)"', block[block.index("values"):])]
+    return index_1, index_2, rows
+
+
+def at_load(table, transition, load):
+    """The table at a grid transition, linear in load between the two grid loads around it."""
+    index_1, index_2, rows = table
+    row = rows[index_1.index(transition)]
+    upper = next(position for position, point in enumerate(index_2) if point > load)
+    low, high = index_2[upper - 1], index_2[upper]
+    return row[upper - 1] + (row[upper] - row[upper - 1]) * (load - low) / (high - low)
+
+
+def test_the_longest_path_of_one_inverter_is_its_slower_edge_from_the_tables(tmp_path):
+    library = mapping.read_library(merged(tmp_path / "out", HELPERS))
+    load = mapping.output_load(library)
+    text = (SAMPLES / "sky130_fd_sc_hd__inv_1.lib").read_text()
+    rise, fall = (at_load(first_table(text, kind), 0.282311, load) for kind in ("cell_rise", "cell_fall"))
+    assert rise != pytest.approx(fall, rel=0.05)
+    path, _ = mapping.longest_path(shutil.which("sta"), library, CASES / "one_inverter.v", "one_inverter", load,
+                                   tmp_path)
+    assert path["startpoint"] == "a" and path["endpoint"] == "y"
+    assert path["arrival_ns"] == pytest.approx(max(rise, fall), rel=1e-3, abs=0)
