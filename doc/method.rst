@@ -626,6 +626,18 @@ Each cell and corner is written as one whole library to ``build/cells/CORNER/CEL
 
 Make merges the files of a corner into ``build/lib/CORNER/lucap_CORNER.lib`` with one header, and refuses files whose headers differ. The merge first admits cells and then joins their Liberty text. A cell is admitted at a corner only when its proof verdict judges that cell and corner with the word pass, its ``liberty_sha256`` and ``report_sha256`` equal the SHA-256 of the Liberty file and report as they stand, and its ``pins`` hold every input and three-state pin of the Liberty file. The proof verdict format is given in the Lucap capacitance proof, section 4. A cell that failed at any corner of the cell list, whose verdict there is a miss, or whose report there lists an arc left out, is left out of every corner's merged file. A cell with one arc left out would give STA no path through it, and the paths it breaks would be reported as unconstrained, so no cell enters the library with part of its timing. The merge prints each arc left out with its reason. The merge fails when it would hold a cell that the signoff configuration does not list, and when a cell left out does not stand on ``signoff/pending`` under ``NAME:liberty:CELL/CORNER/present`` at every corner of the cell list, where NAME is the name of the signoff configuration that the merge checks against. A verdict that is missing, garbled, written for another cell or corner, written for other bytes of its Liberty file or report, or short of a pin fails the merge with exit 2 and names the verdict and the file.
 
+The merge then judges each corner's library against the kit Liberty of the same corner, where the kit ships one. The error of an entry is the written ``rise_capacitance`` or ``fall_capacitance`` of an input pin over the kit's value, less 1, and the median of the absolute errors must be at most 25% on the plain netlists. A corner that misses is left out whole. Its library is not written, ``build/lib/CORNER/left-out.txt`` holds the reason, and the corner must stand on ``signoff/pending`` under ``NAME:liberty:CORNER/present``, while its cells need no row of their own there. The gate is judged at every corner in each merge, so that the rows asked for do not depend on the order in which the corners are merged. ``python -m checks map`` and ``python -m checks compare`` name such a corner as left out and go on with the others. The gate's entries are those of the comparison document (``lucap/kitpins.py``).
+
+7.3 Mapping and timing of small designs
+---------------------------------------
+
+``python -m checks map`` maps the 4-bit adder and the 4:1 multiplexer of ``tests/cases/`` onto each corner's merged library and times them. The library must first hold an inverter and a buffer (one input, one output that is not three-state, and the function's negation or the input itself), because ABC refuses a library that lacks either, and a library without one is named as such and fails without running Yosys. Yosys reads each design, runs ``synth -flatten``, ``abc -liberty`` and ``opt_clean`` from the script ``checks/yosys/map.ys``, and writes its statistics as JSON. Every cell of the mapped netlist must be a cell of the library, so a ``$_`` cell left by Yosys fails the check, and so does any warning or error line of Yosys. OpenSTA then runs ``checks/sta/longest_path.tcl`` on the library and the mapped netlist, with every input at the reference transition of 0.282311 ns, because the library carries no default input transition of its own, and every output loaded by four times the least ``rise_capacitance`` of the library's inverters. Any warning or error of OpenSTA, a non-zero exit or an arrival that does not parse fails the step. The cell counts and the longest path of each design are written to ``build/map/CORNER/summary.json``.
+
+7.4 Comparison with the kit
+---------------------------
+
+``python -m checks compare`` writes ``build/results/comparison.rst`` after signoff has run. It gives the pin gate of section 7.2 per corner with every entry, and the errors of six entry types at each compared corner: ``rise_capacitance`` and ``fall_capacitance`` from the comparison above, and ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` read from signoff's ``models/reference.CORNER.csv`` as own_ps / kit_ps - 1. Each type gets its count, signed and absolute medians, worst entry and a histogram of bins 5 percentage points wide from -50% to +50% with two open outer bins, each bin holding its low edge. A table entry whose kit value is zero or below is set apart and counted, because a relative error has no meaning there. Each histogram is also plotted as ``histogram.CORNER.TYPE.png``. A corner that the kit ships no file of, or that the merge left out, is named and not compared. A pin or value of the kit that is missing or garbled, and a reference table that is missing, lacks a column or holds a line that does not parse, fail with exit 2.
+
 8. Errors and bad input
 =======================
 
@@ -745,7 +757,66 @@ The last three build nor4b_1 of the CI sample at tt_025C_1v80 alone, without pro
 10. Results of the library run
 ==============================
 
-Run c95a9cb characterised the nine cells afresh at the three corners with ``make lib JOBS=8`` on the 8-core machine with nothing else running. Characterisation took 42 min 8 s and 121,447 benches, and nor4b_1 at ff_n40C_1v95 stopped at one loaded bench that did not converge after other benches of its worker, while its batch deck passed. A bench that fails to converge now runs once more on its circuit loaded afresh (section 2.5). Run a9264b2 then took every bench from c95a9cb's cache but the 1,993 of nor4b_1 at ff_n40C_1v95, proved and merged the cells with ``make lib JOBS=6``, in 11 min of which the proof took 7 min 51 s for 75 decks. The cost of each corner in run c95a9cb is given below.
+Run 35a0d46 characterised the eleven cells of ``cells/library.toml`` at the three corners with ``make JOBS=6`` on commit 35a0d46, took every bench from the cache of run 9294636, proved every cell again, merged, mapped, signed off and compared the libraries with the kit, in 9 min 20 s on the 8-core machine. Run 9294636 (``make lib JOBS=6`` on commit 9294636, over the cache of run a9264b2 and of a run of inv_2 and buf_2 alone) had simulated the benches that the fit's second load adds and those of the two new cells: 1,952 benches and 514 s of worker time at tt_025C_1v80, 1,952 and 474 s at ss_125C_1v60, and 1,920 and 554 s at ff_n40C_1v95. The nine earlier cells were last characterised afresh by run c95a9cb, given below.
+
+The proof's verdict and the delay comparison of largest size per cell and corner in run 35a0d46 are given below in percent, against the proof's 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - cell
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - a2111oi_2
+     - miss, -5.96
+     - miss on settle, +4.00
+     - miss, -6.50
+   * - mux2_4
+     - pass, +3.84
+     - pass, +3.82
+     - pass, +3.74
+   * - fa_1
+     - pass, +3.37
+     - pass, +2.01
+     - pass, -4.46
+   * - xnor3_1
+     - miss, +5.90
+     - pass, +4.51
+     - miss, +8.29
+   * - nor4b_1
+     - pass, +4.72
+     - miss on settle, +2.65
+     - miss, -10.06
+   * - ebufn_8
+     - miss, -6.60
+     - miss on settle, +4.93
+     - miss, +34.09 (Z falling)
+   * - inv_1
+     - pass, -2.26
+     - pass, -1.16
+     - pass, -4.64
+   * - buf_1
+     - pass, +4.58
+     - pass, +3.60
+     - miss, +6.48
+   * - nand2_1
+     - pass, -2.53
+     - pass, +4.09
+     - pass, -3.85
+   * - inv_2
+     - pass, -4.35
+     - pass, -2.10
+     - miss, -6.21
+   * - buf_2
+     - pass, +3.26
+     - pass, +1.56
+     - pass, +4.08
+
+mux2_4, fa_1, inv_1, nand2_1 and buf_2 pass at every corner. With the fit at both ends of the load interval (section 5.7), inv_1 passes at ff_n40C_1v95 (-4.64% against +5.46% in run a9264b2), and buf_2 passes there, so each merged library holds an inverter and a buffer. inv_2 and buf_1 now miss there on the other side, where the fit predicts 7.98% and 6.33% over the drive span and both loads, beyond what one value holds. The merge's pin gate (section 7.2) leaves tt_025C_1v80 out whole: the median error of its input pin capacitance against the kit is 25.64% over 20 entries, against 25%, while ff_n40C_1v95 holds it at 22.81%, and ss_125C_1v60 has no kit file to compare with. ss_125C_1v60 and ff_n40C_1v95 each hold the five cells. Yosys maps the 4-bit adder onto 48 cells (inv_1 and nand2_1) and the 4:1 multiplexer onto 3 cells (mux2_4) at both, and OpenSTA gives longest paths of 1.0929 ns and 0.7427 ns at ss_125C_1v60 and 0.6597 ns and 0.4372 ns at ff_n40C_1v95. The comparison with the kit, the histograms of every entry type at ff_n40C_1v95 and the longest paths are in ``doc/comparison.rst``. ``signoff run signoff/library.toml`` passed every arc item (676 of 676), its logic check and its reference check at ff_n40C_1v95, and noted tt_025C_1v80 as a corner with no lib (``doc/signoff-library.txt``).
+
+The rest of this section gives the earlier runs. Run c95a9cb characterised the nine cells afresh at the three corners with ``make lib JOBS=8`` on the 8-core machine with nothing else running. Characterisation took 42 min 8 s and 121,447 benches, and nor4b_1 at ff_n40C_1v95 stopped at one loaded bench that did not converge after other benches of its worker, while its batch deck passed. A bench that fails to converge now runs once more on its circuit loaded afresh (section 2.5). Run a9264b2 then took every bench from c95a9cb's cache but the 1,993 of nor4b_1 at ff_n40C_1v95, proved and merged the cells with ``make lib JOBS=6``, in 11 min of which the proof took 7 min 51 s for 75 decks. The cost of each corner in run c95a9cb is given below.
 
 .. list-table::
    :header-rows: 1
@@ -1006,4 +1077,4 @@ Both budgets are missed and stand on ``signoff/pending`` as ``lucap-spec:budget-
 11. Not built
 =============
 
-Release 2 as built covers the three corners of the specification and any corner of the kit's pattern, with the combinational arcs of every cell with their ``when``, ``sdf_cond`` and sense, the group without ``when`` per pin and output, the three-state enable and disable arcs of ebufn_8, the NLDM delay and transition tables from DC-started benches on the kit's grids refined by probes, ``max_transition`` and ``max_capacitance``, and the wrong-sense fault. Leakage and internal power, the receiver capacitance tables, the project's own kit comparison and histograms, the timed paths and the Yosys mapping are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
+Release 2 as built covers the three corners of the specification and any corner of the kit's pattern, with the combinational arcs of every cell with their ``when``, ``sdf_cond`` and sense, the group without ``when`` per pin and output, the three-state enable and disable arcs of ebufn_8, the NLDM delay and transition tables from DC-started benches on the kit's grids refined by probes, ``max_transition`` and ``max_capacitance``, and the wrong-sense fault. The comparison with the kit, its histograms and the Yosys and OpenSTA checks of small designs are built (sections 7.2 to 7.4). Leakage and internal power, the receiver capacitance tables and the timed paths against a transistor-level run are not built. Each stands on ``signoff/pending`` with its own key, which is the list of record.
