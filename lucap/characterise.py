@@ -50,15 +50,16 @@ def reference_point(kit, setup, grids=None):
     return transition, loads
 
 
-def other_loads(setup, loads, grids):
+def other_loads(setup, grids):
     """Each output's other end of the grid interval that holds REFERENCE_LOAD, whose nearer end is its
     reference load. The fit runs at both ends, because a switching output's load moves the Miller
     charge that reaches the pin before its 50% crossing."""
     load_scale = setup.header.capacitance_unit
+    target = capacitance.REFERENCE_LOAD / load_scale
     ends = {}
     for output in setup.cell.outputs:
-        pair = capacitance.interval(grids[output][1], capacitance.REFERENCE_LOAD / load_scale)
-        reference = loads[output] / load_scale
+        pair = capacitance.interval(grids[output][1], target)
+        reference = capacitance.nearest(grids[output][1], target)
         ends[output] = (pair[1] if pair[0] == reference else pair[0]) * load_scale
     return ends
 
@@ -346,7 +347,7 @@ def characterise(kit, cells, corners, pool, say=to_stderr, unseen=()):
             result = CellResult(setup, unseen=cell.name in unseen)
             result.kit_grids = kit.grids(corner, cell)
             result.transition, result.loads = reference_point(kit, setup, result.kit_grids)
-            result.other_loads = other_loads(setup, result.loads, result.kit_grids)
+            result.other_loads = other_loads(setup, result.kit_grids)
             result.grid = transition_grid(kit, setup, result.kit_grids)
             results.append(result)
     for result in results:

@@ -102,12 +102,13 @@ def merge(args):
     admission = admit(out, names, cell_list.corners)
 
     # The pin gate is judged at every corner, because a corner that it leaves out needs no row for its cells.
-    gated = {}
+    joined, gated = {}, {}
     for corner in cell_list.corners:
-        joined = [(out / "cells" / corner / f"{name}.lib", admission.texts[(name, corner)], name not in admission.left_out)
-                  for name in names if (name, corner) in admission.texts]
-        corner_text, _ = join(joined, corner, args.cells)
-        if corner_text is not None:
+        files = [(out / "cells" / corner / f"{name}.lib", admission.texts[(name, corner)], name not in admission.left_out)
+                 for name in names if (name, corner) in admission.texts]
+        joined[corner] = join(files, corner, args.cells)
+        corner_text, count = joined[corner]
+        if corner_text is not None and count:
             gated[corner] = pin_gate(kit, corner, corner_text, out / "lib" / corner / f"lucap_{corner}.lib")
     unlisted = [(owner, key) for owner, key in admission.unlisted(signoff_name, listed_keys)
                 if not any(miss and key.endswith(f"/{corner}/present") for corner, miss in gated.items())]
@@ -130,10 +131,7 @@ def merge(args):
             print(f"lucap merge: {name} needs the pending row {key}", file=sys.stderr)
 
     # join
-    folder = out / "cells" / args.corner
-    files = [(folder / f"{name}.lib", admission.texts[(name, args.corner)], name not in admission.left_out)
-             for name in names if (name, args.corner) in admission.texts]
-    text, count = join(files, args.corner, args.cells)
+    text, count = joined[args.corner]
     if text is None:
         raise InputError(f"no cell of {args.cells} was written at {args.corner}")
     if listed is not None:

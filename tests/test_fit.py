@@ -680,3 +680,22 @@ def test_every_bench_sets_every_series_resistor_again(nor4b_setup):
     commands = nor4b_setup.preamble(levels)
     assert [command for command in commands if command.startswith("alter RSER_")] == [
         "alter RSER_A = 0.001", "alter RSER_B = 0.001", "alter RSER_C = 0.001", "alter RSER_D_N = 0.001"]
+
+
+@pytest.mark.parametrize("grid, reference, other", [
+    ((0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232), 0.00952062, 0.0254232),     # nearer end below
+    ((0.0005, 0.0013962800, 0.0038992100, 0.0108888, 0.0304076), 0.0108888, 0.0038992100),  # nearer end above
+    ((0.0005, 0.0015110230, 0.0102496, 0.0112606, 0.0417036), 0.0102496, 0.0015110230),   # target just below
+    ((0.0102496, 0.0112606, 0.0417036), 0.0102496, 0.0112606),                              # grid above it
+])
+def test_the_other_load_is_the_far_end_of_the_interval_in_farads(grid, reference, other):
+    from types import SimpleNamespace
+    from lucap.characterise import other_loads, reference_point
+    setup = SimpleNamespace(header=SimpleNamespace(capacitance_unit=1e-12, time_unit=1e-9),
+                            cell=SimpleNamespace(outputs=["Y"]))
+    grids = {"Y": ((0.282311,), grid)}
+    _, loads = reference_point(None, setup, grids)
+    ends = other_loads(setup, grids)
+    assert loads["Y"] == pytest.approx(reference * 1e-12, rel=1e-12, abs=0)
+    assert ends["Y"] == pytest.approx(other * 1e-12, rel=1e-12, abs=0)
+    assert ends["Y"] != pytest.approx(loads["Y"], rel=1e-6, abs=0)

@@ -83,3 +83,12 @@ def test_a_garbled_capacitance_fails_the_merge_gate(kit, tmp_path):
     text = merged_text().replace("rise_capacitance : 0.00", "rise_capacitance : x0.00", 1)
     with pytest.raises(InputError, match="rise_capacitance"):
         pin_gate(kit, CORNER, text, tmp_path / "lucap.lib")
+
+
+def test_a_corner_whose_every_cell_is_left_out_is_written_with_no_cell(tmp_path):
+    files = [(SAMPLES / f"sky130_fd_sc_hd__{cell}.lib", (SAMPLES / f"sky130_fd_sc_hd__{cell}.lib").read_text(), False)
+             for cell in CELLS]
+    text, count = join(files, CORNER, "cells/library.toml")
+    assert count == 0
+    with pytest.raises(InputError, match="holds no cell"):
+        pin_gate(Kit("sky130A", "sky130_fd_sc_hd"), CORNER, text, tmp_path / "lucap.lib")
