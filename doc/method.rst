@@ -757,7 +757,7 @@ The last three build nor4b_1 of the CI sample at tt_025C_1v80 alone, without pro
 10. Results of the library run
 ==============================
 
-Run 35a0d46 characterised the eleven cells of ``cells/library.toml`` at the three corners with ``make JOBS=6`` on commit 35a0d46, took every bench from the cache of run 9294636, proved every cell again, merged, mapped, signed off and compared the libraries with the kit, in 9 min 20 s on the 8-core machine. Run 9294636 (``make lib JOBS=6`` on commit 9294636, over the cache of run a9264b2 and of a run of inv_2 and buf_2 alone) had simulated the benches that the fit's second load adds and those of the two new cells: 1,952 benches and 514 s of worker time at tt_025C_1v80, 1,952 and 474 s at ss_125C_1v60, and 1,920 and 554 s at ff_n40C_1v95. The nine earlier cells were last characterised afresh by run c95a9cb, given below.
+Run 35a0d46 characterised the eleven cells of ``cells/library.toml`` at the three corners with ``make JOBS=6`` on commit 35a0d46, took every bench from the cache of run 9294636, proved every cell again, merged, mapped, signed off and compared the libraries with the kit, in 9 min 20 s on the 8-core machine. Run 9294636 (``make lib JOBS=6`` on commit 9294636, over the cache of run a9264b2 and of a run of inv_2 and buf_2 alone on commit 507b8e7, which simulated 4,911 benches of the two cells at three corners) had simulated the benches that the fit's second load adds: 1,952 benches and 514 s of worker time at tt_025C_1v80, 1,952 and 474 s at ss_125C_1v60, and 1,920 and 554 s at ff_n40C_1v95. The nine earlier cells were last characterised afresh by run c95a9cb, given below.
 
 The proof's verdict and the delay comparison of largest size per cell and corner in run 35a0d46 are given below in percent, against the proof's 5%.
 
