@@ -688,10 +688,10 @@ A probe of the repairs of release 1 and of the timing arcs was run at review on 
      - After the apt step ``.ci/run`` runs ``.ci/versions``, which reads the version of Python, ngspice, libngspice (through its own ``version -s`` command), Icarus Verilog, Yosys and OpenSTA, compares each field as a whole number with the least version that the README's Tools table names, and fails with one line for each tool that is missing, older or prints no version that can be read.
      - ``tests/test_ci.py``: stand-in tools and a stand-in libngspice just below, at and above each least version, versions that a text comparison would order wrongly in both directions, garbled and empty output, a failing exit, a crashing library and a missing tool, the figures of the README against the script, and the order of the steps in a copy of ``.ci/run``.
    * - R14
-     - Found while R10 was mended, by reasoning and not by a probe of ``characterise``: ``lucap/__main__.py`` raises KeyboardInterrupt during its imports and blocks SIGINT only in the main thread, so a Ctrl-C that reaches a thread started by numpy's BLAS during the imports could still end in exit -2 or an import error.
+     - Found while R10 was mended, by reasoning and not by a probe of ``characterise``: ``lucap/__main__.py`` raises KeyboardInterrupt during its imports and blocks SIGINT only in the main thread, so a Ctrl-C that reaches a thread started by numpy's BLAS during the imports could still end in exit -2 or an import error, and a KeyboardInterrupt that a library catches leaves the run going with SIGINT ignored.
      - low
-     - None yet. The proof's entry point now notes a Ctrl-C during its imports and ends with exit 130 once they are done, and the same change suits ``lucap/__main__.py``.
-     - Not probed on ``characterise``. ``tests/test_interrupt.py`` sweeps Ctrl-C over the start of ``characterise`` and has passed in every CI run so far.
+     - The handler of ``lucap/__main__.py`` still raises, so that a Ctrl-C during an import that hangs ends the run at once, and it also keeps each SIGINT in ``lucap.interrupts``. A Ctrl-C whose KeyboardInterrupt a library swallows, which leaves SIGINT ignored, ends the run with exit 130 and one line once the imports of the entry point, and then those of ``characterise``, are done. In the CI run of 0ab69a6, one of three CI runs sharing the machine, the sweep below saw characterise go on for 30 s with no line after a SIGINT 0.1 s into the imports. A swallowed KeyboardInterrupt fits what was seen (no line, the run going on); the hang was not reproduced on its own, so its cause is not proved.
+     - ``tests/test_interrupt.py``: ``test_ctrl_c_that_a_library_swallows_in_the_imports_still_stops_the_run`` for a swallow in the entry point's imports (lucap.cli) and in those of ``characterise`` (sympy), both timed out at 60 s before the mend; the sweep of Ctrl-C over the start of ``characterise``.
 
 13. Cases of the three corners
 ==============================

@@ -7,6 +7,7 @@ INTERRUPTED = 130       # the shell's code for a run ended by SIGINT
 
 
 def interrupted(number, frame):
+    lucap.interrupts.append(number)
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     raise KeyboardInterrupt
 
@@ -36,10 +37,18 @@ def unraisable(item):
 try:
     import _thread
     import signal
+
+    import lucap
     if signal.getsignal(signal.SIGINT) is signal.default_int_handler:
         signal.signal(signal.SIGINT, interrupted)
         sys.unraisablehook = unraisable
     from lucap.cli import main
+
+    # A library that catches every exception can swallow the KeyboardInterrupt of a Ctrl-C during its
+    # import, which leaves SIGINT ignored; the Ctrl-C kept by the handler still ends the run here, and
+    # once more after the commands' own imports.
+    if lucap.interrupts:
+        raise KeyboardInterrupt
     code = main()
 except KeyboardInterrupt:
     print("lucap: interrupted", file=sys.stderr)

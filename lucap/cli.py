@@ -8,6 +8,7 @@ import shlex
 import sys
 from pathlib import Path
 
+import lucap
 from lucap import __version__, files, liberty, report, studies
 from lucap.engine.pool import WORKER_LIMITS, worker_count
 from lucap.errors import InputError, LucapError
@@ -63,6 +64,10 @@ def characterise(args):
     from lucap.characterise import characterise as run_corners
     from lucap.engine.cache import Cache
     from lucap.engine.pool import Pool
+
+    # a Ctrl-C that a library swallowed while these imports ran
+    if lucap.interrupts:
+        raise KeyboardInterrupt
 
     jobs = worker_count(args.jobs)
     cell_list = read_cell_list(args.cells)

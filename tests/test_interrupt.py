@@ -37,6 +37,7 @@ MARKS = os.environ.pop("LUCAP_TEST_MARKS", None)
 HELD = os.environ.pop("LUCAP_TEST_HELD", None)
 EXEC = os.environ.pop("LUCAP_TEST_EXEC", None)
 DROPPED = os.environ.pop("LUCAP_TEST_DROPPED", None)
+SWALLOWED = os.environ.pop("LUCAP_TEST_SWALLOWED", None)
 
 
 def mark(text):
@@ -67,6 +68,14 @@ class Watch:
             thing = Thing()
             reference = weakref.ref(thing, callback)
             del thing
+        if name == SWALLOWED:
+            # a library that catches every exception around a step of its own import
+            mark("swallowed")
+            import signal
+            try:
+                signal.raise_signal(signal.SIGINT)
+            except BaseException:
+                pass
         if name == HELD:
             mark("held")
             if EXEC:
@@ -84,7 +93,7 @@ def group_members(group):
     return [pid for pid, state, _, member in processes() if member == group and state != "Z"]
 
 
-def start(tmp_path, name, held=None, in_exec=False, dropped=None):
+def start(tmp_path, name, held=None, in_exec=False, dropped=None, swallowed=None):
     """characterise in a session of its own, so that SIGINT reaches the whole group as a terminal's
     Ctrl-C does; (process, file of marks)."""
     hook = write_text(tmp_path / "hook" / "sitecustomize.py", HOOK).parent
@@ -98,6 +107,8 @@ def start(tmp_path, name, held=None, in_exec=False, dropped=None):
         environment["LUCAP_TEST_EXEC"] = "1"
     if dropped:
         environment["LUCAP_TEST_DROPPED"] = dropped
+    if swallowed:
+        environment["LUCAP_TEST_SWALLOWED"] = swallowed
     process = subprocess.Popen([sys.executable, "-m", "lucap", "characterise", str(cells), "--out",
                                 str(tmp_path / name), "--jobs", "2"], cwd=REPOSITORY, env=environment,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
@@ -151,6 +162,21 @@ def test_ctrl_c_that_python_drops_in_a_callback_still_stops_the_run(tmp_path, dr
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
     assert "dropped" in marks.read_text().split()
+    assert (process.returncode, stderr.splitlines()) == (130, [EARLY])
+
+
+@pytest.mark.parametrize("swallowed", ["lucap.cli", "sympy"])
+def test_ctrl_c_that_a_library_swallows_in_the_imports_still_stops_the_run(tmp_path, swallowed):
+    """A KeyboardInterrupt caught by a library leaves SIGINT ignored; the run must still end once the
+    imports are done, with one line and exit 130, rather than go on."""
+    process, marks = start(tmp_path, "out", swallowed=swallowed)
+    try:
+        _, stderr = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    assert "swallowed" in marks.read_text().split()
     assert (process.returncode, stderr.splitlines()) == (130, [EARLY])
 
 
