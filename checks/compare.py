@@ -15,7 +15,7 @@ from lucap.errors import InputError
 from lucap.files import finite, read_json, read_text, remove, shown, write_bytes, write_text
 from lucap.kit import Kit, read_cell_list
 from lucap.kitpins import BOUND_PCT, PIN_TYPES, Entry, gate, median, pin_entries
-from lucap.merge import LEFT_OUT
+from lucap.merge import left_out_reason
 
 TABLE_TYPES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TYPES         = PIN_TYPES + TABLE_TYPES
@@ -201,9 +201,8 @@ def compare_corner(corner, kit, out, signoff, run):
 
     # pin capacitance; a corner the merge left out holds its reason in place of its library
     written = out / "lib" / corner.name / f"lucap_{corner.name}.lib"
-    marker = written.with_name(LEFT_OUT)
-    if marker.is_file() and not written.exists():
-        result.left_out = read_text(marker, "left-out note").strip()
+    if reason := left_out_reason(out, corner.name):
+        result.left_out = reason
         result.mapping = None
         return result
     kit_path = kit.liberty(corner.reference)

@@ -16,7 +16,7 @@ from lucap.capacitance import REFERENCE_TRANSITION
 from lucap.errors import InputError, LucapError, SetupError
 from lucap.files import make_folder, read_text, remove, write_text
 from lucap.kit import read_cell_list
-from lucap.merge import LEFT_OUT
+from lucap.merge import left_out_reason
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE / "yosys" / "map.ys"
@@ -246,9 +246,8 @@ def run(args):
     # a corner that the merge's pin gate left out has its reason in place of its library
     libraries, left_out = {}, {}
     for corner in cell_list.corners:
-        marker = out / "lib" / corner / LEFT_OUT
-        if marker.is_file() and not (out / "lib" / corner / f"lucap_{corner}.lib").exists():
-            left_out[corner] = read_text(marker, "left-out note").strip()
+        if reason := left_out_reason(out, corner):
+            left_out[corner] = reason
             print(f"checks map: {corner} is not mapped, because the merge left it out of the library: "
                   f"{left_out[corner]}", file=sys.stderr)
             remove(out / "map" / corner / "summary.json")

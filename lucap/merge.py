@@ -16,6 +16,15 @@ from lucap.kit import Kit, read_cell_list
 LEFT_OUT = "left-out.txt"       # written in place of a corner's library that the pin gate leaves out
 
 
+def left_out_reason(out, corner):
+    """The reason the merge gave for leaving a corner out, where its note stands in place of its library."""
+    folder = Path(out) / "lib" / corner
+    marker = folder / LEFT_OUT
+    if marker.is_file() and not (folder / f"lucap_{corner}.lib").exists():
+        return read_text(marker, "left-out note").strip()
+    return None
+
+
 def configuration(path):
     """(name, cells) of a signoff configuration: its name (default: the file's stem) and [library] cells."""
     text = read_text(path, "signoff configuration")

@@ -140,6 +140,16 @@ def interrupt(process):
     return process.returncode, stderr.splitlines()
 
 
+def run_to_end(process, seconds=60):
+    """stderr of a run left to end by itself; a run still going after seconds is killed with its group."""
+    try:
+        return process.communicate(timeout=seconds)[1]
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
+
 # ---- during imports --------------------------------------------------------
 @pytest.mark.parametrize("held, in_exec", [("signal", False), ("lucap.cli", False), ("sympy", False),
                                            ("sympy", True)], ids=["signal", "lucap.cli", "sympy", "sympy in exec"])
@@ -155,12 +165,7 @@ def test_ctrl_c_that_python_drops_in_a_callback_still_stops_the_run(tmp_path, dr
     """SIGINT that lands in a weakref callback, such as the module lock's of an import, is printed and
     dropped by Python; the run must still stop with one line and exit 130."""
     process, marks = start(tmp_path, "out", dropped=dropped)
-    try:
-        _, stderr = process.communicate(timeout=60)
-    finally:
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+    stderr = run_to_end(process)
     assert "dropped" in marks.read_text().split()
     assert (process.returncode, stderr.splitlines()) == (130, [EARLY])
 
@@ -170,12 +175,7 @@ def test_ctrl_c_that_a_library_swallows_in_the_imports_still_stops_the_run(tmp_p
     """A KeyboardInterrupt caught by a library leaves SIGINT ignored; the run must still end once the
     imports are done, with one line and exit 130, rather than go on."""
     process, marks = start(tmp_path, "out", swallowed=swallowed)
-    try:
-        _, stderr = process.communicate(timeout=60)
-    finally:
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+    stderr = run_to_end(process)
     assert "swallowed" in marks.read_text().split()
     assert (process.returncode, stderr.splitlines()) == (130, [EARLY])
 
