@@ -374,8 +374,8 @@ The written capacitance changed from a stiff ramp at one transition to a fit und
    * - DR29
      - A new reference-transition study that picks the grid point with the smallest predicted proof error would choose the proof's drive band by the error it will show. At 1.5 ns the span has no grid point above 3 ns, at 0.01 ns ebufn_8 Z's minimum state has t50 = 0.69 ps, and the ss grid does not hold 0.282311 ns.
      - high
-     - No new study. The reference transition stays 0.282311 ns at every corner, and the study's code was removed (Lucap reference transition study, section 7.4).
-     - ``reference_transition_ns`` of every report and proof verdict of run 6835ef8 is 0.282311.
+     - No new study. Every corner takes the point of its own grid nearest 0.282311 ns (0.223607 ns at ss_125C_1v60), and the study's code was removed (Lucap reference transition study, section 7.4).
+     - ``reference_transition_ns`` of every report and proof verdict of run 6835ef8 (tt_025C_1v80 alone) is 0.282311. ``tests/test_kit.py``: inv_1 at ss_125C_1v60 takes 0.223607 ns.
    * - DR30
      - The receiver tables' proof at one third and two thirds of each interval would judge the very points that refinement probes and the fit runs, so a bump at an interval centre stays unseen.
      - high
@@ -767,3 +767,23 @@ The cases below were met while the helper cells inv_2 and buf_2, the comparison 
      - low
      - Entries with a kit value at or below zero are set apart from the bins and medians, counted per entry type with the greatest difference in ps in the comparison document. A type whose every kit value is at or below zero fails. Errors near zero still land in the open outer bins.
      - ``tests/test_compare.py``: a kit value of 0 and of -3.2 is set apart, and a type with no positive kit value fails. Run 9294636, ``doc/comparison.rst`` section 3.
+
+15. Cases of the documents
+==========================
+
+The case below was filed as an issue against the method and proof documents, which it found to differ from the code and the run's samples. Only documents and one code comment changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - Documents gave 0.282311 ns and 1.5 ns at every corner, not ss_125C_1v60's 0.223607 and 5 ns, and a load interval held whole, whose ends inv_1 A rising misses at ff.
+     - low
+     - Per-corner values and rules stated.
+     - ``tests/test_kit.py``.

@@ -161,21 +161,102 @@ The full window may close 2, 4, 8, 16 or 32 ns after the ramp. One transient run
 5.2 Reference point
 -------------------
 
-The reference transition is the kit grid point 0.282311 ns, chosen by the Lucap reference transition study (section 6), and the reference load is the kit grid point nearest 10 fF on each output. Both are read from the kit's tt_025C_1v80 delay tables of the cell. The values used are given below.
+The reference transition is the point of the corner's kit transition grid nearest 0.282311 ns, the value chosen at tt_025C_1v80 (Lucap reference transition study, section 6). The reference load of each output is the point of its load grid nearest 10 fF. Both are read from the delay tables of the cell in the kit file that gives the corner its header and grids (section 2.5), so they differ between corners. The proof takes the reference transition from the cell's report (Lucap capacitance proof, section 2.1).
+
+The transition of each corner of ``cells/library.toml`` is given below with the grid it is taken from.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 20 34 16 30
+
+   * - corner
+     - kit file of the header and grids
+     - transition (ns)
+     - transition grid (ns)
+   * - tt_025C_1v80
+     - ``sky130_fd_sc_hd__tt_025C_1v80.lib``
+     - 0.282311
+     - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
+   * - ss_125C_1v60
+     - ``sky130_fd_sc_hd__ss_100C_1v60.lib``
+     - 0.223607
+     - 0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5
+   * - ff_n40C_1v95
+     - ``sky130_fd_sc_hd__ff_n40C_1v95.lib``
+     - 0.282311
+     - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
+
+The reference load of each output is given below in fF, with the other end of its load interval (section 5.7) in brackets. Both tables were printed from the kit files by the functions of ``lucap/characterise.py`` that set these values in a run on commit 8443a33, with no simulation. The reports of run 35a0d46 in ``doc/samples`` give the same values for every cell at tt_025C_1v80 and for inv_1 at all three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12
 
    * - cell
-     - transition (ns)
-     - load (fF)
+     - output
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - a2111oi_2
+     - Y
+     - 11.72 (5.328)
+     - 7.886 (19.78)
+     - 6.419 (15.03)
+   * - mux2_4
+     - X
+     - 5.119 (16.38)
+     - 6.611 (24.04)
+     - 5.607 (18.77)
+   * - fa_1
+     - COUT
+     - 8.848 (23.06)
+     - 13.06 (4.401)
+     - 10.13 (3.715)
+   * - fa_1
+     - SUM
+     - 8.822 (22.97)
+     - 13.03 (4.395)
+     - 10.1 (3.709)
+   * - xnor3_1
+     - X
+     - 8.796 (22.88)
+     - 12.96 (4.378)
+     - 10.08 (3.704)
    * - nor4b_1
-     - 0.282311
-     - 8.311 (Y)
+     - Y
+     - 8.311 (16.78)
+     - 13.41 (5.892)
+     - 10.96 (5.064)
    * - ebufn_8
-     - 0.282311
-     - 10.25 (Z)
+     - Z
+     - 10.25 (11.26)
+     - 9.957 (11.18)
+     - 10.28 (11.37)
+   * - inv_1
+     - Y
+     - 9.521 (25.42)
+     - 14.31 (4.679)
+     - 10.89 (3.899)
+   * - buf_1
+     - X
+     - 8.063 (20.37)
+     - 11.72 (4.095)
+     - 9.351 (24.82)
+   * - nand2_1
+     - Y
+     - 9.128 (24.03)
+     - 12.64 (4.307)
+     - 10.53 (3.812)
+   * - inv_2
+     - Y
+     - 12.87 (4.36)
+     - 5.607 (18.77)
+     - 14.73 (4.769)
+   * - buf_2
+     - X
+     - 12.57 (4.29)
+     - 5.512 (18.3)
+     - 14.45 (4.708)
 
 5.3 Static and Miller parts
 ---------------------------
@@ -251,7 +332,7 @@ Each threshold is a percentage of VDD on falling edges too, so a falling output'
 
 The written capacitance of each pin, edge and side state is its effective capacitance under a resistive drive, fitted over the drive span that the resistor proof holds it to (Lucap capacitance proof, section 2.1). A stiff ramp fixes the pin's waveform, so the Miller current that a switching output sends back cannot slow the pin, whereas a driver with a finite output resistance is slowed by it. The stiff-ramp value of section 5.1 therefore read low against a resistor drive at twice the reference transition, by 5.0% to 9.4% on the pins that missed the proof in run 106b676.
 
-The fit bench drives the pin from a step through a resistor R, with each output at a fixed load, and takes the pin's effective capacitance from its 50% crossing. An input pin is fitted at both ends of each output's load interval, the two neighbouring kit grid points that hold 10 fF between them (the first two where the grid starts above it, the last two where it ends below it), one of which is the reference load. A switching output's load sets how much of the Miller charge reaches the pin before its 50% crossing, and the proof's output load lies inside this interval, so the written value is held over the interval as it is over the drive span. Every output is at its reference load in one set of benches and at the other end of its interval in the other. A three-state output with its driver off is fitted with no load.
+The fit bench drives the pin from a step through a resistor R, with each output at a fixed load, and takes the pin's effective capacitance from its 50% crossing. An input pin is fitted at both ends of each output's load interval, the two neighbouring kit grid points that hold 10 fF between them (the first two where the grid starts above it, the last two where it ends below it), one of which is the reference load. A switching output's load sets how much of the Miller charge reaches the pin before its 50% crossing. The proof's output load, the geometric mean of the interval's ends, lies inside the interval, and a cell that passes the proof holds the bound at that load over the drive span. At the interval's ends a pin can lie outside the bound by about the fit's predicted worst error, which is taken over both ends: inv_1 A rising at ff_n40C_1v95 has a predicted worst error of 6.04% in run 35a0d46 and a proved error of -4.64% at the proof's load (Lucap results of run 35a0d46 at ff_n40C_1v95, section 4). Every output is at its reference load in one set of benches and at the other end of its interval in the other. A three-state output with its driver off is fitted with no load.
 
 .. code-block:: none
 
@@ -259,11 +340,11 @@ The fit bench drives the pin from a step through a resistor R, with each output 
 
 The step leaves its rail at 20 ps and reaches the other rail 1 ps later, and t50 is the time of the pin's 50% crossing. An input is driven through its series resistor, which every input of every circuit carries (1 mohm unless a fit bench sets it, and set again by every bench, because a worker keeps its circuit). A three-state output with its driver off is driven through its drive pull, whose conductance is set to 1/R. The time step is R C_s / 50, from 20 fs to 2 ps, and the transient runs 6 R C_s past the step, where C_s is the state's stiff-ramp delay capacitance. A linear 2 fF capacitor in place of the cell gives C_eff within 0.07% of its value at every fit R of a 2 fF pin, on an input and on a three-state output (``tests/test_fit.py``).
 
-For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_2, with the same R for every side state.
+For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_2, with the same R for every side state, where T is the corner's reference transition (section 5.2).
 
 .. code-block:: none
 
-   R_k = k T / (C_nom ln 4),   k = 0.5, 1, 2,   T = 0.282311 ns
+   R_k = k T / (C_nom ln 4),   k = 0.5, 1, 2
 
 The fit R values are R = t / (C ln 4) at each kit grid transition t that brackets the span, and at the points one third and two thirds of the way between neighbours, less the reference transition itself. In the first pass C is the stiff-ramp nominal (the greatest stiff-ramp delay capacitance over the states), which gives six R values per pin and edge at tt_025C_1v80. C_nom is then found as the fixed point of the interpolated curves, the nominal whose span gives a greatest mid-range over the states equal to itself, by iteration to 1e-9 of its value. C_eff is interpolated linearly in R between simulated points. Every simulated R that lies within 2% of one of the three R values that the proof takes for that nominal is left out and the nominal is found again, until none is, so that the fit never judges a point the proof will judge. The proof's output load also lies between two grid points. Where the span then leaves the fit R values, a second pass runs at the R values that the solved nominal gives (C = C_nom).
 
@@ -587,7 +668,7 @@ Over the 539 kit grid points of the nine cells' tables (each output and timing t
 The rule changes nand2_1's cap only at loads above 100 fF, to at most 8.3 ps at 166.6 fF, and every run took the same 1833 benches (the first pair, compared in full, refined to the same grids and probes). The spread between runs of one kind, in which the model parses alone took 18 to 25 s, is larger than that change, so these runs measure no saving on nand2_1.
 
 7. Liberty output
-================
+=================
 
 7.1 Written attributes
 ----------------------
@@ -617,7 +698,7 @@ Each input pin and each three-state output carries the attributes below, written
 
 The two ``lucap_`` attributes are declared with ``define`` and carry the load for electromigration sign-off. A three-state output's values are measured with the driver off (section 5.5), and its ranges span the states that float it. OpenSTA 3.1 reads all seven attributes on a three-state output without a warning. Output pins also carry ``function`` and ``three_state``.
 
-Each input pin carries ``max_transition`` and each output ``max_capacitance``, the greatest input transition and load that every written table of the pin covers (1.5 ns and the last load of the kit's grid, since refinement only adds points inside the grid). A pin with no written table takes the last point of the kit's grid. The timing groups of section 6 follow in each output pin, and each table carries its own ``index_1`` and ``index_2`` under a template ``del_1_N_M`` of its size, declared in the header with indices 1 to N and 1 to M as the kit declares its own.
+Each input pin carries ``max_transition`` and each output ``max_capacitance``, the greatest input transition and load that every written table of the pin covers (the last transition and load of the corner's kit grid, 1.5 ns at tt_025C_1v80 and ff_n40C_1v95 and 5 ns at ss_125C_1v60, since refinement only adds points inside the grid). They give the range of the tables, not the kit's own limits. At ss_125C_1v60 the kit file of its grid, sky130_fd_sc_hd__ss_100C_1v60, sets tighter ones: max_transition 1.5 ns and, for inv_1 Y, max_capacitance 0.1154 pF against the 0.4097 pF that run 35a0d46 writes (``doc/samples``). A pin with no written table takes the last point of the kit's grid. The timing groups of section 6 follow in each output pin, and each table carries its own ``index_1`` and ``index_2`` under a template ``del_1_N_M`` of its size, declared in the header with indices 1 to N and 1 to M as the kit declares its own.
 
 7.2 Files and merge
 -------------------
@@ -631,7 +712,7 @@ The merge then judges each corner's library against the kit Liberty of the same 
 7.3 Mapping and timing of small designs
 ---------------------------------------
 
-``python -m checks map`` maps the 4-bit adder and the 4:1 multiplexer of ``tests/cases/`` onto each corner's merged library and times them. The library must first hold an inverter and a buffer (one input, one output that is not three-state, and the function's negation or the input itself), because ABC refuses a library that lacks either, and a library without one is named as such and fails without running Yosys. Yosys reads each design, runs ``synth -flatten``, ``abc -liberty`` and ``opt_clean`` from the script ``checks/yosys/map.ys``, and writes its statistics as JSON. Every cell of the mapped netlist must be a cell of the library, so a ``$_`` cell left by Yosys fails the check, and so does any warning or error line of Yosys. OpenSTA then runs ``checks/sta/longest_path.tcl`` on the library and the mapped netlist, with every input at the reference transition of 0.282311 ns, because the library carries no default input transition of its own, and every output loaded by four times the least ``rise_capacitance`` of the library's inverters. Any warning or error of OpenSTA, a non-zero exit or an arrival that does not parse fails the step. The cell counts and the longest path of each design are written to ``build/map/CORNER/summary.json``.
+``python -m checks map`` maps the 4-bit adder and the 4:1 multiplexer of ``tests/cases/`` onto each corner's merged library and times them. The library must first hold an inverter and a buffer (one input, one output that is not three-state, and the function's negation or the input itself), because ABC refuses a library that lacks either, and a library without one is named as such and fails without running Yosys. Yosys reads each design, runs ``synth -flatten``, ``abc -liberty`` and ``opt_clean`` from the script ``checks/yosys/map.ys``, and writes its statistics as JSON. Every cell of the mapped netlist must be a cell of the library, so a ``$_`` cell left by Yosys fails the check, and so does any warning or error line of Yosys. OpenSTA then runs ``checks/sta/longest_path.tcl`` on the library and the mapped netlist, with every input at 0.282311 ns at every corner, the reference transition of tt_025C_1v80 and ff_n40C_1v95, because the library carries no default input transition of its own, and every output loaded by four times the least ``rise_capacitance`` of the library's inverters. Any warning or error of OpenSTA, a non-zero exit or an arrival that does not parse fails the step. The cell counts and the longest path of each design are written to ``build/map/CORNER/summary.json``.
 
 7.4 Comparison with the kit
 ---------------------------

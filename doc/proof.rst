@@ -5,7 +5,7 @@ Lucap capacitance proof
 1. Design
 =========
 
-The proof judges every written pin capacitance by simulations that Lucap never ran. It lives in the package ``proof/``, which imports nothing from ``lucap/``. It reads the per-cell Liberty file through the liberty-parser package, the cell's Lucap report for the reference transition and the static parts, the cell's subcircuit from the kit netlist, and the load index of the cell's delay tables from the kit Liberty of the corner. It writes its own batch decks from the template ``proof/decks/pin.sp`` and runs ``ngspice -b``, one process and one thread per deck, several decks at once, each in its own folder under ``build/proof/run/CORNER/CELL/PIN/``. A fault planted in Lucap's netlist handling, deck writing or reduction therefore cannot move the proof with it.
+The proof judges every written pin capacitance by simulations that Lucap never ran. It lives in the package ``proof/``, which imports nothing from ``lucap/``. It reads the per-cell Liberty file through the liberty-parser package, the cell's Lucap report for the reference transition and the static parts, the cell's subcircuit from the kit netlist, and the load index of the cell's delay tables from the kit Liberty that the report names, the corner's own file or, where the kit ships none, the one that gave the corner its grids. It writes its own batch decks from the template ``proof/decks/pin.sp`` and runs ``ngspice -b``, one process and one thread per deck, several decks at once, each in its own folder under ``build/proof/run/CORNER/CELL/PIN/``. A fault planted in Lucap's netlist handling, deck writing or reduction therefore cannot move the proof with it.
 
 A batch deck parses the device models again (6 to 8 s here), so there is one deck per cell, corner and pin. Its ``.control`` block steps through the side states, the edges and the R values with ``alter`` and prints every figure. A figure missing from the log, an ``Error`` line on either output stream or a non-zero exit of ngspice stops the proof with exit 2, and no verdict is written for that deck's cell.
 
@@ -17,9 +17,9 @@ The proved pins are every input and every three-state output. An input is run in
 2.1 Bench
 ---------
 
-The pin is driven from a voltage step through a resistor R. Beside it, three linear capacitors of the written nominal, range minimum and range maximum are each driven through their own R by an identical step. The step leaves its rail at 20 ps and reaches the other rail 1 ps later. Each output of the cell is loaded by the geometric mean of the two kit load grid points around 10 fF (the first two points where the grid starts above 10 fF), a load that no grid holds. Each point runs two transients, each from the DC operating point of its state. The delay transient ends 30 time constants of the greatest written value after the step, with a time step (also ``tmax``) of R times the lesser of the nominal and the range minimum over 50, between 0.2 and 10 ps. The charge transient runs for 40 ns after the step, or 100 time constants if that is longer, at a ``tmax`` of 100 ps. Its charges are integrated by the simulator itself, each source current feeding a current-controlled current source into a 1 fF capacitor, so that they conserve charge at any step.
+The pin is driven from a voltage step through a resistor R. Beside it, three linear capacitors of the written nominal, range minimum and range maximum are each driven through their own R by an identical step. The step leaves its rail at 20 ps and reaches the other rail 1 ps later. Each output of the cell is loaded by the geometric mean of the two load grid points around 10 fF (the first two points where the grid starts above 10 fF), read from the delay tables of the kit file that the report names, a load that no grid holds. It therefore differs between corners, as the grid does. Each point runs two transients, each from the DC operating point of its state. The delay transient ends 30 time constants of the greatest written value after the step, with a time step (also ``tmax``) of R times the lesser of the nominal and the range minimum over 50, between 0.2 and 10 ps. The charge transient runs for 40 ns after the step, or 100 time constants if that is longer, at a ``tmax`` of 100 ps. Its charges are integrated by the simulator itself, each source current feeding a current-controlled current source into a 1 fF capacitor, so that they conserve charge at any step.
 
-The R values are set per pin and edge from the reference transition T of the Lucap report and the written nominal C, so that the 20% to 80% time of the linear capacitor, R C ln 4, is 0.5, 1 and 2 times T. T is 0.282311 ns, chosen by the Lucap reference transition study.
+The R values are set per pin and edge from the reference transition T of the Lucap report and the written nominal C, so that the 20% to 80% time of the linear capacitor, R C ln 4, is 0.5, 1 and 2 times T. T is the point of the corner's kit transition grid nearest 0.282311 ns, the value chosen at tt_025C_1v80 by the Lucap reference transition study: 0.282311 ns at tt_025C_1v80 and ff_n40C_1v95 and 0.223607 ns at ss_125C_1v60, whose grid comes from sky130_fd_sc_hd__ss_100C_1v60 (Lucap method, section 5.2).
 
 2.2 Comparisons
 ---------------

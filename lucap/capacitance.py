@@ -8,8 +8,8 @@ from lucap.errors import BenchError, InputError
 from lucap.files import finite
 
 # ---- settings --------------------------------------------------------------
-REFERENCE_TRANSITION = 0.282311e-9   # Lucap reference transition study, section 6
-REFERENCE_LOAD = 10e-15              # the kit grid point nearest this is the reference load
+REFERENCE_TRANSITION = 0.282311e-9   # each corner takes its grid point nearest this (Lucap reference transition study)
+REFERENCE_LOAD = 10e-15              # the grid point nearest this is the reference load
 BREAKDOWN_SUM = 1e-3            # transistor charges add up to the pin charge within this share
 
 

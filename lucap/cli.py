@@ -144,8 +144,9 @@ def write_corner(out, corner, results, pool, run, command):
                      f"of {cell.name}; run {run}; command: {command}")
         comments = [generated,
                     "Pin capacitances are fitted to a step through R over RC 20-80% times of 0.5 to 2 times "
-                    "the reference transition, at the reference load; lucap_*_edge_capacitance is the charge "
-                    "over swing of the whole edge at the reference transition."]
+                    "the reference transition, at both ends of each output's load grid interval around 10 fF; "
+                    "lucap_*_edge_capacitance is the charge over swing of the whole edge at the reference "
+                    "transition and load."]
         comments += corner_comments(corner)
 
         # the report holds the digest of the Liberty text, so that the merge admits only these bytes

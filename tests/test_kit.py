@@ -8,7 +8,7 @@ import pytest
 
 from lucap import kit as kitmodule
 from lucap import capacitance, libparse
-from lucap.characterise import reference_point
+from lucap.characterise import Setup, other_loads, reference_point
 from lucap.errors import InputError, SetupError
 from lucap.kit import Cell, Corner, Kit, read_cell_list, read_header, unit, value
 
@@ -327,6 +327,16 @@ def test_reference_point_is_the_nearest_grid_point(kit, nor4b_setup, ebufn_setup
     _, loads = reference_point(kit, ebufn_setup)
     assert loads["Z"] == pytest.approx(0.0102496e-12, rel=1e-6, abs=0)
 
+
+
+def test_reference_point_of_a_corner_whose_grid_lacks_the_study_value(kit):
+    # ss_125C_1v60 takes the grids of ss_100C_1v60, which hold no 0.282311 ns
+    ss = kit.corner("ss_125C_1v60")
+    setup = Setup(kit, kit.cell("inv_1"), ss, kit.header(ss))
+    transition, loads = reference_point(kit, setup)
+    assert transition == pytest.approx(0.223607e-9, rel=1e-6, abs=0)
+    assert loads["Y"] == pytest.approx(14.31e-15, rel=1e-3, abs=0)
+    assert other_loads(setup, kit.grids(ss, setup.cell))["Y"] == pytest.approx(4.679e-15, rel=1e-3, abs=0)
 
 # ---- SPICE numbers ---------------------------------------------------------
 @pytest.mark.parametrize("text, expected", [

@@ -1,6 +1,6 @@
 # Lucap
 
-Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. mux2_4, fa_1, nor4b_1, inv_1, buf_1 and nand2_1 pass that proof and form the merged library. a2111oi_2, xnor3_1 and ebufn_8 miss it on one pin and edge each, so they are left out and stand on `signoff/pending` with their errors. Release 2 characterises every cell at the three corners of the specification, tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, and at any other corner named by the kit's pattern PROCESS_TEMP_VOLT (`doc/method.rst`, section 2.5), and adds the timing arcs: one `timing` group per sensitising pin, output and side state with its `when` and `sdf_cond`, one group without `when` per pin and output holding the slowest state, and the three-state enable and disable groups of ebufn_8. Their `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables come from DC-started edge benches on the kit's own grid of each cell, refined where the grid's own curvature predicts, or a probe at the middle of an interval finds, that bilinear interpolation misses ngspice by more than 2% and 0.8 ps, up to 20 points per axis. The cells that a cell list names under `unseen` have their finished tables judged against ngspice at one quarter and three quarters of every interval of both axes, within 5% or 2 ps. Inputs carry `max_transition` and outputs `max_capacitance`. The helper cells inv_2 and buf_2 join the list, so that one inverter or buffer left out by the proof does not leave a library without either, and each input pin is fitted at both ends of its output's load grid interval around 10 fF. The project's own checks in `checks/` compare the written pin capacitance with the kit Liberty of the same corner (median error at most 25% on the plain netlists, a gate that leaves a corner out of the library when missed), print error histograms per entry type, map a 4-bit adder and a 4:1 multiplexer onto every corner's library with Yosys, and time them with OpenSTA from a Tcl script. The method is described in `doc/method.rst` and the proof in `doc/proof.rst`, the library run's tables and proof verdicts are in `doc/results.rst`, and its comparison with the kit, histograms, mapped cells and longest paths are in `doc/comparison.rst`.
+Lucap is a Python characteriser that writes Liberty for the combinational cells of sky130_fd_sc_hd from the kit's SPICE netlists, built around input pin capacitance. It drives libngspice through ctypes, finds each cell's function from DC operating points, and fits the capacitance of every input pin, edge and side-input state to the pin's 50% time under a resistive drive, over the span of drive strengths that the proof holds it to. A stiff-ramp run of each edge gives the edge charge, split into a static and a Miller part with the pin's channel nets held and broken down per transistor. Release 1 characterises the six cells of the specification (a2111oi_2, mux2_4, fa_1, xnor3_1, nor4b_1 and ebufn_8) and the helper cells inv_1, buf_1 and nand2_1 at tt_025C_1v80, writes their capacitance attributes, functions and three-state conditions, and proves them by a resistor drive and an AC admittance in ngspice. Release 2 characterises every cell at the three corners of the specification, tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, and at any other corner named by the kit's pattern PROCESS_TEMP_VOLT (`doc/method.rst`, section 2.5), and adds the timing arcs: one `timing` group per sensitising pin, output and side state with its `when` and `sdf_cond`, one group without `when` per pin and output holding the slowest state, and the three-state enable and disable groups of ebufn_8. Their `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables come from DC-started edge benches on the kit's own grid of each cell, refined where the grid's own curvature predicts, or a probe at the middle of an interval finds, that bilinear interpolation misses ngspice by more than 2% and 0.8 ps, up to 20 points per axis. The cells that a cell list names under `unseen` have their finished tables judged against ngspice at one quarter and three quarters of every interval of both axes, within 5% or 2 ps. Inputs carry `max_transition` and outputs `max_capacitance`. The helper cells inv_2 and buf_2 join the list, so that one inverter or buffer left out by the proof does not leave a library without either, and each input pin is fitted at both ends of its output's load grid interval around 10 fF. The project's own checks in `checks/` compare the written pin capacitance with the kit Liberty of the same corner (median error at most 25% on the plain netlists, a gate that leaves a corner out of the library when missed), print error histograms per entry type, map a 4-bit adder and a 4:1 multiplexer onto every corner's library with Yosys, and time them with OpenSTA from a Tcl script. In the current library run, 35a0d46, mux2_4, fa_1, inv_1, nand2_1 and buf_2 pass the proof at all three corners and form the merged libraries of ss_125C_1v60 and ff_n40C_1v95. tt_025C_1v80 gets no merged library, because the median error of its pin capacitance against the kit is 25.64%, over the gate's 25%. a2111oi_2, xnor3_1, nor4b_1, ebufn_8, buf_1 and inv_2 miss the proof, or leave it unsettled, at one corner or more, so they are left out at every corner; they and the tt_025C_1v80 library stand on `signoff/pending` with their figures. The method is described in `doc/method.rst` and the proof in `doc/proof.rst`, the library run's tables and proof verdicts are in `doc/results.rst`, and its comparison with the kit, histograms, mapped cells and longest paths are in `doc/comparison.rst`.
 
 ## Running
 
