@@ -340,7 +340,7 @@ The fit bench drives the pin from a step through a resistor R, with each output 
 
 The step leaves its rail at 20 ps and reaches the other rail 1 ps later, and t50 is the time of the pin's 50% crossing. An input is driven through its series resistor, which every input of every circuit carries (1 mohm unless a fit bench sets it, and set again by every bench, because a worker keeps its circuit). A three-state output with its driver off is driven through its drive pull, whose conductance is set to 1/R. The time step is R C_s / 50, from 20 fs to 2 ps, and the transient runs 6 R C_s past the step, where C_s is the state's stiff-ramp delay capacitance. A linear 2 fF capacitor in place of the cell gives C_eff within 0.07% of its value at every fit R of a 2 fF pin, on an input and on a three-state output (``tests/test_fit.py``).
 
-For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_2, with the same R for every side state, where T is the corner's reference transition (section 5.2).
+For each pin and edge the written nominal C_nom sets the drive span, R_0.5 to R_2, with the same R for every side state. T is the corner's reference transition (section 5.2).
 
 .. code-block:: none
 
