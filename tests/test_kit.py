@@ -328,7 +328,6 @@ def test_reference_point_is_the_nearest_grid_point(kit, nor4b_setup, ebufn_setup
     assert loads["Z"] == pytest.approx(0.0102496e-12, rel=1e-6, abs=0)
 
 
-
 def test_reference_point_of_a_corner_whose_grid_lacks_the_study_value(kit):
     # ss_125C_1v60 takes the grids of ss_100C_1v60, which hold no 0.282311 ns
     ss = kit.corner("ss_125C_1v60")
@@ -337,6 +336,7 @@ def test_reference_point_of_a_corner_whose_grid_lacks_the_study_value(kit):
     assert transition == pytest.approx(0.223607e-9, rel=1e-6, abs=0)
     assert loads["Y"] == pytest.approx(14.31e-15, rel=1e-3, abs=0)
     assert other_loads(setup, kit.grids(ss, setup.cell))["Y"] == pytest.approx(4.679e-15, rel=1e-3, abs=0)
+
 
 # ---- SPICE numbers ---------------------------------------------------------
 @pytest.mark.parametrize("text, expected", [
