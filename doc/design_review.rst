@@ -771,7 +771,7 @@ The cases below were met while the helper cells inv_2 and buf_2, the comparison 
 15. Cases of the documents
 ==========================
 
-The case below was filed as an issue against the method and proof documents, which it found to differ from the code and the run's samples. Only documents and one code comment changed.
+The case below was filed as an issue against the method and proof documents, which it found to differ from the code and the run's samples. Documents, one code comment, the comment line of every per-cell Liberty file and one test changed.
 
 .. list-table::
    :header-rows: 1

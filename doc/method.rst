@@ -161,7 +161,7 @@ The full window may close 2, 4, 8, 16 or 32 ns after the ramp. One transient run
 5.2 Reference point
 -------------------
 
-The reference transition is the point of the corner's kit transition grid nearest 0.282311 ns, the value chosen at tt_025C_1v80 (Lucap reference transition study, section 6). The reference load of each output is the point of its load grid nearest 10 fF. Both are read from the delay tables of the cell in the kit file that gives the corner its header and grids (section 2.5), so they differ between corners. The proof takes the reference transition from the cell's report (Lucap capacitance proof, section 2.1).
+The reference transition is the point of the corner's kit transition grid nearest 0.282311 ns, the value chosen at tt_025C_1v80 (Lucap reference transition study, section 6). The reference load of each output is the point of its load grid nearest 10 fF. Both are read from the delay tables of the cell in the kit file that gives the corner its header and grids (section 2.5), so they can differ between corners. The proof takes the reference transition from the cell's report (Lucap capacitance proof, section 2.1).
 
 The transition of each corner of ``cells/library.toml`` is given below with the grid it is taken from.
 
